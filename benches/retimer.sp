@@ -1,0 +1,336 @@
+retimer 8:4 bench, 2 GHz ck2, streams into the mux flops
+
+.include ../cells/retimer8to4.sp
+
+.param tlaunch=40p
+.param tck_tt=13p
+.csparam vsup={vdd}
+.csparam tck_fixed={tck_tt}
+
+* supplies, retimer apart from its loads
+Vret vret 0 {vdd}
+Vload vload 0 {vdd}
+
+* 2 GHz clock, rising at 200p + 500p*k
+Vck2 ck2src 0 PULSE(0 {vdd} 192.5p 15p 15p 235p 500p)
+Vck2b ck2bsrc 0 PULSE({vdd} 0 192.5p 15p 15p 235p 500p)
+Rck2 ck2src ck2 50
+Rck2b ck2bsrc ck2b 50
+
+* seven words and the one before them, each launched tlaunch after a ck2 rising edge
+Vd0 dsrc0 0 PWL(0 0 {200p+tlaunch-7.5p} 0 {200p+tlaunch+7.5p} {vdd} {700p+tlaunch-7.5p} {vdd} {700p+tlaunch+7.5p} 0 {1700p+tlaunch-7.5p} 0 {1700p+tlaunch+7.5p} {vdd} {2200p+tlaunch-7.5p} {vdd} {2200p+tlaunch+7.5p} 0 {3200p+tlaunch-7.5p} 0 {3200p+tlaunch+7.5p} {vdd})
+Vd1 dsrc1 0 PWL(0 {vdd} {200p+tlaunch-7.5p} {vdd} {200p+tlaunch+7.5p} 0 {700p+tlaunch-7.5p} 0 {700p+tlaunch+7.5p} {vdd} {2700p+tlaunch-7.5p} {vdd} {2700p+tlaunch+7.5p} 0 {3200p+tlaunch-7.5p} 0 {3200p+tlaunch+7.5p} {vdd})
+Vd2 dsrc2 0 PWL(0 0 {700p+tlaunch-7.5p} 0 {700p+tlaunch+7.5p} {vdd} {1200p+tlaunch-7.5p} {vdd} {1200p+tlaunch+7.5p} 0 {1700p+tlaunch-7.5p} 0 {1700p+tlaunch+7.5p} {vdd} {3200p+tlaunch-7.5p} {vdd} {3200p+tlaunch+7.5p} 0)
+Vd3 dsrc3 0 PWL(0 0 {200p+tlaunch-7.5p} 0 {200p+tlaunch+7.5p} {vdd} {700p+tlaunch-7.5p} {vdd} {700p+tlaunch+7.5p} 0 {1200p+tlaunch-7.5p} 0 {1200p+tlaunch+7.5p} {vdd} {1700p+tlaunch-7.5p} {vdd} {1700p+tlaunch+7.5p} 0 {2200p+tlaunch-7.5p} 0 {2200p+tlaunch+7.5p} {vdd} {2700p+tlaunch-7.5p} {vdd} {2700p+tlaunch+7.5p} 0 {3200p+tlaunch-7.5p} 0 {3200p+tlaunch+7.5p} {vdd})
+Vd4 dsrc4 0 PWL(0 0 {1700p+tlaunch-7.5p} 0 {1700p+tlaunch+7.5p} {vdd} {2200p+tlaunch-7.5p} {vdd} {2200p+tlaunch+7.5p} 0)
+Vd5 dsrc5 0 PWL(0 {vdd} {200p+tlaunch-7.5p} {vdd} {200p+tlaunch+7.5p} 0 {700p+tlaunch-7.5p} 0 {700p+tlaunch+7.5p} {vdd} {1200p+tlaunch-7.5p} {vdd} {1200p+tlaunch+7.5p} 0 {2700p+tlaunch-7.5p} 0 {2700p+tlaunch+7.5p} {vdd})
+Vd6 dsrc6 0 PWL(0 {vdd} {200p+tlaunch-7.5p} {vdd} {200p+tlaunch+7.5p} 0 {700p+tlaunch-7.5p} 0 {700p+tlaunch+7.5p} {vdd} {1700p+tlaunch-7.5p} {vdd} {1700p+tlaunch+7.5p} 0 {2700p+tlaunch-7.5p} 0 {2700p+tlaunch+7.5p} {vdd})
+Vd7 dsrc7 0 PWL(0 {vdd} {1700p+tlaunch-7.5p} {vdd} {1700p+tlaunch+7.5p} 0 {2200p+tlaunch-7.5p} 0 {2200p+tlaunch+7.5p} {vdd} {2700p+tlaunch-7.5p} {vdd} {2700p+tlaunch+7.5p} 0)
+Rd0 dsrc0 d0 50
+Rd1 dsrc1 d1 50
+Rd2 dsrc2 d2 50
+Rd3 dsrc3 d3 50
+Rd4 dsrc4 d4 50
+Rd5 dsrc5 d5 50
+Rd6 dsrc6 d6 50
+Rd7 dsrc7 d7 50
+
+Xret d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b s0 s1 s2 s3 vret 0 retimer8to4
+
+* 4 GHz phases, fixed from the tt ck2-to-stream delay so that each stream edge sits
+* midway between two sampling edges, as in the lane
+Vck0 ck0src 0 PULSE(0 {vdd} {36.25p+tck_tt} 15p 15p 110p 250p)
+Vck90 ck90src 0 PULSE(0 {vdd} {98.75p+tck_tt} 15p 15p 110p 250p)
+Vck180 ck180src 0 PULSE({vdd} 0 {36.25p+tck_tt} 15p 15p 110p 250p)
+Vck270 ck270src 0 PULSE({vdd} 0 {98.75p+tck_tt} 15p 15p 110p 250p)
+Rck0 ck0src ck0 50
+Rck90 ck90src ck90 50
+Rck180 ck180src ck180 50
+Rck270 ck270src ck270 50
+
+* stream loads, the mux4to1 flops and their wire
+Xflop0 s0 ck270 ck90 q0 vload 0 flop
+Xflop1 s1 ck0 ck180 q1 vload 0 flop
+Xflop2 s2 ck90 ck270 q2 vload 0 flop
+Xflop3 s3 ck180 ck0 q3 vload 0 flop
+Cw_s0 s0 0 {0.3f*cap_scale*wire_scale}
+Cw_s1 s1 0 {0.3f*cap_scale*wire_scale}
+Cw_s2 s2 0 {0.3f*cap_scale*wire_scale}
+Cw_s3 s3 0 {0.3f*cap_scale*wire_scale}
+
+* qsel inputs, stand-in
+Cq0 q0 0 {1f*cap_scale}
+Cq1 q1 0 {1f*cap_scale}
+Cq2 q2 0 {1f*cap_scale}
+Cq3 q3 0 {1f*cap_scale}
+
+.control
+set noaskquit
+save v(s0) v(s1) v(s2) v(s3) v(q0) v(q1) v(q2) v(q3) v(ck2) v(ck2src)
+save v(dsrc0) v(dsrc1) v(dsrc2) v(dsrc3) v(dsrc4) v(dsrc5) v(dsrc6) v(dsrc7) vret#branch
+
+* Slot j (1 to 14) starts at the ck2 edge 200p + 250p*j and carries d[i] of word (j-1)/2
+* for odd j, d[i+4] of word j/2-1 for even j. A launch passes when every stream sits
+* beyond 30 or 70% of vdd on the right side at the four flop sampling instants of every slot,
+* crosses vdd/2 only where its bit changes, and every flop captures its bit.
+
+* run state, kept in the const plot across runs
+let dt = 1p
+let vs = vsup
+let tck = tck_fixed
+compose offsets values 31.25e-12 93.75e-12 156.25e-12 218.75e-12
+let tl = 40p
+let phase = 0
+let k = 0
+let probe = 0
+let steps = 0
+let lo_pass = 0
+let lo_fail = 0
+let hi_pass = 0
+let hi_fail = 0
+let coarse_pass = vector(20)*0
+let ckx = vector(15)*0
+let errs_mid = 0
+let errs_level = 0
+let errs_flop = 0
+let extra = 0
+let pass = 0
+let rise_sum = 0
+let rise_n = 0
+let rise_max = 0
+let fall_sum = 0
+let fall_n = 0
+let fall_max = 0
+
+* phase 0 nominal launch, 1 coarse sweep, 2 early edge, 3 late edge, 4 done
+while phase lt 4
+  alterparam tlaunch = $&tl
+  reset
+  tran 1p 4100p 0 1p
+  linearize
+
+  * ck2 edges at the pin
+  let j = 1
+  while j le 14
+    let ia = floor((200p + 250p*j - 20p)/dt)
+    let ib = ia + 50
+    let seg = v(ck2)[$&ia,$&ib] gt (vs/2)
+    let ns = length(seg)
+    let nlast = ns - 1
+    let nprev = ns - 2
+    let change = abs(seg[1,$&nlast] - seg[0,$&nprev])
+    let cand = change*vector(ns - 1) + (1 - change)*1e9
+    let at = ia + vecmin(cand)
+    let at1 = at + 1
+    let v0 = v(ck2)[$&at]
+    let v1 = v(ck2)[$&at1]
+    let ckx[$&j] = (at + (vs/2 - v0)/(v1 - v0))*dt
+    let j = j + 1
+  end
+
+  * expected bits against stream levels, flop outputs and crossings
+  let errs_mid = 0
+  let errs_level = 0
+  let errs_flop = 0
+  let extra = 0
+  foreach i 0 1 2 3
+    let second = $i + 4
+    let changes = 0
+    let prev = -1
+    let j = 1
+    while j le 14
+      if j - 2*floor(j/2) eq 1
+        let at = floor((200p + 500p*(j - 1)/2 + tl + 100p)/dt + 0.5)
+        let level = v(dsrc$i)[$&at]
+      else
+        let at = floor((200p + 500p*(j/2 - 1) + tl + 100p)/dt + 0.5)
+        let level = v(dsrc$&second)[$&at]
+      end
+      let bit = level gt (vs/2)
+      let edge = 200p + 250p*j + tck
+
+      let at = floor((edge + 125p)/dt + 0.5)
+      let level = v(s$i)[$&at]
+      if (level gt (vs/2)) ne bit
+        let errs_mid = errs_mid + 1
+      end
+
+      let n = 0
+      while n lt 4
+        let at = floor((edge + offsets[$&n])/dt + 0.5)
+        let level = v(s$i)[$&at]
+        if (bit and (level lt 0.7*vs)) or ((not bit) and (level gt 0.3*vs))
+          let errs_level = errs_level + 1
+        end
+        let n = n + 1
+      end
+
+      let at = floor((edge + offsets[$i] + 125p)/dt + 0.5)
+      let level = v(q$i)[$&at]
+      if (level gt (vs/2)) ne bit
+        let errs_flop = errs_flop + 1
+      end
+
+      if (j gt 1) and (bit ne prev)
+        let changes = changes + 1
+        if phase eq 0
+          let ia = floor(ckx[$&j]/dt)
+          let ib = ia + 200
+          let seg = v(s$i)[$&ia,$&ib] gt (vs/2)
+          let ns = length(seg)
+          let nlast = ns - 1
+          let nprev = ns - 2
+          let change = abs(seg[1,$&nlast] - seg[0,$&nprev])
+          let cand = change*vector(ns - 1) + (1 - change)*1e9
+          let at = ia + vecmin(cand)
+          let at1 = at + 1
+          let v0 = v(s$i)[$&at]
+          let v1 = v(s$i)[$&at1]
+          let delay = (at + (vs/2 - v0)/(v1 - v0))*dt - ckx[$&j]
+          if bit
+            let rise_sum = rise_sum + delay
+            let rise_n = rise_n + 1
+            if delay gt rise_max
+              let rise_max = delay
+            end
+          else
+            let fall_sum = fall_sum + delay
+            let fall_n = fall_n + 1
+            if delay gt fall_max
+              let fall_max = delay
+            end
+          end
+        end
+      end
+      let prev = bit
+      let j = j + 1
+    end
+
+    let ia = floor((450p + tck + offsets[0])/dt)
+    let ib = floor((3700p + tck + offsets[3])/dt)
+    let seg = v(s$i)[$&ia,$&ib] gt (vs/2)
+    let ns = length(seg)
+    let nlast = ns - 1
+    let nprev = ns - 2
+    let crossings = floor(mean(abs(seg[1,$&nlast] - seg[0,$&nprev]))*(ns - 1) + 0.5)
+    let extra = extra + abs(crossings - changes)
+  end
+  let pass = (errs_level eq 0) and (extra eq 0) and (errs_flop eq 0)
+  let launch_ps = tl*1e12
+  echo "launch $&launch_ps ps: pass $&pass, mid-slot $&errs_mid, level $&errs_level, extra crossings $&extra, flop $&errs_flop"
+
+  if phase eq 0
+    * six ck2 periods for the supply current
+    let ia = floor(700p/dt)
+    let ib = floor(3700p/dt)
+    let iret = vret#branch[$&ia,$&ib]
+    let power_uw = -mean(iret)*vs*1e6
+    let ia = floor(680p/dt)
+    let ib = floor(760p/dt)
+    let ick = (v(ck2src)[$&ia,$&ib] - v(ck2)[$&ia,$&ib])/50
+    let ck2_load_ff = mean(ick)*length(ick)*dt/vs*1e15
+    let ck2_to_s_rise_ps = rise_sum/rise_n*1e12
+    let ck2_to_s_fall_ps = fall_sum/fall_n*1e12
+    let ck2_to_s_rise_max_ps = rise_max*1e12
+    let ck2_to_s_fall_max_ps = fall_max*1e12
+    echo "ck2_to_s_rise_ps = $&ck2_to_s_rise_ps"
+    echo "ck2_to_s_fall_ps = $&ck2_to_s_fall_ps"
+    echo "ck2_to_s_rise_max_ps = $&ck2_to_s_rise_max_ps"
+    echo "ck2_to_s_fall_max_ps = $&ck2_to_s_fall_max_ps"
+    echo "stream_errors = $&errs_mid"
+    echo "stream_edge_errors = $&errs_level"
+    echo "stream_extra_crossings = $&extra"
+    echo "flop_errors = $&errs_flop"
+    echo "power_uw = $&power_uw"
+    echo "ck2_load_ff = $&ck2_load_ff"
+    let phase = 1
+    let k = 0
+    let tl = -60p
+  else
+    if phase eq 1
+      let coarse_pass[$&k] = pass
+      let k = k + 1
+      let tl = -60p + 20p*k
+    else
+      * bisection between the last passing and first failing launch
+      if phase eq 2
+        if pass
+          let lo_pass = tl
+        else
+          let lo_fail = tl
+        end
+        let tl = (lo_pass + lo_fail)/2
+      else
+        if pass
+          let hi_pass = tl
+        else
+          let hi_fail = tl
+        end
+        let tl = (hi_pass + hi_fail)/2
+      end
+      let steps = steps + 1
+      if steps ge 3
+        let phase = phase + 1
+        let steps = 0
+        let tl = (hi_pass + hi_fail)/2
+        if hi_pass eq hi_fail
+          let phase = 4
+        end
+      end
+    end
+  end
+
+  * coarse window around the nominal launch
+  if (phase eq 1) and (k eq 20)
+    let phase = 2
+    if coarse_pass[5] eq 0
+      echo "the nominal 40p launch fails, no arrival window"
+      let phase = 4
+    end
+    let probe = 4
+    let lo_pass = 40p
+    let lo_fail = 40p
+    while probe ge 0
+      if coarse_pass[$&probe] eq 0
+        let lo_fail = -60p + 20p*probe
+        break
+      end
+      let lo_pass = -60p + 20p*probe
+      let probe = probe - 1
+    end
+    let probe = 6
+    let hi_pass = 40p
+    let hi_fail = 40p
+    while probe le 19
+      if coarse_pass[$&probe] eq 0
+        let hi_fail = -60p + 20p*probe
+        break
+      end
+      let hi_pass = -60p + 20p*probe
+      let probe = probe + 1
+    end
+    let tl = (lo_pass + lo_fail)/2
+    if lo_pass eq lo_fail
+      echo "pass at the lowest launch of the sweep, the early edge lies beyond it"
+      let phase = 3
+      let tl = (hi_pass + hi_fail)/2
+    end
+    if hi_pass eq hi_fail
+      echo "pass at the highest launch of the sweep, the late edge lies beyond it"
+      if phase eq 3
+        let phase = 4
+      end
+    end
+  end
+  destroy all
+end
+
+if coarse_pass[5]
+  let d_arrival_min_ps = lo_pass*1e12
+  let d_arrival_max_ps = hi_pass*1e12
+  echo "d_arrival_min_ps = $&d_arrival_min_ps"
+  echo "d_arrival_max_ps = $&d_arrival_max_ps"
+end
+.endc
+
+.end

@@ -1,0 +1,134 @@
+.subckt strongarm inp inn clk en trim0 trim1 trim2 trim3 trim4 trim5 trim6 out vdd vss
+
+* strobe gate, evaluation while evb is low
+Mgp1 evb clk vdd vdd pmos_lvt l=20n nfin=3
+Mgp2 evb en vdd vdd pmos_lvt l=20n nfin=3
+Mgn1 evb clk gmid vss nmos_lvt l=20n nfin=4
+Mgn2 gmid en vss vss nmos_lvt l=20n nfin=4
+Cw_evb evb vss {0.15f*cap_scale*wire_scale}
+Cw_gmid gmid vss {0.15f*cap_scale*wire_scale}
+
+* tail and input pair
+Mtail tail evb vdd vdd pmos_slvt l=20n nfin=48
+Min1 p inp tail vdd pmos_slvt l=20n nfin=24
+Min2 q inn tail vdd pmos_slvt l=20n nfin=24
+Cw_tail tail vss {0.15f*cap_scale*wire_scale}
+
+* regeneration, xp rises when inp is above inn
+Mlp xn xp p vdd pmos_lvt l=20n nfin=2
+Mlq xp xn q vdd pmos_lvt l=20n nfin=2
+Mnp xn xp vss vss nmos_lvt l=20n nfin=2
+Mnq xp xn vss vss nmos_lvt l=20n nfin=2
+Cw_xp xp vss {0.15f*cap_scale*wire_scale}
+Cw_xn xn vss {0.15f*cap_scale*wire_scale}
+
+* reset to vss
+Mrp p evb vss vss nmos_lvt l=20n nfin=8
+Mrq q evb vss vss nmos_lvt l=20n nfin=8
+Mrxp xp evb vss vss nmos_lvt l=20n nfin=1
+Mrxn xn evb vss vss nmos_lvt l=20n nfin=1
+
+* integration load, sets the trim step
+Cfp p vss {40f*cap_scale}
+Cfq q vss {40f*cap_scale}
+Cw_p p vss {0.15f*cap_scale*wire_scale}
+Cw_q q vss {0.15f*cap_scale*wire_scale}
+
+* offset trim: bit i puts 2^i unit cells, transmission gate and capacitor, on p when set,
+* on q when clear; an nmos switch alone opens at ss as p and q rise, so the trim fades
+Mti0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=1
+Mtp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1
+Mti1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=1
+Mtp1 trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=1
+Mti2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=1
+Mtp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=1
+Mti3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=1
+Mtp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=1
+Mti4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=1
+Mtp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=1
+Mti5 trimb5 trim5 vss vss nmos_lvt l=20n nfin=1
+Mtp5 trimb5 trim5 vdd vdd pmos_lvt l=20n nfin=1
+Mti6 trimb6 trim6 vss vss nmos_lvt l=20n nfin=1
+Mtp6 trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1
+Cw_trimb0 trimb0 vss {0.15f*cap_scale*wire_scale}
+Cw_trimb1 trimb1 vss {0.15f*cap_scale*wire_scale}
+Cw_trimb2 trimb2 vss {0.15f*cap_scale*wire_scale}
+Cw_trimb3 trimb3 vss {0.15f*cap_scale*wire_scale}
+Cw_trimb4 trimb4 vss {0.15f*cap_scale*wire_scale}
+Cw_trimb5 trimb5 vss {0.15f*cap_scale*wire_scale}
+Cw_trimb6 trimb6 vss {0.15f*cap_scale*wire_scale}
+
+Msp0 p trim0 c0 vss nmos_slvt l=20n nfin=1 m=1
+Mpp0 p trimb0 c0 vdd pmos_slvt l=20n nfin=1 m=1
+Msq0 q trimb0 c0 vss nmos_slvt l=20n nfin=1 m=1
+Mpq0 q trim0 c0 vdd pmos_slvt l=20n nfin=1 m=1
+Msp1 p trim1 c1 vss nmos_slvt l=20n nfin=1 m=2
+Mpp1 p trimb1 c1 vdd pmos_slvt l=20n nfin=1 m=2
+Msq1 q trimb1 c1 vss nmos_slvt l=20n nfin=1 m=2
+Mpq1 q trim1 c1 vdd pmos_slvt l=20n nfin=1 m=2
+Msp2 p trim2 c2 vss nmos_slvt l=20n nfin=1 m=4
+Mpp2 p trimb2 c2 vdd pmos_slvt l=20n nfin=1 m=4
+Msq2 q trimb2 c2 vss nmos_slvt l=20n nfin=1 m=4
+Mpq2 q trim2 c2 vdd pmos_slvt l=20n nfin=1 m=4
+Msp3 p trim3 c3 vss nmos_slvt l=20n nfin=1 m=8
+Mpp3 p trimb3 c3 vdd pmos_slvt l=20n nfin=1 m=8
+Msq3 q trimb3 c3 vss nmos_slvt l=20n nfin=1 m=8
+Mpq3 q trim3 c3 vdd pmos_slvt l=20n nfin=1 m=8
+Msp4 p trim4 c4 vss nmos_slvt l=20n nfin=1 m=16
+Mpp4 p trimb4 c4 vdd pmos_slvt l=20n nfin=1 m=16
+Msq4 q trimb4 c4 vss nmos_slvt l=20n nfin=1 m=16
+Mpq4 q trim4 c4 vdd pmos_slvt l=20n nfin=1 m=16
+Msp5 p trim5 c5 vss nmos_slvt l=20n nfin=1 m=32
+Mpp5 p trimb5 c5 vdd pmos_slvt l=20n nfin=1 m=32
+Msq5 q trimb5 c5 vss nmos_slvt l=20n nfin=1 m=32
+Mpq5 q trim5 c5 vdd pmos_slvt l=20n nfin=1 m=32
+Msp6 p trim6 c6 vss nmos_slvt l=20n nfin=1 m=64
+Mpp6 p trimb6 c6 vdd pmos_slvt l=20n nfin=1 m=64
+Msq6 q trimb6 c6 vss nmos_slvt l=20n nfin=1 m=64
+Mpq6 q trim6 c6 vdd pmos_slvt l=20n nfin=1 m=64
+
+* each cap is its binary weight less the wire load, so the weights stay binary
+Ct0 c0 vss {(1*0.35f-0.15f*wire_scale)*cap_scale}
+Ct1 c1 vss {(2*0.35f-0.15f*wire_scale)*cap_scale}
+Ct2 c2 vss {(4*0.35f-0.15f*wire_scale)*cap_scale}
+Ct3 c3 vss {(8*0.35f-0.15f*wire_scale)*cap_scale}
+Ct4 c4 vss {(16*0.35f-0.15f*wire_scale)*cap_scale}
+Ct5 c5 vss {(32*0.35f-0.15f*wire_scale)*cap_scale}
+Ct6 c6 vss {(64*0.35f-0.15f*wire_scale)*cap_scale}
+Cw_c0 c0 vss {0.15f*cap_scale*wire_scale}
+Cw_c1 c1 vss {0.15f*cap_scale*wire_scale}
+Cw_c2 c2 vss {0.15f*cap_scale*wire_scale}
+Cw_c3 c3 vss {0.15f*cap_scale*wire_scale}
+Cw_c4 c4 vss {0.15f*cap_scale*wire_scale}
+Cw_c5 c5 vss {0.15f*cap_scale*wire_scale}
+Cw_c6 c6 vss {0.15f*cap_scale*wire_scale}
+
+* output buffers, equal loads on xp and xn
+Mbp1 setb xp vdd vdd pmos_lvt l=20n nfin=1
+Mbn1 setb xp vss vss nmos_lvt l=20n nfin=1
+Mbp2 rstb xn vdd vdd pmos_lvt l=20n nfin=1
+Mbn2 rstb xn vss vss nmos_lvt l=20n nfin=1
+Cw_setb setb vss {0.15f*cap_scale*wire_scale}
+Cw_rstb rstb vss {0.15f*cap_scale*wire_scale}
+
+* sr latch, held at 0 while en is low
+Mhp1 hq setb vdd vdd pmos_lvt l=20n nfin=1
+Mhp2 hq hqb vdd vdd pmos_lvt l=20n nfin=1
+Mhn1 hq setb hn1 vss nmos_lvt l=20n nfin=2
+Mhn2 hn1 hqb vss vss nmos_lvt l=20n nfin=2
+Mkp1 hqb rstb vdd vdd pmos_lvt l=20n nfin=1
+Mkp2 hqb hq vdd vdd pmos_lvt l=20n nfin=1
+Mkp3 hqb en vdd vdd pmos_lvt l=20n nfin=1
+Mkn1 hqb rstb kn1 vss nmos_lvt l=20n nfin=3
+Mkn2 kn1 hq kn2 vss nmos_lvt l=20n nfin=3
+Mkn3 kn2 en vss vss nmos_lvt l=20n nfin=3
+Cw_hq hq vss {0.15f*cap_scale*wire_scale}
+Cw_hqb hqb vss {0.15f*cap_scale*wire_scale}
+Cw_hn1 hn1 vss {0.15f*cap_scale*wire_scale}
+Cw_kn1 kn1 vss {0.15f*cap_scale*wire_scale}
+Cw_kn2 kn2 vss {0.15f*cap_scale*wire_scale}
+
+Mop out hqb vdd vdd pmos_lvt l=20n nfin=2
+Mon out hqb vss vss nmos_lvt l=20n nfin=2
+
+.ends strongarm

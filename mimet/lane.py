@@ -1,0 +1,308 @@
+"""Whole-lane bench: PRBS7 through the transistor slice, pads and the coupled channel."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from mimet import measure, prbs, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ["retimer8to4", "mux4to1", "sst_driver", "replica", "tx_slice"]
+
+BITRATE = 16e9
+UI = 1.0 / BITRATE
+CK2_PERIOD = 500e-12
+CK4_PERIOD = 250e-12
+EDGE = 15e-12
+AGGRESSOR_EDGE = 20e-12
+SOURCE_OHM = 50.0
+AGGRESSOR_LEG_OHM = 45.0
+
+LEAD_IN_BITS = 16
+CHECKED_BITS = 127
+TAIL_BITS = 8
+MAX_LAG_BITS = 48
+PHASES = 64
+
+# first ck4_0 rising edge; the run starts with every clock settled low or high
+CK4_START = 100e-12
+
+# ck2 rises this long after a ck4_0 rising edge at the bench pins, so that the streams
+# change 31.25 ps after the ck180 sampling edge, midway to the ck270 one. Set once at tt from
+# the clock buffer bench (equal delay on all six paths) and the retimer bench (12.7 ps mean
+# from ck2 to a stream), and never retuned at another corner.
+CK2_AFTER_CK4 = 143.5e-12
+
+# d[7:0] changes this long after each ck2 rising edge, standing in for the 16:8 stage
+D_LAUNCH = 60e-12
+
+# fixed post code until the model trains it
+POST_K = 8
+
+# aggressor launch relative to the victim's first bit at the bench, in UI; fixed until
+# the model sweeps it, chosen so aggressor edges reach the far end near the victim's eye centre
+AGGRESSOR_OFFSET_UI = 0.5
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_env(cls):
+        try:
+            name = os.environ["SIGNOFF_CORNER"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"lane: {missing.args[0]} is not set; run under signoff")
+        params = {}
+        for key in ("res_scale", "cap_scale", "wire_scale", "vref_scale", "rcal_scale"):
+            value = os.environ.get("SIGNOFF_" + key.upper())
+            if value is None:
+                raise SystemExit(f"lane: SIGNOFF_{key.upper()} is not set")
+            params[key] = float(value)
+        return cls(name, vdd, temp, params)
+
+
+def pwl_bits(bits, t_first, period, low, high, edge=EDGE):
+    """PWL points for an NRZ level sequence, each bit starting t_first + k*period."""
+    level = high if bits[0] else low
+    points = [(0.0, level)]
+    for k, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            start = t_first + k * period
+            points.append((start, level))
+            points.append((start + edge, target))
+            level = target
+    text = [f"{t:.6e} {v:.6g}" for t, v in points]
+    return "\n+ ".join(" ".join(text[i:i + 8]) for i in range(0, len(text), 8))
+
+
+def clock_source(name, node, t_rise, period, vdd, lines):
+    """Bench clock through 50 ohm with 15 ps edges, 50% duty at mid-rail.
+
+    A clock that is high at t = 0 starts high and falls first, so that every phase
+    starts in the state it would have in a running clock."""
+    width = period / 2 - EDGE
+    phase = t_rise % period
+    if phase == 0 or phase > period / 2:
+        first, low, high = phase - period / 2 if phase else period / 2, vdd, 0.0
+    else:
+        first, low, high = phase, 0.0, vdd
+    lines.append(f"v{name} {node}_src 0 pulse({low} {high} {first:.6e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{width:.6e} {period:.6e})")
+    lines.append(f"r{name} {node}_src {node} {SOURCE_OHM}")
+
+
+def static_level(name, node, value, vdd, lines):
+    lines.append(f"v{name} {node}_src 0 {vdd if value else 0.0}")
+    lines.append(f"r{name} {node}_src {node} 1k")
+
+
+@dataclass
+class Stimulus:
+    victim: np.ndarray
+    aggressor1: np.ndarray
+    aggressor2: np.ndarray
+    t_first_bit: float
+    t_stop: float
+
+
+def make_stimulus():
+    nbits = LEAD_IN_BITS + CHECKED_BITS + TAIL_BITS
+    nbits += (-nbits) % 8
+    victim = prbs.prbs7(nbits)
+    aggressor1 = prbs.prbs(15, nbits + 64, seed=0x1D2B)
+    aggressor2 = prbs.prbs(15, nbits + 64, seed=0x5A17)
+    t_first_ck2 = CK4_START + CK2_AFTER_CK4
+    words = nbits // 8
+    t_stop = t_first_ck2 + (words + 2) * CK2_PERIOD
+    return Stimulus(victim, aggressor1, aggressor2, t_first_ck2, t_stop)
+
+
+# a 2 ps ceiling moved the launched waveform by 3 mV at most against 1 ps, at half the CPU time
+TIME_STEP = 2e-12
+
+
+def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, parents=None):
+    if parents is None:
+        parents = [ROOT / "cells" / (name + ".sp") for name in PARENTS]
+    vdd = corner.vdd
+    vdrv = 0.45 * corner.params["vref_scale"]
+    lines = ["mimet lane, PRBS7 through the slice, pads and the coupled channel",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {parent}" for parent in parents]
+    lines.append(f".include {ROOT / 'benches' / 'channel.sp'}")
+    lines.append("")
+    lines.append("vdd vdd 0 {vdd}")
+
+    # bench clocks
+    for phase in (0, 90, 180, 270):
+        clock_source(f"ck4_{phase}", f"ck4_{phase}", CK4_START + phase / 360 * CK4_PERIOD,
+                     CK4_PERIOD, vdd, lines)
+    t_ck2 = stimulus.t_first_bit
+    clock_source("ck2", "ck2", t_ck2, CK2_PERIOD, vdd, lines)
+    clock_source("ck2b", "ck2b", t_ck2 + CK2_PERIOD / 2, CK2_PERIOD, vdd, lines)
+
+    # victim words, bit 0 first
+    words = stimulus.victim.reshape(-1, 8)
+    for i in range(8):
+        pwl = pwl_bits(words[:, i], t_ck2 + D_LAUNCH, CK2_PERIOD, 0.0, vdd)
+        lines.append(f"vd{i} d{i}_src 0 pwl({pwl})")
+        lines.append(f"rd{i} d{i}_src d{i} {SOURCE_OHM}")
+
+    # codes and controls from the bench, through 1 kohm
+    for name, width in (("pu", 7), ("pd", 7), ("cmp_trim", 7)):
+        code = codes[name if name == "cmp_trim" else name + "_code"]
+        for bit in range(width):
+            static_level(f"{name}{bit}", f"{name}{bit}", (code >> bit) & 1, vdd, lines)
+    for bit in range(14):
+        static_level(f"post{bit}", f"post{bit}", bit < POST_K, vdd, lines)
+    for name in ("idle", "cal_en", "cal_sel0", "cal_sel1", "cal_sel2", "cal_clk"):
+        static_level(name, name, 0, vdd, lines)
+    lines.append(f"vref vref_src 0 {0.45 * corner.params['vref_scale']:.6g}")
+    lines.append("rvref vref_src vref 1k")
+    lines.append(f"rcal rcal 0 {{50*rcal_scale}}")
+
+    pins = " ".join(f"d{i}" for i in range(8))
+    pins += " ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270"
+    pins += " " + " ".join(f"pu{i}" for i in range(7))
+    pins += " " + " ".join(f"pd{i}" for i in range(7))
+    pins += " " + " ".join(f"cmp_trim{i}" for i in range(7))
+    pins += " " + " ".join(f"post{i}" for i in range(14))
+    pins += " idle cal_en cal_sel0 cal_sel1 cal_sel2 cal_clk cal_out vref rcal txp txn vdd 0"
+    lines.append(f"xdut {pins} tx_slice")
+
+    # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis
+    t_reference = t_ck2 + CK2_PERIOD / 2 + AGGRESSOR_OFFSET_UI * UI
+    t0 = t_reference - (int(t_reference / UI) - 1) * UI
+    for name, bits in (("a1", stimulus.aggressor1), ("a2", stimulus.aggressor2)):
+        lines.append(f"v{name}p {name}p_src 0 pwl({pwl_bits(bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE)})")
+        lines.append(f"v{name}n {name}n_src 0 pwl({pwl_bits(1 - bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE)})")
+        lines.append(f"r{name}p {name}p_src {name}_np {AGGRESSOR_LEG_OHM}")
+        lines.append(f"r{name}n {name}n_src {name}_nn {AGGRESSOR_LEG_OHM}")
+        lines.append(f"x{name}padp {name}_np vdd 0 esd_pad")
+        lines.append(f"x{name}padn {name}_nn vdd 0 esd_pad")
+
+    # channel, far-end pads and receivers
+    lines.append("xch a1_np a1_nn txp txn a2_np a2_nn a1_fp a1_fn rxp rxn a2_fp a2_fn channel")
+    for lane in ("a1_f", "rx", "a2_f"):
+        p, n = (lane + "p", lane + "n") if lane != "rx" else ("rxp", "rxn")
+        lines.append(f"x{lane}padp {p} vdd 0 esd_pad")
+        lines.append(f"x{lane}padn {n} vdd 0 esd_pad")
+        lines.append(f"rterm_{lane} {p} {n} 100")
+
+    lines.append(".save v(rxp) v(rxn) v(txp) v(txn) vdd#branch v(xdut.vdrv)")
+    # gmin stepping fails on this circuit and costs minutes before source stepping succeeds
+    lines.append(".option klu gminsteps=0")
+    lines.append(f".tran {tstep:.3e} {stimulus.t_stop:.6e} 0 {tstep:.3e}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata lane.txt v(rxp) v(rxn) v(txp) v(txn) vdd#branch v(xdut.vdrv)",
+              "echo mimet_done", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@dataclass
+class LaneResult:
+    bit_errors: int
+    bits_checked: int
+    eye_height_mv: float
+    eye_width_ui: float
+    energy_pj_per_bit: float
+    latency_bits: int
+    vdrv_mv: float
+    near_end_vppd: float
+    samples: np.ndarray
+    waveform: tuple
+    checked_span: tuple
+
+
+def evaluate(table, stimulus, corner):
+    t = table["time"]
+    rx = table["v(rxp)"] - table["v(rxn)"]
+    tx = table["v(txp)"] - table["v(txn)"]
+
+    # the victim's first bit is launched at the first ck2 falling edge at the earliest
+    t0 = stimulus.t_first_bit
+    nbits = int((t[-1] - t0) / UI) - 1
+    samples = measure.sample(t, rx, t0, UI, nbits, PHASES)
+    lag, phase = measure.align(samples, stimulus.victim, MAX_LAG_BITS)
+    errors, checked = measure.compare(samples, stimulus.victim, lag, phase,
+                                      LEAD_IN_BITS, CHECKED_BITS)
+    height, width, _ = measure.eye(samples, stimulus.victim, lag, LEAD_IN_BITS, CHECKED_BITS)
+
+    # energy over whole ck2 cycles inside the checked bits
+    t_start = t0 + (LEAD_IN_BITS // 8 + 2) * CK2_PERIOD
+    t_stop = t_start + (CHECKED_BITS // 8 - 2) * CK2_PERIOD
+    energy = measure.energy_pj_per_bit(t, -table["vdd#branch"], np.full_like(t, corner.vdd),
+                                       t_start, t_stop, BITRATE)
+
+    window = (t > t_start) & (t < t_stop)
+    vdrv = float(np.mean(table["v(xdut.vdrv)"][window]))
+    launched = float(np.percentile(tx[window], 99) - np.percentile(tx[window], 1))
+    span = (t0 + (LEAD_IN_BITS + lag) * UI, t0 + (LEAD_IN_BITS + CHECKED_BITS + lag + 1) * UI)
+    return LaneResult(errors, checked, height * 1e3, width, energy, lag, vdrv * 1e3, launched,
+                      samples, (t, rx), span)
+
+
+def run_lane(corner, header, netlist, workdir, codes, parents=None):
+    stimulus = make_stimulus()
+    deck = workdir / "lane.sp"
+    write_deck(deck, corner, header, netlist, codes, stimulus, parents=parents)
+    spice.run(deck, workdir)
+    table = spice.read_table(workdir / "lane.txt",
+                             ["time", "v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "vdd#branch",
+                              "v(xdut.vdrv)"])
+    return evaluate(table, stimulus, corner), stimulus
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mimet.lane")
+    parser.add_argument("--plot", type=Path, help="write the far-end eye PNG here")
+    args = parser.parse_args(argv)
+
+    corner = Corner.from_env()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and workdir):
+        raise SystemExit("lane: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    workdir = Path(workdir)
+
+    from mimet import cal
+
+    codes = cal.find_codes(header, netlist, workdir / "cal", corner.params)
+    for key in ("pu_code", "pd_code", "cmp_trim"):
+        print(f"{key} = {codes[key]}")
+    print(f"post_k = {POST_K}")
+
+    result, _ = run_lane(corner, header, netlist, workdir, codes)
+    print(f"bit_errors = {result.bit_errors}")
+    print(f"bits_checked = {result.bits_checked}")
+    print(f"eye_height_mv = {result.eye_height_mv:.2f}")
+    print(f"eye_width_ui = {result.eye_width_ui:.4f}")
+    print(f"energy_pj_per_bit = {result.energy_pj_per_bit:.4f}")
+    print(f"latency_bits = {result.latency_bits}")
+    print(f"vdrv_mv = {result.vdrv_mv:.1f}")
+    print(f"near_end_vppd = {result.near_end_vppd:.4f}")
+
+    from mimet import plots
+
+    t_first, t_last = result.checked_span
+    plots.eye_plot(result.waveform, UI, args.plot or workdir / "eye.png",
+                   title=f"far-end eye at {corner.name}, {result.bits_checked} bits, schematic",
+                   t_start=t_first, t_stop=t_last)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+import pytest
+
+from mimet import drv
+
+
+# de-emphasis
+
+def test_half_level_is_six_db():
+    assert drv.deemphasis_db([1.0], [0.5])[0] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_equal_levels_give_zero():
+    assert drv.deemphasis_db([0.45], [0.45])[0] == 0.0
+
+
+def test_deemphasis_sign():
+    # a repeated bit above the transition level is negative de-emphasis
+    assert drv.deemphasis_db([0.5], [1.0])[0] == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_deemphasis_rejects_dead_level():
+    with pytest.raises(drv.BenchError):
+        drv.deemphasis_db([0.45, 0.45], [0.3, 0.0])
+
+
+def test_large_step_found_first_or_last():
+    ramp = [0.0, 2.0, 2.5, 3.0, 3.5]
+    assert drv.largest_step(ramp) == pytest.approx(2.0)
+    assert drv.largest_step(ramp[::-1]) == pytest.approx(2.0)
+    tail = [0.0, 0.5, 1.0, 1.5, 3.2]
+    assert drv.largest_step(tail) == pytest.approx(1.7)
+    assert drv.largest_step(tail[::-1]) == pytest.approx(1.7)
+
+
+def test_step_needs_two_settings():
+    with pytest.raises(drv.BenchError):
+        drv.largest_step([1.0])
+
+
+# return loss
+
+def test_matched_port_has_no_reflection():
+    assert drv.return_loss_db(100.0) > 200
+
+
+def test_fifty_ohm_on_hundred_ohm_port():
+    assert drv.return_loss_db(50.0) == pytest.approx(9.542, abs=1e-3)
+    assert drv.return_loss_db(200.0) == pytest.approx(9.542, abs=1e-3)
+
+
+def test_shunt_reactance_on_matched_port():
+    # 100 ohm in parallel with -200j: |gamma| = 100 / sqrt(100^2 + 4 * 200^2)
+    z = 1 / (1 / 100 + 1 / -200j)
+    assert drv.return_loss_db(z) == pytest.approx(12.304, abs=1e-3)
+
+
+def test_port_termination_is_taken_out():
+    # 50 ohm behind the pads in parallel with the 100-ohm port reads 33.3 ohm for 1 A
+    assert drv.driver_impedance(100 / 3) == pytest.approx(50.0)
+    assert drv.return_loss_db(drv.driver_impedance(100 / 3)) == pytest.approx(9.542, abs=1e-3)
+    assert drv.driver_impedance(-100 / 3, port_i=-1.0) == pytest.approx(50.0)
+
+
+# legs
+
+def test_leg_ohms_on_ideal_legs():
+    # 0.45 V over 50 + 100 + 50 ohm gives 2.25 mA
+    data1 = {"vdrv": 0.45, "txp": 0.3375, "txn": 0.1125}
+    data0 = {"vdrv": 0.45, "txp": 0.1125, "txn": 0.3375}
+    legs = drv.leg_ohms(data1, data0)
+    for value in legs.values():
+        assert value == pytest.approx(50.0)
+
+
+def test_unequal_legs_land_on_their_names():
+    # pull-up 55 ohm, pull-down 45 ohm: 0.45 V over 200 ohm
+    current = 0.45 / 200
+    data1 = {"vdrv": 0.45, "txp": 0.45 - 55 * current, "txn": 45 * current}
+    data0 = {"vdrv": 0.45, "txp": 45 * current, "txn": 0.45 - 55 * current}
+    legs = drv.leg_ohms(data1, data0)
+    assert legs["pu_p"] == pytest.approx(55.0)
+    assert legs["pu_n"] == pytest.approx(55.0)
+    assert legs["pd_p"] == pytest.approx(45.0)
+    assert legs["pd_n"] == pytest.approx(45.0)
+
+
+def test_swapped_pads_raise():
+    data1 = {"vdrv": 0.45, "txp": 0.1125, "txn": 0.3375}
+    with pytest.raises(drv.BenchError):
+        drv.leg_ohms(data1, data1)
+
+
+# swing
+
+def square_wave(high, low, ui=drv.UI):
+    bits = [0] * drv.LEAD_BITS
+    for run in range(drv.RUNS):
+        bits += [1 - run % 2] * drv.RUN_BITS
+    time = np.arange(0, len(bits) * ui, 1e-12)
+    index = np.minimum((time / ui).astype(int), len(bits) - 1)
+    return time, np.where(np.array(bits)[index] == 1, high, low)
+
+
+def test_swing_from_settled_levels():
+    time, vd = square_wave(0.225, -0.2)
+    assert drv.settled_swing(time, vd) == pytest.approx(0.425, abs=1e-6)
+
+
+def test_swing_uses_the_last_runs():
+    time, vd = square_wave(0.225, -0.225)
+    vd = np.where(time < 700e-12, 2 * vd, vd)
+    assert drv.settled_swing(time, vd) == pytest.approx(0.45, abs=1e-6)
+
+
+def test_short_run_raises():
+    time, vd = square_wave(0.225, -0.225)
+    keep = time < time[-1] - 2 * drv.UI
+    with pytest.raises(drv.BenchError):
+        drv.settled_swing(time[keep], vd[keep])
+
+
+def test_missing_edge_raises():
+    time, vd = square_wave(0.225, -0.225)
+    vd = np.where(time > 1200e-12, 0.225, vd)
+    with pytest.raises(drv.BenchError):
+        drv.settled_swing(time, vd)
+
+
+# readers
+
+def test_missing_figure_raises():
+    with pytest.raises(drv.BenchError):
+        drv.read_figure("data1_txp_v = 0.3375\n", "data1_txn_v")
+
+
+def test_garbled_figure_raises():
+    with pytest.raises(drv.BenchError):
+        drv.read_figure("data1_txn_v = 0.11x25\n", "data1_txn_v")
+
+
+def test_figure_is_read():
+    assert drv.read_figure("data1_txn_v = 1.125e-01\n", "data1_txn_v") == pytest.approx(0.1125)
+
+
+def write_sweep(path, rows, header="frequency port_re port_im"):
+    path.write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def test_sweep_is_read(tmp_path):
+    path = tmp_path / "port1.txt"
+    write_sweep(path, [("1e8", "33.3", "-0.5"), ("2e8", "33.1", "-1.0")])
+    data = drv.read_sweep(path, ["port_re", "port_im"], 2)
+    assert data[1, 2] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("rows,header", [
+    ([("1e8", "33.3", "-0.5"), ("2e8", "3a.1", "-1.0")], "frequency port_re port_im"),
+    ([("1e8", "33.3", "-0.5"), ("2e8", "33.1")], "frequency port_re port_im"),
+    ([("1e8", "33.3", "-0.5")], "frequency port_re port_im"),
+    ([("2e8", "33.3", "-0.5"), ("1e8", "33.1", "-1.0")], "frequency port_re port_im"),
+    ([("1e8", "33.3", "-0.5"), ("2e8", "nan", "-1.0")], "frequency port_re port_im"),
+    ([("1e8", "33.3", "-0.5"), ("2e8", "33.1", "-1.0")], "frequency port_im port_re"),
+])
+def test_bad_sweep_raises(tmp_path, rows, header):
+    path = tmp_path / "port1.txt"
+    write_sweep(path, rows, header)
+    with pytest.raises(drv.BenchError):
+        drv.read_sweep(path, ["port_re", "port_im"], 2)
+
+
+def test_missing_sweep_raises(tmp_path):
+    with pytest.raises(drv.BenchError):
+        drv.read_sweep(tmp_path / "port0.txt", ["port_re", "port_im"], 2)
+
+
+def test_bad_figure_value_raises():
+    with pytest.raises(drv.BenchError):
+        drv.check_figures({"return_loss_db": float("nan")})
