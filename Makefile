@@ -28,9 +28,11 @@ signoff: $(VENV)/ok
 bench: $(VENV)/ok
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# channel loss and the typical-corner eye, both written by the scripts that measure them
 plots: $(VENV)/ok
 	python3 -m mimet.channel
-	python3 -m mimet.eyeplot --corner tt --out doc/img/eye_tt.png
+	signoff sim $(CONFIG) lane --corner tt
+	cp build/signoff/mimet.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)

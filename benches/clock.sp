@@ -11,12 +11,13 @@ vclk vdd_clk 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * 4 GHz phases and the 2 GHz pair, 15 ps edges through 50 ohm
+* complementary phases start complementary, so that the operating point is a clocked state
 vck0 ck0_s 0 pulse(0 {vdd} {tck0-7.5p} 15p 15p 110p 250p)
 vck90 ck90_s 0 pulse(0 {vdd} {tck0+55p} 15p 15p 110p 250p)
-vck180 ck180_s 0 pulse(0 {vdd} {tck0+117.5p} 15p 15p 110p 250p)
-vck270 ck270_s 0 pulse(0 {vdd} {tck0-70p} 15p 15p 110p 250p)
+vck180 ck180_s 0 pulse({vdd} 0 {tck0-7.5p} 15p 15p 110p 250p)
+vck270 ck270_s 0 pulse({vdd} 0 {tck0+55p} 15p 15p 110p 250p)
 vck2 ck2_s 0 pulse(0 {vdd} {tck0-7.5p} 15p 15p 235p 500p)
-vck2b ck2b_s 0 pulse(0 {vdd} {tck0+242.5p} 15p 15p 235p 500p)
+vck2b ck2b_s 0 pulse({vdd} 0 {tck0-7.5p} 15p 15p 235p 500p)
 rck_ck0 ck0_s ck0_i 50
 rck_ck90 ck90_s ck90_i 50
 rck_ck180 ck180_s ck180_i 50

@@ -1,6 +1,6 @@
 .subckt flop d ck ckb q vdd vss
 
-* master, open while ck is low
+* master, open while ck is low; slvt to pull the sampling aperture towards the edge
 Mmn d ckb x vss nmos_slvt l=20n nfin=2
 Mmp d ck x vdd pmos_slvt l=20n nfin=2
 Mxn xb x vss vss nmos_slvt l=20n nfin=2

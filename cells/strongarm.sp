@@ -23,19 +23,18 @@ Cw_xp xp vss {0.15f*cap_scale*wire_scale}
 Cw_xn xn vss {0.15f*cap_scale*wire_scale}
 
 * reset to vss
-Mrp p evb vss vss nmos_lvt l=20n nfin=8
-Mrq q evb vss vss nmos_lvt l=20n nfin=8
-Mrxp xp evb vss vss nmos_lvt l=20n nfin=1
-Mrxn xn evb vss vss nmos_lvt l=20n nfin=1
+Mrp p evb vss vss nmos_lvt l=20n nfin=24
+Mrq q evb vss vss nmos_lvt l=20n nfin=24
+Mrxp xp evb vss vss nmos_lvt l=20n nfin=2
+Mrxn xn evb vss vss nmos_lvt l=20n nfin=2
 
 * integration load, sets the trim step
-Cfp p vss {40f*cap_scale}
-Cfq q vss {40f*cap_scale}
+Cfp p vss {30f*cap_scale}
+Cfq q vss {30f*cap_scale}
 Cw_p p vss {0.15f*cap_scale*wire_scale}
 Cw_q q vss {0.15f*cap_scale*wire_scale}
 
-* offset trim: bit i puts 2^i unit cells, transmission gate and capacitor, on p when set,
-* on q when clear; an nmos switch alone opens at ss as p and q rise, so the trim fades
+* offset trim: bit i puts 2^i unit cells, switch and capacitor, on p when set, on q when clear
 Mti0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=1
 Mtp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1
 Mti1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=1
@@ -58,34 +57,20 @@ Cw_trimb4 trimb4 vss {0.15f*cap_scale*wire_scale}
 Cw_trimb5 trimb5 vss {0.15f*cap_scale*wire_scale}
 Cw_trimb6 trimb6 vss {0.15f*cap_scale*wire_scale}
 
-Msp0 p trim0 c0 vss nmos_slvt l=20n nfin=1 m=1
-Mpp0 p trimb0 c0 vdd pmos_slvt l=20n nfin=1 m=1
-Msq0 q trimb0 c0 vss nmos_slvt l=20n nfin=1 m=1
-Mpq0 q trim0 c0 vdd pmos_slvt l=20n nfin=1 m=1
-Msp1 p trim1 c1 vss nmos_slvt l=20n nfin=1 m=2
-Mpp1 p trimb1 c1 vdd pmos_slvt l=20n nfin=1 m=2
-Msq1 q trimb1 c1 vss nmos_slvt l=20n nfin=1 m=2
-Mpq1 q trim1 c1 vdd pmos_slvt l=20n nfin=1 m=2
-Msp2 p trim2 c2 vss nmos_slvt l=20n nfin=1 m=4
-Mpp2 p trimb2 c2 vdd pmos_slvt l=20n nfin=1 m=4
-Msq2 q trimb2 c2 vss nmos_slvt l=20n nfin=1 m=4
-Mpq2 q trim2 c2 vdd pmos_slvt l=20n nfin=1 m=4
-Msp3 p trim3 c3 vss nmos_slvt l=20n nfin=1 m=8
-Mpp3 p trimb3 c3 vdd pmos_slvt l=20n nfin=1 m=8
-Msq3 q trimb3 c3 vss nmos_slvt l=20n nfin=1 m=8
-Mpq3 q trim3 c3 vdd pmos_slvt l=20n nfin=1 m=8
-Msp4 p trim4 c4 vss nmos_slvt l=20n nfin=1 m=16
-Mpp4 p trimb4 c4 vdd pmos_slvt l=20n nfin=1 m=16
-Msq4 q trimb4 c4 vss nmos_slvt l=20n nfin=1 m=16
-Mpq4 q trim4 c4 vdd pmos_slvt l=20n nfin=1 m=16
-Msp5 p trim5 c5 vss nmos_slvt l=20n nfin=1 m=32
-Mpp5 p trimb5 c5 vdd pmos_slvt l=20n nfin=1 m=32
-Msq5 q trimb5 c5 vss nmos_slvt l=20n nfin=1 m=32
-Mpq5 q trim5 c5 vdd pmos_slvt l=20n nfin=1 m=32
-Msp6 p trim6 c6 vss nmos_slvt l=20n nfin=1 m=64
-Mpp6 p trimb6 c6 vdd pmos_slvt l=20n nfin=1 m=64
-Msq6 q trimb6 c6 vss nmos_slvt l=20n nfin=1 m=64
-Mpq6 q trim6 c6 vdd pmos_slvt l=20n nfin=1 m=64
+Msp0 p trim0 c0 vss nmos_lvt l=20n nfin=1 m=1
+Msq0 q trimb0 c0 vss nmos_lvt l=20n nfin=1 m=1
+Msp1 p trim1 c1 vss nmos_lvt l=20n nfin=1 m=2
+Msq1 q trimb1 c1 vss nmos_lvt l=20n nfin=1 m=2
+Msp2 p trim2 c2 vss nmos_lvt l=20n nfin=1 m=4
+Msq2 q trimb2 c2 vss nmos_lvt l=20n nfin=1 m=4
+Msp3 p trim3 c3 vss nmos_lvt l=20n nfin=1 m=8
+Msq3 q trimb3 c3 vss nmos_lvt l=20n nfin=1 m=8
+Msp4 p trim4 c4 vss nmos_lvt l=20n nfin=1 m=16
+Msq4 q trimb4 c4 vss nmos_lvt l=20n nfin=1 m=16
+Msp5 p trim5 c5 vss nmos_lvt l=20n nfin=1 m=32
+Msq5 q trimb5 c5 vss nmos_lvt l=20n nfin=1 m=32
+Msp6 p trim6 c6 vss nmos_lvt l=20n nfin=1 m=64
+Msq6 q trimb6 c6 vss nmos_lvt l=20n nfin=1 m=64
 
 * each cap is its binary weight less the wire load, so the weights stay binary
 Ct0 c0 vss {(1*0.35f-0.15f*wire_scale)*cap_scale}

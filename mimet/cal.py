@@ -23,10 +23,10 @@ LEVEL_OHM = 1000.0
 VREF = 0.45
 EDGE = 15e-12
 
-# one strobe a deck, started from the operating point; the comparator resolves a 10 mV
-# input about 170 ps after the edge at ss, and a decision still open at T_READ fails
+# one strobe a deck, started from the operating point; at ss the comparator resolves
+# 0.06 mV about 250 ps after the edge, and a decision still open at T_READ fails
 T_STROBE = 10e-12
-T_READ = 280e-12
+T_READ = 330e-12
 TIME_STEP = 1e-12
 
 

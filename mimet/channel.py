@@ -508,6 +508,29 @@ def draw(freq, line, ladder, path):
     plt.close(figure)
 
 
+def same_netlist(committed, fresh, tolerance=2e-5):
+    """Equal line by line, with numbers allowed to differ in their last written digit."""
+    if committed is None:
+        return False
+    old_lines, new_lines = committed.splitlines(), fresh.splitlines()
+    if len(old_lines) != len(new_lines):
+        return False
+    for old_line, new_line in zip(old_lines, new_lines):
+        old_words, new_words = old_line.split(), new_line.split()
+        if len(old_words) != len(new_words):
+            return False
+        for old, new in zip(old_words, new_words):
+            if old == new:
+                continue
+            try:
+                a, b = float(old), float(new)
+            except ValueError:
+                return False
+            if abs(a - b) > tolerance * max(abs(a), abs(b)):
+                return False
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mimet.channel")
     parser.add_argument("--check", action="store_true", help="check the committed netlist against a fresh generation, rewrite nothing")
@@ -523,7 +546,8 @@ def main(argv=None):
     print(f"sections = {SECTIONS}")
     print(f"nodes = {len(netlist_nodes(text))}")
 
-    checks = {"netlist_current": (committed == text, f"{NETLIST.name} equals a fresh generation")}
+    checks = {"netlist_current": (same_netlist(committed, text),
+                                  f"{NETLIST.name} equals a fresh generation")}
     results = None
     if committed is None:
         checks["ngspice"] = (False, f"no {NETLIST.name} to simulate")

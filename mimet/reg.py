@@ -18,7 +18,8 @@ UI = 1.0 / BITRATE
 EDGE = 15e-12
 SOURCE_OHM = 50.0
 LEVEL_OHM = 1000.0
-TIME_STEP = 1e-12
+# with a 1 ps ceiling the tt transient stalled past 40 CPU minutes; at 2 ps it ends in 5
+TIME_STEP = 2e-12
 VREF = 0.45
 POST_LEGS = 14
 CODE_BITS = 7

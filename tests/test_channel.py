@@ -95,3 +95,14 @@ def test_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
 def test_simulation_error_on_bad_deck(tmp_path):
     with pytest.raises(channel.SimulationError):
         channel.ngspice("bad deck\nX1 a b nosuchcell\n.end\n", ["out.txt"], tmp_path)
+
+
+def test_same_netlist_allows_last_digit_only():
+    from mimet.channel import same_netlist
+    base = "R1 a b 1234.56\nC1 a 0 3.88419e-14\n"
+    assert same_netlist(base, base)
+    assert same_netlist(base, base.replace("1234.56", "1234.57"))
+    assert not same_netlist(base, base.replace("1234.56", "1334.56"))
+    assert not same_netlist(base, base.replace("R1 a b", "R1 a c"))
+    assert not same_netlist(base, base + "C2 b 0 1e-15\n")
+    assert not same_netlist(None, base)

@@ -239,7 +239,7 @@ def test_deck_contents(tmp_path):
     text = deck.read_text()
     assert f".include {reg.DRIVER}" in text
     assert "xreg vref idle vdrv vdd 0 regulator" in text
-    assert ".tran 1.000e-12" in text and "echo mimet_done" in text
+    assert ".tran 2.000e-12" in text and "echo mimet_done" in text
     assert "vpu0 pu0_src 0 0.7" in text and "vpu1 pu1_src 0 0" in text
     assert "vpd1 pd1_src 0 0.7" in text and "vpd2 pd2_src 0 0" in text
     assert all(f"vpost{leg} post{leg}_src 0 0.7" in text for leg in range(14))

@@ -15,7 +15,30 @@ Every block of the data path is transistors in ngspice. The lane bench carries P
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, with no layout. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate.
+
+| Figure | Specification | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | not run | RUN_FF_PRBS | `lane` |
+| far-end eye height | at least 80 mV at ss | 191 mV | not run | RUN_FF_EYE | `lane` |
+| far-end eye width | at least 0.55 UI at ss | 0.84 UI | not run | RUN_FF_WIDTH | `lane` |
+| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.205 pJ/bit | | | `lane` |
+| eye height, every wire load doubled | at least 80 mV at ss | 177 mV | not run | RUN_FF_EYE2 | `lane` |
+| leg after trim, lowest and highest | 45 to 55 ohm | 49.80, 49.87 | not run | 49.19, 49.38 | `drv` |
+| differential return loss to 8 GHz | at least 8 dB | 10.16 dB | not run | 10.13 dB | `drv` |
+| de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.37 dB, 0.82 dB | not run | 0 to 7.34 dB, 0.82 dB | `drv` |
+| launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.452 Vppd | not run | 0.461 Vppd | `drv` |
+| VDRV settling after idle exit at k=14 | within 2% in 10 ns | 0 ns (never leaves the band) | not run | RUN_FF_SETTLE | `reg` |
+| arrival window of d after ck2 rises | 0 to 250 ps (datasheet) | -7.5 to 257.5 ps | -7.5 to 257.5 ps | -5 to 257.5 ps | `retimer` |
+
+"Not run" at ss: the trim search stops there on the rule that the straight and swapped halves of a leg search may differ by at most 8 codes (they end 14 apart), so every bench that needs codes stops before its deck. This stands first in the pending list, with its cause in the design notes. The tt figures of `lane` are from `make lane`; the other figures are from the benches named, run by `signoff sim signoff/mimet.toml BENCH --corner CORNER`.
+
+The far-end eye at tt, from the lane run above, and the channel's loss and crosstalk:
+
+![far-end eye at tt](doc/img/eye_tt.png)
+
+![channel loss and crosstalk](doc/img/channel_loss.png)
+
 
 ## Use
 
@@ -26,7 +49,7 @@ make lane
 make test
 ```
 
-Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about LANE_MINUTES minutes. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `make channel` regenerates the channel netlist and its loss plot.
+Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 17 minutes on one core, most of it the transient of about 2500 transistors and the channel, and 5 minutes of it the trim search. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `make channel` regenerates the channel netlist and its loss plot.
 
 The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11, GNU make, and `signoff`, the sign-off command of this design flow. `signoff run signoff/mimet.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason for each entry.
 

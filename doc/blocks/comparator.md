@@ -23,13 +23,13 @@ With `en` low the tail is off, every internal node is held at vss, and the latch
 | Min1, Min2 | pmos_slvt, 24 fins | input pair |
 | Mlp, Mlq | pmos_lvt, 2 fins | cross-coupled PMOS |
 | Mnp, Mnq | nmos_lvt, 2 fins | cross-coupled NMOS |
-| Mrp, Mrq | nmos_lvt, 8 fins | reset of p and q |
-| Cfp, Cfq | 40 fF·cap_scale | integration load, sets the trim step |
-| Msp*, Mpp*, Msq*, Mpq*, Ct* | nmos_slvt and pmos_slvt unit gates, 0.35 fF units | offset trim |
+| Mrp, Mrq | nmos_lvt, 24 fins | reset of p and q, complete within 0.25 ns |
+| Cfp, Cfq | 30 fF·cap_scale | integration load, sets the trim step |
+| Msp*, Msq*, Ct* | nmos_lvt unit switches, 0.35 fF units | offset trim |
 
 ## Offset trim
 
-Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and onto q when clear. Extra capacitance on p slows the inp side, so a higher code moves the decision towards 1. The total trim capacitance on the two nodes is constant, so the code changes only the imbalance. Each bit is built from 2^i unit cells, each a transmission gate of one nmos_slvt and one pmos_slvt fin (`m=2^i`), and each capacitor is its share less the 0.15 fF wire load of its net. The parasitics of the gates and the wire load then scale with the bit, and the trim stays monotonic. The gate keeps the capacitor connected while p and q rise, which an NMOS switch alone does not do at ss. The step is set by the ratio of one unit to the capacitance of p or q, about 80 fF, and grows towards the ends of the range because the capacitance ratio grows faster than the code.
+Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and onto q when clear. Extra capacitance on p slows the inp side, so a higher code moves the decision towards 1. The total trim capacitance on the two nodes is constant, so the code changes only the imbalance. Each bit is built from 2^i unit cells of one nmos_lvt switch fin (`m=2^i`), and each capacitor is its share less the 0.15 fF wire load of its net. The switch parasitics and the wire load then scale with the bit, and the trim stays monotonic. The step is set by the ratio of one unit to the capacitance of p or q, about 70 fF, and grows towards the ends of the range because the capacitance ratio grows faster than the code.
 
 ## Results
 
@@ -37,13 +37,13 @@ Bench `comparator` places six comparators beside each other, each with a 50-ohm 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| offset_mv (code 64) | TT_OFFSET | SS_OFFSET | FF_OFFSET |
-| trim_step_mv (codes 48 to 80) | TT_STEP | SS_STEP | FF_STEP |
-| trip_code0_mv | TT_C0 | SS_C0 | FF_C0 |
-| trip_code127_mv | TT_C127 | SS_C127 | FF_C127 |
-| decision_ps | TT_DEC | SS_DEC | FF_DEC |
-| kickback_mv | TT_KICK | SS_KICK | FF_KICK |
+| offset_mv (code 64) | -1.50 | -1.53 | -2.28 |
+| trim_step_mv (codes 48 to 80) | 1.71 | 1.78 | 1.75 |
+| trip_code0_mv | +98.9 | +103.5 | +101.3 |
+| trip_code127_mv | -137.3 | -141.5 | -144.1 |
+| decision_ps | 171 | 250 | 128 |
+| kickback_mv | -0.09 | -0.06 | -0.19 |
 
-The range is narrower on the positive side because the 50-ohm input is raised towards 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
+The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 
-The trim step is held near 1.5 mV rather than 2 mV. The pull-up and pull-down legs step by about 0.25 ohm a code, which moves the tap by only 0.27 mV, so the rule that straight and swapped searches stay within 8 codes allows a residual comparator offset of about 1.1 mV. The trim resolves half a step at best, and a 2 mV step left halves 7 to 8 codes apart at tt. The cost is the range, which no longer reaches 128 mV on the positive side. Mismatch was not run on this bench.
+The trim step is held near 1.7 mV rather than 2 mV. Near the tt codes a leg code moves the tap by about 0.3 mV, so the rule that straight and swapped searches stay within 8 codes allows a residual comparator offset of about 1.2 mV, and the trim leaves at most about half a step. The cost is the positive end of the range, which reaches about +100 mV with the 50-ohm input alone moving. At ss a leg code moves the tap by only 0.11 mV and the rule is not met (see the note on the halves spread). Mismatch was not run on this bench.

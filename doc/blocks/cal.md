@@ -14,7 +14,7 @@ Every deck includes the signoff header and netlist and `cells/replica.sp`. VDRV 
 
 Each search is a successive approximation over 7 bits. It ends on the last code that decided low, and the trip code is the next one. The second half of each pair searches a 32-code window centred on the first, which finds every pair up to 15 codes apart. A search that ends at an end of the range or of its window fails, as do halves more than 8 codes apart. Both trip codes lie just past zero, so zero lies half a step below their mean and the code used is `(straight + swapped) // 2`. For the offset trim the two halves see +0.9 mV and -0.9 mV, so the same rule picks the code nearest zero offset. At each code the polarity is chosen so that a decision of 1 means the leg is stronger than its reference (or, for the trim, that the comparator leans to 1).
 
-One decision is one deck: an operating point and a transient of 285 ps with a 1 ps step, in which `cal_clk` rises once at 10 ps. `cal_out`, xp and xn are read at 280 ps. The comparator must have resolved (one output above vdd/2, the other below vdd/10) and `cal_out` must agree with it, or the search stops with an error. Each deck writes its operating point, which the next deck uses as `.nodeset`. The legs are then measured in the same chain at the final codes, from the current in the 50-ohm resistor next to the leg, with VDRV/4 across the leg.
+One decision is one deck: an operating point and a transient of 335 ps with a 1 ps step, in which `cal_clk` rises once at 10 ps. `cal_out`, xp and xn are read at 330 ps, 80 ps after the slowest decision seen in the comparator bench (250 ps at ss with under 0.07 mV of input). The comparator must have resolved (one output above vdd/2, the other below vdd/10) and `cal_out` must agree with it, or the search stops with an error. Each deck writes its operating point, which the next deck uses as `.nodeset`. The legs are then measured in the same chain at the final codes, from the current in the 50-ohm resistor next to the leg, with VDRV/4 across the leg.
 
 `trace.txt` in the work folder lists every decision with its setting and the comparator input difference.
 
@@ -34,16 +34,18 @@ Results, `PATH=/work/venv/bin:$PATH signoff sim signoff/mimet.toml cal --corner 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trim_straight / trim_swapped / cmp_trim | 62 / 63 / 62 | SS_TRIM | FF_TRIM |
-| pu_straight / pu_swapped / pu_code | 46 / 41 / 43 | SS_PU | FF_PU |
-| pd_straight / pd_swapped / pd_code | 44 / 50 / 47 | SS_PD | FF_PD |
-| pu_ohm | 49.85 | SS_PUOHM | FF_PUOHM |
-| pd_ohm | 49.76 | SS_PDOHM | FF_PDOHM |
-| pu_leg_mv / pd_leg_mv | 107.8 / 107.7 | SS_LEG | FF_LEG |
-| vdrv_mv | 449.0 | SS_VDRV | FF_VDRV |
-| decisions | 36 | 36 | 36 |
-| CPU time of the bench (s) | 357 | SS_CPU | FF_CPU |
+| trim_straight / trim_swapped / cmp_trim | 62 / 63 / 62 | 63 / 64 / 63 | 61 / 62 / 61 |
+| pu_straight / pu_swapped / pu_code | 45 / 41 / 43 | 97 / 111 / failed | 18 / 17 / 17 |
+| pd_straight / pd_swapped / pd_code | 45 / 49 / 47 | not run | 17 / 19 / 18 |
+| pu_ohm | 49.85 | | 49.52 |
+| pd_ohm | 49.76 | | 49.21 |
+| pu_leg_mv / pd_leg_mv | 107.8 / 107.7 |  | 118.7 / 118.1 |
+| vdrv_mv | 449.0 |  | 455.1 |
+| decisions | 36 | 24 (stopped) | 36 |
+| CPU time of the bench (s) | 356 | 254 (stopped) | 291 |
 
-At tt the comparator, trimmed to code 62, tripped at an input between +0.70 and +0.94 mV in the straight pull-up search and between +0.50 and +0.86 mV in the swapped one. The error common to both orders, which includes kickback, therefore lies between -0.08 and +0.22 mV at the tap, under one code.
+At tt the comparator, trimmed to code 62, tripped at an input between +0.37 and +0.70 mV in the straight pull-up search and between +0.49 and +0.86 mV in the swapped one. The error common to both orders, which includes kickback, therefore lies between -0.24 and +0.11 mV at the tap, under one code (0.30 mV). In the pull-down searches it lies between -0.17 and +0.12 mV.
 
-The search takes about 6 CPU minutes a corner, well over the one to two minutes planned. Nearly all of it is the 36 transients, about 300 steps each over roughly 900 BSIM-CMG devices, at 1 ps steps. No mismatch run has been made.
+The ss and ff runs read the comparator at 280 ps, before the read was moved to 330 ps, and every decision in them had resolved by then. At ss the bench fails: the pull-up halves are 14 codes apart, because a code moves the tap by only 0.11 mV near code 100 (see the note on the halves spread). The pull-down search was not reached there.
+
+The search takes 4 to 7 CPU minutes a corner on this shared machine, well over the one to two minutes planned. Nearly all of it is the 36 transients, about 300 steps each over roughly 900 BSIM-CMG devices, at 1 ps steps. No mismatch run has been made.

@@ -17,7 +17,7 @@ The mux turns the four 4 Gb/s streams s[3:0] into the 16 Gb/s main and post sign
 
 ## Flop
 
-The flop is a static master-slave flip-flop with transmission gates, triggered on the rising edge of ck. ckb is the opposite 4 GHz phase, so the flop has no local clock inverter and its clock edges are those of the buffer. Clocked keepers hold the master while ck is high and the slave while ck is low. The master gate and its inverter are slvt with two fins, which sets the sampling aperture about 8 ps before the ck edge at ss; the rest is lvt. The output inverter has three fins for two select inputs and one inverter.
+The flop is a static master-slave flip-flop with transmission gates, triggered on the rising edge of ck. ckb is the opposite 4 GHz phase, so the flop has no local clock inverter and its clock edges are those of the buffer. Clocked keepers hold the master while ck is high and the slave while ck is low. The master gate and its inverter are slvt with two fins, which puts the sampling aperture about 7 ps before the ck edge at ss; the rest is lvt. The output inverter has three fins for two select inputs and one inverter.
 
 ## Select
 
@@ -36,13 +36,13 @@ With the four phases held low in idle no window is open, and all four outputs si
 
 ## Results
 
-Figures are from `benches/mux.sp`, over 128 bits (PRBS7) after a lead-in of 8 bits. Delays are measured at vdd/2 from the phase that opens the window, at the mux pins, to the output, averaged over every output edge. Spread is the range of these delays over all edges, and skew is the largest difference between dm and dmb (or dp and dpb) crossings of one bit. Power is the mean current of the mux supply over 31 periods times vdd, including the charge of the predriver inputs.
+Figures are from `benches/mux.sp`, over 128 bits (PRBS7) after a lead-in of 8 bits. Delays are measured at vdd/2 from the phase that opens the window, at the mux pins, to the output, averaged over every output edge. Spread is the range of these delays over all edges, and skew is the largest difference between dm and dmb (or dp and dpb) crossings of one bit. Power is the mean current of the mux supply over 30 periods times vdd, including the charge of the predriver inputs.
 
 | Corner | Main errors | Post errors | dp runts | clk to dm (ps) | dm rise / fall (ps) | dm spread (ps) | dm/dmb skew (ps) | dp/dpb skew (ps) | Flop clk to q (ps) | Power (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0 | 0 | 0 | 31.6 | 31.7 / 31.4 | 0.8 | 0.8 | 0.6 | 11.0 | 144 |
 | ss | 0 | 0 | 0 | 42.4 | 43.2 / 41.7 | 3.3 | 2.3 | 2.0 | 14.7 | 123 |
-| ff | FF_ROW |
+| ff | 0 | 0 | 0 | 25.2 | 25.0 / 25.3 | 0.9 | 0.6 | 0.7 | 9.0 | 172 |
 
 The 20-80% output transition is about 14 ps (rise) and 12.5 ps (fall) at tt, and 21 and 18 ps at ss.
 
@@ -54,9 +54,9 @@ The bench moves the stream edges by -20, 0 and +20 ps against the phases at each
 |---|---|---|---|
 | tt | 11.2 | 11.2 | 0 |
 | ss | 13.5 | 8.9 | 0 |
-| ff | FF_SWEEP |
+| ff | 9.7 | 12.7 | 0 |
 
-The phases of the bench are placed from the buffer delay at tt (11 ps) and are not moved at the other corners, so the buffer's own drift (13.3 ps at ss, 9.5 ps at ff) adds to the shift. Shorter runs of the same deck over 56 bits, outside the bench, found the edges of the passing range. At ss the streams may move from -32 to +26 ps (failing at -34 and +27), and at ff from below -34 to +24 ps (failing at -38 and +26). The range is about 3 ps late of centre, because the flop aperture lies a few picoseconds before its clock edge.
+The phases of the bench are placed from the buffer delay at tt (11 ps) and are not moved at the other corners, so the buffer's own drift (13.3 ps at ss, 9.5 ps at ff) adds to the shift. Shorter runs of the same deck over 56 bits, outside the bench, found the edges of the passing range. At ss the streams may move from -32 to +26 ps (failing at -34 and +27), and at ff from -34 to +24 ps (failing at -38 and +26). The nominal stream edge therefore sits 3 to 6 ps later than the centre of the passing range, because the flop aperture lies a few picoseconds before its clock edge.
 
 ## Testbench
 

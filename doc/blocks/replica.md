@@ -26,10 +26,10 @@ Subcircuit lines: `replica vdrv rcal cal_en cal_sel0 cal_sel1 cal_sel2 pu0 .. pu
 | Rhi, Rlo | 8 ohm·res_scale | dhi and dlo, 0.9 mV apart, for the offset trim |
 | Cdiv, Cdhi, Cdlo | 2 pF·cap_scale each | hold the divider taps against kickback |
 
-The switches that open the chain sit on both sides of the tap (`Mtop`, and `Mbotr` or `Mbotd`), so both carry the chain current at about VDRV/2 and match. Each is an nmos_slvt of 1600 fins, about 4 ohm at tt. Their remaining difference comes from the 9 mV that each drops, which lowers the gate drive of the upper one, and is below 0.2 ohm. The divider switches sit on both sides of its taps in the same way. The leg gates themselves turn the legs off, `gu` being the complement of `cal_en` and `gd` being `cal_en` and `cal_sel0`, so with `cal_en` low no current flows from VDRV.
+The switches that open the chain sit on both sides of the tap (`Mtop`, and `Mbotr` or `Mbotd`), so both carry the chain current at about VDRV/2 and match. Each is an nmos_slvt of 1600 fins, about 4 ohm at tt. Their remaining difference comes from the 9 mV that each drops, which lowers the gate drive of the upper one, and is estimated below 0.2 ohm. The divider switches sit on both sides of its taps in the same way. The leg gates themselves turn the legs off, `gu` being the complement of `cal_en` and `gd` being `cal_en` and `cal_sel0`, so with `cal_en` low no current flows from VDRV.
 
 The comparator inputs are connected through transmission gates of equal size, four on each input, so each input carries the same load in every setting. With `cal_sel2` high both inputs are on the divider, dhi on one and dlo on the other. The 0.9 mV between them is about half a trim step, and `cal_sel1` swaps them, so the two offset searches bracket zero offset and their average is the nearest code.
 
 ## Kickback
 
-At the rising clock edge the tail node jumps and the input pair couples about 25 mV into the comparator input nodes behind the transmission gates. Those nodes recover through the gates within a few picoseconds into the tap and the divider. The divider alone would be a 2 kohm source, so each of its taps and the tap of the chain carries 2 pF. The kickback then moves the tap by under 0.2 mV and the divider by less, and the error it leaves in the average of the straight and swapped searches is one code or less. The `cal` bench records the codes at which `cal_out` flips for both legs and both input orders on the joined chain, so the error is in its figures.
+At the rising clock edge the tail node jumps and the input pair couples some tens of millivolts into the comparator input nodes behind the transmission gates. Those nodes recover through the gates within a few picoseconds, into the tap and the divider. The divider alone would be a 2 kohm source, so each of its taps and the tap of the chain carries 2 pF, and both inputs then see a stiff source at the decision. Chopping does not remove what remains, so it is measured twice: the `comparator` bench prints it as `kickback_mv` with a 50-ohm source against the divider, and the `cal` bench records the codes at which `cal_out` flips for both legs and both input orders on the joined chain, from which the error common to both orders follows (see the trim search note).

@@ -37,25 +37,27 @@ The swing pattern is two lead-in zeros and then four runs of eight equal bits at
 
 ## Results
 
-The figures below were printed with codes forced by `--codes` (tt 43 46, ss 108 107, ff 16 16, the codes nearest 50 ohm from the slice bench) and headers of the three corners, outside signoff. They are not sign-off results, because the trim search did not yet pass when they were run.
+The tt and ff columns were printed by `signoff sim signoff/mimet.toml drv --corner tt` (and ff) with the codes found by the trim search. At ss the trim search failed (see `drv_trim_search.md`), so the ss column comes from a run outside signoff with the ss header and codes forced to 108 and 107 (the codes nearest 50 ohm from the slice bench), on the cells as they stood about 50 minutes earlier. It is not a sign-off result.
 
-| Figure | tt | ss | ff |
+| Figure | tt | ss (forced codes) | ff |
 |---|---|---|---|
-| leg_min_ohm | 49.87 | 49.99 | 49.95 |
-| leg_max_ohm | 50.05 | 50.09 | 49.99 |
-| leg_pd_error_ohm | 0.05 | 0.09 | -0.01 |
+| pu_code, pd_code | 43, 47 | 108, 107 | 17, 18 |
+| leg_min_ohm | 49.80 | 49.99 | 49.19 |
+| leg_max_ohm | 49.87 | 50.09 | 49.38 |
+| leg_pd_error_ohm | -0.20 | 0.09 | -0.81 |
 | vdrv_v | 0.451 | 0.447 | 0.458 |
-| return_loss_db (at 8 GHz) | 10.13 | 10.11 | 10.06 |
+| return_loss_db (at 8 GHz) | 10.16 | 10.11 | 10.13 |
+| return_loss_db, wire_scale 2 | 9.73 | not run | 9.68 |
 | deemph_min_db | 0.000 | 0.000 | 0.000 |
 | deemph_k12_db | 5.81 | 5.87 | 5.78 |
 | deemph_max_db | 7.37 | 7.44 | 7.34 |
 | deemph_step_db (k = 13 to 14) | 0.82 | 0.82 | 0.82 |
-| swing_vppd | 0.452 | 0.447 | 0.458 |
+| swing_vppd | 0.452 | 0.447 | 0.461 |
 
-The return loss is lowest at 8 GHz at every corner and is the same in both data states within 0.001 dB. At 100 MHz the impedance behind the pads is about 104 ohm at tt, because the small-signal resistance of a leg lies above its large-signal value of 50 ohm.
+The return loss is lowest at 8 GHz at every corner and is the same in both data states within 0.001 dB. At 100 MHz the impedance behind the pads is about 104 ohm at tt, because the small-signal resistance of a leg lies above its large-signal value of 50 ohm. With every wire load doubled the return loss falls by about 0.45 dB. The swing at ff is 1.9% above tt.
 
 ## Running
 
-Run with `signoff sim signoff/mimet.toml drv --corner tt` (and ss, ff). signoff also runs the corner with every wire load doubled for the return-loss row. The driver decks take about 2 to 3 minutes a corner, and the trim search comes on top of that.
+Run with `signoff sim signoff/mimet.toml drv --corner tt` (and ss, ff). signoff also runs the corner with every wire load doubled for the return-loss row, in parallel. A corner takes about 11.5 minutes of wall time and 22 minutes of CPU time for both runs. Of one run, the trim search takes about 6 to 7 minutes, the static deck 3 minutes, the ac deck 20 s and the transient 75 s.
 
 The option `--codes PU PD` skips the trim search and uses the given codes. It is meant for development only, prints a warning, and is never used by the signoff entry.
