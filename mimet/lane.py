@@ -1,14 +1,14 @@
 """Whole-lane bench: PRBS7 through the transistor slice, pads and the coupled channel."""
 
 import argparse
-import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from mimet import measure, prbs, spice
+from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["retimer8to4", "mux4to1", "sst_driver", "replica", "tx_slice"]
@@ -46,30 +46,6 @@ POST_K = 8
 # aggressor launch relative to the victim's first bit at the bench, in UI; fixed until
 # the model sweeps it, chosen so aggressor edges reach the far end near the victim's eye centre
 AGGRESSOR_OFFSET_UI = 0.5
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    params: dict = field(default_factory=dict)
-
-    @classmethod
-    def from_env(cls):
-        try:
-            name = os.environ["SIGNOFF_CORNER"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            raise SystemExit(f"lane: {missing.args[0]} is not set; run under signoff")
-        params = {}
-        for key in ("res_scale", "cap_scale", "wire_scale", "vref_scale", "rcal_scale"):
-            value = os.environ.get("SIGNOFF_" + key.upper())
-            if value is None:
-                raise SystemExit(f"lane: SIGNOFF_{key.upper()} is not set")
-            params[key] = float(value)
-        return cls(name, vdd, temp, params)
 
 
 def pwl_bits(bits, t_first, period, low, high, edge=EDGE):
@@ -171,7 +147,7 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
         static_level(name, name, 0, vdd, lines)
     lines.append(f"vref vref_src 0 {0.45 * corner.params['vref_scale']:.6g}")
     lines.append("rvref vref_src vref 1k")
-    lines.append(f"rcal rcal 0 {{50*rcal_scale}}")
+    lines.append("rcal rcal 0 {50*rcal_scale}")
 
     pins = " ".join(f"d{i}" for i in range(8))
     pins += " ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270"
@@ -270,13 +246,8 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="write the far-end eye PNG here")
     args = parser.parse_args(argv)
 
-    corner = Corner.from_env()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and workdir):
-        raise SystemExit("lane: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    workdir = Path(workdir)
+    corner = Corner.from_env("lane")
+    header, netlist, workdir = signoff_files("lane")
 
     from mimet import cal
 

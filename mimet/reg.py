@@ -1,14 +1,14 @@
 """Regulator and driver bench: idle exit at full de-emphasis into seven equal bits and PRBS7."""
 
 import argparse
-import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from mimet import prbs, spice
+from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
 DRIVER = ROOT / "cells" / "sst_driver.sp"
@@ -38,7 +38,6 @@ SETTLE_BAND = 0.02
 SETTLE_HOLD = 1e-9
 
 COLUMNS = ["v(vdrv)", "vsense#branch"]
-CORNER_KEYS = ("res_scale", "cap_scale", "wire_scale", "vref_scale", "rcal_scale")
 
 
 class SettleError(ValueError):
@@ -131,25 +130,6 @@ def peak_ui_mean(t, i, t_first, bits):
 
 
 # stimulus and deck
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    params: dict = field(default_factory=dict)
-
-    @classmethod
-    def from_env(cls):
-        try:
-            name = os.environ["SIGNOFF_CORNER"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            temp = float(os.environ["SIGNOFF_TEMP"])
-            params = {key: float(os.environ["SIGNOFF_" + key.upper()]) for key in CORNER_KEYS}
-        except KeyError as missing:
-            raise SystemExit(f"reg: {missing.args[0]} is not set; run under signoff")
-        return cls(name, vdd, temp, params)
-
 
 @dataclass
 class Stimulus:
@@ -294,13 +274,8 @@ def main(argv=None):
                              "for bench development only")
     args = parser.parse_args(argv)
 
-    corner = Corner.from_env()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and workdir):
-        raise SystemExit("reg: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    workdir = Path(workdir)
+    corner = Corner.from_env("reg")
+    header, netlist, workdir = signoff_files("reg")
 
     if args.codes:
         pu, pd = args.codes

@@ -1,12 +1,12 @@
-import shutil
 from pathlib import Path
 
 import pytest
 
 from mimet import lane
+from mimet.corner import Corner
 
 CASES = Path(__file__).parent / "cases"
-TYPICAL = lane.Corner("tt", 0.7, 25.0, {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0,
+TYPICAL = Corner("tt", 0.7, 25.0, {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0,
                                         "vref_scale": 1.0, "rcal_scale": 1.0})
 CODES = {"pu_code": 64, "pd_code": 64, "cmp_trim": 64}
 
@@ -42,3 +42,18 @@ def test_swapped_streams_are_counted_as_errors(tmp_path):
     planted.write_text(text)
     result, _ = run_behavioural(tmp_path, planted)
     assert result.bit_errors > 10
+
+
+def test_corner_from_signoff_environment(monkeypatch):
+    values = {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "105",
+              "SIGNOFF_RES_SCALE": "1.15", "SIGNOFF_CAP_SCALE": "1.1", "SIGNOFF_WIRE_SCALE": "2",
+              "SIGNOFF_VREF_SCALE": "0.99", "SIGNOFF_RCAL_SCALE": "1.01"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    corner = Corner.from_env("lane")
+    assert (corner.name, corner.vdd, corner.temp) == ("ss", 0.665, 105.0)
+    assert corner.params["wire_scale"] == 2.0 and corner.params["vref_scale"] == 0.99
+
+    monkeypatch.delenv("SIGNOFF_RCAL_SCALE")
+    with pytest.raises(SystemExit, match="SIGNOFF_RCAL_SCALE"):
+        Corner.from_env("lane")

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from mimet import reg, spice
+from mimet.corner import PARAMETERS
 
 FINAL = 0.45
 BAND = 0.02 * FINAL
@@ -232,7 +233,7 @@ def test_pwl_holds_first_level_and_steps_on_grid():
 
 
 def test_deck_contents(tmp_path):
-    corner = reg.Corner("tt", 0.7, 25.0, {key: 1.0 for key in reg.CORNER_KEYS})
+    corner = reg.Corner("tt", 0.7, 25.0, {key: 1.0 for key in PARAMETERS})
     deck = tmp_path / "reg.sp"
     reg.write_deck(deck, corner, tmp_path / "header.sp", tmp_path / "cells.sp",
                    {"pu_code": 0b1010101, "pd_code": 3}, reg.make_stimulus())
@@ -254,7 +255,7 @@ def test_failed_trim_search_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setattr(cal, "find_codes", broken)
     environment = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": str(tmp_path),
                    "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25"}
-    environment.update({f"SIGNOFF_{key.upper()}": "1.0" for key in reg.CORNER_KEYS})
+    environment.update({f"SIGNOFF_{key.upper()}": "1.0" for key in PARAMETERS})
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
     assert reg.main([]) == 1
