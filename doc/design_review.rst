@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading the specification, the plan and the locked rows and working concrete cases through them. A second reading of the plan added cases S1 and S2. The table keeps each finding with its failing case, its severity, the fix taken into the design, and the bench or run that covers it. A test named as pending stands in ``signoff/pending`` until it is built.
 
-Figures below are from the schematic (transistors in ngspice, no layout). Each names the bench and corner that printed it.
+Figures below are from the schematic (transistors in ngspice, no layout). Each names the bench and corner that printed it. The ``reg``, ``drv``, ``cal``, ``lane`` and ``retimer`` figures are from the CI sign-off run of commit 69ecfa1; the others are from the block benches run at each corner with ``signoff sim`` while designing.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +33,12 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - On a repeated bit at full de-emphasis VDRV supplies about 4.1 mA against 2.25 mA on a transition, and the replica adds 4.4 mA, so a pass device sized for 2.3 mA drops out.
      - major
      - The driver is idle during calibration, and the pass device is sized for 6.6 mA (dummy load and replica together) with 0.23 V across it at ss. The VDRV decoupling is 200 pF.
-     - ``regulator`` bench: VDRV moves 2.4, 3.7 and 2.1 mV for a 2.25 to 4.1 mA step at tt, ss and ff. ``reg`` bench with the real driver at k=14: at tt with every wire load doubled, 3.95 mA on repeated bits and 1.62 mV of ripple under PRBS7; ss and ff are pending behind the ss trim search and the first full run.
+     - ``regulator`` bench: VDRV moves 2.4, 3.7 and 2.1 mV for a 2.25 to 4.1 mA step at tt, ss and ff. ``reg`` bench with the real driver at k=14: with every wire load doubled, 3.95 mA on repeated bits and 1.62 mV of ripple under PRBS7 at tt, 4.02 mA and 1.46 mV at ff; ss is pending behind the trim search.
    * - R5
      - At idle entry about 3 mA of load vanishes and a PMOS pass device can't sink it, so VDRV overshoots and the first bits after idle exit launch with excess swing.
      - major
      - A dummy load (175 ohm and a switch) draws about the driver's mean current while idle, and a 0.1 mA bleed keeps the loop in regulation at any load.
-     - ``regulator`` bench: highest VDRV in a 60 ns idle 451.5, 447.9 and 457.4 mV at tt, ss and ff; VDRV never leaves the 2% band at idle exit. ``reg`` bench: at tt with every wire load doubled, VDRV stays within 1.27 mV of its final value after idle exit, so the settling time reads 0 ns.
+     - ``regulator`` bench: highest VDRV in a 60 ns idle 451.5, 447.9 and 457.4 mV at tt, ss and ff; VDRV never leaves the 2% band at idle exit. ``reg`` bench: VDRV stays within 1.27 mV (tt) and 0.80 mV (ff) of its final value after idle exit with every wire load doubled, so the settling time reads 0 ns at tt and ff; ss is pending.
    * - R6
      - With 330 fF a side the pad misses 8 dB of return loss at ss.
      - major
@@ -73,4 +73,4 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - The port table says only that d changes on ck2. The retimer passes d[i] straight through from the falling ck2 edge, so a d arriving 300 ps after the rising edge, inside a 500 ps cycle, would pass a timing flow and still send the previous word's bit.
      - major
      - The datasheet gives the arrival window of d at the pins relative to the ck2 rising edge, measured over corners.
-     - ``retimer`` bench: the window passes from -7.5 to 257.5 ps at tt and ss and from -5 to 257.5 ps at ff. Constraining the logic to it and a lane run with d at its limits are pending (logic).
+     - ``retimer`` bench: the window passes from -7.5 to 257.5 ps at tt, -7.5 to 260 ps at ss and -5 to 257.5 ps at ff, held by the project's own rows ``d_window_early`` and ``d_window_late``. Constraining the logic to it and a lane run with d at its limits are pending (logic).

@@ -15,30 +15,37 @@ Every block of the data path is transistors in ngspice. The lane bench carries P
 
 ## Results
 
-Every figure below comes from the schematic: transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, with no layout. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate.
+Every figure below comes from the schematic: transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, with no layout. All of them were printed by one CI sign-off run (`signoff run signoff/mimet.toml`, commit 69ecfa1), by the bench named in the last column. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate.
 
-| Figure | Specification | tt | ss | ff | Run |
+| Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | not run | RUN_FF_PRBS | `lane` |
-| far-end eye height | at least 80 mV at ss | 191 mV | not run | RUN_FF_EYE | `lane` |
-| far-end eye width | at least 0.55 UI at ss | 0.84 UI | not run | RUN_FF_WIDTH | `lane` |
-| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.205 pJ/bit | | | `lane` |
-| eye height, every wire load doubled | at least 80 mV at ss | 177 mV | not run | RUN_FF_EYE2 | `lane` |
-| leg after trim, lowest and highest | 45 to 55 ohm | 49.80, 49.87 | not run | 49.19, 49.38 | `drv` |
+| PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | not run | 0 of 127 | `lane` |
+| far-end eye height | at least 80 mV at ss | 191 mV | not run | 212 mV | `lane` |
+| far-end eye width | at least 0.55 UI at ss | 0.84 UI | not run | 0.81 UI | `lane` |
+| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.205 pJ/bit | not run | 0.232 pJ/bit | `lane` |
+| bit errors, every wire load doubled | 0 | 0 of 127 | not run | 0 of 127 | `lane` |
+| eye height and energy, every wire load doubled | 80 mV at ss, 0.8 pJ/bit at tt | 177 mV, 0.217 pJ/bit | not run | 201 mV, 0.244 pJ/bit | `lane` |
+| leg after trim, lowest and highest | 45 to 55 ohm | 49.80, 49.87 ohm | not run | 49.19, 49.38 ohm | `drv` |
 | differential return loss to 8 GHz | at least 8 dB | 10.16 dB | not run | 10.13 dB | `drv` |
+| the same, every wire load doubled | at least 8 dB | 9.73 dB | not run | 9.65 dB | `drv` |
 | de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.37 dB, 0.82 dB | not run | 0 to 7.34 dB, 0.82 dB | `drv` |
-| launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.452 Vppd | not run | 0.461 Vppd | `drv` |
-| VDRV settling after idle exit at k=14 | within 2% in 10 ns | 0 ns (never leaves the band) | not run | RUN_FF_SETTLE | `reg` |
-| arrival window of d after ck2 rises | 0 to 250 ps (datasheet) | -7.5 to 257.5 ps | -7.5 to 257.5 ps | -5 to 257.5 ps | `retimer` |
+| launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.452 Vppd | not run | 0.461 Vppd (+1.9%) | `drv` |
+| VDRV settling after idle exit at k=14 | within 2% in 10 ns | 0 ns | not run | 0 ns | `reg` |
+| legs at the codes found on the joined trim chain | 45 to 55 ohm | 49.85, 49.76 ohm | search fails | 49.52, 49.21 ohm | `cal` |
+| arrival window of d after ck2 rises | 0 to 250 ps | -7.5 to 257.5 ps | -7.5 to 260 ps | -5 to 257.5 ps | `retimer` |
 
-"Not run" at ss: the trim search stops there on the rule that the straight and swapped halves of a leg search may differ by at most 8 codes (they end 14 apart), so every bench that needs codes stops before its deck. This stands first in the pending list, with its cause in the design notes. The tt figures of `lane` are from `make lane`; the other figures are from the benches named, run by `signoff sim signoff/mimet.toml BENCH --corner CORNER`.
+VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. "Not run" at ss: the trim search stops there on the rule that the straight and swapped halves of a leg search may differ by at most 8 codes (they end 14 apart), so every bench that needs codes stops before its deck. This stands first in the pending list, with its cause in the design notes.
 
-The far-end eye at tt, from the lane run above, and the channel's loss and crosstalk:
+The far-end eye at tt, drawn by the lane bench in the same run, and the channel's loss and crosstalk from its generator:
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
 ![channel loss and crosstalk](doc/img/channel_loss.png)
 
+
+## Status
+
+The data path, the regulator, the replica chain and the comparator are first-cut transistor designs, and the lane, driver and regulator benches run on them at every corner. The SystemVerilog logic, the link model, the mismatch bench, the logic's OpenROAD flow, the planted faults and the xschem drawings of the leaf cells are not built yet. Until the logic and the model exist, the benches find their trim codes by a transistor search of the replica chain (`mimet/cal.py`), and the post code is fixed at 8. At ss that search stops on its own 8-code rule, so the ss rows are open. Every open row is in `signoff/pending` with its reason.
 
 ## Use
 

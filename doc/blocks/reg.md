@@ -16,7 +16,7 @@ The deck includes the corner header, the emitted leaf cells and `cells/sst_drive
 | data and idle | bench PWL sources through 50 ohm, 15 ps edges, 16 Gb/s |
 | codes and post bits | static bench levels through 1 kohm |
 
-The transient uses a 1 ps step and KLU, and the operating point goes straight to source stepping (`gminsteps=0`). Only v(vdrv) and the current in `vsense` are saved.
+The transient uses a 2 ps step ceiling and KLU, and the operating point goes straight to source stepping (`gminsteps=0`). Only v(vdrv) and the current in `vsense` are saved.
 
 ## Stimulus
 
@@ -42,28 +42,25 @@ VDRV must be inside the band at the end of the run and for at least the last nan
 
 ## Results
 
-Run with `signoff sim signoff/mimet.toml reg --corner tt` (and ss, ff). signoff also runs each corner with wire_scale 2.
+The figures are from the CI sign-off run of commit 69ecfa1 (`signoff run signoff/mimet.toml`), with the codes found by the trim search. At ss the trim search stops on its 8-code rule, so the bench does not run there.
 
-Only part of the corner set has been run. The tt run with wire_scale 1 under signoff did not finish within the 30-minute limit (see below), and ff has not been run. The ss column comes from a run outside signoff with the codes that `benches/slice.sp` finds nearest 50 ohm at ss, and the middle column from the first, longer version of the deck (10 ns of idle, 18 ns of pattern) with the tt codes of the same bench.
+| Figure | tt | ff | tt, wires doubled | ff, wires doubled |
+|---|---|---|---|---|
+| pu_code, pd_code | 43, 47 | 17, 18 | 43, 47 | 17, 17 |
+| settle_ns | 0 | 0 | 0 | 0 |
+| vdrv_idle_max_mv | 451.36 | 457.21 | 451.36 | 457.21 |
+| vdrv_final_mv | 450.29 | 456.70 | 450.31 | 456.71 |
+| vdrv_ripple_mv | 1.59 | 1.44 | 1.62 | 1.46 |
+| vdrv_exit_dev_mv | 1.24 | 0.78 | 1.27 | 0.80 |
+| vdrv_peak_ma | 3.95 | 4.03 | 3.95 | 4.02 |
+| vdrv_peak_instant_ma | 4.99 | 5.29 | 4.85 | 5.22 |
+| vdrv_mean_ma | 3.21 | 3.30 | 3.20 | 3.29 |
 
-| Figure | tt, wire_scale 2 (signoff) | tt (codes 43 46, longer deck) | ss (codes 108 107) |
-|---|---|---|---|
-| pu_code | 43 | 43 | 108 |
-| pd_code | 47 | 46 | 107 |
-| settle_ns | 0 | 0 | 0 |
-| vdrv_idle_max_mv | 451.36 | 451.36 | 447.92 |
-| vdrv_final_mv | 450.31 | 450.30 | 445.39 |
-| vdrv_ripple_mv | 1.62 | 1.58 | 1.93 |
-| vdrv_exit_dev_mv | 1.27 | 1.23 | 2.78 |
-| vdrv_peak_ma | 3.95 | 3.94 | 3.91 |
-| vdrv_peak_instant_ma | 4.87 | 5.01 | 3.91 |
-| vdrv_mean_ma | 3.20 | 3.21 | 3.15 |
-
-VDRV never leaves the 2% band (9 mV) after the exit, so `settle_ns` reads 0 and `vdrv_exit_dev_mv` shows the margin. The dummy load draws a little less than the driver's mean current at k = 14, so VDRV is 1 mV (tt) to 2.5 mV (ss) higher in idle than in the pattern. The repeated-bit current is 3.9 mA, against an estimate of 4.1 mA from ideal legs.
+VDRV never leaves the 2% band after idle exit, so `settle_ns` reads 0 and `vdrv_exit_dev_mv` gives the margin. The dummy load draws a little less than the driver's mean current, so VDRV sits 1 mV higher in idle than under the pattern.
 
 ## Run time
 
-A corner takes 10 to 11 CPU minutes for the transient and about 4.5 minutes for the trim search, except that the tt run with wire_scale 1 under signoff was still in its transient after 25 minutes and was stopped by the 30-minute limit, while the same deck with wire_scale 2 finished in 10.5 minutes. The deck as signoff wrote it was run again alone and was stopped after 40 CPU minutes without finishing. The cause has not been found (see `reg_tt_stall.md`).
+A corner takes about 5 CPU minutes for the transient and about 4.5 minutes for the trim search. The time step is capped at 2 ps. With a 1 ps cap the tt transient did not end within 40 CPU minutes, as the design note on the tt stall records.
 
 ## Development option
 
