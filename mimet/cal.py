@@ -1,13 +1,13 @@
 """Impedance trim on transistors: comparator offset, pull-up and pull-down searches on the replica chain."""
 
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from mimet import spice
+from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -297,29 +297,15 @@ def find_codes(header, netlist, workdir, corner_params):
     return result
 
 
-def corner_from_env():
-    params = {}
-    for key in ("res_scale", "vref_scale", "rcal_scale"):
-        value = os.environ.get("SIGNOFF_" + key.upper())
-        if value is None:
-            raise SystemExit(f"cal: SIGNOFF_{key.upper()} is not set; run under signoff")
-        params[key] = float(value)
-    return params
-
-
 FIGURES = ["trim_straight", "trim_swapped", "cmp_trim", "pu_straight", "pu_swapped", "pu_code", "pd_straight", "pd_swapped", "pd_code",
            "decisions", "pu_ohm", "pd_ohm", "pu_leg_mv", "pd_leg_mv", "vdrv_mv"]
 
 
 def main(argv=None):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and workdir):
-        raise SystemExit("cal: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    params = corner_from_env()
+    header, netlist, workdir = signoff_files("cal")
+    params = Corner.from_env("cal").params
     try:
-        result = find_codes(header, netlist, Path(workdir) / "cal", params)
+        result = find_codes(header, netlist, workdir / "cal", params)
     except (spice.SimulationError, CalibrationError) as error:
         print(f"cal: FAIL: {error}", file=sys.stderr)
         return 1

@@ -2,15 +2,14 @@
 
 import argparse
 import math
-import os
 import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from mimet import cal, spice
+from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,7 +38,6 @@ RUN_BITS = 8
 RUNS = 4
 WINDOW_UI = (3.5, 6.5)
 
-CORNER_KEYS = ("res_scale", "cap_scale", "wire_scale", "vref_scale", "rcal_scale")
 
 
 class BenchError(RuntimeError):
@@ -159,23 +157,6 @@ def read_sweep(path, columns, points):
 
 
 # decks
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    params: dict = field(default_factory=dict)
-
-    @classmethod
-    def from_env(cls):
-        try:
-            name = os.environ["SIGNOFF_CORNER"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            params = {key: float(os.environ["SIGNOFF_" + key.upper()]) for key in CORNER_KEYS}
-        except KeyError as missing:
-            raise SystemExit(f"drv: {missing.args[0]} is not set; run under signoff")
-        return cls(name, vdd, params)
-
 
 def code_pins(pu_code, pd_code, post_k):
     pins = {"idle": 0}
@@ -432,13 +413,8 @@ def main(argv=None):
                         help="development only: skip the trim search and use these codes")
     args = parser.parse_args(argv)
 
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    workdir = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and workdir):
-        raise SystemExit("drv: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    corner = Corner.from_env()
-    workdir = Path(workdir)
+    header, netlist, workdir = signoff_files("drv")
+    corner = Corner.from_env("drv")
 
     if args.codes:
         pu_code, pd_code = args.codes
