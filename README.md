@@ -31,8 +31,8 @@ Every figure below comes from the schematic: transistors in ngspice with ideal r
 | de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.37 dB, 0.82 dB | not run | 0 to 7.34 dB, 0.82 dB | `drv` |
 | launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.452 Vppd | not run | 0.461 Vppd (+1.9%) | `drv` |
 | VDRV settling after idle exit at k=14 | within 2% in 10 ns | 0 ns | not run | 0 ns | `reg` |
-| legs at the codes found on the joined trim chain | 45 to 55 ohm | 49.85, 49.76 ohm | search fails | 49.52, 49.21 ohm | `cal` |
-| arrival window of d after ck2 rises | 0 to 250 ps | -7.5 to 257.5 ps | -7.5 to 260 ps | -5 to 257.5 ps | `retimer` |
+| legs at the codes found on the joined trim chain | 45 to 55 ohm (the project's own rows) | 49.85, 49.76 ohm | search fails | 49.52, 49.21 ohm | `cal` |
+| arrival window of d after ck2 rises | 0 to 250 ps (datasheet, the project's own rows) | -7.5 to 257.5 ps | -7.5 to 260 ps | -5 to 257.5 ps | `retimer` |
 
 VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. "Not run" at ss: the trim search stops there on the rule that the straight and swapped halves of a leg search may differ by at most 8 codes (they end 14 apart), so every bench that needs codes stops before its deck. This stands first in the pending list, with its cause in the design notes.
 
@@ -56,7 +56,7 @@ make lane
 make test
 ```
 
-Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 17 minutes on one core, most of it the transient of about 2500 transistors and the channel, and 5 minutes of it the trim search. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `make channel` regenerates the channel netlist and its loss plot.
+Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 17 minutes on one core, most of it the transient of about 2500 transistors and the channel, and 5 minutes of it the trim search. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `signoff run` runs only the benches that a row names (lane, drv, reg, cal and retimer), so the block benches mux, clock, slice, pad, regulator and comparator are run this way, by hand, and their figures are recorded in the block references. `make channel` regenerates the channel netlist and its loss plot.
 
 The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11, GNU make, and `signoff`, the sign-off command of this design flow. `signoff run signoff/mimet.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason for each entry.
 

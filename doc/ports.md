@@ -16,7 +16,7 @@ Every block is one file under `cells/`. Leaf cells hold transistors, wire loads 
 | `sst_driver` | parent | `sst_driver dm dmb dp dpb post0 .. post13 idle pu0 .. pu6 pd0 .. pd6 txp txn vdrv vdd vss` |
 | `esd_pad` | leaf | `esd_pad pad vdd vss` |
 | `regulator` | leaf | `regulator vref idle vdrv vdd vss` |
-| `calswitch` | leaf | switches of the trim chain, ports chosen with `replica` |
+| `calswitch` | leaf | `calswitch cal_en cal_sel0 cal_sel1 cal_sel2 top tap botr botd divh dhi div dlo divl inp inn gu gd vdd vss` |
 | `replica` | parent | `replica vdrv rcal cal_en cal_sel0 cal_sel1 cal_sel2 pu0 .. pu6 pd0 .. pd6 inp inn vdd vss` |
 | `strongarm` | leaf | `strongarm inp inn clk en trim0 .. trim6 out vdd vss` |
 | `tx_slice` | parent | `tx_slice d0 .. d7 ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270 pu0 .. pu6 pd0 .. pd6 cmp_trim0 .. cmp_trim6 post0 .. post13 idle cal_en cal_sel0 cal_sel1 cal_sel2 cal_clk cal_out vref rcal txp txn vdd vss` |
@@ -40,7 +40,7 @@ Every block is one file under `cells/`. Leaf cells hold transistors, wire loads 
 | cmp_trim | 7-bit offset binary, 64 is zero; a higher code moves the decision towards 1, about 2 mV a step |
 | cal_sel0 | 0: pull-up under trim against rcal; 1: pull-down under trim against the trimmed pull-up |
 | cal_sel1 | 0: inp is the chain tap and inn is VDRV/2; 1: swapped |
-| cal_sel2 | 1: both comparator inputs on the VDRV/2 divider tap (offset trim) |
+| cal_sel2 | 1: the comparator inputs on two divider taps 0.9 mV apart (dhi, dlo) for the offset trim, in the order cal_sel1 gives |
 | cal_en | 1: trim chain and comparator powered; 0: chain open, comparator off |
 | cal_out | 1 when inp was above inn at the last rising edge of cal_clk |
 | vref | bench reference, 0.45 V·vref_scale |
