@@ -23,15 +23,17 @@ Mgdn1 gd enb vss vss nmos_lvt l=20n nfin=2
 Mgdn2 gd s0b vss vss nmos_lvt l=20n nfin=2
 
 * chain switches, one each side of the tap so that both sit near vdrv/2 and match
+* 1600 fins, about 4 ohm at tt, so their difference stays under 0.2 ohm
 Mtop top en tap vss nmos_slvt l=20n nfin=16 m=100
 Mbotr tap selr botr vss nmos_slvt l=20n nfin=16 m=100
 Mbotd tap gd botd vss nmos_slvt l=20n nfin=16 m=100
 
-* divider switches, likewise on each side of its taps
+* divider switches, likewise on each side of its taps, small against 4 kohm
 Mdivh divh en dhi vss nmos_slvt l=20n nfin=16 m=6
 Mdivl dlo en divl vss nmos_slvt l=20n nfin=16 m=6
 
 * input select, one gate of each kind on inp and on inn
+* the input gates pass only the comparator's gate charge, so 4 fins suffice
 * a: tap to inp, div to inn; b: div to inp, tap to inn
 * c: dhi to inp, dlo to inn; d: dlo to inp, dhi to inn
 Mi1 s1b cal_sel1 vss vss nmos_lvt l=20n nfin=1
