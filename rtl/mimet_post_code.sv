@@ -1,0 +1,12 @@
+module mimet_post_code (
+    input  logic [3:0]  post,
+    output logic [13:0] thermometer
+);
+
+    // codes above 14 saturate at every half slice on the post tap
+    always_comb begin
+        for (int i = 0; i < 14; i++)
+            thermometer[i] = (post > 4'(i));
+    end
+
+endmodule
