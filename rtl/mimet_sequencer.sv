@@ -226,18 +226,19 @@ module mimet_sequencer (
                                 trim_code <= 7'(({1'b0, straight_trip} + {1'b0, swapped_trip}) >> 1);
                                 state <= VDRV_LOW;
                                 timer <= timeout_vdrv;
+                                launch <= 1'b1;
                             end
                             PU_SWAPPED: begin
                                 pu_value <= 7'(({1'b0, straight_trip} + {1'b0, swapped_trip}) >> 1);
                                 state <= PD_STRAIGHT;
                                 timer <= timeout_pd;
+                                launch <= 1'b1;
                             end
                             default: begin
                                 pd_value <= 7'(({1'b0, straight_trip} + {1'b0, swapped_trip}) >> 1);
                                 state <= OFF;
                             end
                         endcase
-                        launch <= 1'b1;
                     end
                 end
 
