@@ -195,6 +195,7 @@ async def idle_keeps_codes(dut):
         case.equal(len(bench.strobes), strobes, "strobes in and out of idle")
     status = await bench.read(STATUS)
     case.equal(status & 7, 2, "status bits after idle")
+    case.check(not bench.violations, f"strobe timing and idle: {bench.violations[:3]}")
     case.figures.update(pu_code=kept[0], pd_code=kept[1], cmp_trim=kept[2])
     case.record()
     assert not case.misses, case.misses

@@ -266,6 +266,12 @@ class Bench:
                 stable = 0
             else:
                 stable += 1
+            levels = [dut.idle.value, dut.cal_en.value, dut.cal_valid.value]
+            if all(level.is_resolvable for level in levels):
+                idle, enabled, valid = (int(level) for level in levels)
+                if not idle and (enabled or not valid):
+                    self.violations.append(f"driver out of idle with cal_en {enabled}, cal_valid {valid} "
+                                           f"at cycle {self.cycle}")
             if now != previous and previous is not None:
                 self.mark(now, previous)
             if clk == 1 and previous_clk == 0 and stable < self.settle_strobe:

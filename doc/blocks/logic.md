@@ -1,0 +1,157 @@
+# Logic
+
+The digital part of MIMET is synthesisable SystemVerilog under `rtl/`, one module a file, with `mimet_logic` on top. Everything runs on the 2 GHz clock `ck2`, and the 1 GHz word rate is a take strobe on every second cycle. Reset is synchronous: `rst_n` is registered once and then clears every flop, so the flow sees plain flops.
+
+| Module | Function |
+|---|---|
+| `mimet_logic` | top level, reset register, error injection and loopback select |
+| `mimet_regs` | register block with a synchronous read and write port |
+| `mimet_sequencer` | calibration sequence, time-outs, stored codes, registered analog-facing outputs |
+| `mimet_search` | successive approximation over a range or window |
+| `mimet_strobe` | one comparator decision: settling wait, `cal_clk` pulse, synchronised read of `cal_out` |
+| `mimet_serializer` | 16:8 stage |
+| `mimet_prbs_gen` | PRBS7, PRBS9, PRBS15 and PRBS31, 16 bits a word |
+| `mimet_prbs_check` | PRBS checker with a saturating error counter |
+| `mimet_post_code` | post code to the 14-bit thermometer `post_code` |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ck2 | in | 2 GHz clock, also the clock of every register |
+| rst_n | in | reset, active low, taken on ck2 |
+| word[15:0] | in | external word, sent when the PRBS source is off |
+| word_take | out | high in the cycle at whose end a word is taken |
+| rx_word[15:0], rx_valid | in | word for the PRBS checker when loopback is off, taken in every cycle with rx_valid high |
+| reg_addr[4:0], reg_write, reg_wdata[15:0] | in | register port, written on the rising edge of ck2 |
+| reg_rdata[15:0] | out | register at reg_addr, one cycle after the address |
+| cal_busy, cal_valid, cal_fail | out | sequence running, codes valid, calibration failed |
+| d[7:0] | out | data to the retimer, launched on the rising edge of ck2 |
+| pu_code[6:0], pd_code[6:0] | out | leg trim codes, 64 after reset |
+| cmp_trim[6:0] | out | comparator offset trim, 64 after reset |
+| post_code[13:0] | out | thermometer code of the half slices on the post tap |
+| idle | out | 1 while cal_valid is low or the idle bit is set |
+| cal_en, cal_sel[2:0], cal_clk | out | replica and comparator enable, chain and input select, strobe |
+| cal_out | in | comparator decision, read through two flops |
+
+Every analog-facing output except `d` and `post_code` comes from a flop in `mimet_sequencer`, so no code line glitches when the sequencer changes step.
+
+## Data path
+
+A word is held for two cycles. Bits 7:0 go out on `d` first and bits 15:8 in the next cycle, and `d[i]` carries bit i of its half, so bit 0 of the word is sent first. The word comes from the PRBS generator or from `word`, and an injected error flips bit 0 of the next word taken.
+
+The generator keeps the last 31 bits sent and produces the next 16 by the recurrence b[n] = b[n-p] xor b[n-q] with (p, q) = (7, 6), (9, 5), (15, 14) or (31, 28). After reset the history is all ones, which gives the same sequence as `mimet.prbs.prbs(order, n)` with its default seed. A change of order continues from the bits already sent. A history that is zero over the new order is replaced by ones.
+
+The checker runs on the sent word (loopback) or on `rx_word`. It loads its history from the line until a whole word matches the prediction made from the two words before it, then locks and runs free. Once locked, every bit that differs from the prediction adds one to the error counter, which holds at 65535. Errors before lock are not counted. The clear bit unlocks the checker and clears the counter.
+
+## Registers
+
+Addresses are word addresses on `reg_addr`. Fields not listed read 0.
+
+| Address | Register | Field | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] start | 0 | write 1 to start a calibration, reads 0 |
+| | | [1] idle | 0 | hold the driver idle |
+| | | [2] prbs | 1 | 1 sends the PRBS, 0 sends `word` |
+| | | [4:3] order | 0 | 0 PRBS7, 1 PRBS9, 2 PRBS15, 3 PRBS31 (generator and checker) |
+| | | [5] loopback | 0 | the checker takes the sent word |
+| | | [6] inject | 0 | write 1 to flip bit 0 of the next word, reads 0 |
+| | | [7] clear | 0 | write 1 to clear the checker, reads 0 |
+| 0x01 | POST | [3:0] post | 0 | post code 0 to 14, 15 acts as 14 |
+| 0x02 | STATUS | [0] busy, [1] valid, [2] fail | 0 | calibration state |
+| | | [3] locked | 0 | PRBS checker locked |
+| | | [7:4] cause | 0 | cause code of the last failure |
+| | | [11:8] step | 0 | sequencer step |
+| 0x03 | CMP_TRIM | [6:0] | 64 | comparator trim in use |
+| 0x04 | PU_CODE | [6:0] | 64 | pull-up code in use |
+| 0x05 | PD_CODE | [6:0] | 64 | pull-down code in use |
+| 0x06 | TRIM_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the offset trim |
+| 0x07 | PU_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the pull-up |
+| 0x08 | PD_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the pull-down |
+| 0x09 | PRBS_ERRORS | [15:0] | 0 | checker error count |
+| 0x0a | SETTLE_START | [15:0] | 256 | clocks of settling after cal_en rises |
+| 0x0b | SETTLE_STROBE | [15:0] | 8 | clocks between a change of code or select and the next strobe |
+| 0x0c | TIMEOUT_SETTLE | [15:0] | 512 | time-out of the settling wait, in clocks |
+| 0x0d | TIMEOUT_TRIM | [15:0] | 1024 | time-out of the offset trim |
+| 0x0e | TIMEOUT_VDRV | [15:0] | 256 | time-out of the VDRV check |
+| 0x0f | TIMEOUT_PU | [15:0] | 1024 | time-out of the pull-up search |
+| 0x10 | TIMEOUT_PD | [15:0] | 1024 | time-out of the pull-down search |
+| 0x11 | SEARCH | [6:0] halves | 12 | largest allowed difference of straight and swapped trip codes |
+| | | [10:8] window | 5 | the swapped search covers 2^window codes |
+
+A trip code reads 0 when its search never decided 1, because code 0 can never be the first code decided 1.
+
+## Calibration sequence
+
+Writing the start bit clears `cal_valid` and `cal_fail` and runs the steps below. The driver is idle throughout, because `idle` follows `cal_valid`.
+
+| Step | cal_sel[2:0] | Codes | Decision taken as 1 |
+|---|---|---|---|
+| settling | 100 | as stored | |
+| offset trim, straight | 100 | cmp_trim searched | cal_out |
+| offset trim, swapped | 110 | cmp_trim searched | cal_out |
+| VDRV above vdd/2 | 101 | cmp_trim as trimmed | cal_out must be 1 |
+| VDRV below 7·vdd/8 | 111 | cmp_trim as trimmed | cal_out must be 1 |
+| pull-up, straight | 000 | pu_code searched | cal_out |
+| pull-up, swapped | 010 | pu_code searched | not cal_out |
+| pull-down, straight | 001 | pd_code searched, pu_code as trimmed | not cal_out |
+| pull-down, swapped | 011 | pd_code searched | cal_out |
+| chain off | 000 | | cal_en falls as cal_valid rises, and idle falls one clock later |
+
+cal_sel[0] is cal_sel0, the chain select, and cal_sel[2] selects the divider taps. `cal_en` is high from the settling wait to the end of the pull-down search.
+
+Each straight search is a successive approximation over codes 0 to 127 in 7 decisions. It keeps the last code decided 0, and the trip code is the code above it. The swapped search runs in a window of 2^window codes centred on the straight trip code and kept inside the range, in `window` decisions. A search that ends on the first or last code of its range or window fails. So do halves further apart than the halves field. Both trip codes lie just past zero, so the code used is floor((straight + swapped)/2).
+
+A decision takes one strobe. The code and select are set, `SETTLE_STROBE` clocks pass, `cal_clk` rises for 6 clocks, and `cal_out` is read through two flops as `cal_clk` falls. The comparator must therefore have resolved within 3 clocks (1.5 ns) of the `cal_clk` edge at the port, against about 330 ps at ss.
+
+A full calibration takes 38 strobes (12 for each search and 2 for the VDRV check). From the write of the start bit to `cal_valid` it takes SETTLE_START + 38·(SETTLE_STROBE + 9) + 15 clocks, which is 917 clocks (459 ns at 2 GHz) with the reset values.
+
+## Time-outs and failures
+
+Each step has its own time-out counter in clocks, loaded when the step begins and covering both of its halves. When it runs out, or when a step fails, the sequencer stops, lowers `cal_en`, raises `cal_fail`, keeps `cal_valid` low and the driver idle, and records the cause. Codes of steps that had finished stay in their registers, but none is marked valid. A time-out must be raised with SETTLE_STROBE, because a search takes 12·(SETTLE_STROBE + 9) clocks and a few more.
+
+| Cause | Meaning |
+|---|---|
+| 0 | no failure |
+| 1 | settling wait timed out |
+| 2 | offset trim timed out |
+| 3 | offset trim ended at an end of its range or window |
+| 4 | offset trim halves too far apart |
+| 5 | VDRV check timed out |
+| 6 | VDRV below vdd/2 (vref open) |
+| 7 | VDRV above 7·vdd/8 (vref at vdd) |
+| 8 | pull-up search timed out |
+| 9 | pull-up search ended at an end (rcal open) |
+| 10 | pull-up halves too far apart |
+| 11 | pull-down search timed out |
+| 12 | pull-down search ended at an end |
+| 13 | pull-down halves too far apart |
+
+## Idle
+
+The idle bit sets `idle` and nothing else. Codes, `cal_valid` and the sequencer are untouched, and no strobe is sent, so leaving idle needs no new calibration.
+
+## Testbench
+
+`mimet/logic.py` runs the cocotb bench in `verif/` on the RTL in Icarus. On every rising edge of `cal_clk` the bench reads the codes, selects and `cal_en`, asks the chain model for the decision, and sets `cal_out` 330 ps later. Each case compares codes, trip codes, status and cause with the same sequence run in Python on the same chain, and counts strobes. A monitor fails any strobe that comes sooner than SETTLE_STROBE clocks after a change of code or select, any change while `cal_clk` is high, and any clock with `idle` low while `cal_en` is high or `cal_valid` is low. As the command bench `logic` it prints `failures`, `cases`, `unknown_outputs` and `calibration_clocks` (of the typical case), and it exits non-zero when the simulation cannot run. `calibrate(model_json, workdir)` runs one calibration on `ChainModel.from_json(model_json)` and returns the status, cause, codes and trip codes.
+
+| Case | Checks |
+|---|---|
+| calibrate_tt, calibrate_ss, calibrate_ff | full calibration on the chain of each corner |
+| offset_plus_65, offset_minus_65 | calibration with the comparator offset moved by ±65 mV |
+| offset_plus_200 | +200 mV of offset fails with cause 3 |
+| vref_open, vref_at_vdd | VDRV at 35 mV and at 0.70 V fail with causes 6 and 7 |
+| rcal_open | cause 9 |
+| cal_out_stuck_0, cal_out_stuck_1 | cause 3 |
+| halves_rule | halves field 0, cause 4 |
+| timeout_settle, timeout_trim, timeout_vdrv, timeout_pu, timeout_pd | each time-out set short, its cause, and the failure within 4 clocks of the time-out |
+| slow_strobe | calibration with SETTLE_STROBE 40 and raised time-outs |
+| idle_keeps_codes | idle set and cleared twice with codes, post code and cal_valid kept and no strobe |
+| registers | reset values, read-back of every parameter, post code 0 to 15 |
+| serializer_order | external words appear on d in order, bit 0 first |
+| prbs_generator | PRBS7 from reset, then PRBS9, 15 and 31, against `mimet.prbs` |
+| prbs_checker_loopback | lock, no errors, three injected errors counted, clear |
+| prbs_checker_external | five bit errors after lock counted, one before lock not |
+| reset_outputs_known | every output bit known for 64 clocks after reset with the data, address and cal_out inputs at X |
+
+In `signoff sim signoff/mimet.toml logic` (RTL in Icarus on the analytic chain in the bench) every case passed, with no unknown output after reset and 917 clocks for the typical calibration.
