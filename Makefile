@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath build/mpl)
 export NUMBA_CACHE_DIR := $(abspath build/numba)
 
-.PHONY: lane test channel channel-check signoff bench plots clean
+.PHONY: lane test channel channel-check signoff bench crossed plots clean
 
 lane: $(VENV)/ok
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -27,6 +27,10 @@ signoff: $(VENV)/ok
 # one block bench at one corner: make bench BENCH=mux CORNER=ss
 bench: $(VENV)/ok
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches at the crossed corners, outside CI: make crossed BENCHES="mux clock"
+crossed: $(VENV)/ok
+	python3 -m mimet.crossed $(if $(BENCHES),--bench $(BENCHES)) $(if $(CROSSINGS),--crossing $(CROSSINGS))
 
 # channel loss and the typical-corner eye, both written by the scripts that measure them
 plots: $(VENV)/ok
