@@ -1,9 +1,9 @@
 module mimet_logic (
+    input  logic        clk,
     input  logic        ck2,
     input  logic        rst_n,
 
     input  logic [15:0] word,
-    output logic        word_take,
     input  logic [15:0] rx_word,
     input  logic        rx_valid,
 
@@ -39,14 +39,14 @@ module mimet_logic (
     logic [3:0]  cause, step;
     logic [6:0]  trim_straight, trim_swapped, pu_straight, pu_swapped, pd_straight, pd_swapped;
     logic [15:0] prbs_word, sent_word, checked_word, errors;
-    logic        inject_pending, locked, take;
+    logic        locked;
 
-    // reset taken on the clock, so the flow sees plain flops
-    always_ff @(posedge ck2)
+    // reset taken on the word clock, so the flow sees plain flops
+    always_ff @(posedge clk)
         rst <= ~rst_n;
 
     mimet_regs regs (
-        .clk(ck2), .rst(rst),
+        .clk(clk), .rst(rst),
         .addr(reg_addr), .write(reg_write), .wdata(reg_wdata), .rdata(reg_rdata),
         .start(start), .hold_idle(hold_idle), .use_prbs(use_prbs), .prbs_order(prbs_order),
         .loopback(loopback), .inject(inject), .check_clear(check_clear), .post(post),
@@ -64,7 +64,7 @@ module mimet_logic (
     );
 
     mimet_sequencer sequencer (
-        .clk(ck2), .rst(rst), .start(start), .hold_idle(hold_idle),
+        .clk(clk), .rst(rst), .start(start), .hold_idle(hold_idle),
         .settle_start(settle_start), .settle_strobe(settle_strobe),
         .timeout_settle(timeout_settle), .timeout_trim(timeout_trim), .timeout_vdrv(timeout_vdrv),
         .timeout_pu(timeout_pu), .timeout_pd(timeout_pd),
@@ -80,32 +80,22 @@ module mimet_logic (
 
     // transmitted word
     mimet_prbs_gen generator (
-        .clk(ck2), .rst(rst), .advance(take && use_prbs), .order(prbs_order), .word(prbs_word)
+        .clk(clk), .rst(rst), .advance(use_prbs), .order(prbs_order), .word(prbs_word)
     );
 
-    // an injected error flips bit 0 of the next word taken
-    always_ff @(posedge ck2) begin
-        if (rst)
-            inject_pending <= 1'b0;
-        else if (inject)
-            inject_pending <= 1'b1;
-        else if (take)
-            inject_pending <= 1'b0;
-    end
-
-    assign sent_word = (use_prbs ? prbs_word : word) ^ {15'd0, inject_pending};
-    assign word_take = take;
+    // an injected error flips bit 0 of one word
+    assign sent_word = (use_prbs ? prbs_word : word) ^ {15'd0, inject};
 
     mimet_serializer serializer (
-        .ck2(ck2), .rst(rst), .word(sent_word), .take(take), .d(d)
+        .clk(clk), .ck2(ck2), .rst(rst), .word(sent_word), .d(d)
     );
 
     // loopback check
     assign checked_word = loopback ? sent_word : rx_word;
 
     mimet_prbs_check receiver_check (
-        .clk(ck2), .rst(rst), .clear(check_clear), .order(prbs_order),
-        .valid(loopback ? take : rx_valid), .word(checked_word),
+        .clk(clk), .rst(rst), .clear(check_clear), .order(prbs_order),
+        .valid(loopback || rx_valid), .word(checked_word),
         .locked(locked), .errors(errors)
     );
 

@@ -16,6 +16,8 @@ module mimet_prbs_check (
     logic [30:0] received_state;
     logic [15:0] mismatch;
     logic        mismatch_valid;
+    logic [4:0]  count;
+    logic        count_valid;
 
     function automatic logic [46:0] run16(input logic [30:0] start, input int long_lag, input int short_lag);
         logic [30:0] s;
@@ -82,12 +84,18 @@ module mimet_prbs_check (
         end
     end
 
-    // error count, held at its top
+    // error count, held at its top; the bits are counted a clock before they are added
     always_ff @(posedge clk) begin
-        if (rst || clear)
+        if (rst || clear) begin
+            count <= '0;
+            count_valid <= 1'b0;
             errors <= '0;
-        else if (mismatch_valid)
-            errors <= ({1'b0, errors} + 17'(ones(mismatch)) > 17'hffff) ? 16'hffff : errors + 16'(ones(mismatch));
+        end else begin
+            count <= ones(mismatch);
+            count_valid <= mismatch_valid;
+            if (count_valid)
+                errors <= (errors > 16'hffff - 16'(count)) ? 16'hffff : errors + 16'(count);
+        end
     end
 
 endmodule

@@ -9,6 +9,8 @@ module mimet_prbs_gen (
     // state bit j holds the bit sent j + 1 steps before the next one
     logic [30:0] state;
     logic [30:0] next_state;
+    logic [15:0] next_word;
+    logic        primed;
 
     function automatic logic [46:0] run16(input logic [30:0] start, input int long_lag, input int short_lag);
         logic [30:0] s;
@@ -38,15 +40,26 @@ module mimet_prbs_gen (
             2'd2: result = run16(revive(state, 15), 15, 14);
             default: result = run16(revive(state, 31), 31, 28);
         endcase
-        word = result[15:0];
+        next_word = result[15:0];
         next_state = result[46:16];
+    end
+
+    // the word is made one take ahead, so it leaves a flop
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            state <= '1;
+            word <= '0;
+        end else if (advance || !primed) begin
+            state <= next_state;
+            word <= next_word;
+        end
     end
 
     always_ff @(posedge clk) begin
         if (rst)
-            state <= '1;
-        else if (advance)
-            state <= next_state;
+            primed <= 1'b0;
+        else
+            primed <= 1'b1;
     end
 
 endmodule

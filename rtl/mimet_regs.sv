@@ -73,13 +73,13 @@ module mimet_regs (
             inject <= 1'b0;
             check_clear <= 1'b0;
             post <= 4'd0;
-            settle_start <= 16'd256;
-            settle_strobe <= 16'd8;
-            timeout_settle <= 16'd512;
-            timeout_trim <= 16'd1024;
-            timeout_vdrv <= 16'd256;
-            timeout_pu <= 16'd1024;
-            timeout_pd <= 16'd1024;
+            settle_start <= 16'd128;
+            settle_strobe <= 16'd4;
+            timeout_settle <= 16'd256;
+            timeout_trim <= 16'd512;
+            timeout_vdrv <= 16'd128;
+            timeout_pu <= 16'd512;
+            timeout_pd <= 16'd512;
             halves_limit <= 7'd12;
             window_bits <= 3'd5;
         end else begin

@@ -10,7 +10,7 @@ module mimet_search (
     input  logic       decision,
     output logic [6:0] trial,
     output logic       done,
-    output logic [6:0] last_low,
+    output logic [6:0] trip,
     output logic       at_end
 );
 
@@ -18,10 +18,11 @@ module mimet_search (
     logic [6:0] base;
     logic [6:0] step;
     logic [6:0] top;
-    logic [2:0] remaining;
+    logic [6:0] bit_under_test;
+    logic [6:0] kept;
 
-    // the trial code keeps the bit under test set on top of the bits kept so far
-    assign trial = base + (step | (7'd1 << (remaining - 3'd1)));
+    // a decision of 0 keeps the bit: the trip lies higher
+    assign kept = decision ? step : (step | bit_under_test);
 
     always_ff @(posedge clk) begin
         if (rst || abort) begin
@@ -31,8 +32,9 @@ module mimet_search (
             base <= '0;
             step <= '0;
             top <= '0;
-            remaining <= '0;
-            last_low <= '0;
+            bit_under_test <= '0;
+            trial <= '0;
+            trip <= '0;
             at_end <= 1'b0;
         end else begin
             request <= 1'b0;
@@ -42,23 +44,24 @@ module mimet_search (
                 base <= low;
                 step <= '0;
                 top <= 7'((8'd1 << bits) - 8'd1);
-                remaining <= bits;
+                bit_under_test <= 7'((8'd1 << bits) >> 1);
+                trial <= low + 7'((8'd1 << bits) >> 1);
                 running <= (bits != '0);
                 request <= (bits != '0);
                 done <= (bits == '0);
-                last_low <= low;
+                trip <= low + 7'd1;
                 at_end <= (bits == '0);
             end else if (running && decided) begin
-                // a decision of 0 keeps the bit: the trip lies higher
-                if (!decision)
-                    step <= step | (7'd1 << (remaining - 3'd1));
-                if (remaining == 3'd1) begin
+                step <= kept;
+                bit_under_test <= bit_under_test >> 1;
+                trial <= base + (kept | (bit_under_test >> 1));
+                if (bit_under_test == 7'd1) begin
                     running <= 1'b0;
                     done <= 1'b1;
-                    last_low <= base + (decision ? step : (step | 7'd1));
-                    at_end <= decision ? (step == '0) : ((step | 7'd1) == top);
+                    // the trip code is the first code decided 1, just above the last decided 0
+                    trip <= base + kept + 7'd1;
+                    at_end <= (kept == '0) || (kept == top);
                 end else begin
-                    remaining <= remaining - 3'd1;
                     request <= 1'b1;
                 end
             end

@@ -68,19 +68,19 @@ module mimet_sequencer (
 
     logic [3:0]  state;
     logic [15:0] timer;
+    logic        expired;
     logic [15:0] wait_count;
+    logic        settled;
     logic        launch;
+    logic [1:0]  judge;
     logic [6:0]  trim_code, pu_value, pd_value;
 
-    logic        searching, chopped, swapped_half;
-    logic [6:0]  search_low;
-    logic [2:0]  search_bits;
+    logic        searching, swapped_half, inverted;
     logic        search_request, search_done, search_end;
-    logic [6:0]  search_trial, search_last_low;
+    logic [6:0]  search_trial, search_trip;
     logic        strobe_start, strobe_done, strobe_decision, strobe_clk;
     logic        abort;
-    logic [6:0]  straight_trip, swapped_trip, first_trip;
-    logic [7:0]  window_low;
+    logic [6:0]  first_trip, second_trip, window_low, mean;
     logic [7:0]  spread;
 
     assign busy = (state != READY) && (state != DONE) && (state != FAILED);
@@ -90,37 +90,17 @@ module mimet_sequencer (
                     || (state == PU_SWAPPED) || (state == PD_STRAIGHT) || (state == PD_SWAPPED);
     assign swapped_half = (state == TRIM_SWAPPED) || (state == PU_SWAPPED) || (state == PD_SWAPPED);
 
-    // swapped window, centred on the straight trip code and kept inside the range
-    always_comb begin
-        logic [7:0] size;
-        size = 8'd1 << window_bits;
-        if ({1'b0, first_trip} < (size >> 1))
-            window_low = 8'd0;
-        else if ({1'b0, first_trip} - (size >> 1) > 8'd128 - size)
-            window_low = 8'd128 - size;
-        else
-            window_low = {1'b0, first_trip} - (size >> 1);
-    end
-
-    assign search_low = swapped_half ? window_low[6:0] : 7'd0;
-    assign search_bits = swapped_half ? window_bits : 3'd7;
-
-    assign straight_trip = first_trip;
-    assign swapped_trip = search_last_low + 7'd1;
-    assign spread = (swapped_trip > straight_trip) ? 8'(swapped_trip - straight_trip) : 8'(straight_trip - swapped_trip);
-
     // a decision of 1 must always mean the code under search is past its zero
-    logic inverted;
     assign inverted = (state == PU_SWAPPED) || (state == PD_STRAIGHT);
 
     mimet_search search (
         .clk(clk), .rst(rst), .abort(abort),
         .start(launch && searching),
-        .low(search_low), .bits(search_bits),
+        .low(swapped_half ? window_low : 7'd0), .bits(swapped_half ? window_bits : 3'd7),
         .request(search_request),
         .decided(strobe_done), .decision(strobe_decision ^ inverted),
         .trial(search_trial),
-        .done(search_done), .last_low(search_last_low), .at_end(search_end)
+        .done(search_done), .trip(search_trip), .at_end(search_end)
     );
 
     assign strobe_start = search_request || (launch && (state == VDRV_LOW || state == VDRV_HIGH));
@@ -131,18 +111,37 @@ module mimet_sequencer (
         .cal_clk(strobe_clk), .done(strobe_done), .decision(strobe_decision)
     );
 
-    assign abort = busy && (state != OFF) && (timer == '0);
+    assign abort = busy && (state != OFF) && expired;
+
+    // swapped window, centred on the straight trip code and kept inside the range
+    function automatic logic [6:0] window(input logic [6:0] centre, input logic [2:0] bits);
+        logic [7:0] size;
+        size = 8'd1 << bits;
+        if ({1'b0, centre} < (size >> 1))
+            return 7'd0;
+        else if ({1'b0, centre} - (size >> 1) > 8'd128 - size)
+            return 7'(8'd128 - size);
+        else
+            return 7'({1'b0, centre} - (size >> 1));
+    endfunction
 
     always_ff @(posedge clk) begin
         if (rst) begin
             state <= READY;
             timer <= '0;
+            expired <= 1'b0;
             wait_count <= '0;
+            settled <= 1'b0;
             launch <= 1'b0;
+            judge <= '0;
             valid <= 1'b0;
             fail <= 1'b0;
             cause <= CAUSE_NONE;
             first_trip <= '0;
+            second_trip <= '0;
+            window_low <= '0;
+            spread <= '0;
+            mean <= '0;
             trim_code <= CENTRE;
             pu_value <= CENTRE;
             pd_value <= CENTRE;
@@ -157,6 +156,8 @@ module mimet_sequencer (
             state <= FAILED;
             fail <= 1'b1;
             launch <= 1'b0;
+            judge <= '0;
+            expired <= 1'b0;
             case (state)
                 SETTLE: cause <= CAUSE_SETTLE_TIME;
                 TRIM_STRAIGHT, TRIM_SWAPPED: cause <= CAUSE_TRIM_TIME;
@@ -166,8 +167,16 @@ module mimet_sequencer (
             endcase
         end else begin
             launch <= 1'b0;
-            if (timer != '0)
+
+            // counters flag their last clock a cycle ahead, to keep the compare off the state logic
+            if (timer != '0) begin
                 timer <= timer - 16'd1;
+                expired <= (timer == 16'd1);
+            end
+            if (wait_count != '0) begin
+                wait_count <= wait_count - 16'd1;
+                settled <= (wait_count == 16'd1);
+            end
 
             case (state)
                 READY, DONE, FAILED: if (start) begin
@@ -176,15 +185,16 @@ module mimet_sequencer (
                     fail <= 1'b0;
                     cause <= CAUSE_NONE;
                     timer <= timeout_settle;
+                    expired <= (timeout_settle == '0);
                     wait_count <= settle_start;
+                    settled <= (settle_start == '0);
                 end
 
-                SETTLE: if (wait_count == '0) begin
+                SETTLE: if (settled) begin
                     state <= TRIM_STRAIGHT;
                     timer <= timeout_trim;
+                    expired <= (timeout_trim == '0);
                     launch <= 1'b1;
-                end else begin
-                    wait_count <= wait_count - 16'd1;
                 end
 
                 TRIM_STRAIGHT, PU_STRAIGHT, PD_STRAIGHT: if (search_done) begin
@@ -197,48 +207,71 @@ module mimet_sequencer (
                         state <= state + 4'd1;
                         launch <= 1'b1;
                     end
-                    first_trip <= search_last_low + 7'd1;
+                    first_trip <= search_trip;
+                    window_low <= window(search_trip, window_bits);
                     case (state)
-                        TRIM_STRAIGHT: trim_straight <= search_last_low + 7'd1;
-                        PU_STRAIGHT: pu_straight <= search_last_low + 7'd1;
-                        default: pd_straight <= search_last_low + 7'd1;
+                        TRIM_STRAIGHT: trim_straight <= search_trip;
+                        PU_STRAIGHT: pu_straight <= search_trip;
+                        default: pd_straight <= search_trip;
                     endcase
                 end
 
-                TRIM_SWAPPED, PU_SWAPPED, PD_SWAPPED: if (search_done) begin
-                    case (state)
-                        TRIM_SWAPPED: trim_swapped <= swapped_trip;
-                        PU_SWAPPED: pu_swapped <= swapped_trip;
-                        default: pd_swapped <= swapped_trip;
-                    endcase
-                    if (search_end || spread > {1'b0, halves_limit}) begin
-                        state <= FAILED;
-                        fail <= 1'b1;
+                // the halves are judged over two more clocks: spread and mean, then the rule
+                TRIM_SWAPPED, PU_SWAPPED, PD_SWAPPED: begin
+                    if (search_done) begin
+                        second_trip <= search_trip;
                         case (state)
-                            TRIM_SWAPPED: cause <= search_end ? CAUSE_TRIM_END : CAUSE_TRIM_HALVES;
-                            PU_SWAPPED: cause <= search_end ? CAUSE_PU_END : CAUSE_PU_HALVES;
-                            default: cause <= search_end ? CAUSE_PD_END : CAUSE_PD_HALVES;
+                            TRIM_SWAPPED: trim_swapped <= search_trip;
+                            PU_SWAPPED: pu_swapped <= search_trip;
+                            default: pd_swapped <= search_trip;
                         endcase
-                    end else begin
+                        if (search_end) begin
+                            state <= FAILED;
+                            fail <= 1'b1;
+                            cause <= (state == TRIM_SWAPPED) ? CAUSE_TRIM_END
+                                   : (state == PU_SWAPPED) ? CAUSE_PU_END : CAUSE_PD_END;
+                        end else begin
+                            judge <= 2'd1;
+                        end
+                    end
+
+                    if (judge == 2'd1) begin
+                        spread <= (second_trip > first_trip) ? 8'(second_trip - first_trip)
+                                                             : 8'(first_trip - second_trip);
                         // both trips lie just past zero, so the floor of their mean is nearest it
-                        case (state)
-                            TRIM_SWAPPED: begin
-                                trim_code <= 7'(({1'b0, straight_trip} + {1'b0, swapped_trip}) >> 1);
-                                state <= VDRV_LOW;
-                                timer <= timeout_vdrv;
-                                launch <= 1'b1;
-                            end
-                            PU_SWAPPED: begin
-                                pu_value <= 7'(({1'b0, straight_trip} + {1'b0, swapped_trip}) >> 1);
-                                state <= PD_STRAIGHT;
-                                timer <= timeout_pd;
-                                launch <= 1'b1;
-                            end
-                            default: begin
-                                pd_value <= 7'(({1'b0, straight_trip} + {1'b0, swapped_trip}) >> 1);
-                                state <= OFF;
-                            end
-                        endcase
+                        mean <= 7'(({1'b0, first_trip} + {1'b0, second_trip}) >> 1);
+                        judge <= 2'd2;
+                    end
+
+                    if (judge == 2'd2) begin
+                        judge <= 2'd0;
+                        if (spread > {1'b0, halves_limit}) begin
+                            state <= FAILED;
+                            fail <= 1'b1;
+                            cause <= (state == TRIM_SWAPPED) ? CAUSE_TRIM_HALVES
+                                   : (state == PU_SWAPPED) ? CAUSE_PU_HALVES : CAUSE_PD_HALVES;
+                        end else begin
+                            case (state)
+                                TRIM_SWAPPED: begin
+                                    trim_code <= mean;
+                                    state <= VDRV_LOW;
+                                    timer <= timeout_vdrv;
+                                    expired <= (timeout_vdrv == '0);
+                                    launch <= 1'b1;
+                                end
+                                PU_SWAPPED: begin
+                                    pu_value <= mean;
+                                    state <= PD_STRAIGHT;
+                                    timer <= timeout_pd;
+                                    expired <= (timeout_pd == '0);
+                                    launch <= 1'b1;
+                                end
+                                default: begin
+                                    pd_value <= mean;
+                                    state <= OFF;
+                                end
+                            endcase
+                        end
                     end
                 end
 
@@ -253,6 +286,7 @@ module mimet_sequencer (
                     end else begin
                         state <= PU_STRAIGHT;
                         timer <= timeout_pu;
+                        expired <= (timeout_pu == '0);
                         launch <= 1'b1;
                     end
                 end

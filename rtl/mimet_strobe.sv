@@ -1,5 +1,5 @@
 module mimet_strobe #(
-    parameter int HIGH_CLOCKS = 6
+    parameter int HIGH_CLOCKS = 4
 ) (
     input  logic        clk,
     input  logic        rst,
@@ -16,6 +16,7 @@ module mimet_strobe #(
 
     logic [1:0]  state;
     logic [15:0] count;
+    logic        count_zero;
     logic [1:0]  sync;
 
     // cal_out is read through two flops, so it must have resolved within
@@ -31,30 +32,34 @@ module mimet_strobe #(
         if (rst || abort) begin
             state <= IDLE;
             count <= '0;
+            count_zero <= 1'b1;
             cal_clk <= 1'b0;
             done <= 1'b0;
             decision <= 1'b0;
         end else begin
             done <= 1'b0;
+            if (!count_zero) begin
+                count <= count - 16'd1;
+                count_zero <= (count == 16'd1);
+            end
+
             case (state)
                 IDLE: if (start) begin
                     state <= SETTLE;
                     count <= settle;
+                    count_zero <= (settle == '0);
                 end
-                SETTLE: if (count == '0) begin
+                SETTLE: if (count_zero) begin
                     state <= HIGH;
                     count <= 16'(HIGH_CLOCKS - 1);
+                    count_zero <= 1'b0;
                     cal_clk <= 1'b1;
-                end else begin
-                    count <= count - 16'd1;
                 end
-                HIGH: if (count == '0) begin
+                HIGH: if (count_zero) begin
                     state <= IDLE;
                     cal_clk <= 1'b0;
                     done <= 1'b1;
                     decision <= sync[1];
-                end else begin
-                    count <= count - 16'd1;
                 end
                 default: state <= IDLE;
             endcase

@@ -10,7 +10,7 @@ from logic_harness import (
 from mimet.prbs import prbs
 
 STROBES_FULL = 38
-SETTLE_DEFAULT = 256
+SETTLE_DEFAULT = 128
 TIMEOUT_ADDRESS = {"settle": TIMEOUT_SETTLE, "trim": TIMEOUT_TRIM, "vdrv": TIMEOUT_VDRV, "pu": TIMEOUT_PU,
                    "pd": TIMEOUT_PD}
 
@@ -138,7 +138,7 @@ async def halves_rule(dut):
 
 @cocotb.test()
 async def timeout_settle(dut):
-    await calibration_case(dut, "timeout_settle", cause="settle_time", registers=[(TIMEOUT_SETTLE, 200)])
+    await calibration_case(dut, "timeout_settle", cause="settle_time", registers=[(TIMEOUT_SETTLE, 100)])
 
 
 @cocotb.test()
@@ -209,8 +209,8 @@ async def registers(dut):
     bench = Bench(dut)
     await bench.start()
     defaults = {CONTROL: USE_PRBS, POST: 0, CMP_TRIM: CENTRE, PU_CODE: CENTRE, PD_CODE: CENTRE, PRBS_ERRORS: 0,
-                SETTLE_START: 256, SETTLE_STROBE: 8, TIMEOUT_SETTLE: 512, TIMEOUT_TRIM: 1024,
-                TIMEOUT_VDRV: 256, TIMEOUT_PU: 1024, TIMEOUT_PD: 1024, SEARCH: 0x050C, STATUS: 0}
+                SETTLE_START: 128, SETTLE_STROBE: 4, TIMEOUT_SETTLE: 256, TIMEOUT_TRIM: 512,
+                TIMEOUT_VDRV: 128, TIMEOUT_PU: 512, TIMEOUT_PD: 512, SEARCH: 0x050C, STATUS: 0}
     for address, expected in defaults.items():
         case.equal(await bench.read(address), expected, f"reset value at {address:#04x}")
     for address in (SETTLE_START, SETTLE_STROBE, TIMEOUT_SETTLE, TIMEOUT_TRIM, TIMEOUT_VDRV, TIMEOUT_PU, TIMEOUT_PD):
@@ -237,7 +237,7 @@ async def capture(dut, count):
         await ReadOnly()
         d = value(dut.d)
         bits.extend((d >> i) & 1 for i in range(8))
-    await FallingEdge(dut.ck2)
+    await FallingEdge(dut.clk)
     return np.array(bits, dtype=np.uint8)
 
 
@@ -251,13 +251,10 @@ async def serializer_order(dut):
     sent = []
 
     async def feed():
-        index = 0
-        while index < len(words):
-            await FallingEdge(dut.ck2)
-            dut.word.value = words[index]
-            if int(dut.word_take.value):
-                sent.append(words[index])
-                index += 1
+        for word in words:
+            await FallingEdge(dut.clk)
+            dut.word.value = word
+            sent.append(word)
 
     feeder = cocotb.start_soon(feed())
     stream = await capture(dut, 2 * len(words) + 12)
@@ -278,7 +275,7 @@ async def prbs_generator(dut):
     await bench.start()
     stream = await capture(dut, 300)
     reference7 = prbs(7, 16 * 64)
-    starts = [i for i in range(0, 64, 16) if np.array_equal(stream[i:i + len(reference7)], reference7)]
+    starts = [i for i in range(0, 64, 8) if np.array_equal(stream[i:i + len(reference7)], reference7)]
     case.check(len(starts) == 1, "PRBS7 after reset matches the reference from the all-ones seed")
 
     for order, field in ((9, 1), (15, 2), (31, 3)):
@@ -286,7 +283,7 @@ async def prbs_generator(dut):
         stream = await capture(dut, 500)
         # the first word of the new order follows the last bits sent, whatever their order
         matched = False
-        for start in range(32, 128, 16):
+        for start in range(32, 128, 8):
             seed = int("".join(str(b) for b in stream[start - order:start]), 2)
             if seed == 0:
                 continue
@@ -335,10 +332,10 @@ async def prbs_checker_external(dut):
                 word ^= 1 << flip_bit
         if index == 2:
             word ^= 0x0100
-        await FallingEdge(dut.ck2)
+        await FallingEdge(dut.clk)
         dut.rx_word.value = word
         dut.rx_valid.value = 1
-        await FallingEdge(dut.ck2)
+        await FallingEdge(dut.clk)
         dut.rx_valid.value = 0
     await bench.cycles(4)
     case.equal((await bench.read(STATUS) >> 3) & 1, 1, "checker locked")
@@ -356,7 +353,7 @@ async def reset_outputs_known(dut):
     bench = Bench(dut)
     await bench.start(hold_inputs_unknown=True)
     unknown = {}
-    for _ in range(64):
+    for _ in range(128):
         await RisingEdge(dut.ck2)
         await ReadOnly()
         for name in OUTPUTS:

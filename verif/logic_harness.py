@@ -7,7 +7,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-PERIOD_PS = 500
+CLK_PS = 1000
+CK2_PS = 500
 READ_PS = 330
 CENTRE = 64
 
@@ -31,7 +32,7 @@ CAUSES = {
 }
 
 ANALOG_OUTPUTS = ["d", "pu_code", "pd_code", "cmp_trim", "post_code", "idle", "cal_en", "cal_sel", "cal_clk"]
-OUTPUTS = ANALOG_OUTPUTS + ["word_take", "reg_rdata", "cal_busy", "cal_valid", "cal_fail"]
+OUTPUTS = ANALOG_OUTPUTS + ["reg_rdata", "cal_busy", "cal_valid", "cal_fail"]
 
 
 def chain_model(corner):
@@ -206,7 +207,7 @@ class Bench:
         self.dut = dut
         self.model = model
         self.control = USE_PRBS
-        self.settle_strobe = 8
+        self.settle_strobe = 4
         self.strobes = []
         self.violations = []
         self.cycle = 0
@@ -214,7 +215,8 @@ class Bench:
 
     async def start(self, hold_inputs_unknown=False):
         dut = self.dut
-        cocotb.start_soon(Clock(dut.ck2, PERIOD_PS, unit="ps").start())
+        cocotb.start_soon(Clock(dut.clk, CLK_PS, unit="ps").start())
+        cocotb.start_soon(Clock(dut.ck2, CK2_PS, unit="ps").start())
         dut.rst_n.value = 0
         dut.reg_write.value = 0
         dut.rx_valid.value = 0
@@ -229,11 +231,11 @@ class Bench:
             dut.reg_wdata.value = 0
             dut.cal_out.value = 0
         for _ in range(4):
-            await RisingEdge(dut.ck2)
-        await FallingEdge(dut.ck2)
+            await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
         dut.rst_n.value = 1
         for _ in range(3):
-            await RisingEdge(dut.ck2)
+            await RisingEdge(dut.clk)
         if self.model is not None:
             cocotb.start_soon(self.respond())
         cocotb.start_soon(self.watch())
@@ -255,7 +257,7 @@ class Bench:
         dut = self.dut
         previous, previous_clk, stable = None, 0, 0
         while True:
-            await RisingEdge(dut.ck2)
+            await RisingEdge(dut.clk)
             await ReadOnly()
             self.cycle += 1
             now = tuple(str(getattr(dut, n).value) for n in ("pu_code", "pd_code", "cmp_trim", "cal_sel", "cal_en"))
@@ -291,20 +293,20 @@ class Bench:
 
     async def write(self, address, data):
         dut = self.dut
-        await FallingEdge(dut.ck2)
+        await FallingEdge(dut.clk)
         dut.reg_addr.value = address
         dut.reg_wdata.value = data
         dut.reg_write.value = 1
-        await FallingEdge(dut.ck2)
+        await FallingEdge(dut.clk)
         dut.reg_write.value = 0
         if address == SETTLE_STROBE:
             self.settle_strobe = data
 
     async def read(self, address):
         dut = self.dut
-        await FallingEdge(dut.ck2)
+        await FallingEdge(dut.clk)
         dut.reg_addr.value = address
-        await FallingEdge(dut.ck2)
+        await FallingEdge(dut.clk)
         return value(dut.reg_rdata)
 
     async def set_control(self, bits, pulse=0):
@@ -313,7 +315,7 @@ class Bench:
 
     async def cycles(self, count):
         for _ in range(count):
-            await RisingEdge(self.dut.ck2)
+            await RisingEdge(self.dut.clk)
 
     async def calibrate(self, limit=40000):
         dut = self.dut
@@ -322,7 +324,7 @@ class Bench:
         await self.set_control(self.control, START)
         begun = self.cycle
         for _ in range(limit):
-            await RisingEdge(dut.ck2)
+            await RisingEdge(dut.clk)
             await ReadOnly()
             if not dut.cal_busy.value.is_resolvable:
                 continue
@@ -331,7 +333,7 @@ class Bench:
         else:
             raise TimeoutError(f"calibration still running after {limit} clocks")
         clocks = self.cycle - begun
-        await FallingEdge(dut.ck2)
+        await FallingEdge(dut.clk)
         return await self.result(clocks, len(self.strobes) - first)
 
     async def result(self, clocks=0, strobes=0):
