@@ -1,6 +1,6 @@
 # Logic
 
-The digital part of MIMET is synthesisable SystemVerilog under `rtl/`, one module a file, with `mimet_logic` on top. Everything runs on the 2 GHz clock `ck2`, and the 1 GHz word rate is a take strobe on every second cycle. Reset is synchronous: `rst_n` is registered once and then clears every flop, so the flow sees plain flops.
+The digital part of MIMET is synthesisable SystemVerilog under `rtl/`, one module a file, with `mimet_logic` on top. Every register runs on the 1 GHz word clock `clk` except the output side of the 16:8 stage, which runs on the 2 GHz clock `ck2`. The two clocks must come from one source with their rising edges aligned, because the 16:8 stage finds the first half of each word from that alignment. Reset is synchronous: `rst_n` is registered once on `clk` and then clears every flop, so the flow sees plain flops.
 
 | Module | Function |
 |---|---|
@@ -18,12 +18,12 @@ The digital part of MIMET is synthesisable SystemVerilog under `rtl/`, one modul
 
 | Port | Direction | Description |
 |---|---|---|
-| ck2 | in | 2 GHz clock, also the clock of every register |
-| rst_n | in | reset, active low, taken on ck2 |
-| word[15:0] | in | external word, sent when the PRBS source is off |
-| word_take | out | high in the cycle at whose end a word is taken |
-| rx_word[15:0], rx_valid | in | word for the PRBS checker when loopback is off, taken in every cycle with rx_valid high |
-| reg_addr[4:0], reg_write, reg_wdata[15:0] | in | register port, written on the rising edge of ck2 |
+| clk | in | 1 GHz word clock, the clock of every register outside the 16:8 output |
+| ck2 | in | 2 GHz clock of the 16:8 output, rising with every rising edge of clk |
+| rst_n | in | reset, active low, taken on clk |
+| word[15:0] | in | external word, taken on every rising edge of clk and sent when the PRBS source is off |
+| rx_word[15:0], rx_valid | in | word for the PRBS checker when loopback is off, taken on every clk edge with rx_valid high |
+| reg_addr[4:0], reg_write, reg_wdata[15:0] | in | register port, written on the rising edge of clk |
 | reg_rdata[15:0] | out | register at reg_addr, one cycle after the address |
 | cal_busy, cal_valid, cal_fail | out | sequence running, codes valid, calibration failed |
 | d[7:0] | out | data to the retimer, launched on the rising edge of ck2 |
@@ -38,11 +38,13 @@ Every analog-facing output except `d` and `post_code` comes from a flop in `mime
 
 ## Data path
 
-A word is held for two cycles. Bits 7:0 go out on `d` first and bits 15:8 in the next cycle, and `d[i]` carries bit i of its half, so bit 0 of the word is sent first. The word comes from the PRBS generator or from `word`, and an injected error flips bit 0 of the next word taken.
+A new word is registered on every `clk` edge, and a parity bit toggles with it. The `ck2` flops sample the parity on every edge. At the edge shared with `clk` they still see the old value, so a change of parity marks the edge halfway through the word clock, which sends bits 7:0. The shared edge that follows sends bits 15:8. `d[i]` carries bit i of its half, so bit 0 of the word is sent first. The word comes from the PRBS generator or from `word`, and an injected error flips bit 0 of one word.
 
-The generator keeps the last 31 bits sent and produces the next 16 by the recurrence b[n] = b[n-p] xor b[n-q] with (p, q) = (7, 6), (9, 5), (15, 14) or (31, 28). After reset the history is all ones, which gives the same sequence as `mimet.prbs.prbs(order, n)` with its default seed. A change of order continues from the bits already sent. A history that is zero over the new order is replaced by ones.
+The generator keeps the last 31 bits made and produces the next 16 a clock ahead, by the recurrence b[n] = b[n-p] xor b[n-q] with (p, q) = (7, 6), (9, 5), (15, 14) or (31, 28). After reset the history is all ones, which gives the same sequence as `mimet.prbs.prbs(order, n)` with its default seed. A change of order continues from the bits already made, one word after the write. A history that is zero over the new order is replaced by ones.
 
 The checker runs on the sent word (loopback) or on `rx_word`. It loads its history from the line until a whole word matches the prediction made from the two words before it, then locks and runs free. Once locked, every bit that differs from the prediction adds one to the error counter, which holds at 65535. Errors before lock are not counted. The clear bit unlocks the checker and clears the counter.
+
+The timing constraints must declare `clk` with a period of 1000 ps and `ck2` with 500 ps, both rising at time 0. The paths from `clk` flops into the `ck2` flops then get 500 ps for setup, and the shared edge is a hold check.
 
 ## Registers
 
@@ -69,13 +71,13 @@ Addresses are word addresses on `reg_addr`. Fields not listed read 0.
 | 0x07 | PU_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the pull-up |
 | 0x08 | PD_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the pull-down |
 | 0x09 | PRBS_ERRORS | [15:0] | 0 | checker error count |
-| 0x0a | SETTLE_START | [15:0] | 256 | clocks of settling after cal_en rises |
-| 0x0b | SETTLE_STROBE | [15:0] | 8 | clocks between a change of code or select and the next strobe |
-| 0x0c | TIMEOUT_SETTLE | [15:0] | 512 | time-out of the settling wait, in clocks |
-| 0x0d | TIMEOUT_TRIM | [15:0] | 1024 | time-out of the offset trim |
-| 0x0e | TIMEOUT_VDRV | [15:0] | 256 | time-out of the VDRV check |
-| 0x0f | TIMEOUT_PU | [15:0] | 1024 | time-out of the pull-up search |
-| 0x10 | TIMEOUT_PD | [15:0] | 1024 | time-out of the pull-down search |
+| 0x0a | SETTLE_START | [15:0] | 128 | clocks of settling after cal_en rises |
+| 0x0b | SETTLE_STROBE | [15:0] | 4 | clocks between a change of code or select and the next strobe |
+| 0x0c | TIMEOUT_SETTLE | [15:0] | 256 | time-out of the settling wait, in clocks |
+| 0x0d | TIMEOUT_TRIM | [15:0] | 512 | time-out of the offset trim |
+| 0x0e | TIMEOUT_VDRV | [15:0] | 128 | time-out of the VDRV check |
+| 0x0f | TIMEOUT_PU | [15:0] | 512 | time-out of the pull-up search |
+| 0x10 | TIMEOUT_PD | [15:0] | 512 | time-out of the pull-down search |
 | 0x11 | SEARCH | [6:0] halves | 12 | largest allowed difference of straight and swapped trip codes |
 | | | [10:8] window | 5 | the swapped search covers 2^window codes |
 
@@ -102,13 +104,13 @@ cal_sel[0] is cal_sel0, the chain select, and cal_sel[2] selects the divider tap
 
 Each straight search is a successive approximation over codes 0 to 127 in 7 decisions. It keeps the last code decided 0, and the trip code is the code above it. The swapped search runs in a window of 2^window codes centred on the straight trip code and kept inside the range, in `window` decisions. A search that ends on the first or last code of its range or window fails. So do halves further apart than the halves field. Both trip codes lie just past zero, so the code used is floor((straight + swapped)/2).
 
-A decision takes one strobe. The code and select are set, `SETTLE_STROBE` clocks pass, `cal_clk` rises for 6 clocks, and `cal_out` is read through two flops as `cal_clk` falls. The comparator must therefore have resolved within 3 clocks (1.5 ns) of the `cal_clk` edge at the port, against about 330 ps at ss.
+A decision takes one strobe. The code and select are set, `SETTLE_STROBE` clocks pass, `cal_clk` rises for 4 clocks, and `cal_out` is read through two flops as `cal_clk` falls. The comparator must therefore have resolved within 1 clock (1 ns) of the `cal_clk` edge at the port, against about 330 ps at ss. The straight and swapped halves of a search are judged over two more clocks, the first for their spread and mean and the second for the rule.
 
-A full calibration takes 38 strobes (12 for each search and 2 for the VDRV check). From the write of the start bit to `cal_valid` it takes SETTLE_START + 38·(SETTLE_STROBE + 9) + 15 clocks, which is 917 clocks (459 ns at 2 GHz) with the reset values.
+A full calibration takes 38 strobes (12 for each search and 2 for the VDRV check). From the write of the start bit to `cal_valid` it takes SETTLE_START + 38·(SETTLE_STROBE + 7) + 21 clocks, which is 567 clocks (567 ns) with the reset values.
 
 ## Time-outs and failures
 
-Each step has its own time-out counter in clocks, loaded when the step begins and covering both of its halves. When it runs out, or when a step fails, the sequencer stops, lowers `cal_en`, raises `cal_fail`, keeps `cal_valid` low and the driver idle, and records the cause. Codes of steps that had finished stay in their registers, but none is marked valid. A time-out must be raised with SETTLE_STROBE, because a search takes 12·(SETTLE_STROBE + 9) clocks and a few more.
+Each step has its own time-out counter in clocks, loaded when the step begins and covering both of its halves. When it runs out, or when a step fails, the sequencer stops, lowers `cal_en`, raises `cal_fail`, keeps `cal_valid` low and the driver idle, and records the cause. Codes of steps that had finished stay in their registers, but none is marked valid. A time-out must be raised with SETTLE_STROBE, because a search takes 12·(SETTLE_STROBE + 7) clocks and a few more.
 
 | Cause | Meaning |
 |---|---|
@@ -145,13 +147,13 @@ The idle bit sets `idle` and nothing else. Codes, `cal_valid` and the sequencer 
 | cal_out_stuck_0, cal_out_stuck_1 | cause 3 |
 | halves_rule | halves field 0, cause 4 |
 | timeout_settle, timeout_trim, timeout_vdrv, timeout_pu, timeout_pd | each time-out set short, its cause, and the failure within 4 clocks of the time-out |
-| slow_strobe | calibration with SETTLE_STROBE 40 and raised time-outs |
+| slow_strobe | calibration with SETTLE_STROBE 40, SETTLE_START 1000 and raised time-outs |
 | idle_keeps_codes | idle set and cleared twice with codes, post code and cal_valid kept and no strobe |
 | registers | reset values, read-back of every parameter, post code 0 to 15 |
 | serializer_order | external words appear on d in order, bit 0 first |
 | prbs_generator | PRBS7 from reset, then PRBS9, 15 and 31, against `mimet.prbs` |
 | prbs_checker_loopback | lock, no errors, three injected errors counted, clear |
 | prbs_checker_external | five bit errors after lock counted, one before lock not |
-| reset_outputs_known | every output bit known for 64 clocks after reset with the data, address and cal_out inputs at X |
+| reset_outputs_known | every output bit known on 128 edges of ck2 after reset with the data, address and cal_out inputs at X |
 
-In `signoff sim signoff/mimet.toml logic` (RTL in Icarus on the analytic chain in the bench) every case passed, with no unknown output after reset and 917 clocks for the typical calibration.
+In `signoff sim signoff/mimet.toml logic` (RTL in Icarus on the analytic chain in the bench) every case passed, with no unknown output after reset and 567 clocks for the typical calibration.
