@@ -104,6 +104,13 @@ let itr12 = 0
 let irep12 = 0
 let x = 0
 let demph = vector(15)
+let ends = vector(4)
+let ends[0] = 16
+let ends[1] = 17
+let ends[2] = 111
+let ends[3] = 112
+let endpu = vector(4)
+let endpd = vector(4)
 
 * legs at their operating points, data 1 held, pads forced
 op
@@ -292,6 +299,56 @@ echo "leg_pu_ohm = $&rpu"
 echo "leg_pd_ohm = $&rpd"
 echo "leg_pu_step_ohm = $&steppu"
 echo "leg_pd_step_ohm = $&steppd"
+
+* trim step at both ends of codes 16 to 111, both legs at once
+let n = 0
+while n < 4
+  let x = ends[n]
+  let b = vddv*(floor(x/1) - 2*floor(x/2))
+  alter vpu0 dc = $&b
+  let b = vddv*(floor(x/2) - 2*floor(x/4))
+  alter vpu1 dc = $&b
+  let b = vddv*(floor(x/4) - 2*floor(x/8))
+  alter vpu2 dc = $&b
+  let b = vddv*(floor(x/8) - 2*floor(x/16))
+  alter vpu3 dc = $&b
+  let b = vddv*(floor(x/16) - 2*floor(x/32))
+  alter vpu4 dc = $&b
+  let b = vddv*(floor(x/32) - 2*floor(x/64))
+  alter vpu5 dc = $&b
+  let b = vddv*(floor(x/64) - 2*floor(x/128))
+  alter vpu6 dc = $&b
+  let b = vddv*(floor(x/1) - 2*floor(x/2))
+  alter vpd0 dc = $&b
+  let b = vddv*(floor(x/2) - 2*floor(x/4))
+  alter vpd1 dc = $&b
+  let b = vddv*(floor(x/4) - 2*floor(x/8))
+  alter vpd2 dc = $&b
+  let b = vddv*(floor(x/8) - 2*floor(x/16))
+  alter vpd3 dc = $&b
+  let b = vddv*(floor(x/16) - 2*floor(x/32))
+  alter vpd4 dc = $&b
+  let b = vddv*(floor(x/32) - 2*floor(x/64))
+  alter vpd5 dc = $&b
+  let b = vddv*(floor(x/64) - 2*floor(x/128))
+  alter vpd6 dc = $&b
+  op
+  let endpu[n] = (v(vdrv) - v(txp))/(-i(vdrv))
+  let endpd[n] = v(txn)/i(vvss)
+  let n = n + 1
+end
+let x = endpu[0] - endpu[1]
+echo "leg_pu_step16_ohm = $&x"
+let b = endpu[2] - endpu[3]
+echo "leg_pu_step111_ohm = $&b"
+let x = x/b
+echo "leg_pu_step_ratio = $&x"
+let x = endpd[0] - endpd[1]
+echo "leg_pd_step16_ohm = $&x"
+let b = endpd[2] - endpd[3]
+echo "leg_pd_step111_ohm = $&b"
+let x = x/b
+echo "leg_pd_step_ratio = $&x"
 
 * trimmed codes from here on
 let b = vddv*(floor(kpu/1) - 2*floor(kpu/2))

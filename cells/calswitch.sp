@@ -32,10 +32,23 @@ Mbotd tap gd botd vss nmos_slvt l=20n nfin=16 m=100
 Mdivh divh en dhi vss nmos_slvt l=20n nfin=16 m=6
 Mdivl dlo en divl vss nmos_slvt l=20n nfin=16 m=6
 
+* vdd divider for the ready check, taps at 7*vdd/16 and vdd/4
+* 64k in all keeps the end switches under 1% of it and the current near 11 uA
+Mvt vt enb vdd vdd pmos_lvt l=20n nfin=16
+Rv1 vt q7 {36k*res_scale}
+Rv2 q7 q4 {12k*res_scale}
+Rv3 q4 vb {16k*res_scale}
+Mvb vb en vss vss nmos_lvt l=20n nfin=16
+
+* both taps held against comparator kickback like the other sources
+Cq7 q7 vss {2p*cap_scale}
+Cq4 q4 vss {2p*cap_scale}
+
 * input select, one gate of each kind on inp and on inn
 * the input gates pass only the comparator's gate charge, so 4 fins suffice
 * a: tap to inp, div to inn; b: div to inp, tap to inn
 * c: dhi to inp, dlo to inn; d: dlo to inp, dhi to inn
+* e: div to inp, q4 to inn; f: q7 to inp, div to inn
 Mi1 s1b cal_sel1 vss vss nmos_lvt l=20n nfin=1
 Mi2 s1b cal_sel1 vdd vdd pmos_lvt l=20n nfin=1
 Mi3 s2b cal_sel2 vss vss nmos_lvt l=20n nfin=1
@@ -52,18 +65,38 @@ Mbn1 sb s1b vss vss nmos_lvt l=20n nfin=1
 Mbn2 sb cal_sel2 vss vss nmos_lvt l=20n nfin=1
 Mbi1 sbb sb vss vss nmos_lvt l=20n nfin=1
 Mbi2 sbb sb vdd vdd pmos_lvt l=20n nfin=1
-Mcp1 sc cal_sel1 cp1 vdd pmos_lvt l=20n nfin=2
-Mcp2 cp1 s2b vdd vdd pmos_lvt l=20n nfin=2
+Mcp1 sc cal_sel1 cp1 vdd pmos_lvt l=20n nfin=3
+Mcp2 cp1 s2b cp2 vdd pmos_lvt l=20n nfin=3
+Mcp3 cp2 cal_sel0 vdd vdd pmos_lvt l=20n nfin=3
 Mcn1 sc cal_sel1 vss vss nmos_lvt l=20n nfin=1
 Mcn2 sc s2b vss vss nmos_lvt l=20n nfin=1
+Mcn3 sc cal_sel0 vss vss nmos_lvt l=20n nfin=1
 Mci1 scb sc vss vss nmos_lvt l=20n nfin=1
 Mci2 scb sc vdd vdd pmos_lvt l=20n nfin=1
-Mdp1 sd s1b dp1 vdd pmos_lvt l=20n nfin=2
-Mdp2 dp1 s2b vdd vdd pmos_lvt l=20n nfin=2
+Mdp1 sd s1b dp1 vdd pmos_lvt l=20n nfin=3
+Mdp2 dp1 s2b dp2 vdd pmos_lvt l=20n nfin=3
+Mdp3 dp2 cal_sel0 vdd vdd pmos_lvt l=20n nfin=3
 Mdn1 sd s1b vss vss nmos_lvt l=20n nfin=1
 Mdn2 sd s2b vss vss nmos_lvt l=20n nfin=1
+Mdn3 sd cal_sel0 vss vss nmos_lvt l=20n nfin=1
 Mdi1 sdb sd vss vss nmos_lvt l=20n nfin=1
 Mdi2 sdb sd vdd vdd pmos_lvt l=20n nfin=1
+Mep1 se cal_sel1 ep1 vdd pmos_lvt l=20n nfin=3
+Mep2 ep1 s2b ep2 vdd pmos_lvt l=20n nfin=3
+Mep3 ep2 s0b vdd vdd pmos_lvt l=20n nfin=3
+Men1 se cal_sel1 vss vss nmos_lvt l=20n nfin=1
+Men2 se s2b vss vss nmos_lvt l=20n nfin=1
+Men3 se s0b vss vss nmos_lvt l=20n nfin=1
+Mei1 seb se vss vss nmos_lvt l=20n nfin=1
+Mei2 seb se vdd vdd pmos_lvt l=20n nfin=1
+Mfp1 sf s1b fp1 vdd pmos_lvt l=20n nfin=3
+Mfp2 fp1 s2b fp2 vdd pmos_lvt l=20n nfin=3
+Mfp3 fp2 s0b vdd vdd pmos_lvt l=20n nfin=3
+Mfn1 sf s1b vss vss nmos_lvt l=20n nfin=1
+Mfn2 sf s2b vss vss nmos_lvt l=20n nfin=1
+Mfn3 sf s0b vss vss nmos_lvt l=20n nfin=1
+Mfi1 sfb sf vss vss nmos_lvt l=20n nfin=1
+Mfi2 sfb sf vdd vdd pmos_lvt l=20n nfin=1
 
 Mtan tap sa inp vss nmos_lvt l=20n nfin=4
 Mtap tap sab inp vdd pmos_slvt l=20n nfin=4
@@ -81,6 +114,14 @@ Mldn dlo sd inp vss nmos_lvt l=20n nfin=4
 Mldp dlo sdb inp vdd pmos_slvt l=20n nfin=4
 Mhdn dhi sd inn vss nmos_lvt l=20n nfin=4
 Mhdp dhi sdb inn vdd pmos_slvt l=20n nfin=4
+Mden div se inp vss nmos_lvt l=20n nfin=4
+Mdep div seb inp vdd pmos_slvt l=20n nfin=4
+Mqen q4 se inn vss nmos_lvt l=20n nfin=4
+Mqep q4 seb inn vdd pmos_slvt l=20n nfin=4
+Mqfn q7 sf inp vss nmos_lvt l=20n nfin=4
+Mqfp q7 sfb inp vdd pmos_slvt l=20n nfin=4
+Mdfn div sf inn vss nmos_lvt l=20n nfin=4
+Mdfp div sfb inn vdd pmos_slvt l=20n nfin=4
 
 Cw_enb enb vss {0.15f*cap_scale*wire_scale}
 Cw_en en vss {0.15f*cap_scale*wire_scale}
@@ -102,4 +143,18 @@ Cw_cp1 cp1 vss {0.15f*cap_scale*wire_scale}
 Cw_sd sd vss {0.15f*cap_scale*wire_scale}
 Cw_sdb sdb vss {0.15f*cap_scale*wire_scale}
 Cw_dp1 dp1 vss {0.15f*cap_scale*wire_scale}
+Cw_cp2 cp2 vss {0.15f*cap_scale*wire_scale}
+Cw_dp2 dp2 vss {0.15f*cap_scale*wire_scale}
+Cw_se se vss {0.15f*cap_scale*wire_scale}
+Cw_seb seb vss {0.15f*cap_scale*wire_scale}
+Cw_ep1 ep1 vss {0.15f*cap_scale*wire_scale}
+Cw_ep2 ep2 vss {0.15f*cap_scale*wire_scale}
+Cw_sf sf vss {0.15f*cap_scale*wire_scale}
+Cw_sfb sfb vss {0.15f*cap_scale*wire_scale}
+Cw_fp1 fp1 vss {0.15f*cap_scale*wire_scale}
+Cw_fp2 fp2 vss {0.15f*cap_scale*wire_scale}
+Cw_vt vt vss {0.15f*cap_scale*wire_scale}
+Cw_q7 q7 vss {0.15f*cap_scale*wire_scale}
+Cw_q4 q4 vss {0.15f*cap_scale*wire_scale}
+Cw_vb vb vss {0.15f*cap_scale*wire_scale}
 .ends calswitch

@@ -1,67 +1,46 @@
-.subckt sst_slice pad vdrv gu gd pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 vdd vss mult=1
+.subckt sst_slice pad vdrv gu gd pub0 pub1 pub2 pub3 pub4 pub5 pub6 pdv0 pdv1 pdv2 pdv3 pdv4 pdv5 pdv6 vdd vss mult=1
 
-* pull-up leg, the pad resistor keeps the switches behind it
-Rup pad up {800*res_scale} m={mult}
-* data switch, about a fifth of the leg at tt
-Mup up gu us vdrv pmos_slvt l=20n nfin=24 m={mult}
-* trim network, conductance binary in pu_code
-Rus us vdrv {2210*res_scale} m={mult}
-Rpu0 vdrv pu_f0 {69k*res_scale} m={mult}
-Rpu1 vdrv pu_f1 {34.5k*res_scale} m={mult}
-Rpu2 vdrv pu_f2 {17.25k*res_scale} m={mult}
-Rpu3 vdrv pu_f3 {8.625k*res_scale} m={mult}
-Rpu4 vdrv pu_f4 {4.3125k*res_scale} m={mult}
-Rpu5 vdrv pu_f5 {2.1563k*res_scale} m={mult}
-Rpu6 vdrv pu_f6 {1.0781k*res_scale} m={mult}
-* wide switches, vgs is only about 0.3 V
-Mpu0 pu_f0 pu0 us vss nmos_slvt l=20n nfin=1 m={mult}
-Mpu1 pu_f1 pu1 us vss nmos_slvt l=20n nfin=1 m={mult}
-Mpu2 pu_f2 pu2 us vss nmos_slvt l=20n nfin=2 m={mult}
-Mpu3 pu_f3 pu3 us vss nmos_slvt l=20n nfin=4 m={mult}
-Mpu4 pu_f4 pu4 us vss nmos_slvt l=20n nfin=8 m={mult}
-Mpu5 pu_f5 pu5 us vss nmos_slvt l=20n nfin=16 m={mult}
-Mpu6 pu_f6 pu6 us vss nmos_slvt l=20n nfin=32 m={mult}
+* trim network shared by both legs, base finger and seven binary fingers
+* each finger totals 332k/2^i at tt, its resistor less its p switch's 18.8k per fin
+Rb pad mid {3250*res_scale} m={mult}
+R0 pad f0 {(332k-18.8k)*res_scale} m={mult}
+R1 pad f1 {(166k-18.8k)*res_scale} m={mult}
+R2 pad f2 {(83k-18.8k/2)*res_scale} m={mult}
+R3 pad f3 {(41.5k-18.8k/4)*res_scale} m={mult}
+R4 pad f4 {(20.75k-18.8k/8)*res_scale} m={mult}
+R5 pad f5 {(10.375k-18.8k/16)*res_scale} m={mult}
+R6 pad f6 {(5.1875k-18.8k/32)*res_scale} m={mult}
 
-* pull-down leg, same order as the pull-up
-Rdn pad dn {800*res_scale} m={mult}
-* data switch, matched to the pull-up at tt
-Mdn dn gd ds vss nmos_lvt l=20n nfin=12 m={mult}
-* trim network, conductance binary in pd_code
-Rds ds vss {2030*res_scale} m={mult}
-Rpd0 ds pd_f0 {100k*res_scale} m={mult}
-Rpd1 ds pd_f1 {50k*res_scale} m={mult}
-Rpd2 ds pd_f2 {25k*res_scale} m={mult}
-Rpd3 ds pd_f3 {12.5k*res_scale} m={mult}
-Rpd4 ds pd_f4 {6.25k*res_scale} m={mult}
-Rpd5 ds pd_f5 {3.125k*res_scale} m={mult}
-Rpd6 ds pd_f6 {1.5625k*res_scale} m={mult}
-* switches about a fifth of their finger
-Mpd0 pd_f0 pd0 vss vss nmos_slvt l=20n nfin=1 m={mult}
-Mpd1 pd_f1 pd1 vss vss nmos_slvt l=20n nfin=1 m={mult}
-Mpd2 pd_f2 pd2 vss vss nmos_slvt l=20n nfin=1 m={mult}
-Mpd3 pd_f3 pd3 vss vss nmos_slvt l=20n nfin=2 m={mult}
-Mpd4 pd_f4 pd4 vss vss nmos_slvt l=20n nfin=4 m={mult}
-Mpd5 pd_f5 pd5 vss vss nmos_slvt l=20n nfin=8 m={mult}
-Mpd6 pd_f6 pd6 vss vss nmos_slvt l=20n nfin=16 m={mult}
+* code switches, p on pub for the pull-up and n on pdv for the pull-down
+* rvt keeps the switch that is gated on but has no drive, as mid sits at the other rail,
+* under 2% of its finger at 105 C, so neither code leaks into the other leg's binary weights
+Mp0 f0 pub0 mid vdrv pmos_rvt l=20n nfin=1 m={mult}
+Mn0 f0 pdv0 mid vss nmos_rvt l=20n nfin=1 m={mult}
+Mp1 f1 pub1 mid vdrv pmos_rvt l=20n nfin=1 m={mult}
+Mn1 f1 pdv1 mid vss nmos_rvt l=20n nfin=1 m={mult}
+Mp2 f2 pub2 mid vdrv pmos_rvt l=20n nfin=2 m={mult}
+Mn2 f2 pdv2 mid vss nmos_rvt l=20n nfin=2 m={mult}
+Mp3 f3 pub3 mid vdrv pmos_rvt l=20n nfin=4 m={mult}
+Mn3 f3 pdv3 mid vss nmos_rvt l=20n nfin=4 m={mult}
+Mp4 f4 pub4 mid vdrv pmos_rvt l=20n nfin=8 m={mult}
+Mn4 f4 pdv4 mid vss nmos_rvt l=20n nfin=8 m={mult}
+Mp5 f5 pub5 mid vdrv pmos_rvt l=20n nfin=16 m={mult}
+Mn5 f5 pdv5 mid vss nmos_rvt l=20n nfin=16 m={mult}
+Mp6 f6 pub6 mid vdrv pmos_rvt l=20n nfin=32 m={mult}
+Mn6 f6 pdv6 mid vss nmos_rvt l=20n nfin=32 m={mult}
+
+* data switches, about an eighth of the leg at tt
+Mup mid gu vdrv vdrv pmos_slvt l=20n nfin=32 m={mult}
+Mdn mid gd vss vss nmos_lvt l=20n nfin=16 m={mult}
 
 * wire loads
-Cw_up up vss {0.15f*cap_scale*wire_scale*mult}
-Cw_us us vss {0.15f*cap_scale*wire_scale*mult}
-Cw_dn dn vss {0.15f*cap_scale*wire_scale*mult}
-Cw_ds ds vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pu_f0 pu_f0 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pu_f1 pu_f1 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pu_f2 pu_f2 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pu_f3 pu_f3 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pu_f4 pu_f4 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pu_f5 pu_f5 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pu_f6 pu_f6 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pd_f0 pd_f0 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pd_f1 pd_f1 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pd_f2 pd_f2 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pd_f3 pd_f3 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pd_f4 pd_f4 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pd_f5 pd_f5 vss {0.15f*cap_scale*wire_scale*mult}
-Cw_pd_f6 pd_f6 vss {0.15f*cap_scale*wire_scale*mult}
+Cw_mid mid vss {0.15f*cap_scale*wire_scale*mult}
+Cw_f0 f0 vss {0.15f*cap_scale*wire_scale*mult}
+Cw_f1 f1 vss {0.15f*cap_scale*wire_scale*mult}
+Cw_f2 f2 vss {0.15f*cap_scale*wire_scale*mult}
+Cw_f3 f3 vss {0.15f*cap_scale*wire_scale*mult}
+Cw_f4 f4 vss {0.15f*cap_scale*wire_scale*mult}
+Cw_f5 f5 vss {0.15f*cap_scale*wire_scale*mult}
+Cw_f6 f6 vss {0.15f*cap_scale*wire_scale*mult}
 
 .ends sst_slice
