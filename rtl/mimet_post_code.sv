@@ -4,9 +4,11 @@ module mimet_post_code (
 );
 
     // codes above 14 saturate at every half slice on the post tap
-    always_comb begin
-        for (int i = 0; i < 14; i++)
-            thermometer[i] = (post > 4'(i));
-    end
+    genvar i;
+    generate
+        for (i = 0; i < 14; i++) begin : half_slice
+            assign thermometer[i] = (post > 4'(i));
+        end
+    endgenerate
 
 endmodule

@@ -16,48 +16,24 @@ module mimet_prbs_check (
     logic [30:0] received_state;
     logic [15:0] mismatch;
     logic        mismatch_valid;
+    logic [4:0]  partial [16:0];
     logic [4:0]  count;
     logic        count_valid;
 
-    function automatic logic [46:0] run16(input logic [30:0] start, input int long_lag, input int short_lag);
-        logic [30:0] s;
-        logic [15:0] bits;
-        logic        feedback;
-        s = start;
-        for (int i = 0; i < 16; i++) begin
-            feedback = s[long_lag - 1] ^ s[short_lag - 1];
-            bits[i] = feedback;
-            s = {s[29:0], feedback};
-        end
-        return {s, bits};
-    endfunction
-
-    function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [4:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++)
-            count = count + 5'(bits[i]);
-        return count;
-    endfunction
-
-    always @* begin
-        logic [46:0] result;
-        case (order)
-            2'd0: result = run16(state, 7, 6);
-            2'd1: result = run16(state, 9, 5);
-            2'd2: result = run16(state, 15, 14);
-            default: result = run16(state, 31, 28);
-        endcase
-        expected = result[15:0];
-        predicted_state = result[46:16];
-    end
+    mimet_prbs_step step (.history(state), .order(order), .bits(expected), .next(predicted_state));
 
     // the first bit received goes deepest into the history
-    always @* begin
-        received_state = {state[14:0], 16'h0};
-        for (int i = 0; i < 16; i++)
-            received_state[15 - i] = word[i];
-    end
+    genvar i;
+    generate
+        for (i = 0; i < 16; i++) begin : received
+            assign received_state[15 - i] = word[i];
+        end
+        for (i = 0; i < 16; i++) begin : counted
+            assign partial[i + 1] = partial[i] + 5'(mismatch[i]);
+        end
+    endgenerate
+    assign received_state[30:16] = state[14:0];
+    assign partial[0] = '0;
 
     // until a whole word matches, the history is taken from the line
     always_ff @(posedge clk) begin
@@ -91,7 +67,7 @@ module mimet_prbs_check (
             count_valid <= 1'b0;
             errors <= '0;
         end else begin
-            count <= ones(mismatch);
+            count <= partial[16];
             count_valid <= mismatch_valid;
             if (count_valid)
                 errors <= (errors > 16'hffff - 16'(count)) ? 16'hffff : errors + 16'(count);

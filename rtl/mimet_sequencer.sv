@@ -118,11 +118,11 @@ module mimet_sequencer (
         logic [7:0] size;
         size = 8'd1 << bits;
         if ({1'b0, centre} < (size >> 1))
-            return 7'd0;
+            window = 7'd0;
         else if ({1'b0, centre} - (size >> 1) > 8'd128 - size)
-            return 7'(8'd128 - size);
+            window = 7'(8'd128 - size);
         else
-            return 7'({1'b0, centre} - (size >> 1));
+            window = 7'({1'b0, centre} - (size >> 1));
     endfunction
 
     always_ff @(posedge clk) begin
