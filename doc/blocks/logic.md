@@ -11,6 +11,7 @@ The digital part of MIMET is synthesisable SystemVerilog under `rtl/`, one modul
 | `mimet_strobe` | one comparator decision: settling wait, `cal_clk` pulse, synchronised read of `cal_out` |
 | `mimet_serializer` | 16:8 stage |
 | `mimet_prbs_gen` | PRBS7, PRBS9, PRBS15 and PRBS31, 16 bits a word |
+| `mimet_prbs_step` | next 16 bits and history of each PRBS, shared by generator and checker |
 | `mimet_prbs_check` | PRBS checker with a saturating error counter |
 | `mimet_post_code` | post code to the 14-bit thermometer `post_code` |
 
@@ -63,7 +64,7 @@ Addresses are word addresses on `reg_addr`. Fields not listed read 0.
 | 0x02 | STATUS | [0] busy, [1] valid, [2] fail | 0 | calibration state |
 | | | [3] locked | 0 | PRBS checker locked |
 | | | [7:4] cause | 0 | cause code of the last failure |
-| | | [11:8] step | 0 | sequencer step |
+| | | [11:8] step | 0 | sequencer step: 0 ready, 1 settling, 2 and 3 offset trim, 4 and 5 VDRV check, 6 and 7 pull-up, 8 and 9 pull-down, 10 chain off, 11 done, 12 failed |
 | 0x03 | CMP_TRIM | [6:0] | 64 | comparator trim in use |
 | 0x04 | PU_CODE | [6:0] | 64 | pull-up code in use |
 | 0x05 | PD_CODE | [6:0] | 64 | pull-down code in use |
