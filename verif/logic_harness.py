@@ -1,5 +1,6 @@
 import json
 import os
+from pathlib import Path
 from dataclasses import dataclass, field
 
 import cocotb
@@ -35,11 +36,18 @@ ANALOG_OUTPUTS = ["d", "pu_code", "pd_code", "cmp_trim", "post_code", "idle", "c
 OUTPUTS = ANALOG_OUTPUTS + ["reg_rdata", "cal_busy", "cal_valid", "cal_fail"]
 
 
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+
+
 def chain_model(corner):
+    """The corner's characterised chain where one is committed, else the analytic one."""
     try:
         from mimet.chain import ChainModel
     except ImportError:
         return StandInChain(corner)
+    characterised = CASES / f"chain_{corner}.json"
+    if characterised.is_file():
+        return ChainModel.from_json(characterised)
     return ChainModel.synthetic(corner)
 
 
