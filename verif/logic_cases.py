@@ -57,6 +57,7 @@ async def calibration_case(dut, name, corner="tt", cause=None, setup=None, regis
     judge(case, seen, expected, bench, cause)
     case.figures["chain"] = f"{corner} {getattr(model, 'source', 'stand-in')}"
     if cause is None:
+        case.equal(seen["status"], "done", "status of a calibration that must succeed")
         case.equal(seen["strobes"], STROBES_FULL, "strobes of a full calibration")
     if cause and cause.endswith("_time"):
         step = cause[:-5]
