@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mimet import measure, prbs, spice
+from mimet import measure, merge, prbs, spice
 from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,8 +37,12 @@ CK4_START = 100e-12
 # from ck2 to a stream), and never retuned at another corner.
 CK2_AFTER_CK4 = 143.5e-12
 
-# d[7:0] changes this long after each ck2 rising edge, standing in for the 16:8 stage
+# d[7:0] changes this long after each ck2 rising edge, standing in for the 16:8 stage. The
+# nominal launch is used at tt. The datasheet lets d arrive 0 to 250 ps after the edge, so ss
+# takes the late end and ff the early end, where a retimer window would close first.
 D_LAUNCH = 60e-12
+D_LAUNCH_AT = {"ss": 250e-12, "ff": 0.0}
+POST_SLICES = 14
 
 # fixed post code until the model trains it
 POST_K = 8
@@ -109,9 +113,27 @@ def make_stimulus():
 TIME_STEP = 2e-12
 
 
-def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, parents=None):
+def folded_parents(folder, netlist, post_k):
+    """Parents with the idle replica's slices and each post group folded, for decks without mismatch."""
+    scalable = merge.multiplier_cells(Path(netlist).read_text())
+    tied = {"replica": [],
+            "sst_driver": [[f"post{i}" for i in range(post_k)],
+                           [f"post{i}" for i in range(post_k, POST_SLICES)]]}
+    parents = []
+    for name in PARENTS:
+        source = ROOT / "cells" / (name + ".sp")
+        if name in tied:
+            folded = Path(folder) / (name + "_folded.sp")
+            folded.write_text(merge.fold(source.read_text(), tied[name], scalable))
+            source = folded
+        parents.append(source)
+    return parents
+
+
+def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, parents=None,
+               post_k=POST_K):
     if parents is None:
-        parents = [ROOT / "cells" / (name + ".sp") for name in PARENTS]
+        parents = folded_parents(path.parent, netlist, post_k)
     vdd = corner.vdd
     vdrv = 0.45 * corner.params["vref_scale"]
     lines = ["mimet lane, PRBS7 through the slice, pads and the coupled channel",
@@ -131,8 +153,9 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
 
     # victim words, bit 0 first
     words = stimulus.victim.reshape(-1, 8)
+    launch = D_LAUNCH_AT.get(corner.name, D_LAUNCH)
     for i in range(8):
-        pwl = pwl_bits(words[:, i], t_ck2 + D_LAUNCH, CK2_PERIOD, 0.0, vdd)
+        pwl = pwl_bits(words[:, i], t_ck2 + launch, CK2_PERIOD, 0.0, vdd)
         lines.append(f"vd{i} d{i}_src 0 pwl({pwl})")
         lines.append(f"rd{i} d{i}_src d{i} {SOURCE_OHM}")
 
@@ -141,8 +164,8 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
         code = codes[name if name == "cmp_trim" else name + "_code"]
         for bit in range(width):
             static_level(f"{name}{bit}", f"{name}{bit}", (code >> bit) & 1, vdd, lines)
-    for bit in range(14):
-        static_level(f"post{bit}", f"post{bit}", bit < POST_K, vdd, lines)
+    for bit in range(POST_SLICES):
+        static_level(f"post{bit}", f"post{bit}", bit < post_k, vdd, lines)
     for name in ("idle", "cal_en", "cal_sel0", "cal_sel1", "cal_sel2", "cal_clk"):
         static_level(name, name, 0, vdd, lines)
     lines.append(f"vref vref_src 0 {0.45 * corner.params['vref_scale']:.6g}")
@@ -230,10 +253,10 @@ def evaluate(table, stimulus, corner):
                       samples, (t, rx), span)
 
 
-def run_lane(corner, header, netlist, workdir, codes, parents=None):
+def run_lane(corner, header, netlist, workdir, codes, parents=None, post_k=POST_K):
     stimulus = make_stimulus()
     deck = workdir / "lane.sp"
-    write_deck(deck, corner, header, netlist, codes, stimulus, parents=parents)
+    write_deck(deck, corner, header, netlist, codes, stimulus, parents=parents, post_k=post_k)
     spice.run(deck, workdir)
     table = spice.read_table(workdir / "lane.txt",
                              ["time", "v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "vdd#branch",

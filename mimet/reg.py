@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mimet import prbs, spice
+from mimet import merge, prbs, spice
 from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,9 +157,15 @@ def pwl_levels(levels, t_first, high):
     return "\n+ ".join(" ".join(text[i:i + 8]) for i in range(0, len(text), 8))
 
 
-def write_deck(path, corner, header, netlist, codes, stimulus):
+def write_deck(path, corner, header, netlist, codes, stimulus, driver=DRIVER):
     vdd = corner.vdd
     vref = VREF * corner.params["vref_scale"]
+
+    # every post leg is on, so the 14 post slices of a side fold into one
+    folded = Path(path).parent / "sst_driver_folded.sp"
+    tied = [[f"post{leg}" for leg in range(POST_LEGS)]]
+    folded.write_text(merge.fold(Path(driver).read_text(), tied,
+                                 merge.multiplier_cells(Path(netlist).read_text())))
 
     # dm holds 0 through idle, so the first bit after exit is a transition and the
     # next six are repeated bits; dp is the inverted previous bit of dm
@@ -171,7 +177,7 @@ def write_deck(path, corner, header, netlist, codes, stimulus):
         "mimet reg, regulator into the driver at idle exit",
         f".include {header}",
         f".include {netlist}",
-        f".include {DRIVER}",
+        f".include {folded}",
         "",
         "* operating points go straight to source stepping, gmin stepping is slow on the driver",
         ".option klu gminsteps=0",

@@ -57,3 +57,53 @@ def test_corner_from_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RCAL_SCALE")
     with pytest.raises(SystemExit, match="SIGNOFF_RCAL_SCALE"):
         Corner.from_env("lane")
+
+
+def emitted_cells(folder):
+    cells = folder / "cells.sp"
+    cells.write_text(".subckt predriver dm dp sel idle gu gd vdd vss mult=1\n.ends predriver\n"
+                     ".subckt sst_slice pad vdrv gu gd vdd vss mult=1\n.ends sst_slice\n")
+    return cells
+
+
+def slice_multipliers(text):
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "sst_slice" in words:
+            found.append(int(line.split("mult=")[1].split()[0]) if "mult=" in line else 1)
+    return found
+
+
+def test_deck_folds_idle_replica_and_post_groups(tmp_path):
+    deck = tmp_path / "lane.sp"
+    lane.write_deck(deck, TYPICAL, tmp_path / "header.sp", emitted_cells(tmp_path), CODES,
+                    lane.make_stimulus(), post_k=5)
+    text = deck.read_text()
+    assert f".include {tmp_path / 'replica_folded.sp'}" in text
+    assert f".include {tmp_path / 'sst_driver_folded.sp'}" in text
+
+    # the replica keeps its slice count as two instances, one a leg type
+    whole = slice_multipliers((lane.ROOT / "cells" / "replica.sp").read_text())
+    folded = slice_multipliers((tmp_path / "replica_folded.sp").read_text())
+    assert len(folded) == 2 and sum(folded) == sum(whole)
+
+    # five post slices on and nine off, on each side
+    driver = (tmp_path / "sst_driver_folded.sp").read_text()
+    assert "Xprep0 dm dp post0 idle gup0 gdp0 vdd vss predriver mult=5" in driver
+    assert "Xprep5 dm dp post5 idle gup5 gdp5 vdd vss predriver mult=9" in driver
+    assert "Xpren5 dmb dpb post5 idle gun5 gdn5 vdd vss predriver mult=9" in driver
+    assert sorted(slice_multipliers(driver)) == [5, 5, 9, 9, 34, 34]
+    assert "vpost4 post4_src 0 0.7" in text and "vpost5 post5_src 0 0.0" in text
+
+
+def test_d_launch_at_the_window_ends(tmp_path):
+    stimulus = lane.make_stimulus()
+    word_bits = stimulus.victim.reshape(-1, 8)[:, 0]
+    for name, launch in (("tt", lane.D_LAUNCH), ("ss", 250e-12), ("ff", 0.0)):
+        corner = Corner(name, 0.7, 25.0, dict(TYPICAL.params))
+        deck = tmp_path / f"lane_{name}.sp"
+        lane.write_deck(deck, corner, tmp_path / "header.sp", emitted_cells(tmp_path), CODES,
+                        stimulus, parents=[CASES / "tx_slice_behavioural.sp"])
+        expected = lane.pwl_bits(word_bits, stimulus.t_first_bit + launch, lane.CK2_PERIOD, 0.0, 0.7)
+        assert f"vd0 d0_src 0 pwl({expected})" in deck.read_text()

@@ -235,15 +235,27 @@ def test_pwl_holds_first_level_and_steps_on_grid():
 def test_deck_contents(tmp_path):
     corner = reg.Corner("tt", 0.7, 25.0, {key: 1.0 for key in PARAMETERS})
     deck = tmp_path / "reg.sp"
-    reg.write_deck(deck, corner, tmp_path / "header.sp", tmp_path / "cells.sp",
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt predriver dm dp sel idle gu gd vdd vss mult=1\n.ends predriver\n"
+                     ".subckt sst_slice pad vdrv gu gd vdd vss mult=1\n.ends sst_slice\n")
+    reg.write_deck(deck, corner, tmp_path / "header.sp", cells,
                    {"pu_code": 0b1010101, "pd_code": 3}, reg.make_stimulus())
     text = deck.read_text()
-    assert f".include {reg.DRIVER}" in text
+    assert f".include {tmp_path / 'sst_driver_folded.sp'}" in text
+    assert ".include " + str(reg.DRIVER) not in text
     assert "xreg vref idle vdrv vdd 0 regulator" in text
     assert ".tran 2.000e-12" in text and "echo mimet_done" in text
     assert "vpu0 pu0_src 0 0.7" in text and "vpu1 pu1_src 0 0" in text
     assert "vpd1 pd1_src 0 0.7" in text and "vpd2 pd2_src 0 0" in text
     assert all(f"vpost{leg} post{leg}_src 0 0.7" in text for leg in range(14))
+
+    # every post leg is on, so each side keeps one post predriver and one post slice of 14
+    driver = (tmp_path / "sst_driver_folded.sp").read_text()
+    assert driver.startswith(".subckt sst_driver dm dmb dp dpb post0 post1 ")
+    assert "Xprep0 dm dp post0 idle gup0 gdp0 vdd vss predriver mult=14" in driver
+    assert "Xpren0 dmb dpb post0 idle gun0 gdn0 vdd vss predriver mult=14" in driver
+    assert "Xprepm dm dp vss idle gupm gdpm vdd vss predriver mult=34" in driver
+    assert "Xprep1 " not in driver and "Xslcp13 " not in driver
 
 
 def test_failed_trim_search_exits_non_zero(tmp_path, monkeypatch):
