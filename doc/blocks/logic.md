@@ -45,7 +45,7 @@ The generator keeps the last 31 bits made and produces the next 16 a clock ahead
 
 The checker runs on the sent word (loopback) or on `rx_word`. It loads its history from the line until a whole word matches the prediction made from the two words before it, then locks and runs free. Once locked, every bit that differs from the prediction adds one to the error counter, which holds at 65535. Errors before lock are not counted. The clear bit unlocks the checker and clears the counter.
 
-The timing constraints must declare `clk` with a period of 1000 ps and `ck2` with 500 ps, both rising at time 0. The paths from `clk` flops into the `ck2` flops then get 500 ps for setup, and the shared edge is a hold check.
+The timing constraints must declare `clk` with a period of 1000 ps and `ck2` with 500 ps, both rising at time 0. The paths from `clk` flops into the `ck2` flops then get 500 ps for setup, and the shared edge is a hold check. Each bit of `d` leaves a `ck2` flop with no gate after it, so its arrival after the `ck2` edge at the retimer is the clock tree insertion delay plus clock-to-output and wire, which the flow must hold inside the datasheet's window of 0 to 250 ps.
 
 ## Registers
 
