@@ -136,6 +136,23 @@ async def halves_rule(dut):
     await calibration_case(dut, "halves_rule", cause="trim_halves", registers=[(SEARCH, 0x0500)], limits=(0, 5))
 
 
+@cocotb.test()
+async def recalibrate_after_failure(dut):
+    case = Case("recalibrate_after_failure")
+    model = chain_model("tt")
+    bench = Bench(dut, model)
+    await bench.start()
+    model.vdrv_override = 0.035
+    first = await bench.calibrate()
+    case.equal((first["status"], first["cause"]), ("fail", CAUSES["vdrv_low"]), "status and cause with vref open")
+    model.vdrv_override = None
+    expected = reference(model, codes=(first["cmp_trim"], first["pu_code"], first["pd_code"]))
+    second = await bench.calibrate()
+    judge(case, second, expected, bench)
+    case.record()
+    assert not case.misses, case.misses
+
+
 # a time-out for every wait
 
 @cocotb.test()

@@ -147,6 +147,7 @@ The idle bit sets `idle` and nothing else. Codes, `cal_valid` and the sequencer 
 | rcal_open | cause 9 |
 | cal_out_stuck_0, cal_out_stuck_1 | cause 3 |
 | halves_rule | halves field 0, cause 4 |
+| recalibrate_after_failure | a calibration with vref open (cause 6), then a full calibration once VDRV is restored |
 | timeout_settle, timeout_trim, timeout_vdrv, timeout_pu, timeout_pd | each time-out set short, its cause, and the failure within 4 clocks of the time-out |
 | slow_strobe | calibration with SETTLE_STROBE 40, SETTLE_START 1000 and raised time-outs |
 | idle_keeps_codes | idle set and cleared twice with codes, post code and cal_valid kept and no strobe |
