@@ -8,6 +8,7 @@ strongarm offset, trim step, decision time and kickback
 .param lo_s64=-0.24 st_s64=0.032
 .param lo_w64=-0.24 st_w64=0.032
 .param lo_s48=-0.24 st_s48=0.032
+.param lo_s63=-0.24 st_s63=0.032
 .param lo_s80=-0.24 st_s80=0.032
 .param lo_s0=-0.24 st_s0=0.032
 .param lo_s127=-0.24 st_s127=0.032
@@ -89,6 +90,30 @@ Rdh_s48 drv_s48 div_s48 {4k*res_scale}
 Rdl_s48 div_s48 0 {4k*res_scale}
 Cdiv_s48 div_s48 0 {2p*cap_scale}
 Xcmp_s48 src_s48 div_s48 clk en 0 0 0 0 hi hi 0 out_s48 vdd 0 strongarm
+
+* trim 63, straight
+Vstep_s63 step_s63 0 pwl(0 {cm+lo_s63}
++ {first+1*period-0.25n} {cm+lo_s63+0*st_s63} {first+1*period-0.25n+10p} {cm+lo_s63+0*st_s63}
++ {first+2*period-0.25n} {cm+lo_s63+0*st_s63} {first+2*period-0.25n+10p} {cm+lo_s63+1*st_s63}
++ {first+3*period-0.25n} {cm+lo_s63+1*st_s63} {first+3*period-0.25n+10p} {cm+lo_s63+2*st_s63}
++ {first+4*period-0.25n} {cm+lo_s63+2*st_s63} {first+4*period-0.25n+10p} {cm+lo_s63+3*st_s63}
++ {first+5*period-0.25n} {cm+lo_s63+3*st_s63} {first+5*period-0.25n+10p} {cm+lo_s63+4*st_s63}
++ {first+6*period-0.25n} {cm+lo_s63+4*st_s63} {first+6*period-0.25n+10p} {cm+lo_s63+5*st_s63}
++ {first+7*period-0.25n} {cm+lo_s63+5*st_s63} {first+7*period-0.25n+10p} {cm+lo_s63+6*st_s63}
++ {first+8*period-0.25n} {cm+lo_s63+6*st_s63} {first+8*period-0.25n+10p} {cm+lo_s63+7*st_s63}
++ {first+9*period-0.25n} {cm+lo_s63+7*st_s63} {first+9*period-0.25n+10p} {cm+lo_s63+8*st_s63}
++ {first+10*period-0.25n} {cm+lo_s63+8*st_s63} {first+10*period-0.25n+10p} {cm+lo_s63+9*st_s63}
++ {first+11*period-0.25n} {cm+lo_s63+9*st_s63} {first+11*period-0.25n+10p} {cm+lo_s63+10*st_s63}
++ {first+12*period-0.25n} {cm+lo_s63+10*st_s63} {first+12*period-0.25n+10p} {cm+lo_s63+11*st_s63}
++ {first+13*period-0.25n} {cm+lo_s63+11*st_s63} {first+13*period-0.25n+10p} {cm+lo_s63+12*st_s63}
++ {first+14*period-0.25n} {cm+lo_s63+12*st_s63} {first+14*period-0.25n+10p} {cm+lo_s63+13*st_s63}
++ )
+Rstep_s63 step_s63 src_s63 50
+Vdrv_s63 drv_s63 0 {2*cm}
+Rdh_s63 drv_s63 div_s63 {4k*res_scale}
+Rdl_s63 div_s63 0 {4k*res_scale}
+Cdiv_s63 div_s63 0 {2p*cap_scale}
+Xcmp_s63 src_s63 div_s63 clk en hi hi hi hi hi hi 0 out_s63 vdd 0 strongarm
 
 * trim 80, straight
 Vstep_s80 step_s80 0 pwl(0 {cm+lo_s80}
@@ -184,6 +209,8 @@ let lo_w64 = -0.24
 let trip_w64 = 1
 let lo_s48 = -0.24
 let trip_s48 = 1
+let lo_s63 = -0.24
+let trip_s63 = 1
 let lo_s80 = -0.24
 let trip_s80 = 1
 let lo_s0 = -0.24
@@ -199,7 +226,7 @@ while pass lt 4
   let tstop = 0.3n + n * 0.6n
   tran 1p $&tstop
   let vdd_v = v(vdd)[0]
-  linearize v(out_s64) v(out_w64) v(out_s48) v(out_s80) v(out_s0) v(out_s127)
+  linearize v(out_s64) v(out_w64) v(out_s48) v(out_s63) v(out_s80) v(out_s0) v(out_s127)
   * s64
   let out = v(out_s64)
   let flip = -1
@@ -313,6 +340,39 @@ while pass lt 4
     let next = widths[pass + 1]
     alterparam lo_s48 = $&lo_s48
     alterparam st_s48 = $&next
+  end
+  * s63
+  let out = v(out_s63)
+  let flip = -1
+  let k = 1
+  let decisions = vector(n)
+  while k lt n
+    let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
+    let decisions[k] = decided
+    if k eq 1
+      if decided ne 0
+        let flip = -2
+      end
+    end
+    if flip eq -1
+      if decided ne 0
+        let flip = k
+      end
+    end
+    let k = k + 1
+  end
+  if flip lt 2
+    let trip_s63 = 1
+    echo sweep of s63 found no single flip in pass $&pass, from $&lo_s63 by $&step
+    print decisions
+  else
+    let trip_s63 = lo_s63 + (flip - 1.5) * step
+    let lo_s63 = lo_s63 + (flip - 2) * step
+  end
+  if pass lt 3
+    let next = widths[pass + 1]
+    alterparam lo_s63 = $&lo_s63
+    alterparam st_s63 = $&next
   end
   * s80
   let out = v(out_s80)
@@ -430,6 +490,9 @@ end
 if trip_s48 eq 1
   let ok = 0
 end
+if trip_s63 eq 1
+  let ok = 0
+end
 if trip_s80 eq 1
   let ok = 0
 end
@@ -443,10 +506,11 @@ if ok eq 1
   let offset_mv = floor(1e6 * (trip_s64 - trip_w64) / 2 + 0.5) / 1e3
   let kickback_mv = floor(1e6 * (trip_s64 + trip_w64) / 2 + 0.5) / 1e3
   let trim_step_mv = floor(1e6 * (trip_s48 - trip_s80) / 32 + 0.5) / 1e3
+  let trim_mid_step_mv = floor(1e6 * (trip_s63 - trip_s64) + 0.5) / 1e3
   let trip_code0_mv = floor(1e4 * trip_s0 + 0.5) / 10
   let trip_code127_mv = floor(1e4 * trip_s127 + 0.5) / 10
   let decision_ps = floor(1e12 * (rise - edge) + 0.5)
-  print offset_mv trim_step_mv trip_code0_mv trip_code127_mv decision_ps kickback_mv
+  print offset_mv trim_step_mv trim_mid_step_mv trip_code0_mv trip_code127_mv decision_ps kickback_mv
 end
 .endc
 

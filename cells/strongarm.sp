@@ -72,21 +72,22 @@ Msq5 q trimb5 c5 vss nmos_lvt l=20n nfin=1 m=32
 Msp6 p trim6 c6 vss nmos_lvt l=20n nfin=1 m=64
 Msq6 q trimb6 c6 vss nmos_lvt l=20n nfin=1 m=64
 
-* each cap is its binary weight less the wire load, so the weights stay binary
-Ct0 c0 vss {(1*0.35f-0.15f*wire_scale)*cap_scale}
-Ct1 c1 vss {(2*0.35f-0.15f*wire_scale)*cap_scale}
-Ct2 c2 vss {(4*0.35f-0.15f*wire_scale)*cap_scale}
-Ct3 c3 vss {(8*0.35f-0.15f*wire_scale)*cap_scale}
-Ct4 c4 vss {(16*0.35f-0.15f*wire_scale)*cap_scale}
-Ct5 c5 vss {(32*0.35f-0.15f*wire_scale)*cap_scale}
-Ct6 c6 vss {(64*0.35f-0.15f*wire_scale)*cap_scale}
-Cw_c0 c0 vss {0.15f*cap_scale*wire_scale}
-Cw_c1 c1 vss {0.15f*cap_scale*wire_scale}
-Cw_c2 c2 vss {0.15f*cap_scale*wire_scale}
-Cw_c3 c3 vss {0.15f*cap_scale*wire_scale}
-Cw_c4 c4 vss {0.15f*cap_scale*wire_scale}
-Cw_c5 c5 vss {0.15f*cap_scale*wire_scale}
-Cw_c6 c6 vss {0.15f*cap_scale*wire_scale}
+* each bit stands for 2^i unit cells, so its node carries 2^i wire loads
+* unit capacitor 0.2 fF, 0.35 fF with its nominal wire
+Ct0 c0 vss {1*0.2f*cap_scale}
+Ct1 c1 vss {2*0.2f*cap_scale}
+Ct2 c2 vss {4*0.2f*cap_scale}
+Ct3 c3 vss {8*0.2f*cap_scale}
+Ct4 c4 vss {16*0.2f*cap_scale}
+Ct5 c5 vss {32*0.2f*cap_scale}
+Ct6 c6 vss {64*0.2f*cap_scale}
+Cw_c0 c0 vss {1*0.15f*cap_scale*wire_scale}
+Cw_c1 c1 vss {2*0.15f*cap_scale*wire_scale}
+Cw_c2 c2 vss {4*0.15f*cap_scale*wire_scale}
+Cw_c3 c3 vss {8*0.15f*cap_scale*wire_scale}
+Cw_c4 c4 vss {16*0.15f*cap_scale*wire_scale}
+Cw_c5 c5 vss {32*0.15f*cap_scale*wire_scale}
+Cw_c6 c6 vss {64*0.15f*cap_scale*wire_scale}
 
 * output buffers, equal loads on xp and xn
 Mbp1 setb xp vdd vdd pmos_lvt l=20n nfin=1

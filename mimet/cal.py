@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BITS = 7
 TOP_CODE = (1 << BITS) - 1
-MAX_HALF_SPREAD = 8
+# the tap moves 1.125 mV an ohm of leg and a code is 0.20 ohm at ss, so 0.225 mV; the
+# comparator keeps at most HALF_SPREAD_RESIDUAL_MV after its trim, and healthy halves lie
+# within 2*residual/0.225 + 2 codes, which the rule clears by two codes
+MAX_HALF_SPREAD = 12
 WINDOW_BITS = 5
 CENTRE_CODE = 64
 
@@ -63,6 +66,20 @@ def window_around(code, bits=WINDOW_BITS):
     return min(max(code - size // 2, 0), TOP_CODE + 1 - size)
 
 
+def vdrv_ready(decide_low, decide_high):
+    """Window check of VDRV through the comparator, one decision each side.
+
+    decide_low is 1 when VDRV is above vdd/2, decide_high is 1 when VDRV is below 7*vdd/8.
+    """
+    above = bool(decide_low())
+    below = bool(decide_high())
+    if not above:
+        raise CalibrationError("VDRV ready check: VDRV below vdd/2")
+    if not below:
+        raise CalibrationError("VDRV ready check: VDRV above 7*vdd/8")
+    return above, below
+
+
 def chopped_search(decide_straight, decide_swapped, name):
     """Straight and swapped trip codes and the code nearest their common zero.
 
@@ -109,6 +126,7 @@ class Chain:
     workdir: Path
     params: dict
     decisions: int = 0
+    input_mv: float = math.nan
     nodeset: list = field(default_factory=list)
     switches: tuple = ()
 
@@ -185,6 +203,7 @@ class Chain:
         ])
         self.nodeset = read_nodeset(self.workdir / NODE_DUMP)
         self.decisions += 1
+        self.input_mv = 1e3 * (inp - inn)
         out, xp, xn, vdd, inp, inn = (read_figure(log, n) for n in
                                       ("out_v", "xp_v", "xn_v", "vdd_v", "inp_v", "inn_v"))
         decided = decision_from_levels(out, xp, xn, vdd, setting)
@@ -275,6 +294,15 @@ def find_codes(header, netlist, workdir, corner_params):
         "comparator offset")
     result.update(trim_straight=trim_straight, trim_swapped=trim_swapped, cmp_trim=trim)
 
+    # VDRV window on the trimmed comparator, divider tap against vdd/4 and 7*vdd/16
+    def ready(sel1, name):
+        decided = chain.decide(Setting(trim=trim, sel0=1, sel1=sel1, sel2=1))
+        result[name] = chain.input_mv
+        return decided
+
+    above, below = vdrv_ready(lambda: ready(0, "ready_low_mv"), lambda: ready(1, "ready_high_mv"))
+    result.update(vdrv_above_half=int(above), vdrv_below_top=int(below))
+
     # pull-up against rcal: a higher code raises the tap, cal_out is 1 above the reference
     # when straight, 0 when swapped
     pu_straight, pu_swapped, pu_code = chopped_search(
@@ -297,7 +325,7 @@ def find_codes(header, netlist, workdir, corner_params):
     return result
 
 
-FIGURES = ["trim_straight", "trim_swapped", "cmp_trim", "pu_straight", "pu_swapped", "pu_code", "pd_straight", "pd_swapped", "pd_code",
+FIGURES = ["trim_straight", "trim_swapped", "cmp_trim", "vdrv_above_half", "vdrv_below_top", "ready_low_mv", "ready_high_mv", "pu_straight", "pu_swapped", "pu_code", "pd_straight", "pd_swapped", "pd_code",
            "decisions", "pu_ohm", "pd_ohm", "pu_leg_mv", "pd_leg_mv", "vdrv_mv"]
 
 

@@ -74,14 +74,24 @@ def test_chopped_search_rounds_odd_spread_down():
     assert cal.chopped_search(lambda c: c >= 40, lambda c: c >= 43, "leg")[2] == 41
 
 
-def test_halves_eight_apart_pass():
-    assert cal.chopped_search(lambda c: c >= 60, lambda c: c >= 68, "leg") == (60, 68, 64)
+def test_halves_at_the_limit_pass():
+    spread = cal.MAX_HALF_SPREAD
+    assert cal.chopped_search(lambda c: c >= 60, lambda c: c >= 60 + spread, "leg") == (
+        60, 60 + spread, 60 + spread // 2)
+    assert cal.chopped_search(lambda c: c >= 60 + spread, lambda c: c >= 60, "leg") == (
+        60 + spread, 60, 60 + spread // 2)
 
 
-@pytest.mark.parametrize("swapped_trip", [51, 69, 71])
-def test_halves_more_than_eight_apart_fail(swapped_trip):
-    with pytest.raises(cal.CalibrationError, match="differ by more than 8"):
+@pytest.mark.parametrize("apart", [-1, 1, 3])
+def test_halves_beyond_the_limit_fail(apart):
+    spread = cal.MAX_HALF_SPREAD + abs(apart)
+    swapped_trip = 60 + spread if apart > 0 else 60 - spread
+    with pytest.raises(cal.CalibrationError, match=f"differ by more than {cal.MAX_HALF_SPREAD}"):
         cal.chopped_search(lambda c: c >= 60, lambda c: c >= swapped_trip, "leg")
+
+
+def test_limit_fits_the_window():
+    assert 2 * cal.MAX_HALF_SPREAD < 1 << cal.WINDOW_BITS
 
 
 @pytest.mark.parametrize("swapped_trip", [20, 100])
@@ -93,6 +103,19 @@ def test_halves_outside_window_fail(swapped_trip):
 def test_swapped_half_at_range_end_fails():
     with pytest.raises(cal.CalibrationError, match="swapped"):
         cal.chopped_search(lambda c: c >= 10, lambda c: c >= 0, "leg")
+
+
+# VDRV ready check
+
+def test_ready_check_passes_inside_window():
+    assert cal.vdrv_ready(lambda: True, lambda: True) == (True, True)
+
+
+@pytest.mark.parametrize("low, high, side", [(False, True, "below vdd/2"), (True, False, "above 7"),
+                                             (False, False, "below vdd/2")])
+def test_ready_check_fails_outside_window(low, high, side):
+    with pytest.raises(cal.CalibrationError, match=side):
+        cal.vdrv_ready(lambda: low, lambda: high)
 
 
 # comparator levels
@@ -146,10 +169,11 @@ def test_missing_nodeset_raises(tmp_path):
 class LinearChain:
     """Legs falling linearly with code, a comparator with offset and a linear trim."""
 
-    vdrv = 0.45
+    vdd = 0.70
     half_step = 0.55e-3
 
-    def __init__(self, offset_v, rcal=50.5):
+    def __init__(self, offset_v, rcal=50.5, vdrv=0.45):
+        self.vdrv = vdrv
         self.offset_v = offset_v
         self.rcal = rcal
         self.decisions = 0
@@ -164,6 +188,8 @@ class LinearChain:
 
     def inputs(self, s):
         div = self.vdrv / 2
+        if s.sel2 and s.sel0:
+            return (self.vdd * 7 / 16, div) if s.sel1 else (div, self.vdd / 4)
         if s.sel2:
             high, low = div + self.half_step, div - self.half_step
             return (low, high) if s.sel1 else (high, low)
@@ -196,12 +222,13 @@ def test_sequence_on_linear_chain(monkeypatch, tmp_path, offset_mv):
     # trim lands within half a step of cancelling the offset
     residual = model.offset_v + 2e-3 * (result["cmp_trim"] - 64)
     assert abs(residual) <= 1.0e-3 + 1e-12
-    assert abs(result["pu_straight"] - result["pu_swapped"]) <= 8
+    assert abs(result["pu_straight"] - result["pu_swapped"]) <= cal.MAX_HALF_SPREAD
+    assert result["vdrv_above_half"] == result["vdrv_below_top"] == 1
 
     # pull-up within one step of rcal, pull-down within one step of that pull-up
     assert abs(model.pull_up(result["pu_code"]) - model.rcal) <= 0.3
     assert abs(model.pull_down(result["pd_code"]) - model.pull_up(result["pu_code"])) <= 0.25
-    assert result["decisions"] == model.decisions == 3 * (cal.BITS + cal.WINDOW_BITS)
+    assert result["decisions"] == model.decisions == 3 * (cal.BITS + cal.WINDOW_BITS) + 2
 
 
 def test_sequence_with_untrimmed_offset_fails(monkeypatch, tmp_path):
@@ -213,3 +240,34 @@ def test_sequence_with_untrimmed_offset_fails(monkeypatch, tmp_path):
     with pytest.raises(cal.CalibrationError, match="comparator offset|pull-up"):
         cal.find_codes("header", "netlist", tmp_path, {"res_scale": 1, "vref_scale": 1,
                                                        "rcal_scale": 1})
+
+
+@pytest.mark.parametrize("vdrv, side", [(0.035, "below vdd/2"), (0.70, "above 7"), (0.34, "below vdd/2"),
+                                        (0.62, "above 7")])
+def test_sequence_stops_on_vdrv_outside_window(monkeypatch, tmp_path, vdrv, side):
+    # vref open gives about 35 mV, vref at vdd about 0.70 V
+    model = LinearChain(0.0, vdrv=vdrv)
+    monkeypatch.setattr(cal.Chain, "settle", lambda self, setting: model.vdrv)
+    legs = []
+
+    def decide(chain, setting):
+        if not setting.sel2:
+            legs.append(setting)
+        return model.decide(setting)
+
+    monkeypatch.setattr(cal.Chain, "decide", decide)
+    with pytest.raises(cal.CalibrationError, match=side):
+        cal.find_codes("header", "netlist", tmp_path, {"res_scale": 1, "vref_scale": 1,
+                                                       "rcal_scale": 1})
+    assert legs == []
+
+
+@pytest.mark.parametrize("vdrv", [0.36, 0.60])
+def test_sequence_passes_near_window_edges(monkeypatch, tmp_path, vdrv):
+    model = LinearChain(0.0, vdrv=vdrv)
+    monkeypatch.setattr(cal.Chain, "settle", lambda self, setting: model.vdrv)
+    monkeypatch.setattr(cal.Chain, "decide", lambda self, setting: model.decide(setting))
+    monkeypatch.setattr(cal.Chain, "leg_ohm", lambda self, setting: (50.0, 0.1))
+    result = cal.find_codes("header", "netlist", tmp_path, {"res_scale": 1, "vref_scale": 1,
+                                                            "rcal_scale": 1})
+    assert result["vdrv_above_half"] == result["vdrv_below_top"] == 1
