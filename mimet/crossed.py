@@ -23,26 +23,32 @@ LEG_AMPS = 2.2e-3
 @dataclass(frozen=True)
 class Crossing:
     name: str
-    corner: str
-    settings: dict
+    process: str
     vdd: float
-    vref_scale: float
+    temp: float
+    params: dict
     about: str
 
+    @property
+    def vref_scale(self):
+        return self.params["vref_scale"]
+
+
+SLOW = {"wire_scale": 1.0, "vref_scale": 0.99, "rcal_scale": 1.01}
+FAST = {"wire_scale": 1.0, "vref_scale": 1.01, "rcal_scale": 0.99}
 
 CROSSINGS = (
-    Crossing("ss_cold", "ss", {"temp": -5.0}, 0.665, 0.99,
+    Crossing("ss_cold", "ss", 0.665, -5, {"res_scale": 1.15, "cap_scale": 1.10, **SLOW},
              "ss, 0.665 V, -5 C, passives as at ss"),
-    Crossing("ff_hot_low_supply", "ff", {"vdd": 0.665, "temp": 105.0}, 0.665, 1.01,
+    Crossing("ff_hot_low_supply", "ff", 0.665, 105, {"res_scale": 0.85, "cap_scale": 0.90, **FAST},
              "ff, 0.665 V, 105 C, passives as at ff"),
-    Crossing("ss_low_passives", "ss", {"res_scale": 0.85, "cap_scale": 0.90}, 0.665, 0.99,
+    Crossing("ss_low_passives", "ss", 0.665, 105, {"res_scale": 0.85, "cap_scale": 0.90, **SLOW},
              "ss, 0.665 V, 105 C, resistors -15%, capacitors -10%"),
-    Crossing("ff_high_passives", "ff", {"res_scale": 1.15, "cap_scale": 1.10}, 0.735, 1.01,
+    Crossing("ff_high_passives", "ff", 0.735, -5, {"res_scale": 1.15, "cap_scale": 1.10, **FAST},
              "ff, 0.735 V, -5 C, resistors +15%, capacitors +10%"),
 )
 
 BENCHES = ("retimer", "mux", "clock", "pad", "regulator", "slice", "comparator", "cal")
-COMMAND_BENCHES = ("cal",)
 
 
 class OutputError(RuntimeError):
@@ -119,9 +125,10 @@ RULES = {
 }
 
 
-# signoff sim output
+# run output
 
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
 
 
 def parse_number(text, where):
@@ -130,38 +137,25 @@ def parse_number(text, where):
     return float(text)
 
 
-def parse_figures(text, bench, corner, settings):
-    """Figures of the one run of `bench` at `corner` with exactly `settings`, by name,
-    each as the list of values printed under it."""
-    found = None
+def parse_log(text, bench):
+    """Figures that a bench printed as 'name = value', each as the list of its values."""
+    figures = {}
     for line in text.splitlines():
-        head, colon, tail = line.partition(": ")
-        words = head.split()
-        if not colon or len(words) < 2 or words[0] != bench or words[1] != corner:
-            continue
-        printed = {}
-        for word in words[2:]:
-            key, equals, value = word.partition("=")
-            if not equals:
-                raise OutputError(f"{bench} {corner}: setting '{word}' is garbled")
-            printed[key] = parse_number(value, f"{bench} {corner} {key}")
-        if set(printed) != set(settings) or any(
-                abs(printed[key] - float(settings[key])) > 1e-9 for key in settings):
-            continue
-        if found is not None:
-            raise OutputError(f"{bench} {corner}: more than one run with {settings}")
-        figures = {}
-        for item in tail.split(","):
-            name, equals, value = item.strip().partition("=")
-            if not equals or not re.match(r"^[A-Za-z_]\w*$", name):
-                raise OutputError(f"{bench} {corner}: figure '{item.strip()}' is garbled")
-            figures.setdefault(name, []).append(parse_number(value, f"{bench} {corner} {name}"))
-        if not figures:
-            raise OutputError(f"{bench} {corner}: the run printed no figures")
-        found = figures
-    if found is None:
-        raise OutputError(f"{bench} {corner}: no figures with {settings} in the output")
-    return found
+        match = PRINTED.match(line)
+        if match:
+            name, value = match.groups()
+            figures.setdefault(name, []).append(parse_number(value, f"{bench} {name}"))
+    if not figures:
+        raise OutputError(f"{bench}: the run printed no figures")
+    return figures
+
+
+def check_summary(text, bench):
+    """signoff sim prints one line of figures for each run it made; a run without one failed."""
+    if not any(line.startswith(bench + " ") and ": " in line and "=" in line.partition(": ")[2]
+               for line in text.splitlines()):
+        last = [line for line in text.splitlines() if line.strip()][-1:]
+        raise OutputError(f"{bench}: signoff printed no figures; {' '.join(last) or 'no output'}")
 
 
 def judge(figures, rules, crossing):
@@ -182,40 +176,6 @@ def judge(figures, rules, crossing):
     return misses
 
 
-# parameters a deck bench reads
-
-def deck_text(path, cells=ROOT / "cells", seen=None):
-    """The deck and every project file it includes or instantiates, comments dropped."""
-    seen = set() if seen is None else seen
-    path = path.resolve()
-    if path in seen or not path.exists():
-        return ""
-    seen.add(path)
-    lines = [line for line in path.read_text().splitlines() if not line.lstrip().startswith("*")]
-    text = "\n".join(lines)
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".include" and len(words) > 1:
-            text += "\n" + deck_text(path.parent / words[1].strip("'\""), cells, seen)
-        elif words[0][0] in "xX":
-            cell = [w for w in words[1:] if "=" not in w][-1:]
-            if cell:
-                text += "\n" + deck_text(cells / f"{cell[0]}.sp", cells, seen)
-    return text
-
-
-def used_settings(bench, crossing, benches=ROOT / "benches", cells=ROOT / "cells"):
-    """signoff refuses a setting that a deck never reads, so a passive the deck does not
-    carry is left out; it has nothing to scale there."""
-    if bench in COMMAND_BENCHES:
-        return dict(crossing.settings)
-    text = deck_text(benches / f"{bench}.sp", cells)
-    return {key: value for key, value in crossing.settings.items()
-            if key in ("vdd", "temp") or re.search(rf"\b{key}\b", text)}
-
-
 # runs
 
 def run_folder(bench, crossing):
@@ -234,23 +194,33 @@ def sources_version():
     return commit, sorted(line[3:] for line in changed if line.strip())
 
 
-def run(bench, crossing):
+def write_config():
+    """A configuration of its own, with the crossings as corners beside the locked ones,
+    so that every run sets all five passives and CI never sees it."""
+    lines = ['include = "signoff/mimet.toml"']
+    for c in CROSSINGS:
+        params = ", ".join(f"{key} = {value}" for key, value in c.params.items())
+        lines += ["", "[[corner]]", f'name = "{c.name}"', f'process = "{c.process}"',
+                  f"vdd = {c.vdd}", f"temp = {c.temp}", f"params = {{{params}}}"]
+    path = OUT / "mimet.crossed.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(bench, crossing, config):
     folder = run_folder(bench, crossing)
     folder.parent.mkdir(parents=True, exist_ok=True)
-    settings = used_settings(bench, crossing)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1",
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing.name, "-j", "1",
                "--out", str(folder)]
-    for key, value in settings.items():
-        command += ["--at", f"{key}={value:g}"]
     commit, changed = sources_version()
     with open(beside(folder, ".out"), "w") as log:
         process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    record = {"bench": bench, "crossing": crossing.name, "corner": crossing.corner,
-              "settings": settings, "command": " ".join(command), "exit": process.returncode,
-              "cpu_s": round(usage.ru_utime + usage.ru_stime, 1), "commit": commit,
-              "changed": changed}
+    record = {"bench": bench, "crossing": crossing.name, "command": " ".join(command),
+              "exit": process.returncode, "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
+              "commit": commit, "changed": changed}
     beside(folder, ".json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"{bench} {crossing.name}: exit {process.returncode}, {record['cpu_s']} s", flush=True)
     return record
@@ -263,12 +233,14 @@ def result(bench, crossing):
     if not meta.exists():
         return "not run", {}, None
     record = json.loads(meta.read_text())
-    text = beside(folder, ".out").read_text()
+    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
     try:
-        figures = parse_figures(text, bench, crossing.corner, record["settings"])
+        check_summary(beside(folder, ".out").read_text(), bench)
+        if len(logs) != 1:
+            raise OutputError(f"{bench}: {len(logs)} run logs in {folder}")
+        figures = parse_log(logs[0].read_text(), bench)
     except OutputError as error:
-        tail = [line for line in text.splitlines() if line.strip()][-1:]
-        return f"failed to run: {error}; {' '.join(tail)}", {}, record
+        return f"failed to run: {error}", {}, record
     if record["exit"] != 0:
         return f"failed to run: signoff exit {record['exit']}", figures, record
     misses = judge(figures, RULES[bench], crossing)
@@ -321,9 +293,10 @@ def main(argv=None):
 
     os.chdir(ROOT)
     if not args.summary:
+        config = write_config()
         jobs = [(b, c) for b in args.bench for c in CROSSINGS if c.name in args.crossing]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            list(pool.map(lambda job: run(*job), jobs))
+            list(pool.map(lambda job: run(*job, config), jobs))
     return 1 if summary(BENCHES) else 0
 
 

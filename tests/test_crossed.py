@@ -6,8 +6,6 @@ from mimet import crossed
 
 CASES = Path(__file__).parent / "cases" / "crossed"
 SS_COLD = crossed.CROSSINGS[0]
-HOT_LOW = crossed.CROSSINGS[1]
-PASSIVES_LOW = crossed.CROSSINGS[2]
 FF_HIGH = crossed.CROSSINGS[3]
 
 
@@ -15,59 +13,69 @@ def read(name):
     return (CASES / name).read_text()
 
 
+# crossings
+
+def test_crossings_cross_the_locked_corners():
+    by_name = {c.name: c for c in crossed.CROSSINGS}
+    cold = by_name["ss_cold"]
+    assert (cold.process, cold.vdd, cold.temp, cold.params["res_scale"]) == ("ss", 0.665, -5, 1.15)
+    hot = by_name["ff_hot_low_supply"]
+    assert (hot.process, hot.vdd, hot.temp, hot.params["cap_scale"]) == ("ff", 0.665, 105, 0.90)
+    low = by_name["ss_low_passives"]
+    assert (low.process, low.temp, low.params["res_scale"], low.params["cap_scale"]) == ("ss", 105, 0.85, 0.90)
+    high = by_name["ff_high_passives"]
+    assert (high.process, high.vdd, high.params["res_scale"], high.params["cap_scale"]) == ("ff", 0.735, 1.15, 1.10)
+    for c in crossed.CROSSINGS:
+        worse = {"ss": (0.99, 1.01), "ff": (1.01, 0.99)}[c.process]
+        assert (c.params["vref_scale"], c.params["rcal_scale"]) == worse
+
+
+def test_config_holds_every_crossing(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    text = crossed.write_config().read_text()
+    assert text.startswith('include = "signoff/mimet.toml"')
+    assert text.count("[[corner]]") == 4
+    assert 'name = "ff_hot_low_supply"\nprocess = "ff"\nvdd = 0.665\ntemp = 105\n' in text
+    assert "res_scale = 0.85, cap_scale = 0.9, wire_scale = 1.0, vref_scale = 0.99, rcal_scale = 1.01" in text
+
+
 # parsing
 
-def test_known_run_gives_its_figures():
-    figures = crossed.parse_figures(read("pad_ss_cold.txt"), "pad", "ss", {"temp": -5})
-    assert figures["pad_cap_ff"] == [221.18]
-    assert figures["esd_cap_ff"] == [56.179]
-    assert figures["pad_leak_max_na"] == [5.0729]
-    assert len(figures) == 9
+def test_known_log_gives_its_figures():
+    figures = crossed.parse_log(read("regulator_ss_cold.log"), "regulator")
+    assert figures["vdrv_mv"] == [443.222]
+    assert figures["settle_ns"] == [0.0]
+    assert figures["vdrv_6m6_mv"] == [438.678]
+    assert figures["vdrv_vref_vdd_mv"] == [656.367]
+    assert "vdrv_run_v" not in figures
+    assert len(figures) == 22
 
 
-def test_run_is_chosen_by_its_settings():
-    text = read("regulator_two_runs.txt")
-    high = crossed.parse_figures(text, "regulator", "ff", {"res_scale": 1.15, "cap_scale": 1.10})
-    low = crossed.parse_figures(text, "regulator", "ff", {"cap_scale": 1.1, "res_scale": 0.85})
-    assert high["vdrv_6m6_mv"] == [441.2]
-    assert low["vdrv_6m6_mv"] == [454.0]
-
-
-@pytest.mark.parametrize("bench, corner, settings", [
-    ("pad", "ff", {"temp": -5}),
-    ("pad", "ss", {"temp": 105}),
-    ("pad", "ss", {}),
-    ("clock", "ss", {"temp": -5}),
-])
-def test_other_run_is_missing(bench, corner, settings):
-    with pytest.raises(crossed.OutputError, match="no figures"):
-        crossed.parse_figures(read("pad_ss_cold.txt"), bench, corner, settings)
+def test_repeated_name_keeps_every_value():
+    figures = crossed.parse_log("errors = 0\nerrors = 3\n", "mux")
+    assert figures["errors"] == [0.0, 3.0]
 
 
 def test_garbled_value_fails():
-    with pytest.raises(crossed.OutputError, match="nan"):
-        crossed.parse_figures(read("pad_garbled.txt"), "pad", "ss", {"temp": -5})
+    with pytest.raises(crossed.OutputError, match="vdrv_6m6_mv: 'nan'"):
+        crossed.parse_log(read("regulator_garbled.log"), "regulator")
 
 
-@pytest.mark.parametrize("line", [
-    "pad ss temp=-5.0: pad_cap_ff 221.18",
-    "pad ss temp=-5.0: pad_cap_ff=221.18, =3",
-    "pad ss temp: pad_cap_ff=221.18",
-    "pad ss temp=-5.0: ",
-])
-def test_garbled_line_fails(line):
-    with pytest.raises(crossed.OutputError):
-        crossed.parse_figures(line + "\n", "pad", "ss", {"temp": -5})
-
-
-def test_error_without_figures_fails():
+def test_log_without_figures_fails():
     with pytest.raises(crossed.OutputError, match="no figures"):
-        crossed.parse_figures(read("pad_no_figures.txt"), "pad", "ss", {"temp": -5})
+        crossed.parse_log(read("regulator_no_figures.log"), "regulator")
+    with pytest.raises(crossed.OutputError, match="no figures"):
+        crossed.parse_log("", "regulator")
 
 
-def test_empty_output_fails():
-    with pytest.raises(crossed.OutputError):
-        crossed.parse_figures("", "pad", "ss", {"temp": -5})
+def test_summary_line_of_the_bench():
+    crossed.check_summary(read("regulator_ss_cold.out"), "regulator")
+    with pytest.raises(crossed.OutputError, match="no figures"):
+        crossed.check_summary(read("regulator_ss_cold.out"), "pad")
+    with pytest.raises(crossed.OutputError, match="never uses"):
+        crossed.check_summary(read("regulator_error.out"), "regulator")
+    with pytest.raises(crossed.OutputError, match="no output"):
+        crossed.check_summary("", "regulator")
 
 
 # judging
@@ -109,60 +117,48 @@ def test_bounds_follow_the_crossing():
     assert swing.bounds(SS_COLD)[0] == pytest.approx(598.5)
 
 
-# settings a deck reads
-
-def settings_of(deck, crossing):
-    return crossed.used_settings(deck, crossing, CASES / "benches", CASES / "cells")
-
-
-def test_passive_read_by_a_nested_cell_is_kept():
-    assert settings_of("caps", PASSIVES_LOW) == {"res_scale": 0.85, "cap_scale": 0.90}
-    assert settings_of("direct", PASSIVES_LOW) == {"res_scale": 0.85, "cap_scale": 0.90}
-
-
-def test_unread_passive_is_left_out():
-    assert settings_of("plain", PASSIVES_LOW) == {}
-    assert settings_of("commented", PASSIVES_LOW) == {"cap_scale": 0.90}
-    assert settings_of("plain", HOT_LOW) == {"vdd": 0.665, "temp": 105.0}
-
-
-def test_command_bench_gets_every_setting():
-    assert crossed.used_settings("cal", FF_HIGH) == {"res_scale": 1.15, "cap_scale": 1.10}
-
-
 # verdicts from a run folder
 
-def place(tmp_path, monkeypatch, case, exit_code=0):
+def place(tmp_path, monkeypatch, out, log, exit_code=0):
     monkeypatch.setattr(crossed, "OUT", tmp_path)
-    folder = crossed.run_folder("pad", SS_COLD)
-    folder.parent.mkdir(parents=True)
-    crossed.beside(folder, ".out").write_text(read(case))
-    record = {"settings": {"temp": -5.0}, "exit": exit_code, "commit": "abc1234", "changed": []}
+    folder = crossed.run_folder("regulator", SS_COLD)
+    if log:
+        (folder / "spec" / "regulator" / "ss_cold").mkdir(parents=True)
+        (folder / "spec" / "regulator" / "ss_cold" / "run.log").write_text(read(log))
+    else:
+        folder.mkdir(parents=True)
+    crossed.beside(folder, ".out").write_text(read(out))
+    record = {"exit": exit_code, "commit": "abc1234", "changed": []}
     crossed.beside(folder, ".json").write_text(crossed.json.dumps(record))
 
 
 def test_verdict_of_a_passing_run(tmp_path, monkeypatch):
-    place(tmp_path, monkeypatch, "pad_ss_cold.txt")
-    verdict, figures, _ = crossed.result("pad", SS_COLD)
+    place(tmp_path, monkeypatch, "regulator_ss_cold.out", "regulator_ss_cold.log")
+    verdict, figures, _ = crossed.result("regulator", SS_COLD)
     assert verdict == "pass"
-    assert figures["pad_leak_max_na"] == [5.0729]
+    assert figures["vdrv_4m6_mv"] == [440.707]
 
 
 def test_verdict_names_the_miss(tmp_path, monkeypatch):
-    place(tmp_path, monkeypatch, "pad_ss_cold.txt")
-    monkeypatch.setitem(crossed.RULES, "pad", [crossed.Rule("pad_cap_ff", high=210)])
-    verdict, _, _ = crossed.result("pad", SS_COLD)
-    assert verdict == "fails: pad_cap_ff 221.18 (at most 210)"
+    place(tmp_path, monkeypatch, "regulator_ss_cold.out", "regulator_ss_cold.log")
+    monkeypatch.setitem(crossed.RULES, "regulator", [crossed.Rule("vdrv_6m6_mv", low=440)])
+    verdict, _, _ = crossed.result("regulator", SS_COLD)
+    assert verdict == "fails: vdrv_6m6_mv 438.678 (at least 440)"
 
 
-@pytest.mark.parametrize("case, exit_code", [
-    ("pad_garbled.txt", 0), ("pad_no_figures.txt", 2), ("pad_ss_cold.txt", 1)])
-def test_verdict_of_a_broken_run(tmp_path, monkeypatch, case, exit_code):
-    place(tmp_path, monkeypatch, case, exit_code)
-    verdict, _, _ = crossed.result("pad", SS_COLD)
+@pytest.mark.parametrize("out, log, exit_code", [
+    ("regulator_ss_cold.out", "regulator_garbled.log", 0),
+    ("regulator_ss_cold.out", "regulator_no_figures.log", 0),
+    ("regulator_ss_cold.out", None, 0),
+    ("regulator_error.out", None, 2),
+    ("regulator_ss_cold.out", "regulator_ss_cold.log", 1),
+])
+def test_verdict_of_a_broken_run(tmp_path, monkeypatch, out, log, exit_code):
+    place(tmp_path, monkeypatch, out, log, exit_code)
+    verdict, _, _ = crossed.result("regulator", SS_COLD)
     assert verdict.startswith("failed to run")
 
 
 def test_run_never_made(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "OUT", tmp_path)
-    assert crossed.result("pad", SS_COLD)[0] == "not run"
+    assert crossed.result("regulator", SS_COLD)[0] == "not run"

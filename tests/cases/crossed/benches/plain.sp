@@ -1,5 +1,0 @@
-ideal only
-
-V1 a 0 {vdd}
-R1 a 0 1k
-.end

@@ -1,3 +1,0 @@
-.subckt bleed a b
-Rb a b {1meg*res_scale}
-.ends
