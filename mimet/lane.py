@@ -44,11 +44,11 @@ D_LAUNCH = 60e-12
 D_LAUNCH_AT = {"ss": 250e-12, "ff": 0.0}
 POST_SLICES = 14
 
-# fixed post code until the model trains it
+# post code of runs that skip training, such as the harness test
 POST_K = 8
 
-# aggressor launch relative to the victim's first bit at the bench, in UI; fixed until
-# the model sweeps it, chosen so aggressor edges reach the far end near the victim's eye centre
+# aggressor launch of runs that skip training, relative to the victim's first bit at the
+# bench, in UI, chosen so aggressor edges reach the far end near the victim's eye centre
 AGGRESSOR_OFFSET_UI = 0.5
 
 
@@ -131,7 +131,7 @@ def folded_parents(folder, netlist, post_k):
 
 
 def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, parents=None,
-               post_k=POST_K):
+               post_k=POST_K, t_aggressor=None):
     if parents is None:
         parents = folded_parents(path.parent, netlist, post_k)
     vdd = corner.vdd
@@ -181,9 +181,12 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
     pins += " idle cal_en cal_sel0 cal_sel1 cal_sel2 cal_clk cal_out vref rcal txp txn vdd 0"
     lines.append(f"xdut {pins} tx_slice")
 
-    # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis
-    t_reference = t_ck2 + CK2_PERIOD / 2 + AGGRESSOR_OFFSET_UI * UI
-    t0 = t_reference - (int(t_reference / UI) - 1) * UI
+    # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis, started where
+    # the link model puts its worst delay
+    t0 = t_aggressor
+    if t0 is None:
+        t_reference = t_ck2 + CK2_PERIOD / 2 + AGGRESSOR_OFFSET_UI * UI
+        t0 = t_reference - (int(t_reference / UI) - 1) * UI
     for name, bits in (("a1", stimulus.aggressor1), ("a2", stimulus.aggressor2)):
         lines.append(f"v{name}p {name}p_src 0 pwl({pwl_bits(bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE)})")
         lines.append(f"v{name}n {name}n_src 0 pwl({pwl_bits(1 - bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE)})")
@@ -253,10 +256,12 @@ def evaluate(table, stimulus, corner):
                       samples, (t, rx), span)
 
 
-def run_lane(corner, header, netlist, workdir, codes, parents=None, post_k=POST_K):
+def run_lane(corner, header, netlist, workdir, codes, parents=None, post_k=POST_K,
+             t_aggressor=None):
     stimulus = make_stimulus()
     deck = workdir / "lane.sp"
-    write_deck(deck, corner, header, netlist, codes, stimulus, parents=parents, post_k=post_k)
+    write_deck(deck, corner, header, netlist, codes, stimulus, parents=parents, post_k=post_k,
+               t_aggressor=t_aggressor)
     spice.run(deck, workdir)
     table = spice.read_table(workdir / "lane.txt",
                              ["time", "v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "vdd#branch",
@@ -277,9 +282,17 @@ def main(argv=None):
     codes = cal.find_codes(header, netlist, workdir / "cal", corner.params)
     for key in ("pu_code", "pd_code", "cmp_trim"):
         print(f"{key} = {codes[key]}")
-    print(f"post_k = {POST_K}")
 
-    result, _ = run_lane(corner, header, netlist, workdir, codes)
+    from mimet import link
+
+    trained = link.train(corner, header, netlist, workdir / "link", codes)
+    post_k = trained["post_k"]
+    t_aggressor = link.aggressor_start(trained["terms"], trained["aggressor_delay_ui"])
+    print(f"post_k = {post_k}")
+    print(f"aggressor_delay_ui = {trained['aggressor_delay_ui']:.4f}")
+
+    result, stimulus = run_lane(corner, header, netlist, workdir, codes, post_k=post_k,
+                                t_aggressor=t_aggressor)
     print(f"bit_errors = {result.bit_errors}")
     print(f"bits_checked = {result.bits_checked}")
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
@@ -288,6 +301,11 @@ def main(argv=None):
     print(f"latency_bits = {result.latency_bits}")
     print(f"vdrv_mv = {result.vdrv_mv:.1f}")
     print(f"near_end_vppd = {result.near_end_vppd:.4f}")
+
+    # the model on this run's own bits, streams and launch, through the same eye code
+    comparison = link.model_error_pct(trained["terms"], stimulus, result.waveform, post_k, t_aggressor)
+    print(f"model_lane_bits_eye_mv = {comparison.model_mv:.2f}")
+    print(f"model_error_pct = {comparison.error_pct:.2f}")
 
     from mimet import plots
 

@@ -1,0 +1,333 @@
+"""Bit-by-bit superposition of measured edge responses, and its eye and error-rate estimate."""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from numba import njit
+from scipy.special import log_ndtr
+
+from mimet import measure, prbs
+
+PHASES = 64
+UI = 62.5e-12
+DT = UI / PHASES
+POST_SLICES = 14
+MAX_LAG_BITS = 48
+
+# long run: one whole PRBS15 period on the victim after a lead-in longer than the
+# channel's memory, aggressors on their own PRBS15 seeds as in the lane
+LONG_ORDER = 15
+LONG_LEAD_BITS = 320
+LONG_TAIL_BITS = 64
+AGGRESSOR_SEEDS = {"a1": 0x1D2B, "a2": 0x5A17}
+DELAY_STEPS = 16
+
+# assumed random noise and jitter, neither of which ngspice's devices produce in a transient
+NOISE_MV = 1.0
+JITTER_PS = 0.5
+SUBSTEPS = 16
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Terms:
+    """Responses on a grid of UI/64, each from the start of its bit.
+
+    Victim responses start at the bit's slot at the d pins (t_first_bit + n UI) and are
+    kept at post codes 0 and 14; any other code is their linear blend. Aggressor
+    responses start where the bench driver's PWL ramp starts.
+    """
+    corner: str
+    t_first_bit: float
+    low: list
+    swing: list
+    rise: np.ndarray
+    fall: np.ndarray
+    crosstalk: dict
+    victim_launch: float
+    aggressor_launch: float
+    far_delay: float = 0.0
+
+    def victim(self, post_k):
+        if not 0 <= post_k <= POST_SLICES:
+            raise ModelError(f"post code {post_k} outside 0 to {POST_SLICES}")
+        weight = post_k / POST_SLICES
+        blend = lambda pair: (1 - weight) * pair[0] + weight * pair[1]  # noqa: E731
+        return blend(self.low), blend(self.swing), blend(self.rise), blend(self.fall)
+
+    def to_json(self, path):
+        data = {key: getattr(self, key) for key in ("corner", "t_first_bit", "low", "swing",
+                                                     "victim_launch", "aggressor_launch",
+                                                     "far_delay")}
+        data["rise"] = np.asarray(self.rise).tolist()
+        data["fall"] = np.asarray(self.fall).tolist()
+        data["crosstalk"] = {name: [np.asarray(r).tolist() for r in pair]
+                             for name, pair in self.crosstalk.items()}
+        Path(path).write_text(json.dumps(data))
+
+    @classmethod
+    def from_json(cls, path):
+        data = json.loads(Path(path).read_text())
+        data["rise"] = np.array(data["rise"])
+        data["fall"] = np.array(data["fall"])
+        data["crosstalk"] = {name: tuple(np.array(r) for r in pair)
+                             for name, pair in data["crosstalk"].items()}
+        return cls(**data)
+
+
+# superposition
+
+@njit(cache=False)
+def _superpose(out, bits, first, rise, fall):
+    n = out.size
+    length = rise.size
+    settled = np.zeros(n + 1)
+    for j in range(1, bits.size):
+        change = bits[j] - bits[j - 1]
+        if change == 0:
+            continue
+        start = first + PHASES * j
+        if start >= n:
+            break
+        response = rise if change > 0 else fall
+        low = max(0, -start)
+        high = min(length, n - start)
+        for i in range(low, high):
+            out[start + i] += response[i]
+        if start + length < n:
+            settled[max(start + length, 0)] += response[length - 1]
+    total = 0.0
+    for m in range(n):
+        total += settled[m]
+        out[m] += total
+
+
+def superpose(count, bits, offset, rise, fall):
+    """Sum of edge responses on `count` grid points, bit 0's edge `offset` seconds after the
+    grid's first point. Past its end, each response holds its last value."""
+    bits = np.asarray(bits, dtype=np.int64)
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if bits.ndim != 1 or bits.size < 2 or np.any((bits != 0) & (bits != 1)):
+        raise ModelError("bits must be a 1-D array of 0 and 1")
+    if rise.shape != fall.shape or rise.ndim != 1 or rise.size < 2:
+        raise ModelError("rise and fall must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise ModelError("an edge response holds a non-finite value")
+
+    # a start between grid points shifts the responses by the fraction
+    first = int(np.floor(offset / DT + 1e-9))
+    fraction = offset / DT - first
+    if fraction > 1e-9:
+        grid = np.arange(rise.size) - fraction
+        rise = np.interp(grid, np.arange(rise.size), rise, left=0.0)
+        fall = np.interp(grid, np.arange(fall.size), fall, left=0.0)
+    out = np.zeros(count)
+    _superpose(out, bits, first, rise, fall)
+    return out
+
+
+def victim_wave(terms, post_k, bits, count):
+    low, swing, rise, fall = terms.victim(post_k)
+    return low + swing * bits[0] + superpose(count, bits, 0.0, rise, fall)
+
+
+def crosstalk_wave(terms, streams, count):
+    """streams: name -> (bits, PWL start time)."""
+    total = np.zeros(count)
+    for name, (bits, t_start) in streams.items():
+        if name not in terms.crosstalk:
+            raise ModelError(f"no crosstalk term for aggressor {name}")
+        rise, fall = terms.crosstalk[name]
+        total += superpose(count, bits, t_start - terms.t_first_bit, rise, fall)
+    return total
+
+
+def aggressor_start(terms, delay_ui, t_first_bit=None, earliest=UI):
+    """PWL start time of the aggressors for a delay in UI.
+
+    The delay is the time from a victim bit boundary to the next aggressor bit boundary,
+    both taken where the differential voltage crosses zero at the lane's near-end pads.
+    The start is placed in [earliest, earliest + UI).
+    """
+    if not 0 <= delay_ui < 1:
+        raise ModelError(f"aggressor delay {delay_ui} UI outside [0, 1)")
+    t0 = terms.t_first_bit if t_first_bit is None else t_first_bit
+    t = t0 + terms.victim_launch - terms.aggressor_launch + delay_ui * UI
+    return float(t - np.floor((t - earliest) / UI + 1e-9) * UI)
+
+
+# eye
+
+def grid_samples(wave, nbits):
+    return np.asarray(wave[:nbits * PHASES]).reshape(nbits, PHASES)
+
+
+def waveform(terms, wave):
+    t = terms.t_first_bit + np.arange(wave.size) * DT
+    return t, wave
+
+
+def measured_eye(t, v, t0, bits, lead_in, count):
+    """The lane's eye code: sample, align, eye."""
+    nbits = int((t[-1] - t0) / UI) - 1
+    samples = measure.sample(t, v, t0, UI, nbits, PHASES)
+    lag, phase = measure.align(samples, bits, MAX_LAG_BITS)
+    height, width, best = measure.eye(samples, bits, lag, lead_in, count)
+    return height, width, lag, samples
+
+
+def margins(samples, bits, lag, first, count):
+    """Lowest one and highest zero at each phase, each phase read against the bit under it."""
+    labels = np.asarray(bits[first:first + count]).astype(bool)
+    best = np.full(samples.shape[1], -np.inf)
+    low_one = np.zeros(samples.shape[1])
+    high_zero = np.zeros(samples.shape[1])
+    for shift in (-1, 0, 1):
+        start = first + lag + shift
+        if start < 0 or start + count > samples.shape[0]:
+            continue
+        rows = samples[start:start + count]
+        ones, zeros = rows[labels].min(axis=0), rows[~labels].max(axis=0)
+        better = ones - zeros > best
+        best = np.where(better, ones - zeros, best)
+        low_one = np.where(better, ones, low_one)
+        high_zero = np.where(better, zeros, high_zero)
+    return low_one, high_zero
+
+
+def log10_ber_curve(low_one, high_zero, noise_v, jitter_s):
+    """log10 of the error rate at each phase of the inner eye, with Gaussian noise and jitter.
+
+    Every bit is taken at the worst one or worst zero, and the slicer at 0 V. Jitter moves
+    the sampling instant, so the voltage bathtub is averaged over a Gaussian in time.
+    """
+    if not noise_v > 0 or not jitter_s >= 0:
+        raise ModelError("noise must be positive and jitter non-negative")
+    phases = low_one.size
+    fine = phases * SUBSTEPS
+    x = np.arange(fine) / SUBSTEPS
+    ring = np.arange(phases + 1)
+    one = np.interp(x, ring, np.append(low_one, low_one[0]))
+    zero = np.interp(x, ring, np.append(high_zero, high_zero[0]))
+    log_voltage = np.logaddexp(log_ndtr(-one / noise_v), log_ndtr(zero / noise_v)) + np.log(0.5)
+    if jitter_s == 0:
+        return log_voltage / np.log(10)
+
+    sigma = jitter_s / (UI / fine)
+    reach = int(np.ceil(10 * sigma))
+    if reach >= fine // 2:
+        raise ModelError("jitter too large for a one-UI bathtub")
+    offsets = np.arange(-reach, reach + 1)
+    log_weight = -0.5 * (offsets / sigma) ** 2
+    log_weight -= np.log(np.sum(np.exp(log_weight)))
+    stacked = np.stack([np.roll(log_voltage, -o) for o in offsets]) + log_weight[:, None]
+    peak = stacked.max(axis=0)
+    return (peak + np.log(np.sum(np.exp(stacked - peak), axis=0))) / np.log(10)
+
+
+# long run
+
+@dataclass
+class LongRun:
+    bits: np.ndarray
+    count: int
+    victim: dict
+    aggressors: dict
+    nbits: int
+
+
+def long_run(terms, order=LONG_ORDER):
+    period = (1 << order) - 1
+    nbits = LONG_LEAD_BITS + period + LONG_TAIL_BITS
+    count = (nbits + 1) * PHASES
+    bits = prbs.prbs(order, nbits)
+    victim = {k: victim_wave(terms, k, bits, count) for k in (0, POST_SLICES)}
+    aggressors = {name: prbs.prbs(15, nbits + 64, seed=seed) for name, seed in AGGRESSOR_SEEDS.items()}
+    return LongRun(bits, count, victim, aggressors, nbits)
+
+
+def long_crosstalk(terms, run, delay_ui):
+    # aggressors start about 8 UI ahead of the victim's first bit, so every checked bit has them
+    t_start = aggressor_start(terms, delay_ui, earliest=terms.t_first_bit - 8 * UI)
+    streams = {name: (bits, t_start) for name, bits in run.aggressors.items()}
+    return crosstalk_wave(terms, streams, run.count)
+
+
+def blend(run, post_k):
+    weight = post_k / POST_SLICES
+    return (1 - weight) * run.victim[0] + weight * run.victim[POST_SLICES]
+
+
+def pick(heights):
+    """Post code whose worst delay gives the highest eye, and that worst delay; the first on ties."""
+    heights = np.asarray(heights, dtype=float)
+    post_k = int(np.argmax(heights.min(axis=1)))
+    return post_k, int(np.argmin(heights[post_k]))
+
+
+@dataclass
+class Training:
+    post_k: int
+    aggressor_delay_ui: float
+    heights_by_code: list
+    heights_by_delay: list
+    eye_height_mv: float
+    eye_width_ui: float
+    log10_ber: float
+    bathtub: tuple
+    lag: int
+
+
+def train(terms, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, order=LONG_ORDER):
+    """Post code with the best worst-delay eye, then the worst aggressor delay at that code."""
+    run = long_run(terms, order)
+    period = (1 << order) - 1
+    nbits = run.nbits
+    delays = [j / DELAY_STEPS for j in range(DELAY_STEPS)]
+    crosstalk = [grid_samples(long_crosstalk(terms, run, d), nbits) for d in delays]
+    victims = {k: grid_samples(run.victim[k], nbits) for k in (0, POST_SLICES)}
+
+    # one alignment serves the whole sweep, because crosstalk never moves the lag
+    lag, _ = measure.align(victims[0], run.bits, MAX_LAG_BITS)
+    heights = np.zeros((POST_SLICES + 1, DELAY_STEPS))
+    for k in range(POST_SLICES + 1):
+        weight = k / POST_SLICES
+        victim = (1 - weight) * victims[0] + weight * victims[POST_SLICES]
+        for j, samples in enumerate(crosstalk):
+            heights[k, j] = measure.eye(victim + samples, run.bits, lag, LONG_LEAD_BITS, period)[0]
+    post_k, delay_index = pick(heights)
+    worst = heights.min(axis=1)
+
+    # the reported eye goes through the lane's whole eye code
+    wave = blend(run, post_k) + long_crosstalk(terms, run, delays[delay_index])
+    t, v = waveform(terms, wave)
+    height, width, lag, samples = measured_eye(t, v, terms.t_first_bit, run.bits, LONG_LEAD_BITS, period)
+    low_one, high_zero = margins(samples, run.bits, lag, LONG_LEAD_BITS, period)
+    curve = log10_ber_curve(low_one, high_zero, noise_mv * 1e-3, jitter_ps * 1e-12)
+
+    # bathtub centred on the best sampling phase
+    centred = np.roll(curve, curve.size // 2 - int(np.argmin(curve)))
+    offset = np.arange(curve.size) / curve.size - 0.5
+    return Training(post_k, delays[delay_index], (worst * 1e3).tolist(),
+                    (heights[post_k] * 1e3).tolist(), height * 1e3, width, float(curve.min()),
+                    (offset, centred), lag)
+
+
+# the lane's own stimulus
+
+def lane_wave(terms, post_k, victim_bits, streams, t_stop):
+    count = int((t_stop - terms.t_first_bit) / DT + 1e-6) + 1
+    bits = np.asarray(victim_bits)
+    return waveform(terms, victim_wave(terms, post_k, bits, count) + crosstalk_wave(terms, streams, count))
+
+
+def error_pct(model_mv, transistor_mv):
+    if not transistor_mv > 0:
+        raise ModelError(f"transistor eye height {transistor_mv:.4g} mV is not open")
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv

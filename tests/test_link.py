@@ -1,0 +1,382 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from mimet import lane, prbs
+from mimet.corner import Corner
+from mimet.link import blocks, model, model_error_pct
+from mimet.link.model import DT, PHASES, UI, ModelError, Terms
+
+CASES = Path(__file__).parent / "cases"
+TYPICAL = Corner("tt", 0.7, 25.0, {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0,
+                                        "vref_scale": 1.0, "rcal_scale": 1.0})
+CODES = {"pu_code": 64, "pd_code": 64, "cmp_trim": 64}
+LENGTH = 20 * PHASES
+T_FIRST = 243.5e-12
+
+
+def ramp(length, samples, final=1.0):
+    return final * np.clip(np.arange(length) / samples, 0.0, 1.0)
+
+
+def first_order(length, tau_ui, delay_ui=0.0):
+    tau = (np.arange(length) / PHASES - delay_ui) / tau_ui
+    return np.where(tau > 0, 1.0 - np.exp(-np.maximum(tau, 0.0)), 0.0)
+
+
+def reference(count, bits, rise, fall):
+    """Direct sum, each response held at its last value past its end."""
+    out = np.zeros(count)
+    for j in range(1, len(bits)):
+        if bits[j] == bits[j - 1]:
+            continue
+        response = rise if bits[j] > bits[j - 1] else fall
+        for m in range(j * PHASES, count):
+            out[m] += response[min(m - j * PHASES, response.size - 1)]
+    return out
+
+
+def terms_from(rise, fall, crosstalk=None, low=-0.2, swing=0.4, victim_launch=438.7e-12,
+               aggressor_launch=15.3e-12):
+    quiet = np.zeros(8 * PHASES)
+    crosstalk = crosstalk or {"a1": (quiet, quiet), "a2": (quiet, quiet)}
+    return Terms("tt", T_FIRST, [low, low], [swing, swing], np.stack([rise, rise]),
+                 np.stack([fall, fall]), crosstalk, victim_launch, aggressor_launch)
+
+
+# superposition
+
+def test_single_pulse():
+    rise = ramp(LENGTH, 16)
+    bits = np.array([0, 0, 1, 0, 0, 0, 0])
+    out = model.superpose(6 * PHASES, bits, 0.0, rise, -rise)
+    assert np.allclose(out[:2 * PHASES], 0.0)
+    assert out[2 * PHASES + 8] == pytest.approx(0.5)
+    assert out[3 * PHASES - 1] == pytest.approx(1.0)
+    assert out[3 * PHASES + 8] == pytest.approx(0.5)
+    assert np.allclose(out[3 * PHASES + 16:], 0.0)
+
+
+def test_step_holds_its_last_value_past_the_response():
+    rise = ramp(4 * PHASES, 16, final=0.3)
+    bits = np.array([0] + [1] * 11)
+    out = model.superpose(12 * PHASES, bits, 0.0, rise, -rise)
+    assert np.allclose(out[5 * PHASES:], 0.3)
+    assert np.allclose(out, reference(12 * PHASES, bits, rise, -rise))
+
+
+def test_isi_pattern_matches_direct_sum_and_first_order_answer():
+    rise = first_order(LENGTH, 1.5)
+    bits = prbs.prbs7(40)
+    count = 40 * PHASES
+    out = model.superpose(count, bits, 0.0, rise, -rise)
+    assert np.allclose(out, reference(count, bits, rise, -rise), atol=1e-12)
+
+    # 0 1 0: one UI of a 1.5-UI exponential, then its decay
+    out = model.superpose(6 * PHASES, np.array([0, 1, 0, 0, 0, 0]), 0.0, rise, -rise)
+    top = 1 - np.exp(-1 / 1.5)
+    assert out[2 * PHASES] == pytest.approx(top, rel=1e-3)
+    assert out[3 * PHASES] == pytest.approx(top * np.exp(-1 / 1.5), rel=1e-3)
+
+
+def test_rising_and_falling_edges_keep_their_own_shapes():
+    rise, fall = ramp(LENGTH, 8), -ramp(LENGTH, 40)
+    bits = np.array([0, 1, 1, 1, 0, 0, 0, 0])
+    out = model.superpose(8 * PHASES, bits, 0.0, rise, fall)
+    assert out[PHASES + 4] == pytest.approx(0.5)
+    assert out[4 * PHASES + 10] == pytest.approx(0.75)
+    swapped = model.superpose(8 * PHASES, bits, 0.0, -fall, -rise)
+    assert swapped[PHASES + 4] == pytest.approx(0.1)
+
+
+def test_fractional_start_shifts_the_response():
+    rise = ramp(LENGTH, 16)
+    out = model.superpose(4 * PHASES, np.array([0, 1, 1, 1]), 0.5 * DT, rise, -rise)
+    assert out[PHASES + 8] == pytest.approx(7.5 / 16)
+
+
+def test_bits_must_be_binary():
+    rise = ramp(LENGTH, 16)
+    with pytest.raises(ModelError):
+        model.superpose(100, np.array([0, 2, 1]), 0.0, rise, -rise)
+
+
+def test_victim_level_starts_on_the_first_bit():
+    rise = ramp(LENGTH, 16, final=0.4)
+    terms = terms_from(rise, -rise, low=-0.2, swing=0.4)
+    wave = model.victim_wave(terms, 0, np.array([1, 1, 0, 0]), 4 * PHASES)
+    assert wave[0] == pytest.approx(0.2)
+    assert wave[-1] == pytest.approx(-0.2)
+
+
+# edge runs into terms
+
+def synthetic_edge_table(bits, post_k, shape_tau=3.0, swing=0.4, delay=700e-12, post_sign=-1):
+    """Far end of a Thevenin source of 48 half slices through a first-order channel."""
+    t0 = T_FIRST
+    t = np.arange(0, t0 + (bits.size + blocks.LATENCY_ALLOWANCE_BITS) * UI, 1e-12)
+    main = (2 * bits.astype(float) - 1) * (48 - post_k) / 48
+    previous = np.concatenate(([bits[0]], bits[:-1])).astype(float)
+    post = post_sign * (2 * previous - 1) * post_k / 48
+    source = 0.5 * swing * (main + post)
+    far = np.full_like(t, source[0])
+    for n in range(1, bits.size):
+        change = source[n] - source[n - 1]
+        if change:
+            tau = (t - t0 - n * UI - delay) / (shape_tau * UI)
+            far += change * np.where(tau > 0, 1 - np.exp(-np.maximum(tau, 0)), 0)
+    near = np.interp(t + 300e-12, t, far)
+    return {"time": t, "v(rxp)": far / 2, "v(rxn)": -far / 2, "v(txp)": near / 2, "v(txn)": -near / 2}
+
+
+def synthetic_tail(shape_tau=3.0):
+    shape = first_order(blocks.TAIL_UI * PHASES, shape_tau)
+    return blocks.Tail(shape, blocks.half_index(shape, 1.0))
+
+
+def test_edge_run_gives_rise_fall_and_swing():
+    bits = blocks.edge_bits()
+    edges = blocks.edge_responses(synthetic_edge_table(bits, 0), T_FIRST, bits, synthetic_tail())
+    assert edges.low == pytest.approx(-0.2, abs=1e-6)
+    assert edges.swing == pytest.approx(0.4, rel=1e-3)
+    expected = 0.4 * first_order(edges.rise.size, 3.0, delay_ui=700e-12 / UI)
+    assert np.max(np.abs(edges.rise - expected)) < 2e-3
+    assert np.max(np.abs(edges.fall + expected)) < 2e-3
+    assert edges.far_delay == pytest.approx(700e-12 + 3.0 * UI * np.log(2), abs=1e-12)
+
+
+def test_post_tap_lowers_the_repeated_level():
+    bits = blocks.edge_bits()
+    tail = synthetic_tail()
+    plain = blocks.edge_responses(synthetic_edge_table(bits, 0), T_FIRST, bits, tail)
+    emphasis = blocks.edge_responses(synthetic_edge_table(bits, 14), T_FIRST, bits, tail)
+    assert emphasis.swing / plain.swing == pytest.approx(20 / 48, rel=1e-3)
+
+    # a post tap of the wrong sign raises the repeated level instead
+    wrong = blocks.edge_responses(synthetic_edge_table(bits, 14, post_sign=1), T_FIRST, bits, tail)
+    assert wrong.swing / plain.swing == pytest.approx(1.0, rel=1e-3)
+
+
+def test_swapped_edge_run_is_refused():
+    bits = blocks.edge_bits()
+    with pytest.raises(blocks.BlockError, match="rising"):
+        blocks.edge_responses(synthetic_edge_table(bits, 0), T_FIRST, 1 - bits, synthetic_tail())
+
+
+def test_inverting_driver_is_measured_with_its_sign():
+    bits = blocks.edge_bits()
+    table = synthetic_edge_table(bits, 0)
+    table["v(rxp)"], table["v(rxn)"] = table["v(rxn)"], table["v(rxp)"]
+    edges = blocks.edge_responses(table, T_FIRST, bits, synthetic_tail())
+    assert edges.swing == pytest.approx(-0.4, rel=1e-3)
+    assert edges.low == pytest.approx(0.2, abs=1e-6)
+
+
+def test_dead_edge_run_is_refused():
+    bits = blocks.edge_bits()
+    table = synthetic_edge_table(bits, 0)
+    table["v(rxp)"] = np.full_like(table["time"], 0.1)
+    table["v(rxn)"] = np.zeros_like(table["time"])
+    with pytest.raises(blocks.BlockError, match="no edge"):
+        blocks.edge_responses(table, T_FIRST, bits, synthetic_tail())
+
+
+def test_unsettled_lead_in_is_refused():
+    bits = blocks.edge_bits()
+    table = synthetic_edge_table(bits, 0)
+    table["v(rxp)"] = table["v(rxp)"] + 0.02 * np.sin(table["time"] / 100e-12)
+    with pytest.raises(blocks.BlockError, match="settled"):
+        blocks.edge_responses(table, T_FIRST, bits, synthetic_tail())
+
+
+def test_crosstalk_terms_and_aggressor_launch():
+    streams, steps, t_stop = blocks.crosstalk_stimulus()
+    t = np.arange(0, t_stop, 1e-12)
+    rx = np.zeros_like(t)
+    table = {"time": t}
+    for name, rising, t_step in steps:
+        sign = 1 if rising else -1
+        pulse = np.exp(-0.5 * ((t - t_step - 250e-12) / 10e-12) ** 2)
+        rx += sign * (0.015 if name == "a1" else 0.010) * pulse
+    for name, (bits, t_start) in streams.items():
+        level = np.zeros_like(t)
+        for rising_name, rising, t_step in steps:
+            if rising_name == name:
+                level = np.where(t > t_step + 15e-12, 1.0 if rising else 0.0, level)
+        table[f"v({name}_np)"] = 0.45 * level
+        table[f"v({name}_nn)"] = 0.45 * (1 - level)
+    table["v(rxp)"], table["v(rxn)"] = rx / 2, -rx / 2
+    crosstalk, launch = blocks.crosstalk_responses(table, steps)
+    assert crosstalk["a1"][0].max() == pytest.approx(0.015, rel=1e-3)
+    assert crosstalk["a2"][1].min() == pytest.approx(-0.010, rel=1e-3)
+    assert np.argmax(crosstalk["a1"][0]) == pytest.approx(250e-12 / DT, abs=1)
+    assert launch == pytest.approx(15e-12, abs=1.5e-12)
+
+
+# aggressor delay
+
+def test_delay_counts_from_the_victim_boundary_at_the_near_end():
+    terms = terms_from(ramp(LENGTH, 16), -ramp(LENGTH, 16))
+    for delay in (0.25, 0.75):
+        start = model.aggressor_start(terms, delay)
+        assert UI <= start < 2 * UI
+        aggressor_edge = start + terms.aggressor_launch
+        victim_edge = T_FIRST + terms.victim_launch
+        assert ((aggressor_edge - victim_edge) / UI) % 1.0 == pytest.approx(delay, abs=1e-9)
+    assert model.aggressor_start(terms, 0.75) - model.aggressor_start(terms, 0.25) in (
+        pytest.approx(0.5 * UI), pytest.approx(-0.5 * UI))
+    for delay in (1.0, -0.0625):
+        with pytest.raises(ModelError):
+            model.aggressor_start(terms, delay)
+
+
+def test_aggressor_edge_lands_at_its_pwl_start():
+    pulse = np.zeros(8 * PHASES)
+    pulse[10] = 1.0
+    terms = terms_from(ramp(LENGTH, 16), -ramp(LENGTH, 16), {"a1": (pulse, -pulse)})
+    start = T_FIRST + 3 * UI
+    bits = np.array([0, 0, 1, 1])
+    wave = model.crosstalk_wave(terms, {"a1": (bits, start)}, 8 * PHASES)
+    assert np.argmax(wave) == 3 * PHASES + 2 * PHASES + 10
+
+
+# error-rate estimate
+
+def test_ber_of_a_flat_eye_is_the_gaussian_tail():
+    margin = np.full(PHASES, 0.007034484)
+    for jitter in (0.0, 0.5e-12):
+        curve = model.log10_ber_curve(margin, -margin, 1e-3, jitter)
+        assert curve.min() == pytest.approx(-12.0, abs=0.01)
+    curve = model.log10_ber_curve(margin, -margin, 2e-3, 0.0)
+    assert curve.min() == pytest.approx(np.log10(norm.sf(3.517242)), abs=0.01)
+
+    # one side closer than the other
+    curve = model.log10_ber_curve(margin, -margin / 2, 1e-3, 0.0)
+    assert curve.min() == pytest.approx(np.log10(0.5 * norm.sf(3.517242)), abs=0.01)
+
+
+def test_ber_of_a_box_eye_is_the_jitter_tail():
+    inside = (np.arange(PHASES) >= 16) & (np.arange(PHASES) < 48)
+    margin = np.where(inside, 0.2, -0.2)
+    sigma = 3e-12
+    curve = model.log10_ber_curve(margin, -margin, 1e-6, sigma)
+    centre = curve[32 * model.SUBSTEPS]
+    expected = norm.sf(16.5 * DT / sigma) + norm.sf(15.5 * DT / sigma)
+    assert centre == pytest.approx(np.log10(expected), abs=0.05)
+
+
+# training choice
+
+def test_training_picks_best_worst_delay_in_both_orders():
+    heights = np.array([[0.10, 0.12, 0.11], [0.14, 0.09, 0.15], [0.13, 0.12, 0.125]])
+    assert model.pick(heights) == (2, 1)
+    assert model.pick(heights[::-1, ::-1]) == (0, 1)
+
+
+# the lane's own stimulus
+
+def lane_terms(a1_gain, a2_gain):
+    step = first_order(40 * PHASES, 0.6, delay_ui=11.0) * 0.4
+    # a bump several UI long, so that the eye depends on which aggressor bits line up
+    pulse = np.zeros(16 * PHASES)
+    pulse[4 * PHASES:8 * PHASES] = np.sin(np.linspace(0, np.pi, 4 * PHASES))
+    crosstalk = {"a1": (a1_gain * pulse, -a1_gain * pulse), "a2": (a2_gain * pulse, -a2_gain * pulse)}
+    return terms_from(step, -step, crosstalk)
+
+
+def lane_stimulus():
+    stimulus = lane.make_stimulus()
+    stimulus.t_first_bit = T_FIRST
+    return stimulus
+
+
+def test_model_fed_its_own_waveform_reads_zero():
+    terms = lane_terms(0.05, 0.0)
+    stimulus = lane_stimulus()
+    t_aggressor = model.aggressor_start(terms, 0.5)
+    streams = {"a1": (stimulus.aggressor1, t_aggressor), "a2": (stimulus.aggressor2, t_aggressor)}
+    own = model.lane_wave(terms, 8, stimulus.victim, streams, stimulus.t_stop)
+    result = model_error_pct(terms, stimulus, own, 8, t_aggressor)
+    assert result.error_pct == 0.0
+    assert result.transistor_mv > 100
+
+    # the aggressor streams swapped between lanes, or one bit late
+    swapped = lane_stimulus()
+    swapped.aggressor1, swapped.aggressor2 = stimulus.aggressor2, stimulus.aggressor1
+    assert model_error_pct(terms, swapped, own, 8, t_aggressor).error_pct > 1.0
+    late = model_error_pct(terms, stimulus, own, 8, t_aggressor + UI)
+    assert late.error_pct > 1.0
+
+
+def test_closed_transistor_eye_is_an_error():
+    with pytest.raises(ModelError):
+        model.error_pct(100.0, -5.0)
+    assert model.error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert model.error_pct(110.0, 100.0) == pytest.approx(10.0)
+
+
+# block-deck output
+
+def test_missing_or_garbled_run_output_fails(tmp_path):
+    columns = ["v(rxp)", "v(rxn)"]
+    with pytest.raises(blocks.BlockError, match="not found"):
+        blocks.read_run(tmp_path / "absent.txt", columns, 1e-9)
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(rxp) v(rxn)\n0 0.1 0.2\n1e-9 0.1 ?\n")
+    with pytest.raises(blocks.BlockError, match="not a number"):
+        blocks.read_run(garbled, columns, 1e-9)
+
+    short = tmp_path / "short.txt"
+    short.write_text("time v(rxp) v(rxn)\n0 0 0\n1e-10 0 0\n")
+    with pytest.raises(blocks.BlockError, match="ends at"):
+        blocks.read_run(short, columns, 1e-9)
+
+    renamed = tmp_path / "renamed.txt"
+    renamed.write_text("time v(rxp) v(rx)\n0 0 0\n1e-9 0 0\n")
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.read_run(renamed, columns, 1e-9)
+
+
+def test_failing_block_deck_stops_the_model(tmp_path):
+    with pytest.raises(blocks.BlockError, match="not found"):
+        blocks.measure(TYPICAL, tmp_path / "absent.sp", CASES / "esd_pad_capacitor.sp", tmp_path,
+                       CODES, parents=[CASES / "tx_slice_behavioural.sp"])
+    with pytest.raises(blocks.BlockError, match="ngspice"):
+        blocks.measure(TYPICAL, CASES / "syntax_error.sp", CASES / "esd_pad_capacitor.sp", tmp_path,
+                       CODES, parents=[CASES / "tx_slice_behavioural.sp"])
+
+
+# the behavioural slice, end to end
+
+@pytest.fixture(scope="module")
+def behavioural(tmp_path_factory):
+    workdir = tmp_path_factory.mktemp("link")
+    header, netlist = CASES / "header_behavioural.sp", CASES / "esd_pad_capacitor.sp"
+    parents = [CASES / "tx_slice_behavioural.sp"]
+    terms = blocks.measure(TYPICAL, header, netlist, workdir / "blocks", CODES, parents=parents)
+    t_aggressor = model.aggressor_start(terms, 0.25)
+    result, stimulus = lane.run_lane(TYPICAL, header, netlist, workdir, CODES, parents=parents,
+                                     post_k=8, t_aggressor=t_aggressor)
+    return terms, result, stimulus, t_aggressor
+
+
+def test_behavioural_terms(behavioural):
+    terms = behavioural[0]
+
+    # 0.45 Vppd launched, 3.8 ohm of DC resistance a conductor; k = 14 leaves 20 of 48
+    assert terms.swing[0] == pytest.approx(0.435, rel=0.02)
+    assert terms.swing[1] / terms.swing[0] == pytest.approx(20 / 48, rel=0.02)
+    assert terms.low[0] == pytest.approx(-terms.swing[0] / 2, rel=0.01)
+    for rise, fall in terms.crosstalk.values():
+        assert 0.010 < rise.max() < 0.020
+        assert fall.min() == pytest.approx(-rise.max(), rel=0.02)
+
+
+def test_behavioural_model_agrees_with_its_lane(behavioural):
+    terms, result, stimulus, t_aggressor = behavioural
+    comparison = model_error_pct(terms, stimulus, result.waveform, 8, t_aggressor)
+    assert comparison.transistor_mv == pytest.approx(result.eye_height_mv)
+    assert comparison.error_pct < 3.0
