@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mimet import cal, spice
+from mimet import cal, merge, spice
 from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -187,16 +187,25 @@ class Bench:
         self.netlist = Path(netlist)
         self.workdir = Path(workdir)
         self.codes = codes
-        self.nodeset = []
 
-    def deck(self, title, data, analysis, port=False):
+    def folded_driver(self, post_k):
+        """The driver with the post slices of each side folded into one instance for the
+        post bits at 1 and one for those at 0."""
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        path = self.workdir / f"sst_driver_k{post_k}.sp"
+        tied = [[f"post{i}" for i in range(post_k)], [f"post{i}" for i in range(post_k, POST_SLICES)]]
+        path.write_text(merge.fold((ROOT / "cells" / "sst_driver.sp").read_text(), tied,
+                                   merge.multiplier_cells(self.netlist.read_text())))
+        return path
+
+    def deck(self, title, data, analysis, port=False, post_k=0):
         vdd = self.corner.vdd
         vref = VREF * self.corner.params["vref_scale"]
         lines = [
             title,
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT / 'cells' / 'sst_driver.sp'}",
+            f".include {self.folded_driver(post_k)}",
             "",
             "* gmin stepping stays on, because source stepping alone failed at some points and",
             "* fell back to a transient operating point that ran for minutes",
@@ -212,7 +221,7 @@ class Bench:
             "",
             "* codes, post bits and idle",
         ]
-        for pin, level in code_pins(self.codes[0], self.codes[1], 0).items():
+        for pin, level in code_pins(self.codes[0], self.codes[1], post_k).items():
             lines.append(f"v{pin} {pin}_src 0 {vdd if level else 0}")
             lines.append(f"r{pin} {pin}_src {pin} {LEVEL_OHM:g}")
 
@@ -234,8 +243,6 @@ class Bench:
         ]
         if port:
             lines += ["", "* differential port current, into txp", "iport txn txp dc 0 ac 1"]
-        if self.nodeset:
-            lines += ["", ".nodeset " + " ".join(self.nodeset)]
         lines += ["", ".control", "set noaskquit"] + analysis + ["echo mimet_done", ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -258,21 +265,6 @@ class Bench:
     def alter_data(self, levels):
         return [f"alter v{pin} dc = {value:.6g}" for pin, value in levels.items()]
 
-    def alter_post(self, post_k):
-        vdd = self.corner.vdd
-        return [f"alter vpost{i} dc = {vdd if i < post_k else 0}" for i in range(POST_SLICES)]
-
-    def settle(self):
-        """Data-1 operating point, kept as the starting guess of every later deck."""
-        dump = self.workdir / "nodes.txt"
-        dump.unlink(missing_ok=True)
-        self.run("settle", self.deck("drv data-1 operating point", self.static_data(1),
-                                     ["op", f"print all > {dump.name}"]))
-        try:
-            self.nodeset = cal.read_nodeset(dump)
-        except spice.SimulationError as error:
-            raise BenchError(str(error)) from None
-
     @staticmethod
     def report_levels(tag):
         lines = ["op"]
@@ -281,25 +273,31 @@ class Bench:
         return lines
 
     def static_levels(self):
-        """Leg operating points, then transition and repeated-bit levels at every post setting."""
-        analysis = ["* legs, de-emphasis off"]
-        analysis += self.report_levels("data1")
-        analysis += self.alter_data(self.static_data(0))
-        analysis += self.report_levels("data0")
+        """Leg operating points, then transition and repeated-bit levels at every post setting.
+
+        Each post setting has its own deck, because the folded driver depends on it."""
+        result = {"transition": [], "repeated": []}
+
+        def levels(log, tag):
+            return {node: read_figure(log, f"{tag}_{node}_v") for node in ("txp", "txn", "vdrv")}
+
         for k in range(SETTINGS):
-            analysis += [f"* post setting {k}"] + self.alter_post(k)
+            analysis = []
+            if k == 0:
+                analysis += ["* legs, de-emphasis off"] + self.report_levels("data1")
+                analysis += self.alter_data(self.static_data(0))
+                analysis += self.report_levels("data0")
             analysis += self.alter_data(self.static_data(1, post_bit=1))
             analysis += self.report_levels(f"transition{k}")
             analysis += self.alter_data(self.static_data(1, post_bit=0))
             analysis += self.report_levels(f"repeated{k}")
-        log = self.run("static", self.deck("drv static levels", self.static_data(1), analysis))
-
-        def levels(tag):
-            return {node: read_figure(log, f"{tag}_{node}_v") for node in ("txp", "txn", "vdrv")}
-
-        result = {"data1": levels("data1"), "data0": levels("data0")}
-        result["transition"] = [levels(f"transition{k}") for k in range(SETTINGS)]
-        result["repeated"] = [levels(f"repeated{k}") for k in range(SETTINGS)]
+            log = self.run(f"static_k{k}", self.deck(f"drv static levels at post setting {k}",
+                                                     self.static_data(1), analysis, post_k=k))
+            if k == 0:
+                result["data1"] = levels(log, "data1")
+                result["data0"] = levels(log, "data0")
+            result["transition"].append(levels(log, f"transition{k}"))
+            result["repeated"].append(levels(log, f"repeated{k}"))
         return result
 
     def port_sweeps(self):
@@ -359,7 +357,6 @@ class Bench:
 
 def figures(bench):
     result = {}
-    bench.settle()
     static = bench.static_levels()
 
     # legs at the operating point

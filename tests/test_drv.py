@@ -178,3 +178,18 @@ def test_missing_sweep_raises(tmp_path):
 def test_bad_figure_value_raises():
     with pytest.raises(drv.BenchError):
         drv.check_figures({"return_loss_db": float("nan")})
+
+
+def test_deck_folds_the_post_slices(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt predriver dm dp sel idle gu gd vdd vss mult=1\n.ends predriver\n"
+                     ".subckt sst_slice pad vdrv gu gd vdd vss mult=1\n.ends sst_slice\n")
+    corner = drv.Corner("tt", 0.7, 25.0, {"vref_scale": 1.0})
+    bench = drv.Bench(corner, tmp_path / "header.sp", cells, tmp_path, (43, 47))
+    text = bench.deck("drv test", bench.static_data(1), ["op"], post_k=5)
+    assert f".include {tmp_path / 'sst_driver_k5.sp'}" in text
+    assert "vpost4 post4_src 0 0.7" in text and "vpost5 post5_src 0 0" in text
+    driver = (tmp_path / "sst_driver_k5.sp").read_text()
+    assert "Xprep0 dm dp post0 idle gup0 gdp0 vdd vss predriver mult=5" in driver
+    assert "Xprep5 dm dp post5 idle gup5 gdp5 vdd vss predriver mult=9" in driver
+    assert "Xslcn5 " in driver and "Xslcn6 " not in driver

@@ -3,3 +3,5 @@
 Under signoff the tt run of `reg` with wire_scale 1 (codes 43 and 47 from the trim search) was still in its transient when the 30-minute limit stopped it, after about 4.5 minutes of trim search and 25 CPU minutes of transient. The run with wire_scale 2 at the same corner, started at the same time with the same codes, finished its transient in 10.5 minutes, and a run outside signoff with codes 43 and 46 and a longer deck took 18.6 minutes. The deck that signoff wrote was run again alone and was stopped after 40 CPU minutes without an end. The operating point converges in seconds, so the time goes into the transient, most likely into time steps far below 1 ps somewhere along it, but where has not been found. No fix is in place, so the tt row of `reg.settle_ns` has no value. Shown by `reg` at tt.
 
 The same deck ran to its end in 5 CPU minutes with the time-step ceiling raised from 1 ps to 2 ps, with KLU and the same operating point (9798 time points), while the 1 ps deck was still running. The bench now uses 2 ps, as the lane does.
+
+With the 14 post slices of each side folded into one instance (every post bit is on in this bench), the same deck at tt with codes 43 and 47 ended in 53 CPU s, and at ss with codes 104 and 99 in 67 CPU s against 633 s for the whole driver, with VDRV within 0.1 µV of the whole driver's run. Whether the stall was only the cost of the whole driver's time steps or a numerical trap that the smaller deck avoids was not found. Shown by the `reg` deck run alone outside signoff.
