@@ -1,7 +1,8 @@
 strongarm offset, trim step, decision time and kickback
 
 * each comparator sees a 50-ohm source on one input and the replica's vdrv/2 divider on the
-* other; the 50-ohm side climbs one step a strobe, and each pass narrows the step
+* other, both with the wire load of the comparator inputs; the 50-ohm side climbs one step
+* a strobe, and each pass narrows the step
 * the first strobe of a pass starts from the operating point and is not read, because the
 * tail node then starts settled and the decision is not that of a repeated strobe
 .param period=0.6n first=0.3n cm=0.225
@@ -41,6 +42,8 @@ Vdrv_s64 drv_s64 0 {2*cm}
 Rdh_s64 drv_s64 div_s64 {4k*res_scale}
 Rdl_s64 div_s64 0 {4k*res_scale}
 Cdiv_s64 div_s64 0 {2p*cap_scale}
+Cw_src_s64 src_s64 0 {0.15f*cap_scale*wire_scale}
+Cw_div_s64 div_s64 0 {0.15f*cap_scale*wire_scale}
 Xcmp_s64 src_s64 div_s64 clk en 0 0 0 0 0 0 hi out_s64 vdd 0 strongarm
 
 * trim 64, swapped
@@ -65,6 +68,8 @@ Vdrv_w64 drv_w64 0 {2*cm}
 Rdh_w64 drv_w64 div_w64 {4k*res_scale}
 Rdl_w64 div_w64 0 {4k*res_scale}
 Cdiv_w64 div_w64 0 {2p*cap_scale}
+Cw_src_w64 src_w64 0 {0.15f*cap_scale*wire_scale}
+Cw_div_w64 div_w64 0 {0.15f*cap_scale*wire_scale}
 Xcmp_w64 div_w64 src_w64 clk en 0 0 0 0 0 0 hi out_w64 vdd 0 strongarm
 
 * trim 48, straight
@@ -89,6 +94,8 @@ Vdrv_s48 drv_s48 0 {2*cm}
 Rdh_s48 drv_s48 div_s48 {4k*res_scale}
 Rdl_s48 div_s48 0 {4k*res_scale}
 Cdiv_s48 div_s48 0 {2p*cap_scale}
+Cw_src_s48 src_s48 0 {0.15f*cap_scale*wire_scale}
+Cw_div_s48 div_s48 0 {0.15f*cap_scale*wire_scale}
 Xcmp_s48 src_s48 div_s48 clk en 0 0 0 0 hi hi 0 out_s48 vdd 0 strongarm
 
 * trim 63, straight
@@ -113,6 +120,8 @@ Vdrv_s63 drv_s63 0 {2*cm}
 Rdh_s63 drv_s63 div_s63 {4k*res_scale}
 Rdl_s63 div_s63 0 {4k*res_scale}
 Cdiv_s63 div_s63 0 {2p*cap_scale}
+Cw_src_s63 src_s63 0 {0.15f*cap_scale*wire_scale}
+Cw_div_s63 div_s63 0 {0.15f*cap_scale*wire_scale}
 Xcmp_s63 src_s63 div_s63 clk en hi hi hi hi hi hi 0 out_s63 vdd 0 strongarm
 
 * trim 80, straight
@@ -137,6 +146,8 @@ Vdrv_s80 drv_s80 0 {2*cm}
 Rdh_s80 drv_s80 div_s80 {4k*res_scale}
 Rdl_s80 div_s80 0 {4k*res_scale}
 Cdiv_s80 div_s80 0 {2p*cap_scale}
+Cw_src_s80 src_s80 0 {0.15f*cap_scale*wire_scale}
+Cw_div_s80 div_s80 0 {0.15f*cap_scale*wire_scale}
 Xcmp_s80 src_s80 div_s80 clk en 0 0 0 0 hi 0 hi out_s80 vdd 0 strongarm
 
 * trim 0, straight
@@ -161,6 +172,8 @@ Vdrv_s0 drv_s0 0 {2*cm}
 Rdh_s0 drv_s0 div_s0 {4k*res_scale}
 Rdl_s0 div_s0 0 {4k*res_scale}
 Cdiv_s0 div_s0 0 {2p*cap_scale}
+Cw_src_s0 src_s0 0 {0.15f*cap_scale*wire_scale}
+Cw_div_s0 div_s0 0 {0.15f*cap_scale*wire_scale}
 Xcmp_s0 src_s0 div_s0 clk en 0 0 0 0 0 0 0 out_s0 vdd 0 strongarm
 
 * trim 127, straight
@@ -185,6 +198,8 @@ Vdrv_s127 drv_s127 0 {2*cm}
 Rdh_s127 drv_s127 div_s127 {4k*res_scale}
 Rdl_s127 div_s127 0 {4k*res_scale}
 Cdiv_s127 div_s127 0 {2p*cap_scale}
+Cw_src_s127 src_s127 0 {0.15f*cap_scale*wire_scale}
+Cw_div_s127 div_s127 0 {0.15f*cap_scale*wire_scale}
 Xcmp_s127 src_s127 div_s127 clk en hi hi hi hi hi hi hi out_s127 vdd 0 strongarm
 
 .control

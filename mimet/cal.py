@@ -203,9 +203,9 @@ class Chain:
         ])
         self.nodeset = read_nodeset(self.workdir / NODE_DUMP)
         self.decisions += 1
-        self.input_mv = 1e3 * (inp - inn)
         out, xp, xn, vdd, inp, inn = (read_figure(log, n) for n in
                                       ("out_v", "xp_v", "xn_v", "vdd_v", "inp_v", "inn_v"))
+        self.input_mv = 1e3 * (inp - inn)
         decided = decision_from_levels(out, xp, xn, vdd, setting)
         with open(self.workdir / "trace.txt", "a") as trace:
             trace.write(f"{setting} inp-inn {1e3 * (inp - inn):+.3f} mV cal_out {int(decided)}\n")

@@ -164,6 +164,25 @@ def test_missing_nodeset_raises(tmp_path):
         cal.read_nodeset(tmp_path / "nodes.txt")
 
 
+# one decision deck, simulator replaced by its log
+
+def test_decision_reads_levels_and_input(monkeypatch, tmp_path):
+    log = ("out_v = 0.69\nxp_v = 0.68\nxn_v = 0.01\nvdd_v = 0.70\n"
+           "inp_v = 0.2262\ninn_v = 0.1750\n")
+
+    def fake_run(path, workdir):
+        (workdir / cal.NODE_DUMP).write_text("vdrv = 0.45\n")
+        return log
+
+    monkeypatch.setattr(cal.spice, "run", fake_run)
+    chain = cal.Chain(tmp_path / "h", tmp_path / "n", tmp_path, {"rcal_scale": 1, "vref_scale": 1})
+    chain.switches = (1, 0, 1)
+    assert chain.decide(cal.Setting(sel0=1, sel2=1)) is True
+    assert chain.input_mv == pytest.approx(51.2)
+    assert chain.decisions == 1
+    assert "inp-inn +51.200 mV cal_out 1" in (tmp_path / "trace.txt").read_text()
+
+
 # whole sequence on a linear stand-in for the chain
 
 class LinearChain:
