@@ -215,6 +215,19 @@ def test_crosstalk_terms_and_aggressor_launch():
     assert launch == pytest.approx(15e-12, abs=1.5e-12)
 
 
+def test_line_check_reads_its_own_step_as_zero():
+    line = blocks.line_step(64)
+    tail = blocks.Tail(line, blocks.half_index(line, 1.0))
+    assert blocks.line_tail_error_pct(tail, line) < 1e-6
+
+    # a tail that settles 2% lower, or half a UI late, is seen
+    low = blocks.Tail(line * 0.98, blocks.half_index(line, 1.0))
+    assert blocks.line_tail_error_pct(low, line) == pytest.approx(2.0, rel=0.05)
+    late = blocks.Tail(np.interp(np.arange(line.size) - 32, np.arange(line.size), line, left=0),
+                       blocks.half_index(line, 1.0))
+    assert blocks.line_tail_error_pct(late, line) > 0.05
+
+
 # aggressor delay
 
 def test_delay_counts_from_the_victim_boundary_at_the_near_end():
@@ -315,6 +328,20 @@ def test_closed_transistor_eye_is_an_error():
         model.error_pct(100.0, -5.0)
     assert model.error_pct(90.0, 100.0) == pytest.approx(10.0)
     assert model.error_pct(110.0, 100.0) == pytest.approx(10.0)
+
+
+# block decks
+
+def test_data_path_top_leaves_out_the_idle_blocks():
+    text = (blocks.ROOT / "cells" / "tx_slice.sp").read_text()
+    top = blocks.data_path_top(text)
+    names = [line.split()[0].lower() for line in top.splitlines()]
+    assert "xrep" not in names and "xcmp" not in names
+    assert {"xdrv", "xreg", "xmux", "xret", "xclk", "xpadp", "xpadn"} <= set(names)
+    assert "cw_cmp_p" not in names and "cw_vdrv" in names
+    assert top.splitlines()[0].split()[:2] == [".subckt", "tx_slice"]
+    with pytest.raises(blocks.BlockError, match="expected one each"):
+        blocks.data_path_top(text.replace("strongarm", "comparator"))
 
 
 # block-deck output

@@ -63,6 +63,7 @@ def main(argv=None):
     print(f"victim_launch_ps = {terms.victim_launch * 1e12:.2f}")
     print(f"aggressor_launch_ps = {terms.aggressor_launch * 1e12:.2f}")
     print(f"far_delay_ps = {terms.far_delay * 1e12:.2f}")
+    print(f"tail_line_error_pct = {terms.line_tail_error_pct:.2f}")
     for k, height in enumerate(trained["heights_by_code"]):
         print(f"eye_k{k}_mv = {height:.2f}")
     for j, height in enumerate(trained["heights_by_delay"]):

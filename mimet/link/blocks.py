@@ -20,6 +20,7 @@ EDGE_LEAD_BITS = 8
 EDGE_SPAN_BITS = 16
 LATENCY_ALLOWANCE_BITS = 13
 LANE_COLUMNS = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "vdd#branch", "v(xdut.vdrv)"]
+IDLE_BLOCKS = ("replica", "strongarm")
 
 # channel runs
 VICTIM_LEG_OHM = 50.0
@@ -29,13 +30,18 @@ TAIL_UI = 200
 CROSSTALK_SPAN_UI = 48
 LINEAR_TIME_STEP = 2e-12
 
-# response windows, relative to the far-end 50% crossing
+# windows around an edge's arrival at the far end
 PRECURSOR_UI = 3.0
 BASELINE_UI = 4.0
 FIT_UI = 8.0
 BASELINE_FLATNESS = 0.02
 MIN_EDGE_V = 1e-3
+
+# stored responses
 RESPONSE_UI = 320
+TAPER_UI = 8
+LINE_TOP_HZ = 60e9
+LINE_CHECK_UI = 8
 
 
 class BlockError(RuntimeError):
@@ -54,9 +60,6 @@ def edge_bits():
 
 def t_first_bit():
     return lane.make_stimulus().t_first_bit
-
-
-IDLE_BLOCKS = ("replica", "strongarm")
 
 
 def data_path_top(text):
@@ -300,6 +303,34 @@ def channel_tail(table, t_step):
     return Tail(shape, half_index(shape, 1.0))
 
 
+def line_step(length_ui=TAIL_UI):
+    """Far-end step of the generator's line between matched references, from its Sdd21,
+    normalized to its DC gain. The inverse FFT spans four times the step, so the
+    wrap-around stays small."""
+    from mimet import channel
+
+    span = 4 * length_ui * UI
+    step_hz = 1 / span
+    freq = np.arange(int(LINE_TOP_HZ / step_hz)) * step_hz
+    freq[0] = 1e-3 * step_hz
+    sdd21 = channel.line_responses(freq)["sdd21"] * np.cos(0.5 * np.pi * freq / LINE_TOP_HZ) ** 2
+    points = int(round(span / DT))
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    spectrum[:freq.size] = sdd21
+    return (np.cumsum(np.fft.irfft(spectrum, points)) / sdd21[0].real)[:length_ui * PHASES]
+
+
+def line_tail_error_pct(tail, line=None):
+    """Largest gap between the ladder's step and the generator line's step, from
+    LINE_CHECK_UI after the half-way crossing on, in percent of the step."""
+    line = line_step() if line is None else line
+    ladder = tail.shape[:line.size]
+    index = np.arange(ladder.size) + half_index(line, 1.0) - tail.crossing_index
+    aligned = np.interp(index, np.arange(line.size), line)
+    start = int(tail.crossing_index + LINE_CHECK_UI * PHASES)
+    return 100.0 * float(np.max(np.abs(ladder[start:] - aligned[start:])))
+
+
 @dataclass
 class Edges:
     low: float
@@ -350,9 +381,6 @@ def edge_responses(table, t0, bits, tail, length=RESPONSE_UI * PHASES):
     near = 0.5 * (arrival(t, tx, t_rise, t_fall)[0] - t_rise + arrival(t, tx, t_fall, t[-1])[0] - t_fall)
     far_delay = 0.5 * (index_rise + index_fall) * DT
     return Edges(low, swing, rise, fall, near, far_delay)
-
-
-TAPER_UI = 8
 
 
 def crosstalk_responses(table, steps, length=CROSSTALK_SPAN_UI * PHASES):
@@ -457,4 +485,5 @@ def measure(corner, header, netlist, workdir, codes, parents=None, workers=2):
                  low=[e.low for e in edges], swing=[e.swing for e in edges],
                  rise=np.stack([e.rise for e in edges]), fall=np.stack([e.fall for e in edges]),
                  crosstalk=crosstalk, victim_launch=edges[0].near_delay,
-                 aggressor_launch=aggressor_launch, far_delay=edges[0].far_delay)
+                 aggressor_launch=aggressor_launch, far_delay=edges[0].far_delay,
+                 line_tail_error_pct=line_tail_error_pct(tail))

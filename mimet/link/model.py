@@ -52,6 +52,7 @@ class Terms:
     victim_launch: float
     aggressor_launch: float
     far_delay: float = 0.0
+    line_tail_error_pct: float = 0.0
 
     def victim(self, post_k):
         if not 0 <= post_k <= POST_SLICES:
@@ -63,7 +64,7 @@ class Terms:
     def to_json(self, path):
         data = {key: getattr(self, key) for key in ("corner", "t_first_bit", "low", "swing",
                                                      "victim_launch", "aggressor_launch",
-                                                     "far_delay")}
+                                                     "far_delay", "line_tail_error_pct")}
         data["rise"] = np.asarray(self.rise).tolist()
         data["fall"] = np.asarray(self.fall).tolist()
         data["crosstalk"] = {name: [np.asarray(r).tolist() for r in pair]
