@@ -39,3 +39,19 @@ ck2b has the same delays as ck2 within 0.01 ps, and ck90, ck180 and ck270 lie wi
 Each input is a bench pulse source through 50 ohm with 15 ps edges. ck180, ck270 and ck2b start high, so the operating point is a clocked state. The outputs carry their real loads: a `retimer8to4` on ck2 and ck2b, and a `mux4to1` with its streams held by the retimer and 5 fF on each output on the four phases. Idle rises at 2331.25 ps, midway between the ck0 and ck90 rising edges, and stays high for the last 1 ns.
 
 Run with `signoff sim signoff/mimet.toml clock --corner tt` (and ss, ff).
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The buffer passes when the phases stay below vdd/10 during idle, ck2 swings over at least 90% of vdd and the ck0 duty cycle lies within 45 to 55%. Figures are from the schematic at commit 36b9af9.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| ck2 rise / fall (ps) | 12.8 / 11.9 | 10.7 / 9.9 | 13.2 / 12.3 | 9.5 / 8.8 |
+| ck0 rise / fall (ps) | 12.6 / 12.8 | 10.8 / 10.9 | 13.1 / 13.5 | 9.6 / 9.6 |
+| phase skew (ps) | 0.13 | 0.05 | 0.38 | 0.03 |
+| ck2 offset (ps) | -0.35 | -0.59 | -0.54 | -0.46 |
+| ck0 duty (%) | 50.05 | 50.02 | 50.15 | 50.01 |
+| phases in idle (mV) | 0.7 | 0.8 | 0.9 | 0.7 |
+| power (uW) | 26.7 | 35.5 | 27.9 | 43.0 |
+
+The buffer passes at all four crossings. Its delays stay inside the span of the locked corners, and ss at -5 C is 0.5 ps faster than ss at 105 C.

@@ -65,3 +65,23 @@ The four phases and the ck2 pair come from bench pulse sources through 50 ohm wi
 Each bit is sampled at the centre of its output window, placed by the measured delay of one lone transition. A runt is any vdd/2 crossing between two bit centres beyond the one that a change of bit needs, counted on dp and dpb (`dp_runt_count`) and on dm and dmb (`dm_runt_count`). One run of the deck does the three shifts with `alterparam` and takes about 5.5 minutes of CPU at each corner.
 
 Run with `signoff sim signoff/mimet.toml mux --corner tt` (and ss, ff).
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The mux passes when every error and runt count of the three shifts is zero. Figures are from the schematic. The first three columns ran at commit d86ddc8 as `signoff sim` of the locked corner with `--at`, and the last at commit 0b4be5e with the crossing as a corner of its own. The cells are the same in both.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| main and post errors, runts | 0 | 0 | 0 | 0 |
+| worst_errors_sweep | 0 | 0 | 0 | 0 |
+| clk to dm (ps) | 38.4 | 30.3 | 40.1 | 26.4 |
+| dm rise / fall (ps) | 38.8 / 38.0 | 30.4 / 30.3 | 40.6 / 39.5 | 26.4 / 26.5 |
+| dm spread (ps) | 1.8 | 0.6 | 2.5 | 0.7 |
+| dm/dmb skew (ps) | 1.4 | 0.6 | 1.8 | 0.5 |
+| dp/dpb skew (ps) | 1.2 | 0.4 | 1.6 | 0.6 |
+| flop clk to q (ps) | 13.4 | 10.7 | 14.1 | 9.2 |
+| setup at +20 ps (ps) | 12.9 | 11.1 | 13.4 | 9.8 |
+| hold at -20 ps (ps) | 9.6 | 11.4 | 9.1 | 12.6 |
+| power (uW) | 121 | 140 | 114 | 184 |
+
+The mux passes at all four crossings. Each run took 10 to 12 CPU minutes.

@@ -29,3 +29,17 @@ Run with `signoff sim signoff/mimet.toml pad --corner tt` (and ss, ff).
 | pad_leak_max_na | 47.7 | 1415 | 11.8 |
 
 The capacitance is the same at both bias points, because the kit's device capacitance does not depend on bias. The worst leakage is 1.4 uA at ss and 105 C (pad at 0 V, PMOS clamp), which moves a 50-ohm leg by 70 uV.
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The pad passes when the larger clamp current over the sweep stays under 22 uA, which is 1% of the 2.2 mA that a leg carries. Figures are from the schematic at commit 36b9af9 (the first two columns) and 0b4be5e, with the pad node figures of the shared trim network.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| pad_cap_ff | 221.2 | 198.8 | 191.2 | 228.8 |
+| esd_cap_ff | 56.2 | 63.8 | 56.2 | 63.8 |
+| pad_leak_na | 5.1 | 1507 | 949 | 11.8 |
+| pad_leak_max_na | 5.1 | 2516 | 1415 | 11.8 |
+| pad_node_ff | 292.9 | 272.6 | 260.5 | 304.5 |
+
+The pad passes at all four crossings. The worst leakage is 2.5 uA, with the fast devices at 105 C and the pad at 0 V, which moves a 50-ohm leg by 0.13 mV. The highest capacitance is at ff with high passives, where the plate is at its largest and the clamps at their ff value. There the pad node with the driver reads 304.5 fF, which the return loss of the `drv` bench has not been run against.

@@ -79,3 +79,24 @@ Run with `signoff sim signoff/mimet.toml regulator --corner tt` (and ss, ff).
 | bias_uw | 142 | 118 | 175 |
 
 VDRV never leaves the 2% band after idle exit, so `settle_ns` reads 0 and `vdrv_exit_dev_mv` gives the largest excursion instead. With the reference open, VDRV stays below 80 mV, well under the vdd/2 ready threshold, and with the reference at vdd it is above 7·vdd/8. At 6.6 mA and ss, with 0.23 V across the pass device, its gate still sits 0.27 V above vss, so the pass device has margin left.
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. vref stays 1% low at the ss crossings and 1% high at the ff ones. The regulator passes when `settle_ns` is at most 10 ns, VDRV lies within 2% of vref at 2.1, 4.1, 4.6 and 6.6 mA, and VDRV falls outside the ready window with the reference open or at vdd. Figures are from the schematic at commits cd58b40 (the first two columns) and 0b4be5e, in which the cell is unchanged.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| vref (mV) | 445.5 | 454.5 | 445.5 | 454.5 |
+| vdrv_mv (2.1 mA) | 443.2 | 461.8 | 446.3 | 458.7 |
+| vdrv_full_mv (4.1 mA) | 441.2 | 457.2 | 442.5 | 456.8 |
+| vdrv_6m6_mv | 438.7 | 453.5 | 437.1 | 455.0 |
+| vdrv_step_ripple_mv | 2.34 | 4.62 | 3.85 | 2.08 |
+| vdrv_exit_dev_mv | 2.15 | 3.07 | 2.92 | 1.98 |
+| settle_ns | 0 | 0 | 0 | 0 |
+| pass_headroom_mv (4.1 mA) | 223.8 | 207.8 | 222.5 | 278.2 |
+| pass_gate_6m6_mv | 269 | 340 | 270 | 397 |
+| vdrv_open_vref_mv | 30.4 | 97.6 | 60.3 | 34.4 |
+| vdrv_vref_vdd_mv | 656.4 | 661.9 | 658.6 | 733.1 |
+| bias_uw | 118 | 155 | 146 | 140 |
+
+The regulator passes at all four crossings. The fast devices at 105 C and 0.665 V are the closest case: VDRV sits 7.3 mV (1.6%) above vref at 2.1 mA, against 3.3 mV at the ff corner, and the load step moves it by 4.6 mV. Its cause was not traced. The lowest pass gate, 0.27 V above vss at 6.6 mA, is the same at ss cold as at the ss corner.

@@ -43,3 +43,19 @@ The window over all three corners is -5 to 257.5 ps after the ck2 rising edge. T
 ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases placed from the tt ck2-to-stream delay (`tck_tt`, 13 ps) so that every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. These phases are not moved at ss or ff.
 
 A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The sweep runs the launch delay from -60 to 320 ps in 20 ps steps, then bisects three times between the last passing and first failing launch at each edge. It takes 27 transient runs, about 7 minutes of CPU at each corner.
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The retimer passes when every check of the nominal launch is clean and the arrival window covers 0 to 250 ps, as the project's own rows require. Figures are from the schematic. The first three columns ran at commit d86ddc8 as `signoff sim` of the locked corner with `--at`, and the last at commit 0b4be5e with the crossing as a corner of its own. The cells are the same in both.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| ck2 to s rise (ps) | 15.2 (18.2) | 11.3 (13.8) | 14.8 (18.1) | 10.5 (12.6) |
+| ck2 to s fall (ps) | 16.8 (19.9) | 12.5 (14.9) | 16.6 (20.0) | 11.5 (13.6) |
+| stream, edge and flop errors | 0 | 0 | 0 | 0 |
+| d_arrival_min_ps | -7.5 | -7.5 | -7.5 | -7.5 |
+| d_arrival_max_ps | 260.0 | 257.5 | 260.0 | 257.5 |
+| power (uW) | 4.24 | 4.84 | 4.13 | 6.12 |
+| ck2 load (fF) | 0.56 | 0.72 | 0.56 | 0.74 |
+
+The retimer passes at all four crossings, and the arrival window is the same as at the locked corners within the 2.5 ps resolution of the sweep. Each run took 10 to 11 CPU minutes.
