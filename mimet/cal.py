@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BITS = 7
 TOP_CODE = (1 << BITS) - 1
-# the tap moves 1.125 mV an ohm of leg and a code is 0.20 ohm at ss, so 0.225 mV; the
-# comparator keeps at most HALF_SPREAD_RESIDUAL_MV after its trim, and healthy halves lie
-# within 2*residual/0.225 + 2 codes, which the rule clears by two codes
-MAX_HALF_SPREAD = 12
+# a code at ss is 0.20 ohm, 0.225 mV at the tap, and the comparator keeps up to half its
+# 2.1 mV trim step with wires doubled, so healthy halves lie within 2*1.05/0.225 + 2 = 11.5
+# codes; the rule sits 2.5 codes above that and inside the swapped search's 32-code window
+MAX_HALF_SPREAD = 14
 WINDOW_BITS = 5
 CENTRE_CODE = 64
 

@@ -82,12 +82,13 @@ def test_halves_at_the_limit_pass():
         60 + spread, 60, 60 + spread // 2)
 
 
-@pytest.mark.parametrize("apart", [-1, 1, 3])
-def test_halves_beyond_the_limit_fail(apart):
-    spread = cal.MAX_HALF_SPREAD + abs(apart)
-    swapped_trip = 60 + spread if apart > 0 else 60 - spread
+def test_halves_beyond_the_limit_fail():
+    swapped_trip = 60 + cal.MAX_HALF_SPREAD + 1
     with pytest.raises(cal.CalibrationError, match=f"differ by more than {cal.MAX_HALF_SPREAD}"):
         cal.chopped_search(lambda c: c >= 60, lambda c: c >= swapped_trip, "leg")
+    # one code further below lands on the window's own end, which fails too
+    with pytest.raises(cal.CalibrationError, match="window"):
+        cal.chopped_search(lambda c: c >= 60, lambda c: c >= 60 - cal.MAX_HALF_SPREAD - 1, "leg")
 
 
 def test_limit_fits_the_window():
