@@ -272,14 +272,20 @@ def run_lane(corner, header, netlist, workdir, codes, parents=None, post_k=POST_
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimet.lane")
     parser.add_argument("--plot", type=Path, help="write the far-end eye PNG here")
+    parser.add_argument("--codes", nargs=3, type=int, metavar=("PU", "PD", "TRIM"),
+                        help="development only: skip the calibration and use these codes")
     args = parser.parse_args(argv)
 
     corner = Corner.from_env("lane")
     header, netlist, workdir = signoff_files("lane")
 
-    from mimet import cal
+    if args.codes:
+        codes = dict(zip(("pu_code", "pd_code", "cmp_trim"), args.codes))
+        print("lane: codes forced from the command line, not a sign-off result", file=sys.stderr)
+    else:
+        from mimet import cal
 
-    codes = cal.find_codes(header, netlist, workdir / "cal", corner.params)
+        codes = cal.find_codes(header, netlist, workdir / "cal", corner.params)
     for key in ("pu_code", "pd_code", "cmp_trim"):
         print(f"{key} = {codes[key]}")
 
