@@ -82,3 +82,21 @@ A unit-level ac estimate at 8 GHz, with an ideal 210 fF·cap_scale in place of p
 `benches/slice.sp` reads both legs with the driver static (data 1 on txp and data 0 on txn) and both pads forced through 1 milliohm. It reads codes 0, 64 and 127, then bisects for 7 steps to find the code nearest 50 ohm for each leg. The settled de-emphasis for k = 0 to 14 is the ratio of two operating points, dp equal to dm (transition) and dp the complement of dm (repeated bit). Two transients of 612 ps give the launched swing at k = 0 and the dynamic levels and mean VDRV current at k = 12. A final operating point with idle high gives the leakage of the off legs.
 
 Run with `signoff sim signoff/mimet.toml slice --corner tt` (and ss, ff). One corner takes about 1.5 to 2 minutes.
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the `slice` bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. VDRV stays 1% low at the ss crossings and 1% high at the ff ones. The slice passes when both codes nearest 50 ohm lie inside the range (1 to 126), both legs read 45 to 55 ohm there, the swing is at least 0.35 Vppd and the de-emphasis meets the specification's 0.1 dB, 6 dB and 1.5 dB. Figures are from the schematic at commit c262730, run in a clean copy of that commit.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| pu_code / pd_code | 89 / 86 | 30 / 31 | 47 / 43 | 71 / 71 |
+| leg_pu_ohm / leg_pd_ohm | 49.96 / 49.91 | 49.96 / 50.09 | 49.88 / 50.02 | 50.00 / 50.09 |
+| leg_pu_step_ohm / leg_pd_step_ohm | 0.22 / 0.23 | 0.34 / 0.52 | 0.27 / 0.28 | 0.27 / 0.28 |
+| legs at code 0 / 127, pull-up | 85.7 / 43.1 | 63.2 / 31.3 | 67.0 / 36.5 | 82.7 / 38.8 |
+| swing_vppd | 0.446 | 0.454 | 0.445 | 0.454 |
+| deemph_max_db / deemph_step_db | 7.53 / 0.82 | 7.59 / 0.83 | 7.55 / 0.83 | 7.59 / 0.83 |
+| data_to_pad_ps | 45.3 | 36.2 | 45.6 | 33.4 |
+| predriver_main_ps | 32.9 | 27.6 | 36.0 | 22.8 |
+| idle_vss_ua | 0.06 | 11.3 | 5.7 | 0.14 |
+
+The slice passes at all four crossings. The two passive crossings pull the codes towards the middle of the range, because the resistors then work against the spread of the switches. The off legs leak 11 uA to vss in idle with the fast devices at 105 C. Each run took 2.5 to 4 CPU minutes.
