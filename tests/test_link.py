@@ -330,20 +330,6 @@ def test_closed_transistor_eye_is_an_error():
     assert model.error_pct(110.0, 100.0) == pytest.approx(10.0)
 
 
-# block decks
-
-def test_data_path_top_leaves_out_the_idle_blocks():
-    text = (blocks.ROOT / "cells" / "tx_slice.sp").read_text()
-    top = blocks.data_path_top(text)
-    names = [line.split()[0].lower() for line in top.splitlines()]
-    assert "xrep" not in names and "xcmp" not in names
-    assert {"xdrv", "xreg", "xmux", "xret", "xclk", "xpadp", "xpadn"} <= set(names)
-    assert "cw_cmp_p" not in names and "cw_vdrv" in names
-    assert top.splitlines()[0].split()[:2] == [".subckt", "tx_slice"]
-    with pytest.raises(blocks.BlockError, match="expected one each"):
-        blocks.data_path_top(text.replace("strongarm", "comparator"))
-
-
 # block-deck output
 
 def test_missing_or_garbled_run_output_fails(tmp_path):

@@ -71,7 +71,8 @@ def main(argv=None):
 
     folder = args.plots or workdir
     folder.mkdir(parents=True, exist_ok=True)
-    run = f"bench model at {corner.name} (model), PRBS15 victim"
+    run = (f"bench model at {corner.name} (model), codes {codes['pu_code']}/{codes['pd_code']}, "
+           f"PRBS15 victim")
     figures.training_plot(trained["heights_by_code"], trained["post_k"],
                           folder / f"link_training_{corner.name}.png",
                           f"post code training, {run}")

@@ -20,7 +20,6 @@ EDGE_LEAD_BITS = 8
 EDGE_SPAN_BITS = 16
 LATENCY_ALLOWANCE_BITS = 13
 LANE_COLUMNS = ["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "vdd#branch", "v(xdut.vdrv)"]
-IDLE_BLOCKS = ("replica", "strongarm")
 
 # channel runs
 VICTIM_LEG_OHM = 50.0
@@ -62,49 +61,8 @@ def t_first_bit():
     return lane.make_stimulus().t_first_bit
 
 
-def data_path_top(text):
-    """tx_slice without the replica chain and comparator, which sit idle while data runs."""
-    from mimet.merge import logical_lines
-
-    statements = logical_lines(text)
-    kept, dropped = [], []
-    for statement in statements:
-        tokens = [t for t in statement.split() if "=" not in t]
-        if tokens[0].lower().startswith("x") and tokens[-1].lower() in IDLE_BLOCKS:
-            dropped.append(tokens[-1].lower())
-        else:
-            kept.append(statement)
-    if sorted(dropped) != sorted(IDLE_BLOCKS):
-        raise BlockError(f"tx_slice: expected one each of {IDLE_BLOCKS}, found {dropped}")
-
-    # wire loads on nets that only the dropped blocks reached
-    used = set()
-    for statement in kept:
-        if not statement.lower().startswith(("c", ".")):
-            used.update(statement.split()[1:])
-    ports = kept[0].split()[2:]
-    kept = [s for s in kept if not (s.lower().startswith("c") and s.split()[1] not in used | set(ports))]
-    return "\n".join(kept) + "\n"
-
-
-def data_path_parents(folder, netlist, post_k):
-    """The lane's parent cells, folded for this post code, with the idle blocks left out."""
-    parents = []
-    for path in lane.folded_parents(folder, netlist, post_k):
-        name = Path(path).stem.removesuffix("_folded")
-        if name == "replica":
-            continue
-        if name == "tx_slice":
-            path = Path(folder) / "tx_slice_data.sp"
-            path.write_text(data_path_top((ROOT / "cells" / "tx_slice.sp").read_text()))
-        parents.append(path)
-    return parents
-
-
 def write_edge_deck(path, corner, header, netlist, codes, post_k, parents=None):
     """The lane's own deck with one rising and one falling victim edge and quiet aggressors."""
-    if parents is None:
-        parents = data_path_parents(Path(path).parent, netlist, post_k)
     bits = edge_bits()
     t0 = t_first_bit()
     t_stop = t0 + (bits.size + LATENCY_ALLOWANCE_BITS) * UI
