@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath build/mpl)
 export NUMBA_CACHE_DIR := $(abspath build/numba)
 
-.PHONY: lane test channel channel-check signoff bench crossed plots clean
+.PHONY: lane test channel channel-check signoff bench crossed chain-cases plots clean
 
 lane: $(VENV)/ok
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -31,6 +31,14 @@ bench: $(VENV)/ok
 # block benches at the crossed corners, outside CI: make crossed BENCHES="mux clock"
 crossed: $(VENV)/ok
 	python3 -m mimet.crossed $(if $(BENCHES),--bench $(BENCHES)) $(if $(CROSSINGS),--crossing $(CROSSINGS))
+
+# chain models for the logic bench's cases, from the chaincheck bench at each corner; the model
+# is copied even when the check against transistors fails, and a missing model stops the target
+chain-cases: $(VENV)/ok
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) chaincheck --corner $$corner; \
+	  cp build/signoff/mimet.sim.chaincheck/spec/chaincheck/$$corner/chain_$$corner.json tests/cases/ || exit 1; \
+	done
 
 # channel loss and the typical-corner eye, both written by the scripts that measure them
 plots: $(VENV)/ok

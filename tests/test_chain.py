@@ -1,0 +1,380 @@
+import json
+
+import numpy as np
+import pytest
+
+from mimet import chain
+from mimet.chain import CODES, ChainError, ChainModel
+
+
+def flat(corner="tt"):
+    """Synthetic chain with no comparator offset, so decisions follow inp - inn alone."""
+    model = ChainModel.synthetic(corner)
+    model.offset_codes = [0, CODES - 1]
+    model.offset_mv = [0.0, 0.0]
+    return model
+
+
+def tap_difference_mv(model, pu):
+    """tap - div of the pull-up against rcal, from the synthetic chain's own values."""
+    leg = model.pu_ohm[pu]
+    lower = model.bottom_ohm + 50.0
+    return 1e3 * model.vdrv * (lower / (leg + model.top_ohm + lower) - 0.5)
+
+
+# cal_en, stuck and the fault attributes
+
+def test_cal_en_low_reads_zero():
+    model = flat()
+    assert model.decide(127, 0, 127, 0, 0, 0, cal_en=0) == 0
+    assert model.decide(127, 0, 127, 0, 0, 0, cal_en=1) == 1
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_stuck_output_wins_everywhere(level):
+    model = flat()
+    model.stuck = level
+    for setting in [(0, 0, 0, 0, 0, 0), (127, 127, 127, 1, 1, 1), (64, 64, 64, 0, 1, 0)]:
+        assert model.decide(*setting) == level
+    assert model.decide(0, 0, 0, 0, 0, 0, cal_en=0) == level
+
+
+def test_code_outside_range_is_refused():
+    with pytest.raises(ValueError):
+        flat().decide(128, 0, 64, 0, 0, 0)
+
+
+# pull-up against rcal
+
+def test_pull_up_trips_where_the_tap_crosses_the_divider():
+    model = flat()
+    hand = [tap_difference_mv(model, code) for code in range(CODES)]
+    trip = next(code for code in range(CODES) if hand[code] > 0)
+    assert 40 < trip < 80
+    assert model.decide(trip, 0, 64, 0, 0, 0) == 1
+    assert model.decide(trip - 1, 0, 64, 0, 0, 0) == 0
+    assert model.pu_difference_mv[trip] == pytest.approx(hand[trip], abs=1e-9)
+
+
+def test_pull_up_swapped_order_inverts_the_decision():
+    model = flat()
+    for code in (0, 20, 100, 127):
+        assert model.decide(code, 0, 64, 0, 1, 0) == 1 - model.decide(code, 0, 64, 0, 0, 0)
+
+
+def test_higher_pull_up_code_raises_the_tap():
+    model = flat()
+    assert all(b > a for a, b in zip(model.pu_difference_mv, model.pu_difference_mv[1:]))
+
+
+# pull-down against the pull-up
+
+def test_pull_down_equation_by_hand():
+    model = flat()
+    pu, pd = 50, 70
+    lower = model.bottom_ohm + model.pd_ohm[pd]
+    hand = 1e3 * model.pd_vdrv * (lower / (model.pu_ohm[pu] + model.top_ohm + lower) - 0.5)
+    assert model.pd_difference_mv(pu, pd) == pytest.approx(hand, rel=1e-12)
+    assert model.difference_mv(pu, pd, 1, 0, 0) == pytest.approx(hand, rel=1e-12)
+    assert model.difference_mv(pu, pd, 1, 1, 0) == pytest.approx(-hand, rel=1e-12)
+
+
+def test_higher_pull_down_code_lowers_the_tap():
+    model = flat()
+    pu = 57
+    assert model.decide(pu, 0, 64, 1, 0, 0) == 1
+    assert model.decide(pu, 127, 64, 1, 0, 0) == 0
+    assert model.decide(pu, 127, 64, 1, 1, 0) == 1
+
+
+def test_pull_down_correction_is_added():
+    model = flat()
+    before = model.pd_difference_mv(57, 57)
+    model.pd_correction_mv = [0.25] * CODES
+    assert model.pd_difference_mv(57, 57) == pytest.approx(before + 0.25)
+
+
+# comparator offset and kickback
+
+def test_offset_sign_follows_the_trim():
+    model = ChainModel.synthetic("tt")
+    model.offset_codes = [0, 64, 127]
+    model.offset_mv = [-100.0, 0.0, 100.0]
+    # dhi - dlo of +0.9 mV straight, -0.9 mV swapped
+    assert model.decide(64, 64, 64, 0, 0, 1) == 1
+    assert model.decide(64, 64, 64, 0, 1, 1) == 0
+    # 0.5 code is 0.78 mV, which leaves the straight order at +0.12 mV
+    assert model.offset(63.5) == pytest.approx(-100 / 128, rel=1e-9)
+    assert model.decide(64, 64, 63, 0, 0, 1) == 0
+    assert model.decide(64, 64, 65, 0, 1, 1) == 1
+
+
+def test_offset_is_interpolated_between_codes():
+    model = flat()
+    model.offset_codes = [0, 60, 64, 127]
+    model.offset_mv = [-120.0, -2.0, 2.0, 130.0]
+    assert model.offset(62) == pytest.approx(0.0)
+    assert model.offset(30) == pytest.approx(-61.0)
+    model.extra_offset_mv = 5.0
+    assert model.offset(62) == pytest.approx(5.0)
+
+
+def test_kickback_is_added_to_each_order():
+    model = flat()
+    code = next(c for c in range(CODES) if model.pu_difference_mv[c] > 0)
+    margin = model.pu_difference_mv[code]
+    model.kickback_mv["pu"] = [-(margin + 0.01), 0.0]
+    assert model.decide(code, 0, 64, 0, 0, 0) == 0
+    model.kickback_mv["pu"] = [0.0, margin + 0.01]
+    # swapped sees -margin, lifted past zero
+    assert model.decide(code, 0, 64, 0, 1, 0) == 1
+
+
+# ready check and fault cases
+
+def test_ready_check_passes_at_nominal_vdrv():
+    model = flat()
+    assert model.decide(64, 64, 64, 1, 0, 1) == 1
+    assert model.decide(64, 64, 64, 1, 1, 1) == 1
+
+
+def test_open_vref_fails_the_low_side():
+    model = flat()
+    model.vdrv_override = 0.035
+    assert model.decide(64, 64, 64, 1, 0, 1) == 0
+    assert model.decide(64, 64, 64, 1, 1, 1) == 1
+
+
+def test_vref_at_vdd_fails_the_high_side():
+    model = flat()
+    model.vdrv_override = 0.70
+    assert model.decide(64, 64, 64, 1, 0, 1) == 1
+    assert model.decide(64, 64, 64, 1, 1, 1) == 0
+
+
+def test_open_rcal_lifts_the_tap_at_every_code():
+    model = flat()
+    model.rcal_open = True
+    assert all(model.decide(code, 64, 64, 0, 0, 0) == 1 for code in range(CODES))
+    assert all(model.decide(code, 64, 64, 0, 1, 0) == 0 for code in range(CODES))
+    # the pull-down search does not use rcal
+    assert model.decide(57, 127, 64, 1, 0, 0) == 0
+
+
+# JSON
+
+def test_json_round_trip(tmp_path):
+    model = ChainModel.synthetic("ss")
+    model.kickback_mv = {"pu": [0.01, -0.02], "pd": [0.03, -0.04], "trim": [0.0, 0.0]}
+    model.figures = {"cpu_s": 12.5}
+    path = tmp_path / "model.json"
+    model.to_json(path)
+    text = json.loads(path.read_text())
+    assert text["generator"] == chain.GENERATOR
+    again = ChainModel.from_json(path)
+    assert again == model
+    settings = [(pu, pd, trim, sel0, sel1, sel2) for pu in (0, 60, 96, 127) for pd in (0, 90)
+                for trim in (0, 63, 127) for sel0 in (0, 1) for sel1 in (0, 1) for sel2 in (0, 1)]
+    assert [again.decide(*s) for s in settings] == [model.decide(*s) for s in settings]
+
+
+def test_json_keeps_fault_attributes(tmp_path):
+    model = ChainModel.synthetic("ff")
+    model.stuck = 1
+    model.vdrv_override = 0.7
+    path = tmp_path / "model.json"
+    model.to_json(path)
+    again = ChainModel.from_json(path)
+    assert (again.stuck, again.vdrv_override) == (1, 0.7)
+
+
+def test_missing_json_fails(tmp_path):
+    with pytest.raises(ChainError, match="missing"):
+        ChainModel.from_json(tmp_path / "absent.json")
+
+
+def test_garbled_json_fails(tmp_path):
+    path = tmp_path / "model.json"
+    ChainModel.synthetic("tt").to_json(path)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(ChainError, match="not JSON"):
+        ChainModel.from_json(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("pu_ohm"),
+    lambda d: d.update(pu_difference_mv=d["pu_difference_mv"][:-1]),
+    lambda d: d.update(offset_mv=[0.0, "x", 0.0, 0.0, 0.0]),
+    lambda d: d.update(kickback_mv={"pu": [0.0, 0.0]}),
+    lambda d: d.update(offset_codes=[0, 64, 32, 96, 127]),
+    lambda d: d.update(stuck=2),
+    lambda d: d.update(surprise=1),
+])
+def test_wrong_content_fails(tmp_path, change):
+    path = tmp_path / "model.json"
+    ChainModel.synthetic("tt").to_json(path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ChainError):
+        ChainModel.from_json(path)
+
+
+def test_non_finite_value_fails(tmp_path):
+    path = tmp_path / "model.json"
+    ChainModel.synthetic("tt").to_json(path)
+    path.write_text(path.read_text().replace('"vdrv": 0.45', '"vdrv": NaN'))
+    with pytest.raises(ChainError):
+        ChainModel.from_json(path)
+
+
+# deck readers
+
+TABLE = "time v(clk) v(inp)\n0 0 0.2\n1e-12 0.1 0.21\n2e-12 0.7 0.22\n"
+
+
+def test_table_read(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(TABLE)
+    table = chain.read_columns(path, ["v(clk)", "v(inp)"])
+    assert list(table["scale"]) == [0, 1e-12, 2e-12]
+    assert table["v(inp)"][2] == pytest.approx(0.22)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("time v(clk)\n0 0\n1e-12 0.1\n", "missing"),
+    (TABLE.replace("0.21", "nan"), "non-finite"),
+    (TABLE.replace("0.21", "0.2x"), "not numbers"),
+    (TABLE.replace("1e-12 0.1 0.21", "1e-12 0.1"), "not numbers|short row"),
+    (TABLE.replace("2e-12", "5e-13"), "not increasing"),
+    ("time v(clk) v(inp)\n0 0 0.2\n", "row"),
+])
+def test_bad_table_fails(tmp_path, text, message):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(ChainError, match=message):
+        chain.read_columns(path, ["v(clk)", "v(inp)"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ChainError, match="missing"):
+        chain.read_columns(tmp_path / "none.txt", ["v(clk)"])
+
+
+# strobe analysis
+
+def strobe_waves(split_sign=1, difference=0.5e-3, kick=0.0):
+    time = np.arange(0, 400e-12, 1e-12)
+    clock = np.where(time >= 50e-12, 0.7, 0.0)
+    common = np.clip((time - 50e-12) / 100e-12, 0, None) * 0.07
+    grow = np.clip((time - 160e-12) / 50e-12, 0, 1) * 0.3
+    xp = common + split_sign * grow
+    xn = common - split_sign * grow
+    inp = 0.225 + difference + np.where((time > 50e-12) & (time < 150e-12), kick, 0.0)
+    inn = np.full_like(time, 0.225)
+    return time, clock, inp, inn, np.clip(xp, 0, 0.7), np.clip(xn, 0, 0.7)
+
+
+def test_rising_edge_is_interpolated():
+    time = np.array([0, 1e-12, 2e-12, 3e-12])
+    clock = np.array([0, 0.2, 0.5, 0.7])
+    assert chain.rising_edges(time, clock, 0.7) == [pytest.approx(1.5e-12)]
+
+
+@pytest.mark.parametrize("sign, decision", [(1, 1), (-1, 0)])
+def test_strobe_decision_and_window(sign, decision):
+    time, clock, inp, inn, xp, xn = strobe_waves(sign, difference=0.5e-3, kick=0.2e-3)
+    edge = chain.rising_edges(time, clock, 0.7)[0]
+    strobe = chain.analyse_strobe(time, inp, inn, xp, xn, edge, 0.7)
+    assert strobe.decision == decision
+    # the window closes when one node passes 0.07 V, 100 ps after the edge here
+    assert strobe.window_s == pytest.approx(100e-12, abs=2e-12)
+    assert strobe.difference == pytest.approx(0.7e-3, abs=0.01e-3)
+    assert strobe.resolve_s is not None and strobe.resolve_s > strobe.window_s
+
+
+def test_strobe_that_never_leaves_reset_fails():
+    time, clock, inp, inn, xp, xn = strobe_waves()
+    with pytest.raises(ChainError, match="reset"):
+        chain.analyse_strobe(time, inp, inn, xp * 0, xn * 0, 60e-12, 0.7)
+
+
+def test_unresolved_strobe_has_no_decision():
+    time, clock, inp, inn, xp, xn = strobe_waves()
+    common = (xp + xn) / 2
+    strobe = chain.analyse_strobe(time, inp, inn, common, common, 50e-12, 0.7)
+    assert strobe.decision is None and strobe.resolve_s is None
+
+
+# offset from decision times
+
+@pytest.mark.parametrize("trip", [-1.47e-3, 0.3e-3])
+def test_log_law_recovers_the_trip(trip):
+    differences = trip + np.array([-0.6e-3, -0.2e-3, 0.2e-3, 0.6e-3]) + 0.05e-3
+    times = 137e-12 - 4.2e-12 * np.log(np.abs(differences - trip))
+    decisions = (differences > trip).astype(int)
+    found, t0, tau = chain.log_law_trip(differences, times, decisions)
+    assert found == pytest.approx(trip, abs=2e-6)
+    assert tau == pytest.approx(4.2e-12, rel=1e-3)
+
+
+def test_log_law_needs_both_decisions():
+    with pytest.raises(ChainError, match="bracket"):
+        chain.log_law_trip([1e-3, 2e-3, 3e-3], [1e-10, 1e-10, 1e-10], [1, 1, 1])
+
+
+def test_regula_falsi_converges_on_a_linear_read():
+    trip = -1.5e-3
+    points = []
+    guess = 0.0
+    for _ in range(6):
+        points.append((guess, 30 * (guess - trip)))
+        guess, done = chain.next_guess(points, 0.3e-3, 0.1)
+        if done:
+            break
+    assert done
+    assert guess == pytest.approx(trip, abs=0.3e-3)
+
+
+def test_regula_falsi_steps_towards_zero_when_saturated():
+    guess, done = chain.next_guess([(0.0, 0.3)], 1e-3, 0.1)
+    assert not done and guess < -1e-3
+    guess, done = chain.next_guess([(0.0, -0.3)], 1e-3, 0.1)
+    assert not done and guess > 1e-3
+
+
+# leg model
+
+def test_leg_model_by_hand():
+    codes = chain.LEG_CODES
+    switch = 6.0
+    network = [1 / (1 / 44.0 + (c - 57) * 0.26 / 44.0 ** 2) for c in codes]
+    current = np.full(len(codes), 2e-3)
+    vdrv = 0.45
+    mid = vdrv - current * switch
+    pad = mid - current * np.array(network)
+    levels = {"v(vdrv)": np.full(len(codes), vdrv), "v(xrep.xup0.mid)": mid, "v(xrep.pu_pad)": pad,
+              "v(xrep.top)": pad - current * 50.0}
+    legs, measured = chain.leg_model(levels, {"res_scale": 1.0}, 0)
+    assert measured == pytest.approx(current)
+    for code, resistance in zip(codes, network):
+        assert legs[code] == pytest.approx(switch + resistance, rel=1e-9)
+    assert legs[57] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_leg_model_refuses_a_reversed_current():
+    codes = chain.LEG_CODES
+    levels = {"v(vdrv)": np.full(len(codes), 0.45), "v(xrep.xup0.mid)": np.full(len(codes), 0.44),
+              "v(xrep.pu_pad)": np.full(len(codes), 0.34), "v(xrep.top)": np.full(len(codes), 0.35)}
+    with pytest.raises(ChainError, match="current"):
+        chain.leg_model(levels, {"res_scale": 1.0}, 0)
+
+
+def test_zero_code():
+    assert chain.zero_code([-2, -1, -0.5, 0.5, 1]) == 3
+    assert chain.zero_code([2, 1, -0.5, -1], rising=False) == 2
+    with pytest.raises(ChainError):
+        chain.zero_code([1, 2, 3])
+    with pytest.raises(ChainError):
+        chain.zero_code([-3, -2, -1])
