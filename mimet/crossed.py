@@ -117,6 +117,8 @@ RULES = {
     ],
     "comparator": [
         Rule("decision_ps", high=320),
+        Rule("trim_step_mv", low=0),
+        Rule("trim_mid_step_mv", low=0),
     ],
     "cal": [
         Rule("pu_ohm", low=45, high=55),
