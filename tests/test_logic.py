@@ -138,3 +138,36 @@ def test_bench_prints_counts(tmp_path, monkeypatch, capsys):
 def test_calibrate_without_model_fails(tmp_path):
     with pytest.raises(LogicError, match="chain model"):
         logic.calibrate(tmp_path / "chain_tt.json", tmp_path)
+
+
+# calibration by the RTL in Icarus on the analytic chain
+
+def test_calibrate_finds_the_chain_codes(tmp_path):
+    from mimet.chain import ChainModel
+
+    path = tmp_path / "chain_ss.json"
+    ChainModel.synthetic("ss").to_json(path)
+    result = logic.calibrate(path, tmp_path)
+    assert (result["status"], result["cause"]) == ("done", 0)
+    # the analytic ss chain balances at code 96 for both legs
+    assert abs(result["pu_code"] - 96) <= 1 and abs(result["pd_code"] - 96) <= 1
+    assert result["pu_code"] == (result["pu_straight"] + result["pu_swapped"]) // 2
+    assert result["pd_code"] == (result["pd_straight"] + result["pd_swapped"]) // 2
+
+
+def test_calibrate_reports_an_open_rcal(tmp_path):
+    from mimet.chain import ChainModel
+
+    model = ChainModel.synthetic("tt")
+    model.rcal_open = True
+    path = tmp_path / "chain_tt.json"
+    model.to_json(path)
+    result = logic.calibrate(path, tmp_path)
+    assert (result["status"], result["cause"]) == ("fail", 9)
+
+
+def test_calibrate_on_a_garbled_model_fails(tmp_path):
+    path = tmp_path / "chain_tt.json"
+    path.write_text('{"corner": "tt", "vdd": 0.7')
+    with pytest.raises(LogicError):
+        logic.calibrate(path, tmp_path)

@@ -55,7 +55,7 @@ async def calibration_case(dut, name, corner="tt", cause=None, setup=None, regis
         expected = timed_out(expected, cause[:-5])
     seen = await bench.calibrate()
     judge(case, seen, expected, bench, cause)
-    case.figures["chain"] = f"{corner} {getattr(model, 'source', 'stand-in')}"
+    case.figures["chain"] = f"{corner} {model.source}"
     if cause is None:
         case.equal(seen["status"], "done", "status of a calibration that must succeed")
         case.equal(seen["strobes"], STROBES_FULL, "strobes of a full calibration")

@@ -1,12 +1,14 @@
 import json
 import os
-from pathlib import Path
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
+
+from mimet.chain import ChainModel
 
 CLK_PS = 1000
 CK2_PS = 500
@@ -41,57 +43,10 @@ CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
 
 def chain_model(corner):
     """The corner's characterised chain where one is committed, else the analytic one."""
-    try:
-        from mimet.chain import ChainModel
-    except ImportError:
-        return StandInChain(corner)
     characterised = CASES / f"chain_{corner}.json"
     if characterised.is_file():
         return ChainModel.from_json(characterised)
     return ChainModel.synthetic(corner)
-
-
-class StandInChain:
-    """Analytic chain used until the characterised model exists."""
-
-    CORNERS = {"tt": (0.70, 57, 0.26), "ss": (0.665, 96, 0.20), "ff": (0.735, 26, 0.34)}
-
-    def __init__(self, corner="tt"):
-        self.vdd, code, step = self.CORNERS[corner]
-        self.vdrv = 0.45
-        self.offset_mv = {"tt": 3.1, "ss": -7.3, "ff": 11.6}[corner]
-        self.trim_step_mv = 1.8
-        self.g = step / 44.0 ** 2
-        self.g0 = 1 / 44.0 - code * self.g
-        self.extra_offset_mv = 0.0
-        self.stuck = None
-        self.vdrv_override = None
-        self.rcal_open = False
-
-    def leg(self, code):
-        return 1 / (self.g0 + code * self.g) + 6.0
-
-    def decide(self, pu, pd, trim, sel0, sel1, sel2, cal_en=1):
-        if self.stuck is not None:
-            return int(self.stuck)
-        if not cal_en:
-            return 0
-        vdrv = self.vdrv if self.vdrv_override is None else self.vdrv_override
-        if sel2 and not sel0:
-            inp, inn = 0.45e-3, -0.45e-3
-        elif sel2:
-            inp, inn = vdrv / 2, self.vdd / 4
-            if sel1:
-                inp, inn = 7 * self.vdd / 16, vdrv / 2
-            sel1 = 0
-        else:
-            bottom = (1e9 if self.rcal_open else 50.0) if not sel0 else self.leg(pd)
-            inp = vdrv * (50.0 + bottom) / (self.leg(pu) + 100.0 + bottom)
-            inn = vdrv / 2
-        if sel1:
-            inp, inn = inn, inp
-        offset = 1e-3 * (self.offset_mv + self.extra_offset_mv + (trim - CENTRE) * self.trim_step_mv)
-        return int(inp - inn + offset > 0)
 
 
 # reference sequence in Python, with the same rules
