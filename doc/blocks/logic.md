@@ -136,7 +136,7 @@ The idle bit sets `idle` and nothing else. Codes, `cal_valid` and the sequencer 
 
 ## Testbench
 
-`mimet/logic.py` runs the cocotb bench in `verif/` on the RTL in Icarus. On every rising edge of `cal_clk` the bench reads the codes, selects and `cal_en`, asks the chain model for the decision, and sets `cal_out` 330 ps later. Each case compares codes, trip codes, status and cause with the same sequence run in Python on the same chain, and counts strobes. A monitor fails any strobe that comes sooner than SETTLE_STROBE clocks after a change of code or select, any change while `cal_clk` is high, and any clock with `idle` low while `cal_en` is high or `cal_valid` is low. As the command bench `logic` it prints `failures`, `cases`, `unknown_outputs` and `calibration_clocks` (of the typical case), and it exits non-zero when the simulation cannot run. `calibrate(model_json, workdir)` runs one calibration on `ChainModel.from_json(model_json)` and returns the status, cause, codes and trip codes.
+`mimet/logic.py` runs the cocotb bench in `verif/` on the RTL in Icarus. The chain of each corner is `tests/cases/chain_CORNER.json` where that characterisation is committed, and `ChainModel.synthetic(CORNER)` otherwise. On every rising edge of `cal_clk` the bench reads the codes, selects and `cal_en`, asks the chain model for the decision, and sets `cal_out` 330 ps later. Each case compares codes, trip codes, status and cause with the same sequence run in Python on the same chain, and counts strobes. A monitor fails any strobe that comes sooner than SETTLE_STROBE clocks after a change of code or select, any change while `cal_clk` is high, and any clock with `idle` low while `cal_en` is high or `cal_valid` is low. As the command bench `logic` it prints `failures`, `cases`, `unknown_outputs` and `calibration_clocks` (of the typical case), and it exits non-zero when the simulation cannot run. `calibrate(model_json, workdir)` runs one calibration on `ChainModel.from_json(model_json)` and returns the status, cause, codes and trip codes.
 
 | Case | Checks |
 |---|---|
@@ -158,4 +158,4 @@ The idle bit sets `idle` and nothing else. Codes, `cal_valid` and the sequencer 
 | prbs_checker_external | five bit errors after lock counted, one before lock not |
 | reset_outputs_known | every output bit known on 128 edges of ck2 after reset with the data, address and cal_out inputs at X |
 
-In `signoff sim signoff/mimet.toml logic` (RTL in Icarus on the analytic chain in the bench) every case passed, with no unknown output after reset and 567 clocks for the typical calibration.
+In `signoff sim signoff/mimet.toml logic` (RTL in Icarus on `ChainModel.synthetic`, because no characterised chain was committed yet) every case passed, with no unknown output after reset and 567 clocks for the typical calibration. The bench took 11 CPU seconds and one call of `calibrate()` 3 CPU seconds.
