@@ -5,6 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
+from mimet import codes as calibration
 from mimet import spice
 from mimet.corner import Corner, signoff_files
 from mimet.link import BlockError, ModelError, figures, train
@@ -39,15 +40,14 @@ def main(argv=None):
     try:
         if args.codes is not None:
             codes = args.codes
+            print("model: codes given on the command line, not a sign-off result", file=sys.stderr)
         else:
-            from mimet import codes as trim
-
-            codes = trim.find_codes(corner, header, netlist, workdir / "codes")
+            codes = calibration.find_codes(corner, header, netlist, workdir / "codes")
         for key in ("pu_code", "pd_code", "cmp_trim"):
             print(f"{key} = {codes[key]}")
 
         trained = train(corner, header, netlist, workdir / "link", codes)
-    except (BlockError, ModelError, spice.SimulationError) as error:
+    except (calibration.CodeError, BlockError, ModelError, spice.SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
