@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mimet import cal, merge, spice
+from mimet import merge, spice
 from mimet.corner import Corner, signoff_files
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -407,7 +407,7 @@ def check_figures(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimet.drv")
     parser.add_argument("--codes", nargs=2, type=int, metavar=("PU", "PD"),
-                        help="development only: skip the trim search and use these codes")
+                        help="development only: skip the calibration and use these codes")
     args = parser.parse_args(argv)
 
     header, netlist, workdir = signoff_files("drv")
@@ -417,14 +417,16 @@ def main(argv=None):
         pu_code, pd_code = args.codes
         print("drv: codes forced from the command line, not a sign-off result", file=sys.stderr)
     else:
+        from mimet import codes as calibration
+
         try:
-            found = cal.find_codes(header, netlist, workdir / "cal", corner.params)
-        except (spice.SimulationError, cal.CalibrationError) as error:
-            print(f"drv: FAIL: trim search: {error}", file=sys.stderr)
+            found = calibration.find_codes(corner, header, netlist, workdir / "codes")
+        except calibration.CodeError as error:
+            print(f"drv: FAIL: calibration: {error}", file=sys.stderr)
             return 1
         pu_code, pd_code = found["pu_code"], found["pd_code"]
         print(f"cmp_trim = {found['cmp_trim']}")
-    if not (0 <= pu_code <= cal.TOP_CODE and 0 <= pd_code <= cal.TOP_CODE):
+    if not (0 <= pu_code < 1 << BITS and 0 <= pd_code < 1 << BITS):
         print(f"drv: FAIL: codes {pu_code} {pd_code} out of range", file=sys.stderr)
         return 1
     print(f"pu_code = {pu_code}")

@@ -283,9 +283,13 @@ def main(argv=None):
         codes = dict(zip(("pu_code", "pd_code", "cmp_trim"), args.codes))
         print("lane: codes forced from the command line, not a sign-off result", file=sys.stderr)
     else:
-        from mimet import cal
+        from mimet import codes as calibration
 
-        codes = cal.find_codes(header, netlist, workdir / "cal", corner.params)
+        try:
+            codes = calibration.find_codes(corner, header, netlist, workdir / "codes")
+        except calibration.CodeError as error:
+            print(f"lane: FAIL: calibration: {error}", file=sys.stderr)
+            return 1
     for key in ("pu_code", "pd_code", "cmp_trim"):
         print(f"{key} = {codes[key]}")
 

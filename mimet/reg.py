@@ -276,8 +276,7 @@ def run_bench(corner, header, netlist, workdir, codes):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimet.reg")
     parser.add_argument("--codes", nargs=2, type=int, metavar=("PU", "PD"),
-                        help="fixed pull-up and pull-down codes in place of the trim search, "
-                             "for bench development only")
+                        help="development only: skip the calibration and use these codes")
     args = parser.parse_args(argv)
 
     corner = Corner.from_env("reg")
@@ -290,11 +289,12 @@ def main(argv=None):
         codes = {"pu_code": pu, "pd_code": pd}
         print("reg: fixed codes from --codes, not a signoff result", file=sys.stderr)
     else:
-        from mimet import cal
+        from mimet import codes as calibration
+
         try:
-            codes = cal.find_codes(header, netlist, workdir / "cal", corner.params)
-        except Exception as error:
-            print(f"reg: FAIL: trim search: {error}", file=sys.stderr)
+            codes = calibration.find_codes(corner, header, netlist, workdir / "codes")
+        except calibration.CodeError as error:
+            print(f"reg: FAIL: calibration: {error}", file=sys.stderr)
             return 1
     print(f"pu_code = {codes['pu_code']}")
     print(f"pd_code = {codes['pd_code']}")

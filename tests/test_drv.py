@@ -193,3 +193,38 @@ def test_deck_folds_the_post_slices(tmp_path):
     assert "Xprep0 dm dp post0 idle gup0 gdp0 vdd vss predriver mult=5" in driver
     assert "Xprep5 dm dp post5 idle gup5 gdp5 vdd vss predriver mult=9" in driver
     assert "Xslcn5 " in driver and "Xslcn6 " not in driver
+
+
+def signoff_environment(monkeypatch, folder):
+    values = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": str(folder),
+              "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "105"}
+    values.update({f"SIGNOFF_{key.upper()}_SCALE": "1.0" for key in ("res", "cap", "wire", "vref", "rcal")})
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+
+
+def test_failed_calibration_exits_non_zero(tmp_path, monkeypatch):
+    from mimet import codes
+
+    def broken(*args):
+        raise codes.CodeError("calibration on the chain model ended in FAIL, cause 3")
+
+    monkeypatch.setattr(codes, "find_codes", broken)
+    signoff_environment(monkeypatch, tmp_path)
+    assert drv.main([]) == 1
+
+
+def test_codes_come_from_the_chain_model(tmp_path, monkeypatch, capsys):
+    from mimet import codes
+
+    asked = []
+
+    def found(corner, header, netlist, workdir):
+        asked.append((corner.name, str(header), str(netlist)))
+        return {"pu_code": 200, "pd_code": 40, "cmp_trim": 64}
+
+    monkeypatch.setattr(codes, "find_codes", found)
+    signoff_environment(monkeypatch, tmp_path)
+    assert drv.main([]) == 1
+    assert asked == [("ss", "h.sp", "n.sp")]
+    assert "out of range" in capsys.readouterr().err

@@ -107,3 +107,18 @@ def test_d_launch_at_the_window_ends(tmp_path):
                         stimulus, parents=[CASES / "tx_slice_behavioural.sp"])
         expected = lane.pwl_bits(word_bits, stimulus.t_first_bit + launch, lane.CK2_PERIOD, 0.0, 0.7)
         assert f"vd0 d0_src 0 pwl({expected})" in deck.read_text()
+
+
+def test_failed_calibration_exits_non_zero(tmp_path, monkeypatch):
+    from mimet import codes
+
+    def broken(*args):
+        raise codes.CodeError("calibration on the chain model ended in FAIL, cause 3")
+
+    monkeypatch.setattr(codes, "find_codes", broken)
+    values = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": str(tmp_path),
+              "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25"}
+    values.update({f"SIGNOFF_{key.upper()}": "1.0" for key in TYPICAL.params})
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    assert lane.main([]) == 1

@@ -258,13 +258,13 @@ def test_deck_contents(tmp_path):
     assert "Xprep1 " not in driver and "Xslcp13 " not in driver
 
 
-def test_failed_trim_search_exits_non_zero(tmp_path, monkeypatch):
-    from mimet import cal
+def test_failed_calibration_exits_non_zero(tmp_path, monkeypatch):
+    from mimet import codes
 
     def broken(*args):
-        raise cal.CalibrationError("search ended at code 127")
+        raise codes.CodeError("calibration on the chain model ended in FAIL, cause 3")
 
-    monkeypatch.setattr(cal, "find_codes", broken)
+    monkeypatch.setattr(codes, "find_codes", broken)
     environment = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": str(tmp_path),
                    "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25"}
     environment.update({f"SIGNOFF_{key.upper()}": "1.0" for key in PARAMETERS})
