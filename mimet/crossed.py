@@ -236,6 +236,7 @@ def result(bench, crossing):
         return "not run", {}, None
     record = json.loads(meta.read_text())
     logs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    logs += sorted((folder / "spec" / bench).glob("*/command.log"))
     try:
         check_summary(beside(folder, ".out").read_text(), bench)
         if len(logs) != 1:

@@ -119,12 +119,12 @@ def test_bounds_follow_the_crossing():
 
 # verdicts from a run folder
 
-def place(tmp_path, monkeypatch, out, log, exit_code=0):
+def place(tmp_path, monkeypatch, out, log, exit_code=0, log_name="run.log"):
     monkeypatch.setattr(crossed, "OUT", tmp_path)
     folder = crossed.run_folder("regulator", SS_COLD)
     if log:
         (folder / "spec" / "regulator" / "ss_cold").mkdir(parents=True)
-        (folder / "spec" / "regulator" / "ss_cold" / "run.log").write_text(read(log))
+        (folder / "spec" / "regulator" / "ss_cold" / log_name).write_text(read(log))
     else:
         folder.mkdir(parents=True)
     crossed.beside(folder, ".out").write_text(read(out))
@@ -137,6 +137,18 @@ def test_verdict_of_a_passing_run(tmp_path, monkeypatch):
     verdict, figures, _ = crossed.result("regulator", SS_COLD)
     assert verdict == "pass"
     assert figures["vdrv_4m6_mv"] == [440.707]
+
+
+def test_verdict_of_a_command_bench(tmp_path, monkeypatch):
+    place(tmp_path, monkeypatch, "regulator_ss_cold.out", "regulator_ss_cold.log", log_name="command.log")
+    assert crossed.result("regulator", SS_COLD)[0] == "pass"
+
+
+def test_two_logs_fail(tmp_path, monkeypatch):
+    place(tmp_path, monkeypatch, "regulator_ss_cold.out", "regulator_ss_cold.log")
+    folder = crossed.run_folder("regulator", SS_COLD) / "spec" / "regulator" / "ss_cold"
+    (folder / "command.log").write_text(read("regulator_ss_cold.log"))
+    assert crossed.result("regulator", SS_COLD)[0].startswith("failed to run")
 
 
 def test_verdict_names_the_miss(tmp_path, monkeypatch):
