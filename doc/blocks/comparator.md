@@ -47,3 +47,19 @@ Bench `comparator` places six comparators beside each other, each with a 50-ohm 
 The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 
 The trim step is held near 1.7 mV rather than 2 mV. Near the tt codes a leg code moves the tap by about 0.3 mV, so the rule that straight and swapped searches stay within 8 codes allows a residual comparator offset of about 1.2 mV, and the trim leaves at most about half a step. The cost is the positive end of the range, which reaches about +100 mV with the 50-ohm input alone moving. At ss a leg code moves the tap by only 0.11 mV and the rule is not met (see the note on the halves spread). Mismatch was not run on this bench.
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The comparator passes when it decides within 320 ps of the clock edge, which is where the trim search reads it, and when both the average trim step and the step from code 63 to 64 are positive. Figures are from the schematic at commit c262730, run in a clean copy of that commit.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| offset_mv (code 64) | -0.78 | -2.47 | -1.72 | -1.91 |
+| trim_step_mv (codes 48 to 80) | 1.48 | 1.70 | 1.77 | 1.77 |
+| trim_mid_step_mv (codes 63 to 64) | 1.00 | -0.94 | -0.06 | -0.31 |
+| trip_code0_mv | +85.0 | +100.7 | +103.3 | +101.8 |
+| trip_code127_mv | -115.8 | -136.6 | -141.2 | -144.3 |
+| decision_ps | 245 | 155 | 214 | 142 |
+| kickback_mv | 0 | -0.19 | -0.06 | -0.19 |
+
+The comparator fails at three crossings, because the trim is not monotonic at mid-scale there. At ff, 0.665 V and 105 C, code 64 trips 0.94 mV above code 63, which is more than half the average step in the wrong direction. With ss and low passives, and ff with high passives, the step is -0.06 and -0.31 mV. The offset trim lands next to that step (codes 61 to 63 at the locked corners), so a search there can settle on the wrong side of it, about 1 mV from zero. The decision time and the range pass at every crossing. Each run took 7 to 9 CPU minutes.
