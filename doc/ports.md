@@ -12,7 +12,8 @@ Every block is one file under `cells/`. Leaf cells hold transistors, wire loads 
 | `mux4to1` | parent | `mux4to1 s0 s1 s2 s3 ck0 ck90 ck180 ck270 dm dmb dp dpb vdd vss` |
 | `clkbuf` | leaf | `clkbuf ck2_i ck2b_i ck0_i ck90_i ck180_i ck270_i idle ck2 ck2b ck0 ck90 ck180 ck270 vdd vss` |
 | `predriver` | leaf | `predriver dm dp sel idle gu gd vdd vss mult=1` |
-| `sst_slice` | leaf | `sst_slice pad vdrv gu gd pu0 .. pu6 pd0 .. pd6 vdd vss mult=1` |
+| `sst_slice` | leaf | `sst_slice pad vdrv gu gd pub0 .. pub6 pdv0 .. pdv6 vdd vss mult=1` |
+| `codebuf` | leaf | `codebuf pu0 .. pu6 pd0 .. pd6 pub0 .. pub6 pdv0 .. pdv6 vdrv vdd vss` |
 | `sst_driver` | parent | `sst_driver dm dmb dp dpb post0 .. post13 idle pu0 .. pu6 pd0 .. pd6 txp txn vdrv vdd vss` |
 | `esd_pad` | leaf | `esd_pad pad vdd vss` |
 | `regulator` | leaf | `regulator vref idle vdrv vdd vss` |
@@ -36,16 +37,18 @@ Every block is one file under `cells/`. Leaf cells hold transistors, wire loads 
 | idle | 1: every slice high-impedance (gu = 1, gd = 0), mux clocks held low, dummy load on VDRV |
 | gu | pull-up gate, active low: data 1 gives gu = 0 and gd = 0 (pad pulled to VDRV) |
 | gd | pull-down gate, active high: data 0 gives gu = 1 and gd = 1 (pad pulled to vss) |
-| pu_code, pd_code | 7-bit binary, a higher code gives a lower leg resistance, about 0.3 ohm a step on the whole 50-ohm leg |
+| pu_code, pd_code | 7-bit binary, a higher code gives a lower leg resistance, 0.20 to 0.35 ohm a step on the whole 50-ohm leg near the code found |
+| pub, pdv | code lines inside `sst_driver` and `replica`: pub is the complement of pu_code (0 or vdd), pdv is pd_code at the VDRV level (0 or VDRV) |
 | cmp_trim | 7-bit offset binary, 64 is zero; a higher code moves the decision towards 1, about 2 mV a step |
 | cal_sel0 | 0: pull-up under trim against rcal; 1: pull-down under trim against the trimmed pull-up |
 | cal_sel1 | 0: inp is the chain tap and inn is VDRV/2; 1: swapped |
-| cal_sel2 | 1: the comparator inputs on two divider taps 0.9 mV apart (dhi, dlo) for the offset trim, in the order cal_sel1 gives |
-| cal_en | 1: trim chain and comparator powered; 0: chain open, comparator off |
+| cal_sel2 | 1 with cal_sel0 = 0: the comparator inputs on two divider taps 0.9 mV apart (dhi, dlo) for the offset trim, in the order cal_sel1 gives |
+| cal_sel2 with cal_sel0 | both 1: VDRV ready check. cal_sel1 = 0: inp is VDRV/2 and inn is vdd/4, so cal_out = 1 means VDRV above vdd/2. cal_sel1 = 1: inp is 7·vdd/16 and inn is VDRV/2, so cal_out = 1 means VDRV below 7·vdd/8 |
+| cal_en | 1: trim chain, vdd divider and comparator powered; 0: chain and divider open, comparator off |
 | cal_out | 1 when inp was above inn at the last rising edge of cal_clk |
 | vref | bench reference, 0.45 V·vref_scale |
 | rcal | bench 50-ohm resistor to vss, 50·rcal_scale |
 
-An `sst_slice` is one half slice, 1/48 of a side: 34 of them sit on the main tap as one instance with `mult=34`, and 14 single ones follow the post code. The replica uses 24 instances with `mult=2`, one full slice each.
+An `sst_slice` is one half slice, 1/48 of a side, and its code ports take the lines of a `codebuf` in the same parent: 34 of them sit on the main tap as one instance with `mult=34`, and 14 single ones follow the post code. The replica uses 24 instances with `mult=2`, one full slice each.
 
 Every net inside a cell that is not a port carries `{0.15f*cap_scale*wire_scale}` to vss, times `mult` where the cell has one. Every device and wire load of a cell with `mult` carries it, because ngspice ignores `m` on a subcircuit call with these devices. Resistors carry `res_scale` and capacitors `cap_scale`. The corner header defines vdd, res_scale, cap_scale, wire_scale, vref_scale and rcal_scale.

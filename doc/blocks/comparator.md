@@ -29,24 +29,25 @@ With `en` low the tail is off, every internal node is held at vss, and the latch
 
 ## Offset trim
 
-Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and onto q when clear. Extra capacitance on p slows the inp side, so a higher code moves the decision towards 1. The total trim capacitance on the two nodes is constant, so the code changes only the imbalance. Each bit is built from 2^i unit cells of one nmos_lvt switch fin (`m=2^i`), and each capacitor is its share less the 0.15 fF wire load of its net. The switch parasitics and the wire load then scale with the bit, and the trim stays monotonic. The step is set by the ratio of one unit to the capacitance of p or q, about 70 fF, and grows towards the ends of the range because the capacitance ratio grows faster than the code.
+Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and onto q when clear. Extra capacitance on p slows the inp side, so a higher code moves the decision towards 1. The total trim capacitance on the two nodes is constant, so the code changes only the imbalance. Each bit is built from 2^i unit cells of one nmos_lvt switch fin (`m=2^i`), each with its own 0.2 fF capacitor and its own wire, so the node of bit i carries 2^i wire loads. A unit is 0.35 fF with the nominal wire. The switch parasitics and the wire load then scale with the bit, the trim stays binary when the wire load changes, and a doubled wire load makes every unit heavier and the step larger, as a layout with more wire would. The step is set by the ratio of one unit to the capacitance of p or q, about 70 fF, and grows towards the ends of the range because the capacitance ratio grows faster than the code.
 
 ## Results
 
-Bench `comparator` places six comparators beside each other, each with a 50-ohm source on one input and a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF) on the other, at a common mode of 0.225 V. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
+Bench `comparator` places seven comparators beside each other, each with a 50-ohm source on one input and a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF) on the other, at a common mode of 0.225 V. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| offset_mv (code 64) | -1.50 | -1.53 | -2.28 |
-| trim_step_mv (codes 48 to 80) | 1.71 | 1.78 | 1.75 |
-| trip_code0_mv | +98.9 | +103.5 | +101.3 |
-| trip_code127_mv | -137.3 | -141.5 | -144.1 |
-| decision_ps | 171 | 250 | 128 |
-| kickback_mv | -0.09 | -0.06 | -0.19 |
+| Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
+|---|---|---|---|---|---|---|
+| offset_mv (code 64) | -1.53 | CSS_OFF | CFF_OFF | -1.22 | CSS2_OFF | CFF2_OFF |
+| trim_step_mv (codes 48 to 80) | 1.71 | CSS_STEP | CFF_STEP | 2.05 | CSS2_STEP | CFF2_STEP |
+| trim_mid_step_mv (codes 63 to 64) | 0.25 | CSS_MID | CFF_MID | 1.19 | CSS2_MID | CFF2_MID |
+| trip_code0_mv | +98.9 | CSS_C0 | CFF_C0 | +116.9 | CSS2_C0 | CFF2_C0 |
+| trip_code127_mv | -137.3 | CSS_C127 | CFF_C127 | -173.7 | CSS2_C127 | CFF2_C127 |
+| decision_ps | 195 | CSS_DEC | CFF_DEC | 199 | CSS2_DEC | CFF2_DEC |
+| kickback_mv | -0.13 | CSS_KB | CFF_KB | -0.06 | CSS2_KB | CFF2_KB |
 
 The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 
-The trim step is held near 1.7 mV rather than 2 mV. Near the tt codes a leg code moves the tap by about 0.3 mV, so the rule that straight and swapped searches stay within 8 codes allows a residual comparator offset of about 1.2 mV, and the trim leaves at most about half a step. The cost is the positive end of the range, which reaches about +100 mV with the 50-ohm input alone moving. At ss a leg code moves the tap by only 0.11 mV and the rule is not met (see the note on the halves spread). Mismatch was not run on this bench.
+The trim step is held near 1.7 mV at the nominal wire load. A leg code moves the tap by 0.225 mV at ss, the smallest of any corner, and the offset trim leaves at most about half its step, so the straight and swapped leg searches of a healthy chain stay within 2·1.05/0.225 + 2 = 11.5 codes even with every wire load doubled (step 2.1 mV). The calibration's halves rule of 14 codes sits above that. The steps are not uniform. At the nominal wire load the step from code 63 to 64, where the trim lands, is 0.25 mV against an average of 1.71 mV over codes 48 to 80, and the trim stays monotonic there. Mismatch was not run on this bench.
 
 ## Crossed corners
 

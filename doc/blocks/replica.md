@@ -1,18 +1,32 @@
 # Replica chain and calibration switches
 
-The replica sets the trim codes of the driver legs. VDRV feeds the leg under trim, a 50-ohm resistor, the tap, a second 50-ohm resistor and a reference leg to vss. An equal-resistor divider from VDRV gives VDRV/2, and the StrongARM compares the tap with it. The chain balances when the leg equals its reference at any resistor corner, and the leg then carries VDRV/4 (about 108 mV at tt), as it does in the driver. The pull-up leg is 24 `sst_slice` instances with `mult=2` and their pull-ups on, the pull-down leg another 24 with their pull-downs on. The pull-up is trimmed against rcal, the bench 50-ohm resistor, and the pull-down against the trimmed pull-up.
+The replica sets the trim codes of the driver legs. VDRV feeds the leg under trim, a 50-ohm resistor, the tap, a second 50-ohm resistor and a reference leg to vss. An equal-resistor divider from VDRV gives VDRV/2, and the StrongARM compares the tap with it. The chain balances when the leg equals its reference at any resistor corner, and the leg then carries VDRV/4 (about 108 mV at tt), as it does in the driver. The pull-up leg is 24 `sst_slice` instances with `mult=2` and their pull-ups on, the pull-down leg another 24 with their pull-downs on. A `codebuf` in the replica makes the slices' code lines from pu_code and pd_code, as the one in `sst_driver` does. The pull-up is trimmed against rcal, the bench 50-ohm resistor, and the pull-down against the trimmed pull-up.
 
 Subcircuit lines: `replica vdrv rcal cal_en cal_sel0 cal_sel1 cal_sel2 pu0 .. pu6 pd0 .. pd6 inp inn vdd vss` (parent) and `calswitch cal_en cal_sel0 cal_sel1 cal_sel2 top tap botr botd divh dhi div dlo divl inp inn gu gd vdd vss` (leaf).
 
 | cal_en | cal_sel0 | cal_sel2 | cal_sel1 | Chain | inp | inn |
 |---|---|---|---|---|---|---|
-| 0 | x | x | x | open, pull-up and pull-down gates off, divider open | | |
+| 0 | x | x | x | open, pull-up and pull-down gates off, both dividers open | | |
 | 1 | 0 | 0 | 0 | pull-up against rcal | tap | div |
 | 1 | 0 | 0 | 1 | pull-up against rcal | div | tap |
 | 1 | 1 | 0 | 0 | pull-down against pull-up | tap | div |
 | 1 | 1 | 0 | 1 | pull-down against pull-up | div | tap |
-| 1 | x | 1 | 0 | as set by cal_sel0 | dhi | dlo |
-| 1 | x | 1 | 1 | as set by cal_sel0 | dlo | dhi |
+| 1 | 0 | 1 | 0 | pull-up against rcal | dhi | dlo |
+| 1 | 0 | 1 | 1 | pull-up against rcal | dlo | dhi |
+| 1 | 1 | 1 | 0 | pull-down against pull-up | div (VDRV/2) | q4 (vdd/4) |
+| 1 | 1 | 1 | 1 | pull-down against pull-up | q7 (7·vdd/16) | div (VDRV/2) |
+
+## VDRV ready check
+
+With `cal_sel2` and `cal_sel0` both high the comparator checks VDRV against the window vdd/2 < VDRV < 7·vdd/8. A divider from vdd inside `calswitch` (36, 12 and 16 kohm·res_scale, about 11 uA) gives q7 at 7·vdd/16 and q4 at vdd/4, and its end switches conduct only while `cal_en` is high. With `cal_sel1` low the comparator sees VDRV/2 against vdd/4, so `cal_out` is 1 when VDRV is above vdd/2. With `cal_sel1` high it sees 7·vdd/16 against VDRV/2, so `cal_out` is 1 when VDRV is below 7·vdd/8. Both taps carry 2 pF·cap_scale like the other sources, and each comparator input has six transmission gates of 4 fins, exactly one of them on in every setting, so the input loading is the same in every mode. The check is made on the trimmed comparator, after its offset trim, and the chain then carries the pull-down calibration current as it does in the searches.
+
+| Corner | VDRV (mV) | VDRV/2 - vdd/4 (mV) | 7·vdd/16 - VDRV/2 (mV) | cal_out, cal_sel1 = 0 | cal_out, cal_sel1 = 1 |
+|---|---|---|---|---|---|
+| tt | 449 | +48.0 | +81.7 | 1 | 1 |
+| ss | 444 | +54.3 | +68.5 | 1 | 1 |
+| ff | 455 | +42.2 | +94.1 | 1 | 1 |
+
+The decisions and input differences come from `signoff sim signoff/mimet.toml cal --corner tt` (and ss, ff) on the schematic, with vref at its nominal value. VDRV is the bench's `vdrv_mv`, read with the chain on. An open vref (VDRV about 35 mV) or a vref at vdd (VDRV about 0.70 V) fails one of the two decisions, and the search ends before the leg searches.
 
 ## Chain
 
@@ -25,10 +39,11 @@ Subcircuit lines: `replica vdrv rcal cal_en cal_sel0 cal_sel1 cal_sel2 pu0 .. pu
 | Rdivh, Rdivl | 4 kohm·res_scale | VDRV/2 divider, 56 uA |
 | Rhi, Rlo | 8 ohm·res_scale | dhi and dlo, 0.9 mV apart, for the offset trim |
 | Cdiv, Cdhi, Cdlo | 2 pF·cap_scale each | hold the divider taps against kickback |
+| Xcode | codebuf | code lines pub and pdv for all 48 slices |
 
 The switches that open the chain sit on both sides of the tap (`Mtop`, and `Mbotr` or `Mbotd`), so both carry the chain current at about VDRV/2 and match. Each is an nmos_slvt of 1600 fins, about 4 ohm at tt. Their remaining difference comes from the 9 mV that each drops, which lowers the gate drive of the upper one, and is estimated below 0.2 ohm. The divider switches sit on both sides of its taps in the same way. The leg gates themselves turn the legs off, `gu` being the complement of `cal_en` and `gd` being `cal_en` and `cal_sel0`, so with `cal_en` low no current flows from VDRV.
 
-The comparator inputs are connected through transmission gates of equal size, four on each input, so each input carries the same load in every setting. With `cal_sel2` high both inputs are on the divider, dhi on one and dlo on the other. The 0.9 mV between them is about half a trim step, and `cal_sel1` swaps them, so the two offset searches bracket zero offset and their average is the nearest code.
+The comparator inputs are connected through transmission gates of equal size, six on each input, so each input carries the same load in every setting. With `cal_sel2` high and `cal_sel0` low both inputs are on the divider, dhi on one and dlo on the other. The 0.9 mV between them is about half a trim step, and `cal_sel1` swaps them, so the two offset searches bracket zero offset and their average is the nearest code.
 
 ## Kickback
 
