@@ -20,6 +20,7 @@ Mup6 pub6 pu6 vdd vdd pmos_lvt l=20n nfin=2
 * pull-down lines, active high at the vdrv level
 * a high gate at vdrv gives the n switches the same drive as the p ones and keeps them off
 * while the slice pulls up
+* first stage drives only the second, 1 fin
 Mdn0 pdb0 pd0 vss vss nmos_lvt l=20n nfin=1
 Mdp0 pdb0 pd0 vdd vdd pmos_lvt l=20n nfin=1
 Mdn1 pdb1 pd1 vss vss nmos_lvt l=20n nfin=1
@@ -34,6 +35,8 @@ Mdn5 pdb5 pd5 vss vss nmos_lvt l=20n nfin=1
 Mdp5 pdb5 pd5 vdd vdd pmos_lvt l=20n nfin=1
 Mdn6 pdb6 pd6 vss vss nmos_lvt l=20n nfin=1
 Mdp6 pdb6 pd6 vdd vdd pmos_lvt l=20n nfin=1
+
+* second stage on vdrv, 2 fins as for the pull-up lines
 Mvn0 pdv0 pdb0 vss vss nmos_lvt l=20n nfin=2
 Mvp0 pdv0 pdb0 vdrv vdrv pmos_lvt l=20n nfin=2
 Mvn1 pdv1 pdb1 vss vss nmos_lvt l=20n nfin=2
