@@ -40,8 +40,8 @@ KICK_SPAN = 250e-12
 CHAIN_STEP = 4e-12
 COMPARATOR_STEP = 2e-12
 
-# decision instant: the window runs from the clock edge until either regeneration node
-# passes WINDOW_END of vdd; the read level and resolution level are shares of vdd too
+# the decision window runs from the clock edge until either regeneration node passes
+# WINDOW_END of vdd, and the read and resolution levels are shares of vdd as well
 WINDOW_END = 0.1
 READ_LEVEL = 0.25
 RESOLVED = 0.5
@@ -123,9 +123,11 @@ def chain_deck(files, params, levels, control, strobes=0, title="trim chain"):
 
 
 def comparator_deck(files, params, jobs, common_mode):
-    """One StrongARM a job, the tap-like source on inp and the divider on inn, all on one clock.
+    """One StrongARM a job, the tap-like source on inp and the divider on inn.
 
-    Each job is (trim code, source difference in volts).
+    Each job is (trim code, source difference in volts). Every comparator has its own clock
+    resistor and its own enable and trim resistors, as in the chain, because a clock edge
+    slowed by a shared load moved the offset by a few tenths of a millivolt.
     """
     width = STROBE_HIGH - EDGE
     lines = [
@@ -134,14 +136,18 @@ def comparator_deck(files, params, jobs, common_mode):
         f".include {files.netlist}",
         "",
         "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
+        "Ven en_src 0 {vdd}",
         "Vhi hi 0 {vdd}",
         f"Vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {width:.4g} {STROBE_PERIOD:.4g})",
-        f"Rclk clk_src clk {CLOCK_OHM:g}",
     ]
     for k, (code, delta) in enumerate(jobs):
-        trims = " ".join("hi" if (code >> i) & 1 else "0" for i in range(BITS))
+        trims = []
+        for i in range(BITS):
+            lines.append(f"Rt{k}_{i} {'hi' if (code >> i) & 1 else '0'} t{k}_{i} {LEVEL_OHM:g}")
+            trims.append(f"t{k}_{i}")
         lines += [
+            f"Rclk{k} clk_src clk{k} {CLOCK_OHM:g}",
+            f"Ren{k} en_src en{k} {LEVEL_OHM:g}",
             f"Vp{k} p{k}_src 0 {common_mode + delta:.9g}",
             f"Rp{k} p{k}_src inp{k} {{{TAP_OHM:g}*res_scale}}",
             f"Cp{k} inp{k} 0 {{{HOLD_FARAD:.4g}*cap_scale}}",
@@ -149,9 +155,9 @@ def comparator_deck(files, params, jobs, common_mode):
             f"Rnh{k} n{k}_src inn{k} {{{DIVIDER_OHM:g}*res_scale}}",
             f"Rnl{k} inn{k} 0 {{{DIVIDER_OHM:g}*res_scale}}",
             f"Cn{k} inn{k} 0 {{{HOLD_FARAD:.4g}*cap_scale}}",
-            f"Xcmp{k} inp{k} inn{k} clk en {trims} out{k} vdd 0 strongarm",
+            f"Xcmp{k} inp{k} inn{k} clk{k} en{k} {' '.join(trims)} out{k} vdd 0 strongarm",
         ]
-    columns = ["v(clk)"] + [f"v(inp{k}) v(inn{k}) v(xcmp{k}.xp) v(xcmp{k}.xn)" for k in range(len(jobs))]
+    columns = ["v(clk0)"] + [f"v(inp{k}) v(inn{k}) v(xcmp{k}.xp) v(xcmp{k}.xn)" for k in range(len(jobs))]
     stop = FIRST_EDGE + STROBE_PERIOD + READ_SPAN
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.4g} 0 {COMPARATOR_STEP:.3g}",
@@ -332,11 +338,11 @@ def comparator_offsets(files, params, vdd, log):
         run_deck(path, folder, log)
         table_path = folder / f"{name}.txt"
         (folder / "strobes.txt").replace(table_path)
-        columns = ["v(clk)"]
+        columns = ["v(clk0)"]
         for k in range(len(jobs)):
             columns += [f"v(inp{k})", f"v(inn{k})", f"v(xcmp{k}.xp)", f"v(xcmp{k}.xn)"]
         table = read_columns(table_path, columns)
-        edges = rising_edges(table["scale"], table["v(clk)"], vdd)
+        edges = rising_edges(table["scale"], table["v(clk0)"], vdd)
         if len(edges) < 2:
             raise ChainError(f"{path.name}: {len(edges)} clock edge(s), expected 2")
         results = []
@@ -350,7 +356,7 @@ def comparator_offsets(files, params, vdd, log):
                        f"{'-' if strobe.resolve_s is None else f'{strobe.resolve_s * 1e12:.2f} ps'}")
         return results
 
-    # coarse: regula falsi on the read differential
+    # coarse offsets
     trips = {}
     points = {code: [] for code in COARSE_CODES}
     guesses = {code: -NOMINAL_TRIM_STEP_MV * 1e-3 * (code - (CENTRE - 0.5)) for code in COARSE_CODES}
@@ -374,7 +380,7 @@ def comparator_offsets(files, params, vdd, log):
         missing = sorted(set(COARSE_CODES) - set(trips))
         raise ChainError(f"coarse comparator trips at trim {missing} not found in {COARSE_DECKS} decks")
 
-    # fine: decision times around the codes where the offset crosses zero
+    # fine offsets near zero
     slope = (trips[0] - trips[CODES - 1]) / (CODES - 1)
     zero = CENTRE - trips[CENTRE] / slope
     if not 2 <= zero <= CODES - 3:
@@ -400,7 +406,7 @@ def comparator_offsets(files, params, vdd, log):
             if strobe.decision is not None:
                 samples[code].append((strobe.difference, strobe.resolve_s, strobe.decision))
             else:
-                # unresolved within the read span: the input sits on the trip
+                # a strobe still open at the end of the deck sits on the trip
                 fine_trips.setdefault(code, strobe.difference)
         if law is None:
             try:
@@ -428,7 +434,7 @@ def comparator_offsets(files, params, vdd, log):
             else:
                 estimate[code] = trip
 
-        # widen until the fine codes reach past both dhi/dlo inputs
+        # widen past both dhi/dlo inputs
         if set(fine_trips) == set(fine):
             lowest, highest = min(fine), max(fine)
             local = (fine_trips[lowest] - fine_trips[highest]) / (highest - lowest)
@@ -534,11 +540,20 @@ def strobe_deck(files, params, vdd, name, levels, log, span=KICK_SPAN):
     folder.mkdir(parents=True, exist_ok=True)
     stop = FIRST_EDGE + STROBE_PERIOD + span
     columns = ["v(clk)", "v(inp)", "v(inn)", "v(xcmp.xp)", "v(xcmp.xn)", "v(cal_out)"]
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4g} 0 {CHAIN_STEP:.3g}",
-               f"wrdata {name}.txt " + " ".join(columns)]
     path = folder / f"{name}.sp"
-    path.write_text(chain_deck(files, params, levels, control, strobes=2, title=name))
-    run_deck(path, folder, log)
+    # a step of 4 ps sometimes ends in 'timestep too small' during regeneration, and 2 ps
+    # has always finished, so the deck is run again at 2 ps rather than always
+    for step in (CHAIN_STEP, COMPARATOR_STEP):
+        control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4g} 0 {step:.3g}",
+                   f"wrdata {name}.txt " + " ".join(columns)]
+        path.write_text(chain_deck(files, params, levels, control, strobes=2, title=name))
+        try:
+            run_deck(path, folder, log)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == COMPARATOR_STEP:
+                raise
+            log.append(f"{name}: timestep too small at {step * 1e12:.0f} ps, run again")
     table = read_columns(folder / f"{name}.txt", columns)
     edges = rising_edges(table["scale"], table["v(clk)"], vdd)
     if len(edges) < 2:
@@ -617,7 +632,7 @@ class ChainModel:
         """inp - inn at the decision, mV."""
         vdrv = self.vdrv * self.supply_scale()
         if sel2 and sel0:
-            # ready check: vdrv/2 against vdd/4, or 7*vdd/16 against vdrv/2
+            # ready check
             divider = self.ready_divider_ratio * vdrv
             if sel1:
                 return 1e3 * (self.ready_high_v - divider)
