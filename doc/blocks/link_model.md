@@ -1,0 +1,110 @@
+# Link model
+
+The link model predicts the far-end eye of a long PRBS from responses that the corner's own transistor decks measure. The victim is a sum of edge responses, one for every change of its bits, and each aggressor adds its own crosstalk response for every change of its bits. The model trains the post code and finds the worst aggressor delay on that sum, and the lane judges the model against its transistors on the lane's own bits. The code is the package `mimet/link` (numpy, numba, and scikit-rf through the channel generator), and bench `model` runs it (`python3 -m mimet.link`).
+
+## Equations
+
+Time runs as in the lane deck, and t0 is the lane's first ck2 rising edge at the bench. Victim bit n has its slot at t0 + n·T at the d pins, with T = 62.5 ps. With post code k, the far-end differential voltage of victim bits b0, b1, ... is
+
+v(t) = v_low,k + A_k·b0 + Σ over n ≥ 1 with b_n ≠ b_n-1 of e_k(t − t0 − nT),
+
+where e_k is the rising response r_k for a change to 1 and the falling response f_k for a change to 0. Each response holds its last value past its end. The driver's legs sum linearly in the pad voltage, so the post code enters as a blend of the two measured settings:
+
+r_k = (1 − k/14)·r_0 + (k/14)·r_14, and likewise f_k, v_low,k and A_k.
+
+Each aggressor a with bits c_m adds Σ over m with c_m ≠ c_m-1 of x_a(t − t_a − mT), where t_a is the start of its PWL ramp and x_a is its rising or falling crosstalk response at the victim's far end. Crosstalk has no DC path, so x_a ends at zero.
+
+The sum is evaluated by numba on a grid of T/64, the same 64 phases at which the lane samples. A start that falls between grid points shifts the response by linear interpolation. The eye is read by the lane's own code in `mimet/measure.py` (sample, align, eye).
+
+## Terms and their decks
+
+Every term comes from decks of the corner being judged, run by `mimet/link/blocks.py` with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the codes of the corner.
+
+| Deck | Circuit | Stimulus | Gives |
+|---|---|---|---|
+| `edges_k0`, `edges_k14` | the lane's deck at post code 0 and 14: tx_slice from the d pins, with its post groups folded as in the lane, the regulator, the pads, the channel and the far-end pads into 100 ohm | victim bits 8 zeros, 16 ones, then zeros, timed as in the lane; aggressors held at 0 | r, f, v_low and A at k = 0 and 14; victim launch |
+| `victim_step` | channel and pads, victim behind 50-ohm legs from a 0.45 V Thevenin step with 20 ps edges, aggressors held | one step, 200 UI | the channel's own step shape, for the tail |
+| `crosstalk` | channel and pads, victim held at data 1 behind 50-ohm legs, aggressors as the lane builds them (PWL at VDRV swing through 45-ohm legs, 20 ps edges, pads) | each aggressor rises and falls once, 48 UI apart | x_a rising and falling; aggressor launch |
+
+An edge deck covers only the fast part of a step, because the channel's skin-effect tail is slow. The ladder's step reaches 96% of its final value 24 UI after the edge and 99.5% after 64 UI. Each measured response is therefore carried past its end by the `victim_step` shape, lined up where both cross half their final value, with the final value fitted over the last 8 UI of the measured part. The rising and falling responses are then given the mean of their two final values, so a long stream never drifts. The falling response is read after the rising response, carried on in the same way, has been taken out. An edge deck with a far end that moves by more than 2% before its first edge, or with no edge of at least 1 mV, stops the bench. A driver that inverts is measured with its sign.
+
+The bench also prints `tail_line_error_pct`, the largest gap between the ladder's step and the step of the generator line's own Sdd21 (computed with scikit-rf) from 8 UI after the half-way crossing on. It is a check on the tail and enters no figure.
+
+## Aggressor delay
+
+The aggressor delay is the time from a victim bit boundary to the next aggressor bit boundary, both taken where the differential voltage crosses half of its step at the near-end pads (txp, txn for the victim, a1_np, a1_nn for aggressor 1). It is given in UI, in 16 steps from 0 to 15/16. The edge decks measure the victim launch D_v, from a slot to its near-end crossing, and the crosstalk deck measures the aggressor launch D_a, from the start of a PWL ramp to its near-end crossing. The lane starts its aggressor PWL sources at
+
+t_a = t0 + D_v − D_a + delay·T,
+
+moved by whole UI into the range T to 2T (`mimet.link.aggressor_start`).
+
+## Training and long run
+
+The long run is one whole period of PRBS15 on the victim (32767 bits after a lead-in of 320 bits, longer than the channel's memory), with each aggressor on its own PRBS15 seed as in the lane (0x1D2B and 0x5A17). For every post code from 0 to 14 and every delay, the eye height is read. The post code with the highest eye at its worst delay is chosen, and the worst delay at that code is reported. The first is taken on a tie. The eye height and width of that pair are read again through the whole eye code, with a fresh alignment.
+
+## Error-rate estimate
+
+`log10_ber` is an estimate, never a measurement, because ngspice's devices make no noise in a transient. At each phase of the inner eye every one is taken at the lowest one and every zero at the highest zero, and the slicer sits at 0 V, so the voltage bathtub is ½·Q(v1/σn) + ½·Q(−v0/σn). The sampling instant is then spread by Gaussian jitter of σj, and the bench prints the lowest rate over the phases.
+
+| Assumption | Value | Reason |
+|---|---|---|
+| noise σn | 1.0 mV rms, differential at the far end | the terminations' thermal noise over 16 GHz is about 0.13 mV at 105 C, and the rest stands for a receiver front end |
+| random jitter σj | 0.5 ps rms | a PLL clock of about 0.3 ps rms and the slice's own device noise |
+
+## Model against the lane
+
+`mimet.link.model_error_pct` runs the model on the lane's own victim bits (PRBS7, 127 checked after a lead-in of 16), its aggressor streams and its aggressor start, and reads both waveforms with the same eye code. It returns 100·|model − transistor|/transistor on eye height, which the lane prints as `model_error_pct` with the model's eye on the same bits.
+
+## Bench
+
+Bench `model` takes its codes from `mimet.codes.find_codes` (the logic's search on the chain model of the corner), runs the four decks two at a time, trains, and prints the figures below. It exits non-zero when a deck fails or its output cannot be read. The decks and `terms.json`, a record of the measured terms, are written to the run folder. With `--plots DIR` it writes the training trace and the bathtub as PNGs, and `--codes PU,PD,CMP_TRIM` replaces the search in development runs.
+
+| Figure | Meaning |
+|---|---|
+| post_k | trained post code |
+| aggressor_delay_ui | worst aggressor delay at post_k |
+| eye_height_mv, eye_width_ui | long-run eye at post_k and the worst delay |
+| log10_ber | estimated error rate, with noise_mv and jitter_ps |
+| eye_k0_mv .. eye_k14_mv | eye height at each post code, at its own worst delay |
+| eye_delay0_mv .. eye_delay15_mv | eye height at post_k for each delay, in steps of 1/16 UI |
+| far_end_swing_mv | A at k = 0 |
+| victim_launch_ps, aggressor_launch_ps, far_delay_ps | D_v, D_a, and the slot to far-end half-way delay |
+| tail_line_error_pct | ladder tail against the generator line |
+| cpu_s | CPU time of the bench and its simulations |
+
+## Figures
+
+The tt and ss columns were printed by bench `model` (`signoff sim` at each corner) with the codes that the logic found on the chain model of the corner. At ff the chain characterisation stopped before the logic ran, so the ff column comes from the same bench with the codes given by hand (28 and 26, the slice bench's codes nearest 50 ohm). Every figure is from the model, built on schematic block decks.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pull-up and pull-down codes | 58, 57 | 95, 87 | 28, 26 (by hand) |
+| trained post code | 8 | 8 | 8 |
+| worst aggressor delay | 0.375 UI | 0.375 UI | 0.375 UI |
+| eye height, PRBS15, worst delay | 138.0 mV | 133.3 mV | 141.4 mV |
+| eye width | 0.83 UI | 0.83 UI | 0.81 UI |
+| log10 of the estimated error rate | −956 | −875 | −1041 |
+| eye height at k = 0, worst delay | 105.0 mV | 100.1 mV | 108.3 mV |
+| far-end swing at k = 0 | 436 mV | 429 mV | 440 mV |
+| victim launch D_v | 442.0 ps | 464.9 ps | 178.6 ps |
+| aggressor launch D_a | 15.3 ps | 15.5 ps | 15.1 ps |
+| ladder tail against the line | 0.64% | 0.64% | 0.64% |
+
+The error-rate estimates only say that the inner eye is some 70 noise sigmas wide. The victim launch at ff is about 4 UI shorter than at tt. The lane launches d at the early end of its window at ff (0 ps after the ck2 rising edge, against 60 ps at tt), and the shift is close to half a ck2 period, so the retimer appears to pass each word half a period sooner there. This was not examined further.
+
+The lane was run outside signoff at tt and ss with the trained code and delay, on the same cells, and `model_error_pct` was read from it. Those runs used codes given by hand (57 and 56 at tt, 97 and 91 at ss), and the tt run used edge decks without the idle trim chain.
+
+| Lane run | Lane eye, 127 bits | Model on the lane's bits | model_error_pct |
+|---|---|---|---|
+| tt, k = 8, delay 0.375 UI | 157.3 mV, 0 errors | 159.3 mV | 1.2% |
+| ss, k = 8, delay 0.375 UI | 154.2 mV, 0 errors | 156.8 mV | 1.7% |
+
+![post code training at ss](../img/link_training_ss.png)
+
+![error-rate bathtub at ss](../img/link_bathtub_ss.png)
+
+Both figures were written by bench `model` at ss with `--plots doc/img`, on the codes that the logic found there (95 and 87).
+
+## Cost
+
+An edge deck simulates 57 UI of the lane's folded deck and takes about 92 CPU seconds at tt. The two channel decks take about 25 seconds together, and the superposition and training about 30 seconds. With the calibration on the chain model, the bench took 389 and 405 CPU seconds in two runs at ss.
