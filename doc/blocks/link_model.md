@@ -99,6 +99,8 @@ The lane was run outside signoff at tt and ss with the trained code and delay, o
 | tt, k = 8, delay 0.375 UI | 157.3 mV, 0 errors | 159.3 mV | 1.2% |
 | ss, k = 8, delay 0.375 UI | 154.2 mV, 0 errors | 156.8 mV | 1.7% |
 
+The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half slices of txn from dm and dp, makes the bench print an eye of −2.1 mV at ss on the logic's codes, so `model_eye_height` fails. A fault that touches only the post tap cannot fail that row, because the training then settles on a low post code, and k = 0 alone gives 100 mV at ss.
+
 ![post code training at ss](../img/link_training_ss.png)
 
 ![error-rate bathtub at ss](../img/link_bathtub_ss.png)
