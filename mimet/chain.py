@@ -53,7 +53,7 @@ COARSE_DECKS = 6
 LINEAR_READ = 0.15
 FINE_SPREAD_MV = (-0.6, -0.2, 0.2, 0.6)
 FINE_ZONE_MV = 0.6
-FINE_DECKS = 6
+FINE_DECKS = 8
 FINE_REACH_MV = 1.5
 
 GENERATOR = ("mimet.chain.characterize on the joined transistor chain; the copies in tests/cases "
@@ -425,6 +425,19 @@ def comparator_offsets(files, params, vdd, log):
         t0, tau = law
         for code in fine:
             if code in fine_trips or not samples[code]:
+                continue
+            highs = [(d, t) for d, t, s in samples[code] if s == 1]
+            lows = [(d, t) for d, t, s in samples[code] if s == 0]
+            if highs and lows and min(highs)[0] > max(lows)[0]:
+                # one strobe each side: the ratio of their distances needs tau only, and t0
+                # moves from code to code by more than tau at ff
+                (above, t_above), (below, t_below) = min(highs), max(lows)
+                ratio = math.exp((t_above - t_below) / tau)
+                trip = (below + ratio * above) / (1 + ratio)
+                if above - below <= 2 * FINE_ZONE_MV * 1e-3:
+                    fine_trips[code] = trip
+                else:
+                    estimate[code] = trip
                 continue
             difference, resolve, decision = samples[code][-1]
             distance = math.exp((t0 - resolve) / tau)

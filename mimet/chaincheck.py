@@ -9,6 +9,7 @@ from mimet import chain, spice
 from mimet.chain import CENTRE, CODES, CHAIN_OHM, ChainError, Files, setting_levels
 from mimet.codes import MODEL_FILE, CodeError, calibrate
 from mimet.corner import Corner, signoff_files
+from mimet.logic import LogicError
 
 # codes tried on each side of the model's trip before the check gives up
 MAX_STEPS = 4
@@ -168,12 +169,7 @@ def main(argv=None):
     corner = Corner.from_env("chaincheck")
     try:
         result = check(corner, header, netlist, workdir)
-    except (spice.SimulationError, ChainError, CodeError) as error:
-        print(f"chaincheck: FAIL: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        if type(error).__name__ != "LogicError":
-            raise
+    except (spice.SimulationError, ChainError, CodeError, LogicError) as error:
         print(f"chaincheck: FAIL: {error}", file=sys.stderr)
         return 1
     shutil.copy(Path(workdir) / MODEL_FILE, Path(workdir) / f"chain_{corner.name}.json")

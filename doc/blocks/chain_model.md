@@ -1,0 +1,94 @@
+# Trim chain model
+
+The calibration logic finds its codes on a model of the trim chain, not on transistors, and the transistor benches then run with those codes. `mimet/chain.py` builds the model at one corner from a few transistor decks of the joined chain: regulator, `replica` with its `calswitch` and divider, the bench rcal on its `esd_pad`, and the `strongarm`, with the levels, sources and clock of the `cal` bench. `ChainModel.decide()` answers one strobe of `cal_clk` for any codes and selects, and the cocotb bench of the logic calls it on every strobe. `mimet/codes.py` characterises the chain, writes the model as JSON and runs `mimet.logic.calibrate` on it. The bench `chaincheck` compares the logic's trip codes on the model with those of the joined transistor chain.
+
+## Decision
+
+`cal_out` is 1 after a strobe when
+
+    v(inp) - v(inn) + e(mode, order) + offset(cmp_trim) + extra_offset_mv > 0
+
+where v(inp) - v(inn) is the operating point for the setting, e is the error common to the chain and the comparator at the decision (kickback on the tap and the divider, and the comparator's own input error), and offset is the comparator's input-referred offset at the trim code. All three are in millivolts at the comparator pins.
+
+| cal_sel2 | cal_sel0 | cal_sel1 | v(inp) - v(inn) |
+|---|---|---|---|
+| 0 | 0 | 0 | tap - div of the pull-up against rcal, from the table against pu_code |
+| 0 | 0 | 1 | div - tap of the same |
+| 0 | 1 | 0 | tap - div of the pull-down against the pull-up, from the chain equation |
+| 0 | 1 | 1 | div - tap of the same |
+| 1 | 0 | 0 | dhi - dlo |
+| 1 | 0 | 1 | dlo - dhi |
+| 1 | 1 | 0 | div - q4 (VDRV/2 against vdd/4) |
+| 1 | 1 | 1 | q7 - div (7·vdd/16 against VDRV/2) |
+
+With the pull-down under trim the tap is found from the chain's own divider,
+
+    tap = VDRV · (R_bottom + R_pd(pd_code)) / (R_pu(pu_code) + R_top + R_bottom + R_pd(pd_code))
+
+where R_top is Rtop with the switch above the tap and R_bottom the switch below it with Rbotd, both measured in the chain. A constant correction makes the equation meet the transistor operating point at the pull-down trip.
+
+With `cal_en` low the model reads 0. The pull-up table, dhi - dlo and the ready-check divider scale with `vdrv_override / vdrv` when a VDRV is forced.
+
+| Attribute | Effect |
+|---|---|
+| extra_offset_mv | added to the comparator offset |
+| stuck | None, or the level `cal_out` keeps for every strobe, with `cal_en` low too |
+| vdrv_override | VDRV in volts, for an open vref or a vref at vdd |
+| rcal_open | the pull-up search sees the tap at VDRV |
+
+`to_json(path)` writes every attribute with a line naming its generator, and `from_json(path)` refuses a missing or garbled file, a missing or unknown field, a table of the wrong length, a value that is not a finite number, and offset codes that do not rise. `ChainModel.synthetic(corner)` builds an analytic chain from nominal values for unit tests.
+
+## Measurement
+
+| Deck | Setting | Measured |
+|---|---|---|
+| pull-up legs | pu_code 0, 32, 64, 96, 127 against rcal, then the offset-trim and both ready-check settings | chain current in Rtop, VDRV, pad, the slice's mid node, tap, div, rcal, inp and inn |
+| pull-down legs | pd_code 0, 32, 64, 96, 127 against the pull-up at its trip | the same |
+| comparator | one StrongARM a job, a 50-ohm and 2 pF source on inp, a 4k/4k divider with 2 pF on inn, and its own 50-ohm clock and 1-kohm enable and trim resistors | window difference, read differential and decision time of the second strobe |
+| kickback | each leg at its trip code, both orders, trim at the code of least offset | inp - inn at the operating point and over the decision window of both strobes |
+
+The finger conductance between the pad and the slice's mid node, and the data switch from mid to the rail, are interpolated in code between the five codes measured, and the leg is their series sum. Each operating point needs gmin stepping in this network, so the codes are kept few (see the note on DC continuation).
+
+The decision window runs from the `cal_clk` edge at vdd/2 to the time either regeneration node of the comparator passes 0.1·vdd, and its difference is the mean of v(inp) - v(inn) over it. Every deck strobes twice, 600 ps apart, and reads the second strobe, because a strobe from the operating point trips about 0.35 mV away from every later one (see the note on the first strobe).
+
+The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the read differential (xp - xn when their mean reaches vdd/4), to 1 mV. Near the code where the offset crosses zero the comparator's decision time follows t = t0 - τ·ln|d - trip|, so four strobes on both sides of the trip at one code give t0, τ and the trip, and one strobe at each neighbouring code then gives its trip. The fine codes are widened until their offsets reach past ±1.5 mV, which covers both dhi/dlo inputs. The offset between measured codes is interpolated linearly, and it must rise with the code.
+
+The offset-trim mode is taken with no kickback error, because both inputs then sit on equal divider taps. `chaincheck` compares its trip codes on transistors.
+
+## Results
+
+Schematic, `signoff sim signoff/mimet.toml chaincheck --corner CORNER`. The model's trip codes are those of the logic on the model, the transistor trip codes come from a local search on the joined chain deck with two strobes a decision, and the error is model minus transistor.
+
+### Characterisation
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CPU time of `characterize` (s), wall time (s) | 191, 136 | 153, 113 | FF_CPU |
+| VDRV (mV) | 449.0 | 444.1 | FF_VDRV |
+| pull-up trip code, pull-down trip code (model, no offset) | 58, 57 | 96, 88 | FF_TRIPS |
+| pull-up step at its trip (ohm), tap step (mV a code) | 0.271, 0.292 | 0.203, 0.199 | FF_STEP |
+| trim code of least offset, its offset (mV) | 62, -0.41 | 62, -0.70 | FF_TRIM |
+| offset step from trim 63 to 64 (mV) | 0.04 | 0.30 | FF_MSB |
+| dhi - dlo (mV) | 0.882 | 0.869 | FF_DHI |
+| kickback error, pull-up straight / swapped (mV) | +0.007 / +0.000 | +0.004 / +0.010 | FF_KPU |
+| kickback error, pull-down straight / swapped (mV) | +0.015 / -0.008 | +0.008 / +0.007 | FF_KPD |
+| kickback error of the first strobe, pull-up straight / swapped (mV) | +0.029 / -0.022 | +0.028 / -0.013 | FF_K1 |
+| ready-check taps q4, q7 (V) | 0.1765, 0.3061 | 0.1678, 0.2906 | FF_READY |
+
+The kickback error is that of the second strobe, which the model uses. At every corner it stays below 0.02 mV, under a tenth of a code, because the tap and the divider each hold 2 pF.
+
+### Against transistors
+
+| Search | tt model / transistor | ss model / transistor | ff model / transistor |
+|---|---|---|---|
+| trim straight | 62 / 62 | 62 / 62 | FF_TS |
+| trim swapped | 63 / 63 | 63 / 63 | FF_TW |
+| pull-up straight | 59 / 60 | 99 / 99 | FF_PS |
+| pull-up swapped | 56 / 56 | 92 / 92 | FF_PW |
+| pull-down straight | 55 / 54 | 84 / 84 | FF_DS |
+| pull-down swapped | 57 / 58 | 91 / 91 | FF_DW |
+| codes found (cmp_trim, pu_code, pd_code) | 62, 57, 56 | 62, 95, 87 | FF_CODES |
+| pu_ohm, pd_ohm at the codes found | 50.06, 49.96 | 50.41, 50.81 | FF_LEGS |
+| CPU time of the bench (s), wall time (s) | 551, 416 | 418, 301 | FF_BENCH |
+
+At tt the model's pull-up and pull-down halves lie up to one code from the transistor halves, in opposite directions for the two orders, which points at the comparator offset inside the chain (see the note on the model offset). The codes found are the mean of the halves and differ by at most one code. The check runs two to four decisions a search, each one deck of the joined chain with its own operating point. Mismatch and the crossed corners were not run.
