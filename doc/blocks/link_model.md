@@ -92,11 +92,11 @@ The tt and ss columns were printed by bench `model` (`signoff sim` at each corne
 
 The error-rate estimates only say that the inner eye is some 70 noise sigmas wide. The victim launch at ff is about 4 UI shorter than at tt. The lane launches d at the early end of its window at ff (0 ps after the ck2 rising edge, against 60 ps at tt), and the shift is close to half a ck2 period, so the retimer appears to pass each word half a period sooner there. This was not examined further.
 
-The lane was run outside signoff at tt and ss with the trained code and delay, on the same cells, and `model_error_pct` was read from it. Those runs used codes given by hand (57 and 56 at tt, 97 and 91 at ss), and the tt run used edge decks without the idle trim chain.
+The lane was run outside signoff at tt and ss with the trained code and delay, on the same cells, and `model_error_pct` was read from it. The tt run used the logic's codes (58 and 57), and the ss run used codes given by hand (97 and 91).
 
 | Lane run | Lane eye, 127 bits | Model on the lane's bits | model_error_pct |
 |---|---|---|---|
-| tt, k = 8, delay 0.375 UI | 157.3 mV, 0 errors | 159.3 mV | 1.2% |
+| tt, k = 8, delay 0.375 UI | 158.0 mV, 0 errors | 159.9 mV | 1.2% |
 | ss, k = 8, delay 0.375 UI | 154.2 mV, 0 errors | 156.8 mV | 1.7% |
 
 The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half slices of txn from dm and dp, makes the bench print an eye of −2.1 mV at ss on the logic's codes, so `model_eye_height` fails. A fault that touches only the post tap cannot fail that row, because the training then settles on a low post code, and k = 0 alone gives 100 mV at ss.
