@@ -37,17 +37,19 @@ Bench `comparator` places seven comparators beside each other, each with a 50-oh
 
 | Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
 |---|---|---|---|---|---|---|
-| offset_mv (code 64) | -1.53 | CSS_OFF | CFF_OFF | -1.22 | CSS2_OFF | CFF2_OFF |
-| trim_step_mv (codes 48 to 80) | 1.71 | CSS_STEP | CFF_STEP | 2.05 | CSS2_STEP | CFF2_STEP |
-| trim_mid_step_mv (codes 63 to 64) | 0.25 | CSS_MID | CFF_MID | 1.19 | CSS2_MID | CFF2_MID |
-| trip_code0_mv | +98.9 | CSS_C0 | CFF_C0 | +116.9 | CSS2_C0 | CFF2_C0 |
-| trip_code127_mv | -137.3 | CSS_C127 | CFF_C127 | -173.7 | CSS2_C127 | CFF2_C127 |
-| decision_ps | 195 | CSS_DEC | CFF_DEC | 199 | CSS2_DEC | CFF2_DEC |
-| kickback_mv | -0.13 | CSS_KB | CFF_KB | -0.06 | CSS2_KB | CFF2_KB |
+| offset_mv (code 64) | -1.53 | -1.53 | -2.28 | -1.22 | -1.31 | -1.75 |
+| trim_step_mv (codes 48 to 80) | 1.71 | 1.78 | 1.75 | 2.05 | 2.14 | 2.09 |
+| trim_mid_step_mv (codes 63 to 64) | 0.25 | 0.31 | -1.13 | 1.19 | 1.06 | 0.13 |
+| trip_code0_mv | +98.9 | +103.5 | +101.3 | +116.9 | +122.6 | +119.5 |
+| trip_code127_mv | -137.3 | -141.5 | -144.1 | -173.7 | -178.6 | -180.9 |
+| decision_ps | 195 | 250 | 128 | 199 | 288 | 141 |
+| kickback_mv | -0.13 | -0.06 | -0.19 | -0.06 | -0.03 | -0.16 |
+
+Every figure was printed by `signoff sim signoff/mimet.toml comparator --corner tt --at wire_scale=1,2` (and ss, ff) on the schematic.
 
 The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 
-The trim step is held near 1.7 mV at the nominal wire load. A leg code moves the tap by 0.225 mV at ss, the smallest of any corner, and the offset trim leaves at most about half its step, so the straight and swapped leg searches of a healthy chain stay within 2·1.05/0.225 + 2 = 11.5 codes even with every wire load doubled (step 2.1 mV). The calibration's halves rule of 14 codes sits above that. The steps are not uniform. At the nominal wire load the step from code 63 to 64, where the trim lands, is 0.25 mV against an average of 1.71 mV over codes 48 to 80, and the trim stays monotonic there. Mismatch was not run on this bench.
+The trim step is held near 1.7 mV at the nominal wire load. A leg code moves the tap by 0.225 mV at ss, the smallest of any corner, and the offset trim leaves at most about half its step, so the straight and swapped leg searches of a healthy chain stay within 2·1.05/0.225 + 2 = 11.5 codes even with every wire load doubled (step 2.1 mV). The calibration's halves rule of 14 codes sits above that. The steps are not uniform at mid-scale, where the trim lands. At the nominal wire load the step from code 63 to 64 is 0.25 mV at tt and 0.31 mV at ss against an average of 1.7 to 1.8 mV, and at ff it is -1.13 mV, so the trim steps backwards there (see the design note on the trim at mid-scale). The calibration still met its halves rule at ff, with the offset halves one code apart and the leg halves three and two codes apart. Mismatch was not run on this bench.
 
 ## Crossed corners
 

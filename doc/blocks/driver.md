@@ -24,7 +24,7 @@ Each finger carries a PMOS code switch gated by `pub` (active low) and an NMOS c
 | pull-up data switch | pmos_slvt, 32 fins, gate gu | about an eighth of the leg at tt |
 | pull-down data switch | nmos_lvt, 16 fins, gate gd | matched to the pull-up at tt |
 
-Every resistor carries `res_scale`. A unit holds 16 transistors, 8 resistors and 8 wire loads. The code switches are rvt because a switch whose gate is set but whose leg is not active sits with its source near the pad level. As slvt it would conduct about half as much as its finger at 105 C and upset the binary weights of the other code, while as rvt it conducts under 2%. Over the whole range of the other code, each leg moves by at most 0.2 ohm at ss and 0.1 ohm at tt and ff (unit-level operating points).
+Every resistor carries `res_scale`. A unit holds 16 transistors, 8 resistors and 8 wire loads. The code switches are rvt because a switch whose gate is set but whose leg is not active sits with its source near the pad level. As slvt it would conduct about half as much as its finger at 105 C and upset the binary weights of the other code, while as rvt it conducts under 2%. Over the whole range of the other code each leg moves by at most 0.2 ohm at ss and under 0.1 ohm at ff, in unit-level operating points outside signoff (tt was not run).
 
 Because nothing but resistor ends sits on the pad, and `mid` is held by the active data switch, the pad node stays within budget whatever the wire load. A separate network for each leg (pad, network, data switch, rail) was tried first and failed the return loss, because the network of the inactive leg floats on the pad and all its switch and wire capacitance counts (see the design note on the trim network capacitance).
 

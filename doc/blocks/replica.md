@@ -45,6 +45,22 @@ The switches that open the chain sit on both sides of the tap (`Mtop`, and `Mbot
 
 The comparator inputs are connected through transmission gates of equal size, six on each input, so each input carries the same load in every setting. With `cal_sel2` high and `cal_sel0` low both inputs are on the divider, dhi on one and dlo on the other. The 0.9 mV between them is about half a trim step, and `cal_sel1` swaps them, so the two offset searches bracket zero offset and their average is the nearest code.
 
+## Trim search results
+
+The `cal` bench runs the calibration sequence on the joined chain in transistors (replica, switches, regulator, bench rcal through its pad, and the StrongARM): the offset trim, the VDRV ready check, then the pull-up and pull-down searches. Each search takes a straight and a swapped half, the swapped one in a 32-code window around the straight code, and the halves may lie at most 14 codes apart. The legs are read at their operating points at the codes found.
+
+| Figure | tt | ss | ff | ss, wire_scale 2 | ff, wire_scale 2 |
+|---|---|---|---|---|---|
+| cmp_trim (halves) | 62 (62, 63) | 63 (63, 64) | 61 (61, 62) | 63 (63, 64) | FF2_TRIM |
+| pu_code (halves) | 58 (60, 56) | 95 (92, 99) | 29 (31, 28) | 95 (97, 94) | FF2_PU |
+| pd_code (halves) | 57 (55, 59) | 87 (91, 84) | 30 (29, 31) | 87 (86, 89) | FF2_PD |
+| pu_ohm | 49.79 | 50.41 | 49.54 | 50.41 | FF2_PUOHM |
+| pd_ohm | 49.72 | 51.07 | 49.42 | 51.07 | FF2_PDOHM |
+| rcal | 50.0 | 50.5 | 49.5 | 50.5 | 49.5 |
+| decisions | 38 | 38 | 38 | 38 | 38 |
+
+Every figure was printed by `signoff sim signoff/mimet.toml cal --corner tt` (and ss, ff, and with `--at wire_scale=2`) on the schematic. A run took 940 to 1020 CPU seconds, nearly all of it in ngspice, on a shared machine. The pull-down at ss lands 0.66 ohm above the trimmed pull-up, about three codes, against 0.07 ohm at tt and 0.12 ohm at ff. Its cause was not traced. The wire_scale 2 run at tt was TT2_STATE.
+
 ## Kickback
 
 At the rising clock edge the tail node jumps and the input pair couples some tens of millivolts into the comparator input nodes behind the transmission gates. Those nodes recover through the gates within a few picoseconds, into the tap and the divider. The divider alone would be a 2 kohm source, so each of its taps and the tap of the chain carries 2 pF, and both inputs then see a stiff source at the decision. Chopping does not remove what remains, so it is measured twice: the `comparator` bench prints it as `kickback_mv` with a 50-ohm source against the divider, and the `cal` bench records the codes at which `cal_out` flips for both legs and both input orders on the joined chain, from which the error common to both orders follows (see the trim search note).
