@@ -1,4 +1,4 @@
-"""Impedance trim on transistors: comparator offset, pull-up and pull-down searches on the replica chain."""
+"""Impedance trim on transistors: comparator offset, VDRV window, pull-up and pull-down searches on the replica chain."""
 
 import math
 import re
