@@ -49,3 +49,20 @@ At tt the comparator, trimmed to code 62, tripped at an input between +0.37 and 
 The ss and ff runs read the comparator at 280 ps, before the read was moved to 330 ps, and every decision in them had resolved by then. At ss the bench fails: the pull-up halves are 14 codes apart, because a code moves the tap by only 0.11 mV near code 100 (see the note on the halves spread). The pull-down search was not reached there.
 
 The search takes 4 to 7 CPU minutes a corner on this shared machine, well over the one to two minutes planned. Nearly all of it is the 36 transients, about 300 steps each over roughly 900 BSIM-CMG devices, at 1 ps steps. No mismatch run has been made.
+
+## Crossed corners
+
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. vref and rcal stay 1% to the worse side as at the locked corner. The chain passes when both legs read 45 to 55 ohm at the codes found, as the project's own rows require. Figures are from the schematic at commit c262730, run in a clean copy of that commit.
+
+| Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|
+| trim_straight / trim_swapped / cmp_trim | 63 / 65 / 64 | 61 / 62 / 61 | 62 / 63 / 62 | 62 / 63 / 62 |
+| pu_straight / pu_swapped / pu_code | 84 / 92 / 88 | 33 / 31 / 32 | 47 / 45 / 46 | 72 / 74 / 73 |
+| pd_straight / pd_swapped / pd_code | 88 / 81 / 84 | 30 / 32 / 31 | 40 / 42 / 41 | 75 / 73 / 74 |
+| pu_ohm / pd_ohm | 50.29 / 50.38 | 49.32 / 50.10 | 50.35 / 50.72 | 49.41 / 49.27 |
+| pu_leg_mv / pd_leg_mv | 98.4 / 98.7 | 117.4 / 118.3 | 112.7 / 113.2 | 102.7 / 102.5 |
+| vdrv_mv | 441.3 | 455.5 | 440.8 | 456.8 |
+| decisions | 38 | 38 | 38 | 38 |
+| CPU time of the bench (s) | 962 | 929 | 899 | 847 |
+
+The chain passes at all four crossings. The widest halves are at ss and -5 C (8 codes on the pull-up, 7 on the pull-down), where a code moves the tap the least. The offset trim ends at codes 61 to 64, next to the mid-scale step that the comparator bench finds reversed at three of these crossings, and the searches still ended within 2 codes of each other there.
