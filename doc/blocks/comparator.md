@@ -65,4 +65,4 @@ Outside CI, `make crossed` runs the bench once at four crossed corners. Each kee
 | decision_ps | 245 | 155 | 214 | 142 |
 | kickback_mv | 0 | -0.19 | -0.06 | -0.19 |
 
-The comparator fails at three crossings, because the trim is not monotonic at mid-scale there. At ff, 0.665 V and 105 C, code 64 trips 0.94 mV above code 63, which is more than half the average step in the wrong direction. With ss and low passives, and ff with high passives, the step is -0.06 and -0.31 mV. The offset trim lands next to that step (codes 61 to 63 at the locked corners), so a search there can settle on the wrong side of it, about 1 mV from zero. The decision time and the range pass at every crossing. Each run took 7 to 9 CPU minutes.
+The comparator fails at three crossings, because the trim is not monotonic at mid-scale there. At ff, 0.665 V and 105 C, code 64 trips 0.94 mV above code 63, which is more than half the average step in the wrong direction. With ss and low passives, and ff with high passives, the step is -0.06 and -0.31 mV. The offset trim lands next to that step (codes 61 to 63 at the locked corners), so a search there can settle on the wrong side of it, about 1 mV from zero. The `cal` bench at the same crossings ended its offset trim at codes 61 to 64 and found legs of 49.3 to 50.7 ohm, so the reversed step did not upset the chain at these four settings. The decision time and the range pass at every crossing. Each run took 7 to 9 CPU minutes.
