@@ -140,3 +140,21 @@ def test_decision_needs_cal_out_at_the_comparator_level(out, message):
 def test_decision_read(decision, out):
     strobe = Strobe(1e-4, 9e-11, 0.01, decision, 1.4e-10)
     assert chaincheck.decision_from_strobe(strobe, out, 0.7, "deck") == decision
+
+
+# committed characterisations
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_models_calibrate_inside_the_range(corner):
+    from pathlib import Path
+
+    path = Path(__file__).parent / "cases" / f"chain_{corner}.json"
+    model = ChainModel.from_json(path)
+    assert model.corner == corner
+    found = python_sequence(model)
+    for name in ("pu", "pd"):
+        straight, swapped, code = found[name]
+        assert 16 <= code <= 111
+        assert abs(straight - swapped) <= 12
+    assert model.decide(64, 64, found["trim"][2], 1, 0, 1) == 1
+    assert model.decide(64, 64, found["trim"][2], 1, 1, 1) == 1

@@ -51,44 +51,44 @@ The finger conductance between the pad and the slice's mid node, and the data sw
 
 The decision window runs from the `cal_clk` edge at vdd/2 to the time either regeneration node of the comparator passes 0.1·vdd, and its difference is the mean of v(inp) - v(inn) over it. Every deck strobes twice, 600 ps apart, and reads the second strobe, because a strobe from the operating point trips about 0.35 mV away from every later one (see the note on the first strobe).
 
-The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the read differential (xp - xn when their mean reaches vdd/4), to 1 mV. Near the code where the offset crosses zero the comparator's decision time follows t = t0 - τ·ln|d - trip|, so four strobes on both sides of the trip at one code give t0, τ and the trip, and one strobe at each neighbouring code then gives its trip. The fine codes are widened until their offsets reach past ±1.5 mV, which covers both dhi/dlo inputs. The offset between measured codes is interpolated linearly, and it must rise with the code.
+The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the read differential (xp - xn when their mean reaches vdd/4), to 1 mV. Near the code where the offset crosses zero the comparator's decision time follows t = t0 - τ·ln|d - trip|, so four strobes on both sides of the trip at one code give t0, τ and the trip. At the neighbouring codes one strobe near the trip gives it from t0 and τ, and once a strobe lies on each side their decision times give it from τ alone, because t0 moves from code to code. The fine codes are widened until their offsets reach past ±1.5 mV, which covers both dhi/dlo inputs. The offset between measured codes is interpolated linearly. A fall of the offset between two measured codes is kept in the model and written to the characterisation log.
 
 The offset-trim mode is taken with no kickback error, because both inputs then sit on equal divider taps. `chaincheck` compares its trip codes on transistors.
 
 ## Results
 
-Schematic, `signoff sim signoff/mimet.toml chaincheck --corner CORNER`. The model's trip codes are those of the logic on the model, the transistor trip codes come from a local search on the joined chain deck with two strobes a decision, and the error is model minus transistor.
+Schematic, `signoff sim signoff/mimet.toml chaincheck --corner CORNER`. The model's trip codes are those of the logic on the model, the transistor trip codes come from a local search on the joined chain deck with two strobes a decision.
 
 ### Characterisation
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CPU time of `characterize` (s), wall time (s) | 191, 136 | 153, 113 | FF_CPU |
-| VDRV (mV) | 449.0 | 444.1 | FF_VDRV |
-| pull-up trip code, pull-down trip code (model, no offset) | 58, 57 | 96, 88 | FF_TRIPS |
-| pull-up step at its trip (ohm), tap step (mV a code) | 0.271, 0.292 | 0.203, 0.199 | FF_STEP |
-| trim code of least offset, its offset (mV) | 62, -0.41 | 62, -0.70 | FF_TRIM |
-| offset step from trim 63 to 64 (mV) | 0.04 | 0.30 | FF_MSB |
-| dhi - dlo (mV) | 0.882 | 0.869 | FF_DHI |
-| kickback error, pull-up straight / swapped (mV) | +0.007 / +0.000 | +0.004 / +0.010 | FF_KPU |
-| kickback error, pull-down straight / swapped (mV) | +0.015 / -0.008 | +0.008 / +0.007 | FF_KPD |
-| kickback error of the first strobe, pull-up straight / swapped (mV) | +0.029 / -0.022 | +0.028 / -0.013 | FF_K1 |
-| ready-check taps q4, q7 (V) | 0.1765, 0.3061 | 0.1678, 0.2906 | FF_READY |
+| CPU time of `characterize` (s), wall time (s) | 191, 136 | 153, 113 | 277, 196 |
+| VDRV (mV) | 449.0 | 444.1 | 455.1 |
+| pull-up trip code, pull-down trip code (model, no offset) | 58, 57 | 96, 88 | 30, 31 |
+| pull-up step at its trip (ohm), tap step (mV a code) | 0.271, 0.292 | 0.203, 0.199 | 0.342, 0.410 |
+| trim code of least offset, its offset (mV) | 62, -0.41 | 62, -0.70 | 61, -0.52 |
+| offset step from trim 63 to 64 (mV) | 0.04 | 0.30 | -1.56 |
+| dhi - dlo (mV) | 0.882 | 0.869 | 0.895 |
+| kickback error, pull-up straight / swapped (mV) | +0.007 / +0.000 | +0.004 / +0.010 | +0.010 / -0.005 |
+| kickback error, pull-down straight / swapped (mV) | +0.015 / -0.008 | +0.008 / +0.007 | +0.026 / -0.021 |
+| kickback error of the first strobe, pull-up straight / swapped (mV) | +0.029 / -0.022 | +0.028 / -0.013 | +0.029 / -0.025 |
+| ready-check taps q4, q7 (V) | 0.1765, 0.3061 | 0.1678, 0.2906 | 0.1853, 0.3216 |
 
-The kickback error is that of the second strobe, which the model uses. At every corner it stays below 0.02 mV, under a tenth of a code, because the tap and the divider each hold 2 pF.
+The kickback error is that of the second strobe, which the model uses. At every corner it stays within 0.03 mV, under a tenth of a code, because the tap and the divider each hold 2 pF. At ff the comparator offset falls by 1.56 mV from trim 63 to 64, so the trim is not monotonic there, and the model keeps the fall. The tt and ss columns were characterised before the fine offset search took its last form (one strobe each side, bounded steps), which ff needed.
 
 ### Against transistors
 
 | Search | tt model / transistor | ss model / transistor | ff model / transistor |
 |---|---|---|---|
-| trim straight | 62 / 62 | 62 / 62 | FF_TS |
-| trim swapped | 63 / 63 | 63 / 63 | FF_TW |
-| pull-up straight | 59 / 60 | 99 / 99 | FF_PS |
-| pull-up swapped | 56 / 56 | 92 / 92 | FF_PW |
-| pull-down straight | 55 / 54 | 84 / 84 | FF_DS |
-| pull-down swapped | 57 / 58 | 91 / 91 | FF_DW |
-| codes found (cmp_trim, pu_code, pd_code) | 62, 57, 56 | 62, 95, 87 | FF_CODES |
-| pu_ohm, pd_ohm at the codes found | 50.06, 49.96 | 50.41, 50.81 | FF_LEGS |
-| CPU time of the bench (s), wall time (s) | 551, 416 | 418, 301 | FF_BENCH |
+| trim straight | 62 / 62 | 62 / 62 | 61 / 61 |
+| trim swapped | 63 / 63 | 63 / 63 | 62 / 62 |
+| pull-up straight | 59 / 60 | 99 / 99 | 31 / 31 |
+| pull-up swapped | 56 / 56 | 92 / 92 | 28 / 28 |
+| pull-down straight | 55 / 54 | 84 / 84 | 29 / 29 |
+| pull-down swapped | 57 / 58 | 91 / 91 | 31 / 31 |
+| codes found (cmp_trim, pu_code, pd_code) | 62, 57, 56 | 62, 95, 87 | 61, 29, 30 |
+| pu_ohm, pd_ohm at the codes found | 50.06, 49.96 | 50.41, 50.81 | 49.54, 49.41 |
+| CPU time of the bench (s), wall time (s) | 551, 416 | 418, 301 | 576, 408 |
 
-At tt the model's pull-up and pull-down halves lie up to one code from the transistor halves, in opposite directions for the two orders, which points at the comparator offset inside the chain (see the note on the model offset). The codes found are the mean of the halves and differ by at most one code. The check runs two to four decisions a search, each one deck of the joined chain with its own operating point. Mismatch and the crossed corners were not run.
+At ss and ff every trip code of the model is that of the transistors. At tt the model's pull-up and pull-down halves lie up to one code from the transistor halves, in opposite directions for the two orders, which points at the comparator offset inside the chain (see the note on the model offset). The codes found are the mean of the halves and differ by at most one code. The check runs two to four decisions a search, each one deck of the joined chain with its own operating point. Mismatch and the crossed corners were not run.
