@@ -35,3 +35,7 @@ The `reg` deck has every post bit on, so each side folds its 14 post slices into
 ## Cuts that were tried and dropped
 
 A 3 ps step ceiling saved 24% on the first 2.5 ns of the folded deck but moved the near-end waveform by 12 mV and the far end by 6.7 mV, so the ceiling stays at 2 ps. A relative tolerance of 2e-3 saved 2%, and the project's 1e-3 was kept. Shown by the lane deck at tt with codes 43 and 47, run alone outside signoff before and after each change.
+
+## The bench under signoff
+
+The lane bench no longer runs the transistor trim search. It takes its codes from the logic run on the chain model of its corner and its post code and aggressor delay from the link model, then runs the folded lane deck. At ss, run alone under signoff, the codes took 113 s, the link model's training 146 s and the lane deck 394 s, 657 s of wall time and 777 CPU s in all, because the chain and the training each run two decks at once. Shown by the lane at ss.

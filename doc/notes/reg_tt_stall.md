@@ -5,3 +5,5 @@ Under signoff the tt run of `reg` with wire_scale 1 (codes 43 and 47 from the tr
 The same deck ran to its end in 5 CPU minutes with the time-step ceiling raised from 1 ps to 2 ps, with KLU and the same operating point (9798 time points), while the 1 ps deck was still running. The bench now uses 2 ps, as the lane does.
 
 With the 14 post slices of each side folded into one instance (every post bit is on in this bench), the same deck at tt with codes 43 and 47 ended in 53 CPU s, and at ss with codes 104 and 99 in 67 CPU s against 633 s for the whole driver, with VDRV within 0.1 µV of the whole driver's run. Whether the stall was only the cost of the whole driver's time steps or a numerical trap that the smaller deck avoids was not found. Shown by the `reg` deck run alone outside signoff.
+
+The slow transient is not gone. With the new trim network and the folded driver, `reg` at ss under signoff (codes 95 and 87) spent 300 s in its transient with `wire_scale` 1 and 55 s with `wire_scale` 2, for 11729 and 9799 written time points. At tt with `wire_scale` 1 the whole bench took 120 CPU s with forced codes. The cause of the slow runs has not been found. Shown by `signoff sim signoff/mimet.toml reg` at ss and tt.
