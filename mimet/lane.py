@@ -312,10 +312,17 @@ def main(argv=None):
     print(f"vdrv_mv = {result.vdrv_mv:.1f}")
     print(f"near_end_vppd = {result.near_end_vppd:.4f}")
 
-    # the model on this run's own bits, streams and launch, through the same eye code
-    comparison = link.model_error_pct(trained["terms"], stimulus, result.waveform, post_k, t_aggressor)
-    print(f"model_lane_bits_eye_mv = {comparison.model_mv:.2f}")
-    print(f"model_error_pct = {comparison.error_pct:.2f}")
+    # the model on this run's own bits, streams and launch, through the same eye code. With
+    # the transistor eye closed the error has no meaning, so it is left unprinted and its
+    # row fails as unmeasured, while the lane's own figures still stand.
+    try:
+        comparison = link.model_error_pct(trained["terms"], stimulus, result.waveform, post_k,
+                                          t_aggressor)
+    except link.ModelError as error:
+        print(f"lane: no model error: {error}", file=sys.stderr)
+    else:
+        print(f"model_lane_bits_eye_mv = {comparison.model_mv:.2f}")
+        print(f"model_error_pct = {comparison.error_pct:.2f}")
 
     from mimet import plots
 
