@@ -100,7 +100,7 @@ The lane was run outside signoff at tt and ss with the trained code and delay, o
 | ss, k = 8, delay 0.375 UI | 154.2 mV, 0 errors | 156.8 mV | 1.7% |
 | ff, k = 8, delay 0.375 UI, codes 28 and 26 by hand | closed (−282 mV), 28 errors | none, the transistor eye is closed | none |
 
-At ff the lane launches d 0 ps after the ck2 rising edge, and its bits come out scrambled, while the edge decks at the same launch show the data 4 UI sooner than at tt. The model cannot see such a fault, because its edge decks hold every word of d at one level, so the bits within a word are never reordered there.
+At ff the lane launches d 0 ps after the ck2 rising edge, and 28 of its 127 bits come out wrong, while the edge decks at the same launch show the data 4 UI sooner than at tt. The model cannot see such a fault, because its edge decks hold every word of d at one level, so the bits within a word are never reordered there.
 
 The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half slices of txn from dm and dp, makes the bench print an eye of −2.1 mV at ss on the logic's codes, so `model_eye_height` fails. A fault that touches only the post tap cannot fail that row, because the training then settles on a low post code, and k = 0 alone gives 100 mV at ss.
 
