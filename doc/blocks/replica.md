@@ -49,17 +49,17 @@ The comparator inputs are connected through transmission gates of equal size, si
 
 The `cal` bench runs the calibration sequence on the joined chain in transistors (replica, switches, regulator, bench rcal through its pad, and the StrongARM): the offset trim, the VDRV ready check, then the pull-up and pull-down searches. Each search takes a straight and a swapped half, the swapped one in a 32-code window around the straight code, and the halves may lie at most 14 codes apart. The legs are read at their operating points at the codes found.
 
-| Figure | tt | ss | ff | ss, wire_scale 2 | ff, wire_scale 2 |
-|---|---|---|---|---|---|
-| cmp_trim (halves) | 62 (62, 63) | 63 (63, 64) | 61 (61, 62) | 63 (63, 64) | FF2_TRIM |
-| pu_code (halves) | 58 (60, 56) | 95 (92, 99) | 29 (31, 28) | 95 (97, 94) | FF2_PU |
-| pd_code (halves) | 57 (55, 59) | 87 (91, 84) | 30 (29, 31) | 87 (86, 89) | FF2_PD |
-| pu_ohm | 49.79 | 50.41 | 49.54 | 50.41 | FF2_PUOHM |
-| pd_ohm | 49.72 | 51.07 | 49.42 | 51.07 | FF2_PDOHM |
-| rcal | 50.0 | 50.5 | 49.5 | 50.5 | 49.5 |
-| decisions | 38 | 38 | 38 | 38 | 38 |
+| Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
+|---|---|---|---|---|---|---|
+| cmp_trim (halves) | 62 (62, 63) | 63 (63, 64) | 61 (61, 62) | 63 (63, 64) | 63 (63, 64) | 62 (62, 63) |
+| pu_code (halves) | 58 (60, 56) | 95 (92, 99) | 29 (31, 28) | 58 (58, 58) | 95 (97, 94) | 29 (31, 28) |
+| pd_code (halves) | 57 (55, 59) | 87 (91, 84) | 30 (29, 31) | 57 (57, 57) | 87 (86, 89) | 30 (29, 32) |
+| pu_ohm | 49.79 | 50.41 | 49.54 | 49.79 | 50.41 | 49.54 |
+| pd_ohm | 49.72 | 51.07 | 49.42 | 49.72 | 51.07 | 49.42 |
+| rcal | 50.0 | 50.5 | 49.5 | 50.0 | 50.5 | 49.5 |
+| decisions | 38 | 38 | 38 | 38 | 38 | 38 |
 
-Every figure was printed by `signoff sim signoff/mimet.toml cal --corner tt` (and ss, ff, and with `--at wire_scale=2`) on the schematic. A run took 940 to 1020 CPU seconds, nearly all of it in ngspice, on a shared machine. The pull-down at ss lands 0.66 ohm above the trimmed pull-up, about three codes, against 0.07 ohm at tt and 0.12 ohm at ff. Its cause was not traced. The wire_scale 2 run at tt was TT2_STATE.
+Every figure was printed by `signoff sim signoff/mimet.toml cal --corner tt` (and ss, ff, and with `--at wire_scale=2`) on the schematic. A run took 940 to 1020 CPU seconds, nearly all of it in ngspice, on a shared machine. The pull-down at ss lands 0.66 ohm above the trimmed pull-up, about three codes, against 0.07 ohm at tt and 0.12 ohm at ff. Its cause was not traced.
 
 ## Kickback
 
