@@ -32,12 +32,12 @@ bench: $(VENV)/ok
 crossed: $(VENV)/ok
 	python3 -m mimet.crossed $(if $(BENCHES),--bench $(BENCHES)) $(if $(CROSSINGS),--crossing $(CROSSINGS))
 
-# chain models for the logic bench's cases, from the chaincheck bench at each corner; the model
+# chain models for the logic bench's cases, from the cal bench at each corner; the model
 # is copied even when the check against transistors fails, and a missing model stops the target
 chain-cases: $(VENV)/ok
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) chaincheck --corner $$corner; \
-	  cp build/signoff/mimet.sim.chaincheck/spec/chaincheck/$$corner/chain_$$corner.json tests/cases/ || exit 1; \
+	  signoff sim $(CONFIG) cal --corner $$corner; \
+	  cp build/signoff/mimet.sim.cal/spec/cal/$$corner/chain_$$corner.json tests/cases/ || exit 1; \
 	done
 
 # channel loss and the typical-corner eye, both written by the scripts that measure them

@@ -13,11 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BITS = 7
 TOP_CODE = (1 << BITS) - 1
-# a code at ss is 0.20 ohm, 0.225 mV at the tap, and the comparator keeps up to half its
-# 2.1 mV trim step with wires doubled, so healthy halves lie within 2*1.05/0.225 + 2 = 11.5
-# codes; the rule sits 2.5 codes above that and inside the swapped search's 32-code window
-MAX_HALF_SPREAD = 14
-WINDOW_BITS = 5
+# a code at ss is 0.20 ohm, 0.21 mV at the tap (0.15 mV with VDRV at its 3-sigma low), and the
+# comparator keeps up to half its 2.1 mV trim step with wires doubled, so healthy halves lie
+# within 2*1.05/0.15 + 2 = 16 codes, and the swapped search's 64-code window holds them with room on both sides
+MAX_HALF_SPREAD = 16
+WINDOW_BITS = 6
 CENTRE_CODE = 64
 
 CHAIN_OHM = 50.0

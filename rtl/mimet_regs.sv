@@ -80,8 +80,8 @@ module mimet_regs (
             timeout_vdrv <= 16'd128;
             timeout_pu <= 16'd512;
             timeout_pd <= 16'd512;
-            halves_limit <= 7'd12;
-            window_bits <= 3'd5;
+            halves_limit <= 7'd16;
+            window_bits <= 3'd6;
         end else begin
             start <= 1'b0;
             inject <= 1'b0;

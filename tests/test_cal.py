@@ -52,8 +52,8 @@ def test_trip_at_code_one_is_a_range_end():
 
 def test_window_is_clamped_to_range():
     assert cal.window_around(3) == 0
-    assert cal.window_around(125) == 96
-    assert cal.window_around(64) == 48
+    assert cal.window_around(125) == 64
+    assert cal.window_around(64) == 32
 
 
 # straight and swapped halves
@@ -86,8 +86,7 @@ def test_halves_beyond_the_limit_fail():
     swapped_trip = 60 + cal.MAX_HALF_SPREAD + 1
     with pytest.raises(cal.CalibrationError, match=f"differ by more than {cal.MAX_HALF_SPREAD}"):
         cal.chopped_search(lambda c: c >= 60, lambda c: c >= swapped_trip, "leg")
-    # one code further below lands on the window's own end, which fails too
-    with pytest.raises(cal.CalibrationError, match="window"):
+    with pytest.raises(cal.CalibrationError, match=f"differ by more than {cal.MAX_HALF_SPREAD}"):
         cal.chopped_search(lambda c: c >= 60, lambda c: c >= 60 - cal.MAX_HALF_SPREAD - 1, "leg")
 
 

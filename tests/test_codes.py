@@ -10,7 +10,7 @@ CORNER = Corner("tt", 0.7, 25.0, {"res_scale": 1.0, "cap_scale": 1.0, "wire_scal
                                   "rcal_scale": 1.0})
 
 
-def python_sequence(model, window_bits=5):
+def python_sequence(model, window_bits=6):
     """The sequencer's searches in Python, for tests only: halves and codes on one model."""
     def last_low(decide, low, bits):
         step = 0

@@ -9,7 +9,7 @@ from logic_harness import (
     timed_out, unknown_bits, value)
 from mimet.prbs import prbs
 
-STROBES_FULL = 38
+STROBES_FULL = 41
 SETTLE_DEFAULT = 128
 TIMEOUT_ADDRESS = {"settle": TIMEOUT_SETTLE, "trim": TIMEOUT_TRIM, "vdrv": TIMEOUT_VDRV, "pu": TIMEOUT_PU,
                    "pd": TIMEOUT_PD}
@@ -41,7 +41,7 @@ def judge(case, seen, expected, bench, cause=None):
     case.figures.update({k: seen[k] for k in ("status", "cause", "cmp_trim", "pu_code", "pd_code", "clocks", "strobes")})
 
 
-async def calibration_case(dut, name, corner="tt", cause=None, setup=None, registers=(), limits=(12, 5)):
+async def calibration_case(dut, name, corner="tt", cause=None, setup=None, registers=(), limits=(16, 6)):
     case = Case(name)
     model = chain_model(corner)
     if setup:
@@ -229,7 +229,7 @@ async def registers(dut):
     await bench.start()
     defaults = {CONTROL: USE_PRBS, POST: 0, CMP_TRIM: CENTRE, PU_CODE: CENTRE, PD_CODE: CENTRE, PRBS_ERRORS: 0,
                 SETTLE_START: 128, SETTLE_STROBE: 4, TIMEOUT_SETTLE: 256, TIMEOUT_TRIM: 512,
-                TIMEOUT_VDRV: 128, TIMEOUT_PU: 512, TIMEOUT_PD: 512, SEARCH: 0x050C, STATUS: 0}
+                TIMEOUT_VDRV: 128, TIMEOUT_PU: 512, TIMEOUT_PD: 512, SEARCH: 0x0610, STATUS: 0}
     for address, expected in defaults.items():
         case.equal(await bench.read(address), expected, f"reset value at {address:#04x}")
     for address in (SETTLE_START, SETTLE_STROBE, TIMEOUT_SETTLE, TIMEOUT_TRIM, TIMEOUT_VDRV, TIMEOUT_PU, TIMEOUT_PD):

@@ -59,7 +59,7 @@ def last_low(decide, low, bits):
     return low + step
 
 
-def reference(model, halves_limit=12, window_bits=5, codes=(CENTRE, CENTRE, CENTRE)):
+def reference(model, halves_limit=16, window_bits=6, codes=(CENTRE, CENTRE, CENTRE)):
     trim, pu, pd = codes
     result = {"status": "fail", "strobes": 0}
 

@@ -79,8 +79,8 @@ Addresses are word addresses on `reg_addr`. Fields not listed read 0.
 | 0x0e | TIMEOUT_VDRV | [15:0] | 128 | time-out of the VDRV check |
 | 0x0f | TIMEOUT_PU | [15:0] | 512 | time-out of the pull-up search |
 | 0x10 | TIMEOUT_PD | [15:0] | 512 | time-out of the pull-down search |
-| 0x11 | SEARCH | [6:0] halves | 12 | largest allowed difference of straight and swapped trip codes |
-| | | [10:8] window | 5 | the swapped search covers 2^window codes |
+| 0x11 | SEARCH | [6:0] halves | 16 | largest allowed difference of straight and swapped trip codes |
+| | | [10:8] window | 6 | the swapped search covers 2^window codes |
 
 A trip code reads 0 when its search never decided 1, because code 0 can never be the first code decided 1.
 
@@ -107,11 +107,11 @@ Each straight search is a successive approximation over codes 0 to 127 in 7 deci
 
 A decision takes one strobe. The code and select are set, `SETTLE_STROBE` clocks pass, `cal_clk` rises for 4 clocks, and `cal_out` is read through two flops as `cal_clk` falls. The comparator must therefore have resolved within 1 clock (1 ns) of the `cal_clk` edge at the port, against about 330 ps at ss. The straight and swapped halves of a search are judged over two more clocks, the first for their spread and mean and the second for the rule.
 
-A full calibration takes 38 strobes (12 for each search and 2 for the VDRV check). From the write of the start bit to `cal_valid` it takes SETTLE_START + 38·(SETTLE_STROBE + 7) + 21 clocks, which is 567 clocks (567 ns) with the reset values.
+A full calibration takes 41 strobes (13 for each search and 2 for the VDRV check). From the write of the start bit to `cal_valid` it takes SETTLE_START + 41·(SETTLE_STROBE + 7) + 21 clocks, which is 600 clocks (600 ns) with the reset values.
 
 ## Time-outs and failures
 
-Each step has its own time-out counter in clocks, loaded when the step begins and covering both of its halves. When it runs out, or when a step fails, the sequencer stops, lowers `cal_en`, raises `cal_fail`, keeps `cal_valid` low and the driver idle, and records the cause. Codes of steps that had finished stay in their registers, but none is marked valid. A time-out must be raised with SETTLE_STROBE, because a search takes 12·(SETTLE_STROBE + 7) clocks and a few more.
+Each step has its own time-out counter in clocks, loaded when the step begins and covering both of its halves. When it runs out, or when a step fails, the sequencer stops, lowers `cal_en`, raises `cal_fail`, keeps `cal_valid` low and the driver idle, and records the cause. Codes of steps that had finished stay in their registers, but none is marked valid. A time-out must be raised with SETTLE_STROBE, because a search takes 13·(SETTLE_STROBE + 7) clocks and a few more.
 
 | Cause | Meaning |
 |---|---|
