@@ -123,5 +123,13 @@ alter rhigh = 1k
 op
 let vdrv_vref_vdd_mv = v(vdrv)*1000
 echo "vdrv_vref_vdd_mv = $&vdrv_vref_vdd_mv"
+
+* the same under the calibration load, replica chain and idle dummy together
+alter rheavy = 100
+op
+let vdrv_vref_vdd_cal_mv = v(vdrv)*1000
+let cal_load_ma = i(vmeasc)*1000
+echo "vdrv_vref_vdd_cal_mv = $&vdrv_vref_vdd_cal_mv"
+echo "cal_load_ma = $&cal_load_ma"
 .endc
 .end

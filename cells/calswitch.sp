@@ -32,23 +32,25 @@ Mbotd tap gd botd vss nmos_slvt l=20n nfin=16 m=100
 Mdivh divh en dhi vss nmos_slvt l=20n nfin=16 m=6
 Mdivl dlo en divl vss nmos_slvt l=20n nfin=16 m=6
 
-* vdd divider for the ready check, taps at 7*vdd/16 and vdd/4
+* vdd divider for the ready check, taps at 13*vdd/32 and vdd/4
 * 64k in all keeps the end switches under 1% of it and the current near 11 uA
+* the top tap sits below 7*vdd/16 because a vref tied to vdd leaves the pass device in dropout
+* under the calibration load, with VDRV only 560 mV at ss, and that must still fail the check
 Mvt vt enb vdd vdd pmos_lvt l=20n nfin=16
-Rv1 vt q7 {36k*res_scale}
-Rv2 q7 q4 {12k*res_scale}
-Rv3 q4 vb {16k*res_scale}
+Rv1 vt qhi {38k*res_scale}
+Rv2 qhi qlo {10k*res_scale}
+Rv3 qlo vb {16k*res_scale}
 Mvb vb en vss vss nmos_lvt l=20n nfin=16
 
 * both taps held against comparator kickback like the other sources
-Cq7 q7 vss {2p*cap_scale}
-Cq4 q4 vss {2p*cap_scale}
+Cqhi qhi vss {2p*cap_scale}
+Cqlo qlo vss {2p*cap_scale}
 
 * input select, one gate of each kind on inp and on inn
 * the input gates pass only the comparator's gate charge, so 4 fins suffice
 * a: tap to inp, div to inn; b: div to inp, tap to inn
 * c: dhi to inp, dlo to inn; d: dlo to inp, dhi to inn
-* e: div to inp, q4 to inn; f: q7 to inp, div to inn
+* e: div to inp, qlo to inn; f: qhi to inp, div to inn
 Mi1 s1b cal_sel1 vss vss nmos_lvt l=20n nfin=1
 Mi2 s1b cal_sel1 vdd vdd pmos_lvt l=20n nfin=1
 Mi3 s2b cal_sel2 vss vss nmos_lvt l=20n nfin=1
@@ -116,10 +118,10 @@ Mhdn dhi sd inn vss nmos_lvt l=20n nfin=4
 Mhdp dhi sdb inn vdd pmos_slvt l=20n nfin=4
 Mden div se inp vss nmos_lvt l=20n nfin=4
 Mdep div seb inp vdd pmos_slvt l=20n nfin=4
-Mqen q4 se inn vss nmos_lvt l=20n nfin=4
-Mqep q4 seb inn vdd pmos_slvt l=20n nfin=4
-Mqfn q7 sf inp vss nmos_lvt l=20n nfin=4
-Mqfp q7 sfb inp vdd pmos_slvt l=20n nfin=4
+Mqen qlo se inn vss nmos_lvt l=20n nfin=4
+Mqep qlo seb inn vdd pmos_slvt l=20n nfin=4
+Mqfn qhi sf inp vss nmos_lvt l=20n nfin=4
+Mqfp qhi sfb inp vdd pmos_slvt l=20n nfin=4
 Mdfn div sf inn vss nmos_lvt l=20n nfin=4
 Mdfp div sfb inn vdd pmos_slvt l=20n nfin=4
 
@@ -154,7 +156,7 @@ Cw_sfb sfb vss {0.15f*cap_scale*wire_scale}
 Cw_fp1 fp1 vss {0.15f*cap_scale*wire_scale}
 Cw_fp2 fp2 vss {0.15f*cap_scale*wire_scale}
 Cw_vt vt vss {0.15f*cap_scale*wire_scale}
-Cw_q7 q7 vss {0.15f*cap_scale*wire_scale}
-Cw_q4 q4 vss {0.15f*cap_scale*wire_scale}
+Cw_qhi qhi vss {0.15f*cap_scale*wire_scale}
+Cw_qlo qlo vss {0.15f*cap_scale*wire_scale}
 Cw_vb vb vss {0.15f*cap_scale*wire_scale}
 .ends calswitch

@@ -69,14 +69,14 @@ def window_around(code, bits=WINDOW_BITS):
 def vdrv_ready(decide_low, decide_high):
     """Window check of VDRV through the comparator, one decision each side.
 
-    decide_low is 1 when VDRV is above vdd/2, decide_high is 1 when VDRV is below 7*vdd/8.
+    decide_low is 1 when VDRV is above vdd/2, decide_high is 1 when VDRV is below 13*vdd/16.
     """
     above = bool(decide_low())
     below = bool(decide_high())
     if not above:
         raise CalibrationError("VDRV ready check: VDRV below vdd/2")
     if not below:
-        raise CalibrationError("VDRV ready check: VDRV above 7*vdd/8")
+        raise CalibrationError("VDRV ready check: VDRV above 13*vdd/16")
     return above, below
 
 
@@ -294,7 +294,7 @@ def find_codes(header, netlist, workdir, corner_params):
         "comparator offset")
     result.update(trim_straight=trim_straight, trim_swapped=trim_swapped, cmp_trim=trim)
 
-    # VDRV window on the trimmed comparator, divider tap against vdd/4 and 7*vdd/16
+    # VDRV window on the trimmed comparator, divider tap against vdd/4 and 13*vdd/32
     def ready(sel1, name):
         decided = chain.decide(Setting(trim=trim, sel0=1, sel1=sel1, sel2=1))
         result[name] = chain.input_mv

@@ -43,7 +43,7 @@ Every block is one file under `cells/`. Leaf cells hold transistors, wire loads 
 | cal_sel0 | 0: pull-up under trim against rcal; 1: pull-down under trim against the trimmed pull-up |
 | cal_sel1 | 0: inp is the chain tap and inn is VDRV/2; 1: swapped |
 | cal_sel2 | 1 with cal_sel0 = 0: the comparator inputs on two divider taps 0.9 mV apart (dhi, dlo) for the offset trim, in the order cal_sel1 gives |
-| cal_sel2 with cal_sel0 | both 1: VDRV ready check. cal_sel1 = 0: inp is VDRV/2 and inn is vdd/4, so cal_out = 1 means VDRV above vdd/2. cal_sel1 = 1: inp is 7·vdd/16 and inn is VDRV/2, so cal_out = 1 means VDRV below 7·vdd/8 |
+| cal_sel2 with cal_sel0 | both 1: VDRV ready check. cal_sel1 = 0: inp is VDRV/2 and inn is vdd/4, so cal_out = 1 means VDRV above vdd/2. cal_sel1 = 1: inp is 13·vdd/32 and inn is VDRV/2, so cal_out = 1 means VDRV below 13·vdd/16 |
 | cal_en | 1: trim chain, vdd divider and comparator powered; 0: chain and divider open, comparator off |
 | cal_out | 1 when inp was above inn at the last rising edge of cal_clk |
 | vref | bench reference, 0.45 V·vref_scale |

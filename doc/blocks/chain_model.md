@@ -18,8 +18,8 @@ where v(inp) - v(inn) is the operating point for the setting, e is the error com
 | 0 | 1 | 1 | div - tap of the same |
 | 1 | 0 | 0 | dhi - dlo |
 | 1 | 0 | 1 | dlo - dhi |
-| 1 | 1 | 0 | div - q4 (VDRV/2 against vdd/4) |
-| 1 | 1 | 1 | q7 - div (7·vdd/16 against VDRV/2) |
+| 1 | 1 | 0 | div - qlo (VDRV/2 against vdd/4) |
+| 1 | 1 | 1 | qhi - div (13·vdd/32 against VDRV/2) |
 
 With the pull-down under trim the tap is found from the chain's own divider,
 
@@ -73,7 +73,7 @@ Schematic, `signoff sim signoff/mimet.toml chaincheck --corner CORNER`. The mode
 | kickback error, pull-up straight / swapped (mV) | +0.007 / +0.000 | +0.004 / +0.010 | +0.010 / -0.005 |
 | kickback error, pull-down straight / swapped (mV) | +0.015 / -0.008 | +0.008 / +0.007 | +0.026 / -0.021 |
 | kickback error of the first strobe, pull-up straight / swapped (mV) | +0.029 / -0.022 | +0.028 / -0.013 | +0.029 / -0.025 |
-| ready-check taps q4, q7 (V) | 0.1765, 0.3061 | 0.1678, 0.2906 | 0.1853, 0.3216 |
+| ready-check taps qlo, qhi before the top tap moved to 13·vdd/32 (V) | 0.1765, 0.3061 | 0.1678, 0.2906 | 0.1853, 0.3216 |
 
 The kickback error is that of the second strobe, which the model uses. At every corner it stays within 0.03 mV, under a tenth of a code, because the tap and the divider each hold 2 pF. At ff the comparator offset falls by 1.56 mV from trim 63 to 64, so the trim is not monotonic there, and the model keeps the fall. The tt and ss columns were characterised before the fine offset search took its last form (one strobe each side, bounded steps), which ff needed.
 

@@ -94,7 +94,7 @@ Writing the start bit clears `cal_valid` and `cal_fail` and runs the steps below
 | offset trim, straight | 100 | cmp_trim searched | cal_out |
 | offset trim, swapped | 110 | cmp_trim searched | cal_out |
 | VDRV above vdd/2 | 101 | cmp_trim as trimmed | cal_out must be 1 |
-| VDRV below 7·vdd/8 | 111 | cmp_trim as trimmed | cal_out must be 1 |
+| VDRV below 13·vdd/16 | 111 | cmp_trim as trimmed | cal_out must be 1 |
 | pull-up, straight | 000 | pu_code searched | cal_out |
 | pull-up, swapped | 010 | pu_code searched | not cal_out |
 | pull-down, straight | 001 | pd_code searched, pu_code as trimmed | not cal_out |
@@ -122,7 +122,7 @@ Each step has its own time-out counter in clocks, loaded when the step begins an
 | 4 | offset trim halves too far apart |
 | 5 | VDRV check timed out |
 | 6 | VDRV below vdd/2 (vref open) |
-| 7 | VDRV above 7·vdd/8 (vref at vdd) |
+| 7 | VDRV above 13·vdd/16 (vref at vdd) |
 | 8 | pull-up search timed out |
 | 9 | pull-up search ended at an end (rcal open) |
 | 10 | pull-up halves too far apart |

@@ -78,7 +78,7 @@ Run with `signoff sim signoff/mimet.toml regulator --corner tt` (and ss, ff).
 | bias_ua | 203 | 177 | 238 |
 | bias_uw | 142 | 118 | 175 |
 
-VDRV never leaves the 2% band after idle exit, so `settle_ns` reads 0 and `vdrv_exit_dev_mv` gives the largest excursion instead. With the reference open, VDRV stays below 80 mV, well under the vdd/2 ready threshold, and with the reference at vdd it is above 7·vdd/8. At 6.6 mA and ss, with 0.23 V across the pass device, its gate still sits 0.27 V above vss, so the pass device has margin left.
+VDRV never leaves the 2% band after idle exit, so `settle_ns` reads 0 and `vdrv_exit_dev_mv` gives the largest excursion instead. With the reference open, VDRV stays below 80 mV, well under the vdd/2 ready threshold, and with the reference at vdd it is above the 13·vdd/16 top of the ready window. That holds under the calibration load too, where the pass device is in dropout: at ss with 5.6 mA drawn, VDRV reads 560 mV (`vdrv_vref_vdd_cal_mv`) against a top of 540 mV. The top was 7·vdd/8 (582 mV at ss) until this case showed that a vref tied to vdd would pass it, so the top tap of the ready-check divider was moved from 7·vdd/16 to 13·vdd/32. Figures from `signoff sim signoff/mimet.toml regulator --corner ss` (schematic). At 6.6 mA and ss, with 0.23 V across the pass device, its gate still sits 0.27 V above vss, so the pass device has margin left.
 
 ## Crossed corners
 

@@ -13,14 +13,14 @@ Subcircuit lines: `replica vdrv rcal cal_en cal_sel0 cal_sel1 cal_sel2 pu0 .. pu
 | 1 | 1 | 0 | 1 | pull-down against pull-up | div | tap |
 | 1 | 0 | 1 | 0 | pull-up against rcal | dhi | dlo |
 | 1 | 0 | 1 | 1 | pull-up against rcal | dlo | dhi |
-| 1 | 1 | 1 | 0 | pull-down against pull-up | div (VDRV/2) | q4 (vdd/4) |
-| 1 | 1 | 1 | 1 | pull-down against pull-up | q7 (7·vdd/16) | div (VDRV/2) |
+| 1 | 1 | 1 | 0 | pull-down against pull-up | div (VDRV/2) | qlo (vdd/4) |
+| 1 | 1 | 1 | 1 | pull-down against pull-up | qhi (13·vdd/32) | div (VDRV/2) |
 
 ## VDRV ready check
 
-With `cal_sel2` and `cal_sel0` both high the comparator checks VDRV against the window vdd/2 < VDRV < 7·vdd/8. A divider from vdd inside `calswitch` (36, 12 and 16 kohm·res_scale, about 11 uA) gives q7 at 7·vdd/16 and q4 at vdd/4, and its end switches conduct only while `cal_en` is high. With `cal_sel1` low the comparator sees VDRV/2 against vdd/4, so `cal_out` is 1 when VDRV is above vdd/2. With `cal_sel1` high it sees 7·vdd/16 against VDRV/2, so `cal_out` is 1 when VDRV is below 7·vdd/8. Both taps carry 2 pF·cap_scale like the other sources, and each comparator input has six transmission gates of 4 fins, exactly one of them on in every setting, so the input loading is the same in every mode. The check is made on the trimmed comparator, after its offset trim, and the chain then carries the pull-down calibration current as it does in the searches.
+With `cal_sel2` and `cal_sel0` both high the comparator checks VDRV against the window vdd/2 < VDRV < 13·vdd/16. A divider from vdd inside `calswitch` (38, 10 and 16 kohm·res_scale, about 11 uA) gives qhi at 13·vdd/32 and qlo at vdd/4, and its end switches conduct only while `cal_en` is high. With `cal_sel1` low the comparator sees VDRV/2 against vdd/4, so `cal_out` is 1 when VDRV is above vdd/2. With `cal_sel1` high it sees 13·vdd/32 against VDRV/2, so `cal_out` is 1 when VDRV is below 13·vdd/16. Both taps carry 2 pF·cap_scale like the other sources, and each comparator input has six transmission gates of 4 fins, exactly one of them on in every setting, so the input loading is the same in every mode. The check is made on the trimmed comparator, after its offset trim, and the chain then carries the pull-down calibration current as it does in the searches.
 
-| Corner | VDRV (mV) | VDRV/2 - vdd/4 (mV) | 7·vdd/16 - VDRV/2 (mV) | cal_out, cal_sel1 = 0 | cal_out, cal_sel1 = 1 |
+| Corner | VDRV (mV) | VDRV/2 - vdd/4 (mV) | 13·vdd/32 - VDRV/2 (mV) | cal_out, cal_sel1 = 0 | cal_out, cal_sel1 = 1 |
 |---|---|---|---|---|---|
 | tt | 449 | +48.0 | +81.7 | 1 | 1 |
 | ss | 444 | +54.3 | +68.5 | 1 | 1 |
