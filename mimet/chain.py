@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mimet import spice
+from mimet import merge, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -57,6 +57,10 @@ FINE_DECKS = 14
 FINE_STEP_MV = 0.3
 FINE_REACH_MV = 1.5
 
+# source stepping finds the operating point of every deck here in about 80 iterations, where
+# Newton fails after any change of code and gmin stepping takes about 600
+SOURCE_STEPPING = ".option noopiter gminsteps=0 srcsteps=20"
+
 GENERATOR = ("mimet.chain.characterize on the joined transistor chain; the copies in tests/cases "
              "come from make chain-cases")
 
@@ -87,6 +91,21 @@ class Files:
     replica: Path = ROOT / "cells" / "replica.sp"
 
 
+def folded_replica(netlist, folder):
+    """The replica with the 24 slices of each leg folded into one instance.
+
+    The chain decks apply no mismatch, so the slices are identical and the folded cell has
+    the same operating point at a quarter of the CPU time. A deck that applies mismatch must
+    include cells/replica.sp as drawn.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "replica_folded.sp"
+    source = (ROOT / "cells" / "replica.sp").read_text()
+    path.write_text(merge.fold(source, (), merge.multiplier_cells(Path(netlist).read_text())))
+    return path
+
+
 def chain_deck(files, params, levels, control, strobes=0, title="trim chain"):
     """Joined chain: regulator, replica with its switches and divider, rcal on its pad, StrongARM."""
     lines = [
@@ -103,6 +122,7 @@ def chain_deck(files, params, levels, control, strobes=0, title="trim chain"):
         f"Rcal rcal 0 {CHAIN_OHM * params['rcal_scale']:.6g}",
         "Xpad rcal vdd 0 esd_pad",
         "Xreg vref idle vdrv vdd 0 regulator",
+        SOURCE_STEPPING,
     ]
     for pin, level in levels.items():
         lines.append(f"V{pin} {pin}_src 0 {'{vdd}' if level else 0}")
@@ -136,6 +156,7 @@ def comparator_deck(files, params, jobs, common_mode):
         f".include {files.header}",
         f".include {files.netlist}",
         "",
+        SOURCE_STEPPING,
         "Vdd vdd 0 {vdd}",
         "Ven en_src 0 {vdd}",
         "Vhi hi 0 {vdd}",
@@ -169,7 +190,16 @@ def comparator_deck(files, params, jobs, common_mode):
 
 def run_deck(path, folder, log):
     started = time.monotonic()
-    text = spice.run(path, folder)
+    try:
+        text = spice.run(path, folder)
+    except spice.SimulationError as error:
+        deck = path.read_text()
+        if SOURCE_STEPPING not in deck or "timestep too small" in str(error).lower():
+            raise
+        # gmin stepping has always found these points, only slower
+        log.append(f"{path.name}: failed with source stepping, run again with gmin stepping")
+        path.write_text(deck.replace(SOURCE_STEPPING + "\n", ""))
+        text = spice.run(path, folder)
     log.append(f"{path.name}: {time.monotonic() - started:.1f} s")
     return text
 
@@ -442,12 +472,13 @@ def comparator_offsets(files, params, vdd, log):
                     # a far strobe has lost its log law, so keep the guess off the bracket ends
                     estimate[code] = min(max(trip, below + width / 4), above - width / 4)
                 continue
-            difference, resolve, decision = samples[code][-1]
+            difference, resolve, decision = min(samples[code], key=lambda s: s[0] if s[2] else -s[0])
             distance = math.exp((t0 - resolve) / tau)
             if len(samples[code]) > 1:
-                # t0 of another code can hold the guess in place, so step at least far enough
-                # to find a strobe on the other side
-                distance = max(distance, FINE_STEP_MV * 1e-3)
+                # t0 of another code can hold the guess in place, and a backward trim step puts
+                # a code millivolts off the line, so the step doubles until a strobe lands on
+                # the other side
+                distance = max(distance, FINE_STEP_MV * 1e-3 * 2 ** (len(samples[code]) - 2))
             trip = difference - (1 if decision else -1) * distance
             if distance <= FINE_ZONE_MV * 1e-3 and len(samples[code]) == 1:
                 fine_trips[code] = trip
@@ -496,12 +527,7 @@ LEG_NODES = ("v(vdrv)", "v(inp)", "v(inn)", "v(xrep.pu_pad)", "v(xrep.top)", "v(
 
 
 def operating_points(files, params, name, settings, log, nodes=LEG_NODES):
-    """Node voltages at each setting, one operating point each in one ngspice run.
-
-    After any change of code or select, Newton fails from the old solution in this chain and
-    ngspice falls back to gmin stepping, so every point costs a few hundred iterations and
-    the points are kept few.
-    """
+    """Node voltages at each setting, one operating point each in one ngspice run."""
     folder = files.workdir / "chain"
     folder.mkdir(parents=True, exist_ok=True)
     control = []
@@ -761,7 +787,7 @@ class ChainModel:
                    pu_divider_ratio=0.5, pd_ohm=list(legs), pd_vdrv=vdrv, pd_divider_ratio=0.5, top_ohm=top,
                    bottom_ohm=bottom, pd_reference_pu=code, pd_correction_mv=[0.0] * CODES,
                    trim_difference_mv=[0.9, -0.9], ready_divider_ratio=0.5, ready_low_v=vdd / 4,
-                   ready_high_v=7 * vdd / 16, offset_codes=offset_codes, offset_mv=offset_mv,
+                   ready_high_v=13 * vdd / 32, offset_codes=offset_codes, offset_mv=offset_mv,
                    kickback_mv={"pu": [0.0, 0.0], "pd": [0.0, 0.0], "trim": [0.0, 0.0]}, source="synthetic")
 
 
@@ -779,9 +805,7 @@ def characterize(corner, header, netlist, workdir, replica=None):
     started = cpu_seconds()
     wall = time.monotonic()
     files = Files(Path(header), Path(netlist), Path(workdir))
-    if replica is not None:
-        files.replica = Path(replica)
-    files.workdir.mkdir(parents=True, exist_ok=True)
+    files.replica = Path(replica) if replica is not None else folded_replica(netlist, files.workdir)
     params = dict(corner.params)
     params["vdd"] = corner.vdd
     vdd = corner.vdd

@@ -116,6 +116,13 @@ async def vref_at_vdd(dut):
 
 
 @cocotb.test()
+async def vref_at_vdd_loaded_ss(dut):
+    # VDRV from the regulator bench at ss with vref tied to vdd, pass device in dropout under the calibration load
+    await calibration_case(dut, "vref_at_vdd_loaded_ss", corner="ss", cause="vdrv_high",
+                           setup=lambda m: setattr(m, "vdrv_override", 0.560))
+
+
+@cocotb.test()
 async def rcal_open(dut):
     await calibration_case(dut, "rcal_open", cause="pu_end", setup=lambda m: setattr(m, "rcal_open", True))
 
