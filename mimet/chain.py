@@ -57,9 +57,11 @@ FINE_DECKS = 14
 FINE_STEP_MV = 0.3
 FINE_REACH_MV = 1.5
 
-# source stepping finds the operating point of every deck here in about 80 iterations, where
-# Newton fails after any change of code and gmin stepping takes about 600
-SOURCE_STEPPING = ".option noopiter gminsteps=0 srcsteps=20"
+# Newton fails in this chain after any change of code, and the gmin stepping that follows
+# takes about 600 iterations, so the decks go straight to dynamic source stepping. Stepping
+# in 20 fixed steps failed at ss.
+SOURCE_STEPPING = ".option noopiter gminsteps=0 srcsteps=1"
+OP_FAILED = re.compile(r"operating point could not|transient op failed|dc solution failed", re.IGNORECASE)
 
 GENERATOR = ("mimet.chain.characterize on the joined transistor chain; the copies in tests/cases "
              "come from make chain-cases")
@@ -194,9 +196,8 @@ def run_deck(path, folder, log):
         text = spice.run(path, folder)
     except spice.SimulationError as error:
         deck = path.read_text()
-        if SOURCE_STEPPING not in deck or "timestep too small" in str(error).lower():
+        if SOURCE_STEPPING not in deck or not OP_FAILED.search(str(error)):
             raise
-        # gmin stepping has always found these points, only slower
         log.append(f"{path.name}: failed with source stepping, run again with gmin stepping")
         path.write_text(deck.replace(SOURCE_STEPPING + "\n", ""))
         text = spice.run(path, folder)

@@ -113,8 +113,7 @@ def check(corner, header, netlist, workdir, replica=None):
     """Codes from the logic on the model, then each half search's trip on transistors."""
     workdir = Path(workdir)
     files = Files(Path(header), Path(netlist), workdir / "transistor")
-    if replica is not None:
-        files.replica = Path(replica)
+    files.replica = Path(replica) if replica is not None else chain.folded_replica(netlist, files.workdir)
     params = dict(corner.params, vdd=corner.vdd)
     log = []
 

@@ -378,3 +378,23 @@ def test_zero_code():
         chain.zero_code([1, 2, 3])
     with pytest.raises(ChainError):
         chain.zero_code([-3, -2, -1])
+
+
+# decks
+
+def test_replica_is_folded_to_one_slice_a_leg(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt sst_slice pad vdrv gu gd pub0 pub1 pub2 pub3 pub4 pub5 pub6 pdv0 pdv1 pdv2 pdv3 "
+                       "pdv4 pdv5 pdv6 vdd vss mult=1\n.ends sst_slice\n")
+    text = chain.folded_replica(netlist, tmp_path).read_text()
+    slices = [line.split() for line in text.splitlines() if "sst_slice" in line]
+    assert [(words[0], words[-1]) for words in slices] == [("Xup0", "mult=48"), ("Xdn0", "mult=48")]
+    assert "Xcode" in text and "Rbotd" in text
+
+
+def test_replica_is_not_folded_without_a_multiplier(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt sst_slice pad vdrv gu gd pub0 pub1 pub2 pub3 pub4 pub5 pub6 pdv0 pdv1 pdv2 pdv3 "
+                       "pdv4 pdv5 pdv6 vdd vss\n.ends sst_slice\n")
+    text = chain.folded_replica(netlist, tmp_path).read_text()
+    assert sum("sst_slice" in line for line in text.splitlines()) == 48
