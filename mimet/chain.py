@@ -479,7 +479,7 @@ def comparator_offsets(files, params, vdd, log):
                 # t0 of another code can hold the guess in place, and a backward trim step puts
                 # a code millivolts off the line, so the step doubles until a strobe lands on
                 # the other side
-                distance = max(distance, FINE_STEP_MV * 1e-3 * 2 ** (len(samples[code]) - 2))
+                distance = max(distance, FINE_STEP_MV * 1e-3 * 2 ** min(len(samples[code]) - 2, 5))
             trip = difference - (1 if decision else -1) * distance
             if distance <= FINE_ZONE_MV * 1e-3 and len(samples[code]) == 1:
                 fine_trips[code] = trip

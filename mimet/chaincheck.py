@@ -164,12 +164,12 @@ FIGURES = ["cmp_trim", "pu_code", "pd_code"] + [
 
 
 def main(argv=None):
-    header, netlist, workdir = signoff_files("chaincheck")
-    corner = Corner.from_env("chaincheck")
+    header, netlist, workdir = signoff_files("cal")
+    corner = Corner.from_env("cal")
     try:
         result = check(corner, header, netlist, workdir)
     except (spice.SimulationError, ChainError, CodeError, LogicError) as error:
-        print(f"chaincheck: FAIL: {error}", file=sys.stderr)
+        print(f"cal: FAIL: {error}", file=sys.stderr)
         return 1
     shutil.copy(Path(workdir) / MODEL_FILE, Path(workdir) / f"chain_{corner.name}.json")
     missing = [name for name in FIGURES if result.get(name) is None]
@@ -179,7 +179,7 @@ def main(argv=None):
             continue
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     if missing:
-        print(f"chaincheck: FAIL: no transistor trip within {MAX_STEPS} codes of the model for "
+        print(f"cal: FAIL: no transistor trip within {MAX_STEPS} codes of the model for "
               f"{', '.join(m[:-len('_transistor')] for m in missing if m.endswith('_transistor'))}", file=sys.stderr)
         return 1
     return 0

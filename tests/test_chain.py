@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -398,3 +399,76 @@ def test_replica_is_not_folded_without_a_multiplier(tmp_path):
                        "pdv4 pdv5 pdv6 vdd vss\n.ends sst_slice\n")
     text = chain.folded_replica(netlist, tmp_path).read_text()
     assert sum("sst_slice" in line for line in text.splitlines()) == 48
+
+
+# offset search on a comparator with a known trip at every code
+
+def drawn_offset_mv(code, fall):
+    """1.8 mV a code through zero near 61.3, with the step from 63 to 64 falling by fall mV."""
+    return 1.8 * (code - 61.3) - (fall + 1.8 if code >= 64 and fall else 0.0)
+
+
+def fake_comparators(offset_mv, vdd=0.7, tau=10e-12, gain=10.0):
+    """run_deck stand-in: each job's regeneration follows t = t0 - tau*ln|d - trip| after the second edge."""
+    def run_deck(path, folder, log):
+        text = Path(path).read_text()
+        bits, delta = {}, {}
+        for line in text.splitlines():
+            words = line.split()
+            if line.startswith("Rt"):
+                k, i = (int(x) for x in words[0][2:].split("_"))
+                bits[k] = bits.get(k, 0) | ((words[1] == "hi") << i)
+            elif line.startswith("Vp"):
+                delta[int(words[0][2:])] = float(words[3])
+            elif line.startswith("Vn"):
+                common = float(words[3]) / 2
+        time_s = np.arange(0, chain.FIRST_EDGE + chain.STROBE_PERIOD + chain.READ_SPAN, 1e-12)
+        edges = [chain.FIRST_EDGE, chain.FIRST_EDGE + chain.STROBE_PERIOD]
+        clock = np.zeros_like(time_s)
+        for edge in edges:
+            clock += vdd * np.clip((time_s - edge) / chain.EDGE, 0, 1) * (time_s < edge + chain.STROBE_HIGH)
+        columns = [time_s, clock]
+        names = ["time", "v(clk0)"]
+        for k in sorted(bits):
+            difference = delta[k] - common
+            trip = -1e-3 * offset_mv(bits[k])
+            after = np.clip(time_s - edges[1], 0, None) * (time_s > edges[1])
+            split = np.sign(difference - trip) * gain * abs(difference - trip) * np.exp(after / tau)
+            split = np.clip(split, -vdd, vdd) * (time_s > edges[1])
+            mean = np.clip(vdd * after / 40e-12, 0, vdd)
+            columns += [np.full_like(time_s, common + difference), np.full_like(time_s, common),
+                        np.clip(mean + split / 2, 0, vdd), np.clip(mean - split / 2, 0, vdd)]
+            names += [f"v(inp{k})", f"v(inn{k})", f"v(xcmp{k}.xp)", f"v(xcmp{k}.xn)"]
+        rows = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in np.array(columns).T]
+        (Path(folder) / "strobes.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    return run_deck
+
+
+def offsets_on(tmp_path, monkeypatch, offset_mv):
+    monkeypatch.setattr(chain, "run_deck", fake_comparators(offset_mv))
+    files = chain.Files(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    params = {"vref_scale": 1.0, "res_scale": 1.0, "cap_scale": 1.0}
+    log = []
+    return chain.comparator_offsets(files, params, 0.7, log), log
+
+
+@pytest.mark.parametrize("fall", [0.0, 1.6])
+def test_offset_search_with_and_without_a_falling_trim_step(tmp_path, monkeypatch, fall):
+    (codes, offsets, nearest), log = offsets_on(tmp_path, monkeypatch, lambda c: drawn_offset_mv(c, fall))
+    assert nearest == 61
+    fine = [c for c in codes if 0 < c < CODES - 1]
+    assert {60, 61, 62, 63, 64} <= set(fine)
+    for code, offset in zip(codes, offsets):
+        if code in fine:
+            assert offset == pytest.approx(drawn_offset_mv(code, fall), abs=0.02)
+    assert min(o for c, o in zip(codes, offsets) if c in fine) < -1.5
+    assert max(o for c, o in zip(codes, offsets) if c in fine) > 1.5
+    assert any("falls from trim 63-64" in line for line in log) == bool(fall)
+
+
+def test_offset_search_fails_loudly_on_a_code_that_never_trips(tmp_path, monkeypatch):
+    def broken(code):
+        return 1e4 if code == 61 else drawn_offset_mv(code, 0.0)
+    with pytest.raises(ChainError, match=r"trim \[.*61.*\] not found"):
+        offsets_on(tmp_path, monkeypatch, broken)

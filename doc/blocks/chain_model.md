@@ -1,6 +1,6 @@
 # Trim chain model
 
-The calibration logic finds its codes on a model of the trim chain, not on transistors, and the transistor benches then run with those codes. `mimet/chain.py` builds the model at one corner from a few transistor decks of the joined chain: regulator, `replica` with its `calswitch` and divider, the bench rcal on its `esd_pad`, and the `strongarm`, with the levels, sources and clock of the `cal` bench. `ChainModel.decide()` answers one strobe of `cal_clk` for any codes and selects, and the cocotb bench of the logic calls it on every strobe. `mimet/codes.py` characterises the chain, writes the model as JSON and runs `mimet.logic.calibrate` on it. The bench `chaincheck` compares the logic's trip codes on the model with those of the joined transistor chain.
+The calibration logic finds its codes on a model of the trim chain, not on transistors, and the transistor benches then run with those codes. `mimet/chain.py` builds the model at one corner from a few transistor decks of the joined chain: regulator, `replica` with its `calswitch` and divider, the bench rcal on its `esd_pad`, and the `strongarm`, with the levels, sources and clock of the `cal` bench. `ChainModel.decide()` answers one strobe of `cal_clk` for any codes and selects, and the cocotb bench of the logic calls it on every strobe. `mimet/codes.py` characterises the chain, writes the model as JSON and runs `mimet.logic.calibrate` on it. The `cal` bench (`python3 -m mimet.chaincheck`) compares the logic's trip codes on the model with those of the joined transistor chain.
 
 ## Decision
 
@@ -47,17 +47,17 @@ With `cal_en` low the model reads 0. The pull-up table, dhi - dlo and the ready-
 | comparator | one StrongARM a job, a 50-ohm and 2 pF source on inp, a 4k/4k divider with 2 pF on inn, and its own 50-ohm clock and 1-kohm enable and trim resistors | window difference, read differential and decision time of the second strobe |
 | kickback | each leg at its trip code, both orders, trim at the code of least offset | inp - inn at the operating point and over the decision window of both strobes |
 
-The finger conductance between the pad and the slice's mid node, and the data switch from mid to the rail, are interpolated in code between the five codes measured, and the leg is their series sum. Each operating point needs gmin stepping in this network, so the codes are kept few (see the note on DC continuation).
+The finger conductance between the pad and the slice's mid node, and the data switch from mid to the rail, are interpolated in code between the five codes measured, and the leg is their series sum. The decks apply no mismatch, so the 24 slices of each leg are folded into one instance with a multiplier of 48, which leaves the operating point within a few microvolts and cuts the CPU time of a deck by about four. A deck that applies mismatch must include the replica as drawn. Newton fails on every operating point of this network, so the decks use dynamic source stepping, and a deck whose operating point still fails is run again with gmin stepping (see the note on DC continuation).
 
 The decision window runs from the `cal_clk` edge at vdd/2 to the time either regeneration node of the comparator passes 0.1·vdd, and its difference is the mean of v(inp) - v(inn) over it. Every deck strobes twice, 600 ps apart, and reads the second strobe, because a strobe from the operating point trips about 0.35 mV away from every later one (see the note on the first strobe).
 
-The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the read differential (xp - xn when their mean reaches vdd/4), to 1 mV. Near the code where the offset crosses zero the comparator's decision time follows t = t0 - τ·ln|d - trip|, so four strobes on both sides of the trip at one code give t0, τ and the trip. At the neighbouring codes one strobe near the trip gives it from t0 and τ, and once a strobe lies on each side their decision times give it from τ alone, because t0 moves from code to code. The fine codes are widened until their offsets reach past ±1.5 mV, which covers both dhi/dlo inputs. The offset between measured codes is interpolated linearly. A fall of the offset between two measured codes is kept in the model and written to the characterisation log.
+The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the read differential (xp - xn when their mean reaches vdd/4), to 1 mV. Near the code where the offset crosses zero the comparator's decision time follows t = t0 - τ·ln|d - trip|, so four strobes on both sides of the trip at one code give t0, τ and the trip. At the neighbouring codes one strobe near the trip gives it from t0 and τ, and once a strobe lies on each side their decision times give it from τ alone, because t0 moves from code to code. A code whose strobes all fall on one side is stepped by at least 0.3 mV, doubled at every further strobe, so a code that lies millivolts off the line through its neighbours (a trim step that falls) is still bracketed. The search stops with an error naming the codes left without a trip after 14 decks. The fine codes are widened until their offsets reach past ±1.5 mV, which covers both dhi/dlo inputs. The offset between measured codes is interpolated linearly. A fall of the offset between two measured codes is kept in the model and written to the characterisation log.
 
-The offset-trim mode is taken with no kickback error, because both inputs then sit on equal divider taps. `chaincheck` compares its trip codes on transistors.
+The offset-trim mode is taken with no kickback error, because both inputs then sit on equal divider taps. The `cal` bench compares its trip codes on transistors.
 
 ## Results
 
-Schematic, `signoff sim signoff/mimet.toml chaincheck --corner CORNER`. The model's trip codes are those of the logic on the model, the transistor trip codes come from a local search on the joined chain deck with two strobes a decision.
+Schematic, `signoff sim signoff/mimet.toml cal --corner CORNER`. The model's trip codes are those of the logic on the model, the transistor trip codes come from a local search on the joined chain deck with two strobes a decision.
 
 ### Characterisation
 
