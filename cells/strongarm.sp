@@ -35,41 +35,65 @@ Cw_p p vss {0.15f*cap_scale*wire_scale}
 Cw_q q vss {0.15f*cap_scale*wire_scale}
 
 * offset trim: bit i puts 2^i unit cells, switch and capacitor, on p when set, on q when clear
-Mti0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=1
-Mtp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1
-Mti1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=1
-Mtp1 trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=1
-Mti2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=1
-Mtp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=1
-Mti3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=1
-Mtp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=1
-Mti4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=1
-Mtp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=1
-Mti5 trimb5 trim5 vss vss nmos_lvt l=20n nfin=1
-Mtp5 trimb5 trim5 vdd vdd pmos_lvt l=20n nfin=1
-Mti6 trimb6 trim6 vss vss nmos_lvt l=20n nfin=1
-Mtp6 trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1
-Cw_trimb0 trimb0 vss {0.15f*cap_scale*wire_scale}
-Cw_trimb1 trimb1 vss {0.15f*cap_scale*wire_scale}
-Cw_trimb2 trimb2 vss {0.15f*cap_scale*wire_scale}
-Cw_trimb3 trimb3 vss {0.15f*cap_scale*wire_scale}
-Cw_trimb4 trimb4 vss {0.15f*cap_scale*wire_scale}
-Cw_trimb5 trimb5 vss {0.15f*cap_scale*wire_scale}
-Cw_trimb6 trimb6 vss {0.15f*cap_scale*wire_scale}
+* gate inverters, one fin a unit cell on each side, so every unit's gate is held alike
+* one fin a bit let the 64 gates of bit 6 follow q during evaluation, and bit 6 then weighed
+* less than bits 0 to 5, so the trim stepped backwards from code 63 to 64
+Mti0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=1 m=1
+Mtp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1 m=1
+Mdi0 trimd0 trimb0 vss vss nmos_lvt l=20n nfin=1 m=1
+Mdp0 trimd0 trimb0 vdd vdd pmos_lvt l=20n nfin=1 m=1
+Mti1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=1 m=2
+Mtp1 trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=1 m=2
+Mdi1 trimd1 trimb1 vss vss nmos_lvt l=20n nfin=1 m=2
+Mdp1 trimd1 trimb1 vdd vdd pmos_lvt l=20n nfin=1 m=2
+Mti2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=1 m=4
+Mtp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=1 m=4
+Mdi2 trimd2 trimb2 vss vss nmos_lvt l=20n nfin=1 m=4
+Mdp2 trimd2 trimb2 vdd vdd pmos_lvt l=20n nfin=1 m=4
+Mti3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=1 m=8
+Mtp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=1 m=8
+Mdi3 trimd3 trimb3 vss vss nmos_lvt l=20n nfin=1 m=8
+Mdp3 trimd3 trimb3 vdd vdd pmos_lvt l=20n nfin=1 m=8
+Mti4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=1 m=16
+Mtp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=1 m=16
+Mdi4 trimd4 trimb4 vss vss nmos_lvt l=20n nfin=1 m=16
+Mdp4 trimd4 trimb4 vdd vdd pmos_lvt l=20n nfin=1 m=16
+Mti5 trimb5 trim5 vss vss nmos_lvt l=20n nfin=1 m=32
+Mtp5 trimb5 trim5 vdd vdd pmos_lvt l=20n nfin=1 m=32
+Mdi5 trimd5 trimb5 vss vss nmos_lvt l=20n nfin=1 m=32
+Mdp5 trimd5 trimb5 vdd vdd pmos_lvt l=20n nfin=1 m=32
+Mti6 trimb6 trim6 vss vss nmos_lvt l=20n nfin=1 m=64
+Mtp6 trimb6 trim6 vdd vdd pmos_lvt l=20n nfin=1 m=64
+Mdi6 trimd6 trimb6 vss vss nmos_lvt l=20n nfin=1 m=64
+Mdp6 trimd6 trimb6 vdd vdd pmos_lvt l=20n nfin=1 m=64
+Cw_trimb0 trimb0 vss {1*0.15f*cap_scale*wire_scale}
+Cw_trimd0 trimd0 vss {1*0.15f*cap_scale*wire_scale}
+Cw_trimb1 trimb1 vss {2*0.15f*cap_scale*wire_scale}
+Cw_trimd1 trimd1 vss {2*0.15f*cap_scale*wire_scale}
+Cw_trimb2 trimb2 vss {4*0.15f*cap_scale*wire_scale}
+Cw_trimd2 trimd2 vss {4*0.15f*cap_scale*wire_scale}
+Cw_trimb3 trimb3 vss {8*0.15f*cap_scale*wire_scale}
+Cw_trimd3 trimd3 vss {8*0.15f*cap_scale*wire_scale}
+Cw_trimb4 trimb4 vss {16*0.15f*cap_scale*wire_scale}
+Cw_trimd4 trimd4 vss {16*0.15f*cap_scale*wire_scale}
+Cw_trimb5 trimb5 vss {32*0.15f*cap_scale*wire_scale}
+Cw_trimd5 trimd5 vss {32*0.15f*cap_scale*wire_scale}
+Cw_trimb6 trimb6 vss {64*0.15f*cap_scale*wire_scale}
+Cw_trimd6 trimd6 vss {64*0.15f*cap_scale*wire_scale}
 
-Msp0 p trim0 c0 vss nmos_lvt l=20n nfin=1 m=1
+Msp0 p trimd0 c0 vss nmos_lvt l=20n nfin=1 m=1
 Msq0 q trimb0 c0 vss nmos_lvt l=20n nfin=1 m=1
-Msp1 p trim1 c1 vss nmos_lvt l=20n nfin=1 m=2
+Msp1 p trimd1 c1 vss nmos_lvt l=20n nfin=1 m=2
 Msq1 q trimb1 c1 vss nmos_lvt l=20n nfin=1 m=2
-Msp2 p trim2 c2 vss nmos_lvt l=20n nfin=1 m=4
+Msp2 p trimd2 c2 vss nmos_lvt l=20n nfin=1 m=4
 Msq2 q trimb2 c2 vss nmos_lvt l=20n nfin=1 m=4
-Msp3 p trim3 c3 vss nmos_lvt l=20n nfin=1 m=8
+Msp3 p trimd3 c3 vss nmos_lvt l=20n nfin=1 m=8
 Msq3 q trimb3 c3 vss nmos_lvt l=20n nfin=1 m=8
-Msp4 p trim4 c4 vss nmos_lvt l=20n nfin=1 m=16
+Msp4 p trimd4 c4 vss nmos_lvt l=20n nfin=1 m=16
 Msq4 q trimb4 c4 vss nmos_lvt l=20n nfin=1 m=16
-Msp5 p trim5 c5 vss nmos_lvt l=20n nfin=1 m=32
+Msp5 p trimd5 c5 vss nmos_lvt l=20n nfin=1 m=32
 Msq5 q trimb5 c5 vss nmos_lvt l=20n nfin=1 m=32
-Msp6 p trim6 c6 vss nmos_lvt l=20n nfin=1 m=64
+Msp6 p trimd6 c6 vss nmos_lvt l=20n nfin=1 m=64
 Msq6 q trimb6 c6 vss nmos_lvt l=20n nfin=1 m=64
 
 * each bit stands for 2^i unit cells, so its node carries 2^i wire loads
