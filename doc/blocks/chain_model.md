@@ -63,19 +63,19 @@ Schematic, `signoff sim signoff/mimet.toml cal --corner CORNER`. The model's tri
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CPU time of `characterize` (s), wall time (s) | 191, 136 | 153, 113 | 277, 196 |
+| CPU time of `characterize` (s), wall time (s) | 39.9, 32.2 | 40.1, 33.8 | 52.7, 45.4 |
 | VDRV (mV) | 449.0 | 444.1 | 455.1 |
 | pull-up trip code, pull-down trip code (model, no offset) | 58, 57 | 96, 88 | 30, 31 |
 | pull-up step at its trip (ohm), tap step (mV a code) | 0.271, 0.292 | 0.203, 0.199 | 0.342, 0.410 |
 | trim code of least offset, its offset (mV) | 62, -0.41 | 62, -0.70 | 61, -0.52 |
 | offset step from trim 63 to 64 (mV) | 0.04 | 0.30 | -1.56 |
 | dhi - dlo (mV) | 0.882 | 0.869 | 0.895 |
-| kickback error, pull-up straight / swapped (mV) | +0.007 / +0.000 | +0.004 / +0.010 | +0.010 / -0.005 |
-| kickback error, pull-down straight / swapped (mV) | +0.015 / -0.008 | +0.008 / +0.007 | +0.026 / -0.021 |
-| kickback error of the first strobe, pull-up straight / swapped (mV) | +0.029 / -0.022 | +0.028 / -0.013 | +0.029 / -0.025 |
+| kickback error, pull-up straight / swapped (mV) | +0.003 / +0.004 | -0.000 / +0.015 | +0.010 / -0.002 |
+| kickback error, pull-down straight / swapped (mV) | +0.015 / -0.008 | +0.007 / +0.008 | +0.026 / -0.021 |
+| kickback error of the first strobe, pull-up straight / swapped (mV) | +0.027 / -0.020 | +0.027 / -0.012 | +0.028 / -0.024 |
 | ready-check taps qlo, qhi before the top tap moved to 13·vdd/32 (V) | 0.1765, 0.3061 | 0.1678, 0.2906 | 0.1853, 0.3216 |
 
-The kickback error is that of the second strobe, which the model uses. At every corner it stays within 0.03 mV, under a tenth of a code, because the tap and the divider each hold 2 pF. At ff the comparator offset falls by 1.56 mV from trim 63 to 64, so the trim is not monotonic there, and the model keeps the fall. The tt and ss columns were characterised before the fine offset search took its last form (one strobe each side, bounded steps), which ff needed.
+The kickback error is that of the second strobe, which the model uses. At every corner it stays within 0.03 mV, under a tenth of a code, because the tap and the divider each hold 2 pF. At ff the comparator offset falls by 1.56 mV from trim 63 to 64, so the trim is not monotonic there, and the model keeps the fall. Folding the slices and stepping the sources cut the CPU time of `characterize` from 191, 153 and 277 s at tt, ss and ff. Every trip code stayed as it was, the offsets moved by 0.006 mV at most and the kickback errors by 0.005 mV at most.
 
 ### Against transistors
 
@@ -89,6 +89,6 @@ The kickback error is that of the second strobe, which the model uses. At every 
 | pull-down swapped | 57 / 58 | 91 / 91 | 31 / 31 |
 | codes found (cmp_trim, pu_code, pd_code) | 62, 57, 56 | 62, 95, 87 | 61, 29, 30 |
 | pu_ohm, pd_ohm at the codes found | 50.06, 49.96 | 50.41, 50.81 | 49.54, 49.41 |
-| CPU time of the bench (s), wall time (s) | 551, 416 | 418, 301 | 576, 408 |
+| CPU time of the bench (s), wall time (s) | 88, 66 | 80, 59 | 91, 69 |
 
 At ss and ff every trip code of the model is that of the transistors. At tt the model's pull-up and pull-down halves lie up to one code from the transistor halves, in opposite directions for the two orders, which points at the comparator offset inside the chain (see the note on the model offset). The codes found are the mean of the halves and differ by at most one code. The check runs two to four decisions a search, each one deck of the joined chain with its own operating point. Mismatch and the crossed corners were not run.
