@@ -403,9 +403,9 @@ def test_replica_is_not_folded_without_a_multiplier(tmp_path):
 
 # offset search on a comparator with a known trip at every code
 
-def drawn_offset_mv(code, fall):
-    """1.8 mV a code through zero near 61.3, with the step from 63 to 64 falling by fall mV."""
-    return 1.8 * (code - 61.3) - (fall + 1.8 if code >= 64 and fall else 0.0)
+def drawn_offset_mv(code, fall, step=1.8):
+    """step mV a code through zero near 61.3, with the step from 63 to 64 falling by fall mV."""
+    return step * (code - 61.3) - (fall + step if code >= 64 and fall else 0.0)
 
 
 def fake_comparators(offset_mv, vdd=0.7, tau=10e-12, gain=10.0):
@@ -453,15 +453,16 @@ def offsets_on(tmp_path, monkeypatch, offset_mv):
     return chain.comparator_offsets(files, params, 0.7, log), log
 
 
-@pytest.mark.parametrize("fall", [0.0, 1.6])
-def test_offset_search_with_and_without_a_falling_trim_step(tmp_path, monkeypatch, fall):
-    (codes, offsets, nearest), log = offsets_on(tmp_path, monkeypatch, lambda c: drawn_offset_mv(c, fall))
+# 2.8 mV a code puts trim 127 near +185 mV, as with doubled wires at ff
+@pytest.mark.parametrize("fall, step", [(0.0, 1.8), (1.6, 1.8), (0.0, 2.8)])
+def test_offset_search_with_and_without_a_falling_trim_step(tmp_path, monkeypatch, fall, step):
+    (codes, offsets, nearest), log = offsets_on(tmp_path, monkeypatch, lambda c: drawn_offset_mv(c, fall, step))
     assert nearest == 61
     fine = [c for c in codes if 0 < c < CODES - 1]
     assert {60, 61, 62, 63, 64} <= set(fine)
     for code, offset in zip(codes, offsets):
         if code in fine:
-            assert offset == pytest.approx(drawn_offset_mv(code, fall), abs=0.02)
+            assert offset == pytest.approx(drawn_offset_mv(code, fall, step), abs=0.02)
     assert min(o for c, o in zip(codes, offsets) if c in fine) < -1.5
     assert max(o for c, o in zip(codes, offsets) if c in fine) > 1.5
     assert any("falls from trim 63-64" in line for line in log) == bool(fall)

@@ -51,7 +51,7 @@ The finger conductance between the pad and the slice's mid node, and the data sw
 
 The decision window runs from the `cal_clk` edge at vdd/2 to the time either regeneration node of the comparator passes 0.1·vdd, and its difference is the mean of v(inp) - v(inn) over it. Every deck strobes twice, 600 ps apart, and reads the second strobe, because a strobe from the operating point trips about 0.35 mV away from every later one (see the note on the first strobe).
 
-The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the read differential (xp - xn when their mean reaches vdd/4), to 1 mV. Near the code where the offset crosses zero the comparator's decision time follows t = t0 - τ·ln|d - trip|, so four strobes on both sides of the trip at one code give t0, τ and the trip. At the neighbouring codes one strobe near the trip gives it from t0 and τ, and once a strobe lies on each side their decision times give it from τ alone, because t0 moves from code to code. A code whose strobes all fall on one side is stepped by at least 0.3 mV, doubled at every further strobe, so a code that lies millivolts off the line through its neighbours (a trim step that falls) is still bracketed. The search stops with an error naming the codes left without a trip after 14 decks. The fine codes are widened until their offsets reach past ±1.5 mV, which covers both dhi/dlo inputs. The offset between measured codes is interpolated linearly. A fall of the offset between two measured codes is kept in the model and written to the characterisation log.
+The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the read differential (xp - xn when their mean reaches vdd/4), to 1 mV within 10 decks. Near the code where the offset crosses zero the comparator's decision time follows t = t0 - τ·ln|d - trip|, so four strobes on both sides of the trip at one code give t0, τ and the trip. At the neighbouring codes one strobe near the trip gives it from t0 and τ, and once a strobe lies on each side their decision times give it from τ alone, because t0 moves from code to code. A code whose strobes all fall on one side is stepped by at least 0.3 mV, doubled at every further strobe, so a code that lies millivolts off the line through its neighbours (a trim step that falls) is still bracketed. The search stops with an error naming the codes left without a trip after 14 decks. The fine codes are widened until their offsets reach past ±1.5 mV, which covers both dhi/dlo inputs. The offset between measured codes is interpolated linearly. A fall of the offset between two measured codes is kept in the model and written to the characterisation log.
 
 The offset-trim mode is taken with no kickback error, because both inputs then sit on equal divider taps. The `cal` bench compares its trip codes on transistors.
 
