@@ -806,6 +806,7 @@ def characterize(corner, header, netlist, workdir, replica=None):
     started = cpu_seconds()
     wall = time.monotonic()
     files = Files(Path(header), Path(netlist), Path(workdir))
+    files.workdir.mkdir(parents=True, exist_ok=True)
     files.replica = Path(replica) if replica is not None else folded_replica(netlist, files.workdir)
     params = dict(corner.params)
     params["vdd"] = corner.vdd
