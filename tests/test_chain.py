@@ -473,3 +473,41 @@ def test_offset_search_fails_loudly_on_a_code_that_never_trips(tmp_path, monkeyp
         return 1e4 if code == 61 else drawn_offset_mv(code, 0.0)
     with pytest.raises(ChainError, match=r"trim \[.*61.*\] not found"):
         offsets_on(tmp_path, monkeypatch, broken)
+
+
+def test_failed_operating_point_is_run_again_with_gmin_stepping(tmp_path, monkeypatch):
+    from mimet import spice
+
+    decks = []
+
+    def run(path, folder):
+        decks.append(Path(path).read_text())
+        if len(decks) == 1:
+            raise spice.SimulationError("ngspice exited with 1:\n  Error: Transient op failed, timestep too small")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", run)
+    path = tmp_path / "deck.sp"
+    path.write_text("* deck\n" + chain.SOURCE_STEPPING + "\nR1 a 0 1\n.end\n")
+    log = []
+    assert chain.run_deck(path, tmp_path, log) == "ok"
+    assert chain.SOURCE_STEPPING in decks[0] and chain.SOURCE_STEPPING not in decks[1]
+    assert "gmin stepping" in log[0]
+
+
+@pytest.mark.parametrize("message", ["doAnalyses: TRAN:  Timestep too small", "Error: unknown subckt"])
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch, message):
+    from mimet import spice
+
+    calls = []
+
+    def run(path, folder):
+        calls.append(path)
+        raise spice.SimulationError(message)
+
+    monkeypatch.setattr(spice, "run", run)
+    path = tmp_path / "deck.sp"
+    path.write_text("* deck\n" + chain.SOURCE_STEPPING + "\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        chain.run_deck(path, tmp_path, [])
+    assert len(calls) == 1
