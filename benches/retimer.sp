@@ -4,18 +4,30 @@ retimer 8:4 bench, 2 GHz ck2, streams into the mux flops
 
 .param tlaunch=40p
 .param tck_tt=13p
+.param tbuf_tt=11p
 .csparam vsup={vdd}
-.csparam tck_fixed={tck_tt}
+.csparam tck_fixed={tck_tt+tbuf_tt}
 
 * supplies, retimer apart from its loads
 Vret vret 0 {vdd}
 Vload vload 0 {vdd}
+Vclk vclk 0 {vdd}
 
 * 2 GHz clock, rising at 200p + 500p*k
 Vck2 ck2src 0 PULSE(0 {vdd} 192.5p 15p 15p 235p 500p)
 Vck2b ck2bsrc 0 PULSE({vdd} 0 192.5p 15p 15p 235p 500p)
 Rck2 ck2src ck2 50
 Rck2b ck2bsrc ck2b 50
+
+* clock buffers between the pins and the retimer and flops, as in the slice
+Xclk ck2 ck2b ck0 ck90 ck180 ck270 0 c2 c2b c0 c90 c180 c270 vclk 0 clkbuf
+Vmc2 c2 c2r 0
+Cw_c2 c2 0 {0.15f*cap_scale*wire_scale}
+Cw_c2b c2b 0 {0.15f*cap_scale*wire_scale}
+Cw_c0 c0 0 {0.15f*cap_scale*wire_scale}
+Cw_c90 c90 0 {0.15f*cap_scale*wire_scale}
+Cw_c180 c180 0 {0.15f*cap_scale*wire_scale}
+Cw_c270 c270 0 {0.15f*cap_scale*wire_scale}
 
 * seven words and the one before them, each launched tlaunch after a ck2 rising edge
 Vd0 dsrc0 0 PWL(0 0 {200p+tlaunch-7.5p} 0 {200p+tlaunch+7.5p} {vdd} {700p+tlaunch-7.5p} {vdd} {700p+tlaunch+7.5p} 0 {1700p+tlaunch-7.5p} 0 {1700p+tlaunch+7.5p} {vdd} {2200p+tlaunch-7.5p} {vdd} {2200p+tlaunch+7.5p} 0 {3200p+tlaunch-7.5p} 0 {3200p+tlaunch+7.5p} {vdd})
@@ -35,10 +47,10 @@ Rd5 dsrc5 d5 50
 Rd6 dsrc6 d6 50
 Rd7 dsrc7 d7 50
 
-Xret d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b s0 s1 s2 s3 vret 0 retimer8to4
+Xret d0 d1 d2 d3 d4 d5 d6 d7 c2r c2b s0 s1 s2 s3 vret 0 retimer8to4
 
-* 4 GHz phases, fixed from the tt ck2-to-stream delay so that each stream edge sits
-* midway between two sampling edges, as in the lane
+* 4 GHz phases at the pins, fixed from the tt ck2-to-stream delay so that each stream edge
+* sits midway between two sampling edges, as in the lane
 Vck0 ck0src 0 PULSE(0 {vdd} {36.25p+tck_tt} 15p 15p 110p 250p)
 Vck90 ck90src 0 PULSE(0 {vdd} {98.75p+tck_tt} 15p 15p 110p 250p)
 Vck180 ck180src 0 PULSE({vdd} 0 {36.25p+tck_tt} 15p 15p 110p 250p)
@@ -49,10 +61,10 @@ Rck180 ck180src ck180 50
 Rck270 ck270src ck270 50
 
 * stream loads, the mux4to1 flops and their wire
-Xflop0 s0 ck270 ck90 q0 vload 0 flop
-Xflop1 s1 ck0 ck180 q1 vload 0 flop
-Xflop2 s2 ck90 ck270 q2 vload 0 flop
-Xflop3 s3 ck180 ck0 q3 vload 0 flop
+Xflop0 s0 c270 c90 q0 vload 0 flop
+Xflop1 s1 c0 c180 q1 vload 0 flop
+Xflop2 s2 c90 c270 q2 vload 0 flop
+Xflop3 s3 c180 c0 q3 vload 0 flop
 Cw_s0 s0 0 {0.3f*cap_scale*wire_scale}
 Cw_s1 s1 0 {0.3f*cap_scale*wire_scale}
 Cw_s2 s2 0 {0.3f*cap_scale*wire_scale}
@@ -66,7 +78,7 @@ Cq3 q3 0 {1f*cap_scale}
 
 .control
 set noaskquit
-save v(s0) v(s1) v(s2) v(s3) v(q0) v(q1) v(q2) v(q3) v(ck2) v(ck2src)
+save v(s0) v(s1) v(s2) v(s3) v(q0) v(q1) v(q2) v(q3) v(ck2) v(c2) vmc2#branch
 save v(dsrc0) v(dsrc1) v(dsrc2) v(dsrc3) v(dsrc4) v(dsrc5) v(dsrc6) v(dsrc7) vret#branch
 
 * Slot j (1 to 14) starts at the ck2 edge 200p + 250p*j and carries d[i] of word (j-1)/2
@@ -114,7 +126,7 @@ while phase lt 4
   while j le 14
     let ia = floor((200p + 250p*j - 20p)/dt)
     let ib = ia + 50
-    let seg = v(ck2)[$&ia,$&ib] gt (vs/2)
+    let seg = v(c2)[$&ia,$&ib] gt (vs/2)
     let ns = length(seg)
     let nlast = ns - 1
     let nprev = ns - 2
@@ -122,8 +134,8 @@ while phase lt 4
     let cand = change*vector(ns - 1) + (1 - change)*1e9
     let at = ia + vecmin(cand)
     let at1 = at + 1
-    let v0 = v(ck2)[$&at]
-    let v1 = v(ck2)[$&at1]
+    let v0 = v(c2)[$&at]
+    let v1 = v(c2)[$&at1]
     let ckx[$&j] = (at + (vs/2 - v0)/(v1 - v0))*dt
     let j = j + 1
   end
@@ -227,7 +239,7 @@ while phase lt 4
     let power_uw = -mean(iret)*vs*1e6
     let ia = floor(680p/dt)
     let ib = floor(760p/dt)
-    let ick = (v(ck2src)[$&ia,$&ib] - v(ck2)[$&ia,$&ib])/50
+    let ick = vmc2#branch[$&ia,$&ib]
     let ck2_load_ff = mean(ick)*length(ick)*dt/vs*1e15
     let ck2_to_s_rise_ps = rise_sum/rise_n*1e12
     let ck2_to_s_fall_ps = fall_sum/fall_n*1e12

@@ -122,3 +122,42 @@ def test_failed_calibration_exits_non_zero(tmp_path, monkeypatch):
     for name, value in values.items():
         monkeypatch.setenv(name, value)
     assert lane.main([]) == 1
+
+
+def mid_points(deck_text, source):
+    """Times of the 50% points of a pulse or pwl source line, parsed from the deck."""
+    line = next(row for row in deck_text.splitlines() if row.startswith(source + " "))
+    rows = deck_text.splitlines()
+    start = rows.index(line)
+    following = []
+    for row in rows[start + 1:]:
+        if not row.startswith("+"):
+            break
+        following.append(row[1:])
+    text = " ".join([line] + following)
+    body = text.split("(", 1)[1].rsplit(")", 1)[0].split()
+    values = [float(word) for word in body]
+    if "pulse(" in text:
+        low, high, delay, rise, fall, width, period = values
+        return [delay + rise / 2 + k * period for k in range(40)], high > low
+    times, levels = values[0::2], values[1::2]
+    return [(times[k] + times[k + 1]) / 2 for k in range(len(times) - 1)
+            if levels[k] != levels[k + 1]], None
+
+
+def test_d_mid_points_follow_ck2_mid_points(tmp_path):
+    stimulus = lane.make_stimulus()
+    for name, launch in (("tt", 60e-12), ("ss", 250e-12), ("ff", 0.0)):
+        corner = Corner(name, 0.7, 25.0, dict(TYPICAL.params))
+        deck = tmp_path / f"lane_{name}.sp"
+        lane.write_deck(deck, corner, tmp_path / "header.sp", emitted_cells(tmp_path), CODES,
+                        stimulus, parents=[CASES / "tx_slice_behavioural.sp"])
+        text = deck.read_text()
+        ck2, rising_first = mid_points(text, "vck2")
+        assert rising_first
+        offsets = []
+        for bit in range(8):
+            for t_mid in mid_points(text, f"vd{bit}")[0]:
+                offsets.append((t_mid - ck2[0] + 100e-12) % lane.CK2_PERIOD - 100e-12)
+        assert offsets
+        assert max(abs(offset - launch) for offset in offsets) < 0.1e-12, name
