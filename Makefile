@@ -40,11 +40,13 @@ chain-cases: $(VENV)/ok
 	  cp build/signoff/mimet.sim.cal/spec/cal/$$corner/chain_$$corner.json tests/cases/ || exit 1; \
 	done
 
-# channel loss and the typical-corner eye, both written by the scripts that measure them
+# channel loss, the typical-corner eye and the calibration trace at ss, each written by the
+# script that measures it
 plots: $(VENV)/ok
 	python3 -m mimet.channel
 	signoff sim $(CONFIG) lane --corner tt
 	cp build/signoff/mimet.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
+	python3 -m mimet.caltrace tests/cases/chain_ss.json doc/img/calibration_ss.png
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)

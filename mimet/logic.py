@@ -15,7 +15,7 @@ CASES_MODULE = "logic_cases"
 CALIBRATE_MODULE = "logic_calibrate"
 RESET_CASE = "reset_outputs_known"
 RESULT_KEYS = ("status", "cause", "pu_code", "pd_code", "cmp_trim", "trim_straight", "trim_swapped",
-               "pu_straight", "pu_swapped", "pd_straight", "pd_swapped", "clocks", "strobes")
+               "pu_straight", "pu_swapped", "pd_straight", "pd_swapped", "clocks", "strobes", "trace")
 
 
 class LogicError(RuntimeError):

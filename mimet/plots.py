@@ -107,3 +107,42 @@ def bathtub_plot(opening, path, title=None):
     figure.tight_layout()
     figure.savefig(Path(path))
     plt.close(figure)
+
+
+SEARCHES = {(0, 1): "comparator offset", (1, 1): "VDRV check", (0, 0): "pull-up", (1, 0): "pull-down"}
+
+
+def calibration_plot(trace, path, title=None):
+    """Code tried at each strobe of a calibration, one colour a search, filled where cal_out was 1.
+
+    trace holds (pu, pd, trim, sel0, sel1, sel2, cal_en, cal_out) for every strobe, in order.
+    """
+    rows = np.asarray(trace, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 8 or rows.shape[0] == 0:
+        raise ValueError("trace needs one row of 8 values (pu, pd, trim, sel0, sel1, sel2, cal_en, cal_out) a strobe")
+    if not np.all(np.isin(rows[:, 3:], (0, 1))) or np.any((rows[:, :3] < 0) | (rows[:, :3] > 127)):
+        raise ValueError("trace holds a select or decision that is not 0 or 1, or a code outside 0 to 127")
+
+    fig, ax = plt.subplots(figsize=FIGSIZE, dpi=DPI)
+    strobe = np.arange(1, rows.shape[0] + 1)
+    for (sel0, sel2), name in SEARCHES.items():
+        mask = (rows[:, 3] == sel0) & (rows[:, 5] == sel2)
+        if not mask.any():
+            continue
+        column = {"comparator offset": 2, "VDRV check": 2, "pull-up": 0, "pull-down": 1}[name]
+        codes = rows[mask, column]
+        ones = rows[mask, 7] == 1
+        line, = ax.plot(strobe[mask], codes, "-", linewidth=0.8, label=name)
+        ax.plot(strobe[mask][ones], codes[ones], "o", color=line.get_color(), markersize=4)
+        ax.plot(strobe[mask][~ones], codes[~ones], "o", markerfacecolor="none", color=line.get_color(),
+                markersize=4)
+    ax.set_xlabel("strobe")
+    ax.set_ylabel("code tried (filled: cal_out 1)")
+    ax.set_ylim(-2, 129)
+    ax.grid(True, linewidth=0.3)
+    ax.legend(fontsize=8)
+    if title:
+        ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

@@ -15,6 +15,7 @@ async def calibrate_model(dut):
     await bench.start()
     result = await bench.calibrate()
     result["strobe_violations"] = bench.violations
+    result["trace"] = [list(strobe) for strobe in bench.strobes]
     with open(os.environ["MIMET_LOGIC_RESULT"], "w") as out:
         json.dump(result, out, indent=1)
     assert not bench.violations, bench.violations
