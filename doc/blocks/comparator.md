@@ -26,43 +26,50 @@ With `en` low the tail is off, every internal node is held at vss, and the latch
 | Mrp, Mrq | nmos_lvt, 24 fins | reset of p and q, complete within 0.25 ns |
 | Cfp, Cfq | 30 fF·cap_scale | integration load, sets the trim step |
 | Msp*, Msq*, Ct* | nmos_lvt unit switches, 0.35 fF units | offset trim |
+| Mti*, Mtp*, Mdi*, Mdp* | one-fin inverter pair a unit cell | gate drive of the trim switches |
 
 ## Offset trim
 
-Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and onto q when clear. Extra capacitance on p slows the inp side, so a higher code moves the decision towards 1. The total trim capacitance on the two nodes is constant, so the code changes only the imbalance. Each bit is built from 2^i unit cells of one nmos_lvt switch fin (`m=2^i`), each with its own 0.2 fF capacitor and its own wire, so the node of bit i carries 2^i wire loads. A unit is 0.35 fF with the nominal wire. The switch parasitics and the wire load then scale with the bit, the trim stays binary when the wire load changes, and a doubled wire load makes every unit heavier and the step larger, as a layout with more wire would. The step is set by the ratio of one unit to the capacitance of p or q, about 70 fF, and grows towards the ends of the range because the capacitance ratio grows faster than the code.
+Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and onto q when clear. Extra capacitance on p slows the inp side, so a higher code moves the decision towards 1. The total trim capacitance on the two nodes is constant, so the code changes only the imbalance. Each bit is built from 2^i unit cells of one nmos_lvt switch fin (`m=2^i`), each with its own 0.2 fF capacitor and its own wire, so the node of bit i carries 2^i wire loads. A unit is 0.35 fF with the nominal wire. The switch parasitics and the wire load then scale with the bit, the trim stays binary when the wire load changes, and a doubled wire load makes every unit heavier and the step larger, as a layout with more wire would. The gates of the switches scale with the bit too. Each unit cell has its own pair of one-fin inverters, the first giving `trimb` to the q switch and the second giving `trimd` to the p switch, so every gate is held alike on both sides whatever drives the trim pins. This matters because the switches have no junction capacitance and much of their load on p and q is gate-to-channel capacitance. A gate net that is held weakly follows its node during evaluation and lightens its bit. The step is set by the ratio of one unit to the capacitance of p or q, about 70 fF, and grows towards the ends of the range because the capacitance ratio grows faster than the code.
 
 ## Results
 
 Bench `comparator` places seven comparators beside each other, each with a 50-ohm source on one input and a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF) on the other, at a common mode of 0.225 V. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
 
-| Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
-|---|---|---|---|---|---|---|
-| offset_mv (code 64) | -1.53 | -1.53 | -2.28 | -1.22 | -1.31 | -1.75 |
-| trim_step_mv (codes 48 to 80) | 1.71 | 1.78 | 1.75 | 2.05 | 2.14 | 2.09 |
-| trim_mid_step_mv (codes 63 to 64) | 0.25 | 0.31 | -1.13 | 1.19 | 1.06 | 0.13 |
-| trip_code0_mv | +98.9 | +103.5 | +101.3 | +116.9 | +122.6 | +119.5 |
-| trip_code127_mv | -137.3 | -141.5 | -144.1 | -173.7 | -178.6 | -180.9 |
-| decision_ps | 195 | 250 | 128 | 199 | 288 | 141 |
-| kickback_mv | -0.13 | -0.06 | -0.19 | -0.06 | -0.03 | -0.16 |
+| Figure | tt | ff | ff, wire_scale 2 |
+|---|---|---|---|
+| offset_mv (code 64) | -0.84 | -0.94 | -1.03 |
+| trim_step_mv (codes 48 to 80) | 1.74 | 1.81 | 2.13 |
+| trim_mid_step_mv (codes 63 to 64) | 1.69 | 1.88 | 2.06 |
+| trip_code0_mv | +100.3 | +104.0 | +121.0 |
+| trip_code127_mv | -136.9 | -143.4 | -180.3 |
+| decision_ps | 170 | 126 | 139 |
+| kickback_mv | -0.06 | -0.22 | -0.19 |
 
-Every figure was printed by `signoff sim signoff/mimet.toml comparator --corner tt --at wire_scale=1,2` (and ss, ff) on the schematic.
+The figures were printed on the schematic at commit 0b1fffc by `signoff sim signoff/mimet.toml comparator --corner ff --at wire_scale=1,2` and, for tt, by the same command with `--at` setting the corner's own supply, temperature and passives and `wire_scale=1`. A run takes 9 to 10 CPU minutes. The bench was not rerun at ss, or at tt with doubled wires, after the change to the trim gates. There the step from code 63 to 64 was read with the bench's staircase search on a deck of two comparators at codes 63 and 64 (schematic, same commit).
+
+| Corner | Trip at code 63, mV | Trip at code 64, mV | Step, mV |
+|---|---|---|---|
+| ss | +0.85 | -0.92 | 1.78 |
+| ss, wire_scale 2 | +1.04 | -1.11 | 2.15 |
+| tt, wire_scale 2 | +0.95 | -1.11 | 2.06 |
 
 The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 
-The trim step is held near 1.7 mV at the nominal wire load. A leg code moves the tap by 0.225 mV at ss, the smallest of any corner, and the offset trim leaves at most about half its step, so the straight and swapped leg searches of a healthy chain stay within 2·1.05/0.225 + 2 = 11.5 codes even with every wire load doubled (step 2.1 mV). The calibration's halves rule of 14 codes sits above that. The steps are not uniform at mid-scale, where the trim lands. At the nominal wire load the step from code 63 to 64 is 0.25 mV at tt and 0.31 mV at ss against an average of 1.7 to 1.8 mV, and at ff it is -1.13 mV, so the trim steps backwards there (see the design note on the trim at mid-scale). The calibration still met its halves rule at ff, with the offset halves one code apart and the leg halves three and two codes apart. Mismatch was not run on this bench.
+The trim step is near 1.8 mV at the nominal wire load and 2.1 mV with every wire load doubled. A leg code moves the tap by 0.225 mV at ss, the smallest of any corner, and the offset trim leaves at most about half its step, so the straight and swapped leg searches of a healthy chain stay within 2·1.05/0.225 + 2 = 11.5 codes even with every wire load doubled. The calibration's halves rule of 14 codes sits above that. The step from code 63 to 64, where the offset trim lands, is now close to the average step, because every unit gate of the trim is driven alike (see the design note on the trim step at mid-scale). The rows `cmp_trim_mid_step` and `cmp_trim_mid_step_wire2` hold it positive at every corner. Mismatch was not run on this bench.
 
 ## Crossed corners
 
-Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The comparator passes when it decides within 320 ps of the clock edge, which is where the trim search reads it, and when both the average trim step and the step from code 63 to 64 are positive. Figures are from the schematic at commit c262730, run in a clean copy of that commit.
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The comparator passes when it decides within 320 ps of the clock edge, which is where the trim search reads it, and when both the average trim step and the step from code 63 to 64 are positive. The ss, -5 C column is from the schematic at commit c262730, before the change to the trim gates, run in a clean copy of that commit. The other three are from the schematic at commit 0b1fffc, each run with `signoff sim signoff/mimet.toml comparator`, `--corner` naming the locked corner and `--at` setting the crossing's supply, temperature and passives with `wire_scale=1`.
 
 | Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
-| offset_mv (code 64) | -0.78 | -2.47 | -1.72 | -1.91 |
-| trim_step_mv (codes 48 to 80) | 1.48 | 1.70 | 1.77 | 1.77 |
-| trim_mid_step_mv (codes 63 to 64) | 1.00 | -0.94 | -0.06 | -0.31 |
-| trip_code0_mv | +85.0 | +100.7 | +103.3 | +101.8 |
-| trip_code127_mv | -115.8 | -136.6 | -141.2 | -144.3 |
-| decision_ps | 245 | 155 | 214 | 142 |
+| offset_mv (code 64) | -0.78 | -0.91 | -0.91 | -0.91 |
+| trim_step_mv (codes 48 to 80) | 1.48 | 1.77 | 1.82 | 1.81 |
+| trim_mid_step_mv (codes 63 to 64) | 1.00 | 1.81 | 1.81 | 1.81 |
+| trip_code0_mv | +85.0 | +103.8 | +105.4 | +103.8 |
+| trip_code127_mv | -115.8 | -135.9 | -140.7 | -143.8 |
+| decision_ps | 245 | 157 | 230 | 139 |
 | kickback_mv | 0 | -0.19 | -0.06 | -0.19 |
 
-The comparator fails at three crossings, because the trim is not monotonic at mid-scale there. At ff, 0.665 V and 105 C, code 64 trips 0.94 mV above code 63, which is more than half the average step in the wrong direction. With ss and low passives, and ff with high passives, the step is -0.06 and -0.31 mV. The offset trim lands next to that step (codes 61 to 63 at the locked corners), so a search there can settle on the wrong side of it, about 1 mV from zero. The `cal` bench at the same crossings ended its offset trim at codes 61 to 64 and found legs of 49.3 to 50.7 ohm, so the reversed step did not upset the chain at these four settings. The decision time and the range pass at every crossing. Each run took 7 to 9 CPU minutes.
+The comparator passes at the three crossings run after the change. Before the change to the trim gates the step from code 63 to 64 was -0.94 mV at ff, 0.665 V and 105 C, -0.06 mV at ss with low passives and -0.31 mV at ff with high passives. The rows `cmp_trim_mid_step_ff_hot`, `cmp_trim_mid_step_ss_low_passives` and `cmp_trim_mid_step_ff_high_passives` now hold it positive at those three settings. The `cal` bench was not rerun at the crossings after the change. Each run took 9 to 10 CPU minutes.
