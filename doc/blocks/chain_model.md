@@ -57,38 +57,41 @@ The offset-trim mode is taken with no kickback error, because both inputs then s
 
 ## Results
 
-Schematic, `signoff sim signoff/mimet.toml cal --corner CORNER`. The model's trip codes are those of the logic on the model, the transistor trip codes come from a local search on the joined chain deck with two strobes a decision.
+Schematic, `signoff sim signoff/mimet.toml cal --corner CORNER` through `make chain-cases`, on the StrongARM of commit 0b1fffc, whose trim rises from code 63 to 64 at every corner. The model's trip codes are those of the logic on the model, the transistor trip codes come from a local search on the joined chain deck with two strobes a decision. The committed models in tests/cases come from these runs.
 
 ### Characterisation
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CPU time of `characterize` (s), wall time (s) | 39.9, 32.2 | 40.1, 33.8 | 52.7, 45.4 |
+| CPU time of `characterize` (s), wall time (s) | 45.8, 36.4 | 40.0, 31.3 | 46.3, 34.4 |
 | VDRV (mV) | 449.0 | 444.1 | 455.1 |
 | pull-up trip code, pull-down trip code (model, no offset) | 58, 57 | 96, 88 | 30, 31 |
 | pull-up step at its trip (ohm), tap step (mV a code) | 0.271, 0.292 | 0.203, 0.199 | 0.342, 0.410 |
-| trim code of least offset, its offset (mV) | 62, -0.41 | 62, -0.70 | 61, -0.52 |
-| offset step from trim 63 to 64 (mV) | 0.04 | 0.30 | -1.56 |
+| trim code of least offset, its offset (mV) | 64, +0.85 | 64, +0.91 | 64, +0.89 |
+| offset step from trim 63 to 64 (mV) | 1.75 | 1.83 | 1.80 |
 | dhi - dlo (mV) | 0.882 | 0.869 | 0.895 |
-| kickback error, pull-up straight / swapped (mV) | +0.003 / +0.004 | -0.000 / +0.015 | +0.010 / -0.002 |
-| kickback error, pull-down straight / swapped (mV) | +0.015 / -0.008 | +0.007 / +0.008 | +0.026 / -0.021 |
-| kickback error of the first strobe, pull-up straight / swapped (mV) | +0.027 / -0.020 | +0.027 / -0.012 | +0.028 / -0.024 |
+| kickback error, pull-up straight / swapped (mV) | -0.009 / -0.009 | -0.015 / +0.000 | -0.003 / -0.018 |
+| kickback error, pull-down straight / swapped (mV) | +0.002 / -0.020 | -0.008 / -0.007 | +0.013 / -0.033 |
+| kickback error of the first strobe, pull-up straight / swapped (mV) | +0.015 / -0.033 | +0.012 / -0.027 | +0.017 / -0.037 |
 | ready-check taps qlo, qhi before the top tap moved to 13·vdd/32 (V) | 0.1765, 0.3061 | 0.1678, 0.2906 | 0.1853, 0.3216 |
 
-The kickback error is that of the second strobe, which the model uses. At every corner it stays within 0.03 mV, under a tenth of a code, because the tap and the divider each hold 2 pF. At ff the comparator offset falls by 1.56 mV from trim 63 to 64, so the trim is not monotonic there, and the model keeps the fall. Folding the slices and stepping the sources cut the CPU time of `characterize` from 191, 153 and 277 s at tt, ss and ff. Every trip code stayed as it was, the offsets moved by 0.006 mV at most and the kickback errors by 0.005 mV at most.
+The kickback error is that of the second strobe, which the model uses. At every corner it stays within 0.04 mV, under a tenth of a code, because the tap and the divider each hold 2 pF.
+
+Folding the slices and stepping the sources cut the CPU time of `characterize` from 191, 153 and 277 s at tt, ss and ff. On the earlier comparator, whose offset fell from trim 63 to 64 at ff, the folded decks gave every trip code of the unfolded ones, with offsets within 0.006 mV and kickback errors within 0.005 mV. With doubled wires `characterize` took 39, 41 and 49 CPU seconds on that comparator, and the offset at trim 127 reached +177 mV.
 
 ### Against transistors
 
 | Search | tt model / transistor | ss model / transistor | ff model / transistor |
 |---|---|---|---|
-| trim straight | 62 / 62 | 62 / 62 | 61 / 61 |
-| trim swapped | 63 / 63 | 63 / 63 | 62 / 62 |
-| pull-up straight | 59 / 60 | 99 / 99 | 31 / 31 |
-| pull-up swapped | 56 / 56 | 92 / 92 | 28 / 28 |
-| pull-down straight | 55 / 54 | 84 / 84 | 29 / 29 |
-| pull-down swapped | 57 / 58 | 91 / 91 | 31 / 31 |
-| codes found (cmp_trim, pu_code, pd_code) | 62, 57, 56 | 62, 95, 87 | 61, 29, 30 |
-| pu_ohm, pd_ohm at the codes found | 50.06, 49.96 | 50.41, 50.81 | 49.54, 49.41 |
-| CPU time of the bench (s), wall time (s) | 88, 66 | 80, 59 | 91, 69 |
+| trim straight | 64 / 63 | 64 / 64 | 64 / 64 |
+| trim swapped | 65 / 65 | 64 / 64 | 65 / 64 |
+| pull-up straight | 55 / 55 | 91 / 91 | 27 / 27 |
+| pull-up swapped | 61 / 61 | 100 / 100 | 32 / 32 |
+| pull-down straight | 60 / 60 | 92 / 92 | 32 / 32 |
+| pull-down swapped | 54 / 54 | 83 / 83 | 28 / 28 |
+| codes found (cmp_trim, pu_code, pd_code) | 64, 58, 57 | 64, 95, 87 | 64, 29, 30 |
+| pu_ohm, pd_ohm at the codes found | 49.78, 49.68 | 50.40, 50.81 | 49.54, 49.41 |
 
-At ss and ff every trip code of the model is that of the transistors. At tt the model's pull-up and pull-down halves lie up to one code from the transistor halves, in opposite directions for the two orders, which points at the comparator offset inside the chain (see the note on the model offset). The codes found are the mean of the halves and differ by at most one code. The check runs two to four decisions a search, each one deck of the joined chain with its own operating point. Mismatch and the crossed corners were not run.
+Every leg half of the model is that of the transistors. The offset at trim 64 is close to dhi - dlo, which is half a trim step, so one offset-trim half at tt and one at ff is decided by less than 0.03 mV, and there the model lies one code from the transistors. The mean of the halves, and so the trim code, is the same. The check runs two to four decisions a search, each one deck of the joined chain with its own operating point.
+
+The bench took 88, 80 and 91 CPU seconds (66, 59 and 69 s wall) at tt, ss and ff on the earlier comparator, against 551, 418 and 576 s before the slices were folded. Mismatch and the crossed corners were not run.
