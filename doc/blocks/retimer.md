@@ -1,16 +1,16 @@
 # 8:4 retimer
 
-The retimer turns the eight 2 Gb/s bits d[7:0] into four 4 Gb/s streams s[3:0] with four identical 2:1 serializers on ck2. In serializer i, a negative latch (`latch` with ck = ck2b and ckb = ck2) is transparent while ck2 is low and holds d[i+4] while ck2 is high. A selector (`sel2` with a = d[i], b = the held bit, ck = ck2) passes d[i] while ck2 is low and the held d[i+4] while ck2 is high. Stream i therefore carries d[i] of word W from the ck2 falling edge and d[i+4] of W from the next rising edge. Both stream edges are launched by a ck2 edge, because d[i] has settled before ck2 falls and the latch output settles during the low half of ck2.
+The retimer turns the eight 2 Gb/s bits d[7:0] into four 4 Gb/s streams s[3:0] with four identical 2:1 serializers on ck2. In serializer i, a negative latch (`latch` with ck = ck2b and ckb = ck2) is transparent while ck2 is low and holds d[i+4] while ck2 is high. The clock pins are driven by `clkbuf`, about 10 ps after the ck2 edge at the slice pins. A selector (`sel2` with a = d[i], b = the held bit, ck = ck2) passes d[i] while ck2 is low and the held d[i+4] while ck2 is high. Stream i therefore carries d[i] of word W from the ck2 falling edge and d[i+4] of W from the next rising edge. Both stream edges are launched by a ck2 edge, because d[i] has settled before ck2 falls and the latch output settles during the low half of ck2.
 
 | Block | Subcircuit line | Devices |
 |---|---|---|
-| `latch` | `latch d ck ckb q vdd vss` | 10 |
+| `latch` | `latch d ck ckb q vdd vss` | 18 |
 | `sel2` | `sel2 a b ck ckb y vdd vss` | 10 |
-| `retimer8to4` | `retimer8to4 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b s0 s1 s2 s3 vdd vss` | 80 |
+| `retimer8to4` | `retimer8to4 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b s0 s1 s2 s3 vdd vss` | 112 |
 
 ## Cells
 
-The latch has a transmission-gate input (nmos on ck, pmos on ckb) into the storage node, a storage inverter, a clocked keeper that is enabled while ck is low, and an output inverter, so q follows d without inversion while ck is high. Every device is one fin of lvt. The latch has half a ck2 period to settle and drives only one selector input, so it needs no more.
+The latch has a hold stage on d, a transmission-gate input (nmos on ck, pmos on ckb) into the storage node, a storage inverter, a clocked keeper that is enabled while ck is low, and an output inverter, so q follows d without inversion while ck is high. Every device is one fin of lvt. The latch has half a ck2 period to settle and drives only one selector input, so it needs no more. The hold stage is two inverters, each with two single-fin devices in series on both sides, and delays d by about 21 ps at ff, 26 ps at tt and 35 ps at ss. It keeps the held bit while new data arrives in the first picoseconds after the ck2 edge at the slice pins, before the buffered clock has closed the latch. The straight path of d[i] into the selector has no such stage, so the late edge of the window is not moved.
 
 The selector has two clocked inverters into one node, followed by an output inverter. The a inverter is enabled while ck is low and the b inverter while ck is high, and the clock devices sit next to the shared node to limit charge sharing. All ten devices are lvt with two fins, which drives one `flop` data input and 0.3 fF of wire in 12 to 13 ps at tt. Each stream edge passes one n stack and one p stage (or the reverse), so rise and fall delays stay within 2 ps of each other at every corner.
 
@@ -18,33 +18,35 @@ The parent holds the eight instances and a wire load on each held net (held4 to 
 
 ## Timing and power
 
-Figures are from `benches/retimer.sp` with d launched 40 ps after each ck2 rising edge and the four `flop` cells of the mux as stream loads. Delays run from the 50% point of ck2 at its pin to the 50% point of the stream, averaged over every stream edge of the pattern (maximum in parentheses). Power is the mean current of the retimer's own vdd over six ck2 periods, times vdd. The clock pins are charged by the clock source and are not in that figure. The ck2 load is the charge into the ck2 pin over its rising edge divided by vdd.
+Figures are from `benches/retimer.sp` with d launched 40 ps after each ck2 rising edge, the clocks passed through `clkbuf` and the four `flop` cells of the mux as stream loads. The tt and ss columns ran as plain ngspice decks of the bench as `signoff sim` emitted it at ff, with the tt and ss corner headers, and the ff column ran under `signoff sim signoff/mimet.toml retimer --corner ff`, all at commit c877ab2. Delays run from the 50% point of ck2 at the retimer's clock pin (the buffer output) to the 50% point of the stream, averaged over every stream edge of the pattern (maximum in parentheses). Power is the mean current of the retimer's own vdd over six ck2 periods, times vdd. The clock pins are charged by the buffer and are not in that figure. The ck2 load is the charge into the retimer's ck2 pin over its rising edge divided by vdd.
 
 | Corner | ck2 to s rise (ps) | ck2 to s fall (ps) | Stream errors | Flop errors | Power (uW) | ck2 load (fF) |
 |---|---|---|---|---|---|---|
-| tt | 12.1 (14.5) | 13.3 (15.7) | 0 | 0 | 4.84 | 0.64 |
-| ss | 15.8 (19.2) | 17.7 (21.2) | 0 | 0 | 4.50 | 0.57 |
-| ff | 9.7 (11.6) | 10.7 (12.5) | 0 | 0 | 5.50 | 0.74 |
+| tt | 10.9 (13.6) | 11.1 (13.3) | 0 | 0 | 6.22 | 0.65 |
+| ss | 13.7 (17.1) | 14.1 (17.0) | 0 | 0 | 6.13 | 0.59 |
+| ff | 9.3 (11.4) | 9.4 (11.1) | 0 | 0 | 6.66 | 0.74 |
 
 ## Arrival window of d
 
-The arrival of d is the 50% point of its edge at the pins, measured from the 50% point of the ck2 rising edge. Data may arrive anywhere in the window below. The early edge is the hold of the negative latch: new data that reaches the latch before it has closed overwrites the held d[i+4]. The late edge is the setup of the straight path: d[i] that arrives after ck2 has fallen puts a runt of the old bit on the stream, or moves the stream edge past the flop's sampling point.
+The arrival of d is the 50% point of its edge at the slice pins, measured from the 50% point of the ck2 rising edge at the slice pins, so the clock buffer delay is inside the window. Data may arrive anywhere in the window below. Two things set the early edge. New d[i+4] that passes the hold stage before the latch has closed overwrites the held bit, and the next word's d[i] that reaches the selector before its a input is shut puts a runt on the stream at the start of the held slot. With the hold stage in place the runt comes first. The late edge is the setup of the straight path: d[i] that arrives after ck2 has fallen puts a runt of the old bit on the stream, or moves the stream edge past the flop's sampling point.
 
 | Corner | d_arrival_min_ps | d_arrival_max_ps |
 |---|---|---|
-| tt | -7.5 | 257.5 |
-| ss | -7.5 | 257.5 |
-| ff | -5.0 | 257.5 |
+| tt | 0.0 | 267.5 |
+| ss | 0.0 | 270.0 |
+| ff | 0.0 | 265.0 |
 
-The window over all three corners is -5 to 257.5 ps after the ck2 rising edge. The edges are resolved to 2.5 ps, so a datasheet window should keep a few picoseconds inside them. The nominal 40 ps launch leaves 45 ps of hold margin and more than 200 ps of setup margin.
+The edges are resolved to 2.5 ps. At every corner the early edge lies at 0 ps, the end of the datasheet window, with no margin beyond the resolution of the sweep. A launch at -2.5 ps fails on runts of the straight path only, with every level and flop capture correct.
 
 ## Testbench
 
-ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases placed from the tt ck2-to-stream delay (`tck_tt`, 13 ps) so that every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. These phases are not moved at ss or ff.
+ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period, and reach the retimer through `clkbuf`, as in the slice. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases through the same `clkbuf`. The phases are placed at the pins from the tt ck2-to-stream delay (`tck_tt`, 13 ps), so that ck2 rises 143.25 ps after ck4_0 at the pins and every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. The checks expect each stream edge `tck_tt` plus the tt buffer delay (`tbuf_tt`, 11 ps) after the ck2 edge at the pins. These phases are not moved at ss or ff. The phases carry only the flops here, not the select gates of the mux.
 
-A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The sweep runs the launch delay from -60 to 320 ps in 20 ps steps, then bisects three times between the last passing and first failing launch at each edge. It takes 27 transient runs, about 7 minutes of CPU at each corner.
+A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The sweep runs the launch delay from -60 to 320 ps in 20 ps steps, then bisects three times between the last passing and first failing launch at each edge. It takes 27 transient runs. At ff under `signoff sim`, beside other jobs, it took 24 minutes of wall time.
 
 ## Crossed corners
+
+The crossed-corner figures below predate the hold stage of the latch and the clock buffer in the bench, and have not been rerun.
 
 Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The retimer passes when every check of the nominal launch is clean and the arrival window covers 0 to 250 ps, as the project's own rows require. Figures are from the schematic. The first three columns ran at commit d86ddc8 as `signoff sim` of the locked corner with `--at`, and the last at commit 0b4be5e with the crossing as a corner of its own. The cells are the same in both.
 
