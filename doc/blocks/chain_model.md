@@ -94,4 +94,4 @@ Folding the slices and stepping the sources cut the CPU time of `characterize` f
 
 Every leg half of the model is that of the transistors. The offset at trim 64 is close to dhi - dlo, which is half a trim step, so one offset-trim half at tt and one at ff is decided by less than 0.03 mV, and there the model lies one code from the transistors. The mean of the halves, and so the trim code, is the same. The check runs two to four decisions a search, each one deck of the joined chain with its own operating point.
 
-The bench took 88, 80 and 91 CPU seconds (66, 59 and 69 s wall) at tt, ss and ff on the earlier comparator, against 551, 418 and 576 s before the slices were folded. Mismatch and the crossed corners were not run.
+The bench took 115, 81 and 134 CPU seconds (89, 55 and 91 s wall) at tt, ss and ff, run as `python3 -m mimet.chaincheck` in the environment signoff gives the `cal` bench, and it found the same trip codes again. On the earlier comparator it took 88, 80 and 91 CPU seconds, against 551, 418 and 576 s before the slices were folded. Mismatch and the crossed corners were not run.
