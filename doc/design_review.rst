@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading the specification, the plan and the locked rows and working concrete cases through them. A second reading of the plan added cases S1 and S2. The table keeps each finding with its failing case, its severity, the fix taken into the design, and the bench or run that covers it. A test named as pending stands in ``signoff/pending`` until it is built.
+The plan was reviewed before any circuit was designed, by reading the specification, the plan and the locked rows and working concrete cases through them. A second reading of the plan added cases S1 and S2. The first lane was then reviewed as built (cases L1 to L4), and the leg trim that replaced the first one was reviewed on the specification and the changed plan alone (cases T1 to T6). Each table keeps a finding with its failing case, its severity, the fix taken into the design, and the bench or run that covers it. A test named as pending stands in ``signoff/pending`` until it is built.
 
-Figures below are from the schematic (transistors in ngspice, no layout). Each names the bench and corner that printed it. The ``reg``, ``drv``, ``cal``, ``lane`` and ``retimer`` figures are from the CI sign-off run of commit 69ecfa1; the others are from the block benches run at each corner with ``signoff sim`` while designing.
+Figures below are from the schematic (transistors in ngspice, no layout). Each names the bench and corner that printed it. They come from ``signoff sim`` runs of each bench while designing, on the cells as they stand; the sign-off run's figures for the rows are in the README's results table, which names its run.
 
 .. list-table::
    :header-rows: 1
@@ -18,32 +18,32 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - The StrongARM input pair alone has about 21 mV sigma of offset, so the straight and swapped halves of a chopped leg search differ by far more than the 8-code check, and most mismatch seeds would end in a failed calibration.
      - blocker
      - The comparator carries a 7-bit offset trim (about 2 mV a step), set with both inputs on one divider tap before the leg searches. Chopping then removes the residual, and the 8-code check is a fault check.
-     - ``comparator`` bench, offset and trim step at tt, ss and ff: offset at code 64 of -1.50, -1.53 and -2.28 mV and a step of 1.71, 1.78 and 1.75 mV a code at tt, ss and ff, with the range reaching +99 and -137 mV at tt. The 20-seed offset run and the logic cases at +65, -65 and +200 mV are pending (mismatch bench, logic).
+     - ``comparator`` bench at tt, ss and ff: offset at code 64 of -0.84, -0.88 and -0.94 mV, a step of 1.74, 1.82 and 1.81 mV a code, and a range from +100 to -137 mV at tt. ``logic`` bench cases at +65 and -65 mV calibrate, and +200 mV ends in FAIL with cause 3. The 20-seed offset run is pending (mismatch bench).
    * - R2
      - An open vref floats at a gate, VDRV follows it, and a one-sided ready check passes, so calibration can end without a flag. A vref held at vdd passes too.
      - blocker
      - A 1 Mohm pull-down holds an open vref at 0 V. The ready check is a window (above vdd/2, below 7·vdd/8), taken after the offset trim and a settling wait, each step with its own time-out.
-     - ``regulator`` bench: VDRV with vref open is 35, 79 and 35 mV at tt, ss and ff, and 696, 661 and 732 mV with vref at vdd, so both fall outside the window. The logic cases are pending (logic).
+     - ``regulator`` bench: VDRV with vref open is 79 mV at ss, and with vref at vdd 661 mV unloaded and 560 mV under the 5.6 mA calibration load, so both fall outside the ready window (vdd/2 to 13·vdd/16, see T4). ``logic`` bench cases vref open, vref at vdd and vref at vdd under load at ss end in FAIL with causes 6 and 7 and no valid code.
    * - R3
      - A leg balanced over rcal alone carries VDRV/2, twice its driver operating point, and the pull-down error stacks to 6 ohm against ±5.
      - major
      - The chain is leg, 50 ohm, tap, 50 ohm, reference leg, with the tap compared to VDRV/2, so it balances at leg equal to reference with VDRV/4 across the leg, at any resistor corner. The replica is 24 instanced slices of each leg type.
-     - ``cal`` bench (the joined chain in transistors): legs at the codes found are 49.85 and 49.76 ohm at tt and 49.52 and 49.21 ohm at ff. At ss the search stops on the 8-code rule (pending, with its own note). The drv bench reads every leg at its operating point.
+     - ``cal`` bench (the joined chain in transistors, at the codes the logic found on the chain model): legs 49.78 and 49.68 ohm at tt, 50.40 and 50.81 ohm at ss, 49.54 and 49.41 ohm at ff. The ``drv`` bench reads every leg of the driver at its operating point at every corner, nominal and with doubled wires.
    * - R4
      - On a repeated bit at full de-emphasis VDRV supplies about 4.1 mA against 2.25 mA on a transition, and the replica adds 4.4 mA, so a pass device sized for 2.3 mA drops out.
      - major
      - The driver is idle during calibration, and the pass device is sized for 6.6 mA (dummy load and replica together) with 0.23 V across it at ss. The VDRV decoupling is 200 pF.
-     - ``regulator`` bench: VDRV moves 2.4, 3.7 and 2.1 mV for a 2.25 to 4.1 mA step at tt, ss and ff. ``reg`` bench with the real driver at k=14: with every wire load doubled, 3.95 mA on repeated bits and 1.62 mV of ripple under PRBS7 at tt, 4.02 mA and 1.46 mV at ff; ss is pending behind the trim search.
+     - ``regulator`` bench: VDRV moves 2.4, 3.7 and 2.1 mV for a 2.25 to 4.1 mA step at tt, ss and ff, and stays within 2% at 6.6 mA at every corner and crossing. ``reg`` bench with the real driver at k=14 at tt, ss and ff, nominal and with doubled wires: peak current on repeated bits and ripple under PRBS7 in the README's results.
    * - R5
      - At idle entry about 3 mA of load vanishes and a PMOS pass device can't sink it, so VDRV overshoots and the first bits after idle exit launch with excess swing.
      - major
      - A dummy load (175 ohm and a switch) draws about the driver's mean current while idle, and a 0.1 mA bleed keeps the loop in regulation at any load.
-     - ``regulator`` bench: highest VDRV in a 60 ns idle 451.5, 447.9 and 457.4 mV at tt, ss and ff; VDRV never leaves the 2% band at idle exit. ``reg`` bench: VDRV stays within 1.27 mV (tt) and 0.80 mV (ff) of its final value after idle exit with every wire load doubled, so the settling time reads 0 ns at tt and ff; ss is pending.
+     - ``regulator`` bench: highest VDRV in a 60 ns idle 451.5, 447.9 and 457.4 mV at tt, ss and ff. ``reg`` bench at tt, ss and ff, nominal and with doubled wires: VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns.
    * - R6
      - With 330 fF a side the pad misses 8 dB of return loss at ss.
      - major
      - The pad node budget is 297 fF nominal a side. The series resistor sits between the pad and the switches, and the trim network is on the supply side of the data switch.
-     - ``pad`` bench: pad and ESD 210.0, 221.2 and 198.8 fF at tt, ss and ff. ``drv`` bench return loss: 10.16 dB at tt and 10.13 dB at ff, 9.73 and 9.68 dB with every wire load doubled; ss is pending behind the trim search.
+     - ``pad`` bench: whole pad node at most 283, 293 and 273 fF at tt, ss and ff, with the shared trim network (T3). ``drv`` bench return loss at tt, ss and ff, nominal and with doubled wires, in the README's results (10.1 dB at ss in the run while designing).
    * - R7
      - If the four retimer streams are retimed so that a post window closes on the edge that launches the next bit, that window is held only by clock-to-output.
      - major
@@ -53,12 +53,12 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - A five-transistor error amplifier has about 30 mV sigma of offset, so at 3 sigma with vref 1% low and 55-ohm legs the swing falls below 0.35 Vppd.
      - major
      - The input pair and the mirror are each built from four instances.
-     - The 20-seed regulator offset run and the mismatch bench's lowest swing are pending (mismatch bench).
+     - Pending: the 20-seed regulator offset run and the mismatch bench's lowest swing (mismatch bench).
    * - R9
      - A 127-bit transistor eye compared with a long-run model eye differs by 21 to 31% with an exact model, and the aggressors' delay and swing were left free.
      - major
      - The lane's model error is taken with the model run on the lane's own bits, aggressor streams and delays, by the same eye code. The aggressors run at a lane's full swing (VDRV, 45-ohm legs, no de-emphasis).
-     - Pending (model). The lane's aggressors are at full swing now, at a fixed delay of half a UI.
+     - ``lane`` bench at tt, ss and ff: ``model_error_pct`` with the model run on the lane's own 127 bits, aggressor streams and trained delay, by the same eye code (1.2 to 1.7% in the runs while designing). ``tests/test_link.py``: the model given its own waveform reads 0%, and swapping the aggressor streams changes it. The aggressor delay comes from the model's sweep in 1/16-UI steps.
    * - R10
      - The largest de-emphasis step, k=13 to k=14, is 0.83 dB, not 0.82.
      - minor
@@ -68,9 +68,85 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - The trim codes are found on a model built from separately measured replica resistance and comparator offset. No bench joins the replica, switches, divider and comparator, so kickback on the kilohm divider or unequal switch resistance would go unseen while the leg rows pass.
      - major
      - The trim search runs on the joined chain in transistors (replica, switches, divider and StrongARM in one deck) and records the codes at which cal_out flips for both legs and both input orders. The model must take its decisions from the same deck.
-     - ``cal`` bench: at tt the straight and swapped codes are 45 and 41 (pull-up) and 45 and 49 (pull-down), and the error common to both orders, kickback included, lies between -0.24 and +0.11 mV at the tap, under one code. At ss the search stops on the 8-code rule. The model's part is pending (model).
+     - ``cal`` bench at tt, ss and ff: the logic's trip codes on the chain model against a local search on the joined transistor chain, both legs and both orders; every trip matches within one code, and the legs at the codes found are 49.4 to 50.8 ohm. The chain model's decks are the joined chain's own (regulator, replica with its switches and divider, rcal on its pad, StrongARM, two strobes a decision).
    * - S2
      - The port table says only that d changes on ck2. The retimer passes d[i] straight through from the falling ck2 edge, so a d arriving 300 ps after the rising edge, inside a 500 ps cycle, would pass a timing flow and still send the previous word's bit.
      - major
      - The datasheet gives the arrival window of d at the pins relative to the ck2 rising edge, measured over corners.
-     - ``retimer`` bench: the window passes from -7.5 to 257.5 ps at tt, -7.5 to 260 ps at ss and -5 to 257.5 ps at ff, held by the project's own rows ``d_window_early`` and ``d_window_late``. Constraining the logic to it and a lane run with d at its limits are pending (logic).
+     - ``retimer`` bench, with ``clkbuf`` in its clock path so that the window is taken at the slice pins: 0 to 267.5 ps at tt, 0 to 270 ps at ss and 0 to 265 ps at ff, held by the project's own rows ``d_window_early`` and ``d_window_late``. The lane launches d at 250 ps at ss and 0 ps at ff (L4). Constraining the logic's outputs is pending (flow).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss the pull-up needed code 97 to 111 of 127. The fingers were conductance-binary behind NMOS switches on the VDRV side with about 0.2 V of gate drive, and a fixed 800-ohm resistor and the data switch took a third of the leg, so one code moved the tap by 0.11 mV against 0.30 mV at tt. The straight and swapped halves landed 14 codes apart and every bench that needed codes stopped at ss.
+     - blocker
+     - A trim network shared by both legs on the pad side, a base finger and seven binary fingers each with a PMOS and an NMOS code switch meeting at ``mid``, and data switches of an eighth of the leg from ``mid`` to the rails. Nearly the whole leg is the network's conductance, so the step at the trimmed point is (50 - R_switch)²·g and moves only with the unit finger. A ``codebuf`` gives active-low pull-up code lines. Halves rule 16 codes (T2).
+     - ``slice`` bench: codes 57, 97 and 28 (pull-up) at tt, ss and ff, with a step of 0.269, 0.201 and 0.354 ohm there (1.76:1), every code inside 16 to 111. ``cal`` bench: halves at most 9 codes apart at ss. Crossed corners: codes 30 to 89.
+   * - L2
+     - The lane cost about 17 CPU minutes at tt, 5 of them the transistor trim search that ``drv`` and ``reg`` repeated, and CI sat at its time-out edge with two corners.
+     - blocker
+     - Every bench takes its codes from the logic run in Icarus on a chain model that the bench characterises itself (40 to 53 CPU s, folded replica, dynamic source stepping). The lane, ``reg`` and ``drv`` decks fold identical slices into one instance with a multiplier (never in a deck that applies mismatch), which cut the lane's transient from 5.2 to 1.74 CPU s a simulated UI with no change in its figures.
+     - CPU table and CI wall time in the README; the folded and unfolded lane gave the same errors, eye and energy to four digits at tt (design note on the lane run time).
+   * - L3
+     - Each comparator trim capacitor was its weight less ``0.15f*wire_scale``, so the doubled-wire rows never saw the trim's own wire load.
+     - major
+     - Each trim bit is 2^i unit cells of 0.2 fF, each with its own wire load and, after the mid-scale fault of the crossed corners, its own gate inverters.
+     - ``comparator`` bench step 1.74 mV at tt with nominal wires and 2.17 and 2.13 mV at ss and ff with doubled wires; rows ``cmp_trim_mid_step`` and ``cmp_trim_mid_step_wire2``.
+   * - L4
+     - The lane launched d 60 ps after ck2 only, so a late d at ss or an early d at ff went unseen.
+     - major
+     - The lane launches d at the window's late end (250 ps) at ss and its early end (0 ps) at ff. The first run at ff showed the retimer's hold at the slice pins was short by the clock buffer's 10 ps, so the latch that holds d[i+4] gained a hold stage, and the retimer bench now drives its clocks through ``clkbuf``.
+     - ``lane`` at ss and ff (0 errors in 127 bits in the runs while designing); ``retimer`` bench window 0 to 267.5, 270 and 265 ps at tt, ss and ff. The early end has no margin beyond the sweep's 2.5 ps step (design note on the early d at ff).
+
+Review of the trim change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The pull-up switches' gate drive follows VDRV. With vref 1% low and 3 sigma of regulator offset (VDRV 0.3855 V) at ss they are 1.8 times their tt resistance, the ss code reaches 108 to 114 and the step ratio against ff reaches 2:1.
+     - major
+     - The code switches are 6 to 11% of their finger and the data switch an eighth of the leg, and the ss code at nominal VDRV is 95, 16 codes from the top of the middle three quarters.
+     - Still open: the low-VDRV case needs the regulator offset of the mismatch bench (pending, ``mismatch-codes``).
+   * - T2
+     - The tap moves 1.047 mV an ohm at ss with the chain resistors high, so one code is 0.207 mV (0.153 mV with VDRV low), and healthy halves can lie 14 to 15 codes apart against a 12-code rule.
+     - major
+     - Halves rule 16 codes and a 64-code swapped window, in the logic's reset values and in ``mimet/cal.py``.
+     - ``logic`` bench cases on the tt, ss and ff chain models; ``cal`` bench halves at ss (91 and 100, pull-up).
+   * - T3
+     - With a network for each leg the inactive leg's network floats on the pad, and 20 to 135 fF behind 41 ohm take the return loss to 6.4 to 8.0 dB at ss.
+     - blocker
+     - One network shared by both legs, with ``mid`` held at a rail by the active data switch, so nothing floats on the pad.
+     - ``drv`` return loss at every corner, nominal and with doubled wires (README); ``pad`` bench whole pad node 293 fF at ss.
+   * - T4
+     - With vref tied to vdd and the calibration load on, the pass device is in dropout and VDRV at ss is only 0.46 to 0.58 V, below the 7·vdd/8 top of the ready window, so the check passes.
+     - minor
+     - The top of the window is 13·vdd/16 (top divider tap at 13·vdd/32). Healthy VDRV keeps 26 mV below it at the worst crossing (ff transistors at 0.665 V, vref 1% high, 3 sigma of offset).
+     - ``regulator`` bench at ss: 560 mV with vref at vdd and 5.6 mA drawn, against 540 mV; ``logic`` case ``vref_at_vdd_loaded_ss`` ends in FAIL with cause 7.
+   * - T5
+     - The idle dummy load and the replica together draw 6.65 mA during calibration against a pass device budgeted for 4.6 mA.
+     - major
+     - Already held: the pass device carries 6.6 mA with 0.23 V across it at ss.
+     - ``regulator`` bench: VDRV within 2% at 6.6 mA at every corner and crossing.
+   * - T6
+     - With code switches up to 29% of their finger the slow-cold crossing with low resistors goes non-monotonic.
+     - minor
+     - Each code switch is at most 11% of its finger at tt and binary in fins.
+     - ``slice`` bench: the step at codes 16 and 111 and at the code found is positive at tt, ss and ff, and the legs are met at the four crossings. A sweep of all 128 codes at the crossings has not been run.
