@@ -111,7 +111,7 @@ def test_ready_check_passes_inside_window():
     assert cal.vdrv_ready(lambda: True, lambda: True) == (True, True)
 
 
-@pytest.mark.parametrize("low, high, side", [(False, True, "below vdd/2"), (True, False, "above 7"),
+@pytest.mark.parametrize("low, high, side", [(False, True, "below vdd/2"), (True, False, "above 13"),
                                              (False, False, "below vdd/2")])
 def test_ready_check_fails_outside_window(low, high, side):
     with pytest.raises(cal.CalibrationError, match=side):
@@ -261,8 +261,8 @@ def test_sequence_with_untrimmed_offset_fails(monkeypatch, tmp_path):
                                                        "rcal_scale": 1})
 
 
-@pytest.mark.parametrize("vdrv, side", [(0.035, "below vdd/2"), (0.70, "above 7"), (0.34, "below vdd/2"),
-                                        (0.62, "above 7")])
+@pytest.mark.parametrize("vdrv, side", [(0.035, "below vdd/2"), (0.70, "above 13"), (0.34, "below vdd/2"),
+                                        (0.62, "above 13")])
 def test_sequence_stops_on_vdrv_outside_window(monkeypatch, tmp_path, vdrv, side):
     # vref open gives about 35 mV, vref at vdd about 0.70 V
     model = LinearChain(0.0, vdrv=vdrv)
