@@ -2,50 +2,82 @@
 
 MIMET is a 16 Gb/s NRZ transmitter slice for the retimer of a four-lane optical module, designed on the ASAP7 predictive FinFET PDK at 0.70 V (0.665 to 0.735 V, -5 to 105 C). It drives a short differential trace to the modulator driver. The output stage is a source-series-terminated (SST) voltage-mode driver with a main and a post-cursor tap, 24 segments a side. Its supply VDRV comes from a PMOS-pass regulator that follows a bench reference. A replica of the driver legs, trimmed against a bench 50-ohm resistor by an offset-trimmed StrongARM comparator, sets the impedance of every leg, so swing and output impedance hold over corners.
 
-Every block of the data path is transistors in ngspice. The lane bench carries PRBS7 from the 16:8 stage's output word through the retimer, the quarter-rate mux, the predrivers, the driver, the pads and a three-lane coupled channel with both neighbours switching, and compares the received bits with those sent.
+Every block of the data path is transistors in ngspice. The lane bench carries PRBS7 from the 16:8 stage's output word through the retimer, the quarter-rate mux, the predrivers, the driver, the pads and a three-lane coupled channel with both neighbours switching, and compares the received bits with those sent. The SystemVerilog logic (sequencer, calibration loop, PRBS, registers, 16:8 stage and FFE setting) finds the trim codes in Icarus on a model of the trim chain that each bench characterises from its own transistor decks, and a bit-by-bit link model trains the post tap and finds the worst aggressor delay from the same corner's block decks.
 
 ## Block diagram
 
 ```
- d[7:0] @2 GHz ─► retimer8to4 ─ s[3:0] @4 Gb/s ─► mux4to1 ─ dm, dp ─► predriver ─► sst_driver ─► esd_pad ─► channel ─► esd_pad ─► 100 ohm
- ck2, ck2b ─────► clkbuf ─────────┴── ck4 phases ───┘                               ▲  (3 lanes, 2 aggressors)
- vref ─► regulator ─ VDRV ──────────────────────────────────────────────────────────┤
- rcal ─► replica ─► strongarm ─ cal_out ─► codes ───────────────────────────────────┘
+ word[15:0] @1 GHz ─► rtl: PRBS, 16:8 ─ d[7:0] @2 GHz ─► retimer8to4 ─ s[3:0] ─► mux4to1 ─ dm, dp ─► predriver ─► sst_driver ─► esd_pad ─► channel ─► esd_pad ─► 100 ohm
+ rtl: sequencer, calibration, registers ─ codes, post code ───────────────────────────────────────────┤        (3 lanes, 2 aggressors)
+ ck2, ck2b, ck4 phases ─► clkbuf ─► retimer, mux                                                       │
+ vref ─► regulator ─ VDRV ──────────────────────────────────────────────────────────────────────────────┤
+ rcal ─► replica (codebuf, calswitch) ─► strongarm ─ cal_out ─► rtl ───────────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from the schematic: transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, with no layout. All of them were printed by one CI sign-off run (`signoff run signoff/mimet.toml`, commit 69ecfa1), by the bench named in the last column. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate.
+Every figure below comes from the schematic: transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, with no layout. All of them were printed by the CI sign-off run of commit 3f703d9 (`signoff run signoff/mimet.toml`), by the bench named in the last column, except where a row says otherwise. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | not run | 0 of 127 | `lane` |
-| far-end eye height | at least 80 mV at ss | 191 mV | not run | 212 mV | `lane` |
-| far-end eye width | at least 0.55 UI at ss | 0.84 UI | not run | 0.81 UI | `lane` |
-| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.205 pJ/bit | not run | 0.232 pJ/bit | `lane` |
-| bit errors, every wire load doubled | 0 | 0 of 127 | not run | 0 of 127 | `lane` |
-| eye height and energy, every wire load doubled | 80 mV at ss, 0.8 pJ/bit at tt | 177 mV, 0.217 pJ/bit | not run | 201 mV, 0.244 pJ/bit | `lane` |
-| leg after trim, lowest and highest | 45 to 55 ohm | 49.80, 49.87 ohm | not run | 49.19, 49.38 ohm | `drv` |
-| differential return loss to 8 GHz | at least 8 dB | 10.16 dB | not run | 10.13 dB | `drv` |
-| the same, every wire load doubled | at least 8 dB | 9.73 dB | not run | 9.65 dB | `drv` |
-| de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.37 dB, 0.82 dB | not run | 0 to 7.34 dB, 0.82 dB | `drv` |
-| launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.452 Vppd | not run | 0.461 Vppd (+1.9%) | `drv` |
-| VDRV settling after idle exit at k=14 | within 2% in 10 ns | 0 ns | not run | 0 ns | `reg` |
-| legs at the codes found on the joined trim chain | 45 to 55 ohm (the project's own rows) | 49.85, 49.76 ohm | search fails | 49.52, 49.21 ohm | `cal` |
-| arrival window of d after ck2 rises | 0 to 250 ps (datasheet, the project's own rows) | -7.5 to 257.5 ps | -7.5 to 260 ps | -5 to 257.5 ps | `retimer` |
+| codes pu, pd, cmp_trim | | 58, 57, 64 | 95, 87, 64 | 29, 30, 64 | `lane` |
+| post code, worst aggressor delay | | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI | `lane` (model) |
+| d launch after ck2 | within 0 to 250 ps | 60 ps | 250 ps | 0 ps | `lane` |
+| PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
+| far-end eye height | at least 80 mV at ss | 158.0 mV | 153.0 mV | 160.9 mV | `lane` |
+| far-end eye width | at least 0.55 UI at ss | 0.891 UI | 0.859 UI | 0.875 UI | `lane` |
+| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.242 pJ/bit | 0.220 pJ/bit | 0.275 pJ/bit | `lane` |
+| model eye height on the lane's own bits, error against transistors | at most 20% | 159.9 mV, 1.2% | 155.6 mV, 1.7% | 163.2 mV, 1.4% | `lane` (model) |
+| bit errors, every wire load doubled | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
+| eye height and width, every wire load doubled | 80 mV and 0.55 UI at ss | 158.8 mV, 0.859 UI | 155.0 mV, 0.766 UI | 160.2 mV, 0.906 UI | `lane` |
+| energy, every wire load doubled | at most 0.8 pJ/bit at tt | 0.257 pJ/bit | 0.236 pJ/bit | 0.290 pJ/bit | `lane` |
+| long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 138.0 mV, 0.828 UI | 133.3 mV, 0.828 UI | 143.8 mV, 0.828 UI | `model` |
+| estimated error rate, log10 (1 mV rms noise, 0.5 ps rms jitter assumed) | at most -12 (stretch) | -956 | -875 | -1062 | `model` |
+| leg after trim, lowest and highest | 45 to 55 ohm | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.40, 49.48 ohm | `drv` |
+| differential return loss to 8 GHz | at least 8 dB | 10.15 dB | 10.10 dB | 10.00 dB | `drv` |
+| the same, every wire load doubled | at least 8 dB | 9.98 dB | 9.87 dB | 9.72 dB | `drv` |
+| de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.61 dB, 0.83 dB | 0 to 7.62 dB, 0.83 dB | 0 to 7.63 dB, 0.83 dB | `drv` |
+| launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.4525 Vppd | 0.4436 Vppd (-2.0%) | 0.4601 Vppd (+1.7%) | `drv` |
+| VDRV settling after idle exit at k=14, nominal and doubled wires | within 2% in 10 ns | 0 ns, 0 ns | 0 ns, 0 ns | 0 ns, 0 ns | `reg` |
+| largest VDRV excursion after idle exit, ripple under PRBS7 | | 1.82 mV, 0.76 mV | 3.63 mV, 0.74 mV | 1.18 mV, 0.79 mV | `reg` |
+| legs at the codes found, joined transistor chain (own) | 45 to 55 ohm | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.54, 49.41 ohm | `cal` |
+| transistor trip codes pu and pd, straight and swapped (own) | | 55, 61 and 60, 54 | 91, 100 and 92, 83 | 27, 32 and 32, 28 | `cal` |
+| logic bench failures in its cases, unknown outputs after reset | 0 in at least 8, 0 | 0 in 27, 0 | | | `logic` |
 
-VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. "Not run" at ss: the trim search stops there on the rule that the straight and swapped halves of a leg search may differ by at most 8 codes (they end 14 apart), so every bench that needs codes stops before its deck. This stands first in the pending list, with its cause in the design notes.
+VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. The `drv` figures at ff come from `signoff sim signoff/mimet.toml drv --corner ff` on the same commit, because the earlier run stopped there on an operating point (design note on the driver bench at ff). The window of d and the comparator's trim rows are given in the datasheet. What is not built yet, and so not shown, is listed in `signoff/pending`: the mismatch bench, the logic's OpenROAD flow, the xschem drawings of the leaf cells, a second circuit fault and the layout fault.
 
-The far-end eye at tt, drawn by the lane bench in the same run, and the channel's loss and crosstalk from its generator:
+The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss, and the calibration's strobes on the ss chain model:
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
 ![channel loss and crosstalk](doc/img/channel_loss.png)
 
+![eye against post code at ss, model](doc/img/link_training_ss.png)
+
+![bathtub at ss, model](doc/img/link_bathtub_ss.png)
+
+![calibration trace at ss](doc/img/calibration_ss.png)
+
+## Run time
+
+Each bench finds its own codes: it characterises the trim chain at its corner in about 40 to 53 CPU s, and the logic calibrates on that model in Icarus in about 3 CPU s. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. The lane's transient costs 1.74 CPU s a simulated UI at tt (5.2 s before the folding), about 2.0 s a bit sent.
+
+| Bench | CPU time of one corner (s) | Where it was measured |
+|---|---|---|
+| `lane` | about 560: codes 55, training 110, transient 400 | tt, runs while designing |
+| `model` | 292 to 302 | tt, ss and ff, the CI run of commit ebc229b |
+| `drv` | about 290 | tt, runs while designing |
+| `reg` | about 270 at tt, 440 at ss (wall) | runs while designing |
+| `cal` | 81 to 134 | tt, ss and ff, runs while designing |
+| `comparator` | 537 to 569 | tt and three crossings, runs while designing |
+| `retimer` | 590 to 680 | four crossings, runs while designing on a loaded machine |
+| `logic` | 11 | runs while designing |
+
+The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` took CI_WALL on 8 cores in a clean clone with an empty HOME, against the aim of 30 minutes. The largest shares are the six lanes and the nine comparator runs.
 
 ## Status
 
-The data path, the regulator, the replica chain and the comparator are first-cut transistor designs, and the lane, driver and regulator benches run on them at every corner. The SystemVerilog logic, the link model, the mismatch bench, the logic's OpenROAD flow, the planted faults and the xschem drawings of the leaf cells are not built yet. Until the logic and the model exist, the benches find their trim codes by a transistor search of the replica chain (`mimet/cal.py`), and the post code is fixed at 8. At ss that search stops on its own 8-code rule, so the ss rows are open. Every open row is in `signoff/pending` with its reason.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the planted logic fault and the planted circuit fault that moves the model's eye. The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer's crossed runs predate its hold stage, and the comparator's slow-and-cold run predates its gate-drive fix, so those two are not yet repeated on the cells as they stand.
 
 ## Use
 
@@ -56,9 +88,9 @@ make lane
 make test
 ```
 
-Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 17 minutes on one core, most of it the transient of about 2500 transistors and the channel, and 5 minutes of it the trim search. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `signoff run` runs only the benches that a row names (lane, drv, reg, cal and retimer), so the block benches mux, clock, slice, pad, regulator and comparator are run this way, by hand, and their figures are recorded in the block references. `make channel` regenerates the channel netlist and its loss plot.
+Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 10 minutes on two cores, because the doubled-wire copy runs beside it. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `signoff run` runs only the benches that a row names (lane, model, drv, reg, cal, retimer, comparator and logic), so the block benches mux, clock, slice, pad and regulator are run this way, by hand, and their figures are recorded in the block references. `make crossed` runs every block bench at the crossed corners, `make chain-cases` regenerates the committed chain models for the logic bench, `make plots` redraws the committed figures, and `make channel` regenerates the channel netlist and its loss plot.
 
-The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11, GNU make, and `signoff`, the sign-off command of this design flow. `signoff run signoff/mimet.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason for each entry.
+The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3.11, GNU make, and `signoff`, the sign-off command of this design flow. `signoff run signoff/mimet.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason for each entry.
 
 ## Layout
 
@@ -66,7 +98,9 @@ The project needs these tools on the machine: ngspice 45 with OSDI support, the 
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits |
 | `benches/` | block benches (ngspice decks) and the generated channel netlist |
-| `mimet/` | lane, trim search, channel generator, measurement code |
-| `tests/` | pytest suites, with inputs in `tests/cases/` |
+| `rtl/` | the SystemVerilog logic, one module a file |
+| `verif/` | the cocotb bench of the logic |
+| `mimet/` | lane, driver and regulator benches, chain model, codes, link model (`mimet/link`), channel generator, measurement code |
+| `tests/` | pytest suites, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block reference, datasheet, design review table and design notes |
+| `doc/` | block references, datasheet, design review table and design notes |

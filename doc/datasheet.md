@@ -32,67 +32,91 @@ The ports and signal conventions of every block are given in MIMET blocks and po
 
 ## Timing of d
 
-The data d[7:0] must arrive at the pins between the limits below, measured from the 50% point of the ck2 rising edge to the 50% point of d. The early limit is the hold of the latch that keeps d[i+4], and the late limit is set by d[i], which passes straight through from the ck2 falling edge to the mux flops. The limits were found by the `retimer` bench (a sweep of the launch time in 20 ps steps, refined to 2.5 ps), with the real mux flops as the stream loads.
+The data d[7:0] must arrive at the pins between the limits below, measured from the 50% point of the ck2 rising edge at the pins to the 50% point of d, so the clock buffer delay lies inside the window. The early limit is set by the straight path: the next word's d[i] must not reach the selector before the buffered ck2 has shut its first input. The latch that keeps d[i+4] has a hold stage and closes first. The late limit is set by d[i], which passes straight through from the ck2 falling edge to the mux flops. The limits were found by the `retimer` bench with `clkbuf` in the clock path and the real mux flops as stream loads, resolved to 2.5 ps (`signoff sim` at ff, and the deck that run emitted rerun at tt and ss, schematic).
 
 | Corner | Earliest arrival | Latest arrival |
 |---|---|---|
-| tt | -7.5 ps | 257.5 ps |
-| ss | -7.5 ps | 260.0 ps |
-| ff | -5.0 ps | 257.5 ps |
+| tt | 0.0 ps | 267.5 ps |
+| ss | 0.0 ps | 270.0 ps |
+| ff | 0.0 ps | 265.0 ps |
 
-The logic must deliver d inside 0 to 250 ps after the ck2 rising edge at every corner, clock trees included. The lane bench launches d 60 ps after each ck2 rising edge.
+The logic must deliver d inside 0 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The early end has no margin beyond the 2.5 ps step of the sweep. The lane launches d at 60 ps at tt, at the late end (250 ps) at ss and at the early end (0 ps) at ff.
 
 ## Clock phases
 
-The stream edges must fall 31.25 ps after the ck180 sampling edge, midway to the ck270 one. The bench phases were set once at tt: ck2 rises 143.5 ps after a ck4_0 rising edge at the pins, from the clock buffer delay (equal on all six paths within 0.5 ps) and the retimer's 12.7 ps from ck2 to a stream. The `mux` bench passes with the stream edge moved by -20 and +20 ps at every corner, and shorter runs on copies of that bench, kept outside the project, found the passing range to be -32 to +26 ps at ss and -34 to +24 ps at ff.
+The stream edges must fall 31.25 ps after the ck180 sampling edge, midway to the ck270 one. The bench phases were set once at tt: ck2 rises 143.5 ps after a ck4_0 rising edge at the pins, from the clock buffer delay (equal on all six paths within 0.5 ps) and the retimer's 12.7 ps from ck2 to a stream. The `mux` bench passes with the stream edge moved by -20 and +20 ps at every corner.
+
+## Calibration
+
+After reset the logic enables the regulator with the driver idle, waits SETTLE_START clocks, trims the comparator's offset on two divider taps 0.9 mV apart in both orders, checks VDRV against the window vdd/2 to 13·vdd/16, trims the pull-up against rcal and the pull-down against the trimmed pull-up, each straight and then swapped in a 64-code window, and then switches the replica and comparator off. A full calibration is 41 strobes and 600 clocks of the 1 GHz word clock (600 ns) with the reset values. Halves more than 16 codes apart, a search that ends at a range or window end, a VDRV outside the window and every time-out end in FAIL, with `cal_fail` raised, a cause code and no code marked valid. Idle keeps every code, and leaving idle does not recalibrate. The registers and cause codes are given in the logic's block reference.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes cmp_trim, pu, pd found by the logic on the chain model | 64, 58, 57 | 64, 95, 87 | 64, 29, 30 |
+| legs at those codes on the joined transistor chain | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.54, 49.41 ohm |
+| VDRV with the replica chain on | 449.0 mV | 444.0 mV | 455.2 mV |
+
+Codes and legs are from bench `cal` in the CI sign-off run of commit 3f703d9 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
 
 ## Lane
 
-PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at a fixed offset of half a UI). The post code is fixed at k = 8 (3.5 dB of de-emphasis), and the leg codes come from the transistor trim search of the same corner. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
+PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the worst delay found by the link model). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
 
-Figures are from the CI sign-off run of commit 69ecfa1 (`signoff run signoff/mimet.toml`, bench `lane`). At ss the trim search stops on its 8-code rule, so the lane does not run there yet.
+Figures are from the CI sign-off run of commit 3f703d9 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
 
-| Figure | tt | ff | tt, wires doubled | ff, wires doubled |
-|---|---|---|---|---|
-| pull-up and pull-down codes | 43, 47 | 17, 18 | 43, 47 | 17, 17 |
-| bit errors in 127 bits | 0 | 0 | 0 | 0 |
-| far-end eye height | 191 mV | 212 mV | 177 mV | 201 mV |
-| far-end eye width | 0.84 UI | 0.81 UI | 0.88 UI | 0.83 UI |
-| energy per bit | 0.205 pJ | 0.232 pJ | 0.217 pJ | 0.244 pJ |
-| VDRV | 450.6 mV | 456.9 mV | 450.6 mV | 457.0 mV |
-| latency, d pins to far-end sample | 11 UI | 11 UI | 11 UI | 11 UI |
+| Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
+|---|---|---|---|---|---|---|
+| pull-up and pull-down codes | 58, 57 | 95, 87 | 29, 30 | 57, 56 | 95, 87 | 29, 30 |
+| post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.375 UI |
+| bit errors in 127 bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| far-end eye height | 158.0 mV | 153.0 mV | 160.9 mV | 158.8 mV | 155.0 mV | 160.2 mV |
+| far-end eye width | 0.891 UI | 0.859 UI | 0.875 UI | 0.859 UI | 0.766 UI | 0.906 UI |
+| model eye on the same bits, error | 159.9 mV, 1.2% | 155.6 mV, 1.7% | 163.2 mV, 1.4% | 159.9 mV, 0.7% | 155.7 mV, 0.5% | 162.6 mV, 1.5% |
+| energy per bit | 0.242 pJ | 0.220 pJ | 0.275 pJ | 0.257 pJ | 0.236 pJ | 0.290 pJ |
+| VDRV | 450.0 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.7 mV | 456.3 mV |
+| latency, d pins to far-end sample | 11 UI | 11 UI | 11 UI | 11 UI | 12 UI | 11 UI |
+
+## Link model
+
+The model sums edge responses of the corner's own transistor decks (tx_slice from the d pins into the channel, at post codes 0 and 14), carries each on with the channel's own step, adds each aggressor's crosstalk response, and samples the sum with the lane's own eye code. Over one period of PRBS15 with PRBS15 aggressors, at the post code and aggressor delay it trains, bench `model` in the same CI run gives the figures below. The error rate is an estimate from the inner eye, with 1.0 mV rms of noise at the far end and 0.5 ps rms of random jitter assumed, because ngspice's devices make no noise in a transient.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| eye height, eye width | 138.0 mV, 0.828 UI | 133.3 mV, 0.828 UI | 143.8 mV, 0.828 UI |
+| estimated error rate, log10 | -956 | -875 | -1062 |
+| post code, worst aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI |
 
 ## Driver
 
-The driver is 48 half slices a side. Each leg is an 800-ohm resistor at the pad, the data switch, and a trim network of a fixed resistor and seven binary fingers on the supply side. Figures are from bench `drv` in the same run, with the codes found by the trim search.
+The driver is 48 half slices a side. Both legs of a half slice share one trim network on the pad side, a base finger and seven binary fingers each with a PMOS and an NMOS code switch, and the data switches connect its common node to VDRV or vss. Figures are from bench `drv` in the same CI run (tt, ss), and from `signoff sim signoff/mimet.toml drv --corner ff` on the same commit (ff), schematic.
 
-| Figure | tt | ff | Specification |
-|---|---|---|---|
-| legs after trim, lowest and highest | 49.80, 49.87 ohm | 49.19, 49.38 ohm | 45 to 55 ohm |
-| differential return loss to 8 GHz | 10.16 dB | 10.13 dB | at least 8 dB |
-| the same, every wire load doubled | 9.73 dB | 9.65 dB | at least 8 dB |
-| de-emphasis at k = 0 and k = 14 | 0.00, 7.37 dB | 0.00, 7.34 dB | at most 0.1, at least 6 dB |
-| largest de-emphasis step (k = 13 to 14) | 0.82 dB | 0.82 dB | at most 1.5 dB |
-| launched swing, de-emphasis off | 0.452 Vppd | 0.461 Vppd | at least 0.35 Vppd, within 10% of tt |
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| legs after trim, lowest and highest | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.40, 49.48 ohm | 45 to 55 ohm |
+| differential return loss to 8 GHz | 10.15 dB | 10.10 dB | 10.00 dB | at least 8 dB |
+| the same, every wire load doubled | 9.98 dB | 9.87 dB | 9.72 dB | at least 8 dB |
+| de-emphasis at k = 0 and k = 14 | 0.00, 7.61 dB | 0.00, 7.62 dB | 0.00, 7.63 dB | at most 0.1, at least 6 dB |
+| largest de-emphasis step (k = 13 to 14) | 0.83 dB | 0.83 dB | 0.83 dB | at most 1.5 dB |
+| launched swing, de-emphasis off | 0.4525 Vppd | 0.4436 Vppd | 0.4601 Vppd | at least 0.35 Vppd, within 10% of tt |
 
-With k half slices on the post tap the settled de-emphasis is close to 20·log10(48/(48-2k)). The legs are not quite linear, so k = 12 gives 5.8 dB against the ideal 6.02 dB, and the highest setting, k = 14, gives 7.3 to 7.4 dB.
+With k half slices on the post tap the settled de-emphasis is close to 20·log10(48/(48-2k)), 6.03 dB at k = 12 at tt.
 
 ## Regulator and pad
 
-VDRV follows vref through an error amplifier with an NMOS input pair and a 1:50 PMOS pass mirror, with 200 pF of decoupling, a 0.1 mA bleed and an idle dummy load. Bench `reg` (real regulator and driver, idle exit at k = 14 into repeated bits and PRBS7, same run) and the block benches `regulator` and `pad` (run at each corner while designing, with `signoff sim`) give these figures.
+VDRV follows vref through an error amplifier with an NMOS input pair and a 1:50 PMOS pass mirror, with 200 pF of decoupling, a 0.1 mA bleed and an idle dummy load. Bench `reg` (real regulator and driver, idle exit at k = 14 into repeated bits and PRBS7) is from the same CI run. The block benches `regulator` and `pad` were run at each corner with `signoff sim` while designing.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| VDRV settling after idle exit (2% band) | 0 ns | not run | 0 ns | `reg` |
-| largest VDRV excursion after idle exit | 1.27 mV (wires doubled) | not run | 0.80 mV (wires doubled) | `reg` |
-| driver current on repeated bits at k = 14 | 3.95 mA | not run | 4.02 mA | `reg` |
+| VDRV settling after idle exit (2% band), nominal and doubled wires | 0, 0 ns | 0, 0 ns | 0, 0 ns | `reg` |
+| largest VDRV excursion after idle exit | 1.82 mV | 3.63 mV | 1.18 mV | `reg` |
+| VDRV ripple under PRBS7 | 0.76 mV | 0.74 mV | 0.79 mV | `reg` |
+| driver current on repeated bits at k = 14 | 4.10 mA | 3.93 mA | 4.25 mA | `reg` |
 | VDRV with vref open | 35 mV | 79 mV | 34 mV | `regulator` |
-| VDRV with vref at vdd | 696 mV | 661 mV | 732 mV | `regulator` |
-| regulator bias, bleed included | 142 uW | 118 uW | 175 uW | `regulator` |
-| pad and ESD capacitance | 210.0 fF | 221.2 fF | 198.8 fF | `pad` |
+| VDRV with vref at vdd, unloaded | 696 mV | 661 mV | 732 mV | `regulator` |
+| whole pad node, worst of the two data states | 283 fF | 293 fF | 273 fF | `pad` |
 
-VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. With vref open or at vdd, VDRV falls outside the ready window (vdd/2 to 7·vdd/8) that the sequencer will check.
+VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns.
 
 ## Power
 
-The lane's energy per bit is the mean power drawn from vdd over whole ck2 cycles of the checked bits, divided by 16 Gb/s. It includes the regulator and driver, the predrivers, the serializer, the clock buffers and the idle replica and comparator, and it excludes the synthesised logic and the bench clock sources. At tt it is 0.205 pJ/bit (3.3 mW), against 0.8 pJ/bit. Block benches measured the retimer at 4.8 uW, the mux at 144 uW and the clock buffers at 34 uW at tt, each from its own vdd.
+The lane's energy per bit is the mean power drawn from vdd over whole ck2 cycles of the checked bits, divided by 16 Gb/s. It includes the regulator and driver, the predrivers, the serializer, the clock buffers and the idle replica and comparator, and it excludes the synthesised logic and the bench clock sources. At tt it is 0.242 pJ/bit (3.9 mW), against 0.8 pJ/bit, in the CI run named above.
