@@ -40,12 +40,15 @@ chain-cases: $(VENV)/ok
 	  cp build/signoff/mimet.sim.cal/spec/cal/$$corner/chain_$$corner.json tests/cases/ || exit 1; \
 	done
 
-# channel loss, the typical-corner eye and the calibration trace at ss, each written by the
-# script that measures it
+# channel loss, the typical-corner eye, the model's training and bathtub at ss and the calibration
+# trace at ss, each written by the script that measures it
 plots: $(VENV)/ok
 	python3 -m mimet.channel
 	signoff sim $(CONFIG) lane --corner tt
 	cp build/signoff/mimet.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
+	signoff sim $(CONFIG) model --corner ss
+	cp build/signoff/mimet.sim.model/spec/model/ss/link_training_ss.png doc/img/
+	cp build/signoff/mimet.sim.model/spec/model/ss/link_bathtub_ss.png doc/img/
 	python3 -m mimet.caltrace tests/cases/chain_ss.json doc/img/calibration_ss.png
 
 $(VENV)/ok: requirements.txt
