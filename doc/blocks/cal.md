@@ -1,54 +1,34 @@
-# Trim search on transistors
+# Trim chain on transistors
 
-`mimet/cal.py` finds the comparator trim and the pull-up and pull-down codes on the joined chain in ngspice: regulator, replica (48 slices, switches and divider) and StrongARM in one deck. It runs as the command bench `cal`, and `find_codes(header, netlist, workdir, corner_params)` serves the benches that need codes (`drv`, `reg`, `lane`).
+Bench `cal` checks the codes that the logic finds on the chain model against the joined chain in ngspice: regulator, replica (both legs, switches and divider, with its slices folded because no mismatch is applied), rcal on its `esd_pad` and the StrongARM in one deck. It is `mimet/chaincheck.py`. The bench characterises the chain at its corner, runs the logic in Icarus on that model, and then, for each half of each search (offset trim, pull-up and pull-down, straight and swapped), searches the transistor deck outwards from the model's trip code, at most 4 codes each way, with two strobes a decision and only the second read. It prints the model's and the transistor's trip codes and their difference, and the legs at the codes found, which the project's own rows `chain_pu_leg_*` and `chain_pd_leg_*` hold to 45 to 55 ohm. A transistor trip further than 4 codes from the model's stops the bench.
 
 Every deck includes the signoff header and netlist and `cells/replica.sp`. VDRV comes from the `regulator` with vref from a bench source of 0.45 V·vref_scale through 1 kohm and idle held at 1. rcal is a bench resistor of 50 ohm·rcal_scale with an `esd_pad` on its pin. Codes and `cal_sel` are static levels through 1 kohm, and `cal_clk` is a bench pulse through 50 ohm with 15 ps edges.
 
-## Sequence
-
-| Step | Setting | Search |
-|---|---|---|
-| offset trim | cal_sel2 = 1, dhi on inp, then on inn | cmp_trim, 7 decisions, then 5 in a 32-code window |
-| pull-up | cal_sel0 = 0, straight then swapped | pu code, 7 then 5 decisions |
-| pull-down | cal_sel0 = 1, pull-up at its code, straight then swapped | pd code, 7 then 5 decisions |
-
-Each search is a successive approximation over 7 bits. It ends on the last code that decided low, and the trip code is the next one. The second half of each pair searches a 32-code window centred on the first, which finds every pair up to 15 codes apart. A search that ends at an end of the range or of its window fails, as do halves more than 8 codes apart. Both trip codes lie just past zero, so zero lies half a step below their mean and the code used is `(straight + swapped) // 2`. For the offset trim the two halves see +0.9 mV and -0.9 mV, so the same rule picks the code nearest zero offset. At each code the polarity is chosen so that a decision of 1 means the leg is stronger than its reference (or, for the trim, that the comparator leans to 1).
-
-One decision is one deck: an operating point and a transient of 335 ps with a 1 ps step, in which `cal_clk` rises once at 10 ps. `cal_out`, xp and xn are read at 330 ps, 80 ps after the slowest decision seen in the comparator bench (250 ps at ss with under 0.07 mV of input). The comparator must have resolved (one output above vdd/2, the other below vdd/10) and `cal_out` must agree with it, or the search stops with an error. Each deck writes its operating point, which the next deck uses as `.nodeset`. The legs are then measured in the same chain at the final codes, from the current in the 50-ohm resistor next to the leg, with VDRV/4 across the leg.
-
-`trace.txt` in the work folder lists every decision with its setting and the comparator input difference.
-
-## Figures
-
-| Figure | Meaning |
-|---|---|
-| trim_straight, trim_swapped, cmp_trim | offset trim halves and the code used |
-| pu_straight, pu_swapped, pu_code | pull-up halves and the code used |
-| pd_straight, pd_swapped, pd_code | pull-down halves and the code used |
-| decisions | comparator decisions simulated |
-| pu_ohm, pd_ohm | legs at the codes used, at their operating point |
-| pu_leg_mv, pd_leg_mv | voltage across each leg there |
-| vdrv_mv | VDRV with the chain on and the driver idle |
-
-Results, `PATH=/work/venv/bin:$PATH signoff sim signoff/mimet.toml cal --corner CORNER` (schematic):
+Results from the CI sign-off run of commit 3f703d9 (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trim_straight / trim_swapped / cmp_trim | 62 / 63 / 62 | 63 / 64 / 63 | 61 / 62 / 61 |
-| pu_straight / pu_swapped / pu_code | 45 / 41 / 43 | 97 / 111 / failed | 18 / 17 / 17 |
-| pd_straight / pd_swapped / pd_code | 45 / 49 / 47 | not run | 17 / 19 / 18 |
-| pu_ohm | 49.85 | | 49.52 |
-| pd_ohm | 49.76 | | 49.21 |
-| pu_leg_mv / pd_leg_mv | 107.8 / 107.7 |  | 118.7 / 118.1 |
-| vdrv_mv | 449.0 |  | 455.1 |
-| decisions | 36 | 24 (stopped) | 36 |
-| CPU time of the bench (s) | 356 | 254 (stopped) | 291 |
+| cmp_trim, pu_code, pd_code from the logic | 64, 58, 57 | 64, 95, 87 | 64, 29, 30 |
+| pull-up trips, straight and swapped, transistors | 55, 61 | 91, 100 | 27, 32 |
+| pull-down trips, straight and swapped, transistors | 60, 54 | 92, 83 | 32, 28 |
+| pu_ohm, pd_ohm | 49.78, 49.68 | 50.40, 50.81 | 49.54, 49.41 |
+| VDRV with the chain on | 449.0 mV | 444.0 mV | 455.2 mV |
+| CPU of the chain model | 50.8 s | 41.5 s | 50.8 s |
 
-At tt the comparator, trimmed to code 62, tripped at an input between +0.37 and +0.70 mV in the straight pull-up search and between +0.49 and +0.86 mV in the swapped one. The error common to both orders, which includes kickback, therefore lies between -0.24 and +0.11 mV at the tap, under one code (0.30 mV). In the pull-down searches it lies between -0.17 and +0.12 mV.
+Every pull-up and pull-down trip of the model equals the transistor trip at all three corners. The model's own figures are in the chain model's block reference.
 
-The ss and ff runs read the comparator at 280 ps, before the read was moved to 330 ps, and every decision in them had resolved by then. At ss the bench fails: the pull-up halves are 14 codes apart, because a code moves the tap by only 0.11 mV near code 100 (see the note on the halves spread). The pull-down search was not reached there.
+## Full search on transistors
 
-The search takes 4 to 7 CPU minutes a corner on this shared machine, well over the one to two minutes planned. Nearly all of it is the 36 transients, about 300 steps each over roughly 900 BSIM-CMG devices, at 1 ps steps. No mismatch run has been made.
+`mimet/cal.py` holds the whole trim search done on the joined chain in transistors, a decision a deck, as the logic does it on the model: offset trim, VDRV ready check, pull-up and pull-down, each straight and then swapped in a 64-code window, with the halves rule of 16 codes. It serves as a reference for the logic and as the bench `search` (`make bench BENCH=search CORNER=ss`), which no row names, so `signoff run` does not run it. A run takes 38 to 41 decisions and 15 to 17 CPU minutes a corner. The results below were printed with the trim network shared by both legs, on the comparator before its gate-drive fix and with the earlier 14-code rule and 32-code window (commit e2d5c30, schematic).
+
+| Corner | cmp_trim | pu code (halves) | pd code (halves) | pu / pd ohm |
+|---|---|---|---|---|
+| tt | 62 | 58 (60, 56) | 57 (55, 59) | 49.79 / 49.72 |
+| ss | 63 | 95 (92, 99) | 87 (91, 84) | 50.41 / 51.07 |
+| ff | 61 | 29 (31, 28) | 30 (29, 31) | 49.54 / 49.42 |
+| tt, wire_scale 2 | 63 | 58 (58, 58) | 57 (57, 57) | 49.79 / 49.72 |
+| ss, wire_scale 2 | 63 | 95 (97, 94) | 87 (86, 89) | 50.41 / 51.07 |
+| ff, wire_scale 2 | 62 | 29 (31, 28) | 30 (29, 32) | 49.54 / 49.42 |
 
 ## Crossed corners
 
