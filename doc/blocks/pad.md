@@ -28,6 +28,8 @@ Run with `signoff sim signoff/mimet.toml pad --corner tt` (and ss, ff).
 | pad_leak_net_na | 0.9 | 559 | 6.9 |
 | pad_leak_max_na | 47.7 | 1415 | 11.8 |
 
+The bench also reads the whole pad node of one side of the driver: the pad cell and the pad ends of the 48 half slices' trim networks, with the pull-up or the pull-down active and its code at 0 and at 127. `pad_node_ff` is the worst of these, 283, 293 and 273 fF at tt, ss and ff (`signoff sim signoff/mimet.toml pad`, schematic, with the trim network shared by both legs), against the budget of 297 fF nominal and 327 fF at ss.
+
 The capacitance is the same at both bias points, because the kit's device capacitance does not depend on bias. The worst leakage is 1.4 uA at ss and 105 C (pad at 0 V, PMOS clamp), which moves a 50-ohm leg by 70 uV.
 
 ## Crossed corners
