@@ -144,6 +144,7 @@ The idle bit sets `idle` and nothing else. Codes, `cal_valid` and the sequencer 
 | offset_plus_65, offset_minus_65 | calibration with the comparator offset moved by ±65 mV |
 | offset_plus_200 | +200 mV of offset fails with cause 3 |
 | vref_open, vref_at_vdd | VDRV at 35 mV and at 0.70 V fail with causes 6 and 7 |
+| vref_at_vdd_loaded_ss | VDRV at 0.56 V on the ss chain, as the regulator gives with vref tied to vdd under the calibration load, fails with cause 7 |
 | rcal_open | cause 9 |
 | cal_out_stuck_0, cal_out_stuck_1 | cause 3 |
 | halves_rule | halves field 0, cause 4 |
@@ -158,4 +159,4 @@ The idle bit sets `idle` and nothing else. Codes, `cal_valid` and the sequencer 
 | prbs_checker_external | five bit errors after lock counted, one before lock not |
 | reset_outputs_known | every output bit known on 128 edges of ck2 after reset with the data, address and cal_out inputs at X |
 
-In `signoff sim signoff/mimet.toml logic` (RTL in Icarus on `ChainModel.synthetic`, because no characterised chain was committed yet) every case passed, with no unknown output after reset and 567 clocks for the typical calibration. The bench took 11 CPU seconds and one call of `calibrate()` 3 CPU seconds.
+In the CI sign-off run of commit 3f703d9 (`logic`, RTL in Icarus on the chain models characterised at tt, ss and ff and committed in `tests/cases`) every one of the 27 cases passed, with no unknown output after reset and 600 clocks for the typical calibration. The bench took about 11 CPU seconds and one call of `calibrate()` about 3 CPU seconds, in runs while designing.
