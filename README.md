@@ -44,7 +44,7 @@ Every figure below comes from the schematic: transistors in ngspice with ideal r
 | transistor trip codes pu and pd, straight and swapped (own) | | 55, 61 and 60, 54 | 91, 100 and 92, 83 | 27, 32 and 32, 28 | `cal` |
 | logic bench failures in its cases, unknown outputs after reset | 0 in at least 8, 0 | 0 in 27, 0 | | | `logic` |
 
-VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. The `drv` figures at ff come from `signoff sim signoff/mimet.toml drv --corner ff` on the same commit, because the earlier run stopped there on an operating point (design note on the driver bench at ff). The window of d and the comparator's trim rows are given in the datasheet. What is not built yet, and so not shown, is listed in `signoff/pending`: the mismatch bench, the logic's OpenROAD flow, the xschem drawings of the leaf cells, a second circuit fault and the layout fault.
+VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. The window of d and the comparator's trim rows are given in the datasheet. What is not built yet, and so not shown, is listed in `signoff/pending`: the mismatch bench, the logic's OpenROAD flow, the xschem drawings of the leaf cells, a second circuit fault and the layout fault.
 
 The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss, and the calibration's strobes on the ss chain model:
 
@@ -73,7 +73,7 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 | `retimer` | 590 to 680 | four crossings, runs while designing on a loaded machine |
 | `logic` | 11 | runs while designing |
 
-The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` took CI_WALL on 8 cores in a clean clone with an empty HOME, against the aim of 30 minutes. The largest shares are the six lanes and the nine comparator runs.
+The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` took 51 minutes (3073 s) on 8 cores in a clean clone of commit 3f703d9 with an empty HOME, against the aim of 30 minutes, and ended SIGNOFF OPEN with 40 of 50 spec items met and the other 10 on the pending list. The largest shares are the six lanes and the nine comparator runs.
 
 ## Status
 

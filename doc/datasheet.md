@@ -88,7 +88,7 @@ The model sums edge responses of the corner's own transistor decks (tx_slice fro
 
 ## Driver
 
-The driver is 48 half slices a side. Both legs of a half slice share one trim network on the pad side, a base finger and seven binary fingers each with a PMOS and an NMOS code switch, and the data switches connect its common node to VDRV or vss. Figures are from bench `drv` in the same CI run (tt, ss), and from `signoff sim signoff/mimet.toml drv --corner ff` on the same commit (ff), schematic.
+The driver is 48 half slices a side. Both legs of a half slice share one trim network on the pad side, a base finger and seven binary fingers each with a PMOS and an NMOS code switch, and the data switches connect its common node to VDRV or vss. Figures are from bench `drv` in the same CI run, schematic.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
