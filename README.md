@@ -64,7 +64,7 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 
 | Bench | CPU time of one corner (s) | Where it was measured |
 |---|---|---|
-| `lane` | about 560: codes 55, training 110, transient 400 | tt, runs while designing |
+| `lane` | codes about 55, training about 110, transient about 400, each from a separate run (the whole bench alone was not timed after the chain model was cut) | tt, runs while designing |
 | `model` | 292 to 302 | tt, ss and ff, the CI run of commit ebc229b |
 | `drv` | about 290 | tt, runs while designing |
 | `reg` | about 270 at tt, 440 at ss (wall) | runs while designing |
