@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath build/mpl)
 export NUMBA_CACHE_DIR := $(abspath build/numba)
 
-.PHONY: lane test channel channel-check signoff bench crossed chain-cases plots clean
+.PHONY: lane test channel channel-check netlists netlists-build signoff bench crossed chain-cases plots clean
 
 lane: $(VENV)/ok
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -23,6 +23,14 @@ channel-check: $(VENV)/ok
 
 signoff: $(VENV)/ok
 	signoff run $(CONFIG)
+
+# leaf-cell netlists from their xschem schematics: committed beside them, and built afresh for
+# sign-off to compare
+netlists:
+	python3 -m mimet.schematics
+
+netlists-build:
+	python3 -m mimet.schematics --out build/netlists
 
 # one block bench at one corner: make bench BENCH=mux CORNER=ss
 bench: $(VENV)/ok
