@@ -274,7 +274,21 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="write the far-end eye PNG here")
     parser.add_argument("--codes", nargs=3, type=int, metavar=("PU", "PD", "TRIM"),
                         help="development only: skip the calibration and use these codes")
+    parser.add_argument("--post", type=int, metavar="K",
+                        help="development only: this post code in place of the trained one")
+    parser.add_argument("--delay", type=float, metavar="UI",
+                        help="development only: this aggressor delay in place of the trained one")
+    parser.add_argument("--terms", type=Path,
+                        help="development only: terms.json of a trained run of the same corner and "
+                             "codes, which places the aggressors when --post and --delay skip training")
     args = parser.parse_args(argv)
+    if args.post is not None and not 0 <= args.post <= POST_SLICES:
+        parser.error(f"--post must lie in 0 to {POST_SLICES}")
+    if args.delay is not None and not 0 <= args.delay < 1:
+        parser.error("--delay must lie in [0, 1) UI")
+    untrained = args.post is not None and args.delay is not None
+    if untrained != (args.terms is not None):
+        parser.error("--terms goes with --post and --delay, and they need it")
 
     corner = Corner.from_env("lane")
     header, netlist, workdir = signoff_files("lane")
@@ -295,11 +309,26 @@ def main(argv=None):
 
     from mimet import link
 
-    trained = link.train(corner, header, netlist, workdir / "link", codes)
-    post_k = trained["post_k"]
-    t_aggressor = link.aggressor_start(trained["terms"], trained["aggressor_delay_ui"])
+    if untrained:
+        terms = link.Terms.from_json(args.terms)
+        if terms.corner != corner.name:
+            print(f"lane: FAIL: {args.terms} holds terms of {terms.corner}, not {corner.name}",
+                  file=sys.stderr)
+            return 1
+    else:
+        trained = link.train(corner, header, netlist, workdir / "link", codes)
+        terms = trained["terms"]
+        post_k, delay = trained["post_k"], trained["aggressor_delay_ui"]
+    if args.post is not None:
+        post_k = args.post
+        print("lane: post code forced from the command line, not a sign-off result", file=sys.stderr)
+    if args.delay is not None:
+        delay = args.delay
+        print("lane: aggressor delay forced from the command line, not a sign-off result",
+              file=sys.stderr)
+    t_aggressor = link.aggressor_start(terms, delay)
     print(f"post_k = {post_k}")
-    print(f"aggressor_delay_ui = {trained['aggressor_delay_ui']:.4f}")
+    print(f"aggressor_delay_ui = {delay:.4f}")
 
     result, stimulus = run_lane(corner, header, netlist, workdir, codes, post_k=post_k,
                                 t_aggressor=t_aggressor)
@@ -316,7 +345,7 @@ def main(argv=None):
     # the transistor eye closed the error has no meaning, so it is left unprinted and its
     # row fails as unmeasured, while the lane's own figures still stand.
     try:
-        comparison = link.model_error_pct(trained["terms"], stimulus, result.waveform, post_k,
+        comparison = link.model_error_pct(terms, stimulus, result.waveform, post_k,
                                           t_aggressor)
     except link.ModelError as error:
         print(f"lane: no model error: {error}", file=sys.stderr)
