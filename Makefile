@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath build/mpl)
 export NUMBA_CACHE_DIR := $(abspath build/numba)
 
-.PHONY: lane test channel channel-check netlists netlists-build signoff bench crossed chain-cases plots clean
+.PHONY: lane test channel channel-check netlists netlists-build signoff bench crossed chain-cases plots margins clean
 
 lane: $(VENV)/ok
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -58,6 +58,12 @@ plots: $(VENV)/ok
 	cp build/signoff/mimet.sim.model/spec/model/ss/link_training_ss.png doc/img/
 	cp build/signoff/mimet.sim.model/spec/model/ss/link_bathtub_ss.png doc/img/
 	python3 -m mimet.caltrace tests/cases/chain_ss.json doc/img/calibration_ss.png
+
+# margin scans at ss from the model's sweeps, the trained lane and four lane runs off its point
+margins: $(VENV)/ok
+	signoff sim $(CONFIG) model --corner ss -j 1 --out build/signoff/margins.model
+	signoff sim $(CONFIG) lane --corner ss -j 1 --out build/signoff/margins.lane
+	python3 -m mimet.margins
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)
