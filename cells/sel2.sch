@@ -1,0 +1,135 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {clocked inverter on a, on while ck is low
+clock devices at m} 120 -260 0 0 0.2 0.2 {}
+T {clocked inverter on b, on while ck is high} 380 -260 0 0 0.2 0.2 {}
+T {output inverter, two fins
+for a flop input and wire} 620 -160 0 0 0.2 0.2 {}
+T {wire loads} 180 330 0 0 0.2 0.2 {}
+N 220 -120 220 -110 {lab=}
+N 220 -110 220 -100 {lab=}
+N 220 -110 240 -110 {lab=ap}
+N 220 100 220 110 {lab=}
+N 220 110 220 120 {lab=}
+N 220 110 240 110 {lab=an}
+N 220 -40 220 0 {lab=}
+N 220 0 220 40 {lab=}
+N 180 -150 140 -150 {lab=}
+N 140 -150 140 0 {lab=}
+N 140 0 140 150 {lab=}
+N 140 150 180 150 {lab=}
+N 40 0 140 0 {lab=}
+N 220 0 280 0 {lab=m}
+N 480 -120 480 -110 {lab=}
+N 480 -110 480 -100 {lab=}
+N 480 -110 500 -110 {lab=bp}
+N 480 100 480 110 {lab=}
+N 480 110 480 120 {lab=}
+N 480 110 500 110 {lab=bn}
+N 480 -40 480 0 {lab=}
+N 480 0 480 40 {lab=}
+N 440 -150 400 -150 {lab=}
+N 400 -150 400 150 {lab=}
+N 400 150 440 150 {lab=}
+N 400 -150 400 -170 {lab=b}
+N 700 -40 700 0 {lab=}
+N 700 0 700 40 {lab=}
+N 660 -70 660 0 {lab=}
+N 660 0 660 70 {lab=}
+N 480 0 570 0 {lab=}
+N 570 0 660 0 {lab=}
+N 570 0 570 -20 {lab=m}
+N 700 0 780 0 {lab=}
+N 200 390 200 370 {lab=m}
+N 200 450 200 470 {lab=vss}
+N 340 390 340 370 {lab=an}
+N 340 450 340 470 {lab=vss}
+N 480 390 480 370 {lab=ap}
+N 480 450 480 470 {lab=vss}
+N 620 390 620 370 {lab=bn}
+N 620 450 620 470 {lab=vss}
+N 760 390 760 370 {lab=bp}
+N 760 450 760 470 {lab=vss}
+N 220 -180 220 -200 {lab=vdd}
+N 220 -150 240 -150 {lab=vdd}
+N 180 -70 160 -70 {lab=ck}
+N 220 -70 240 -70 {lab=vdd}
+N 180 70 160 70 {lab=ckb}
+N 220 70 240 70 {lab=vss}
+N 220 180 220 200 {lab=vss}
+N 220 150 240 150 {lab=vss}
+N 480 -180 480 -200 {lab=vdd}
+N 480 -150 500 -150 {lab=vdd}
+N 440 -70 420 -70 {lab=ckb}
+N 480 -70 500 -70 {lab=vdd}
+N 440 70 420 70 {lab=ck}
+N 480 70 500 70 {lab=vss}
+N 480 180 480 200 {lab=vss}
+N 480 150 500 150 {lab=vss}
+N 700 -100 700 -120 {lab=vdd}
+N 700 -70 720 -70 {lab=vdd}
+N 700 100 700 120 {lab=vss}
+N 700 70 720 70 {lab=vss}
+C {iopin.sym} 40 -360 0 1 {name=p1 lab=b}
+C {iopin.sym} 40 -330 0 1 {name=p2 lab=ck}
+C {iopin.sym} 40 -300 0 1 {name=p3 lab=ckb}
+C {iopin.sym} 40 -270 0 1 {name=p4 lab=vdd}
+C {iopin.sym} 40 -240 0 1 {name=p5 lab=vss}
+C {iopin.sym} 40 0 0 1 {name=p6 lab=a}
+C {symbols/pfet.sym} 200 -150 0 0 {name=Map1 model=pmos_lvt l=20n nfin=2 m=1}
+C {symbols/pfet.sym} 200 -70 0 0 {name=Map2 model=pmos_lvt l=20n nfin=2 m=1}
+C {symbols/nfet.sym} 200 70 0 0 {name=Man2 model=nmos_lvt l=20n nfin=2 m=1}
+C {symbols/nfet.sym} 200 150 0 0 {name=Man1 model=nmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 240 -110 0 1 {name=l1 lab=ap}
+C {lab_pin.sym} 240 110 0 1 {name=l2 lab=an}
+C {lab_pin.sym} 280 0 0 1 {name=l3 lab=m}
+C {symbols/pfet.sym} 460 -150 0 0 {name=Mbp1 model=pmos_lvt l=20n nfin=2 m=1}
+C {symbols/pfet.sym} 460 -70 0 0 {name=Mbp2 model=pmos_lvt l=20n nfin=2 m=1}
+C {symbols/nfet.sym} 460 70 0 0 {name=Mbn2 model=nmos_lvt l=20n nfin=2 m=1}
+C {symbols/nfet.sym} 460 150 0 0 {name=Mbn1 model=nmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 500 -110 0 1 {name=l4 lab=bp}
+C {lab_pin.sym} 500 110 0 1 {name=l5 lab=bn}
+C {lab_pin.sym} 400 -170 3 0 {name=l6 lab=b}
+C {symbols/pfet.sym} 680 -70 0 0 {name=Myp model=pmos_lvt l=20n nfin=2 m=1}
+C {symbols/nfet.sym} 680 70 0 0 {name=Myn model=nmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 570 -20 3 0 {name=l7 lab=m}
+C {iopin.sym} 780 0 0 0 {name=p7 lab=y}
+C {capa.sym} 200 420 0 0 {name=Cw_m value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 200 370 3 0 {name=l8 lab=m}
+C {lab_pin.sym} 200 470 1 0 {name=l9 lab=vss}
+C {capa.sym} 340 420 0 0 {name=Cw_an value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 340 370 3 0 {name=l10 lab=an}
+C {lab_pin.sym} 340 470 1 0 {name=l11 lab=vss}
+C {capa.sym} 480 420 0 0 {name=Cw_ap value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 480 370 3 0 {name=l12 lab=ap}
+C {lab_pin.sym} 480 470 1 0 {name=l13 lab=vss}
+C {capa.sym} 620 420 0 0 {name=Cw_bn value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 620 370 3 0 {name=l14 lab=bn}
+C {lab_pin.sym} 620 470 1 0 {name=l15 lab=vss}
+C {capa.sym} 760 420 0 0 {name=Cw_bp value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 760 370 3 0 {name=l16 lab=bp}
+C {lab_pin.sym} 760 470 1 0 {name=l17 lab=vss}
+C {lab_pin.sym} 220 -200 3 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 240 -150 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 160 -70 0 0 {name=l20 lab=ck}
+C {lab_pin.sym} 240 -70 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 160 70 0 0 {name=l22 lab=ckb}
+C {lab_pin.sym} 240 70 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 220 200 1 0 {name=l24 lab=vss}
+C {lab_pin.sym} 240 150 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 480 -200 3 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 500 -150 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 420 -70 0 0 {name=l28 lab=ckb}
+C {lab_pin.sym} 500 -70 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 420 70 0 0 {name=l30 lab=ck}
+C {lab_pin.sym} 500 70 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 480 200 1 0 {name=l32 lab=vss}
+C {lab_pin.sym} 500 150 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 700 -120 3 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 720 -70 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 700 120 1 0 {name=l36 lab=vss}
+C {lab_pin.sym} 720 70 0 1 {name=l37 lab=vss}
