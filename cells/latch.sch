@@ -81,24 +81,24 @@ N 1140 0 1100 0 {lab=xb}
 N 1180 0 1260 0 {lab=}
 N 200 390 200 370 {lab=db}
 N 200 450 200 470 {lab=vss}
-N 340 390 340 370 {lab=dd}
-N 340 450 340 470 {lab=vss}
-N 480 390 480 370 {lab=hn}
-N 480 450 480 470 {lab=vss}
-N 620 390 620 370 {lab=hp}
-N 620 450 620 470 {lab=vss}
-N 760 390 760 370 {lab=hn2}
-N 760 450 760 470 {lab=vss}
-N 900 390 900 370 {lab=hp2}
-N 900 450 900 470 {lab=vss}
-N 1040 390 1040 370 {lab=x}
-N 1040 450 1040 470 {lab=vss}
-N 1180 390 1180 370 {lab=xb}
-N 1180 450 1180 470 {lab=vss}
-N 1320 390 1320 370 {lab=kn}
+N 360 390 360 370 {lab=dd}
+N 360 450 360 470 {lab=vss}
+N 520 390 520 370 {lab=hn}
+N 520 450 520 470 {lab=vss}
+N 680 390 680 370 {lab=hp}
+N 680 450 680 470 {lab=vss}
+N 840 390 840 370 {lab=hn2}
+N 840 450 840 470 {lab=vss}
+N 1000 390 1000 370 {lab=hp2}
+N 1000 450 1000 470 {lab=vss}
+N 1160 390 1160 370 {lab=x}
+N 1160 450 1160 470 {lab=vss}
+N 1320 390 1320 370 {lab=xb}
 N 1320 450 1320 470 {lab=vss}
-N 1460 390 1460 370 {lab=kp}
-N 1460 450 1460 470 {lab=vss}
+N 1480 390 1480 370 {lab=kn}
+N 1480 450 1480 470 {lab=vss}
+N 1640 390 1640 370 {lab=kp}
+N 1640 450 1640 470 {lab=vss}
 N 220 -180 220 -200 {lab=vdd}
 N 220 -150 240 -150 {lab=vdd}
 N 220 -70 240 -70 {lab=vdd}
@@ -170,33 +170,33 @@ C {iopin.sym} 1260 0 0 0 {name=p6 lab=q}
 C {capa.sym} 200 420 0 0 {name=Cw_db value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 200 370 3 0 {name=l13 lab=db}
 C {lab_pin.sym} 200 470 1 0 {name=l14 lab=vss}
-C {capa.sym} 340 420 0 0 {name=Cw_dd value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 340 370 3 0 {name=l15 lab=dd}
-C {lab_pin.sym} 340 470 1 0 {name=l16 lab=vss}
-C {capa.sym} 480 420 0 0 {name=Cw_hn value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 480 370 3 0 {name=l17 lab=hn}
-C {lab_pin.sym} 480 470 1 0 {name=l18 lab=vss}
-C {capa.sym} 620 420 0 0 {name=Cw_hp value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 620 370 3 0 {name=l19 lab=hp}
-C {lab_pin.sym} 620 470 1 0 {name=l20 lab=vss}
-C {capa.sym} 760 420 0 0 {name=Cw_hn2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 760 370 3 0 {name=l21 lab=hn2}
-C {lab_pin.sym} 760 470 1 0 {name=l22 lab=vss}
-C {capa.sym} 900 420 0 0 {name=Cw_hp2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 900 370 3 0 {name=l23 lab=hp2}
-C {lab_pin.sym} 900 470 1 0 {name=l24 lab=vss}
-C {capa.sym} 1040 420 0 0 {name=Cw_x value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1040 370 3 0 {name=l25 lab=x}
-C {lab_pin.sym} 1040 470 1 0 {name=l26 lab=vss}
-C {capa.sym} 1180 420 0 0 {name=Cw_xb value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1180 370 3 0 {name=l27 lab=xb}
-C {lab_pin.sym} 1180 470 1 0 {name=l28 lab=vss}
-C {capa.sym} 1320 420 0 0 {name=Cw_kn value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1320 370 3 0 {name=l29 lab=kn}
-C {lab_pin.sym} 1320 470 1 0 {name=l30 lab=vss}
-C {capa.sym} 1460 420 0 0 {name=Cw_kp value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 1460 370 3 0 {name=l31 lab=kp}
-C {lab_pin.sym} 1460 470 1 0 {name=l32 lab=vss}
+C {capa.sym} 360 420 0 0 {name=Cw_dd value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 360 370 3 0 {name=l15 lab=dd}
+C {lab_pin.sym} 360 470 1 0 {name=l16 lab=vss}
+C {capa.sym} 520 420 0 0 {name=Cw_hn value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 520 370 3 0 {name=l17 lab=hn}
+C {lab_pin.sym} 520 470 1 0 {name=l18 lab=vss}
+C {capa.sym} 680 420 0 0 {name=Cw_hp value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 680 370 3 0 {name=l19 lab=hp}
+C {lab_pin.sym} 680 470 1 0 {name=l20 lab=vss}
+C {capa.sym} 840 420 0 0 {name=Cw_hn2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 840 370 3 0 {name=l21 lab=hn2}
+C {lab_pin.sym} 840 470 1 0 {name=l22 lab=vss}
+C {capa.sym} 1000 420 0 0 {name=Cw_hp2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1000 370 3 0 {name=l23 lab=hp2}
+C {lab_pin.sym} 1000 470 1 0 {name=l24 lab=vss}
+C {capa.sym} 1160 420 0 0 {name=Cw_x value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1160 370 3 0 {name=l25 lab=x}
+C {lab_pin.sym} 1160 470 1 0 {name=l26 lab=vss}
+C {capa.sym} 1320 420 0 0 {name=Cw_xb value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1320 370 3 0 {name=l27 lab=xb}
+C {lab_pin.sym} 1320 470 1 0 {name=l28 lab=vss}
+C {capa.sym} 1480 420 0 0 {name=Cw_kn value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1480 370 3 0 {name=l29 lab=kn}
+C {lab_pin.sym} 1480 470 1 0 {name=l30 lab=vss}
+C {capa.sym} 1640 420 0 0 {name=Cw_kp value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1640 370 3 0 {name=l31 lab=kp}
+C {lab_pin.sym} 1640 470 1 0 {name=l32 lab=vss}
 C {lab_pin.sym} 220 -200 3 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 240 -150 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 240 -70 0 1 {name=l35 lab=vdd}

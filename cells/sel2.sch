@@ -46,14 +46,14 @@ N 570 0 570 -20 {lab=m}
 N 700 0 780 0 {lab=}
 N 200 390 200 370 {lab=m}
 N 200 450 200 470 {lab=vss}
-N 340 390 340 370 {lab=an}
-N 340 450 340 470 {lab=vss}
-N 480 390 480 370 {lab=ap}
-N 480 450 480 470 {lab=vss}
-N 620 390 620 370 {lab=bn}
-N 620 450 620 470 {lab=vss}
-N 760 390 760 370 {lab=bp}
-N 760 450 760 470 {lab=vss}
+N 360 390 360 370 {lab=an}
+N 360 450 360 470 {lab=vss}
+N 520 390 520 370 {lab=ap}
+N 520 450 520 470 {lab=vss}
+N 680 390 680 370 {lab=bn}
+N 680 450 680 470 {lab=vss}
+N 840 390 840 370 {lab=bp}
+N 840 450 840 470 {lab=vss}
 N 220 -180 220 -200 {lab=vdd}
 N 220 -150 240 -150 {lab=vdd}
 N 180 -70 160 -70 {lab=ck}
@@ -101,18 +101,18 @@ C {iopin.sym} 780 0 0 0 {name=p7 lab=y}
 C {capa.sym} 200 420 0 0 {name=Cw_m value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 200 370 3 0 {name=l8 lab=m}
 C {lab_pin.sym} 200 470 1 0 {name=l9 lab=vss}
-C {capa.sym} 340 420 0 0 {name=Cw_an value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 340 370 3 0 {name=l10 lab=an}
-C {lab_pin.sym} 340 470 1 0 {name=l11 lab=vss}
-C {capa.sym} 480 420 0 0 {name=Cw_ap value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 480 370 3 0 {name=l12 lab=ap}
-C {lab_pin.sym} 480 470 1 0 {name=l13 lab=vss}
-C {capa.sym} 620 420 0 0 {name=Cw_bn value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 620 370 3 0 {name=l14 lab=bn}
-C {lab_pin.sym} 620 470 1 0 {name=l15 lab=vss}
-C {capa.sym} 760 420 0 0 {name=Cw_bp value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 760 370 3 0 {name=l16 lab=bp}
-C {lab_pin.sym} 760 470 1 0 {name=l17 lab=vss}
+C {capa.sym} 360 420 0 0 {name=Cw_an value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 360 370 3 0 {name=l10 lab=an}
+C {lab_pin.sym} 360 470 1 0 {name=l11 lab=vss}
+C {capa.sym} 520 420 0 0 {name=Cw_ap value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 520 370 3 0 {name=l12 lab=ap}
+C {lab_pin.sym} 520 470 1 0 {name=l13 lab=vss}
+C {capa.sym} 680 420 0 0 {name=Cw_bn value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 680 370 3 0 {name=l14 lab=bn}
+C {lab_pin.sym} 680 470 1 0 {name=l15 lab=vss}
+C {capa.sym} 840 420 0 0 {name=Cw_bp value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 840 370 3 0 {name=l16 lab=bp}
+C {lab_pin.sym} 840 470 1 0 {name=l17 lab=vss}
 C {lab_pin.sym} 220 -200 3 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 240 -150 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 160 -70 0 0 {name=l20 lab=ck}
