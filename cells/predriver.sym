@@ -34,3 +34,4 @@ T {vdd} 3 -68 0 0 0.2 0.2 {}
 T {vss} 3 54 0 0 0.2 0.2 {}
 T {@symname} -58 -6 0 0 0.25 0.25 {}
 T {@name} -90 74 0 0 0.2 0.2 {}
+T {mult=@mult} -90 90 0 0 0.2 0.2 {}

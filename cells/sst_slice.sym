@@ -70,3 +70,4 @@ T {vdd} 3 -198 0 0 0.2 0.2 {}
 T {vss} 3 184 0 0 0.2 0.2 {}
 T {@symname} -58 -6 0 0 0.25 0.25 {}
 T {@name} -90 204 0 0 0.2 0.2 {}
+T {mult=@mult} -90 220 0 0 0.2 0.2 {}
