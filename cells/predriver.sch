@@ -9,9 +9,9 @@ because the mux drives 48 units
 the enables are static and sit at the rails,
 so both taps see the same stack} 140 -530 0 0 0.2 0.2 {}
 T {pull-up gate, low for data 1
-sized for 24 p fins of slice gate} 580 -530 0 0 0.2 0.2 {}
+drives the 32 p fins of the slice data switch} 580 -530 0 0 0.2 0.2 {}
 T {pull-down gate, high for data 0
-sized for 12 n fins of slice gate} 580 470 0 0 0.2 0.2 {}
+drives the 16 n fins of the slice data switch} 580 470 0 0 0.2 0.2 {}
 T {static select and idle complements} 220 560 0 0 0.2 0.2 {}
 T {wire loads} 180 910 0 0 0.2 0.2 {}
 N 320 -370 320 -360 {lab=}
