@@ -8,6 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import MISSING, dataclass, field, fields
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -91,6 +92,14 @@ class Files:
     netlist: Path
     workdir: Path
     replica: Path = ROOT / "cells" / "replica.sp"
+    # rewrites each deck in place after it is written, for the mismatch bench's draws
+    prepare: Callable | None = None
+
+
+def write_deck(files, path, text):
+    path.write_text(text)
+    if files.prepare is not None:
+        files.prepare(path)
 
 
 def folded_replica(netlist, folder):
@@ -366,7 +375,7 @@ def comparator_offsets(files, params, vdd, log):
         folder.mkdir(parents=True, exist_ok=True)
         name = f"comparator_{index}"
         path = folder / f"{name}.sp"
-        path.write_text(comparator_deck(files, params, jobs, common_mode))
+        write_deck(files, path, comparator_deck(files, params, jobs, common_mode))
         run_deck(path, folder, log)
         table_path = folder / f"{name}.txt"
         (folder / "strobes.txt").replace(table_path)
@@ -543,7 +552,7 @@ def operating_points(files, params, name, settings, log, nodes=LEG_NODES):
             control.append(f"let p{index}_{number} = {node}")
         control.append("print " + " ".join(f"p{index}_{number}" for number in range(len(nodes))))
     path = folder / f"{name}.sp"
-    path.write_text(chain_deck(files, params, settings[0], control, title=name))
+    write_deck(files, path, chain_deck(files, params, settings[0], control, title=name))
     text = run_deck(path, folder, log)
     return {node: np.array([spice.measure(text, f"p{index}_{number}") for index in range(len(settings))])
             for number, node in enumerate(nodes)}
@@ -594,7 +603,7 @@ def strobe_deck(files, params, vdd, name, levels, log, span=KICK_SPAN):
     for step in (CHAIN_STEP, COMPARATOR_STEP):
         control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4g} 0 {step:.3g}",
                    f"wrdata {name}.txt " + " ".join(columns)]
-        path.write_text(chain_deck(files, params, levels, control, strobes=2, title=name))
+        write_deck(files, path, chain_deck(files, params, levels, control, strobes=2, title=name))
         try:
             run_deck(path, folder, log)
             break
@@ -801,11 +810,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def characterize(corner, header, netlist, workdir, replica=None):
+def characterize(corner, header, netlist, workdir, replica=None, prepare=None):
     """ChainModel of the joined chain at one corner, from transistor decks."""
     started = cpu_seconds()
     wall = time.monotonic()
-    files = Files(Path(header), Path(netlist), Path(workdir))
+    files = Files(Path(header), Path(netlist), Path(workdir), prepare=prepare)
     files.workdir.mkdir(parents=True, exist_ok=True)
     files.replica = Path(replica) if replica is not None else folded_replica(netlist, files.workdir)
     params = dict(corner.params)

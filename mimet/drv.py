@@ -181,12 +181,15 @@ def pwl(levels, t_first, period, low, high, edge=EDGE):
 
 
 class Bench:
-    def __init__(self, corner, header, netlist, workdir, codes):
+    def __init__(self, corner, header, netlist, workdir, codes, driver=None, prepare=None):
         self.corner = corner
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.workdir = Path(workdir)
         self.codes = codes
+        # the mismatch bench includes the driver as drawn and rewrites each deck with its draws
+        self.driver = None if driver is None else Path(driver)
+        self.prepare = prepare
 
     def folded_driver(self, post_k):
         """The driver with the post slices of each side folded into one instance for the
@@ -205,7 +208,7 @@ class Bench:
             title,
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {self.folded_driver(post_k)}",
+            f".include {self.driver or self.folded_driver(post_k)}",
             "",
             "* gmin stepping stays on, because source stepping alone failed at some points and",
             "* fell back to a transient operating point that ran for minutes; the 1 Tohm shunt on",
@@ -252,6 +255,8 @@ class Bench:
         self.workdir.mkdir(parents=True, exist_ok=True)
         path = self.workdir / f"{name}.sp"
         path.write_text(deck)
+        if self.prepare is not None:
+            self.prepare(path)
         try:
             return spice.run(path, self.workdir)
         except spice.SimulationError as error:

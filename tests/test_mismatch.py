@@ -1,0 +1,249 @@
+import json
+import re
+
+import numpy as np
+import pytest
+
+from mimet import mismatch
+from mimet.mismatch import MismatchError
+from mimet.mismatch_netlist import Draws, NetlistError, transform
+
+CELLS = """* cells
+.subckt pair a b vdd vss mult=1
+NM1 a b vss vss nmos_lvt l=20n nfin=2 m={mult}
+NM2 b a vdd vdd pmos_lvt l=20n nfin=2 m=3
+R1 a b {1k*res_scale} m={mult}
+.ends pair
+.subckt amp in out vdd vss
+Xp in out vdd vss pair mult=2
+NM3 out in vss vss nmos_slvt l=20n nfin=4
+Cw out vss 1f
+.ends amp
+"""
+
+BLOCKS = {"xamp": "regulator", r"xcmp\d*": "comparator"}
+
+
+def deck(tmp_path, body, cells=CELLS):
+    (tmp_path / "cells.sp").write_text(cells)
+    return "* test deck\n.include header.sp\n.include cells.sp\n" + body + "\n.control\nop\n.endc\n.end\n"
+
+
+def draws_of(text):
+    """delvtrand of every device line, by subcircuit and device name."""
+    found = {}
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            cell = words[1]
+        elif words[0][0] in "MNmn" and cell:
+            values = re.findall(r"delvtrand=(\S+)", line)
+            found[(cell, words[0])] = [float(v) for v in values]
+    return found
+
+
+@pytest.fixture
+def header(tmp_path):
+    (tmp_path / "header.sp").write_text(".param res_scale=1\n")
+
+
+def test_every_device_gets_one_draw(tmp_path, header):
+    text = transform(deck(tmp_path, "Xamp i o vdd 0 amp"), BLOCKS, Draws(1), tmp_path)
+    found = draws_of(text)
+    # amp: NM3, and two copies of pair each with NM1 once (mult=1 after the split) and NM2 three times
+    assert len(found) == 1 + 2 * (1 + 3)
+    assert all(len(values) == 1 for values in found.values())
+    assert "m=" not in " ".join(line for line in text.splitlines() if line.startswith("NM"))
+    assert ".include header.sp" in text and ".include cells.sp" not in text
+    assert text.splitlines()[0] == "* test deck"
+
+
+def test_multiplier_three_gives_three_draws(tmp_path, header):
+    text = transform(deck(tmp_path, "Xamp i o vdd 0 amp"), BLOCKS, Draws(1), tmp_path)
+    found = draws_of(text)
+    copies = [found[("pair__regulator_xp", name)][0] for name in ("NM2", "NM2_1", "NM2_2")]
+    assert len(set(copies)) == 3
+    assert ("pair__regulator_xp", "NM2_3") not in found
+
+
+def test_instance_multiplier_gives_own_copies_and_keeps_the_first_name(tmp_path, header):
+    text = transform(deck(tmp_path, "Xamp i o vdd 0 amp"), BLOCKS, Draws(1), tmp_path)
+    lines = text.splitlines()
+    assert "Xp in out vdd vss pair__regulator_xp mult=1" in lines
+    assert "Xp_1 in out vdd vss pair__regulator_xp_1 mult=1" in lines
+    found = draws_of(text)
+    assert found[("pair__regulator_xp", "NM1")] != found[("pair__regulator_xp_1", "NM1")]
+
+
+def test_same_path_same_draw_in_two_decks_and_across_copies(tmp_path, header):
+    cells = CELLS + ".subckt arm a b vdd vss\nNM5 a b vss vss nmos_lvt l=20n nfin=1 m=2\n.ends arm\n"
+    one = transform(deck(tmp_path, "Xamp i o vdd 0 amp\nXcmp i o vdd 0 arm", cells), BLOCKS, Draws(7), tmp_path)
+    two = transform(deck(tmp_path, "Xcmp0 p q vdd 0 arm\nXcmp1 r s vdd 0 arm", cells), BLOCKS, Draws(7), tmp_path)
+    assert draws_of(one)[("arm__comparator", "NM5_1")] == draws_of(two)[("arm__comparator", "NM5_1")]
+    assert sum(line.startswith(".subckt arm__comparator") for line in two.splitlines()) == 1
+    assert "Xcmp0 p q vdd 0 arm__comparator" in two and "Xcmp1 r s vdd 0 arm__comparator" in two
+
+
+def test_another_seed_gives_other_draws(tmp_path, header):
+    text = deck(tmp_path, "Xamp i o vdd 0 amp")
+    one, two = draws_of(transform(text, BLOCKS, Draws(1), tmp_path)), draws_of(transform(text, BLOCKS, Draws(2), tmp_path))
+    assert one.keys() == two.keys()
+    assert all(one[key] != two[key] for key in one)
+
+
+def test_draw_follows_path_not_order():
+    first = Draws(3)
+    second = Draws(3)
+    paths = [f"replica/xup{i}/nmp0" for i in range(5)]
+    assert [first(p) for p in paths] == [second(p) for p in reversed(paths)][::-1]
+
+
+def test_sigma_is_fifteen_millivolts():
+    draws = Draws(11)
+    values = np.array([draws(f"driver/xslc{i}/nm{j}") for i in range(500) for j in range(10)])
+    assert values.std(ddof=1) == pytest.approx(0.015, rel=0.03)
+    assert abs(values.mean()) < 3 * 0.015 / np.sqrt(values.size)
+
+
+def test_nominal_draws_are_zero(tmp_path, header):
+    found = draws_of(transform(deck(tmp_path, "Xamp i o vdd 0 amp"), BLOCKS, Draws(None), tmp_path))
+    assert all(values == [0.0] for values in found.values())
+
+
+def test_unknown_block_fails(tmp_path, header):
+    with pytest.raises(NetlistError, match="unknown block"):
+        transform(deck(tmp_path, "Xamp i o vdd 0 amp"), {"xamp": "amplifier"}, Draws(1), tmp_path)
+
+
+def test_instance_outside_every_block_fails(tmp_path, header):
+    with pytest.raises(NetlistError, match="matches no block"):
+        transform(deck(tmp_path, "Xother i o vdd 0 amp"), BLOCKS, Draws(1), tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("NM9 a b vss nmos_lvt", "not a transistor line"),
+    ("NM9 a b vss vss nmos_lvt nfin=1 m={count}", "cannot be resolved"),
+    ("NM9 a b vss vss nmos_lvt nfin=1 delvtrand=0.01", "already carries"),
+    ("Xq a b vdd vss nothing", "unknown subcircuit"),
+    ("Xq a b vdd pair", "nets on a 4-port"),
+    ("Vq a 0 1", "neither a device"),
+])
+def test_malformed_line_fails(tmp_path, header, line, message):
+    cells = CELLS.replace("Cw out vss 1f", line)
+    with pytest.raises(NetlistError, match=message):
+        transform(deck(tmp_path, "Xamp i o vdd 0 amp", cells), BLOCKS, Draws(1), tmp_path)
+
+
+def test_missing_include_fails(tmp_path, header):
+    text = deck(tmp_path, "Xamp i o vdd 0 amp").replace("cells.sp", "gone.sp")
+    with pytest.raises(NetlistError, match="missing"):
+        transform(text, BLOCKS, Draws(1), tmp_path)
+
+
+def test_unterminated_cell_fails(tmp_path, header):
+    with pytest.raises(NetlistError, match="no .ends"):
+        transform(deck(tmp_path, "Xamp i o vdd 0 amp", CELLS.replace(".ends amp", "")), BLOCKS, Draws(1), tmp_path)
+
+
+# figures
+
+def result(seed, status="done", offset=1.0, vdrv=450.0, legs=(50.0, 50.0, 50.0, 50.0), swing=0.45,
+           codes=(64, 58, 57), cause=0):
+    entry = {"seed": seed, "status": status, "cause": cause, "cmp_offset_mv": offset, "vdrv_mv": vdrv, "cpu_s": 10.0}
+    if status == "done":
+        entry.update(dict(zip(mismatch.CODE_NAMES, codes)))
+        entry.update({f"leg_{name}_ohm": value for name, value in zip(mismatch.LEGS, legs)})
+        entry.update(swing_vppd=swing, driver_vdrv_mv=vdrv)
+    return entry
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pickers_take_the_right_end_in_either_order(order):
+    pairs = [(49.2, 3), (51.7, 8), (50.1, 5)][::order]
+    assert mismatch.lowest(pairs) == (49.2, 3)
+    assert mismatch.highest(pairs) == (51.7, 8)
+    assert mismatch.farthest(pairs, 50.0) == (51.7, 8)
+    assert mismatch.farthest([(-4.0, 1), (3.0, 2)][::order]) == (-4.0, 1)
+
+
+def test_pickers_refuse_nothing():
+    for picker in (mismatch.lowest, mismatch.highest, mismatch.farthest):
+        with pytest.raises(MismatchError):
+            picker([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_ends_and_seeds(order):
+    results = [result(1, offset=-12.0, vdrv=440.0, legs=(49.0, 50.5, 50.0, 50.2), swing=0.44, codes=(70, 10, 57)),
+               result(2, offset=5.0, vdrv=455.0, legs=(50.0, 50.0, 52.5, 50.0), swing=0.46, codes=(60, 58, 120))][::order]
+    figures = mismatch.summarize(results, 450.0)
+    assert figures["samples"] == 2 and figures["failed_samples"] == 0
+    assert (figures["leg_min_ohm"], figures["leg_min_seed"]) == (49.0, 1)
+    assert (figures["leg_max_ohm"], figures["leg_max_seed"]) == (52.5, 2)
+    assert (figures["worst_leg_ohm"], figures["worst_leg_seed"]) == (52.5, 2)
+    assert (figures["swing_min_vppd"], figures["swing_min_seed"]) == (0.44, 1)
+    assert (figures["cmp_offset_worst_mv"], figures["cmp_offset_worst_seed"]) == (-12.0, 1)
+    assert figures["cmp_offset_sigma_mv"] == pytest.approx(np.std([-12.0, 5.0], ddof=1))
+    assert (figures["vdrv_error_worst_mv"], figures["vdrv_error_worst_seed"]) == (-10.0, 1)
+    assert figures["vdrv_error_max_mv"] == pytest.approx(5.0)
+    assert (figures["pu_code_headroom_min"], figures["pu_code_headroom_seed"]) == (10, 1)
+    assert (figures["pd_code_headroom_min"], figures["pd_code_headroom_seed"]) == (7, 2)
+    assert (figures["code_headroom_min"], figures["code_headroom_seed"]) == (7, 2)
+
+
+def test_failed_calibration_is_a_failed_sample():
+    results = [result(1), result(2, status="fail", cause=3, offset=80.0), result(3, legs=(47.0, 50.0, 50.0, 50.0))]
+    figures = mismatch.summarize(results, 450.0)
+    assert figures["samples"] == 2 and figures["failed_samples"] == 1
+    assert figures["leg_min_seed"] == 3
+    assert figures["cmp_offset_worst_seed"] == 2
+    assert mismatch.seed_figures(results[1])["seed2_cause"] == 3
+    assert "seed2_leg_pu_p_ohm" not in mismatch.seed_figures(results[1])
+
+
+def test_seed_with_an_error_is_not_summarized():
+    with pytest.raises(MismatchError):
+        mismatch.summarize([result(1), {"seed": 2, "error": "ngspice exited with 1"}], 450.0)
+
+
+def test_static_swing_by_hand():
+    levels = {"data1": {"txp": 0.34, "txn": 0.11}, "data0": {"txp": 0.11, "txn": 0.34}}
+    assert mismatch.static_swing(levels) == pytest.approx(0.46)
+
+
+def test_static_swing_refuses_swapped_data():
+    levels = {"data1": {"txp": 0.11, "txn": 0.34}, "data0": {"txp": 0.34, "txn": 0.11}}
+    with pytest.raises(MismatchError):
+        mismatch.static_swing(levels)
+
+
+def test_result_round_trip(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(result(4)))
+    assert mismatch.read_result(path)["leg_pd_n_ohm"] == 50.0
+    path.write_text(json.dumps(result(5, status="fail", cause=9)))
+    assert mismatch.read_result(path)["status"] == "fail"
+
+
+def test_missing_result_fails(tmp_path):
+    with pytest.raises(MismatchError, match="missing"):
+        mismatch.read_result(tmp_path / "result.json")
+
+
+@pytest.mark.parametrize("text", [
+    "{not json",
+    json.dumps([1, 2]),
+    json.dumps({k: v for k, v in result(1).items() if k != "swing_vppd"}),
+    json.dumps(dict(result(1), leg_pu_p_ohm="50")),
+    json.dumps(dict(result(1), pu_code=128)),
+    json.dumps(dict(result(1), status="maybe")),
+    json.dumps({k: v for k, v in result(1).items() if k != "seed"}),
+])
+def test_garbled_result_fails(tmp_path, text):
+    path = tmp_path / "result.json"
+    path.write_text(text)
+    with pytest.raises(MismatchError):
+        mismatch.read_result(path)
