@@ -176,7 +176,7 @@ def plot_scan(axis, curve, points, path, title):
     ax.set_ylabel("far-end eye height (mV)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
-    ax.set_title(title, fontsize=8)
+    ax.set_title(title, fontsize=7)
     fig.tight_layout()
     fig.savefig(Path(path), dpi=DPI)
     plt.close(fig)
@@ -246,8 +246,8 @@ def main(argv=None):
               f"{run['eye_height_mv']:.1f} mV | {run['eye_width_ui']:.3f} UI | {model_text} | {seconds} |")
 
     # plots
-    source = f"{CORNER}, schematic, commit {made}"
-    lane_text = "lane: bench lane and mimet.lane runs, PRBS7, 127 bits"
+    source = ("curve: model (bench model, PRBS15); points: schematic (bench lane and mimet.lane, "
+              f"PRBS7, 127 bits)\nforced lane runs at commit {made}")
     args.out.mkdir(parents=True, exist_ok=True)
     marks = [(delay, trained["eye_height_mv"], trained["model_lane_bits_eye_mv"], "trained")]
     marks += [(d, extra[name]["eye_height_mv"], extra[name]["model_lane_bits_eye_mv"], "extra")
@@ -258,8 +258,7 @@ def main(argv=None):
     plot_scan("aggressor delay (UI)",
               (np.arange(DELAY_STEPS) / DELAY_STEPS, by_delay, f"model, PRBS15, k = {post_k}"),
               marks, args.out / f"margin_delay_{CORNER}.png",
-              f"far-end eye against aggressor delay at k = {post_k}, {source}\n"
-              f"model: bench model; {lane_text}")
+              f"far-end eye against aggressor delay at {CORNER}, k = {post_k}\n{source}")
 
     marks = [(post_k, trained["eye_height_mv"], trained["model_lane_bits_eye_mv"], "trained")]
     marks += [(k, extra[name]["eye_height_mv"], extra[name]["model_lane_bits_eye_mv"], "extra")
@@ -270,8 +269,7 @@ def main(argv=None):
     plot_scan("post code k (half slices on the post tap)",
               (np.arange(POST_SLICES + 1), by_code, "model, PRBS15, worst delay of each code"),
               marks, args.out / f"margin_post_{CORNER}.png",
-              f"far-end eye against post code, lane points at {delay:g} UI, {source}\n"
-              f"model: bench model; {lane_text}")
+              f"far-end eye against post code at {CORNER}, lane points at {delay:g} UI\n{source}")
     return 0
 
 

@@ -110,6 +110,29 @@ The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half s
 
 Both figures were written by bench `model` at ss with `--plots doc/img`, on the codes that the logic found there (95 and 87).
 
+## Margin scans at ss
+
+The scans show how far the trained point at ss lies from the edges of the eye, against the aggressor delay and against the post code. Each curve is the model's long-run eye (PRBS15) as bench `model` prints it, `eye_delay0_mv` to `eye_delay15_mv` at the trained post code and `eye_k0_mv` to `eye_k14_mv` at each code's own worst delay. The points are transistor lanes at ss on the logic's codes (95, 87 and 64). They are the sign-off lane at its trained point (k = 8, 0.375 UI), its doubled-wire copy at the delay that it trained for itself, and four lanes with the post code or the delay forced. Every lane eye is read over 127 bits of PRBS7, which holds no run longer than 7 bits, so the lane points lie above the PRBS15 curve. The open markers give the model on each lane's own bits and are the figure to compare a lane point with.
+
+`make margins` runs bench `model` and bench `lane` at ss with `signoff sim`, and then `python3 -m mimet.margins`, which runs the forced lanes two at a time and draws both figures. A forced lane is `python3 -m mimet.lane` with `--codes`, `--post`, `--delay` and `--terms`. It skips the calibration and the training, and places the aggressors with the terms that the sign-off lane measured (`link/terms.json`). The script adds each forced lane as a bench of its own to a copy of the configuration in `build/margins`, so that `signoff sim` gives it the corner's header, netlist and environment exactly as in a sign-off run. A forced lane is a development run, not a sign-off result.
+
+| Run | Post code | Aggressor delay | Bit errors | Eye height | Eye width | Model on the lane's bits | CPU time |
+|---|---|---|---|---|---|---|---|
+| `lane`, trained | 8 | 0.375 UI | 0 of 127 | 153.0 mV | 0.859 UI | 155.6 mV | see below |
+| `lane`, wires doubled, trained | 8 | 0.4375 UI | 0 of 127 | 155.0 mV | 0.766 UI | 155.7 mV | see below |
+| `lane_k4` | 4 | 0.375 UI | 0 of 127 | 164.9 mV | 0.781 UI | 181.5 mV | 359 s |
+| `lane_k12` | 12 | 0.375 UI | 0 of 127 | 129.8 mV | 0.906 UI | 130.2 mV | 357 s |
+| `lane_d10` | 8 | 0.625 UI | 0 of 127 | 175.5 mV | 0.875 UI | 176.4 mV | 339 s |
+| `lane_d14` | 8 | 0.875 UI | 0 of 127 | 194.3 mV | 0.781 UI | 197.7 mV | 342 s |
+
+At the trained code the lane follows the model on its own bits within 2% at every delay, and the trained delay is the worst of the three. Against the post code the two disagree at k = 4, where the lane's eye is 164.9 mV and the model's 181.5 mV on the same bits (10.1%, half the limit of `model_agreement`). Of the three codes run, the lane's eye on PRBS7 is highest at k = 4, while on PRBS15 the model's worst-delay eye is highest at k = 8 and falls to 117.8 mV at k = 4. The lane at k = 4 was not examined further.
+
+![eye height against aggressor delay at ss](../img/margin_delay_ss.png)
+
+![eye height against post code at ss](../img/margin_post_ss.png)
+
+The curves come from bench `model` at ss, run at commit 84b95e5 (`signoff sim`, 277 CPU s). The trained points come from bench `lane` at ss with its doubled-wire copy, run at commit c6e73ad (`signoff sim -j 1`, 1124 CPU s and 15.6 minutes for the two lanes together, calibration and training included). The forced lanes were run at commit 8a3b0a2, with uncommitted work on the mismatch bench in the tree (its own modules, `mimet/chain.py`, `mimet/drv.py` and the configuration), none of which a forced lane imports. The cells of all three runs are the same netlist apart from the order of the lines and an explicit `m=1`. Every point is from the schematic, and the curves are from the model, built on schematic block decks. The CPU times of the forced lanes are those of each `signoff sim` process and every process under it.
+
 ## Cost
 
 An edge deck simulates 57 UI of the lane's folded deck and takes about 92 CPU seconds at tt. The two channel decks take about 25 seconds together, and the superposition and training about 30 seconds. With the calibration on the chain model, the bench took 389 and 405 CPU seconds in two runs at ss.
