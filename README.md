@@ -96,7 +96,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI support, the 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE subcircuits |
+| `cells/` | leaf cells as xschem schematics and symbols with their generated netlists, parents as hand-written SPICE subcircuits |
 | `benches/` | block benches (ngspice decks) and the generated channel netlist |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `verif/` | the cocotb bench of the logic |

@@ -1,6 +1,6 @@
 # MIMET blocks and ports
 
-Every block is one file under `cells/`. Leaf cells hold transistors, wire loads and ideal passives. Parents (`retimer8to4`, `mux4to1`, `sst_driver`, `replica`, `tx_slice`) hold only instances of leaf cells, wire loads and ideal passives, and are included by the benches from `cells/`. Logic levels are 0 and vdd. Node names are lower case, and bus bits are numbered without brackets (`d0` is d[0]).
+Every block is one cell under `cells/`. Leaf cells are xschem schematics (`CELL.sch` with its symbol `CELL.sym`) holding transistors, wire loads and ideal passives, with the reason for each size written beside the device. Their SPICE netlists (`CELL.sp`) are written by xschem through `make netlists`, committed beside the drawings, and compared with a fresh netlisting at every sign-off run. The device symbols for the kit's FinFETs, which print `nfin` in place of a width, are in `cells/symbols/`. Parents (`retimer8to4`, `mux4to1`, `sst_driver`, `replica`, `tx_slice`) hold only instances of leaf cells, wire loads and ideal passives, and are included by the benches from `cells/`. Logic levels are 0 and vdd. Node names are lower case, and bus bits are numbered without brackets (`d0` is d[0]).
 
 | Block | Kind | Subcircuit line |
 |---|---|---|
