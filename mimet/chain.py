@@ -422,8 +422,9 @@ def comparator_offsets(files, params, vdd, log):
         raise ChainError(f"coarse comparator trips at trim {missing} not found in {COARSE_DECKS} decks")
 
     # fine offsets near zero
+    # the trip falls as the code rises, so it crosses zero above CENTRE when positive there
     slope = (trips[0] - trips[CODES - 1]) / (CODES - 1)
-    zero = CENTRE - trips[CENTRE] / slope
+    zero = CENTRE + trips[CENTRE] / slope
     if not 2 <= zero <= CODES - 3:
         raise ChainError(f"offset trim reaches zero at code {zero:.1f}, outside the range")
     base = int(math.floor(zero))

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -459,13 +460,22 @@ def test_offset_search_with_and_without_a_falling_trim_step(tmp_path, monkeypatc
     (codes, offsets, nearest), log = offsets_on(tmp_path, monkeypatch, lambda c: drawn_offset_mv(c, fall, step))
     assert nearest == 61
     fine = [c for c in codes if 0 < c < CODES - 1]
-    assert {60, 61, 62, 63, 64} <= set(fine)
+    assert {60, 61, 62, 63} <= set(fine)
     for code, offset in zip(codes, offsets):
         if code in fine:
             assert offset == pytest.approx(drawn_offset_mv(code, fall, step), abs=0.02)
     assert min(o for c, o in zip(codes, offsets) if c in fine) < -1.5
     assert max(o for c, o in zip(codes, offsets) if c in fine) > 1.5
-    assert any("falls from trim 63-64" in line for line in log) == bool(fall)
+    # the fall is reported only where the search measured both codes around it
+    assert any("falls from trim 63-64" in line for line in log) == bool(fall and {63, 64} <= set(codes))
+
+
+# one mismatch seed trips at +23.5 mV at code 64, so its zero lies near code 77
+@pytest.mark.parametrize("zero", [77.06, 50.94])
+def test_offset_search_far_from_centre(tmp_path, monkeypatch, zero):
+    (codes, offsets, nearest), log = offsets_on(tmp_path, monkeypatch, lambda c: 1.8 * (c - zero))
+    assert nearest == round(zero)
+    assert {math.floor(zero), math.floor(zero) + 1} <= set(codes)
 
 
 def test_offset_search_fails_loudly_on_a_code_that_never_trips(tmp_path, monkeypatch):
