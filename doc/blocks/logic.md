@@ -17,25 +17,7 @@ The digital part of MIMET is synthesisable SystemVerilog under `rtl/`, one modul
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| clk | in | 1 GHz word clock, the clock of every register outside the 16:8 output |
-| ck2 | in | 2 GHz clock of the 16:8 output, rising with every rising edge of clk |
-| rst_n | in | reset, active low, taken on clk |
-| word[15:0] | in | external word, taken on every rising edge of clk and sent when the PRBS source is off |
-| rx_word[15:0], rx_valid | in | word for the PRBS checker when loopback is off, taken on every clk edge with rx_valid high |
-| reg_addr[4:0], reg_write, reg_wdata[15:0] | in | register port, written on the rising edge of clk |
-| reg_rdata[15:0] | out | register at reg_addr, one cycle after the address |
-| cal_busy, cal_valid, cal_fail | out | sequence running, codes valid, calibration failed |
-| d[7:0] | out | data to the retimer, launched on the rising edge of ck2 |
-| pu_code[6:0], pd_code[6:0] | out | leg trim codes, 64 after reset |
-| cmp_trim[6:0] | out | comparator offset trim, 64 after reset |
-| post_code[13:0] | out | thermometer code of the half slices on the post tap |
-| idle | out | 1 while cal_valid is low or the idle bit is set |
-| cal_en, cal_sel[2:0], cal_clk | out | replica and comparator enable, chain and input select, strobe |
-| cal_out | in | comparator decision, read through two flops |
-
-Every analog-facing output except `d` and `post_code` comes from a flop in `mimet_sequencer`, so no code line glitches when the sequencer changes step.
+The ports of `mimet_logic` are listed in the datasheet. Every analog-facing output except `d` and `post_code` comes from a flop in `mimet_sequencer`, so no code line glitches when the sequencer changes step.
 
 ## Data path
 
@@ -49,40 +31,7 @@ The timing constraints must declare `clk` with a period of 1000 ps and `ck2` wit
 
 ## Registers
 
-Addresses are word addresses on `reg_addr`. Fields not listed read 0.
-
-| Address | Register | Field | Reset | Meaning |
-|---|---|---|---|---|
-| 0x00 | CONTROL | [0] start | 0 | write 1 to start a calibration, reads 0 |
-| | | [1] idle | 0 | hold the driver idle |
-| | | [2] prbs | 1 | 1 sends the PRBS, 0 sends `word` |
-| | | [4:3] order | 0 | 0 PRBS7, 1 PRBS9, 2 PRBS15, 3 PRBS31 (generator and checker) |
-| | | [5] loopback | 0 | the checker takes the sent word |
-| | | [6] inject | 0 | write 1 to flip bit 0 of the next word, reads 0 |
-| | | [7] clear | 0 | write 1 to clear the checker, reads 0 |
-| 0x01 | POST | [3:0] post | 0 | post code 0 to 14, 15 acts as 14 |
-| 0x02 | STATUS | [0] busy, [1] valid, [2] fail | 0 | calibration state |
-| | | [3] locked | 0 | PRBS checker locked |
-| | | [7:4] cause | 0 | cause code of the last failure |
-| | | [11:8] step | 0 | sequencer step: 0 ready, 1 settling, 2 and 3 offset trim, 4 and 5 VDRV check, 6 and 7 pull-up, 8 and 9 pull-down, 10 chain off, 11 done, 12 failed |
-| 0x03 | CMP_TRIM | [6:0] | 64 | comparator trim in use |
-| 0x04 | PU_CODE | [6:0] | 64 | pull-up code in use |
-| 0x05 | PD_CODE | [6:0] | 64 | pull-down code in use |
-| 0x06 | TRIM_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the offset trim |
-| 0x07 | PU_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the pull-up |
-| 0x08 | PD_HALVES | [6:0] straight, [14:8] swapped | 0 | trip codes of the pull-down |
-| 0x09 | PRBS_ERRORS | [15:0] | 0 | checker error count |
-| 0x0a | SETTLE_START | [15:0] | 128 | clocks of settling after cal_en rises |
-| 0x0b | SETTLE_STROBE | [15:0] | 4 | clocks between a change of code or select and the next strobe |
-| 0x0c | TIMEOUT_SETTLE | [15:0] | 256 | time-out of the settling wait, in clocks |
-| 0x0d | TIMEOUT_TRIM | [15:0] | 512 | time-out of the offset trim |
-| 0x0e | TIMEOUT_VDRV | [15:0] | 128 | time-out of the VDRV check |
-| 0x0f | TIMEOUT_PU | [15:0] | 512 | time-out of the pull-up search |
-| 0x10 | TIMEOUT_PD | [15:0] | 512 | time-out of the pull-down search |
-| 0x11 | SEARCH | [6:0] halves | 16 | largest allowed difference of straight and swapped trip codes |
-| | | [10:8] window | 6 | the swapped search covers 2^window codes |
-
-A trip code reads 0 when its search never decided 1, because code 0 can never be the first code decided 1.
+The registers and their reset values are listed in the datasheet.
 
 ## Calibration sequence
 
@@ -111,24 +60,7 @@ A full calibration takes 41 strobes (13 for each search and 2 for the VDRV check
 
 ## Time-outs and failures
 
-Each step has its own time-out counter in clocks, loaded when the step begins and covering both of its halves. When it runs out, or when a step fails, the sequencer stops, lowers `cal_en`, raises `cal_fail`, keeps `cal_valid` low and the driver idle, and records the cause. Codes of steps that had finished stay in their registers, but none is marked valid. A time-out must be raised with SETTLE_STROBE, because a search takes 13·(SETTLE_STROBE + 7) clocks and a few more.
-
-| Cause | Meaning |
-|---|---|
-| 0 | no failure |
-| 1 | settling wait timed out |
-| 2 | offset trim timed out |
-| 3 | offset trim ended at an end of its range or window |
-| 4 | offset trim halves too far apart |
-| 5 | VDRV check timed out |
-| 6 | VDRV below vdd/2 (vref open) |
-| 7 | VDRV above 13·vdd/16 (vref at vdd) |
-| 8 | pull-up search timed out |
-| 9 | pull-up search ended at an end (rcal open) |
-| 10 | pull-up halves too far apart |
-| 11 | pull-down search timed out |
-| 12 | pull-down search ended at an end |
-| 13 | pull-down halves too far apart |
+Each step has its own time-out counter in clocks, loaded when the step begins and covering both of its halves. When it runs out, or when a step fails, the sequencer stops, lowers `cal_en`, raises `cal_fail`, keeps `cal_valid` low and the driver idle, and records the cause. Codes of steps that had finished stay in their registers, but none is marked valid. A time-out must be raised with SETTLE_STROBE, because a search takes 13·(SETTLE_STROBE + 7) clocks and a few more. The cause codes are listed in the datasheet.
 
 ## Idle
 
