@@ -247,3 +247,32 @@ def test_garbled_result_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MismatchError):
         mismatch.read_result(path)
+
+
+# hooks
+
+def test_chain_decks_are_prepared_only_when_asked(tmp_path):
+    from mimet import chain
+
+    seen = []
+    files = chain.Files(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, prepare=seen.append)
+    chain.write_deck(files, tmp_path / "one.sp", "* one\n")
+    files.prepare = None
+    chain.write_deck(files, tmp_path / "two.sp", "* two\n")
+    assert seen == [tmp_path / "one.sp"]
+    assert (tmp_path / "two.sp").read_text() == "* two\n"
+
+
+def test_driver_deck_takes_the_drawn_driver_and_is_prepared(tmp_path, monkeypatch):
+    from mimet import drv, spice
+    from mimet.corner import Corner
+
+    ran = []
+    monkeypatch.setattr(spice, "run", lambda path, folder: ran.append(path.read_text()) or "")
+    corner = Corner("tt", 0.7, 25, {"vref_scale": 1.0})
+    bench = drv.Bench(corner, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, (60, 57),
+                      driver=mismatch.DRIVER, prepare=lambda path: path.write_text(path.read_text() + "* drawn\n"))
+    bench.run("levels", bench.deck("* levels", bench.static_data(1), ["op"]))
+    assert f".include {mismatch.DRIVER}" in ran[0]
+    assert ran[0].endswith("* drawn\n")
+    assert not list(tmp_path.glob("sst_driver_k*.sp"))

@@ -1,0 +1,127 @@
+# Mismatch testbench
+
+The `mismatch` testbench runs the calibration of the product on 20 fixed samples of threshold mismatch and measures the driver that each sample's codes trim. It is a command bench, `python3 -m mimet.mismatch`, that signoff runs at tt. The kit has no statistical models, so the bench draws a threshold offset for every transistor itself and passes it through the BSIM-CMG instance parameter `delvtrand` (a positive value lowers an NMOS threshold).
+
+For each seed the bench does what the product does. The chain model is characterised by `chain.characterize` on that seed's decks of the joined chain (regulator, replica with its switches and divider, rcal on its pad, StrongARM). The SystemVerilog logic then calibrates on that model in Icarus. If the calibration ends in DONE, the seed's own main driver (`sst_driver` with its own draws, its regulator and both pads, not the replica) is measured at the pu and pd codes the logic found.
+
+## Draws
+
+| Item | Value |
+|---|---|
+| threshold sigma | 15 mV on every transistor, whatever its size |
+| seeds | 1 to 20 (`SEEDS` in `mimet/mismatch.py`) |
+| generator | numpy `default_rng([seed, crc32(path)])`, one standard normal draw a device |
+| corner | tt only |
+
+A draw is keyed by the seed and the device's path inside its block, with the block named by its role in the product. The same physical device therefore has the same draw in every deck of a seed, whatever the deck calls its instance and in whatever order the deck lists it.
+
+| Role | Instance in the chain decks | Instance in the driver deck |
+|---|---|---|
+| `regulator` | `xreg` | `xreg` |
+| `replica` | `xrep` | |
+| `comparator` | `xcmp`, and `xcmp0`, `xcmp1`, ... in the offset decks | |
+| `rcal_pad` | `xpad` | |
+| `driver` | | `xdrv` |
+| `txp_pad`, `txn_pad` | | `xpadp`, `xpadn` |
+
+Every copy of the StrongARM in an offset deck carries the comparator's draws, the same as `xcmp` in the chain decks, because the offset decks stand for the one comparator of the product.
+
+## Netlist transformer
+
+`mimet/mismatch_netlist.py` rewrites a deck in place before it runs. It reads the deck and the included files that define subcircuits (the emitted leaf cells and `cells/replica.sp` or `cells/sst_driver.sp`), and it leaves other includes, such as the corner header, as they are. Below each block instance it writes a unique copy of every subcircuit, named after the cell and the instance path (for example `sst_slice__replica_xup0_1`).
+
+| Element | Rewritten as |
+|---|---|
+| instance with `mult=N` (slices, predrivers) | N instances with `mult=1`, the first under the original name and the others with `_1` to `_N-1` appended |
+| transistor with `m=N` (calswitch switches, trim inverters and switches of the StrongARM) | N transistors with their own draws, named the same way |
+| every transistor | `delvtrand` added |
+| resistors and capacitors | unchanged |
+
+No multiplier folding is used (neither `mimet/merge.py`, the folded replica nor the folded driver). The first copy keeps the original name, so probes such as `v(xrep.xup0.mid)` and `v(xcmp.xp)` still work. A chain deck holds 2797 transistors, of which 793 are the StrongARM's, and the driver deck 3908. The transformer refuses a top-level instance that matches no block, a role it does not know, a transistor outside every block, a multiplier it cannot resolve, a device that already carries `delvtrand`, an element that is neither a transistor, a passive nor an instance, and a missing include. A seed of None writes the same decks with every draw at 0 V, which is the nominal circuit.
+
+`chain.Files` and `chain.characterize` take an optional `prepare` callable, and `drv.Bench` takes `driver` and `prepare`. All are None by default, so the chain model and the other benches are unchanged without mismatch.
+
+## Measurement
+
+The driver deck is that of bench `drv` (regulator with vref at 0.45·vref_scale V through 1 kohm, `esd_pad` on txp and txn, 100 ohm across them, data through 50 ohm, codes and post bits through 1 kohm), with de-emphasis off. It holds two operating points, data 1 and data 0. The legs are read as `drv.leg_ohms` reads them. The swing is the differential pad level with data 1 less that with data 0.
+
+This static swing replaces the transient of bench `drv`, which reads settled levels 3.5 to 6.5 UI after each crossing. On the nominal circuit at tt with codes 58 and 57, the static deck on the drawn driver with no draws gave 0.45266 Vppd and `drv`'s transient on its folded driver 0.45246 Vppd, so the static swing reads 0.044% high. This was run as `python3 -m mimet.mismatch --swing-check 58 57` at commit 4aee77d, with the header and emitted cells of the tt run below, in `build/mismatch/swing_check`. Over the 20 samples the static swing lies within 0.35% of the driver's VDRV, as it must for 50-ohm legs on a 100-ohm load. The transient was not run on a seed with mismatch.
+
+The VDRV error of a seed is its VDRV at the pull-up setting where the chain model takes its VDRV (pu, pd and trim at 64, replica against rcal, idle dummy load on) less VDRV in the same deck with every draw at 0 V. The comparator offset before trim is the chain model's offset at trim code 64, positive towards `cal_out` = 1. Without mismatch it is about +0.85 mV.
+
+## Figures
+
+A sample counts when its calibration ended in DONE and every driver figure was measured. A seed whose calibration ends in FAIL is a failed sample. It is counted in `failed_samples`, and the log names the seed and the cause, and it is never dropped or run again with other codes. A seed whose decks fail in ngspice, or whose chain characterisation raises, makes the bench exit non-zero after printing what the other seeds gave.
+
+| Figure | Definition |
+|---|---|
+| `samples`, `failed_samples` | seeds whose calibration ended in DONE with every figure measured, and seeds whose calibration ended in FAIL |
+| `leg_min_ohm`, `leg_max_ohm` | lowest and highest of the four legs (pull-up and pull-down of txp and txn) over the samples, with `leg_min_seed` and `leg_max_seed` |
+| `leg_mean_ohm`, `leg_sigma_ohm`, `worst_leg_ohm`, `worst_leg_seed` | mean and sample sigma of every leg of every sample, and the leg farthest from 50 ohm |
+| `swing_min_vppd` and its `_seed`, `swing_max_vppd`, `swing_mean_vppd`, `swing_sigma_vppd` | static swing with de-emphasis off |
+| `cmp_offset_*_mv`, `cmp_offset_worst_mv` and its seed | comparator offset at trim 64 over every seed, the worst being the largest in magnitude |
+| `cmp_trim_*`, `pu_code_*`, `pd_code_*` | codes found, with min, max, mean and sigma |
+| `*_headroom_min` and its seed, `code_headroom_min` and its seed | distance of a code to the nearer of 0 and 127, lowest over the samples |
+| `vdrv_nominal_mv`, `vdrv_error_*_mv`, `vdrv_error_worst_mv` and its seed | VDRV error at the calibration load |
+| `seedN_...` | every figure of seed N, and `seedN_cause` for a failed sample |
+| `cpu_s`, `wall_s`, `seedN_cpu_s`, `cpu_seed_max_s` | CPU seconds of the bench with every ngspice and Icarus run in it, wall time, and CPU seconds of each seed |
+
+Spreads give min, max, mean and sample sigma, each end with its seed. The rows `mismatch_samples`, `leg_min_mismatch`, `leg_max_mismatch` and `swing_mismatch` judge `samples`, `leg_min_ohm`, `leg_max_ohm` and `swing_min_vppd`, and no other figure is judged.
+
+## Running
+
+Seeds run in four worker processes, each characterising its chain with two ngspice runs at a time, so the bench uses up to eight ngspice processes. The nominal VDRV deck runs in the same pool. Each seed works in its own folder (`seed1` to `seed20` under `$SIGNOFF_DIR`) and writes `result.json` there, which the bench reads back. A missing or garbled result fails the bench.
+
+The options `--seeds N` (the first N seeds), `--workers N` and `--swing-check PU PD` are for development only. The first prints a warning, and none is used by the signoff entry.
+
+## Results
+
+Schematic, `signoff sim signoff/mimet.toml mismatch --corner tt`, all 20 seeds. The run used a copy of commit 4aee77d with the sign of the fine offset search corrected as in commit 2db68bd (see the note on the fine offset search), so every file the bench runs matches commit a21dd19 apart from one comment. The run folder was `build/signoff/mimet.sim.mismatch/spec/mismatch/tt` of that copy, and its printed figures, seed results, chain models and characterisation logs are kept in `build/mismatch/tt_run`.
+
+| Row | Figure | Limit | Result | Seed |
+|---|---|---|---|---|
+| `mismatch_samples` | samples | at least 20 | 20, no failed sample | |
+| `leg_min_mismatch` | leg_min_ohm | at least 45 | 49.53 ohm | 12 |
+| `leg_max_mismatch` | leg_max_ohm | at most 55 | 50.29 ohm | 6 |
+| `swing_mismatch` | swing_min_vppd | at least 0.35 | 0.4272 Vppd | 13 |
+
+| Figure | Min (seed) | Max (seed) | Mean | Sigma |
+|---|---|---|---|---|
+| comparator offset at trim 64 (mV) | -46.58 (10) | +25.12 (4) | -5.81 | 19.24 |
+| cmp_trim | 49 (4) | 90 (10) | 67.4 | 11.07 |
+| pu_code | 54 (11) | 61 (13) | 57.65 | 1.79 |
+| pd_code | 55 (6) | 58 (13) | 56.30 | 0.80 |
+| VDRV error (mV), nominal 449.00 mV | -25.27 (13) | +36.61 (11) | +1.02 | 15.36 |
+| leg (ohm), 80 legs | 49.53 (12) | 50.29 (6) | 49.89 | 0.19 |
+| swing (Vppd) | 0.4272 (13) | 0.4885 (11) | 0.4530 | 0.0156 |
+
+The least headroom of any code to 0 or 127 is 37, for the comparator trim of seed 10 (code 90). The pull-up and pull-down codes keep at least 54 and 55.
+
+| Seed | Offset (mV) | cmp_trim | pu | pd | VDRV error (mV) | Legs (ohm) | Swing (Vppd) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -1.53 | 65 | 60 | 57 | -19.90 | 49.89 to 49.91 | 0.4318 | 474 |
+| 2 | -23.28 | 77 | 55 | 56 | +15.57 | 49.89 to 50.16 | 0.4673 | 773 |
+| 3 | +18.50 | 53 | 56 | 56 | +3.50 | 49.98 to 50.26 | 0.4544 | 939 |
+| 4 | +25.12 | 49 | 59 | 56 | -5.22 | 49.64 to 50.05 | 0.4467 | 872 |
+| 5 | -12.93 | 72 | 57 | 57 | +11.47 | 49.65 to 49.72 | 0.4646 | 492 |
+| 6 | -35.50 | 85 | 56 | 55 | +2.07 | 50.21 to 50.29 | 0.4525 | 1653 |
+| 7 | +1.36 | 63 | 58 | 56 | -6.35 | 49.92 to 50.05 | 0.4452 | 1662 |
+| 8 | -7.02 | 69 | 58 | 57 | -4.26 | 49.76 to 49.88 | 0.4480 | 541 |
+| 9 | +3.35 | 62 | 58 | 57 | -9.89 | 49.81 to 50.07 | 0.4414 | 549 |
+| 10 | -46.58 | 90 | 57 | 57 | +12.45 | 49.63 to 49.70 | 0.4658 | 2685 |
+| 11 | +24.72 | 50 | 54 | 55 | +36.61 | 49.97 to 50.08 | 0.4885 | 852 |
+| 12 | -2.66 | 66 | 59 | 56 | -4.56 | 49.53 to 50.03 | 0.4479 | 363 |
+| 13 | -26.80 | 79 | 61 | 58 | -25.27 | 49.67 to 49.85 | 0.4272 | 489 |
+| 14 | -12.33 | 71 | 58 | 56 | -1.77 | 49.83 to 50.02 | 0.4501 | 464 |
+| 15 | -9.54 | 70 | 56 | 55 | +19.62 | 49.77 to 50.14 | 0.4716 | 1658 |
+| 16 | -7.93 | 69 | 59 | 57 | -15.79 | 49.89 to 50.08 | 0.4356 | 381 |
+| 17 | +3.14 | 62 | 60 | 56 | -14.55 | 49.68 to 50.17 | 0.4371 | 476 |
+| 18 | +19.24 | 53 | 58 | 56 | -0.31 | 49.72 to 50.00 | 0.4517 | 618 |
+| 19 | -22.33 | 77 | 56 | 56 | +22.64 | 49.67 to 49.86 | 0.4757 | 575 |
+| 20 | -3.21 | 66 | 58 | 57 | +4.39 | 49.61 to 49.71 | 0.4575 | 396 |
+
+Every calibration ended in DONE. The trim takes out offsets from -47 to +25 mV with at least 37 codes left, against a trim range of about +100 to -137 mV at tt. After trim every leg of every driver lies within 0.5 ohm of 50 ohm, because each leg sums 48 slices with their own draws and the replica's codes carry over. The swing follows VDRV, so its lowest sample is the seed with the lowest VDRV (seed 13). The pull-up code rises by about 0.11 codes for every millivolt that VDRV falls (correlation -0.91 over the seeds), and the pull-down code by about 0.03.
+
+### CPU time
+
+The bench took 16917 CPU seconds and 58 minutes of wall time, on a machine shared with other runs. A seed took 363 to 2685 CPU seconds (mean 846), and 96% of that is the chain characterisation. The driver deck takes about 16 s and the calibration in Icarus a few seconds. At four seeds (6, 7, 10 and 15) the pull-up or pull-down leg deck of the chain failed its operating point with dynamic source stepping and was run again with gmin stepping, which took 1081 to 2108 s alone, about a third of the bench's CPU time. Seed 10 took 38 minutes of wall time and was the last to finish, because a seed never runs more than two ngspice processes. The bench's limit is 120 minutes.
