@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from mimet.merge import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 RCFILE = CELLS / "xschemrc"
@@ -80,19 +82,6 @@ def render(cell, workdir):
 
 
 # comparison of two netlists, device by device
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def element_key(line):
     tokens = line.split()
