@@ -62,6 +62,9 @@ FINE_REACH_MV = 1.5
 # takes about 600 iterations, so the decks go straight to dynamic source stepping. Stepping
 # in 20 fixed steps failed at ss.
 SOURCE_STEPPING = ".option noopiter gminsteps=0 srcsteps=1"
+# same steps as SOURCE_STEPPING with the transient fallback off, so a failed point fails in
+# seconds rather than after a long transient
+NO_TRANSIENT_OP = "optran 0 0 1 0 1n 0"
 OP_FAILED = re.compile(r"operating point could not|transient op failed|dc solution failed", re.IGNORECASE)
 
 GENERATOR = ("mimet.chain.characterize on the joined transistor chain; the copies in tests/cases "
@@ -199,7 +202,11 @@ def comparator_deck(files, params, jobs, common_mode):
     return "\n".join(lines)
 
 
-def run_deck(path, folder, log):
+def run_deck(path, folder, log, partial=False):
+    """Log of a deck, run again with gmin stepping if an operating point fails with source stepping.
+
+    With partial, such a deck returns None instead and its caller reads what the log holds.
+    """
     started = time.monotonic()
     try:
         text = spice.run(path, folder)
@@ -207,8 +214,11 @@ def run_deck(path, folder, log):
         deck = path.read_text()
         if SOURCE_STEPPING not in deck or not OP_FAILED.search(str(error)):
             raise
+        if partial:
+            log.append(f"{path.name}: a point failed with source stepping, {time.monotonic() - started:.1f} s")
+            return None
         log.append(f"{path.name}: failed with source stepping, run again with gmin stepping")
-        path.write_text(deck.replace(SOURCE_STEPPING + "\n", ""))
+        path.write_text(deck.replace(SOURCE_STEPPING + "\n", "").replace(NO_TRANSIENT_OP + "\n", ""))
         text = spice.run(path, folder)
     log.append(f"{path.name}: {time.monotonic() - started:.1f} s")
     return text
@@ -537,13 +547,11 @@ LEG_NODES = ("v(vdrv)", "v(inp)", "v(inn)", "v(xrep.pu_pad)", "v(xrep.top)", "v(
              "v(xrep.pd_pad)", "v(xrep.div)", "v(xrep.xup0.mid)", "v(xrep.xdn0.mid)")
 
 
-def operating_points(files, params, name, settings, log, nodes=LEG_NODES):
-    """Node voltages at each setting, one operating point each in one ngspice run."""
-    folder = files.workdir / "chain"
-    folder.mkdir(parents=True, exist_ok=True)
-    control = []
-    previous = settings[0]
-    for index, levels in enumerate(settings):
+def points_control(params, settings, indices, nodes, stepping=True):
+    control = [NO_TRANSIENT_OP] if stepping else []
+    previous = settings[indices[0]]
+    for index in indices:
+        levels = settings[index]
         for pin, level in levels.items():
             if level != previous[pin]:
                 control.append(f"alter @v{pin}[dc] = {params['vdd'] if level else 0:g}")
@@ -552,10 +560,52 @@ def operating_points(files, params, name, settings, log, nodes=LEG_NODES):
         for number, node in enumerate(nodes):
             control.append(f"let p{index}_{number} = {node}")
         control.append("print " + " ".join(f"p{index}_{number}" for number in range(len(nodes))))
-    path = folder / f"{name}.sp"
-    write_deck(files, path, chain_deck(files, params, settings[0], control, title=name))
-    text = run_deck(path, folder, log)
-    return {node: np.array([spice.measure(text, f"p{index}_{number}") for index in range(len(settings))])
+    return control
+
+
+def read_points(text, indices, nodes):
+    """Points whose every node was printed; a failed point prints none, its let finding no vector."""
+    values = spice.measures(text)
+    found = {}
+    for index in indices:
+        row = [values.get(f"p{index}_{number}") for number in range(len(nodes))]
+        if all(value is not None and math.isfinite(value) for value in row):
+            found[index] = row
+    return found
+
+
+def operating_points(files, params, name, settings, log, nodes=LEG_NODES):
+    """Node voltages at each setting, one operating point each in one ngspice run.
+
+    A point can fail with source stepping after the points before it and still converge as the
+    first point of a new run, so the points that failed are run again from there. A point that
+    fails first in a run goes on alone to gmin stepping, and fails the deck if that fails too.
+    """
+    folder = files.workdir / "chain"
+    folder.mkdir(parents=True, exist_ok=True)
+    found = {}
+    pending = list(range(len(settings)))
+    while pending:
+        first = pending[0]
+        path = folder / (f"{name}.sp" if first == 0 else f"{name}_{first}.sp")
+        write_deck(files, path, chain_deck(files, params, settings[first],
+                                           points_control(params, settings, pending, nodes), title=name))
+        text = run_deck(path, folder, log, partial=True)
+        if text is None:
+            text = (folder / f"{path.stem}.log").read_text(errors="replace")
+        found.update(read_points(text, pending, nodes))
+
+        if first not in found:
+            log.append(f"{name}: point {first} failed first in a run, run alone with gmin stepping")
+            path = folder / f"{name}_{first}_gmin.sp"
+            deck = chain_deck(files, params, settings[first], points_control(params, settings, [first], nodes, False),
+                              title=name)
+            write_deck(files, path, deck.replace(SOURCE_STEPPING + "\n", ""))
+            found.update(read_points(run_deck(path, folder, log), [first], nodes))
+            if first not in found:
+                raise ChainError(f"{name}: point {first} printed no operating point")
+        pending = [index for index in pending if index not in found]
+    return {node: np.array([found[index][number] for index in range(len(settings))])
             for number, node in enumerate(nodes)}
 
 

@@ -219,14 +219,13 @@ class Uniquifier:
             raise NetlistError(f"not a transistor line with four nets and a model: {line!r}")
         if "delvtrand" in params:
             raise NetlistError(f"device already carries delvtrand: {line!r}")
-        count = multiplier(params.pop("m", None), context, line)
-        lines = []
-        for index in range(count):
-            name = copy_name(words[0], index)
-            values = dict(params, delvtrand=f"{self.draws(f'{path}/{name}'):.6g}")
-            tail = " ".join(f"{key}={value}" for key, value in values.items())
-            lines.append(" ".join([name] + plain + [tail]))
-        return lines
+        # one instance with m keeps its m and gets one draw of the full sigma, which overstates
+        # the spread of its parallel devices and so errs on the safe side
+        if "m" in params:
+            params["m"] = str(multiplier(params["m"], context, line))
+        params["delvtrand"] = f"{self.draws(f'{path}/{words[0]}'):.6g}"
+        tail = " ".join(f"{key}={value}" for key, value in params.items())
+        return [" ".join([words[0]] + plain + [tail])]
 
 
 def transform(text, blocks, draws, folder=Path(".")):

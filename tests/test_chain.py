@@ -521,3 +521,84 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch, message):
     with pytest.raises(spice.SimulationError):
         chain.run_deck(path, tmp_path, [])
     assert len(calls) == 1
+
+
+# operating points that fail with source stepping
+
+POINT_NODES = ("v(vdrv)", "v(inp)")
+POINT_PARAMS = {"vdd": 0.7, "vref_scale": 1.0, "rcal_scale": 1.0}
+FAILED = "ngspice exited with 1:\n  Error: The operating point could not be simulated successfully."
+
+
+def point_settings(count):
+    return [chain.setting_levels(10 * index, 64, 64, 0, 0, 0) for index in range(count)]
+
+
+def fake_points(tmp_path, monkeypatch, fails):
+    """spice.run stand-in: point i prints i + 0.1 and 2i + 0.2, unless fails(deck number, position, gmin) says no."""
+    from mimet import spice
+
+    decks = []
+
+    def run(path, folder):
+        text = Path(path).read_text()
+        decks.append((Path(path).name, text))
+        gmin = chain.SOURCE_STEPPING not in text
+        indices = [int(word[1:].split("_")[0]) for word in text.split() if word.startswith("p") and word.endswith("_0")
+                   and word[1:-2].isdigit()]
+        indices = list(dict.fromkeys(indices))
+        lines, failed = [], False
+        for position, index in enumerate(indices):
+            if fails(len(decks), position, gmin):
+                failed = True
+                lines.append("Error: The operating point could not be simulated successfully.")
+                lines.append(f"Error: RHS \"v(vdrv)\" invalid")
+                continue
+            lines += [f"p{index}_0 = {index + 0.1}", f"p{index}_1 = {2 * index + 0.2}"]
+        (Path(folder) / f"{Path(path).stem}.log").write_text("\n".join(lines) + "\n")
+        if failed:
+            raise spice.SimulationError(FAILED)
+        return "\n".join(lines) + "\nmimet_done\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    files = chain.Files(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    return files, decks
+
+
+def test_points_after_a_failure_run_again_from_the_failed_point(tmp_path, monkeypatch):
+    files, decks = fake_points(tmp_path, monkeypatch, lambda deck, position, gmin: deck == 1 and position in (2, 4))
+    log = []
+    points = chain.operating_points(files, POINT_PARAMS, "legs", point_settings(6), log, nodes=POINT_NODES)
+    assert [name for name, _ in decks] == ["legs.sp", "legs_2.sp"]
+    assert "let p2_0" in decks[1][1] and "let p4_0" in decks[1][1] and "let p3_0" not in decks[1][1]
+    assert "Vpu2 pu2_src 0 {vdd}" in decks[1][1] and "Vpu2 pu2_src 0 0" in decks[0][1]
+    assert list(points["v(vdrv)"]) == pytest.approx([0.1, 1.1, 2.1, 3.1, 4.1, 5.1])
+    assert list(points["v(inp)"]) == pytest.approx([0.2, 2.2, 4.2, 6.2, 8.2, 10.2])
+    assert all(chain.NO_TRANSIENT_OP in text and chain.SOURCE_STEPPING in text for _, text in decks)
+
+
+def test_point_failing_first_in_a_run_goes_alone_to_gmin_stepping(tmp_path, monkeypatch):
+    files, decks = fake_points(tmp_path, monkeypatch, lambda deck, position, gmin: position == 0 and not gmin and deck > 1
+                               or deck == 1 and position == 1)
+    log = []
+    points = chain.operating_points(files, POINT_PARAMS, "legs", point_settings(3), log, nodes=POINT_NODES)
+    assert [name for name, _ in decks] == ["legs.sp", "legs_1.sp", "legs_1_gmin.sp"]
+    gmin = decks[2][1]
+    assert chain.SOURCE_STEPPING not in gmin and chain.NO_TRANSIENT_OP not in gmin and "let p2_0" not in gmin
+    assert list(points["v(vdrv)"]) == pytest.approx([0.1, 1.1, 2.1])
+    assert any("gmin" in line for line in log)
+
+
+def test_point_that_converges_by_no_route_fails_the_deck(tmp_path, monkeypatch):
+    from mimet import spice
+
+    files, decks = fake_points(tmp_path, monkeypatch, lambda deck, position, gmin: position == 0 and deck > 1 or deck == 1
+                               and position == 1)
+    with pytest.raises(spice.SimulationError):
+        chain.operating_points(files, POINT_PARAMS, "legs", point_settings(3), [], nodes=POINT_NODES)
+    assert decks[-1][0] == "legs_1_gmin.sp"
+
+
+def test_half_printed_point_is_not_taken():
+    text = "p0_0 = 0.1\np0_1 = 0.2\np1_0 = 1.1\np2_0 = nan\np2_1 = 2.2\n"
+    assert chain.read_points(text, [0, 1, 2], POINT_NODES) == {0: [0.1, 0.2]}

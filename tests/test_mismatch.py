@@ -53,20 +53,22 @@ def header(tmp_path):
 def test_every_device_gets_one_draw(tmp_path, header):
     text = transform(deck(tmp_path, "Xamp i o vdd 0 amp"), BLOCKS, Draws(1), tmp_path)
     found = draws_of(text)
-    # amp: NM3, and two copies of pair each with NM1 once (mult=1 after the split) and NM2 three times
-    assert len(found) == 1 + 2 * (1 + 3)
+    # amp: NM3, and two copies of pair each with NM1 and NM2
+    assert len(found) == 1 + 2 * 2
     assert all(len(values) == 1 for values in found.values())
-    assert "m=" not in " ".join(line for line in text.splitlines() if line.startswith("NM"))
     assert ".include header.sp" in text and ".include cells.sp" not in text
     assert text.splitlines()[0] == "* test deck"
 
 
-def test_multiplier_three_gives_three_draws(tmp_path, header):
+def test_multiplier_three_is_kept_with_one_draw(tmp_path, header):
     text = transform(deck(tmp_path, "Xamp i o vdd 0 amp"), BLOCKS, Draws(1), tmp_path)
     found = draws_of(text)
-    copies = [found[("pair__regulator_xp", name)][0] for name in ("NM2", "NM2_1", "NM2_2")]
-    assert len(set(copies)) == 3
-    assert ("pair__regulator_xp", "NM2_3") not in found
+    assert len(found[("pair__regulator_xp", "NM2")]) == 1
+    assert ("pair__regulator_xp", "NM2_1") not in found
+    lines = [line.split() for line in text.splitlines() if line.startswith("NM2 ")]
+    assert len(lines) == 2 and all("m=3" in words for words in lines)
+    nm1 = [line.split() for line in text.splitlines() if line.startswith("NM1 ")]
+    assert len(nm1) == 2 and all("m=1" in words for words in nm1)
 
 
 def test_instance_multiplier_gives_own_copies_and_keeps_the_first_name(tmp_path, header):
@@ -82,7 +84,7 @@ def test_same_path_same_draw_in_two_decks_and_across_copies(tmp_path, header):
     cells = CELLS + ".subckt arm a b vdd vss\nNM5 a b vss vss nmos_lvt l=20n nfin=1 m=2\n.ends arm\n"
     one = transform(deck(tmp_path, "Xamp i o vdd 0 amp\nXcmp i o vdd 0 arm", cells), BLOCKS, Draws(7), tmp_path)
     two = transform(deck(tmp_path, "Xcmp0 p q vdd 0 arm\nXcmp1 r s vdd 0 arm", cells), BLOCKS, Draws(7), tmp_path)
-    assert draws_of(one)[("arm__comparator", "NM5_1")] == draws_of(two)[("arm__comparator", "NM5_1")]
+    assert draws_of(one)[("arm__comparator", "NM5")] == draws_of(two)[("arm__comparator", "NM5")]
     assert sum(line.startswith(".subckt arm__comparator") for line in two.splitlines()) == 1
     assert "Xcmp0 p q vdd 0 arm__comparator" in two and "Xcmp1 r s vdd 0 arm__comparator" in two
 
