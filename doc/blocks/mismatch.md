@@ -10,7 +10,7 @@ For each seed the bench does what the product does. The chain model is character
 |---|---|
 | threshold sigma | 15 mV on every transistor, whatever its size |
 | seeds | 1 to 20 (`SEEDS` in `mimet/mismatch.py`) |
-| generator | numpy `default_rng([seed, crc32(path)])`, one standard normal draw a device |
+| generator | numpy `default_rng([seed, crc32(path)])`, one standard normal draw a transistor instance |
 | corner | tt only |
 
 A draw is keyed by the seed and the device's path inside its block, with the block named by its role in the product. The same physical device therefore has the same draw in every deck of a seed, whatever the deck calls its instance and in whatever order the deck lists it.
@@ -33,11 +33,11 @@ Every copy of the StrongARM in an offset deck carries the comparator's draws, th
 | Element | Rewritten as |
 |---|---|
 | instance with `mult=N` (slices, predrivers) | N instances with `mult=1`, the first under the original name and the others with `_1` to `_N-1` appended |
-| transistor with `m=N` (calswitch switches, trim inverters and switches of the StrongARM) | N transistors with their own draws, named the same way |
-| every transistor | `delvtrand` added |
+| transistor with `m=N` (calswitch switches, trim inverters and switches of the StrongARM) | one transistor, `m=N` kept |
+| every transistor | `delvtrand` added, one draw a transistor line |
 | resistors and capacitors | unchanged |
 
-No multiplier folding is used (neither `mimet/merge.py`, the folded replica nor the folded driver). The first copy keeps the original name, so probes such as `v(xrep.xup0.mid)` and `v(xcmp.xp)` still work. A chain deck holds 2797 transistors, of which 793 are the StrongARM's, and the driver deck 3908. The transformer refuses a top-level instance that matches no block, a role it does not know, a transistor outside every block, a multiplier it cannot resolve, a device that already carries `delvtrand`, an element that is neither a transistor, a passive nor an instance, and a missing include. A seed of None writes the same decks with every draw at 0 V, which is the nominal circuit.
+No multiplier folding is used (neither `mimet/merge.py`, the folded replica nor the folded driver), so every slice and predriver is its own instance with its own draws. A transistor line that a cell draws with `m=N` is one instance and gets one draw of the full 15 mV sigma, which overstates the spread of its N parallel devices by a factor of sqrt(N) and so errs on the pessimistic side. The first copy of an instance keeps the original name, so probes such as `v(xrep.xup0.mid)` and `v(xcmp.xp)` still work. A chain deck holds 1770 transistors, of which 73 are the StrongARM's, and the driver deck 3908. The transformer refuses a top-level instance that matches no block, a role it does not know, a transistor outside every block, a multiplier it cannot resolve, a device that already carries `delvtrand`, an element that is neither a transistor, a passive nor an instance, and a missing include. A seed of None writes the same decks with every draw at 0 V, which is the nominal circuit.
 
 `chain.Files` and `chain.characterize` take an optional `prepare` callable, and `drv.Bench` takes `driver` and `prepare`. All are None by default, so the chain model and the other benches are unchanged without mismatch.
 
@@ -76,52 +76,60 @@ The options `--seeds N` (the first N seeds), `--workers N` and `--swing-check PU
 
 ## Results
 
-Schematic, `signoff sim signoff/mimet.toml mismatch --corner tt`, all 20 seeds. The run used a copy of commit 4aee77d with the sign of the fine offset search corrected as in commit 2db68bd (see the note on the fine offset search), so every file the bench runs matches commit a21dd19 apart from one comment. The run folder was `build/signoff/mimet.sim.mismatch/spec/mismatch/tt` of that copy, and its printed figures, seed results, chain models and characterisation logs are kept in `build/mismatch/tt_run`.
+Schematic, `signoff sim signoff/mimet.toml mismatch --corner tt`, all 20 seeds, run on commit 46b9326 in `build/signoff/mimet.sim.mismatch/spec/mismatch/tt`. Its printed figures, seed results, chain models and characterisation logs are kept in `build/mismatch/tt_46b9326`.
 
 | Row | Figure | Limit | Result | Seed |
 |---|---|---|---|---|
 | `mismatch_samples` | samples | at least 20 | 20, no failed sample | |
-| `leg_min_mismatch` | leg_min_ohm | at least 45 | 49.53 ohm | 12 |
-| `leg_max_mismatch` | leg_max_ohm | at most 55 | 50.29 ohm | 6 |
-| `swing_mismatch` | swing_min_vppd | at least 0.35 | 0.4272 Vppd | 13 |
+| `leg_min_mismatch` | leg_min_ohm | at least 45 | 49.27 ohm | 12 |
+| `leg_max_mismatch` | leg_max_ohm | at most 55 | 50.35 ohm | 16 |
+| `swing_mismatch` | swing_min_vppd | at least 0.35 | 0.4267 Vppd | 13 |
 
 | Figure | Min (seed) | Max (seed) | Mean | Sigma |
 |---|---|---|---|---|
-| comparator offset at trim 64 (mV) | -46.58 (10) | +25.12 (4) | -5.81 | 19.24 |
-| cmp_trim | 49 (4) | 90 (10) | 67.4 | 11.07 |
-| pu_code | 54 (11) | 61 (13) | 57.65 | 1.79 |
-| pd_code | 55 (6) | 58 (13) | 56.30 | 0.80 |
+| comparator offset at trim 64 (mV) | -46.08 (10) | +25.20 (4) | -5.72 | 19.23 |
+| cmp_trim | 49 (4) | 90 (10) | 67.2 | 11.01 |
+| pu_code | 55 (2) | 61 (13) | 57.50 | 1.61 |
+| pd_code | 55 (4) | 57 (1) | 56.15 | 0.75 |
 | VDRV error (mV), nominal 449.00 mV | -25.27 (13) | +36.61 (11) | +1.02 | 15.36 |
-| leg (ohm), 80 legs | 49.53 (12) | 50.29 (6) | 49.89 | 0.19 |
-| swing (Vppd) | 0.4272 (13) | 0.4885 (11) | 0.4530 | 0.0156 |
+| leg (ohm), 80 legs | 49.27 (12) | 50.35 (16) | 49.93 | 0.22 |
+| swing (Vppd) | 0.4267 (13) | 0.4891 (11) | 0.4529 | 0.0158 |
 
-The least headroom of any code to 0 or 127 is 37, for the comparator trim of seed 10 (code 90). The pull-up and pull-down codes keep at least 54 and 55.
+The least headroom of any code to 0 or 127 is 37, for the comparator trim of seed 10 (code 90). The pull-up and pull-down codes keep at least 55.
 
 | Seed | Offset (mV) | cmp_trim | pu | pd | VDRV error (mV) | Legs (ohm) | Swing (Vppd) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | -1.53 | 65 | 60 | 57 | -19.90 | 49.89 to 49.91 | 0.4318 | 474 |
-| 2 | -23.28 | 77 | 55 | 56 | +15.57 | 49.89 to 50.16 | 0.4673 | 773 |
-| 3 | +18.50 | 53 | 56 | 56 | +3.50 | 49.98 to 50.26 | 0.4544 | 939 |
-| 4 | +25.12 | 49 | 59 | 56 | -5.22 | 49.64 to 50.05 | 0.4467 | 872 |
-| 5 | -12.93 | 72 | 57 | 57 | +11.47 | 49.65 to 49.72 | 0.4646 | 492 |
-| 6 | -35.50 | 85 | 56 | 55 | +2.07 | 50.21 to 50.29 | 0.4525 | 1653 |
-| 7 | +1.36 | 63 | 58 | 56 | -6.35 | 49.92 to 50.05 | 0.4452 | 1662 |
-| 8 | -7.02 | 69 | 58 | 57 | -4.26 | 49.76 to 49.88 | 0.4480 | 541 |
-| 9 | +3.35 | 62 | 58 | 57 | -9.89 | 49.81 to 50.07 | 0.4414 | 549 |
-| 10 | -46.58 | 90 | 57 | 57 | +12.45 | 49.63 to 49.70 | 0.4658 | 2685 |
-| 11 | +24.72 | 50 | 54 | 55 | +36.61 | 49.97 to 50.08 | 0.4885 | 852 |
-| 12 | -2.66 | 66 | 59 | 56 | -4.56 | 49.53 to 50.03 | 0.4479 | 363 |
-| 13 | -26.80 | 79 | 61 | 58 | -25.27 | 49.67 to 49.85 | 0.4272 | 489 |
-| 14 | -12.33 | 71 | 58 | 56 | -1.77 | 49.83 to 50.02 | 0.4501 | 464 |
-| 15 | -9.54 | 70 | 56 | 55 | +19.62 | 49.77 to 50.14 | 0.4716 | 1658 |
-| 16 | -7.93 | 69 | 59 | 57 | -15.79 | 49.89 to 50.08 | 0.4356 | 381 |
-| 17 | +3.14 | 62 | 60 | 56 | -14.55 | 49.68 to 50.17 | 0.4371 | 476 |
-| 18 | +19.24 | 53 | 58 | 56 | -0.31 | 49.72 to 50.00 | 0.4517 | 618 |
-| 19 | -22.33 | 77 | 56 | 56 | +22.64 | 49.67 to 49.86 | 0.4757 | 575 |
-| 20 | -3.21 | 66 | 58 | 57 | +4.39 | 49.61 to 49.71 | 0.4575 | 396 |
+| 1 | -1.94 | 65 | 59 | 57 | -19.90 | 49.89 to 50.17 | 0.4312 | 172 |
+| 2 | -22.97 | 77 | 55 | 56 | +15.58 | 49.89 to 50.16 | 0.4673 | 222 |
+| 3 | +18.49 | 53 | 57 | 56 | +3.50 | 49.96 to 49.99 | 0.4550 | 255 |
+| 4 | +25.20 | 49 | 58 | 55 | -5.22 | 49.91 to 50.34 | 0.4455 | 247 |
+| 5 | -12.63 | 71 | 56 | 56 | +11.47 | 49.92 to 50.00 | 0.4633 | 256 |
+| 6 | -35.81 | 85 | 56 | 56 | +2.06 | 49.95 to 50.24 | 0.4532 | 220 |
+| 7 | +0.98 | 63 | 58 | 57 | -6.36 | 49.74 to 49.93 | 0.4458 | 227 |
+| 8 | -6.69 | 68 | 57 | 56 | -4.26 | 50.03 to 50.15 | 0.4468 | 201 |
+| 9 | +3.16 | 62 | 59 | 57 | -9.90 | 49.80 to 49.82 | 0.4420 | 243 |
+| 10 | -46.08 | 90 | 56 | 56 | +12.45 | 49.91 to 49.98 | 0.4645 | 189 |
+| 11 | +25.17 | 50 | 55 | 55 | +36.61 | 49.69 to 50.08 | 0.4891 | 239 |
+| 12 | -2.57 | 65 | 60 | 57 | -4.56 | 49.27 to 49.76 | 0.4491 | 137 |
+| 13 | -26.73 | 79 | 61 | 57 | -25.27 | 49.82 to 50.00 | 0.4267 | 173 |
+| 14 | -12.39 | 71 | 58 | 56 | -1.77 | 49.83 to 50.02 | 0.4501 | 464 |
+| 15 | -9.69 | 70 | 57 | 57 | +19.62 | 49.50 to 49.59 | 0.4735 | 246 |
+| 16 | -7.78 | 69 | 58 | 56 | -15.79 | 50.16 to 50.35 | 0.4344 | 210 |
+| 17 | +3.26 | 62 | 59 | 56 | -14.55 | 49.95 to 50.16 | 0.4366 | 256 |
+| 18 | +19.56 | 53 | 57 | 55 | -0.31 | 49.99 to 50.29 | 0.4505 | 171 |
+| 19 | -22.12 | 76 | 56 | 55 | +22.64 | 49.67 to 50.15 | 0.4751 | 216 |
+| 20 | -2.84 | 66 | 58 | 57 | +4.39 | 49.61 to 49.71 | 0.4575 | 202 |
 
-Every calibration ended in DONE. The trim takes out offsets from -47 to +25 mV with at least 37 codes left, against a trim range of about +100 to -137 mV at tt. After trim every leg of every driver lies within 0.5 ohm of 50 ohm, because each leg sums 48 slices with their own draws and the replica's codes carry over. The swing follows VDRV, so its lowest sample is the seed with the lowest VDRV (seed 13). The pull-up code rises by about 0.11 codes for every millivolt that VDRV falls (correlation -0.91 over the seeds), and the pull-down code by about 0.03.
+Every calibration ended in DONE. The trim takes out offsets from -46 to +25 mV with at least 37 codes left, against a trim range of about +100 to -137 mV at tt. After trim every leg of every driver lies within 0.8 ohm of 50 ohm, because each leg sums 48 slices with their own draws and the replica's codes carry over. The swing follows VDRV, so its lowest sample is the seed with the lowest VDRV (seed 13).
+
+The previous run, on commit a21dd19 with every device of an `m=N` line drawn on its own, gave VDRV errors within 0.02 mV of these and a comparator offset sigma of 19.24 mV (worst -46.58 mV, seed 10). Its legs lay from 49.53 ohm (seed 12) to 50.29 ohm (seed 6), and its lowest swing was 0.4272 Vppd (seed 13). The VDRV error comes from the regulator, whose draws did not change. The legs moved because the replica's switches and the StrongARM's trim now draw otherwise, so some seeds calibrate one pull-up or pull-down code away.
 
 ### CPU time
 
-The bench took 16917 CPU seconds and 58 minutes of wall time, on a machine shared with other runs. A seed took 363 to 2685 CPU seconds (mean 846), and 96% of that is the chain characterisation. The driver deck takes about 16 s and the calibration in Icarus a few seconds. At four seeds (6, 7, 10 and 15) the pull-up or pull-down leg deck of the chain failed its operating point with dynamic source stepping and was run again with gmin stepping, which took 1081 to 2108 s alone, about a third of the bench's CPU time. Seed 10 took 38 minutes of wall time and was the last to finish, because a seed never runs more than two ngspice processes. The bench's limit is 120 minutes.
+The bench took 4549 CPU seconds and 14.1 minutes of wall time, while the test suite and three single-point decks of a few seconds ran beside it. A seed took 137 to 464 s (seed 14). The previous run took 16917 CPU seconds. With its trim lines kept at `m=N` the StrongARM holds 73 transistors instead of 793, which cut an offset deck from 11 to 100 s to under 10 s. Run alone on seed 1 (`--seeds 1`), this change took the seed from 474 to 142 CPU seconds.
+
+In eight leg decks of seven seeds (3, 4, 7, 9, 10, 14 and 15) a point failed with source stepping, and the points from there on converged in a new run of 3.5 to 7.8 s (see the note on chain points that fail with source stepping). No point needed gmin stepping. The kickback deck of seed 14 failed its operating point and ran again whole with gmin stepping, 150 s in all.
+
+The DC decks of the chain keep the StrongARM. Left out of them, it changed no node that the model reads by more than 8 nV at tt without mismatch, but the pull-down pad and its slice node, which float at about 84 mV in the pull-up points, moved by up to 2.8 uV either way. It is 73 of the 1770 transistors in those decks, and seed 1 took 166 s without it against 142 s with it, so leaving it out saved nothing measurable.
+
+The bench's limit is 30 minutes.
