@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mimet.merge import split_params
+
 SIGMA_V = 0.015
 
 # blocks by their role in the product, whatever a deck calls their instance
@@ -15,7 +17,6 @@ ROLES = ("regulator", "replica", "comparator", "rcal_pad", "driver", "txp_pad", 
 DEVICE_MODEL = re.compile(r"[np]mos_\w+", re.IGNORECASE)
 INTEGER = re.compile(r"\d+")
 PARAMETER = re.compile(r"\{?\s*([A-Za-z_]\w*)\s*\}?")
-TOKEN = re.compile(r"[^\s{]*\{[^}]*\}\S*|\S+")
 LIBRARY = "<library>"
 INCLUDE = re.compile(r"\.inc\w*\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
 
@@ -72,18 +73,6 @@ def logical_lines(text):
         lines.append(stripped)
         control = stripped.lower().startswith(".control")
     return lines
-
-
-def split_params(words):
-    joined = re.sub(r"\s*=\s*", "=", " ".join(words))
-    plain, params = [], {}
-    for token in TOKEN.findall(joined):
-        if "=" in token:
-            key, value = token.split("=", 1)
-            params[key.lower()] = value
-        else:
-            plain.append(token)
-    return plain, params
 
 
 def read_cells(lines, where):
