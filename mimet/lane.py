@@ -204,8 +204,9 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
         lines.append(f"rterm_{lane} {p} {n} 100")
 
     lines.append(".save v(rxp) v(rxn) v(txp) v(txn) vdd#branch v(xdut.vdrv)")
-    # gmin stepping fails on this circuit and costs minutes before source stepping succeeds
-    lines.append(".option klu gminsteps=0")
+    # gmin stepping fails on this circuit and costs minutes before source stepping succeeds.
+    # The 1 Tohm shunts let source stepping settle the ff operating point.
+    lines.append(".option klu gminsteps=0 rshunt=1e12")
     lines.append(f".tran {tstep:.3e} {stimulus.t_stop:.6e} 0 {tstep:.3e}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata lane.txt v(rxp) v(rxn) v(txp) v(txn) vdd#branch v(xdut.vdrv)",
