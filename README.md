@@ -16,37 +16,44 @@ Every block of the data path is transistors in ngspice. The lane bench carries P
 
 ## Results
 
-Every figure below comes from the schematic: transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, with no layout. All of them were printed by the CI sign-off run of commit 3f703d9 (`signoff run signoff/mimet.toml`), by the bench named in the last column, except where a row says otherwise. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
+Every figure below comes from the schematic: transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, with no layout. All of them were printed by the CI sign-off run of commit b42b3e7 (`signoff run signoff/mimet.toml`), the first with the leaf cells netlisted from their xschem drawings, by the bench named in the last column, except where a row says otherwise. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| codes pu, pd, cmp_trim | | 58, 57, 64 | 95, 87, 64 | 29, 30, 64 | `lane` |
+| codes pu, pd, cmp_trim | | 58, 57, 64 | 95, 87, 64 | 30, 31, 64 | `lane` |
 | post code, worst aggressor delay | | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI | `lane` (model) |
 | d launch after ck2 | within 0 to 250 ps | 60 ps | 250 ps | 0 ps | `lane` |
 | PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| far-end eye height | at least 80 mV at ss | 158.0 mV | 153.0 mV | 160.9 mV | `lane` |
+| far-end eye height | at least 80 mV at ss | 158.0 mV | 153.0 mV | 162.2 mV | `lane` |
 | far-end eye width | at least 0.55 UI at ss | 0.891 UI | 0.859 UI | 0.875 UI | `lane` |
-| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.242 pJ/bit | 0.220 pJ/bit | 0.275 pJ/bit | `lane` |
-| model eye height on the lane's own bits, error against transistors | at most 20% | 159.9 mV, 1.2% | 155.6 mV, 1.7% | 163.2 mV, 1.4% | `lane` (model) |
+| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.242 pJ/bit | 0.220 pJ/bit | 0.276 pJ/bit | `lane` |
+| model eye height on the lane's own bits, error against transistors | at most 20% | 159.9 mV, 1.2% | 155.6 mV, 1.7% | 164.3 mV, 1.3% | `lane` (model) |
 | bit errors, every wire load doubled | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
 | eye height and width, every wire load doubled | 80 mV and 0.55 UI at ss | 158.8 mV, 0.859 UI | 155.0 mV, 0.766 UI | 160.2 mV, 0.906 UI | `lane` |
 | energy, every wire load doubled | at most 0.8 pJ/bit at tt | 0.257 pJ/bit | 0.236 pJ/bit | 0.290 pJ/bit | `lane` |
-| long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 138.0 mV, 0.828 UI | 133.3 mV, 0.828 UI | 143.8 mV, 0.828 UI | `model` |
-| estimated error rate, log10 (1 mV rms noise, 0.5 ps rms jitter assumed) | at most -12 (stretch) | -956 | -875 | -1062 | `model` |
-| leg after trim, lowest and highest | 45 to 55 ohm | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.40, 49.48 ohm | `drv` |
-| differential return loss to 8 GHz | at least 8 dB | 10.15 dB | 10.10 dB | 10.00 dB | `drv` |
+| long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 138.0 mV, 0.828 UI | 133.3 mV, 0.828 UI | 144.6 mV, 0.828 UI | `model` |
+| estimated error rate, log10 (1 mV rms noise, 0.5 ps rms jitter assumed) | at most -12 (stretch) | -956 | -875 | -1075 | `model` |
+| leg after trim, lowest and highest | 45 to 55 ohm | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.07, 49.13 ohm | `drv` |
+| differential return loss to 8 GHz | at least 8 dB | 10.15 dB | 10.10 dB | 10.05 dB | `drv` |
 | the same, every wire load doubled | at least 8 dB | 9.98 dB | 9.87 dB | 9.72 dB | `drv` |
 | de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.61 dB, 0.83 dB | 0 to 7.62 dB, 0.83 dB | 0 to 7.63 dB, 0.83 dB | `drv` |
-| launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.4525 Vppd | 0.4436 Vppd (-2.0%) | 0.4601 Vppd (+1.7%) | `drv` |
+| launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.4525 Vppd | 0.4436 Vppd (-2.0%) | 0.4617 Vppd (+2.0%) | `drv` |
 | VDRV settling after idle exit at k=14, nominal and doubled wires | within 2% in 10 ns | 0 ns, 0 ns | 0 ns, 0 ns | 0 ns, 0 ns | `reg` |
 | largest VDRV excursion after idle exit, ripple under PRBS7 | | 1.82 mV, 0.76 mV | 3.63 mV, 0.74 mV | 1.18 mV, 0.79 mV | `reg` |
-| legs at the codes found, joined transistor chain (own) | 45 to 55 ohm | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.54, 49.41 ohm | `cal` |
-| transistor trip codes pu and pd, straight and swapped (own) | | 55, 61 and 60, 54 | 91, 100 and 92, 83 | 27, 32 and 32, 28 | `cal` |
+| legs at the codes found, joined transistor chain (own) | 45 to 55 ohm | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.19, 49.07 ohm | `cal` |
+| transistor trip codes pu and pd, straight and swapped (own) | | 55, 61 and 60, 54 | 91, 100 and 92, 83 | 27, 32 and 33, 29 | `cal` |
 | logic bench failures in its cases, unknown outputs after reset | 0 in at least 8, 0 | 0 in 27, 0 | | | `logic` |
+| mismatch samples (20 seeds, 15 mV threshold sigma), failed calibrations | at least 20 | 20, 0 | | | `mismatch` |
+| leg after trim over mismatch samples, lowest and highest | 45 to 55 ohm | 49.27, 50.35 ohm | | | `mismatch` |
+| launched swing over mismatch samples, lowest | at least 0.35 Vppd | 0.4267 Vppd | | | `mismatch` |
+| comparator offset before trim over mismatch samples, sigma and worst | | 19.2 mV, -46.1 mV | | | `mismatch` |
+| legs on the joined chain with VDRV near 387 mV, codes (own) | 45 to 55 ohm | | 50.27, 50.62 ohm, pu 111, pd 92 | | `cal` |
 
-VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. The window of d and the comparator's trim rows are given in the datasheet. What is not built yet, and so not shown, is listed in `signoff/pending`: the mismatch bench, the logic's OpenROAD flow, the xschem drawings of the leaf cells, a second circuit fault and the layout fault.
+VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. The window of d and the comparator's trim rows are given in the datasheet. At ff the logic found codes 30 and 31 where run 3f703d9 found 29 and 30, after the chain model's offset search was mended to start at the trim's zero. The hand-written cells give the same ff codes with that change (bench `cal` at ff, run while designing), and at tt and ss every row prints the figure of run 3f703d9, so the drawings change no figure. What is not built yet, and so not shown, is listed in `signoff/pending`: the logic's OpenROAD flow, the window of d at the logic's outputs and the layout fault.
 
-The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss, and the calibration's strobes on the ss chain model:
+Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits.
+
+The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss, the calibration's strobes on the ss chain model, and the margin scans at ss:
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
@@ -58,6 +65,10 @@ The far-end eye at tt, the channel's loss and crosstalk, the post-code training 
 
 ![calibration trace at ss](doc/img/calibration_ss.png)
 
+![eye against post code at ss, model and lane](doc/img/margin_post_ss.png)
+
+![eye against aggressor delay at ss, model and lane](doc/img/margin_delay_ss.png)
+
 ## Run time
 
 Each bench finds its own codes: it characterises the trim chain at its corner in about 40 to 53 CPU s, and the logic calibrates on that model in Icarus in about 3 CPU s. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. The lane's transient costs 1.74 CPU s a simulated UI at tt (5.2 s before the folding), about 2.0 s a bit sent.
@@ -65,19 +76,20 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 | Bench | CPU time of one corner (s) | Where it was measured |
 |---|---|---|
 | `lane` | codes about 55, training about 110, transient about 400, each from a separate run (the whole bench alone was not timed after the chain model was cut) | tt, runs while designing |
-| `model` | 292 to 302 | tt, ss and ff, the CI run of commit ebc229b |
+| `model` | 260 to 278 | tt, ss and ff, the CI run of commit b42b3e7 |
 | `drv` | about 290 | tt, runs while designing |
 | `reg` | about 270 at tt, 440 at ss (wall) | runs while designing |
 | `cal` | 81 to 134 | tt, ss and ff, runs while designing |
 | `comparator` | 537 to 569 | tt and three crossings, runs while designing |
 | `retimer` | 590 to 680 | four crossings, runs while designing on a loaded machine |
 | `logic` | 11 | runs while designing |
+| `mismatch` | 4706 for 20 seeds, 137 to 464 a seed (1434 s wall) | tt, the CI run of commit b42b3e7 |
 
-The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` took 51 minutes (3073 s) on 8 cores in a clean clone of commit 3f703d9 with an empty HOME, against the aim of 30 minutes, and ended SIGNOFF OPEN with 40 of 50 spec items met and the other 10 on the pending list. The largest shares are the six lanes and the nine comparator runs.
+The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` took 45 minutes (2686 s) on 8 cores in a clean clone of commit b42b3e7 with an empty HOME, against the aim of 30 minutes, and ended SIGNOFF OPEN with 46 of 52 spec items met and the other 6 on the pending list, the 12 leaf-cell netlists equal to a fresh netlisting, and the three planted faults caught. The largest shares are the six lanes, the nine comparator runs and the mismatch bench.
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the planted logic fault and the planted circuit fault that moves the model's eye. The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer's crossed runs predate its hold stage, and the comparator's slow-and-cold run predates its gate-drive fix, so those two are not yet repeated on the cells as they stand.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer's crossed runs predate its hold stage, and the comparator's slow-and-cold run predates its gate-drive fix, so those two are not yet repeated on the cells as they stand.
 
 ## Use
 

@@ -128,11 +128,11 @@ After reset the logic enables the regulator with the driver idle, waits SETTLE_S
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| codes cmp_trim, pu, pd found by the logic on the chain model | 64, 58, 57 | 64, 95, 87 | 64, 29, 30 |
-| legs at those codes on the joined transistor chain | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.54, 49.41 ohm |
+| codes cmp_trim, pu, pd found by the logic on the chain model | 64, 58, 57 | 64, 95, 87 | 64, 30, 31 |
+| legs at those codes on the joined transistor chain | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.19, 49.07 ohm |
 | VDRV with the replica chain on | 449.0 mV | 444.0 mV | 455.2 mV |
 
-Codes and legs are from bench `cal` in the CI sign-off run of commit 3f703d9 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
+Codes and legs are from bench `cal` in the CI sign-off run of commit b42b3e7 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
 
 ## Idle entry and exit
 
@@ -142,17 +142,17 @@ Codes and legs are from bench `cal` in the CI sign-off run of commit 3f703d9 (sc
 
 PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the worst delay found by the link model). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
 
-Figures are from the CI sign-off run of commit 3f703d9 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
+Figures are from the CI sign-off run of commit b42b3e7 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
-| pull-up and pull-down codes | 58, 57 | 95, 87 | 29, 30 | 57, 56 | 95, 87 | 29, 30 |
+| pull-up and pull-down codes | 58, 57 | 95, 87 | 30, 31 | 57, 56 | 95, 87 | 29, 30 |
 | post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.375 UI |
 | bit errors in 127 bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| far-end eye height | 158.0 mV | 153.0 mV | 160.9 mV | 158.8 mV | 155.0 mV | 160.2 mV |
+| far-end eye height | 158.0 mV | 153.0 mV | 162.2 mV | 158.8 mV | 155.0 mV | 160.2 mV |
 | far-end eye width | 0.891 UI | 0.859 UI | 0.875 UI | 0.859 UI | 0.766 UI | 0.906 UI |
-| model eye on the same bits, error | 159.9 mV, 1.2% | 155.6 mV, 1.7% | 163.2 mV, 1.4% | 159.9 mV, 0.7% | 155.7 mV, 0.5% | 162.6 mV, 1.5% |
-| energy per bit | 0.242 pJ | 0.220 pJ | 0.275 pJ | 0.257 pJ | 0.236 pJ | 0.290 pJ |
+| model eye on the same bits, error | 159.9 mV, 1.2% | 155.6 mV, 1.7% | 164.3 mV, 1.3% | 159.9 mV, 0.7% | 155.7 mV, 0.5% | 162.6 mV, 1.5% |
+| energy per bit | 0.242 pJ | 0.220 pJ | 0.276 pJ | 0.257 pJ | 0.236 pJ | 0.290 pJ |
 | VDRV | 450.0 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.7 mV | 456.3 mV |
 | latency, d pins to far-end sample | 11 UI | 11 UI | 11 UI | 11 UI | 12 UI | 11 UI |
 
@@ -162,8 +162,8 @@ The model sums edge responses of the corner's own transistor decks (tx_slice fro
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, eye width | 138.0 mV, 0.828 UI | 133.3 mV, 0.828 UI | 143.8 mV, 0.828 UI |
-| estimated error rate, log10 | -956 | -875 | -1062 |
+| eye height, eye width | 138.0 mV, 0.828 UI | 133.3 mV, 0.828 UI | 144.6 mV, 0.828 UI |
+| estimated error rate, log10 | -956 | -875 | -1075 |
 | post code, worst aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI |
 
 ## Driver
@@ -172,12 +172,12 @@ The driver is 48 half slices a side. Both legs of a half slice share one trim ne
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| legs after trim, lowest and highest | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.40, 49.48 ohm | 45 to 55 ohm |
-| differential return loss to 8 GHz | 10.15 dB | 10.10 dB | 10.00 dB | at least 8 dB |
+| legs after trim, lowest and highest | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.07, 49.13 ohm | 45 to 55 ohm |
+| differential return loss to 8 GHz | 10.15 dB | 10.10 dB | 10.05 dB | at least 8 dB |
 | the same, every wire load doubled | 9.98 dB | 9.87 dB | 9.72 dB | at least 8 dB |
 | de-emphasis at k = 0 and k = 14 | 0.00, 7.61 dB | 0.00, 7.62 dB | 0.00, 7.63 dB | at most 0.1, at least 6 dB |
 | largest de-emphasis step (k = 13 to 14) | 0.83 dB | 0.83 dB | 0.83 dB | at most 1.5 dB |
-| launched swing, de-emphasis off | 0.4525 Vppd | 0.4436 Vppd | 0.4601 Vppd | at least 0.35 Vppd, within 10% of tt |
+| launched swing, de-emphasis off | 0.4525 Vppd | 0.4436 Vppd | 0.4617 Vppd | at least 0.35 Vppd, within 10% of tt |
 
 With k half slices on the post tap the settled de-emphasis is close to 20·log10(48/(48-2k)), 6.03 dB at k = 12 at tt.
 
@@ -196,6 +196,48 @@ VDRV follows vref through an error amplifier with an NMOS input pair and a 1:50 
 | whole pad node, worst of the two data states | 283 fF | 293 fF | 273 fF | `pad` |
 
 VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns.
+
+## Margins with every wire load doubled
+
+On this kit no analog block is laid out, so every wire load doubled stands in for layout. The table sets each figure of the CI sign-off run of commit b42b3e7 with doubled wires beside its nominal one, from the benches named in each row (schematic). The codes are those of the lane, each found by the logic on that bench's own chain model at the same corner and wire scale, and the headroom of a code is its distance to the nearer end of its range, 0 or 127. The table was written by `python3 -m mimet.datasheet` from that run's `spec/values.csv` and the bench logs beside it.
+
+| Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
+|---|---|---|---|---|---|---|
+| far-end eye height (lane) | 158.01 mV | 153.0 mV | 162.16 mV | 158.81 mV | 154.99 mV | 160.16 mV |
+| far-end eye width (lane) | 0.8906 UI | 0.8594 UI | 0.8750 UI | 0.8594 UI | 0.7656 UI | 0.9062 UI |
+| launched swing (drv) | 0.4525 Vppd | 0.4436 Vppd | 0.4617 Vppd | 0.4511 Vppd | 0.4436 Vppd | 0.4601 Vppd |
+| return loss to 8 GHz (drv) | 10.1491 dB | 10.1017 dB | 10.0519 dB | 9.9759 dB | 9.8734 dB | 9.7155 dB |
+| VDRV settling after idle exit (reg) | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns |
+| energy per bit (lane) | 0.2424 pJ/bit | 0.2202 pJ/bit | 0.2756 pJ/bit | 0.2568 pJ/bit | 0.2362 pJ/bit | 0.2903 pJ/bit |
+| pull-up code pu | 58 | 95 | 30 | 57 | 95 | 29 |
+| headroom of pu_code | 58 above 0 | 32 below 127 | 30 above 0 | 57 above 0 | 32 below 127 | 29 above 0 |
+| pull-down code pd | 57 | 87 | 31 | 56 | 87 | 30 |
+| headroom of pd_code | 57 above 0 | 40 below 127 | 31 above 0 | 56 above 0 | 40 below 127 | 30 above 0 |
+| comparator trim cmp_trim | 64 | 64 | 64 | 64 | 64 | 64 |
+| headroom of cmp_trim | 63 below 127 | 63 below 127 | 63 below 127 | 63 below 127 | 63 below 127 | 63 below 127 |
+
+The least headroom is 29 codes, for the pull-up code at ff with doubled wires, and the pull-up code at ss keeps 32 codes below the top. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points (the link model's block reference, Margin scans at ss).
+
+![eye against post code at ss, model and lane](img/margin_post_ss.png)
+
+![eye against aggressor delay at ss, model and lane](img/margin_delay_ss.png)
+
+## Mismatch
+
+Bench `mismatch` draws a 15 mV sigma threshold offset for every transistor through the BSIM-CMG instance parameter `delvtrand`, over 20 fixed seeds at tt. Each seed characterises its own trim chain, the logic calibrates on that model in Icarus, and the seed's own driver, regulator and pads are then measured at the codes found. Every slice and predriver is its own instance with its own draws, and a transistor drawn with a multiplier gets one draw for its parallel devices, which overstates their spread. Figures are from the CI sign-off run of commit b42b3e7 (schematic). The method and every seed are given in the mismatch bench's reference.
+
+| Figure | Lowest (seed) | Highest (seed) | Sigma | Specification |
+|---|---|---|---|---|
+| samples with a calibration ended in DONE | 20 of 20 | | | at least 20 |
+| leg after trim, 4 legs a sample | 49.27 ohm (12) | 50.35 ohm (16) | 0.22 ohm | 45 to 55 ohm |
+| launched swing, de-emphasis off | 0.4267 Vppd (13) | 0.4891 Vppd (11) | 0.0158 Vppd | at least 0.35 Vppd |
+| comparator offset before trim | -46.1 mV (10) | +25.2 mV (4) | 19.2 mV | |
+| comparator trim code | 49 (4) | 90 (10) | 11.0 | |
+| pull-up code | 55 (2) | 61 (13) | 1.6 | |
+| pull-down code | 55 (4) | 57 (1) | 0.75 | |
+| VDRV error against the nominal 449.0 mV | -25.3 mV (13) | +36.6 mV (11) | 15.4 mV | |
+
+Every code keeps at least 37 codes to either end of its range (the comparator trim of seed 10). The lowest swing belongs to the seed with the lowest VDRV, because the swing follows VDRV while the legs are trimmed to rcal. With VDRV near 387 mV at ss, below 3 sigma of this regulator offset and with vref 1% low, the logic still finds codes inside the range and the legs of the joined chain lie at 50.27 and 50.62 ohm (own rows `chain_pu_leg_vdrv_low` and `chain_pd_leg_vdrv_low`, bench `cal`, same run).
 
 ## Power
 
