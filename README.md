@@ -71,7 +71,7 @@ The far-end eye at tt, the channel's loss and crosstalk, the post-code training 
 
 ## Run time
 
-Each bench finds its own codes: it characterises the trim chain at its corner in about 40 to 53 CPU s, and the logic calibrates on that model in Icarus in about 3 CPU s. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. The lane's transient costs 1.74 CPU s a simulated UI at tt (5.2 s before the folding), about 2.0 s a bit sent.
+Each bench finds its own codes: it characterises the trim chain at its corner in about 40 to 53 CPU s, and the logic calibrates on that model in Icarus in about 3 CPU s. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. The lane's transient deck at tt from the CI run of commit b42b3e7, rerun alone with ngspice, took 277 CPU s for 172 simulated UI (152 bits sent), which is 1.61 CPU s a simulated UI and 1.82 s a bit sent, against 5.2 s a UI before the folding.
 
 | Bench | CPU time of one corner (s) | Where it was measured |
 |---|---|---|
