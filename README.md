@@ -36,10 +36,10 @@ Every figure below comes from the schematic: transistors in ngspice with ideal r
 | leg after trim, lowest and highest | 45 to 55 ohm | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.07, 49.13 ohm | `drv` |
 | differential return loss to 8 GHz | at least 8 dB | 10.15 dB | 10.10 dB | 10.05 dB | `drv` |
 | the same, every wire load doubled | at least 8 dB | 9.98 dB | 9.87 dB | 9.72 dB | `drv` |
-| de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.61 dB, 0.83 dB | 0 to 7.62 dB, 0.83 dB | 0 to 7.63 dB, 0.83 dB | `drv` |
+| de-emphasis range and largest step | 0 to at least 6 dB, steps of at most 1.5 dB | 0 to 7.61 dB, 0.83 dB | 0 to 7.62 dB, 0.83 dB | 0 to 7.62 dB, 0.83 dB | `drv` |
 | launched swing, de-emphasis off | at least 0.35 Vppd, within 10% of tt | 0.4525 Vppd | 0.4436 Vppd (-2.0%) | 0.4617 Vppd (+2.0%) | `drv` |
 | VDRV settling after idle exit at k=14, nominal and doubled wires | within 2% in 10 ns | 0 ns, 0 ns | 0 ns, 0 ns | 0 ns, 0 ns | `reg` |
-| largest VDRV excursion after idle exit, ripple under PRBS7 | | 1.82 mV, 0.76 mV | 3.63 mV, 0.74 mV | 1.18 mV, 0.79 mV | `reg` |
+| largest VDRV excursion after idle exit, ripple under PRBS7 | | 1.82 mV, 0.76 mV | 3.63 mV, 0.74 mV | 1.20 mV, 0.79 mV | `reg` |
 | legs at the codes found, joined transistor chain (own) | 45 to 55 ohm | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.19, 49.07 ohm | `cal` |
 | transistor trip codes pu and pd, straight and swapped (own) | | 55, 61 and 60, 54 | 91, 100 and 92, 83 | 27, 32 and 33, 29 | `cal` |
 | logic bench failures in its cases, unknown outputs after reset | 0 in at least 8, 0 | 0 in 27, 0 | | | `logic` |

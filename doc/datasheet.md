@@ -175,7 +175,7 @@ The driver is 48 half slices a side. Both legs of a half slice share one trim ne
 | legs after trim, lowest and highest | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.07, 49.13 ohm | 45 to 55 ohm |
 | differential return loss to 8 GHz | 10.15 dB | 10.10 dB | 10.05 dB | at least 8 dB |
 | the same, every wire load doubled | 9.98 dB | 9.87 dB | 9.72 dB | at least 8 dB |
-| de-emphasis at k = 0 and k = 14 | 0.00, 7.61 dB | 0.00, 7.62 dB | 0.00, 7.63 dB | at most 0.1, at least 6 dB |
+| de-emphasis at k = 0 and k = 14 | 0.00, 7.61 dB | 0.00, 7.62 dB | 0.00, 7.62 dB | at most 0.1, at least 6 dB |
 | largest de-emphasis step (k = 13 to 14) | 0.83 dB | 0.83 dB | 0.83 dB | at most 1.5 dB |
 | launched swing, de-emphasis off | 0.4525 Vppd | 0.4436 Vppd | 0.4617 Vppd | at least 0.35 Vppd, within 10% of tt |
 
@@ -188,9 +188,9 @@ VDRV follows vref through an error amplifier with an NMOS input pair and a 1:50 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | VDRV settling after idle exit (2% band), nominal and doubled wires | 0, 0 ns | 0, 0 ns | 0, 0 ns | `reg` |
-| largest VDRV excursion after idle exit | 1.82 mV | 3.63 mV | 1.18 mV | `reg` |
+| largest VDRV excursion after idle exit | 1.82 mV | 3.63 mV | 1.20 mV | `reg` |
 | VDRV ripple under PRBS7 | 0.76 mV | 0.74 mV | 0.79 mV | `reg` |
-| driver current on repeated bits at k = 14 | 4.10 mA | 3.93 mA | 4.25 mA | `reg` |
+| driver current on repeated bits at k = 14 | 4.10 mA | 3.93 mA | 4.27 mA | `reg` |
 | VDRV with vref open | 35 mV | 79 mV | 34 mV | `regulator` |
 | VDRV with vref at vdd, unloaded | 696 mV | 661 mV | 732 mV | `regulator` |
 | whole pad node, worst of the two data states | 283 fF | 293 fF | 273 fF | `pad` |
