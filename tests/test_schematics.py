@@ -43,3 +43,15 @@ def test_a_cell_without_schematic_fails(tmp_path):
 def test_netlist_without_the_cell_fails():
     with pytest.raises(schematics.SchematicError):
         schematics.cell_blocks("* expanding   symbol:  x.sym\n.subckt other a\n.ends\n.end\n", "inv")
+
+
+def test_leaf_cells_follow_the_signoff_library(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[library]\ncells = ["latch", "esd_pad"]\nschematic = "cells/{cell}.sp"\n')
+    assert schematics.leaf_cells(config) == ["latch", "esd_pad"]
+    assert "strongarm" in schematics.leaf_cells()
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        schematics.leaf_cells(tmp_path / "none.toml")
