@@ -75,7 +75,7 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 
 | Bench | CPU time of one corner (s) | Where it was measured |
 |---|---|---|
-| `lane` | codes about 55, training about 110, transient about 400, each from a separate run (the whole bench alone was not timed after the chain model was cut) | tt, runs while designing |
+| `lane` | codes about 55 and training about 110 (runs while designing), transient 277 (the tt deck of the CI run of commit b42b3e7, rerun alone); the whole bench alone was not timed after the chain model was cut | tt |
 | `model` | 260 to 278 | tt, ss and ff, the CI run of commit b42b3e7 |
 | `drv` | about 290 | tt, runs while designing |
 | `reg` | about 270 at tt, 440 at ss (wall) | runs while designing |
