@@ -92,16 +92,26 @@ let vs = vsup
 let tck = tck_fixed
 compose offsets values 31.25e-12 93.75e-12 156.25e-12 218.75e-12
 let tl = 40p
+let launch_ps = 40
 let phase = 0
-let k = 0
 let probe = 0
-let steps = 0
 let lo_pass = 0
-let lo_fail = 0
+let lo_fail = -40
+let lo_open = 1
 let hi_pass = 0
-let hi_fail = 0
-let coarse_pass = vector(20)*0
+let hi_fail = 112
+let hi_open = 1
+let nominal_pass = 0
 let ckx = vector(15)*0
+let stage = 0
+let paused = 0
+let tstop = 0
+let tend = 0
+let first = 1
+let last = 14
+let stalled = 0
+let changes = vector(4)*0
+let prev = vector(4)*0
 let errs_mid = 0
 let errs_level = 0
 let errs_flop = 0
@@ -114,122 +124,180 @@ let fall_sum = 0
 let fall_n = 0
 let fall_max = 0
 
-* phase 0 nominal launch, 1 coarse sweep, 2 early edge, 3 late edge, 4 done
-while phase lt 4
+* Launches lie on a 2.5 ps grid, 40p + 2.5p*probe, from -60p (probe -40) to 320p (probe 112).
+* Each edge is bisected between the nominal launch, which passes, and the end of that range,
+* which is taken to fail and is simulated only if the bracket closes on it.
+
+* phase 0 nominal launch, 1 early edge, 2 late edge, 3 done
+while phase lt 3
   alterparam tlaunch = $&tl
   reset
-  tran 1p 4100p 0 1p
-  linearize
 
-  * ck2 edges at the pin
-  let j = 1
-  while j le 14
-    let ia = floor((200p + 250p*j - 20p)/dt)
-    let ib = ia + 50
-    let seg = v(c2)[$&ia,$&ib] gt (vs/2)
-    let ns = length(seg)
-    let nlast = ns - 1
-    let nprev = ns - 2
-    let change = abs(seg[1,$&nlast] - seg[0,$&nprev])
-    let cand = change*vector(ns - 1) + (1 - change)*1e9
-    let at = ia + vecmin(cand)
-    let at1 = at + 1
-    let v0 = v(c2)[$&at]
-    let v1 = v(c2)[$&at1]
-    let ckx[$&j] = (at + (vs/2 - v0)/(v1 - v0))*dt
-    let j = j + 1
-  end
-
-  * expected bits against stream levels, flop outputs and crossings
+  * A search launch pauses after every slot and resumes only while it passes, because a
+  * failure in the slots so far fails the whole pattern. Each pause checks only the new slots.
   let errs_mid = 0
   let errs_level = 0
   let errs_flop = 0
-  let extra = 0
-  foreach i 0 1 2 3
-    let second = $i + 4
-    let changes = 0
-    let prev = -1
-    let j = 1
-    while j le 14
-      if j - 2*floor(j/2) eq 1
-        let at = floor((200p + 500p*(j - 1)/2 + tl + 100p)/dt + 0.5)
-        let level = v(dsrc$i)[$&at]
-      else
-        let at = floor((200p + 500p*(j/2 - 1) + tl + 100p)/dt + 0.5)
-        let level = v(dsrc$&second)[$&at]
-      end
-      let bit = level gt (vs/2)
-      let edge = 200p + 250p*j + tck
+  let changes = vector(4)*0
+  let prev = vector(4)*0
+  let stage = 0
+  let last = 0
+  while last lt 14
+    let stage = stage + 1
+    let paused = (phase gt 0) and (stage lt 14)
+    let tstop = 4099p
+    if paused
+      let tstop = 200p + 250p*stage + tck + 350p
+      stop when time > $&tstop
+    end
+    if stage eq 1
+      tran 1p 4100p 0 1p
+    else
+      setplot $simplot
+      destroy $linplot
+      resume
+    end
+    if paused
+      delete all
+    end
+    set simplot = $curplot
+    let tend = time[length(time) - 1]
+    if tend lt tstop
+      let stalled = 1
+      break
+    end
+    let first = last + 1
+    let last = 14
+    if paused
+      let last = floor((tend - 200p - tck - 345.75p)/250p)
+    end
+    linearize
+    set linplot = $curplot
 
-      let at = floor((edge + 125p)/dt + 0.5)
-      let level = v(s$i)[$&at]
-      if (level gt (vs/2)) ne bit
-        let errs_mid = errs_mid + 1
+    * ck2 edges at the pin
+    if phase eq 0
+      let j = 1
+      while j le 14
+        let ia = floor((200p + 250p*j - 20p)/dt)
+        let ib = ia + 50
+        let seg = v(c2)[$&ia,$&ib] gt (vs/2)
+        let ns = length(seg)
+        let nlast = ns - 1
+        let nprev = ns - 2
+        let change = abs(seg[1,$&nlast] - seg[0,$&nprev])
+        let cand = change*vector(ns - 1) + (1 - change)*1e9
+        let at = ia + vecmin(cand)
+        let at1 = at + 1
+        let v0 = v(c2)[$&at]
+        let v1 = v(c2)[$&at1]
+        let ckx[$&j] = (at + (vs/2 - v0)/(v1 - v0))*dt
+        let j = j + 1
       end
+    end
 
-      let n = 0
-      while n lt 4
-        let at = floor((edge + offsets[$&n])/dt + 0.5)
-        let level = v(s$i)[$&at]
-        if (bit and (level lt 0.7*vs)) or ((not bit) and (level gt 0.3*vs))
-          let errs_level = errs_level + 1
+    * expected bits against stream levels, flop outputs and crossings, slots first to last
+    let extra = 0
+    foreach i 0 1 2 3
+      let second = $i + 4
+      let j = first
+      while j le last
+        if j - 2*floor(j/2) eq 1
+          let at = floor((200p + 500p*(j - 1)/2 + tl + 100p)/dt + 0.5)
+          let level = v(dsrc$i)[$&at]
+        else
+          let at = floor((200p + 500p*(j/2 - 1) + tl + 100p)/dt + 0.5)
+          let level = v(dsrc$&second)[$&at]
         end
-        let n = n + 1
-      end
+        let bit = level gt (vs/2)
+        let edge = 200p + 250p*j + tck
 
-      let at = floor((edge + offsets[$i] + 125p)/dt + 0.5)
-      let level = v(q$i)[$&at]
-      if (level gt (vs/2)) ne bit
-        let errs_flop = errs_flop + 1
-      end
+        let at = floor((edge + 125p)/dt + 0.5)
+        let level = v(s$i)[$&at]
+        if (level gt (vs/2)) ne bit
+          let errs_mid = errs_mid + 1
+        end
 
-      if (j gt 1) and (bit ne prev)
-        let changes = changes + 1
-        if phase eq 0
-          let ia = floor(ckx[$&j]/dt)
-          let ib = ia + 200
-          let seg = v(s$i)[$&ia,$&ib] gt (vs/2)
-          let ns = length(seg)
-          let nlast = ns - 1
-          let nprev = ns - 2
-          let change = abs(seg[1,$&nlast] - seg[0,$&nprev])
-          let cand = change*vector(ns - 1) + (1 - change)*1e9
-          let at = ia + vecmin(cand)
-          let at1 = at + 1
-          let v0 = v(s$i)[$&at]
-          let v1 = v(s$i)[$&at1]
-          let delay = (at + (vs/2 - v0)/(v1 - v0))*dt - ckx[$&j]
-          if bit
-            let rise_sum = rise_sum + delay
-            let rise_n = rise_n + 1
-            if delay gt rise_max
-              let rise_max = delay
-            end
-          else
-            let fall_sum = fall_sum + delay
-            let fall_n = fall_n + 1
-            if delay gt fall_max
-              let fall_max = delay
+        let n = 0
+        while n lt 4
+          let at = floor((edge + offsets[$&n])/dt + 0.5)
+          let level = v(s$i)[$&at]
+          if (bit and (level lt 0.7*vs)) or ((not bit) and (level gt 0.3*vs))
+            let errs_level = errs_level + 1
+          end
+          let n = n + 1
+        end
+
+        let at = floor((edge + offsets[$i] + 125p)/dt + 0.5)
+        let level = v(q$i)[$&at]
+        if (level gt (vs/2)) ne bit
+          let errs_flop = errs_flop + 1
+        end
+
+        if (j gt 1) and (bit ne prev[$i])
+          let changes[$i] = changes[$i] + 1
+          if phase eq 0
+            let ia = floor(ckx[$&j]/dt)
+            let ib = ia + 200
+            let seg = v(s$i)[$&ia,$&ib] gt (vs/2)
+            let ns = length(seg)
+            let nlast = ns - 1
+            let nprev = ns - 2
+            let change = abs(seg[1,$&nlast] - seg[0,$&nprev])
+            let cand = change*vector(ns - 1) + (1 - change)*1e9
+            let at = ia + vecmin(cand)
+            let at1 = at + 1
+            let v0 = v(s$i)[$&at]
+            let v1 = v(s$i)[$&at1]
+            let delay = (at + (vs/2 - v0)/(v1 - v0))*dt - ckx[$&j]
+            if bit
+              let rise_sum = rise_sum + delay
+              let rise_n = rise_n + 1
+              if delay gt rise_max
+                let rise_max = delay
+              end
+            else
+              let fall_sum = fall_sum + delay
+              let fall_n = fall_n + 1
+              if delay gt fall_max
+                let fall_max = delay
+              end
             end
           end
         end
+        let prev[$i] = bit
+        let j = j + 1
       end
-      let prev = bit
-      let j = j + 1
-    end
 
-    let ia = floor((450p + tck + offsets[0])/dt)
-    let ib = floor((3700p + tck + offsets[3])/dt)
-    let seg = v(s$i)[$&ia,$&ib] gt (vs/2)
-    let ns = length(seg)
-    let nlast = ns - 1
-    let nprev = ns - 2
-    let crossings = floor(mean(abs(seg[1,$&nlast] - seg[0,$&nprev]))*(ns - 1) + 0.5)
-    let extra = extra + abs(crossings - changes)
+      * Crossings are counted up to the last sampling instant of the last slot checked. With
+      * every level right, each stretch between two slots holds at least its own changes, so
+      * a surplus or shortfall here cannot vanish over the whole pattern.
+      let ia = floor((450p + tck + offsets[0])/dt)
+      let ib = floor((200p + 250p*last + tck + offsets[3])/dt)
+      let seg = v(s$i)[$&ia,$&ib] gt (vs/2)
+      let ns = length(seg)
+      let nlast = ns - 1
+      let nprev = ns - 2
+      let crossings = floor(mean(abs(seg[1,$&nlast] - seg[0,$&nprev]))*(ns - 1) + 0.5)
+      let extra = extra + abs(crossings - changes[$i])
+    end
+    let pass = (errs_level eq 0) and (extra eq 0) and (errs_flop eq 0)
+    if pass eq 0
+      break
+    end
   end
-  let pass = (errs_level eq 0) and (extra eq 0) and (errs_flop eq 0)
-  let launch_ps = tl*1e12
-  echo "launch $&launch_ps ps: pass $&pass, mid-slot $&errs_mid, level $&errs_level, extra crossings $&extra, flop $&errs_flop"
+
+  if stalled
+    let tend_ps = tend*1e12
+    echo "launch $&launch_ps ps: the transient stopped at $&tend_ps ps, no arrival window"
+    let nominal_pass = 0
+    break
+  end
+
+  if last lt 14
+    echo "launch $&launch_ps ps: pass $&pass after slot $&last, mid-slot $&errs_mid, level $&errs_level, extra crossings $&extra, flop $&errs_flop"
+  else
+    echo "launch $&launch_ps ps: pass $&pass, mid-slot $&errs_mid, level $&errs_level, extra crossings $&extra, flop $&errs_flop"
+  end
 
   if phase eq 0
     * six ck2 periods for the supply current
@@ -255,91 +323,69 @@ while phase lt 4
     echo "flop_errors = $&errs_flop"
     echo "power_uw = $&power_uw"
     echo "ck2_load_ff = $&ck2_load_ff"
+    let nominal_pass = pass
     let phase = 1
-    let k = 0
-    let tl = -60p
+    if pass eq 0
+      echo "the nominal 40p launch fails, no arrival window"
+      let phase = 3
+    end
   else
     if phase eq 1
-      let coarse_pass[$&k] = pass
-      let k = k + 1
-      let tl = -60p + 20p*k
-    else
-      * bisection between the last passing and first failing launch
-      if phase eq 2
-        if pass
-          let lo_pass = tl
-        else
-          let lo_fail = tl
-        end
-        let tl = (lo_pass + lo_fail)/2
+      if pass
+        let lo_pass = probe
       else
-        if pass
-          let hi_pass = tl
-        else
-          let hi_fail = tl
-        end
-        let tl = (hi_pass + hi_fail)/2
+        let lo_fail = probe
+        let lo_open = 0
       end
-      let steps = steps + 1
-      if steps ge 3
-        let phase = phase + 1
-        let steps = 0
-        let tl = (hi_pass + hi_fail)/2
-        if hi_pass eq hi_fail
-          let phase = 4
-        end
+    else
+      if pass
+        let hi_pass = probe
+      else
+        let hi_fail = probe
+        let hi_open = 0
       end
     end
   end
 
-  * coarse window around the nominal launch
-  if (phase eq 1) and (k eq 20)
-    let phase = 2
-    if coarse_pass[5] eq 0
-      echo "the nominal 40p launch fails, no arrival window"
-      let phase = 4
-    end
-    let probe = 4
-    let lo_pass = 40p
-    let lo_fail = 40p
-    while probe ge 0
-      if coarse_pass[$&probe] eq 0
-        let lo_fail = -60p + 20p*probe
-        break
-      end
-      let lo_pass = -60p + 20p*probe
-      let probe = probe - 1
-    end
-    let probe = 6
-    let hi_pass = 40p
-    let hi_fail = 40p
-    while probe le 19
-      if coarse_pass[$&probe] eq 0
-        let hi_fail = -60p + 20p*probe
-        break
-      end
-      let hi_pass = -60p + 20p*probe
-      let probe = probe + 1
-    end
-    let tl = (lo_pass + lo_fail)/2
-    if lo_pass eq lo_fail
-      echo "pass at the lowest launch of the sweep, the early edge lies beyond it"
-      let phase = 3
-      let tl = (hi_pass + hi_fail)/2
-    end
-    if hi_pass eq hi_fail
-      echo "pass at the highest launch of the sweep, the late edge lies beyond it"
-      if phase eq 3
-        let phase = 4
+  * next launch: halfway across the bracket, or the end of the range once the bracket has closed on it
+  if phase eq 1
+    if lo_pass - lo_fail gt 1
+      let probe = floor((lo_pass + lo_fail)/2)
+    else
+      if lo_open
+        let lo_open = 0
+        let probe = lo_fail
+      else
+        let phase = 2
       end
     end
   end
+  if phase eq 2
+    if hi_fail - hi_pass gt 1
+      let probe = floor((hi_pass + hi_fail)/2)
+    else
+      if hi_open
+        let hi_open = 0
+        let probe = hi_fail
+      else
+        let phase = 3
+      end
+    end
+  end
+  let launch_ps = 40 + 2.5*probe
+  let tl = launch_ps*1e-12
   destroy all
 end
 
-if coarse_pass[5]
-  let d_arrival_min_ps = lo_pass*1e12
-  let d_arrival_max_ps = hi_pass*1e12
+if nominal_pass
+  if lo_pass eq -40
+    echo "pass at the lowest launch of the sweep, the early edge lies beyond it"
+  end
+  if hi_pass eq 112
+    echo "pass at the highest launch of the sweep, the late edge lies beyond it"
+  end
+  let d_arrival_min_ps = 40 + 2.5*lo_pass
+  let d_arrival_max_ps = 40 + 2.5*hi_pass
   echo "d_arrival_min_ps = $&d_arrival_min_ps"
   echo "d_arrival_max_ps = $&d_arrival_max_ps"
 end
