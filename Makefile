@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath build/mpl)
 export NUMBA_CACHE_DIR := $(abspath build/numba)
 
-.PHONY: lane test channel channel-check netlists netlists-build signoff bench crossed chain-cases plots margins clean
+.PHONY: lane test channel channel-check netlists netlists-build signoff bench crossed chain-cases plots margins flow layout-png clean
 
 lane: $(VENV)/ok
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -64,6 +64,14 @@ margins: $(VENV)/ok
 	signoff sim $(CONFIG) model --corner ss -j 1 --out build/signoff/margins.model
 	signoff sim $(CONFIG) lane --corner ss -j 1 --out build/signoff/margins.lane
 	python3 -m mimet.margins
+
+# the logic through the stock OpenROAD flow, and the picture of its routed layout
+flow: $(VENV)/ok
+	python3 -m mimet.flow build/flow
+
+layout-png:
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a Python with the klayout module))
+	$(PYTHON_EXE) flow/layout_png.py build/flow/results/asap7/mimet_logic/base/6_final.gds doc/img/logic_layout.png
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)
