@@ -118,6 +118,8 @@ The data d[7:0] must arrive at the pins between the limits below, measured from 
 
 The logic must deliver d inside 0 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The early end has no margin beyond the 2.5 ps step of the sweep. The lane launches d at 60 ps at tt, at the late end (250 ps) at ss and at the early end (0 ps) at ff.
 
+The routed logic delivers d between 89.38 ps after the ck2 edge at the fast corner and 213.96 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 36 ps (bench `flow`, `signoff sim` on commit 1f903f7, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
+
 ## Clock phases
 
 The stream edges must fall 31.25 ps after the ck180 sampling edge, midway to the ck270 one. The bench phases were set once at tt: ck2 rises 143.5 ps after a ck4_0 rising edge at the pins, from the clock buffer delay (equal on all six paths within 0.5 ps) and the retimer's 12.7 ps from ck2 to a stream. The `mux` bench passes with the stream edge moved by -20 and +20 ps at every corner.

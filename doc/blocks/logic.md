@@ -29,6 +29,25 @@ The checker runs on the sent word (loopback) or on `rx_word`. It loads its histo
 
 The timing constraints must declare `clk` with a period of 1000 ps and `ck2` with 500 ps, both rising at time 0. The paths from `clk` flops into the `ck2` flops then get 500 ps for setup, and the shared edge is a hold check. Each bit of `d` leaves a `ck2` flop with no gate after it, so its arrival after the `ck2` edge at the retimer is the clock tree insertion delay plus clock-to-output and wire, which the flow must hold inside the datasheet's window of 0 to 250 ps.
 
+## Physical design
+
+The logic is placed and routed by the stock OpenROAD-flow-scripts flow for asap7, from `flow/config.mk` and the constraints in `flow/mimet_logic.sdc`. `make flow` runs it in `build/flow`, and the command bench `flow` runs the same script in sign-off. Synthesis reads the SystemVerilog through the slang front end and maps it on the slow library. The core is placed at 40% utilisation with a placement density of 0.60, and every repair step and the final reports see the slow and fast corners together, with a hold margin of 10 ps. The kit's slow library is at 0.63 V and 100 C and its fast library at 0.77 V and 0 C. No library is given at 105 C or -5 C, so the two ends of the temperature range are not timed.
+
+The constraints declare `clk` at 1000 ps and `ck2` at 500 ps, both rising at 0, with 20 ps of setup and 10 ps of hold uncertainty and a derate of 5% on cells and nets, early and late. The word interface has 40% of the word clock on each side. `cal_out` is asynchronous, so its paths into the two-flop synchroniser are false paths. Each bit of `d` carries 4 fF and must arrive between 0 and 250 ps after the `ck2` edge at the logic's pin, with the tree's insertion delay in the path, which is the datasheet's window when the logic and the retimer take the same `ck2` edge. The tree is built first and the constraints are then read again with propagated clocks, before setup and hold are repaired, so every budget counts from the built tree. After routing, the flow writes the worst paths of each corner alone, since its own metrics merge the two.
+
+`mimet.flow` runs the flow and reads its reports: the worst setup and hold slack of each corner and the latest and earliest arrival of `d` from the corner reports, the violations left by detailed routing from the route step's metrics, and the derate from the SDC that the flow writes last. A report that is missing or can't be read fails the bench. `flow/layout_png.py` draws the routed layout (`make layout-png`, with `PYTHON_EXE` naming a Python that has the klayout module).
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| worst setup slack | 16.04 ps | 127.30 ps | at least 0 |
+| worst hold slack | 58.57 ps | 18.04 ps | at least 0 |
+| latest arrival of d after ck2 | 213.96 ps | 102.70 ps | at most 250 ps |
+| earliest arrival of d after ck2 | 179.19 ps | 89.38 ps | at least 0 |
+
+The figures are from the routed layout of `signoff sim signoff/mimet.toml flow` on commit 1f903f7, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. The tightest path is `d` at the slow corner: 67 ps of clock tree, 113 ps from clock to output of the flop and 34 ps through the output buffer. Synthesis gives 505 um2 of cells, 39% of it in flops, and the floorplan holds 3753 instances with the tap cells. The flow took 2700 CPU s, 2060 s of it in detailed routing, in a run while designing. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
+
+![routed logic, metal layers](../img/logic_layout.png)
+
 ## Registers
 
 The registers and their reset values are listed in the datasheet.
