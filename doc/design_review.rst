@@ -73,7 +73,7 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - The port table says only that d changes on ck2. The retimer passes d[i] straight through from the falling ck2 edge, so a d arriving 300 ps after the rising edge, inside a 500 ps cycle, would pass a timing flow and still send the previous word's bit.
      - major
      - The datasheet gives the arrival window of d at the pins relative to the ck2 rising edge, measured over corners.
-     - ``retimer`` bench, with ``clkbuf`` in its clock path so that the window is taken at the slice pins: 0 to 267.5 ps at tt, 0 to 270 ps at ss and 0 to 265 ps at ff, held by the project's own rows ``d_window_early`` and ``d_window_late``. The lane launches d at 250 ps at ss and 0 ps at ff (L4). Constraining the logic's outputs is pending (flow).
+     - ``retimer`` bench, with ``clkbuf`` in its clock path so that the window is taken at the slice pins: 0 to 267.5 ps at tt, 0 to 270 ps at ss and 0 to 265 ps at ff, held by the project's own rows ``d_window_early`` and ``d_window_late``. The lane launches d at 250 ps at ss and 0 ps at ff (L4). The logic's SDC holds d to 0 to 250 ps after the ck2 edge with the clock tree in the path, and the routed logic delivers it 213.96 ps after the edge at the slow library and 89.38 ps at the fast one (``flow`` bench, own rows ``flow_d_late_ss`` and ``flow_d_early_ff``).
 
 Review of the first lane
 ------------------------

@@ -48,12 +48,15 @@ Every figure below comes from the schematic: transistors in ngspice with ideal r
 | launched swing over mismatch samples, lowest | at least 0.35 Vppd | 0.4267 Vppd | | | `mismatch` |
 | comparator offset before trim over mismatch samples, sigma and worst | | 19.2 mV, -46.1 mV | | | `mismatch` |
 | legs on the joined chain with VDRV near 387 mV, codes (own) | 45 to 55 ohm | | 50.27, 50.62 ohm, pu 111, pd 92 | | `cal` |
+| routed logic: worst setup and hold slack, 5% derate (slow and fast library) | at least 0 | | 16.04 ps, 58.57 ps | 127.30 ps, 18.04 ps | `flow` (layout) |
+| routed logic: arrival of d after ck2, latest at slow and earliest at fast (own) | 0 to 250 ps | | 213.96 ps | 89.38 ps | `flow` (layout) |
+| routed logic: violations after detailed routing, derate applied | 0, at least 5% | 0, 5% | | | `flow` (layout) |
 
-VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. The window of d and the comparator's trim rows are given in the datasheet. At ff the logic found codes 30 and 31 where run 3f703d9 found 29 and 30, after the chain model's offset search was mended to start at the trim's zero. The hand-written cells give the same ff codes with that change (bench `cal` at ff, run while designing), and at tt and ss every row prints the figure of run 3f703d9, so the drawings change no figure. What is not built yet, and so not shown, is listed in `signoff/pending`: the logic's OpenROAD flow, the window of d at the logic's outputs and the layout fault.
+VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns. The window of d and the comparator's trim rows are given in the datasheet. At ff the logic found codes 30 and 31 where run 3f703d9 found 29 and 30, after the chain model's offset search was mended to start at the trim's zero. The hand-written cells give the same ff codes with that change (bench `cal` at ff, run while designing), and at tt and ss every row prints the figure of run 3f703d9, so the drawings change no figure. The rows marked (layout) come from the logic routed by the stock OpenROAD flow, with parasitics extracted by the flow, at the kit's slow library (0.63 V, 100 C) in the ss column and its fast library (0.77 V, 0 C) in the ff column. The logic's layout is described in its block reference. Its LVS was not run, because the flow's `make lvs` fails as installed.
 
 Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits.
 
-The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss, the calibration's strobes on the ss chain model, and the margin scans at ss:
+The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss, the calibration's strobes on the ss chain model, the margin scans at ss, and the routed logic:
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
@@ -68,6 +71,8 @@ The far-end eye at tt, the channel's loss and crosstalk, the post-code training 
 ![eye against post code at ss, model and lane](doc/img/margin_post_ss.png)
 
 ![eye against aggressor delay at ss, model and lane](doc/img/margin_delay_ss.png)
+
+![routed logic, metal layers](doc/img/logic_layout.png)
 
 ## Run time
 
@@ -84,12 +89,13 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 | `retimer` | 590 to 680 | four crossings, runs while designing on a loaded machine |
 | `logic` | 11 | runs while designing |
 | `mismatch` | 4706 for 20 seeds, 137 to 464 a seed (1434 s wall) | tt, the CI run of commit b42b3e7 |
+| `flow` | about 2700, of which 2060 in detailed routing | runs while designing, up to 4 threads |
 
 The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` took 45 minutes (2686 s) on 8 cores in a clean clone of commit b42b3e7 with an empty HOME, against the aim of 30 minutes, and ended SIGNOFF OPEN with 46 of 52 spec items met and the other 6 on the pending list, the 12 leaf-cell netlists equal to a fresh netlisting, and the three planted faults caught. The largest shares are the six lanes, the nine comparator runs and the mismatch bench.
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer's crossed runs predate its hold stage, and the comparator's slow-and-cold run predates its gate-drive fix, so those two are not yet repeated on the cells as they stand.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer's crossed runs predate its hold stage, and the comparator's slow-and-cold run predates its gate-drive fix, so those two are not yet repeated on the cells as they stand.
 
 ## Use
 
@@ -100,9 +106,9 @@ make lane
 make test
 ```
 
-Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 10 minutes on two cores, because the doubled-wire copy runs beside it. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `signoff run` runs only the benches that a row names (lane, model, drv, reg, cal, retimer, comparator and logic), so the block benches mux, clock, slice, pad and regulator are run this way, by hand, and their figures are recorded in the block references. `make crossed` runs every block bench at the crossed corners, `make chain-cases` regenerates the committed chain models for the logic bench, `make plots` redraws the committed figures, `make margins` redraws the margin scans at ss with their forced lane runs, `make netlists` writes the leaf cells' netlists from their xschem schematics, and `make channel` regenerates the channel netlist and its loss plot.
+Both create a Python environment in `build/venv` from `requirements.txt` on first use. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 10 minutes on two cores, because the doubled-wire copy runs beside it. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `signoff run` runs only the benches that a row names (lane, model, drv, reg, cal, retimer, comparator, mismatch, logic and flow), so the block benches mux, clock, slice, pad and regulator are run this way, by hand, and their figures are recorded in the block references. `make crossed` runs every block bench at the crossed corners, `make chain-cases` regenerates the committed chain models for the logic bench, `make plots` redraws the committed figures, `make margins` redraws the margin scans at ss with their forced lane runs, `make netlists` writes the leaf cells' netlists from their xschem schematics, `make flow` places and routes the logic in `build/flow` and prints its slack, `make layout-png` draws the routed logic, and `make channel` regenerates the channel netlist and its loss plot.
 
-The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, xschem 3.4, Icarus Verilog, Python 3.11, GNU make, and `signoff`, the sign-off command of this design flow. `signoff run signoff/mimet.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason for each entry.
+The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, xschem 3.4, Icarus Verilog, Yosys with its slang front end, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (for the layout picture only), Python 3.11, GNU make, and `signoff`, the sign-off command of this design flow. `signoff run signoff/mimet.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason for each entry.
 
 ## Layout
 
@@ -111,6 +117,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI support, the 
 | `cells/` | leaf cells as xschem schematics and symbols with their generated netlists, parents as hand-written SPICE subcircuits |
 | `benches/` | block benches (ngspice decks) and the generated channel netlist |
 | `rtl/` | the SystemVerilog logic, one module a file |
+| `flow/` | the logic's OpenROAD flow settings, constraints, hooks and layout picture script |
 | `verif/` | the cocotb bench of the logic |
 | `mimet/` | lane, driver and regulator benches, chain model, codes, link model (`mimet/link`), channel generator, measurement code |
 | `tests/` | pytest suites, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
