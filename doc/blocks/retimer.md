@@ -42,7 +42,15 @@ The edges are resolved to 2.5 ps. At every corner the early edge lies at 0 ps, t
 
 ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period, and reach the retimer through `clkbuf`, as in the slice. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases through the same `clkbuf`. The phases are placed at the pins from the tt ck2-to-stream delay (`tck_tt`, 13 ps), so that ck2 rises 143.25 ps after ck4_0 at the pins and every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. The checks expect each stream edge `tck_tt` plus the tt buffer delay (`tbuf_tt`, 11 ps) after the ck2 edge at the pins. These phases are not moved at ss or ff. The phases carry only the flops here, not the select gates of the mux.
 
-A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The sweep runs the launch delay from -60 to 320 ps in 20 ps steps, then bisects three times between the last passing and first failing launch at each edge. It takes 27 transient runs. At ff under `signoff sim`, beside other jobs, it took 24 minutes of wall time.
+A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The search covers launch delays from -60 to 320 ps on a 2.5 ps grid. Each edge is bisected between the nominal 40 ps launch and the end of the range on its side. That end is taken to fail and is simulated only if the bracket closes on it, and if it passes, the edge is reported at the end of the range. Bisection assumes that every launch between an edge and the end of the range fails, as every 20 ps step of the earlier full sweep did at tt, ss and ff. The nominal launch always runs the whole pattern. A search launch pauses after each slot, checks the new slots and is stopped at the first failure, because a failure in part of the pattern fails the whole of it. At a pause the crossings are counted up to the last sampling instant checked. With every level right, each stretch between two slots holds at least its own bit changes, so a count that differs there cannot come right over the whole pattern.
+
+The search takes 13 transient runs at tt and 14 at ss and ff, and five or six of them stop within the first nine slots. The table compares the CPU time of one corner with that of the earlier full sweep (a 20 ps sweep, then three bisection steps at each edge, 27 runs). The full sweep ran at tt under `signoff sim` at commit e86640d, and at ss and ff as plain ngspice runs of the decks that the CI run of b42b3e7 emitted. The bisection ran under `signoff sim` at commit 2dee628. Each run had one core, beside other jobs, and every figure the bench prints was the same for both methods at every corner.
+
+| Corner | Full sweep (CPU s) | Bisection (CPU s) |
+|---|---|---|
+| tt | 794 | 332 |
+| ss | 982 | 411 |
+| ff | 1033 | 419 |
 
 ## Crossed corners
 
