@@ -217,6 +217,14 @@ let widths[1] = 0.004
 let widths[2] = 0.0005
 let widths[3] = 0.0000625
 
+let rest = vector(7) * 0
+let rest[1] = 1
+let flipped = vector(7) * 0
+let last = 0
+let k = 0
+let i = 0
+let tread = 0
+
 * a trip point left at 1 V marks a sweep that found no flip
 let lo_s64 = -0.24
 let trip_s64 = 1
@@ -239,15 +247,50 @@ while pass lt 4
   let n = strobes[pass]
   let step = widths[pass]
   let tstop = 0.3n + n * 0.6n
-  tran 1p $&tstop
+  * steps are held to 2 ps, because above about 3 ps the quiet clock and integration nodes
+  * start a growing numerical oscillation and the run stops on a time step too small at ff
+  let k = 2
+  let tread = 0.3n + k * 0.6n + 0.55n
+  stop when time > $&tread
+  tran 1p $&tstop 0 2p
   let vdd_v = v(vdd)[0]
+
+  * the run pauses at every read from strobe 2 on, and the pass ends once every comparator
+  * has flipped, because later strobes are never read
+  let flipped = vector(7) * 0
+  let last = 0
+  while last eq 0
+    let i = 0
+    foreach name s64 w64 s48 s63 s80 s0 s127
+      let out = v(out_$name)
+      let decided = out[length(out) - 1] gt vdd_v / 2
+      if decided ne rest[i]
+        let flipped[i] = 1
+      end
+      let i = i + 1
+    end
+    if mean(flipped) eq 1
+      let last = k
+    end
+    if k eq n - 1
+      let last = k
+    end
+    if last eq 0
+      let k = k + 1
+      let tread = 0.3n + k * 0.6n + 0.55n
+      delete all
+      stop when time > $&tread
+      resume
+    end
+  end
+  delete all
   linearize v(out_s64) v(out_w64) v(out_s48) v(out_s63) v(out_s80) v(out_s0) v(out_s127)
   * s64
   let out = v(out_s64)
   let flip = -1
   let k = 1
   let decisions = vector(n)
-  while k lt n
+  while k le last
     let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
     let decisions[k] = decided
     if k eq 1
@@ -280,11 +323,10 @@ while pass lt 4
       let edge = 0.3n + flip * 0.6n + 7.5p
       let k = floor(edge / 1p)
       let rise = 0
-      while k lt length(out)
-        if rise eq 0
-          if out[k] gt vdd_v / 2
-            let rise = k * 1p
-          end
+      while k le floor(tread / 1p)
+        if out[k] gt vdd_v / 2
+          let rise = k * 1p
+          let k = floor(tread / 1p)
         end
         let k = k + 1
       end
@@ -295,7 +337,7 @@ while pass lt 4
   let flip = -1
   let k = 1
   let decisions = vector(n)
-  while k lt n
+  while k le last
     let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
     let decisions[k] = decided
     if k eq 1
@@ -328,7 +370,7 @@ while pass lt 4
   let flip = -1
   let k = 1
   let decisions = vector(n)
-  while k lt n
+  while k le last
     let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
     let decisions[k] = decided
     if k eq 1
@@ -361,7 +403,7 @@ while pass lt 4
   let flip = -1
   let k = 1
   let decisions = vector(n)
-  while k lt n
+  while k le last
     let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
     let decisions[k] = decided
     if k eq 1
@@ -394,7 +436,7 @@ while pass lt 4
   let flip = -1
   let k = 1
   let decisions = vector(n)
-  while k lt n
+  while k le last
     let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
     let decisions[k] = decided
     if k eq 1
@@ -427,7 +469,7 @@ while pass lt 4
   let flip = -1
   let k = 1
   let decisions = vector(n)
-  while k lt n
+  while k le last
     let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
     let decisions[k] = decided
     if k eq 1
@@ -460,7 +502,7 @@ while pass lt 4
   let flip = -1
   let k = 1
   let decisions = vector(n)
-  while k lt n
+  while k le last
     let decided = out[floor((0.3n + k * 0.6n + 0.55n) / 1p)] gt vdd_v / 2
     let decisions[k] = decided
     if k eq 1
