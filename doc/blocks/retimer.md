@@ -54,18 +54,27 @@ The search takes 13 transient runs at tt and 14 at ss and ff, and five or six of
 
 ## Crossed corners
 
-The crossed-corner figures below predate the hold stage of the latch and the clock buffer in the bench, and have not been rerun.
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The retimer passes when every check of the nominal launch is clean (stream, edge, extra-crossing and flop errors all 0) and the arrival window covers 0 to 250 ps, as the project's own rows require.
 
-Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The retimer passes when every check of the nominal launch is clean and the arrival window covers 0 to 250 ps, as the project's own rows require. Figures are from the schematic. The first three columns ran at commit d86ddc8 as `signoff sim` of the locked corner with `--at`, and the last at commit 0b4be5e with the crossing as a corner of its own. The cells are the same in both.
+Figures are from the schematic, run by `make crossed BENCHES="retimer"` at commit f7b4f92 with each crossing as a corner of its own under `signoff sim`, one thread per run and two runs at a time. The working tree held an uncommitted edit of the comparator bench only, which the retimer deck does not read, so the run records mark the sources as changed.
 
 | Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
-| ck2 to s rise (ps) | 15.2 (18.2) | 11.3 (13.8) | 14.8 (18.1) | 10.5 (12.6) |
-| ck2 to s fall (ps) | 16.8 (19.9) | 12.5 (14.9) | 16.6 (20.0) | 11.5 (13.6) |
-| stream, edge and flop errors | 0 | 0 | 0 | 0 |
-| d_arrival_min_ps | -7.5 | -7.5 | -7.5 | -7.5 |
-| d_arrival_max_ps | 260.0 | 257.5 | 260.0 | 257.5 |
-| power (uW) | 4.24 | 4.84 | 4.13 | 6.12 |
-| ck2 load (fF) | 0.56 | 0.72 | 0.56 | 0.74 |
+| ck2 to s rise (ps) | 15.3 (18.8) | 11.3 (14.0) | 15.3 (19.1) | 10.0 (12.3) |
+| ck2 to s fall (ps) | 15.6 (18.6) | 11.2 (13.6) | 15.7 (19.0) | 10.0 (12.0) |
+| stream, edge, extra-crossing and flop errors | 0 | 0 | 0 | 0 |
+| d_arrival_min_ps | 0.0 | 0.0 | 0.0 | 0.0 |
+| d_arrival_max_ps | 272.5 | 267.5 | 272.5 | 265.0 |
+| power (uW) | 5.07 | 5.72 | 4.91 | 7.27 |
+| ck2 load (fF) | 0.58 | 0.73 | 0.58 | 0.75 |
 
-The retimer passes at all four crossings, and the arrival window is the same as at the locked corners within the 2.5 ps resolution of the sweep. Each run took 10 to 11 CPU minutes.
+Every crossing passes by the rules of the crossed-corner script. As at the locked corners, the early edge lies at 0 ps with no margin beyond the 2.5 ps resolution of the search. At every crossing a launch at -2.5 ps fails on extra vdd/2 crossings of the stream in the first two slots, with every level, mid-slot sample and flop capture correct up to the point where the search stopped it. The late edge lies 15 to 22.5 ps beyond the required 250 ps, and at the ss crossings it is 2.5 ps later than at the locked ss corner.
+
+The CPU time of each run, from its run record, is given below. The runs shared the machine with other jobs.
+
+| Crossing | Transient runs | CPU time (s) |
+|---|---|---|
+| ss, -5 C | 14 | 453 |
+| ff, 0.665 V, 105 C | 13 | 368 |
+| ss, passives low | 14 | 411 |
+| ff, passives high | 14 | 410 |
