@@ -56,16 +56,27 @@ The trim step is near 1.8 mV at the nominal wire load and 2.1 mV with every wire
 
 ## Crossed corners
 
-Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The comparator passes when it decides within 320 ps of the clock edge, which is where the trim search reads it, and when both the average trim step and the step from code 63 to 64 are positive. The ss, -5 C column is from the schematic at commit c262730, before the change to the trim gates, run in a clean copy of that commit. The other three are from the schematic at commit 0b1fffc, each run with `signoff sim signoff/mimet.toml comparator`, `--corner` naming the locked corner and `--at` setting the crossing's supply, temperature and passives with `wire_scale=1`.
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The comparator passes when it decides within 320 ps of the clock edge, which is where the trim search reads it, and when both the average trim step and the step from code 63 to 64 are positive.
+
+Figures are from the schematic, run by `make crossed BENCHES="comparator"` at commit 7e18640 (the deck of commit d84eecf) with each crossing as a corner of its own under `signoff sim`, one thread per run and two runs at a time, on a clean working tree.
 
 | Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
-| offset_mv (code 64) | -0.78 | -0.91 | -0.91 | -0.91 |
-| trim_step_mv (codes 48 to 80) | 1.48 | 1.77 | 1.82 | 1.81 |
-| trim_mid_step_mv (codes 63 to 64) | 1.00 | 1.81 | 1.81 | 1.81 |
-| trip_code0_mv | +85.0 | +103.8 | +105.4 | +103.8 |
-| trip_code127_mv | -115.8 | -135.9 | -140.7 | -143.8 |
-| decision_ps | 245 | 157 | 230 | 139 |
-| kickback_mv | 0 | -0.19 | -0.06 | -0.19 |
+| offset_mv (code 64) | -0.75 | -0.91 | -0.91 | -0.91 |
+| trim_step_mv (codes 48 to 80) | 1.49 | 1.77 | 1.82 | 1.81 |
+| trim_mid_step_mv (codes 63 to 64) | 1.50 | 1.81 | 1.81 | 1.81 |
+| trip_code0_mv | +85.4 | +103.8 | +105.4 | +103.8 |
+| trip_code127_mv | -115.7 | -135.9 | -140.7 | -143.8 |
+| decision_ps | 251 | 157 | 230 | 139 |
+| kickback_mv | -0.03 | -0.19 | -0.06 | -0.19 |
 
-The comparator passes at the three crossings run after the change. Before the change to the trim gates the step from code 63 to 64 was -0.94 mV at ff, 0.665 V and 105 C, -0.06 mV at ss with low passives and -0.31 mV at ff with high passives. The rows `cmp_trim_mid_step_ff_hot`, `cmp_trim_mid_step_ss_low_passives` and `cmp_trim_mid_step_ff_high_passives` now hold it positive at those three settings. The `cal` bench was not rerun at the crossings after the change. Each run took 9 to 10 CPU minutes.
+Every crossing passes by the comparator rules of the crossed-corner script, applied to the log of the crossing's own run. The script's summary itself lists all four as failed to run. At each crossing `signoff sim` also runs the bench at the settings of the bench's own rows (doubled wires, 0.665 V and 105 C, and both sets of passives), and the script accepts a run folder only when it holds a single run log, so it rejects each folder of five. The three crossings that the rows `cmp_trim_mid_step_ff_hot`, `cmp_trim_mid_step_ss_low_passives` and `cmp_trim_mid_step_ff_high_passives` name print the same figures as the runs of the previous deck at commit 0b1fffc. At ss and -5 C, the first run of this crossing after the change to the trim gates, the step from code 63 to 64 is 1.50 mV against 1.00 mV before it, and the decision takes 251 ps. With every wire load doubled at that crossing the decision takes 302 ps, the slowest of the twenty runs and 18 ps inside the read time. The `cal` bench was not rerun at the crossings after the change to the trim gates.
+
+The CPU time of each `signoff sim` call, from its run record, covers the crossing and the four row settings. The crossing's own simulation was timed from the process table and its log during the run, to within about 5 s. The runs shared the machine with other jobs.
+
+| Crossing | Simulations | CPU time of the call (s) | Crossing's own simulation (s) |
+|---|---|---|---|
+| ss, -5 C | 5 | 1055 | 200 |
+| ff, 0.665 V, 105 C | 5 | 1003 | 178 |
+| ss, passives low | 5 | 1121 | 220 |
+| ff, passives high | 5 | 1103 | 193 |
