@@ -235,8 +235,9 @@ def result(bench, crossing):
     if not meta.exists():
         return "not run", {}, None
     record = json.loads(meta.read_text())
-    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
-    logs += sorted((folder / "spec" / bench).glob("*/command.log"))
+    # rows with settings of their own run beside the crossing in folders of their own
+    own = folder / "spec" / bench / crossing.name
+    logs = [own / name for name in ("run.log", "command.log") if (own / name).is_file()]
     try:
         check_summary(beside(folder, ".out").read_text(), bench)
         if len(logs) != 1:

@@ -151,6 +151,23 @@ def test_two_logs_fail(tmp_path, monkeypatch):
     assert crossed.result("regulator", SS_COLD)[0].startswith("failed to run")
 
 
+def test_runs_of_other_settings_beside_the_crossing_are_left_out(tmp_path, monkeypatch):
+    place(tmp_path, monkeypatch, "regulator_ss_cold.out", "regulator_ss_cold.log")
+    beside_it = crossed.run_folder("regulator", SS_COLD) / "spec" / "regulator" / "ss_cold_wire_scale_2"
+    beside_it.mkdir(parents=True)
+    (beside_it / "run.log").write_text(read("regulator_garbled.log"))
+    verdict, figures, _ = crossed.result("regulator", SS_COLD)
+    assert verdict == "pass" and figures["vdrv_4m6_mv"] == [440.707]
+
+
+def test_log_of_another_crossing_only_fails(tmp_path, monkeypatch):
+    place(tmp_path, monkeypatch, "regulator_ss_cold.out", None)
+    other = crossed.run_folder("regulator", SS_COLD) / "spec" / "regulator" / "ff_hot_low_supply"
+    other.mkdir(parents=True)
+    (other / "run.log").write_text(read("regulator_ss_cold.log"))
+    assert crossed.result("regulator", SS_COLD)[0].startswith("failed to run")
+
+
 def test_verdict_names_the_miss(tmp_path, monkeypatch):
     place(tmp_path, monkeypatch, "regulator_ss_cold.out", "regulator_ss_cold.log")
     monkeypatch.setitem(crossed.RULES, "regulator", [crossed.Rule("vdrv_6m6_mv", low=440)])
