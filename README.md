@@ -85,8 +85,8 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 | `drv` | about 290 | tt, runs while designing |
 | `reg` | about 270 at tt, 440 at ss (wall) | runs while designing |
 | `cal` | 81 to 134 | tt, ss and ff, runs while designing |
-| `comparator` | 537 to 569 | tt and three crossings, runs while designing |
-| `retimer` | 590 to 680 | four crossings, runs while designing on a loaded machine |
+| `comparator` | 209 to 271 | tt, ss, ff and three crossings, ngspice alone on the netlists of the CI run of commit b42b3e7 |
+| `retimer` | 332 to 419 | tt, ss and ff, runs while designing |
 | `logic` | 11 | runs while designing |
 | `mismatch` | 4706 for 20 seeds, 137 to 464 a seed (1434 s wall) | tt, the CI run of commit b42b3e7 |
 | `flow` | about 2700, of which 2060 in detailed routing | runs while designing, up to 4 threads |
@@ -95,7 +95,7 @@ The runs while designing shared the machine with other simulations, so their tim
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer's crossed runs predate its hold stage, and the comparator's slow-and-cold run predates its gate-drive fix, so those two are not yet repeated on the cells as they stand.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer and the comparator were run again at all four crossings on the cells as they stand (commits f7b4f92 and 7e18640), and both pass at every one. The `cal` bench was not rerun at the crossings after the change to the comparator's trim gates.
 
 ## Use
 
