@@ -32,17 +32,17 @@ Every pull-up and pull-down trip of the model equals the transistor trip at all 
 
 ## Crossed corners
 
-Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. vref and rcal stay 1% to the worse side as at the locked corner. The chain passes when both legs read 45 to 55 ohm at the codes found, as the project's own rows require. Figures are from the schematic at commit c262730, run in a clean copy of that commit.
+Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. vref and rcal stay 1% to the worse side as at the locked corner. The chain passes when both legs read 45 to 55 ohm at the codes found, as the project's own rows require. Figures are from the schematic, run by `make crossed BENCHES="cal"` at commit e66e186 on a clean working tree, after the change to the comparator's trim gates. The trips are the transistor chain's own, and the codes are those the logic found on the chain model of the same run. The CPU time of each call includes a second run at the same crossing with vref at 0.8596 of nominal, the setting of the bench's own rows with low VDRV.
 
 | Figure | ss, -5 C | ff, 0.665 V, 105 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|
-| trim_straight / trim_swapped / cmp_trim | 63 / 65 / 64 | 61 / 62 / 61 | 62 / 63 / 62 | 62 / 63 / 62 |
-| pu_straight / pu_swapped / pu_code | 84 / 92 / 88 | 33 / 31 / 32 | 47 / 45 / 46 | 72 / 74 / 73 |
-| pd_straight / pd_swapped / pd_code | 88 / 81 / 84 | 30 / 32 / 31 | 40 / 42 / 41 | 75 / 73 / 74 |
-| pu_ohm / pd_ohm | 50.29 / 50.38 | 49.32 / 50.10 | 50.35 / 50.72 | 49.41 / 49.27 |
+| trim trips straight / swapped, cmp_trim found | 63 / 65, 64 | 63 / 65, 64 | 64 / 64, 64 | 63 / 65, 64 |
+| pull-up trips straight / swapped, pu_code found | 84 / 91, 88 | 30 / 34, 32 | 43 / 49, 46 | 70 / 76, 73 |
+| pull-down trips straight / swapped, pd_code found | 88 / 81, 84 | 34 / 29, 31 | 44 / 38, 41 | 77 / 71, 74 |
+| pu_ohm / pd_ohm | 50.29 / 50.37 | 49.32 / 49.64 | 50.35 / 50.50 | 49.41 / 49.25 |
 | pu_leg_mv / pd_leg_mv | 98.4 / 98.7 | 117.4 / 118.3 | 112.7 / 113.2 | 102.7 / 102.5 |
-| vdrv_mv | 441.3 | 455.5 | 440.8 | 456.8 |
-| decisions | 38 | 38 | 38 | 38 |
-| CPU time of the bench (s) | 962 | 929 | 899 | 847 |
+| vdrv_mv | 441.3 | 455.7 | 440.9 | 456.8 |
+| largest trip difference, chain model against transistors (codes) | 1 | 1 | 0 | 1 |
+| CPU time of the call (s) | 216 | 153 | 159 | 278 |
 
-The chain passes at all four crossings. The widest halves are at ss and -5 C (8 codes on the pull-up, 7 on the pull-down), where a code moves the tap the least. The offset trim ends at codes 61 to 64, next to the mid-scale step that the comparator bench finds reversed at three of these crossings, and the searches still ended within 2 codes of each other there.
+The chain passes at all four crossings. The widest halves are at ss and -5 C (7 codes on both legs), where a code moves the tap the least, and the offset trim's trips stay within one code of 64. The chain model's trips differ from the transistors' by one code at most.
