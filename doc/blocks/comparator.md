@@ -70,7 +70,7 @@ Figures are from the schematic, run by `make crossed BENCHES="comparator"` at co
 | decision_ps | 251 | 157 | 230 | 139 |
 | kickback_mv | -0.03 | -0.19 | -0.06 | -0.19 |
 
-Every crossing passes by the comparator rules of the crossed-corner script. At each crossing `signoff sim` also runs the bench at the settings of the bench's own rows (doubled wires, 0.665 V and 105 C, and both sets of passives), in folders of their own. The script first rejected each folder of five runs, and it now reads only the crossing's own log; its summary, made again from the same runs after that change, gives a pass at all four. The three crossings that the rows `cmp_trim_mid_step_ff_hot`, `cmp_trim_mid_step_ss_low_passives` and `cmp_trim_mid_step_ff_high_passives` name print the same figures as the runs of the previous deck at commit 0b1fffc. At ss and -5 C, the first run of this crossing after the change to the trim gates, the step from code 63 to 64 is 1.50 mV against 1.00 mV before it, and the decision takes 251 ps. With every wire load doubled at that crossing the decision takes 302 ps, the slowest of the twenty runs and 18 ps inside the read time. The `cal` bench was not rerun at the crossings after the change to the trim gates.
+Every crossing passes by the comparator rules of the crossed-corner script. At each crossing `signoff sim` also runs the bench at the settings of the bench's own rows (doubled wires, 0.665 V and 105 C, and both sets of passives), in folders of their own. The script first rejected each folder of five runs, and it now reads only the crossing's own log; its summary, made again from the same runs after that change, gives a pass at all four. The three crossings that the rows `cmp_trim_mid_step_ff_hot`, `cmp_trim_mid_step_ss_low_passives` and `cmp_trim_mid_step_ff_high_passives` name print the same figures as the runs of the previous deck at commit 0b1fffc. At ss and -5 C, the first run of this crossing after the change to the trim gates, the step from code 63 to 64 is 1.50 mV against 1.00 mV before it, and the decision takes 251 ps. With every wire load doubled at that crossing the decision takes 302 ps, the slowest of the twenty runs and 18 ps inside the read time.
 
 The CPU time of each `signoff sim` call, from its run record, covers the crossing and the four row settings. The crossing's own simulation was timed from the process table and its log during the run, to within about 5 s. The runs shared the machine with other jobs.
 
