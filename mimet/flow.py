@@ -15,7 +15,6 @@ PLATFORM = "asap7"
 VARIANT = "base"
 CORNERS = {"slow": "ss", "fast": "ff"}
 DATA_PORT = "d"
-THREADS = 4
 
 
 class FlowError(RuntimeError):
@@ -32,7 +31,7 @@ def folders(workdir):
     }
 
 
-def run_flow(workdir, threads=THREADS, config=CONFIG):
+def run_flow(workdir, threads=None, config=CONFIG):
     """Runs the stock flow to a routed design with its final reports; the log is kept in workdir."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
@@ -43,6 +42,9 @@ def run_flow(workdir, threads=THREADS, config=CONFIG):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     log = workdir / "flow.log"
+
+    # detailed routing is most of the run; it gave the same DEF with 4 and 8 threads
+    threads = threads or os.cpu_count() or 1
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={Path(config).resolve()}",
                f"WORK_HOME={workdir}", f"NUM_CORES={threads}"]
     with open(log, "w") as stream:
