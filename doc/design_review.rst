@@ -18,7 +18,7 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - The StrongARM input pair alone has about 21 mV sigma of offset, so the straight and swapped halves of a chopped leg search differ by far more than the 8-code check, and most mismatch seeds would end in a failed calibration.
      - blocker
      - The comparator carries a 7-bit offset trim (about 2 mV a step), set with both inputs on one divider tap before the leg searches. Chopping then removes the residual, and the 8-code check is a fault check.
-     - ``comparator`` bench at tt, ss and ff: offset at code 64 of -0.84, -0.88 and -0.94 mV, a step of 1.74, 1.82 and 1.81 mV a code, and a range from +100 to -137 mV at tt. ``logic`` bench cases at +65 and -65 mV calibrate, and +200 mV ends in FAIL with cause 3. ``mismatch`` bench at tt in the CI sign-off run of commit b42b3e7, 20 seeds of 15 mV threshold sigma on every transistor: offset at trim 64 from -46.1 to +25.2 mV (sigma 19.2 mV), every calibration ended in DONE, with trim codes 49 to 90, at least 37 codes from either end.
+     - ``comparator`` bench at tt, ss and ff: offset at code 64 of -0.84, -0.88 and -0.94 mV, a step of 1.75, 1.82 and 1.81 mV a code, and a range from +100 to -137 mV at tt. ``logic`` bench cases at +65 and -65 mV calibrate, and +200 mV ends in FAIL with cause 3. ``mismatch`` bench at tt in the CI sign-off run of commit 7e18640, 20 seeds of 15 mV threshold sigma on every transistor: offset at trim 64 from -46.1 to +25.2 mV (sigma 19.2 mV), every calibration ended in DONE, with trim codes 49 to 90, at least 37 codes from either end.
    * - R2
      - An open vref floats at a gate, VDRV follows it, and a one-sided ready check passes, so calibration can end without a flag. A vref held at vdd passes too.
      - blocker
@@ -53,7 +53,7 @@ Figures below are from the schematic (transistors in ngspice, no layout). Each n
      - A five-transistor error amplifier has about 30 mV sigma of offset, so at 3 sigma with vref 1% low and 55-ohm legs the swing falls below 0.35 Vppd.
      - major
      - The input pair and the mirror are each built from four instances.
-     - ``mismatch`` bench at tt in the CI sign-off run of commit b42b3e7: VDRV error sigma 15.4 mV (-25.3 to +36.6 mV), lowest swing 0.427 Vppd (seed 13, VDRV 25 mV low), row ``swing_mismatch``. With 3 sigma of that offset low, vref 1% low and 55-ohm legs the swing works out to about 0.38 Vppd.
+     - ``mismatch`` bench at tt in the CI sign-off run of commit 7e18640: VDRV error sigma 15.4 mV (-25.3 to +36.6 mV), lowest swing 0.427 Vppd (seed 13, VDRV 25 mV low), row ``swing_mismatch``. With 3 sigma of that offset low, vref 1% low and 55-ohm legs the swing works out to about 0.38 Vppd.
    * - R9
      - A 127-bit transistor eye compared with a long-run model eye differs by 21 to 31% with an exact model, and the aggressors' delay and swing were left free.
      - major
@@ -124,7 +124,7 @@ Review of the trim change
      - The pull-up switches' gate drive follows VDRV. With vref 1% low and 3 sigma of regulator offset (VDRV 0.3855 V) at ss they are 1.8 times their tt resistance, the ss code reaches 108 to 114 and the step ratio against ff reaches 2:1.
      - major
      - The code switches are 6 to 11% of their finger and the data switch an eighth of the leg, and the ss code at nominal VDRV is 95, 16 codes from the top of the middle three quarters.
-     - The ``mismatch`` bench gives 15.4 mV of regulator offset sigma at tt, so VDRV 0.3855 V at ss lies beyond 3 sigma. The case runs as own rows ``chain_pu_leg_vdrv_low`` and ``chain_pd_leg_vdrv_low``: bench ``cal`` at ss with vref_scale 0.8596 (VDRV near 387 mV). In the CI sign-off run of commit b42b3e7 the logic found pu 111 and pd 92, 16 codes below the top, with legs of 50.27 and 50.62 ohm on the joined transistor chain.
+     - The ``mismatch`` bench gives 15.4 mV of regulator offset sigma at tt, so VDRV 0.3855 V at ss lies beyond 3 sigma. The case runs as own rows ``chain_pu_leg_vdrv_low`` and ``chain_pd_leg_vdrv_low``: bench ``cal`` at ss with vref_scale 0.8596 (VDRV near 387 mV). In the CI sign-off run of commit 7e18640 the logic found pu 111 and pd 92, 16 codes below the top, with legs of 50.27 and 50.62 ohm on the joined transistor chain.
    * - T2
      - The tap moves 1.047 mV an ohm at ss with the chain resistors high, so one code is 0.207 mV (0.153 mV with VDRV low), and healthy halves can lie 14 to 15 codes apart against a 12-code rule.
      - major

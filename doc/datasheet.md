@@ -118,7 +118,7 @@ The data d[7:0] must arrive at the pins between the limits below, measured from 
 
 The logic must deliver d inside 0 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The early end has no margin beyond the 2.5 ps step of the sweep. The lane launches d at 60 ps at tt, at the late end (250 ps) at ss and at the early end (0 ps) at ff.
 
-The routed logic delivers d between 89.38 ps after the ck2 edge at the fast corner and 213.96 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 36 ps (bench `flow`, `signoff sim` on commit 1f903f7, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
+The routed logic delivers d between 89.38 ps after the ck2 edge at the fast corner and 213.96 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 36 ps (bench `flow` in the CI sign-off run of commit 7e18640, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
 
 ## Clock phases
 
@@ -134,7 +134,7 @@ After reset the logic enables the regulator with the driver idle, waits SETTLE_S
 | legs at those codes on the joined transistor chain | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.19, 49.07 ohm |
 | VDRV with the replica chain on | 449.0 mV | 444.0 mV | 455.2 mV |
 
-Codes and legs are from bench `cal` in the CI sign-off run of commit b42b3e7 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
+Codes and legs are from bench `cal` in the CI sign-off run of commit 7e18640 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
 
 ## Idle entry and exit
 
@@ -144,7 +144,7 @@ Codes and legs are from bench `cal` in the CI sign-off run of commit b42b3e7 (sc
 
 PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the worst delay found by the link model). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
 
-Figures are from the CI sign-off run of commit b42b3e7 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
+Figures are from the CI sign-off run of commit 7e18640 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
@@ -201,7 +201,7 @@ VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns.
 
 ## Margins with every wire load doubled
 
-On this kit no analog block is laid out, so every wire load doubled stands in for layout. The table sets each figure of the CI sign-off run of commit b42b3e7 with doubled wires beside its nominal one, from the benches named in each row (schematic). The codes are those of the lane, each found by the logic on that bench's own chain model at the same corner and wire scale, and the headroom of a code is its distance to the nearer end of its range, 0 or 127. The table was written by `python3 -m mimet.datasheet` from that run's `spec/values.csv` and the bench logs beside it.
+On this kit no analog block is laid out, so every wire load doubled stands in for layout. The table sets each figure of the CI sign-off run of commit 7e18640 with doubled wires beside its nominal one, from the benches named in each row (schematic). The codes are those of the lane, each found by the logic on that bench's own chain model at the same corner and wire scale, and the headroom of a code is its distance to the nearer end of its range, 0 or 127. The table was written by `python3 -m mimet.datasheet` from that run's `spec/values.csv` and the bench logs beside it.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
@@ -226,7 +226,7 @@ The least headroom is 29 codes, for the pull-up code at ff with doubled wires, a
 
 ## Mismatch
 
-Bench `mismatch` draws a 15 mV sigma threshold offset for every transistor through the BSIM-CMG instance parameter `delvtrand`, over 20 fixed seeds at tt. Each seed characterises its own trim chain, the logic calibrates on that model in Icarus, and the seed's own driver, regulator and pads are then measured at the codes found. Every slice and predriver is its own instance with its own draws, and a transistor drawn with a multiplier gets one draw for its parallel devices, which overstates their spread. Figures are from the CI sign-off run of commit b42b3e7 (schematic). The method and every seed are given in the mismatch bench's reference.
+Bench `mismatch` draws a 15 mV sigma threshold offset for every transistor through the BSIM-CMG instance parameter `delvtrand`, over 20 fixed seeds at tt. Each seed characterises its own trim chain, the logic calibrates on that model in Icarus, and the seed's own driver, regulator and pads are then measured at the codes found. Every slice and predriver is its own instance with its own draws, and a transistor drawn with a multiplier gets one draw for its parallel devices, which overstates their spread. Figures are from the CI sign-off run of commit 7e18640 (schematic). The method and every seed are given in the mismatch bench's reference.
 
 | Figure | Lowest (seed) | Highest (seed) | Sigma | Specification |
 |---|---|---|---|---|

@@ -36,19 +36,19 @@ Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and 
 
 Bench `comparator` places seven comparators beside each other, each with a 50-ohm source on one input and a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF) on the other, at a common mode of 0.225 V. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read, and a pass ends at the read of the strobe on which the last of the seven comparators first flips. The transient steps are at most 2 ps, because above about 3 ps the quiet clock and integration nodes start a growing numerical oscillation that stops the run at ff. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
 
-| Figure | tt | ss | ff | ss, wire_scale 2 | ff, wire_scale 2 |
-|---|---|---|---|---|---|
-| offset_mv (code 64) | -0.84 | -0.88 | -0.94 | -1.09 | -1.03 |
-| trim_step_mv (codes 48 to 80) | 1.74 | 1.82 | 1.81 | 2.17 | 2.13 |
-| trim_mid_step_mv (codes 63 to 64) | 1.69 | 1.75 | 1.88 | 2.19 | 2.06 |
-| trip_code0_mv | +100.3 | +105.3 | +104.0 | +123.8 | +121.0 |
-| trip_code127_mv | -136.9 | -141.2 | -143.4 | -178.2 | -180.3 |
-| decision_ps | 170 | 242 | 126 | 286 | 139 |
-| kickback_mv | -0.06 | -0.03 | -0.22 | 0 | -0.19 |
+| Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
+|---|---|---|---|---|---|---|
+| offset_mv (code 64) | -0.84 | -0.88 | -0.94 | -1.00 | -1.09 | -1.03 |
+| trim_step_mv (codes 48 to 80) | 1.75 | 1.82 | 1.81 | 2.07 | 2.17 | 2.14 |
+| trim_mid_step_mv (codes 63 to 64) | 1.69 | 1.75 | 1.88 | 2.00 | 2.19 | 2.06 |
+| trip_code0_mv | +100.3 | +105.3 | +104.0 | +117.7 | +123.8 | +121.0 |
+| trip_code127_mv | -137.0 | -141.2 | -143.4 | -173.2 | -178.2 | -180.3 |
+| decision_ps | 170 | 242 | 126 | 197 | 286 | 139 |
+| kickback_mv | -0.06 | -0.03 | -0.22 | -0.09 | 0 | -0.19 |
 
-The figures were printed on the schematic at commit 0b1fffc by `signoff sim signoff/mimet.toml comparator --corner ff --at wire_scale=1,2` (and ss), with `--at` also setting the corner's own supply, temperature and passives at ss and tt. A run of that deck took 9 to 10 CPU minutes. The bench was not rerun at tt with doubled wires after the change to the trim gates. There the bench's staircase search on a deck of two comparators at codes 63 and 64 (schematic, same commit) found trip points of +0.95 and -1.11 mV, a step of 2.06 mV.
+The figures were printed by bench `comparator` in the CI sign-off run of commit 7e18640 (schematic).
 
-The deck of commit d84eecf ends each pass early and steps at up to 2 ps. Run with ngspice alone on the netlists of the CI run of commit b42b3e7, it printed the same seven figures as that run at ss, ff and the three crossings that the rows name. At tt it printed trim_step_mv 1.748 and trip_code127_mv -137.0 in place of 1.744 and -136.9, because the trip points of codes 48, 80 and 127 moved by one or two steps of the last pass (0.0625 mV), and the other five figures were the same. Those six runs took 209 to 271 CPU s each on a shared machine, against 462 to 550 s for the previous deck at tt and ss. Run side by side at tt, the new and the previous deck took 250 and 490 CPU s, with 37563 and 79202 Newton iterations. The doubled-wire variants were not run on the new deck.
+The deck of commit d84eecf ends each pass early and steps at up to 2 ps. Run with ngspice alone on the netlists of the CI run of commit b42b3e7, it printed the same seven figures as that run at ss, ff and the three crossings that the rows name. At tt it printed trim_step_mv 1.748 and trip_code127_mv -137.0 in place of 1.744 and -136.9, because the trip points of codes 48, 80 and 127 moved by one or two steps of the last pass (0.0625 mV), and the other five figures were the same. Those six runs took 209 to 271 CPU s each on a shared machine, against 462 to 550 s for the previous deck at tt and ss. Run side by side at tt, the new and the previous deck took 250 and 490 CPU s, with 37563 and 79202 Newton iterations. In the CI sign-off run of commit 7e18640 the doubled-wire variants printed the figures of the previous deck too, except trim_step_mv at ff, 2.137 mV against 2.133 mV.
 
 The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 

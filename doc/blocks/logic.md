@@ -44,7 +44,7 @@ The constraints declare `clk` at 1000 ps and `ck2` at 500 ps, both rising at 0, 
 | latest arrival of d after ck2 | 213.96 ps | 102.70 ps | at most 250 ps |
 | earliest arrival of d after ck2 | 179.19 ps | 89.38 ps | at least 0 |
 
-The figures are from the routed layout of `signoff sim signoff/mimet.toml flow` on commit 1f903f7, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. The tightest path is `d` at the slow corner: 67 ps of clock tree, 113 ps from clock to output of the flop and 34 ps through the output buffer. Synthesis gives 505 um2 of cells, 39% of it in flops, and the floorplan holds 3753 instances with the tap cells. The flow took 2700 CPU s, 2060 s of it in detailed routing, in a run while designing. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
+The figures are from the routed layout of bench `flow` in the CI sign-off run of commit 7e18640, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. The tightest path is `d` at the slow corner: 67 ps of clock tree, 113 ps from clock to output of the flop and 34 ps through the output buffer. Synthesis gives 505 um2 of cells, 39% of it in flops, and the floorplan holds 3753 instances with the tap cells. The flow took 2700 CPU s, 2060 s of it in detailed routing, in a run while designing. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
 
 ![routed logic, metal layers](../img/logic_layout.png)
 
