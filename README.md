@@ -91,7 +91,7 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 | `mismatch` | 4706 for 20 seeds, 137 to 464 a seed (1434 s wall) | tt, the CI run of commit b42b3e7 |
 | `flow` | about 2700, of which 2060 in detailed routing | runs while designing, up to 4 threads |
 
-The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` took 45 minutes (2686 s) on 8 cores in a clean clone of commit b42b3e7 with an empty HOME, against the aim of 30 minutes, and ended SIGNOFF OPEN with 46 of 52 spec items met and the other 6 on the pending list, the 12 leaf-cell netlists equal to a fresh netlisting, and the three planted faults caught. The largest shares are the six lanes, the nine comparator runs and the mismatch bench.
+The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` in a clean clone of commit 7e18640 with an empty HOME ended SIGNOFF PASS, with 54 of 54 spec items met, nothing on the pending list, the 12 leaf-cell netlists equal to a fresh netlisting and the four planted faults caught. It took 67 minutes (4020 s) on 8 cores, against the aim of 30 minutes, on a machine that also ran the crossed-corner runs, and the faults took 1003 s of it, most of that the second run of the flow for the layout fault. The run before the flow was added, of commit b42b3e7 on a quiet machine, took 45 minutes. The largest shares are the six lanes, the mismatch bench, the flow and its fault.
 
 ## Status
 
