@@ -16,7 +16,7 @@ Every block of the data path is transistors in ngspice. The lane bench carries P
 
 ## Results
 
-Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout). All of them were printed by the CI sign-off run of commit 7e18640 (`signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column, except where a row says otherwise. That run printed every figure of the earlier run of commit b42b3e7 to its last digit, apart from two of the comparator bench's figures at tt that moved by one step of its search. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
+Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout). All of them were printed by the CI sign-off run of commit 7e18640 (`signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column, except where a row says otherwise. That run printed every figure of the earlier run of commit b42b3e7 to its last digit, apart from three figures of the comparator bench (two at tt, one at ff with doubled wires), which moved by one or two steps of its search after the bench was made cheaper. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
