@@ -91,7 +91,7 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 | `mismatch` | 4706 for 20 seeds, 137 to 464 a seed (1434 s wall) | tt, the CI run of commit b42b3e7 |
 | `flow` | about 2700, of which 2060 in detailed routing | runs while designing, up to 4 threads |
 
-The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` in a clean clone of commit 7e18640 with an empty HOME ended SIGNOFF PASS, with 54 of 54 spec items met, nothing on the pending list, the 12 leaf-cell netlists equal to a fresh netlisting and the four planted faults caught. It took 67 minutes (4020 s) on 8 cores, against the aim of 30 minutes, on a machine that also ran the crossed-corner runs, and the faults took 1003 s of it, most of that the second run of the flow for the layout fault. The run before the flow was added, of commit b42b3e7 on a quiet machine, took 45 minutes. The largest shares are the six lanes, the mismatch bench, the flow and its fault.
+The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` in a clean clone of commit 7e18640 with an empty HOME ended SIGNOFF PASS, with 54 of 54 spec items met, nothing on the pending list, the 12 leaf-cell netlists equal to a fresh netlisting and the four planted faults caught. It was run again on commit 41aeb29, whose changes after 7e18640 are in documents, the crossed-corner script and the flow's thread count, and printed the same figures to the last digit and the same verdict, with 499 tests passed. That run took 58 minutes (3477 s) on 8 cores with nothing else on the machine, against the aim of 30 minutes. The flow took 3176 CPU s of it and 28 minutes of wall time beside the other benches, and the faults 841 s, most of that the second run of the flow for the layout fault. The run before the flow was added, of commit b42b3e7, took 45 minutes. The largest shares are the six lanes, the mismatch bench, the flow and its fault.
 
 ## Status
 
