@@ -1,4 +1,5 @@
 import os
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -32,3 +33,11 @@ def signoff_files(bench):
     if not (header and netlist and workdir):
         raise SystemExit(f"{bench}: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     return header, netlist, Path(workdir)
+
+
+def work_folder(argv, bench):
+    """The folder named on the command line, else signoff's run folder; None, with a message, when neither is given."""
+    workdir = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not workdir:
+        print(f"{bench}: give a work folder or run under signoff (SIGNOFF_DIR)", file=sys.stderr)
+    return workdir

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from mimet.corner import work_folder
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "mimet_logic"
@@ -54,15 +56,10 @@ def run_flow(workdir, threads=None, config=CONFIG):
     return workdir
 
 
-def _split_paths(text):
-    blocks = re.split(r"(?m)^Startpoint: ", text)
-    return [block for block in blocks[1:]]
-
-
 def read_paths(text, corner):
     """Paths of one corner's report_checks output: (type, endpoint, arrival, slack)."""
     paths = []
-    for block in _split_paths(text):
+    for block in re.split(r"(?m)^Startpoint: ", text)[1:]:
         endpoint = re.search(r"(?m)^Endpoint: (\S+)", block)
         kind = re.search(r"(?m)^Path Type: (max|min)\s*$", block)
         seen = re.search(r"(?m)^Corner: (\S+)\s*$", block)
@@ -169,9 +166,8 @@ def measure(workdir):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    workdir = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    workdir = work_folder(argv, "flow")
     if not workdir:
-        print("flow: give a work folder or run under signoff (SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         run_flow(workdir)

@@ -7,6 +7,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from mimet.corner import work_folder
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 VERIF = ROOT / "verif"
@@ -148,9 +150,8 @@ def calibrate(model_json, workdir):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    workdir = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    workdir = work_folder(argv, "logic")
     if not workdir:
-        print("logic: give a work folder or run under signoff (SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         summary, outcomes, records = run_cases(Path(workdir) / "logic")

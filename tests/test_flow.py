@@ -160,3 +160,18 @@ def test_run_without_flow_home_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nothing"))
     with pytest.raises(FlowError, match="FLOW_HOME"):
         flow.run_flow(tmp_path / "work")
+
+
+def test_work_folder_from_the_command_line_or_signoff(monkeypatch, capsys):
+    from mimet.corner import work_folder
+    monkeypatch.setenv("SIGNOFF_DIR", "/run/signoff")
+    assert work_folder(["/run/own"], "flow") == "/run/own"
+    assert work_folder([], "flow") == "/run/signoff"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert work_folder([], "flow") is None
+    assert "flow: give a work folder" in capsys.readouterr().err
+
+
+def test_main_without_a_work_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert flow.main([]) == 2

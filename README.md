@@ -81,15 +81,15 @@ Each bench finds its own codes: it characterises the trim chain at its corner in
 | Bench | CPU time of one corner (s) | Where it was measured |
 |---|---|---|
 | `lane` | codes about 55 and training about 110 (runs while designing), transient 277 (the tt deck of the CI run of commit b42b3e7, rerun alone); the whole bench alone was not timed after the chain model was cut | tt |
-| `model` | 260 to 278 | tt, ss and ff, the CI run of commit b42b3e7 |
+| `model` | 291 to 314 | tt, ss and ff, the CI run of commit 41aeb29 |
 | `drv` | about 290 | tt, runs while designing |
 | `reg` | about 270 at tt, 440 at ss (wall) | runs while designing |
 | `cal` | 81 to 134 | tt, ss and ff, runs while designing |
 | `comparator` | 209 to 271 | tt, ss, ff and three crossings, ngspice alone on the netlists of the CI run of commit b42b3e7 |
 | `retimer` | 332 to 419 | tt, ss and ff, runs while designing |
 | `logic` | 11 | runs while designing |
-| `mismatch` | 4706 for 20 seeds, 137 to 464 a seed (1434 s wall) | tt, the CI run of commit b42b3e7 |
-| `flow` | about 2700, of which 2060 in detailed routing | runs while designing, up to 4 threads |
+| `mismatch` | 5373 for 20 seeds, 185 to 564 a seed (1922 s wall) | tt, the CI run of commit 41aeb29 |
+| `flow` | 2700, of which 2060 in detailed routing, with 8 threads on a machine of its own; 3176 in 28 minutes of wall time beside the other benches | a run while designing, and the CI run of commit 41aeb29 |
 
 The runs while designing shared the machine with other simulations, so their times read high. The whole `.ci/run` in a clean clone of commit 7e18640 with an empty HOME ended SIGNOFF PASS, with 54 of 54 spec items met, nothing on the pending list, the 12 leaf-cell netlists equal to a fresh netlisting and the four planted faults caught. It was run again on commit 41aeb29, whose changes after 7e18640 are in documents, the crossed-corner script and the flow's thread count, and printed the same figures to the last digit and the same verdict, with 499 tests passed. That run took 58 minutes (3477 s) on 8 cores with nothing else on the machine, against the aim of 30 minutes. The flow took 3176 CPU s of it and 28 minutes of wall time beside the other benches, and the faults 841 s, most of that the second run of the flow for the layout fault. The run before the flow was added, of commit b42b3e7, took 45 minutes. The largest shares are the six lanes, the mismatch bench, the flow and its fault.
 

@@ -132,4 +132,4 @@ In eight leg decks of seven seeds (3, 4, 7, 9, 10, 14 and 15) a point failed wit
 
 The DC decks of the chain keep the StrongARM. Left out of them, it changed no node that the model reads by more than 8 nV at tt without mismatch, but the pull-down pad and its slice node, which float at about 84 mV in the pull-up points, moved by up to 2.8 uV either way. It is 73 of the 1770 transistors in those decks, and seed 1 took 166 s without it against 142 s with it, so leaving it out saved nothing measurable.
 
-The bench's limit is 45 minutes, about three times its time alone, because `signoff run` runs benches side by side.
+The bench's limit is 70 minutes, about five times its time alone and twice the 32 minutes it took beside the other benches in the CI run of commit 41aeb29, because `signoff run` runs benches side by side.
