@@ -57,8 +57,8 @@ POST_K = 8
 AGGRESSOR_OFFSET_UI = 0.5
 
 
-def pwl_bits(bits, t_first, period, low, high, edge=EDGE):
-    """PWL points for an NRZ level sequence, each bit starting t_first + k*period."""
+def pwl_points(bits, t_first, period, low, high, edge=EDGE):
+    """Corners of an NRZ level sequence, each bit starting t_first + k*period."""
     level = high if bits[0] else low
     points = [(0.0, level)]
     for k, bit in enumerate(bits):
@@ -68,23 +68,60 @@ def pwl_bits(bits, t_first, period, low, high, edge=EDGE):
             points.append((start, level))
             points.append((start + edge, target))
             level = target
-    text = [f"{t:.6e} {v:.6g}" for t, v in points]
+    return points
+
+
+def pwl_bits(bits, t_first, period, low, high, edge=EDGE):
+    """PWL points for an NRZ level sequence, as the body of a pwl() source."""
+    text = [f"{t:.6e} {v:.6g}" for t, v in pwl_points(bits, t_first, period, low, high, edge)]
     return "\n+ ".join(" ".join(text[i:i + 8]) for i in range(0, len(text), 8))
 
 
-def clock_source(name, node, t_rise, period, vdd, lines):
-    """Bench clock through 50 ohm with 15 ps edges, 50% duty at mid-rail.
+def clock_points(t_rise, period, vdd, t_stop):
+    """Corners of a bench clock with EDGE ramps and 50% duty at mid-rail, to past t_stop.
 
     A clock that is high at t = 0 starts high and falls first, so that every phase
     starts in the state it would have in a running clock."""
-    width = period / 2 - EDGE
     phase = t_rise % period
     if phase == 0 or phase > period / 2:
         first, low, high = phase - period / 2 if phase else period / 2, vdd, 0.0
     else:
         first, low, high = phase, 0.0, vdd
-    lines.append(f"v{name} {node}_src 0 pulse({low} {high} {first:.6e} {EDGE:.3e} {EDGE:.3e} "
-                 f"{width:.6e} {period:.6e})")
+    points = [(0.0, low)]
+    start = first
+    while start < t_stop + period:
+        points += [(start, low), (start + EDGE, high),
+                   (start + period / 2, high), (start + period / 2 + EDGE, low)]
+        start += period
+    return points
+
+
+def waveform_source(name, node, points, lines):
+    """A bench source that follows piecewise-linear corners without making them breakpoints.
+
+    ngspice stops at every corner of a pwl or pulse source and restarts with a short step,
+    so the lane's clocks, data and aggressors gave a run 40% more time points than the 2 ps
+    ceiling. As B sources of time they moved the far end of a 2.5 ns run at tt by 1.2 mV at most."""
+    kept = []
+    for t, v in points:
+        if kept and t <= kept[-1][0]:
+            kept[-1] = (kept[-1][0], v)
+            continue
+        kept.append((t, v))
+    if len(kept) == 1:
+        lines.append(f"b{name} {node} 0 v={kept[0][1]:.6g}")
+        return
+
+    # pwl() extends its last segment beyond the last point, so a level is held to 1 s
+    kept.append((kept[-1][0] + 1.0, kept[-1][1]))
+    pairs = [f"{t:.6e},{v:.6g}" for t, v in kept]
+    rows = [", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    lines.append(f"b{name} {node} 0 v=pwl(time, " + ",\n+ ".join(rows) + ")")
+
+
+def clock_source(name, node, t_rise, period, vdd, t_stop, lines):
+    """Bench clock through 50 ohm with 15 ps edges."""
+    waveform_source(name, f"{node}_src", clock_points(t_rise, period, vdd, t_stop), lines)
     lines.append(f"r{name} {node}_src {node} {SOURCE_OHM}")
 
 
@@ -154,17 +191,17 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
     # bench clocks
     for phase in (0, 90, 180, 270):
         clock_source(f"ck4_{phase}", f"ck4_{phase}", CK4_START + phase / 360 * CK4_PERIOD,
-                     CK4_PERIOD, vdd, lines)
+                     CK4_PERIOD, vdd, stimulus.t_stop, lines)
     t_ck2 = stimulus.t_first_bit
-    clock_source("ck2", "ck2", t_ck2, CK2_PERIOD, vdd, lines)
-    clock_source("ck2b", "ck2b", t_ck2 + CK2_PERIOD / 2, CK2_PERIOD, vdd, lines)
+    clock_source("ck2", "ck2", t_ck2, CK2_PERIOD, vdd, stimulus.t_stop, lines)
+    clock_source("ck2b", "ck2b", t_ck2 + CK2_PERIOD / 2, CK2_PERIOD, vdd, stimulus.t_stop, lines)
 
     # victim words, bit 0 first
     words = stimulus.victim.reshape(-1, 8)
     launch = D_LAUNCH_AT.get(corner.name, D_LAUNCH)
     for i in range(8):
-        pwl = pwl_bits(words[:, i], t_ck2 + launch, CK2_PERIOD, 0.0, vdd)
-        lines.append(f"vd{i} d{i}_src 0 pwl({pwl})")
+        waveform_source(f"d{i}", f"d{i}_src", pwl_points(words[:, i], t_ck2 + launch, CK2_PERIOD, 0.0, vdd),
+                        lines)
         lines.append(f"rd{i} d{i}_src d{i} {SOURCE_OHM}")
 
     # codes and controls from the bench, through 1 kohm
@@ -196,8 +233,9 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
         t_reference = t_ck2 + CK2_PERIOD / 2 + AGGRESSOR_OFFSET_UI * UI
         t0 = t_reference - (int(t_reference / UI) - 1) * UI
     for name, bits in (("a1", stimulus.aggressor1), ("a2", stimulus.aggressor2)):
-        lines.append(f"v{name}p {name}p_src 0 pwl({pwl_bits(bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE)})")
-        lines.append(f"v{name}n {name}n_src 0 pwl({pwl_bits(1 - bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE)})")
+        waveform_source(f"{name}p", f"{name}p_src", pwl_points(bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE), lines)
+        waveform_source(f"{name}n", f"{name}n_src", pwl_points(1 - bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE),
+                        lines)
         lines.append(f"r{name}p {name}p_src {name}_np {AGGRESSOR_LEG_OHM}")
         lines.append(f"r{name}n {name}n_src {name}_nn {AGGRESSOR_LEG_OHM}")
         lines.append(f"x{name}padp {name}_np vbench 0 esd_pad")

@@ -106,8 +106,10 @@ def test_d_launch_at_the_window_ends(tmp_path):
         deck = tmp_path / f"lane_{name}.sp"
         lane.write_deck(deck, corner, tmp_path / "header.sp", emitted_cells(tmp_path), CODES,
                         stimulus, parents=[CASES / "tx_slice_behavioural.sp"])
-        expected = lane.pwl_bits(word_bits, stimulus.t_first_bit + launch, lane.CK2_PERIOD, 0.0, 0.7)
-        assert f"vd0 d0_src 0 pwl({expected})" in deck.read_text()
+        expected = lane.pwl_points(word_bits, stimulus.t_first_bit + launch, lane.CK2_PERIOD, 0.0, 0.7)
+        times, levels = wave_points(deck.read_text(), "bd0")
+        assert np.allclose(times[:-1], [t for t, _ in expected], rtol=0, atol=1e-17)
+        assert levels == [v for _, v in expected] + [expected[-1][1]]
 
 
 def test_failed_calibration_exits_non_zero(tmp_path, monkeypatch):
@@ -125,25 +127,25 @@ def test_failed_calibration_exits_non_zero(tmp_path, monkeypatch):
     assert lane.main([]) == 1
 
 
-def mid_points(deck_text, source):
-    """Times of the 50% points of a pulse or pwl source line, parsed from the deck."""
-    line = next(row for row in deck_text.splitlines() if row.startswith(source + " "))
+def wave_points(deck_text, source):
+    """Times and levels of a B source's pwl(time, ...) wave, parsed from the deck."""
     rows = deck_text.splitlines()
-    start = rows.index(line)
-    following = []
+    start = next(k for k, row in enumerate(rows) if row.startswith(source + " "))
+    text = rows[start]
     for row in rows[start + 1:]:
         if not row.startswith("+"):
             break
-        following.append(row[1:])
-    text = " ".join([line] + following)
-    body = text.split("(", 1)[1].rsplit(")", 1)[0].split()
-    values = [float(word) for word in body]
-    if "pulse(" in text:
-        low, high, delay, rise, fall, width, period = values
-        return [delay + rise / 2 + k * period for k in range(40)], high > low
-    times, levels = values[0::2], values[1::2]
-    return [(times[k] + times[k + 1]) / 2 for k in range(len(times) - 1)
-            if levels[k] != levels[k + 1]], None
+        text += " " + row[1:]
+    assert " 0 v=pwl(time, " in text
+    values = [float(word) for word in text.split("pwl(time,", 1)[1].rsplit(")", 1)[0].split(",")]
+    return values[0::2], values[1::2]
+
+
+def mid_points(deck_text, source):
+    """Times of the 50% points of a source's wave, and whether it rises first."""
+    times, levels = wave_points(deck_text, source)
+    changes = [k for k in range(len(times) - 1) if levels[k] != levels[k + 1]]
+    return [(times[k] + times[k + 1]) / 2 for k in changes], levels[changes[0] + 1] > levels[changes[0]]
 
 
 def test_d_mid_points_follow_ck2_mid_points(tmp_path):
@@ -154,11 +156,11 @@ def test_d_mid_points_follow_ck2_mid_points(tmp_path):
         lane.write_deck(deck, corner, tmp_path / "header.sp", emitted_cells(tmp_path), CODES,
                         stimulus, parents=[CASES / "tx_slice_behavioural.sp"])
         text = deck.read_text()
-        ck2, rising_first = mid_points(text, "vck2")
+        ck2, rising_first = mid_points(text, "bck2")
         assert rising_first
         offsets = []
         for bit in range(8):
-            for t_mid in mid_points(text, f"vd{bit}")[0]:
+            for t_mid in mid_points(text, f"bd{bit}")[0]:
                 offsets.append((t_mid - ck2[0] + 100e-12) % lane.CK2_PERIOD - 100e-12)
         assert offsets
         assert max(abs(offset - launch) for offset in offsets) < 0.1e-12, name
@@ -191,3 +193,35 @@ def test_latency_beyond_the_allowance_fails():
     stimulus = lane.make_stimulus()
     with pytest.raises(ValueError, match="comparison needs"):
         lane.evaluate(synthetic_table(stimulus, lane.LATENCY_ALLOWANCE_BITS + 2), stimulus, TYPICAL)
+
+
+def test_clock_points_rise_at_their_phase():
+    points = lane.clock_points(100e-12, 250e-12, 0.7, 1e-9)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    rising = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if b[1] > a[1]]
+    falling = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if b[1] < a[1]]
+    assert np.allclose(rising[:3], [107.5e-12, 357.5e-12, 607.5e-12], atol=1e-16)
+    assert np.allclose(falling[:2], [232.5e-12, 482.5e-12], atol=1e-16)
+    assert points[-1][0] > 1e-9
+
+
+def test_clock_high_at_start_falls_first():
+    points = lane.clock_points(200e-12, 250e-12, 0.7, 1e-9)
+    assert points[0] == (0.0, 0.7)
+    first_change = next(b for a, b in zip(points, points[1:]) if b[1] != a[1])
+    assert first_change == (pytest.approx(90e-12), 0.0)
+
+
+def test_waveform_source_keeps_one_level_a_time():
+    lines = []
+    lane.waveform_source("x", "x_src", [(0.0, 0.0), (0.0, 0.7), (1e-12, 0.7), (1e-12, 0.0), (2e-12, 0.35)], lines)
+    times, levels = wave_points("\n".join(lines), "bx")
+    assert times == pytest.approx([0.0, 1e-12, 2e-12, 1.0], rel=1e-6)
+    assert levels == [0.7, 0.0, 0.35, 0.35]
+
+
+def test_waveform_source_holds_a_quiet_line():
+    lines = []
+    lane.waveform_source("q", "q_src", lane.pwl_points([0, 0, 0], 0.0, 62.5e-12, 0.0, 0.45), lines)
+    assert lines == ["bq q_src 0 v=0"]
