@@ -56,3 +56,24 @@ The lane bench writes the CPU time of each stage and of each ngspice deck into `
 The edge decks cost 43 ms a time point, as the lane does, and the channel decks 2.3 ms. The lane used to run two ck2 periods past its last word, 168 UI after the first ck2 edge, while the last checked bit reaches the far end 156 UI after it at a latency of 12 bits. The run now ends `LATENCY_ALLOWANCE_BITS` + 2 UI (18 UI) after the last checked bit leaves the d pins, 161 UI after the first ck2 edge, and a lane slower than that fails its comparison. The waveforms of the tt, tt doubled-wire and ss runs above, cut at 156 to 161 UI, give every figure of the full runs to the last digit (bit errors, eye height and width, energy, latency, VDRV, launched swing, model eye and error), because the transient is causal and every window of the evaluation ends before the cut. The simulated span falls from 171.9 to 164.9 UI. The next runs, which also carried the larger ck2 drivers and mux output inverters, took 7411 time points at tt (370.3 CPU s) and 7221 at ss (354.8 CPU s), 3.8% and 4.5% fewer than above. Their CPU time a point was higher, because the machine was more heavily loaded, so the points are the measure of the cut.
 
 Two other cuts were measured and dropped. A 3 ps step ceiling on the first 4 ns of the tt lane deck took 2287 time points against 2879 but moved the far end by 5.3 mV, the far end at the eye's sampling phase by 2.1 mV and the eye over the 31 bits of that span by 1.3 mV. A ceiling of 4 or 6 ps on the two channel decks cut each from about 14.5 to 6.2 or 4.7 CPU s, but the ladder rings under trapezoidal steps that long, and the trained post code moved from 8 to 7 (4 ps) and the worst delay from 0.375 to 0.5625 UI (6 ps), with the model's eye on the lane's own bits at 168.7 and 171.7 mV against 160.0 mV. The edge decks' lead-in and span set the fit of each edge's tail, and the lane's lead-in carries the ISI history of the first checked bits and the regulator's start, so neither was shortened.
+
+## Source corners as breakpoints
+
+ngspice makes every corner of a `pulse` or `pwl` source a breakpoint, lands a time point on it and restarts from a short step. The lane's six clocks, eight d lines and four aggressor legs have corners at unrelated instants, about six to a UI, so the run took 40% more time points than the 2 ps ceiling alone would give. The bench's sources are now B sources that follow the same corners as a function of time (`v=pwl(time, ...)`), which sets no breakpoints, behind the same source resistors. On the first 2.5 ns of the tt deck of the CI run of ccb4532, run alone outside signoff, the time points fell from 1756 to 1258 and the Newton iterations from 6192 to 4677, and the waveforms moved by 1.24 mV at most at the far end and 4.5 mV at the near end, where a 0.15 ps shift of a 30 mV/ps edge accounts for it.
+
+The first version of the change broke the lane. ngspice's `pwl()` function extends its last segment beyond its last point, and the last segment of a d line or an aggressor leg is a ramp, so the source ran away once the wave had no corners left (1.4 A of supply current at 9 ns, 8 bit errors at tt). Every wave now ends with a point 1 s later at its last level, and a test checks it.
+
+| Lane under `signoff sim` (schematic) | tt before | tt after | tt, wires doubled, before | after |
+|---|---|---|---|---|
+| bit errors | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
+| eye height, eye width | 158.3 mV, 0.906 UI | 158.85 mV, 0.906 UI | 158.4 mV, 0.906 UI | 159.04 mV, 0.906 UI |
+| energy | 0.255 pJ/bit | 0.2547 pJ/bit | 0.274 pJ/bit | 0.2742 pJ/bit |
+| post code, worst aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.4375 UI | 8, 0.4375 UI |
+| model eye on the lane's bits, error | 160.4 mV, 1.3% | 160.29 mV, 0.9% | 0.8% | 159.71 mV, 0.42% |
+| edge decks k0 and k14, CPU | 95.6, 95.9 s | 75.3, 64.8 s | | 60.3, 66.6 s |
+| lane transient, CPU | 361.8 s | 220.0 s | | 239.5 s |
+| whole bench, CPU | 659 s | 452 s | 637 s | 457 s |
+
+The before columns are the CI run of ccb4532, the after columns one run at commit 83b6b3b while designing, on a machine loaded about three times over by other runs, which raises the CPU time of a run.
+
+The model bench at ss runs the same edge decks. At the same commit it printed an eye of 133.75 mV and 0.8281 UI (133.79 mV and 0.8281 UI in the CI run of ccb4532), log10 of the error rate -877.3 (-878.5), post code 8 and a worst delay of 0.375 UI as before, for 177 CPU s against 289.
