@@ -213,8 +213,9 @@ class Bench:
             "* gmin stepping stays on, because source stepping alone failed at some points and",
             "* fell back to a transient operating point that ran for minutes; the 1 Tohm shunt on",
             "* every node, under 1 pA, lets the operating point converge at ff, where every stepping",
-            "* method failed on a singular matrix at the predriver select nodes",
-            ".option klu rshunt=1e12",
+            "* method failed on a singular matrix at the predriver select nodes. Direct Newton",
+            "* fails at every point and gmin stepping starts again from zero, so it is skipped.",
+            ".option klu rshunt=1e12 noopiter",
             "",
             "vdd vdd 0 {vdd}",
             "vvss vssd 0 0",
@@ -279,55 +280,53 @@ class Bench:
             lines += [f"let x = v({node})", f'echo "{tag}_{node}_v = $&x"']
         return lines
 
+    def port_analysis(self, bit):
+        """AC sweep of the port at the operating point of the data state, written to port{bit}.txt."""
+        return [f"ac lin {AC_POINTS} {AC_START:.4g} {AC_STOP:.4g}",
+                "let vd = v(txp) - v(txn)",
+                "let port_re = real(vd)",
+                "let port_im = imag(vd)",
+                "set wr_vecnames",
+                "set wr_singlescale",
+                f"wrdata port{bit}.txt port_re port_im"]
+
     def static_levels(self):
-        """Leg operating points, then transition and repeated-bit levels at every post setting.
+        """Leg and de-emphasis levels at every post setting, and the port sweeps.
 
-        Each post setting has its own deck, because the folded driver depends on it."""
-        result = {"transition": [], "repeated": []}
-
+        Each post setting has its own deck, because the folded driver depends on it. The deck
+        for k = 0 holds the data-1 and data-0 points, each with its port sweep, and the
+        transition level. With dp equal to dm every slice follows the same data, so that
+        transition level holds at every setting, and each later deck solves only its
+        repeated-bit level. Data 1 at k = 0 is the repeated-bit level of that setting.
+        """
         def levels(log, tag):
             return {node: read_figure(log, f"{tag}_{node}_v") for node in ("txp", "txn", "vdrv")}
 
-        for k in range(SETTINGS):
-            analysis = []
-            if k == 0:
-                analysis += ["* legs, de-emphasis off"] + self.report_levels("data1")
-                analysis += self.alter_data(self.static_data(0))
-                analysis += self.report_levels("data0")
-            analysis += self.alter_data(self.static_data(1, post_bit=1))
-            analysis += self.report_levels(f"transition{k}")
-            analysis += self.alter_data(self.static_data(1, post_bit=0))
-            analysis += self.report_levels(f"repeated{k}")
-            log = self.run(f"static_k{k}", self.deck(f"drv static levels at post setting {k}",
-                                                     self.static_data(1), analysis, post_k=k))
-            if k == 0:
-                result["data1"] = levels(log, "data1")
-                result["data0"] = levels(log, "data0")
-            result["transition"].append(levels(log, f"transition{k}"))
+        analysis = ["* legs and port, de-emphasis off"] + self.report_levels("data1") + self.port_analysis(1)
+        analysis += self.alter_data(self.static_data(0)) + self.report_levels("data0") + self.port_analysis(0)
+        analysis += ["* transition level"] + self.alter_data(self.static_data(1, post_bit=1))
+        analysis += self.report_levels("transition")
+        for bit in (1, 0):
+            (self.workdir / f"port{bit}.txt").unlink(missing_ok=True)
+        log = self.run("static_k0", self.deck("drv legs, port and transition level", self.static_data(1), analysis,
+                                              port=True))
+        result = {tag: levels(log, tag) for tag in ("data1", "data0", "transition")}
+        result["repeated"] = [result["data1"]]
+        result["port"] = self.port_sweeps(result)
+
+        for k in range(1, SETTINGS):
+            log = self.run(f"static_k{k}", self.deck(f"drv repeated-bit level at post setting {k}",
+                                                     self.static_data(1, post_bit=0), self.report_levels(f"repeated{k}"),
+                                                     post_k=k))
             result["repeated"].append(levels(log, f"repeated{k}"))
         return result
 
-    def port_sweeps(self):
+    def port_sweeps(self, levels):
         """Differential port voltage for a unit current, with data 1 and data 0 held."""
-        analysis = []
-        for bit in (1, 0):
-            analysis += self.alter_data(self.static_data(bit))
-            analysis += ["op", "let x = v(txp) - v(txn)", f'echo "port{bit}_dc_v = $&x"',
-                         f"ac lin {AC_POINTS} {AC_START:.4g} {AC_STOP:.4g}",
-                         "let vd = v(txp) - v(txn)",
-                         "let port_re = real(vd)",
-                         "let port_im = imag(vd)",
-                         "set wr_vecnames",
-                         "set wr_singlescale",
-                         f"wrdata port{bit}.txt port_re port_im"]
-        for bit in (1, 0):
-            (self.workdir / f"port{bit}.txt").unlink(missing_ok=True)
-        log = self.run("port", self.deck("drv return loss at the pads", self.static_data(1), analysis,
-                                         port=True))
-
         sweeps = {}
         for bit in (1, 0):
-            dc = read_figure(log, f"port{bit}_dc_v")
+            state = levels[f"data{bit}"]
+            dc = state["txp"] - state["txn"]
             if (dc > 0) != bool(bit) or abs(dc) < 0.05:
                 raise BenchError(f"port run with data {bit} sits at {dc:.4f} V differential")
             data = read_sweep(self.workdir / f"port{bit}.txt", ["port_re", "port_im"], AC_POINTS)
@@ -379,7 +378,7 @@ def figures(bench):
 
     # return loss
     worst = None
-    for bit, (frequency, port_v) in bench.port_sweeps().items():
+    for bit, (frequency, port_v) in static["port"].items():
         loss = return_loss_db(driver_impedance(port_v))
         i = int(np.argmin(loss))
         result[f"return_loss_data{bit}_db"] = float(loss[i])
@@ -392,8 +391,8 @@ def figures(bench):
     def differential(levels):
         return levels["txp"] - levels["txn"]
 
-    transition = [differential(levels) for levels in static["transition"]]
     repeated = [differential(levels) for levels in static["repeated"]]
+    transition = [differential(static["transition"])] * len(repeated)
     deemph = deemphasis_db(transition, repeated)
     for k, value in enumerate(deemph):
         result[f"deemph_k{k}_db"] = float(value)
