@@ -17,6 +17,13 @@ MAX_STEPS = 4
 # cal_out must be at a logic level at the end of the deck
 HIGH, LOW = 0.8, 0.2
 
+# The second strobe resolves within 220 ps of its edge at every corner, and cal_out follows
+# it sooner, so a decision deck stops 250 ps after that edge. It runs again to READ_SPAN
+# when the strobe or cal_out is still open there.
+DECISION_SPAN = 250e-12
+# the second window of a kickback deck closes about 90 ps after its edge
+KICK_SPAN = 140e-12
+
 
 def searches(codes):
     """Setting and polarity of each half search, as the sequencer runs them.
@@ -48,6 +55,21 @@ def decision_from_strobe(strobe, out, vdd, name):
     if level != strobe.decision:
         raise ChainError(f"{name}: cal_out disagrees with the comparator")
     return level
+
+
+def strobe_decision(files, params, vdd, name, levels, log, spans=(DECISION_SPAN, chain.READ_SPAN)):
+    """Second strobe and cal_out at the end of a decision deck, from the shortest span that settles them."""
+    for span in spans:
+        try:
+            _, strobes, out = chain.strobe_deck(files, params, vdd, name, levels, log, span)
+        except ChainError:
+            if span == spans[-1]:
+                raise
+        else:
+            settled = out > HIGH * vdd if strobes[1].decision else out < LOW * vdd
+            if span == spans[-1] or (strobes[1].decision is not None and settled):
+                return strobes[1], out
+        log.append(f"{name}: open {1e12 * span:.0f} ps after the edge, run again")
 
 
 def local_trip(decide, model_trip, max_steps=MAX_STEPS):
@@ -117,7 +139,7 @@ def check(corner, header, netlist, workdir, replica=None):
     params = dict(corner.params, vdd=corner.vdd)
     log = []
 
-    model = chain.characterize(corner, header, netlist, workdir / "chain", replica=replica)
+    model = chain.characterize(corner, header, netlist, workdir / "chain", replica=replica, kick_span=KICK_SPAN)
     model_path = workdir / MODEL_FILE
     model.to_json(model_path)
     codes = calibrate(model_path, workdir)
@@ -132,12 +154,11 @@ def check(corner, header, netlist, workdir, replica=None):
                 for code in trial_codes:
                     deck = f"{name}_{code}_{next(counter)}"
                     levels = setting_levels(*setting(code))
-                    jobs.append((deck, pool.submit(chain.strobe_deck, files, params, corner.vdd, deck, levels,
-                                                   log, chain.READ_SPAN)))
+                    jobs.append((deck, pool.submit(strobe_decision, files, params, corner.vdd, deck, levels, log)))
                 decisions = []
                 for deck, job in jobs:
-                    _, strobes, out = job.result()
-                    level = decision_from_strobe(strobes[1], out, corner.vdd, deck)
+                    strobe, out = job.result()
+                    level = decision_from_strobe(strobe, out, corner.vdd, deck)
                     log.append(f"{deck}: cal_out {level}")
                     decisions.append(bool(level) != inverted)
                 result["decisions"] += len(decisions)

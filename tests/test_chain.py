@@ -781,3 +781,78 @@ def test_window_still_open_at_the_short_stop_runs_the_deck_again(tmp_path, monke
 def test_window_that_never_closes_fails(tmp_path, monkeypatch):
     with pytest.raises(ChainError, match="never left reset"):
         kick_on(tmp_path, monkeypatch, 1e-9, 140e-12)
+
+
+# decision decks of the cal bench
+
+def decision_decks(monkeypatch, answers):
+    """strobe_deck stand-in answering (decision, cal_out) for each span asked, in turn."""
+    spans = []
+
+    def strobe_deck(files, params, vdd, name, levels, log, span=chain.KICK_SPAN, transient_op=True):
+        spans.append(span)
+        answer = answers[len(spans) - 1]
+        if answer is None:
+            raise ChainError(f"{name}: comparator never left reset after the edge at 617.5 ps")
+        decision, out = answer
+        strobe = chain.Strobe(1e-4, 9e-11, 0.01, decision, None if decision is None else 1.5e-10)
+        return 1e-4, [strobe, strobe], out
+
+    monkeypatch.setattr(chain, "strobe_deck", strobe_deck)
+    return spans
+
+
+def decide_once(monkeypatch, answers):
+    from mimet import chaincheck
+
+    spans = decision_decks(monkeypatch, answers)
+    log = []
+    strobe, out = chaincheck.strobe_decision(None, {}, 0.7, "pu_straight_55_6", {}, log)
+    return spans, strobe, out, log
+
+
+def test_settled_short_decision_deck_is_kept(monkeypatch):
+    from mimet import chaincheck
+
+    spans, strobe, out, log = decide_once(monkeypatch, [(1, 0.69)])
+    assert spans == [chaincheck.DECISION_SPAN] and strobe.decision == 1 and out == 0.69 and not log
+    spans, strobe, out, _ = decide_once(monkeypatch, [(0, 0.01)])
+    assert spans == [chaincheck.DECISION_SPAN] and strobe.decision == 0
+
+
+@pytest.mark.parametrize("short", [(None, 0.01), (1, 0.35), (1, 0.01), (0, 0.69), None])
+def test_open_short_decision_deck_runs_to_the_read_span(monkeypatch, short):
+    from mimet import chaincheck
+
+    spans, strobe, out, log = decide_once(monkeypatch, [short, (1, 0.69)])
+    assert spans == [chaincheck.DECISION_SPAN, chain.READ_SPAN]
+    assert strobe.decision == 1 and out == 0.69
+    assert any("run again" in line for line in log)
+
+
+def test_decision_deck_open_at_the_read_span_is_left_to_the_checks(monkeypatch):
+    from mimet import chaincheck
+
+    _, strobe, out, _ = decide_once(monkeypatch, [(None, 0.35), (None, 0.35)])
+    with pytest.raises(ChainError, match="unresolved"):
+        chaincheck.decision_from_strobe(strobe, out, 0.7, "pu_straight_55_6")
+    with pytest.raises(ChainError, match="never left reset"):
+        decide_once(monkeypatch, [None, None])
+
+
+def test_cal_bench_reads_kickback_on_the_short_span(tmp_path, monkeypatch):
+    from mimet import chaincheck
+
+    asked = {}
+
+    def characterize(*args, **options):
+        asked.update(options)
+        raise ChainError("stop here")
+
+    from mimet.corner import Corner
+
+    monkeypatch.setattr(chain, "characterize", characterize)
+    corner = Corner("tt", 0.7, 25, {"res_scale": 1.0, "cap_scale": 1.0, "vref_scale": 1.0, "rcal_scale": 1.0})
+    with pytest.raises(ChainError):
+        chaincheck.check(corner, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, replica=tmp_path / "r.sp")
+    assert asked["kick_span"] == chaincheck.KICK_SPAN < chain.KICK_SPAN

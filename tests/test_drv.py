@@ -228,3 +228,78 @@ def test_codes_come_from_the_chain_model(tmp_path, monkeypatch, capsys):
     assert drv.main([]) == 1
     assert asked == [("ss", "h.sp", "n.sp")]
     assert "out of range" in capsys.readouterr().err
+
+
+# static decks
+
+def fake_driver_bench(tmp_path, monkeypatch, port_dc=0.22, write_ports=True):
+    """Bench whose runs answer from ideal legs: 50-ohm pull-ups and pull-downs, k post slices
+    of 14 against the main ones in the repeated-bit level."""
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt predriver dm dp sel idle gu gd vdd vss mult=1\n.ends predriver\n"
+                     ".subckt sst_slice pad vdrv gu gd vdd vss mult=1\n.ends sst_slice\n")
+    corner = drv.Corner("tt", 0.7, 25.0, {"vref_scale": 1.0})
+    bench = drv.Bench(corner, tmp_path / "header.sp", cells, tmp_path, (58, 57))
+    decks = {}
+
+    def run(name, deck):
+        decks[name] = deck
+        lines = []
+        if name == "static_k0":
+            lines += [f"data1_txp_v = {0.11 + port_dc}", "data1_txn_v = 0.11", "data1_vdrv_v = 0.44",
+                      "data0_txp_v = 0.11", f"data0_txn_v = {0.11 + port_dc}", "data0_vdrv_v = 0.44",
+                      "transition_txp_v = 0.335", "transition_txn_v = 0.115", "transition_vdrv_v = 0.45"]
+            if write_ports:
+                for bit in (1, 0):
+                    rows = [f"{f:.6e} {100 / 3:.6e} {-0.5 * f / 8e9:.6e}" for f in np.linspace(1e8, 8e9, drv.AC_POINTS)]
+                    (tmp_path / f"port{bit}.txt").write_text("frequency port_re port_im\n" + "\n".join(rows) + "\n")
+        else:
+            k = int(name.split("_k")[1])
+            half = 0.11 * (1 - k / drv.POST_SLICES / 2)
+            lines += [f"repeated{k}_txp_v = {0.225 + half}", f"repeated{k}_txn_v = {0.225 - half}",
+                      f"repeated{k}_vdrv_v = 0.45"]
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(bench, "run", run)
+    return bench, decks
+
+
+def test_transition_and_port_come_from_the_first_deck(tmp_path, monkeypatch):
+    bench, decks = fake_driver_bench(tmp_path, monkeypatch)
+    static = bench.static_levels()
+    assert sorted(decks) == sorted(f"static_k{k}" for k in range(drv.SETTINGS))
+    first = decks["static_k0"]
+    assert first.count("\nop\n") == 3 and first.count("ac lin 80 1e+08 8e+09") == 2
+    assert "wrdata port1.txt" in first and "wrdata port0.txt" in first and "iport txn txp dc 0 ac 1" in first
+    for k in range(1, drv.SETTINGS):
+        assert decks[f"static_k{k}"].count("\nop\n") == 1 and "ac lin" not in decks[f"static_k{k}"]
+        assert "vdp dp_src 0 0.0\n" in decks[f"static_k{k}"] and f"vpost{k - 1} post{k - 1}_src 0 0.7" in decks[f"static_k{k}"]
+    assert static["repeated"][0] == static["data1"]
+    assert len(static["repeated"]) == drv.SETTINGS
+    assert sorted(static["port"]) == [0, 1]
+
+
+def test_deemphasis_of_every_setting_uses_the_one_transition_level(tmp_path, monkeypatch):
+    bench, _ = fake_driver_bench(tmp_path, monkeypatch)
+    monkeypatch.setattr(bench, "launched_swing", lambda: 0.45)
+    values = drv.figures(bench)
+    # repeated level of setting k is 0.22 * (1 - k/28) V, transition 0.22 V
+    assert values["deemph_k0_db"] == pytest.approx(0.0, abs=1e-9)
+    assert values["deemph_k14_db"] == pytest.approx(20 * np.log10(2), abs=1e-6)
+    assert values["deemph_k7_db"] == pytest.approx(-20 * np.log10(0.75), abs=1e-6)
+    assert values["leg_min_ohm"] == pytest.approx(50.0) and values["leg_max_ohm"] == pytest.approx(50.0)
+    # 50 ohm behind the pads at every frequency but a small reactance, worst at 8 GHz
+    assert values["return_loss_freq_ghz"] == pytest.approx(8.0)
+    assert values["return_loss_db"] == pytest.approx(9.54, abs=0.05)
+
+
+def test_port_state_that_does_not_follow_the_data_fails(tmp_path, monkeypatch):
+    bench, _ = fake_driver_bench(tmp_path, monkeypatch, port_dc=0.01)
+    with pytest.raises(drv.BenchError, match="port run with data"):
+        bench.static_levels()
+
+
+def test_missing_port_sweep_fails(tmp_path, monkeypatch):
+    bench, _ = fake_driver_bench(tmp_path, monkeypatch, write_ports=False)
+    with pytest.raises(drv.BenchError, match="missing"):
+        bench.static_levels()
