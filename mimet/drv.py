@@ -23,7 +23,10 @@ LEVEL_OHM = 1000.0
 VREF = 0.45
 EDGE = 15e-12
 UI = 62.5e-12
-TIME_STEP = 1e-12
+# The swing transient steps at most 2 ps. Against 1 ps that moved the swing by 0.7 uV at
+# most, at every corner, well below its last printed digit.
+TIME_STEP = 2e-12
+LEVEL_GRID = 0.25e-12
 
 # return loss sweep, 100 MHz steps
 AC_START = 0.1e9
@@ -104,7 +107,7 @@ def crossings(time, signal):
     return found
 
 
-def window_mean(time, signal, start, stop, step=TIME_STEP / 4):
+def window_mean(time, signal, start, stop, step=LEVEL_GRID):
     if start < time[0] or stop > time[-1]:
         raise BenchError(f"level window {start:.4g} to {stop:.4g} s lies outside the run")
     grid = np.arange(start, stop, step)
