@@ -2,6 +2,8 @@
 
 Bench `cal` checks the codes that the logic finds on the chain model against the joined chain in ngspice: regulator, replica (both legs, switches and divider, with its slices folded because no mismatch is applied), rcal on its `esd_pad` and the StrongARM in one deck. It is `mimet/chaincheck.py`. The bench characterises the chain at its corner, runs the logic in Icarus on that model, and then, for each half of each search (offset trim, pull-up and pull-down, straight and swapped), searches the transistor deck outwards from the model's trip code, at most 4 codes each way, with two strobes a decision and only the second read. It prints the model's and the transistor's trip codes and their difference, and the legs at the codes found, which the project's own rows `chain_pu_leg_*` and `chain_pd_leg_*` hold to 45 to 55 ohm. A transistor trip further than 4 codes from the model's stops the bench.
 
+A decision deck ends 250 ps after the second clock edge. The comparator resolves within 220 ps of that edge at every corner, and cal_out follows it sooner, so the deck is run again to 330 ps only when either is still open at its end. The decision is then the one the 330 ps deck gives, because the transient is the same up to the earlier stop. The kickback decks of the bench's chain model end 140 ps after the second edge, where the second decision window has long closed, and run again to 250 ps otherwise.
+
 Every deck includes the signoff header and netlist and the replica of `cells/replica.sp` with its slices folded. VDRV comes from the `regulator` with vref from a bench source of 0.45 V·vref_scale through 1 kohm and idle held at 1. rcal is a bench resistor of 50 ohm·rcal_scale with an `esd_pad` on its pin. Codes and `cal_sel` are static levels through 1 kohm, and `cal_clk` is a bench pulse through 50 ohm with 15 ps edges.
 
 The figures are from the CI sign-off run of commit 9845ac0 (schematic), at tt, ss and ff with nominal wires. That run was stopped before its end, so it gave no verdict, and the figures are those the bench printed in its log. Each trip pair is given as straight / swapped, first for the chain model and then for the transistors. The CPU time of the bench is the one the shell's `times` gives at the end of its log.
@@ -21,6 +23,15 @@ The figures are from the CI sign-off run of commit 9845ac0 (schematic), at tt, s
 | CPU time of the bench and its simulations | 118 s | 84 s | 134 s |
 
 Every trip of the chain model lies within one code of the transistor trip, and 14 of the 18 trips are equal. The legs at the codes found lie from 49.07 to 50.81 ohm, within the 45 to 55 ohm of the rows `chain_pu_leg_*` and `chain_pd_leg_*`. The run at ss with vref at 0.8596 of nominal, VDRV near 387 mV, had printed nothing when the CI run was stopped, so the rows `chain_pu_leg_vdrv_low` and `chain_pd_leg_vdrv_low` have no figure from this run. The model's own figures are in the chain model's block reference.
+
+In the CI sign-off run of commit ccb4532 the bench took 99, 70, 118 and 63 CPU seconds at tt, ss, ff and ss with vref at 0.8596 of nominal, 310 s in all. About two fifths of a run is the chain model, and most of the rest is the decision decks. At tt and ff four to seven decision and kickback decks a run end in "timestep too small" at 4 ps during the first strobe, with trouble at vref, and each of those decks spends more CPU time in its failed 4 ps run than a clean deck takes in all, before it runs again at 2 ps. The shorter decision and kickback decks leave every printed figure as it was in that run, except model_cpu_s, and cut about a tenth of the points these decks compute. The CPU time of each run, run one corner at a time with `signoff sim ... -j 1` at commit a3ed6b6 (schematic) on a machine shared with other jobs, is given below. The times carry about 10% of noise, and the four took 299 s, 4% less than in CI.
+
+| Run | CI run of ccb4532 (s) | after the change (s) |
+|---|---|---|
+| tt | 99 | 92 |
+| ss | 70 | 58 |
+| ff | 118 | 88 |
+| ss, vref at 0.8596 | 63 | 61 |
 
 ## Full search on transistors
 

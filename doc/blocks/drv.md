@@ -4,11 +4,11 @@ Bench `drv` (`python3 -m mimet.drv`, in `mimet/drv.py`) judges the trimmed drive
 
 | Deck | Analysis | Gives |
 |---|---|---|
-| `static_k0` .. `static_k14` | operating points at post setting k, with data 1 and data 0 at k = 0 | legs, VDRV, de-emphasis levels |
-| `port` | operating point and `.ac` from 0.1 to 8 GHz in 100 MHz steps, data 1 and data 0 | return loss |
-| `swing` | transient, 1 ps step, 34 bits (2.125 ns) | launched swing |
+| `static_k0` | operating points with data 1 and data 0, each followed by `.ac` from 0.1 to 8 GHz in 100 MHz steps, then the transition level | legs, VDRV, return loss, transition level |
+| `static_k1` .. `static_k14` | operating point at post setting k | repeated-bit level |
+| `swing` | transient, 2 ps step, 34 bits (2.125 ns) | launched swing |
 
-Each static deck includes the driver with its post slices folded into one instance for the post bits at 1 and one for those at 0 (`mimet/merge.py`), so that deck holds its own setting. The port and swing decks use the fold of k = 0. Every deck runs with KLU and a 1 Tohm shunt on every node, because at ff every stepping method otherwise failed on a singular matrix at the predriver select nodes.
+Each static deck includes the driver with its post slices folded into one instance for the post bits at 1 and one for those at 0 (`mimet/merge.py`), so that deck holds its own setting. The swing deck uses the fold of k = 0. Every deck runs with KLU and a 1 Tohm shunt on every node, because at ff every stepping method otherwise failed on a singular matrix at the predriver select nodes. Direct Newton iteration fails at every operating point of these decks, and the dynamic gmin stepping that follows starts from zero, so the decks skip it (`noopiter`) and give the same solution.
 
 The decks, logs and tables are written to the bench's run folder, and the chain model and calibration to its `codes` subfolder. The bench exits non-zero when the calibration ends in FAIL, when a code lies outside 0 to 127, when a simulation reports an error, or when a figure cannot be read.
 
@@ -32,9 +32,9 @@ The legs are read with de-emphasis off, where every half slice of a side follows
 
 The return loss is read with the driver static and a unit ac current driven into txp and out of txn. The bench resistor is the termination of the 100-ohm port, so the impedance behind the pads is the port impedance with that resistor taken out in parallel. The return loss follows from that impedance against 100 ohm. The excitation is purely differential, so mode conversion between the unequal txp and txn states is not included.
 
-The de-emphasis levels are operating points. At post setting k, half slices post0 to post(k-1) follow dp. The transition level has dp equal to dm, and the repeated-bit level has dp equal to the complement of dm.
+The de-emphasis levels are operating points. At post setting k, half slices post0 to post(k-1) follow dp. The transition level has dp equal to dm, and the repeated-bit level has dp equal to the complement of dm. With dp equal to dm every half slice drives the same data at any setting, so the transition level is solved once, at k = 0, and serves every setting. At k = 0 the repeated-bit level is the data-1 point.
 
-The swing pattern is two lead-in zeros and then four runs of eight equal bits at 16 Gb/s, with dp the inverted previous bit of dm. Each level is the mean differential pad voltage from 3.5 to 6.5 UI after its pad crossing, so it is clear of the edge and of the gate kick ahead of the next crossing. The swing is taken from the last high and the last low run.
+The swing pattern is two lead-in zeros and then four runs of eight equal bits at 16 Gb/s, with dp the inverted previous bit of dm. Each level is the mean differential pad voltage from 3.5 to 6.5 UI after its pad crossing, so it is clear of the edge and of the gate kick ahead of the next crossing. The swing is taken from the last high and the last low run. The transient steps at most 2 ps. On the swing decks of the CI sign-off run of commit ccb4532 (schematic), rerun at 2 ps by hand, the swing moved by 0.7 uV at most against the 1 ps step, at every corner and wire scale.
 
 ## Results
 
@@ -62,5 +62,16 @@ Every figure lies within the limits of its rows. The return loss is lowest at 8 
 ## Running
 
 Run with `signoff sim signoff/mimet.toml drv --corner tt` (and ss, ff). signoff also runs each corner with every wire load doubled, for the row `return_loss_wire2`. In the CI sign-off run of commit 9845ac0 a run took 114 to 166 CPU seconds, calibration included (see the table above).
+
+In the CI sign-off run of commit ccb4532 the static and port decks solved 36 operating points a run in 16 decks, two of them inside the AC sweeps and each after a failed direct Newton iteration, and the swing was stepped at 1 ps. A run took 109 to 155 CPU seconds there, 735 s for the six. The bench now solves 19 operating points in 15 decks. The table below gives the CPU time of each run before and after that change. The later runs are those of commit d9db524, run one corner at a time with `signoff sim ... -j 1` (schematic) on a machine shared with other jobs, so their times carry about 10% of noise. The six took 396 s, 46% less than in CI. Every figure the bench prints is that of the CI run of ccb4532, except three de-emphasis figures at ff and two at ff with doubled wires, which read 0.0001 dB higher (deemph_k3_db, deemph_k7_db and deemph_k11_db at ff, deemph_k4_db and deemph_k9_db at ff with doubled wires). The transition level's txn there is 0.1133055 V, on the rounding edge of the six digits that the deck prints, and each setting's own solve of it had landed on one side or the other.
+
+| Run | CI run of ccb4532 (s) | after the change (s) |
+|---|---|---|
+| tt | 121 | 49 |
+| ss | 109 | 56 |
+| ff | 132 | 68 |
+| tt, wires doubled | 115 | 69 |
+| ss, wires doubled | 112 | 65 |
+| ff, wires doubled | 155 | 88 |
 
 The option `--codes PU PD` skips the calibration and uses the given codes. It is meant for development only, prints a warning, and is never used by the signoff entry.
