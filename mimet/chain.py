@@ -6,7 +6,7 @@ import re
 import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import MISSING, dataclass, field, fields
+from dataclasses import MISSING, dataclass, field, fields, replace
 from pathlib import Path
 from typing import Callable
 
@@ -97,6 +97,10 @@ class Files:
     replica: Path = ROOT / "cells" / "replica.sp"
     # rewrites each deck in place after it is written, for the mismatch bench's draws
     prepare: Callable | None = None
+    # end of the offset decks after their second edge, run again to READ_SPAN when a strobe
+    # has not resolved by then
+    read_span: float = READ_SPAN
+    klu: bool = False
 
 
 def write_deck(files, path, text):
@@ -138,6 +142,8 @@ def chain_deck(files, params, levels, control, strobes=0, title="trim chain"):
         "Xreg vref idle vdrv vdd 0 regulator",
         SOURCE_STEPPING,
     ]
+    if files.klu:
+        lines.append(".option klu")
     for pin, level in levels.items():
         lines.append(f"V{pin} {pin}_src 0 {'{vdd}' if level else 0}")
         lines.append(f"R{pin} {pin}_src {pin} {LEVEL_OHM:g}")
@@ -157,7 +163,7 @@ def chain_deck(files, params, levels, control, strobes=0, title="trim chain"):
     return "\n".join(lines)
 
 
-def comparator_deck(files, params, jobs, common_mode):
+def comparator_deck(files, params, jobs, common_mode, span=READ_SPAN):
     """One StrongARM a job, the tap-like source on inp and the divider on inn.
 
     Each job is (trim code, source difference in volts). Every comparator has its own clock
@@ -194,7 +200,7 @@ def comparator_deck(files, params, jobs, common_mode):
             f"Xcmp{k} inp{k} inn{k} clk{k} en{k} {' '.join(trims)} out{k} vdd 0 strongarm",
         ]
     columns = ["v(clk0)"] + [f"v(inp{k}) v(inn{k}) v(xcmp{k}.xp) v(xcmp{k}.xn)" for k in range(len(jobs))]
-    stop = FIRST_EDGE + STROBE_PERIOD + READ_SPAN
+    stop = FIRST_EDGE + STROBE_PERIOD + span
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.4g} 0 {COMPARATOR_STEP:.3g}",
               "wrdata strobes.txt " + " ".join(columns),
@@ -379,13 +385,11 @@ def comparator_offsets(files, params, vdd, log):
     common_mode = VREF * params["vref_scale"] / 2
     counter = iter(range(1000))
 
-    def run(jobs):
-        index = next(counter)
+    def strobes(jobs, name, span):
         folder = files.workdir / "comparator"
         folder.mkdir(parents=True, exist_ok=True)
-        name = f"comparator_{index}"
         path = folder / f"{name}.sp"
-        write_deck(files, path, comparator_deck(files, params, jobs, common_mode))
+        write_deck(files, path, comparator_deck(files, params, jobs, common_mode, span))
         run_deck(path, folder, log)
         table_path = folder / f"{name}.txt"
         (folder / "strobes.txt").replace(table_path)
@@ -393,14 +397,35 @@ def comparator_offsets(files, params, vdd, log):
         for k in range(len(jobs)):
             columns += [f"v(inp{k})", f"v(inn{k})", f"v(xcmp{k}.xp)", f"v(xcmp{k}.xn)"]
         table = read_columns(table_path, columns)
+        if span < READ_SPAN:
+            # the step onto the early stop differs from that of the full deck, so only the
+            # points before it are read, and they match the full deck's row for row
+            table = {column: values[:-1] for column, values in table.items()}
         edges = rising_edges(table["scale"], table["v(clk0)"], vdd)
         if len(edges) < 2:
             raise ChainError(f"{path.name}: {len(edges)} clock edge(s), expected 2")
-        results = []
-        for k, (code, delta) in enumerate(jobs):
-            strobe = analyse_strobe(table["scale"], table[f"v(inp{k})"], table[f"v(inn{k})"],
-                                    table[f"v(xcmp{k}.xp)"], table[f"v(xcmp{k}.xn)"], edges[1], vdd)
-            results.append(strobe)
+        return [analyse_strobe(table["scale"], table[f"v(inp{k})"], table[f"v(inn{k})"],
+                               table[f"v(xcmp{k}.xp)"], table[f"v(xcmp{k}.xn)"], edges[1], vdd)
+                for k in range(len(jobs))]
+
+    def run(jobs):
+        index = next(counter)
+        name = f"comparator_{index}"
+        results = None
+        if files.read_span < READ_SPAN:
+            try:
+                results = strobes(jobs, name, files.read_span)
+            except ChainError as error:
+                log.append(f"{name}: {error}")
+            if results is not None and not all(s.resolve_s is not None and math.isfinite(s.read) for s in results):
+                results = None
+            if results is None:
+                log.append(f"{name}: a strobe unresolved {files.read_span * 1e12:.0f} ps after its edge, "
+                           f"run again to {READ_SPAN * 1e12:.0f} ps")
+                name += "_full"
+        if results is None:
+            results = strobes(jobs, name, READ_SPAN)
+        for (code, delta), strobe in zip(jobs, results):
             log.append(f"comparator deck {index}: trim {code} source {1e3 * delta:+.4f} mV "
                        f"window {1e3 * strobe.difference:+.4f} mV read {1e3 * strobe.read:+.2f} mV "
                        f"decision {strobe.decision} resolve "
@@ -877,7 +902,7 @@ def cpu_seconds():
 
 
 def characterize(corner, header, netlist, workdir, replica=None, prepare=None, leg_codes=LEG_CODES,
-                 mode_points=True, kick_span=KICK_SPAN, transient_op=True):
+                 mode_points=True, kick_span=KICK_SPAN, transient_op=True, read_span=READ_SPAN, kick_klu=False):
     """ChainModel of the joined chain at one corner, from transistor decks.
 
     The defaults measure the legs over the whole code range and each select mode at its own
@@ -885,14 +910,15 @@ def characterize(corner, header, netlist, workdir, replica=None, prepare=None, l
     (leg_codes). Outside them the model holds each leg at its end value, so a decision there
     keeps its sign, and a trip outside them fails. Without mode_points the offset-trim and
     ready-check inputs are read at the centre pull-up point. kick_span and transient_op are
-    passed to the kickback decks.
+    passed to the kickback decks, and kick_klu solves them with KLU. An offset deck ends
+    read_span after its second edge and runs again to READ_SPAN if a strobe is still open.
     """
     leg_codes = tuple(leg_codes)
     if CENTRE not in leg_codes or list(leg_codes) != sorted(set(leg_codes)) or len(leg_codes) < 2:
         raise ValueError(f"leg codes {leg_codes} must rise and hold {CENTRE}")
     started = cpu_seconds()
     wall = time.monotonic()
-    files = Files(Path(header), Path(netlist), Path(workdir), prepare=prepare)
+    files = Files(Path(header), Path(netlist), Path(workdir), prepare=prepare, read_span=read_span)
     files.workdir.mkdir(parents=True, exist_ok=True)
     files.replica = Path(replica) if replica is not None else folded_replica(netlist, files.workdir)
     params = dict(corner.params)
@@ -956,12 +982,13 @@ def characterize(corner, header, netlist, workdir, replica=None, prepare=None, l
         pd_code = zero_code([model.pd_difference_mv(pu_code, code) for code in range(CODES)], rising=False)
 
         # kickback at the trips, both orders
+        kick_files = replace(files, klu=True) if kick_klu else files
         jobs = {}
         for leg, sel0 in (("pu", 0), ("pd", 1)):
             for sel1 in (0, 1):
                 levels = setting_levels(pu_code, pd_code if sel0 else CENTRE, trim, sel0, sel1, 0)
                 name = f"kick_{leg}_{'swapped' if sel1 else 'straight'}"
-                jobs[(leg, sel1)] = pool.submit(kickback, files, params, vdd, name, levels, log, kick_span,
+                jobs[(leg, sel1)] = pool.submit(kickback, kick_files, params, vdd, name, levels, log, kick_span,
                                                 transient_op)
         kicks = {key: job.result() for key, job in jobs.items()}
 

@@ -33,8 +33,11 @@ WORKERS = 4
 
 # the pull-up and pull-down trips lie near code 58 at tt, so the legs are measured at 32, 64 and 96 only
 LEG_CODES = (32, 64, 96)
-# the second decision window of a kickback deck closes about 90 ps after its clock edge
-KICK_SPAN = 140e-12
+# the second decision window of a kickback deck closes 83 to 100 ps after its clock edge, and
+# that edge lies 7.5 ps into the span
+KICK_SPAN = 110e-12
+# the last strobe of an offset deck resolved 179 ps after its edge in the CI run of ccb4532
+OFFSET_SPAN = 210e-12
 
 CHAIN_BLOCKS = {"xreg": "regulator", "xrep": "replica", "xpad": "rcal_pad", r"xcmp\d*": "comparator"}
 DRIVER_BLOCKS = {"xreg": "regulator", "xdrv": "driver", "xpadp": "txp_pad", "xpadn": "txn_pad"}
@@ -109,7 +112,7 @@ def run_seed(seed, corner, header, netlist, folder):
         draws = Draws(seed)
         model = chain.characterize(corner, header, netlist, folder / "chain", replica=REPLICA,
                                    prepare=chain_prepare(draws), leg_codes=LEG_CODES, mode_points=False,
-                                   kick_span=KICK_SPAN, transient_op=False)
+                                   kick_span=KICK_SPAN, transient_op=False, read_span=OFFSET_SPAN, kick_klu=True)
         model_path = folder / MODEL_FILE
         model.to_json(model_path)
         result.update(cmp_offset_mv=model.offset(CENTRE), vdrv_mv=1e3 * model.vdrv,

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from mimet import mismatch
+from mimet import chain, mismatch, spice
 from mimet.mismatch import MismatchError
 from mimet.mismatch_netlist import Draws, NetlistError, transform
 
@@ -314,3 +314,110 @@ def test_driver_deck_missing_a_level_fails(tmp_path, monkeypatch):
     corner = Corner("tt", 0.7, 25, {"vref_scale": 1.0})
     with pytest.raises(drv.BenchError, match="data0_vdrv_v"):
         mismatch.driver_levels(corner, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, (60, 57), Draws(1))
+
+
+# offset decks ended early
+
+def offset_mv(code):
+    return 1.8 * (code - 61.3)
+
+
+def fake_offset_decks(stops, slow=0.0, vdd=0.7, tau=10e-12, gain=10.0):
+    """run_deck stand-in: each StrongARM regenerates as t = tau*ln(vdd/2 / (gain*|d - trip|)) after the second
+    edge, later by slow seconds, and the table ends at the deck's own stop."""
+    def run_deck(path, folder, log):
+        from pathlib import Path
+
+        text = Path(path).read_text()
+        stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+        stops.append(stop)
+        bits, delta = {}, {}
+        for line in text.splitlines():
+            words = line.split()
+            if line.startswith("Rt"):
+                k, i = (int(x) for x in words[0][2:].split("_"))
+                bits[k] = bits.get(k, 0) | ((words[1] == "hi") << i)
+            elif line.startswith("Vp"):
+                delta[int(words[0][2:])] = float(words[3])
+            elif line.startswith("Vn"):
+                common = float(words[3]) / 2
+        time_s = np.arange(0, stop + 0.5e-12, 1e-12)
+        edges = [chain.FIRST_EDGE, chain.FIRST_EDGE + chain.STROBE_PERIOD]
+        clock = np.zeros_like(time_s)
+        for edge in edges:
+            clock += vdd * np.clip((time_s - edge) / chain.EDGE, 0, 1) * (time_s < edge + chain.STROBE_HIGH)
+        columns, names = [time_s, clock], ["time", "v(clk0)"]
+        after = np.clip(time_s - edges[1] - slow, 0, None)
+        for k in sorted(bits):
+            difference = delta[k] - common
+            trip = -1e-3 * offset_mv(bits[k])
+            split = np.sign(difference - trip) * gain * abs(difference - trip) * np.exp(after / tau)
+            split = np.clip(split, -vdd, vdd) * (time_s > edges[1] + slow)
+            mean = np.clip(vdd * after / 40e-12, 0, vdd)
+            columns += [np.full_like(time_s, common + difference), np.full_like(time_s, common),
+                        np.clip(mean + split / 2, 0, vdd), np.clip(mean - split / 2, 0, vdd)]
+            names += [f"v(inp{k})", f"v(inn{k})", f"v(xcmp{k}.xp)", f"v(xcmp{k}.xn)"]
+        rows = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in np.array(columns).T]
+        (Path(folder) / "strobes.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    return run_deck
+
+
+def offsets_with_span(tmp_path, monkeypatch, span, slow=0.0):
+    stops, log = [], []
+    monkeypatch.setattr(chain, "run_deck", fake_offset_decks(stops, slow))
+    files = chain.Files(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, read_span=span)
+    found = chain.comparator_offsets(files, {"vref_scale": 1.0, "res_scale": 1.0, "cap_scale": 1.0}, 0.7, log)
+    return found, stops, log
+
+
+def test_offset_decks_ended_early_give_the_same_offsets(tmp_path, monkeypatch):
+    full, full_stops, _ = offsets_with_span(tmp_path / "full", monkeypatch, chain.READ_SPAN)
+    short, short_stops, log = offsets_with_span(tmp_path / "short", monkeypatch, mismatch.OFFSET_SPAN)
+    assert short == full
+    early = chain.FIRST_EDGE + chain.STROBE_PERIOD + mismatch.OFFSET_SPAN
+    late = chain.FIRST_EDGE + chain.STROBE_PERIOD + chain.READ_SPAN
+    assert full_stops == pytest.approx([late] * len(full_stops))
+    # the fake lands some strobes exactly on the trip, where they never resolve
+    assert sum(abs(stop - early) < 1e-15 for stop in short_stops) == len(full_stops)
+    assert sum(abs(stop - late) < 1e-15 for stop in short_stops) == sum("run again" in line for line in log) > 0
+
+
+def test_offset_deck_still_open_at_the_early_stop_runs_again(tmp_path, monkeypatch):
+    full, _, _ = offsets_with_span(tmp_path / "full", monkeypatch, chain.READ_SPAN, slow=185e-12)
+    short, stops, log = offsets_with_span(tmp_path / "short", monkeypatch, mismatch.OFFSET_SPAN, slow=185e-12)
+    assert short == full
+    early = chain.FIRST_EDGE + chain.STROBE_PERIOD + mismatch.OFFSET_SPAN
+    assert stops[:2] == pytest.approx([early, chain.FIRST_EDGE + chain.STROBE_PERIOD + chain.READ_SPAN])
+    assert any("comparator_0: a strobe unresolved 210 ps after its edge, run again to 330 ps" in line for line in log)
+    assert (tmp_path / "short" / "comparator" / "comparator_0_full.txt").is_file()
+
+
+def test_kickback_decks_alone_are_solved_with_klu(tmp_path):
+    files = chain.Files(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path)
+    params = {"vref_scale": 1.0, "rcal_scale": 1.0}
+    levels = chain.setting_levels(57, 64, 64, 0, 0, 0)
+    assert ".option klu" not in chain.chain_deck(files, params, levels, ["op"]).splitlines()
+    files.klu = True
+    lines = chain.chain_deck(files, params, levels, ["op"]).splitlines()
+    assert ".option klu" in lines
+    assert lines.index(chain.SOURCE_STEPPING) < lines.index(".option klu") < lines.index(".control")
+
+
+def test_bench_asks_for_early_offset_decks_and_klu_kickback_decks(tmp_path, monkeypatch):
+    from mimet import logic
+    from mimet.corner import Corner
+
+    asked = {}
+
+    def characterize(corner, header, netlist, workdir, **options):
+        asked.update(options)
+        raise chain.ChainError("stop here")
+
+    monkeypatch.setattr(chain, "characterize", characterize)
+    monkeypatch.setattr(logic, "calibrate", lambda *args: pytest.fail("no calibration without a model"))
+    corner = Corner("tt", 0.7, 25, {"vref_scale": 1.0})
+    result = mismatch.run_seed(3, corner, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "seed3")
+    assert result["error"] == "stop here"
+    assert asked["read_span"] == mismatch.OFFSET_SPAN < chain.READ_SPAN
+    assert asked["kick_klu"] is True and asked["kick_span"] == mismatch.KICK_SPAN
