@@ -72,21 +72,11 @@ def driver_levels(corner, header, netlist, folder, codes, draws):
     """Pad and VDRV levels of the drawn driver with data 1 and data 0 held, de-emphasis off."""
     bench = drv.Bench(corner, header, netlist, folder, codes, driver=DRIVER,
                       prepare=lambda path: prepare(path, DRIVER_BLOCKS, draws))
-
-    def deck(stepping):
-        analysis = stepping + bench.report_levels("data1")
-        analysis += bench.alter_data(bench.static_data(0)) + bench.report_levels("data0")
-        return bench.deck("mismatch driver levels, de-emphasis off", bench.static_data(1), analysis)
-
-    # Newton from the start always fails on this deck. Dynamic source stepping takes about
-    # a third of the CPU time of gmin stepping, with its transient fallback off so that a
-    # failure ends quickly, and the deck runs again with gmin stepping if it fails.
-    try:
-        log = bench.run("levels", deck(["option noopiter gminsteps=0 srcsteps=1", chain.NO_TRANSIENT_OP]))
-    except drv.BenchError as error:
-        if not chain.OP_FAILED.search(str(error)):
-            raise
-        log = bench.run("levels_gmin", deck(["option noopiter"]))
+    # Newton from the start always fails on this deck, and the gmin stepping that follows
+    # starts from zero anyway, so it is skipped
+    analysis = ["option noopiter"] + bench.report_levels("data1")
+    analysis += bench.alter_data(bench.static_data(0)) + bench.report_levels("data0")
+    log = bench.run("levels", bench.deck("mismatch driver levels, de-emphasis off", bench.static_data(1), analysis))
     return {tag: {node: drv.read_figure(log, f"{tag}_{node}_v") for node in ("txp", "txn", "vdrv")}
             for tag in ("data1", "data0")}
 

@@ -297,51 +297,10 @@ def test_driver_deck_skips_newton_and_reads_both_data_levels(tmp_path, monkeypat
     corner = Corner("tt", 0.7, 25, {"vref_scale": 1.0})
     found = mismatch.driver_levels(corner, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, (60, 57), Draws(1))
     assert found == levels
-    assert len(ran) == 1
     control = ran[0].split(".control")[1].splitlines()
-    assert control.index("option noopiter gminsteps=0 srcsteps=1") < control.index("op")
-    assert control.index(chain.NO_TRANSIENT_OP) < control.index("op")
+    assert control.index("option noopiter") < control.index("op")
     assert [line for line in control if line == "op"] == ["op", "op"]
     assert mismatch.static_swing(found) == pytest.approx(0.449130, abs=1e-6)
-
-
-def failing_once(message, levels, ran):
-    def run(path, folder):
-        ran.append(path.read_text())
-        if len(ran) == 1:
-            raise spice.SimulationError(message)
-        return driver_log(levels)
-    return run
-
-
-def test_driver_deck_failing_with_source_stepping_runs_again_with_gmin_stepping(tmp_path, monkeypatch):
-    from mimet.corner import Corner
-
-    levels = {"data1": {"txp": 0.336376, "txn": 0.111763, "vdrv": 0.447043},
-              "data0": {"txp": 0.111686, "txn": 0.336203, "vdrv": 0.447044}}
-    ran = []
-    monkeypatch.setattr(spice, "run", failing_once("ngspice reported 1 error line(s):\n  dc solution failed", levels, ran))
-    monkeypatch.setattr(mismatch, "prepare", lambda path, blocks, draws: None)
-    corner = Corner("tt", 0.7, 25, {"vref_scale": 1.0})
-    found = mismatch.driver_levels(corner, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, (60, 57), Draws(1))
-    assert found == levels
-    assert len(ran) == 2
-    control = ran[1].split(".control")[1].splitlines()
-    assert "option noopiter" in control
-    assert chain.NO_TRANSIENT_OP not in control and not any("srcsteps" in line for line in control)
-
-
-def test_driver_deck_other_failure_is_not_run_again(tmp_path, monkeypatch):
-    from mimet import drv
-    from mimet.corner import Corner
-
-    ran = []
-    monkeypatch.setattr(spice, "run", failing_once("end marker 'mimet_done' missing from the log", {}, ran))
-    monkeypatch.setattr(mismatch, "prepare", lambda path, blocks, draws: None)
-    corner = Corner("tt", 0.7, 25, {"vref_scale": 1.0})
-    with pytest.raises(drv.BenchError, match="end marker"):
-        mismatch.driver_levels(corner, tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, (60, 57), Draws(1))
-    assert len(ran) == 1
 
 
 def test_driver_deck_missing_a_level_fails(tmp_path, monkeypatch):
