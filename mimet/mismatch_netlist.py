@@ -35,13 +35,19 @@ class Draws:
         self.seed = seed
         self.sigma = sigma
         self.count = 0
+        # every deck of a seed draws the same devices again, and a generator per device costs
+        # more than the rest of the rewrite, so each path is drawn once
+        self.drawn = {}
 
     def __call__(self, path):
         self.count += 1
         if self.seed is None:
             return 0.0
-        key = zlib.crc32(path.lower().encode())
-        return float(self.sigma * np.random.default_rng([self.seed, key]).standard_normal())
+        path = path.lower()
+        if path not in self.drawn:
+            key = zlib.crc32(path.encode())
+            self.drawn[path] = float(self.sigma * np.random.default_rng([self.seed, key]).standard_normal())
+        return self.drawn[path]
 
 
 @dataclass

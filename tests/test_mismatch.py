@@ -103,6 +103,27 @@ def test_draw_follows_path_not_order():
     assert [first(p) for p in paths] == [second(p) for p in reversed(paths)][::-1]
 
 
+def test_each_path_is_drawn_once_for_every_deck_of_a_seed(monkeypatch):
+    from mimet import mismatch_netlist
+
+    made = []
+    real = np.random.default_rng
+
+    def counted(seed):
+        made.append(seed)
+        return real(seed)
+
+    draws = Draws(5)
+    first = [draws(f"replica/xup{i}/nmp0") for i in range(3)]
+    fresh = Draws(5)("replica/xup3/nmp0")
+    monkeypatch.setattr(mismatch_netlist.np.random, "default_rng", counted)
+    again = [draws(f"Replica/XUP{i}/nmp0") for i in range(3)] + [draws("replica/xup3/nmp0")]
+    assert again[:3] == first
+    assert again[3] == fresh
+    assert len(made) == 1
+    assert draws.count == 7
+
+
 def test_sigma_is_fifteen_millivolts():
     draws = Draws(11)
     values = np.array([draws(f"driver/xslc{i}/nm{j}") for i in range(500) for j in range(10)])
