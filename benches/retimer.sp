@@ -100,7 +100,7 @@ let lo_fail = -40
 let hi_pass = 0
 let hi_fail = 112
 let lo_guess = -16
-let hi_guess = 91
+let hi_guess = 94
 let stride = 1
 let galloping = 1
 let gallop_pass = 0
@@ -128,10 +128,12 @@ let fall_n = 0
 let fall_max = 0
 
 * Launches lie on a 2.5 ps grid, 40p + 2.5p*probe, from -60p (probe -40) to 320p (probe 112).
-* Each edge search starts at the edge found at tt (0 ps and 267.5 ps) and steps 1, 2, 4 ... grid
-* points outward while the launch passes, or inward towards the nominal launch while it fails,
-* until the result changes, and then bisects that bracket. The end of the range is taken to fail
-* and is simulated only if the search reaches it.
+* The early search starts at 0 ps and the late one at 275 ps, the latest edge of tt, ss and ff.
+* While the launch fails the search steps one grid point towards the nominal launch, and while
+* it passes it steps 1, 2, 4 ... grid points outward, until the result changes, and then bisects
+* that bracket. A failing launch stops at its first failing slot and a passing one runs all 14,
+* so the search starts outside the edge and comes in a step at a time. The end of the range is
+* taken to fail and is simulated only if the search reaches it.
 
 * phase 0 nominal launch, 1 early edge, 2 late edge, 3 done
 while phase lt 3
@@ -364,10 +366,10 @@ while phase lt 3
         if pass eq gallop_pass
           if pass
             let probe = probe - stride
+            let stride = 2*stride
           else
             let probe = probe + stride
           end
-          let stride = 2*stride
           if probe le lo_fail
             let probe = lo_fail
           end
@@ -401,10 +403,10 @@ while phase lt 3
         if pass eq gallop_pass
           if pass
             let probe = probe + stride
+            let stride = 2*stride
           else
             let probe = probe - stride
           end
-          let stride = 2*stride
           if probe ge hi_fail
             let probe = hi_fail
           end
