@@ -78,8 +78,8 @@ let widths[3] = 0.0000625
 let codes = vector(7)
 let codes[0] = 64
 let codes[1] = 64
-let codes[2] = 48
-let codes[3] = 63
+let codes[2] = 63
+let codes[3] = 48
 let codes[4] = 80
 let codes[5] = 0
 let codes[6] = 127
@@ -119,8 +119,12 @@ let tread = 0
 let last = 0
 let decided = 0
 let flip = 0
+let estimate = 0
+let adapted = 0
+let retry = 0
+let known = 0
 
-foreach name s64 w64 s48 s63 s80 s0 s127
+foreach name s64 w64 s63 s48 s80 s0 s127
   let code = codes[c]
   let weight = 1
   foreach b 0 1 2 3 4 5 6
@@ -135,6 +139,34 @@ foreach name s64 w64 s48 s63 s80 s0 s127
   let skip = skips[c]
   let trip = 1
 
+  * first-pass start one 32 mV step under the trip point expected from the codes done so far
+  * (the mirror of code 64, the step from 64 to 63, the step from 48 to 80); a start found
+  * above the trip point runs the first pass again from the fixed start
+  let adapted = 0
+  if (c gt 0) and (c lt 6)
+    let known = c - 1
+    if vecmax(trips[0,$&known]) lt 1
+      let estimate = trips[0]
+      if c eq 1
+        let estimate = -trips[0]
+      end
+      if c eq 3
+        let estimate = trips[0] + 16 * (trips[2] - trips[0])
+      end
+      if c eq 4
+        let estimate = trips[0] - 16 * (trips[2] - trips[0])
+      end
+      if c eq 5
+        let estimate = trips[0] + 2 * (trips[3] - trips[4])
+      end
+      let skip = floor((estimate + 0.24) / 0.032) - 1
+      if skip lt 0
+        let skip = 0
+      end
+      let adapted = 1
+    end
+  end
+
   * sweeps, first flip
   let pass = 0
   while pass lt 4
@@ -144,6 +176,7 @@ foreach name s64 w64 s48 s63 s80 s0 s127
     alterparam lo = $&start
     alterparam st = $&step
     reset
+    save v(out) v(vdd)
     let tstop = 0.3n + n * 0.6n
 
     * steps are held to 2 ps, because above about 3 ps the quiet clock and integration nodes
@@ -196,15 +229,25 @@ foreach name s64 w64 s48 s63 s80 s0 s127
       end
       let k = k + 1
     end
+    let retry = 0
     if flip lt 2
-      let trip = 1
-      echo sweep of $name found no single flip in pass $&pass, from $&lo by $&step after $&skip steps
-      print decisions
+      if adapted
+        echo first pass of $name started above its trip point and runs again from the fixed start
+        let retry = 1
+        let adapted = 0
+        let skip = skips[c]
+      else
+        let trip = 1
+        echo sweep of $name found no single flip in pass $&pass, from $&lo by $&step after $&skip steps
+        print decisions
+      end
     else
       let trip = lo + (flip + skip - 1.5) * step
       let lo = lo + (flip + skip - 2) * step
     end
-    let skip = 0
+    if retry eq 0
+      let skip = 0
+    end
 
     * decision time of code 64 at the first flip of the last pass
     if c eq 0
@@ -223,7 +266,9 @@ foreach name s64 w64 s48 s63 s80 s0 s127
         end
       end
     end
-    let pass = pass + 1
+    if retry eq 0
+      let pass = pass + 1
+    end
   end
   let trips[c] = trip
   let c = c + 1
@@ -232,8 +277,8 @@ end
 * figures
 let trip_s64 = trips[0]
 let trip_w64 = trips[1]
-let trip_s48 = trips[2]
-let trip_s63 = trips[3]
+let trip_s63 = trips[2]
+let trip_s48 = trips[3]
 let trip_s80 = trips[4]
 let trip_s0 = trips[5]
 let trip_s127 = trips[6]

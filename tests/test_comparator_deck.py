@@ -13,7 +13,7 @@ STAND_IN = """
 Bcode code vss v = u(v(trim0) - v(vdd)/2) + 2*u(v(trim1) - v(vdd)/2) + 4*u(v(trim2) - v(vdd)/2)
 + + 8*u(v(trim3) - v(vdd)/2) + 16*u(v(trim4) - v(vdd)/2) + 32*u(v(trim5) - v(vdd)/2)
 + + 64*u(v(trim6) - v(vdd)/2)
-Bdiff diff vss v = v(inp) - v(inn) + {shift64} + {slope}*(v(code) - 64)
+Bdiff diff vss v = v(inp) - v(inn) + {shift64} + {slope}*(v(code) - 64) + {bend}*u(0.5 - v(code))
 Strack diff held vss clk track
 Chold held vss 1f
 Bcopy copy vss v = v(held)
@@ -26,12 +26,12 @@ Bout out vss v = v(vdd)/2*(1 + tanh(1e6*v(shown)))
 """
 
 
-def run_deck(tmp_path, shift64, slope):
+def run_deck(tmp_path, shift64, slope, bend=0):
     body = DECK.read_text().split("\n", 1)[1]
     body = body.replace(".control\n", ".control\nset numdgt=10\n", 1)
     body = body.replace("\n.endc\n", "\necho mimet_done\n.endc\n", 1)
     header = (f"comparator deck on a stand-in comparator\n.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1\n"
-              f".param shift64={shift64} slope={slope}\n")
+              f".param shift64={shift64} slope={slope} bend={bend}\n")
     deck = tmp_path / "comparator.sp"
     deck.write_text(header + STAND_IN + body)
     log = spice.run(deck, tmp_path)
@@ -54,6 +54,15 @@ def test_offset_sign_follows_the_comparator(tmp_path):
     _, figures = run_deck(tmp_path, -0.9e-3, 1.8e-3)
     assert figures["offset_mv"] == pytest.approx(0.9, abs=0.032)
     assert figures["trip_code0_mv"] == pytest.approx(116.1, abs=0.1)
+
+
+def test_first_pass_started_above_the_trip_runs_again(tmp_path):
+    # code 0 trips 60 mV under the line through codes 48 and 80, below the start taken from it
+    log, figures = run_deck(tmp_path, 0.52e-3, 1.8e-3, bend=0.06)
+    assert "first pass of s0 started above its trip point" in log
+    assert "no single flip" not in log
+    assert figures["trip_code0_mv"] == pytest.approx(54.68, abs=0.1)
+    assert figures["offset_mv"] == pytest.approx(-0.52, abs=0.032)
 
 
 def test_trip_below_the_first_pass_prints_no_figures(tmp_path):
