@@ -42,8 +42,8 @@ Vstep step 0 pwl(0 {cm+lo}
 + )
 Vdrv drv 0 {2*cm}
 
-* input order: swap 0 puts the staircase on inp and the divider on inn, swap 1 the reverse;
-* the unused branch of each input is left open through 1 Tohm
+* swap 0 puts the staircase on inp and the divider on inn, and swap 1 the reverse
+* the branch that an input does not use is left open through 1 Tohm
 Rstep_p step inp {50 + 1T*swap}
 Rdh_p drv inp {4k*res_scale*swap + 1T*(1-swap)}
 Rdl_p inp 0 {4k*res_scale*swap + 1T*(1-swap)}
@@ -139,9 +139,8 @@ foreach name s64 w64 s63 s48 s80 s0 s127
   let skip = skips[c]
   let trip = 1
 
-  * first-pass start one 32 mV step under the trip point expected from the codes done so far
-  * (the mirror of code 64, the step from 64 to 63, the step from 48 to 80); a start found
-  * above the trip point runs the first pass again from the fixed start
+  * the first pass starts one 32 mV step under the trip point expected from the codes done
+  * so far, and runs again from the fixed start when that start lies above the trip point
   let adapted = 0
   if (c gt 0) and (c lt 6)
     let known = c - 1

@@ -34,7 +34,7 @@ Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and 
 
 ## Results
 
-Bench `comparator` places seven comparators beside each other, each with a 50-ohm source on one input and a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF) on the other, at a common mode of 0.225 V. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read, and a pass ends at the read of the strobe on which the last of the seven comparators first flips. The first pass starts each comparator a whole number of 32 mV steps above -240 mV, on the grid that a start at -240 mV would step through: codes 48, 63 and 64 (both orders) at -112 mV, code 80 at -144 mV, code 0 at -16 mV and code 127 at -240 mV. Each start lies at least 100 mV below the trip point of its code at every corner, crossing and wire load run so far. A trip point below its start is reported as a sweep that found no single flip, and the later passes of that code then start from -240 mV in their finer steps. The first pass only brackets each trip point to 32 mV, so the later passes see the same levels as with a start at -240 mV. The transient steps are at most 2 ps, because above about 3 ps the quiet clock and integration nodes start a growing numerical oscillation that stops the run at ff. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
+Bench `comparator` measures one comparator at a time. Parameters set its trim code and input order, and it takes code 64 in both orders and codes 48, 63, 80, 0 and 127 in the straight order, one after the other. One input sees a 50-ohm source and the other a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF), at a common mode of 0.225 V. In the swapped order the two networks change places, and the branch that an input does not use is left open through 1 Tohm. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read, and a pass ends at the read of the strobe on which the comparator first flips. The first pass starts each code a whole number of 32 mV steps above -240 mV, on the grid that a start at -240 mV would step through. Code 64 in the straight order starts at -112 mV and code 127 at -240 mV. Each of the other codes starts one step below the trip point expected from the codes measured before it: the swapped order at the mirror of code 64, code 63 at code 64, codes 48 and 80 at code 64 plus or minus 16 times the step from 64 to 63, and code 0 at code 64 plus 64 times the average step from codes 48 and 80. Where that start lies above the trip point, the first read already shows the flip and the first pass runs again from a fixed start: -112 mV for codes 48, 63 and 64, -144 mV for code 80 and -16 mV for code 0, each at least 100 mV below the trip point of its code at every corner, crossing and wire load run so far. A trip point below the fixed start is reported as a sweep that found no single flip, and the later passes of that code then start from -240 mV in their finer steps. The first pass only brackets each trip point to 32 mV, so the later passes see the same levels whatever the start. The transient steps are at most 2 ps, because above about 3 ps the quiet clock and integration nodes start a growing numerical oscillation that stops the run at ff. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
 
 | Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
 |---|---|---|---|---|---|---|

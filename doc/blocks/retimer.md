@@ -42,7 +42,7 @@ The edges are from the runs of the timing table and are resolved to 2.5 ps. With
 
 ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period, and reach the retimer through `clkbuf`, as in the slice. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases through the same `clkbuf`. The phases are placed at the pins from the tt ck2-to-stream delay (`tck_tt`, 13 ps), so that ck2 rises 143.25 ps after ck4_0 at the pins and every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. The checks expect each stream edge `tck_tt` plus the tt buffer delay (`tbuf_tt`, 11 ps) after the ck2 edge at the pins. These phases are not moved at ss or ff. The phases carry the flops and the slice's wire loads here, not the select gates of the mux.
 
-A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The search covers launch delays from -60 to 320 ps on a 2.5 ps grid. Each edge search starts at the edge found at tt (0 ps and 267.5 ps). While the launch passes, the search steps outward by 1, 2, 4 and more grid points, and while it fails, it steps back towards the nominal launch in the same way, until the result changes. The bracket so found is then bisected. Each edge is therefore a passing launch next to a failing one. As with the bisection it replaced, the search assumes that every launch between the nominal launch and an edge passes and every launch from the edge to the end of the range fails, as every 20 ps step of the earlier full sweep did at tt, ss and ff. The end of the range is simulated only if the search reaches it, and if it passes, the edge is reported at the end of the range. The nominal launch always runs the whole pattern. A search launch pauses after each slot, checks the new slots and is stopped at the first failure, because a failure in part of the pattern fails the whole of it. At a pause the crossings are counted up to the last sampling instant checked. With every level right, each stretch between two slots holds at least its own bit changes, so a count that differs there cannot come right over the whole pattern.
+A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The search covers launch delays from -60 to 320 ps on a 2.5 ps grid. The early search starts at 0 ps and the late search at 275 ps, the latest late edge of tt, ss and ff. While the launch fails, the search steps back towards the nominal launch one grid point at a time, and while it passes, it steps outward by 1, 2, 4 and more grid points, until the result changes. The bracket so found is then bisected, which a search that came in from a failing launch never needs. Each edge is therefore a passing launch next to a failing one. As with the bisection it replaced, the search assumes that every launch between the nominal launch and an edge passes and every launch from the edge to the end of the range fails, as every 20 ps step of the earlier full sweep did at tt, ss and ff. The end of the range is simulated only if the search reaches it, and if it passes, the edge is reported at the end of the range. The nominal launch always runs the whole pattern. A search launch pauses after each slot, checks the new slots and is stopped at the first failure, because a failure in part of the pattern fails the whole of it. At a pause the crossings are counted up to the last sampling instant checked. With every level right, each stretch between two slots holds at least its own bit changes, so a count that differs there cannot come right over the whole pattern.
 
 Every launch that passes runs the whole pattern, and a launch one step beyond an edge fails anywhere from its second to its ninth slot, so the cost is set mostly by the number of passing launches. The stepped search passes at the nominal launch and at one or two launches at each edge, against seven to nine passing launches of the bisection.
 
