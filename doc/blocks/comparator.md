@@ -60,6 +60,25 @@ The first pass of the deck of commit d84eecf ran to its twelfth or thirteenth st
 | ff | 250, 25.6 ns | 218, 22.0 ns |
 | ff, 0.665 V and 105 C | 253, 25.0 ns | 224, 21.4 ns |
 
+The deck of commit a477eb3 measures one comparator at a time where the deck of commit ae9a3fe placed the seven codes side by side. Every pass of the earlier deck ran until the last of the seven had flipped and took each time step for all seven, so the cost of a run was set by the slowest code. The table gives the CPU time of each ngspice run, from the process table to within 1 s, with both decks run under `signoff sim` on this machine at tt and at ff (schematic, one thread a run, two runs at a time beside other jobs, at a load of 8 to 17 on 8 cores). With `--corner` each corner also takes the settings of the three crossings, so the tt rows with a crossing and ff with low passives are not runs of CI. The first three rows were timed again in ngspice alone on the decks that `signoff sim` had emitted, two runs at a time at a load of about 5, because the earlier deck's runs there were not timed one by one.
+
+| Run | Deck of ae9a3fe: CPU s | Deck of a477eb3: CPU s |
+|---|---|---|
+| tt | 137 | 83 |
+| tt, wire_scale 2 | 122 | 81 |
+| tt, 0.665 V and 105 C | 121 | 87 |
+| tt, passives low | 135 | 83 |
+| tt, passives high | 141 | 80 |
+| ff | 152 | 77 |
+| ff, wire_scale 2 | 149 | 73 |
+| ff, 0.665 V and 105 C | 158 | 103 |
+| ff, passives low | 165 | 99 |
+| ff, passives high | 147 | 92 |
+
+Of the 70 figures of these ten runs, three moved, each by one unit of its last printed digit: trim_step_mv at tt with doubled wires (2.074 to 2.076 mV), decision_ps at tt with 0.665 V and 105 C (194 to 193 ps) and decision_ps at ff with doubled wires (139 to 138 ps). Every other figure was the same to its last printed digit, and no first pass had to run again from its fixed start. The moves come from the time steps, which the single comparator takes for itself. A trip point that lies within a fraction of the last pass's 0.0625 mV step of a level can fall on either side of it, which moves trim_step_mv by 0.002 mV, and `out` is read on a 1 ps grid.
+
+The bench clock and staircase as B sources of time, whose corners set no breakpoints, were tried on the deck of commit a477eb3 (schematic, at tt under `signoff sim`) and left out. The five runs at tt took 405 CPU s together against 404 s with the pulse and pwl sources, because a strobe period holds six source corners against 300 steps of at most 2 ps. Their figures were those of the pulse and pwl deck except trim_step_mv at tt with doubled wires, which printed 2.074 mV as the earlier deck did.
+
 The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 
 The trim step is near 1.8 mV at the nominal wire load and 2.1 mV with every wire load doubled. A leg code moves the tap by 0.225 mV at ss, the smallest of any corner, and the offset trim leaves at most about half its step, so the straight and swapped leg searches of a healthy chain stay within 2·1.05/0.225 + 2 = 11.5 codes even with every wire load doubled. The calibration's halves rule of 14 codes sits above that. The step from code 63 to 64, where the offset trim lands, is now close to the average step, because every unit gate of the trim is driven alike (see the design note on the trim step at mid-scale). The rows `cmp_trim_mid_step` and `cmp_trim_mid_step_wire2` hold it positive at every corner. Mismatch was not run on this bench.

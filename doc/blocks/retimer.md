@@ -54,6 +54,16 @@ Every launch that passes runs the whole pattern, and a launch one step beyond an
 
 Both columns are from the schematic, at commit 2b70157 (runs while designing), with one thread a run and two runs at a time beside other jobs. The bisection is the deck of commit 063c67b run in ngspice on the decks that `signoff sim` emitted for the stepped search, with only the control section exchanged. Every figure that the bench prints (the timing figures and window edges above) was the same to its last printed digit for both searches at every corner, and every launch that both searches made gave the same result, down to the slot in which it failed.
 
+The late search of commit 59f1f5a starts at 275 ps, where the deck of commit ae9a3fe started at 267.5 ps, and steps in one grid point at a time while the launch fails. A failing launch stops at its first failing slot, so at tt and ss the search no longer pays for passing launches beyond the edge. At ff, whose late edge is 265 ps, it takes four failing launches where the start at 267.5 ps took one, and the run costs more than before. The table gives the launches and the CPU time of each ngspice run, from the process table to within 1 s, for both decks under `signoff sim` at tt, ss and ff (schematic, one thread a run, two runs at a time beside other jobs, at a load of 5 to 17 on 8 cores). The nominal launch is counted as passed. The tt pair was also run side by side in ngspice alone on the decks that `signoff sim` emitted, and took 133 and 108 CPU s. Every figure that the bench prints (both delays and their maxima, the four error counts, power, ck2 load and both window edges) was the same for both decks to its last printed digit at every corner.
+
+| Corner | Deck of ae9a3fe: launches passed and failed, CPU s | Deck of a477eb3: launches passed and failed, CPU s |
+|---|---|---|
+| tt | 4 and 3, 136 (whole command) | 3 and 3, 108 (whole command) |
+| ss | 5 and 4, 148 | 3 and 2, 94 |
+| ff | 3 and 2, 98 | 3 and 5, 113 |
+
+Bench clocks and d waves as B sources of time, whose corners set no breakpoints, were tried on the deck of commit a477eb3 (schematic) and left out. Run side by side in ngspice on the decks that `signoff sim` emitted, they cut the transient time points by 11% (16672 against 18682 at tt, 19350 against 21659 at ff) and the CPU time from 89 to 80 s at tt and from 117 to 99 s at ff. On a nominal launch with steps of at most 0.25 ps, every node voltage stayed within 0.2 mV of the deck with pulse and pwl sources, but the mean currents of the supply and clock sources did not. The retimer supply current read 5% higher (power 6.129 against 5.832 uW at tt). The likely cause is the step-to-step ringing of the trapezoidal rule in source currents, which the restart of the integration at every source corner had damped. At the bench's 1 ps steps the figures read from currents moved too. The ck2 load went from 0.64646 to 0.64485 fF at tt (0.64629 fF with 0.25 ps steps and pulse and pwl sources), from 0.58471 to 0.58436 fF at ss and from 0.74283 to 0.74471 fF at ff, the power moved by up to 0.1% and the delays by less than 0.01 ps. With only ck2 and ck2b left as pulse sources, the delays moved by less than 0.0001 ps and the nominal launch still took 8.7% fewer time points, but the ck2 load at tt read 0.6446 fF.
+
 ## Crossed corners
 
 Outside CI, `make crossed` runs the bench once at four crossed corners. Each keeps the process of a locked corner and moves supply, temperature or the passives to the other end of the specification's range. The columns below are ss at -5 C, ff at 0.665 V and 105 C, ss with resistors 15% and capacitors 10% low, and ff with both high by the same amounts. Every other setting is that of the locked corner. The retimer passes when every check of the nominal launch is clean (stream, edge, extra-crossing and flop errors all 0) and the arrival window covers 0 to 250 ps, as the project's own rows require.
