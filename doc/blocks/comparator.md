@@ -34,7 +34,7 @@ Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and 
 
 ## Results
 
-Bench `comparator` places seven comparators beside each other, each with a 50-ohm source on one input and a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF) on the other, at a common mode of 0.225 V. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read, and a pass ends at the read of the strobe on which the last of the seven comparators first flips. The first pass starts each comparator a whole number of 32 mV steps above -240 mV, on the grid that a start at -240 mV would step through: codes 48, 63 and 64 (both orders) at -112 mV, code 80 at -144 mV, code 0 at -16 mV and code 127 at -240 mV. Each start lies at least 100 mV below the trip point of its code at every corner, crossing and wire load run so far. A trip point below its start is reported as a sweep that found no single flip, and the later passes of that code then start from -240 mV in their finer steps. The first pass only brackets each trip point to 32 mV, so the later passes see the same levels as with a start at -240 mV. The transient steps are at most 2 ps, because above about 3 ps the quiet clock and integration nodes start a growing numerical oscillation that stops the run at ff. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
+Bench `comparator` measures one comparator at a time. Parameters set its trim code and input order, and it takes code 64 in both orders and codes 48, 63, 80, 0 and 127 in the straight order, one after the other. One input sees a 50-ohm source and the other a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF), at a common mode of 0.225 V. In the swapped order the two networks change places, and the branch that an input does not use is left open through 1 Tohm. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read, and a pass ends at the read of the strobe on which the comparator first flips. The first pass starts each code a whole number of 32 mV steps above -240 mV, on the grid that a start at -240 mV would step through. Code 64 in the straight order starts at -112 mV and code 127 at -240 mV. Each of the other codes starts one step below the trip point expected from the codes measured before it: the swapped order at the mirror of code 64, code 63 at code 64, codes 48 and 80 at code 64 plus or minus 16 times the step from 64 to 63, and code 0 at code 64 plus 64 times the average step from codes 48 and 80. Where that start lies above the trip point, the first read already shows the flip and the first pass runs again from a fixed start: -112 mV for codes 48, 63 and 64, -144 mV for code 80 and -16 mV for code 0, each at least 100 mV below the trip point of its code at every corner, crossing and wire load run so far. A trip point below the fixed start is reported as a sweep that found no single flip, and the later passes of that code then start from -240 mV in their finer steps. The first pass only brackets each trip point to 32 mV, so the later passes see the same levels whatever the start. The transient steps are at most 2 ps, because above about 3 ps the quiet clock and integration nodes start a growing numerical oscillation that stops the run at ff. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
 
 | Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
 |---|---|---|---|---|---|---|
@@ -59,6 +59,25 @@ The first pass of the deck of commit d84eecf ran to its twelfth or thirteenth st
 | ss | 264, 24.4 ns | 205, 20.8 ns |
 | ff | 250, 25.6 ns | 218, 22.0 ns |
 | ff, 0.665 V and 105 C | 253, 25.0 ns | 224, 21.4 ns |
+
+The deck of commit a477eb3 measures one comparator at a time where the deck of commit ae9a3fe placed the seven codes side by side. Every pass of the earlier deck ran until the last of the seven had flipped and took each time step for all seven, so the cost of a run was set by the slowest code. The table gives the CPU time of each ngspice run, from the process table to within 1 s, with both decks run under `signoff sim` on this machine at tt and at ff (schematic, one thread a run, two runs at a time beside other jobs, at a load of 8 to 17 on 8 cores). With `--corner` each corner also takes the settings of the three crossings, so the tt rows with a crossing and ff with low passives are not runs of CI. The first three rows were timed again in ngspice alone on the decks that `signoff sim` had emitted, two runs at a time at a load of about 5, because the earlier deck's runs there were not timed one by one.
+
+| Run | Deck of ae9a3fe: CPU s | Deck of a477eb3: CPU s |
+|---|---|---|
+| tt | 137 | 83 |
+| tt, wire_scale 2 | 122 | 81 |
+| tt, 0.665 V and 105 C | 121 | 87 |
+| tt, passives low | 135 | 83 |
+| tt, passives high | 141 | 80 |
+| ff | 152 | 77 |
+| ff, wire_scale 2 | 149 | 73 |
+| ff, 0.665 V and 105 C | 158 | 103 |
+| ff, passives low | 165 | 99 |
+| ff, passives high | 147 | 92 |
+
+Of the 70 figures of these ten runs, three moved, each by one unit of its last printed digit: trim_step_mv at tt with doubled wires (2.074 to 2.076 mV), decision_ps at tt with 0.665 V and 105 C (194 to 193 ps) and decision_ps at ff with doubled wires (139 to 138 ps). Every other figure was the same to its last printed digit, and no first pass had to run again from its fixed start. The moves come from the time steps, which the single comparator takes for itself. A trip point that lies within a fraction of the last pass's 0.0625 mV step of a level can fall on either side of it, which moves trim_step_mv by 0.002 mV, and `out` is read on a 1 ps grid.
+
+The bench clock and staircase as B sources of time, whose corners set no breakpoints, were tried on the deck of commit a477eb3 (schematic, at tt under `signoff sim`) and left out. The five runs at tt took 405 CPU s together against 404 s with the pulse and pwl sources, because a strobe period holds six source corners against 300 steps of at most 2 ps. Their figures were those of the pulse and pwl deck except trim_step_mv at tt with doubled wires, which printed 2.074 mV as the earlier deck did.
 
 The range is narrower on the positive side because the 50-ohm input is raised to about 0.33 V there, which starves its half of the pair. An offset from mismatch moves neither input, so the range it sees lies between the two figures.
 
