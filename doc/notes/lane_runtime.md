@@ -76,4 +76,6 @@ The first version of the change broke the lane. ngspice's `pwl()` function exten
 
 The before columns are the CI run of ccb4532, the after columns one run at commit 83b6b3b while designing, on a machine loaded about three times over by other runs, which raises the CPU time of a run.
 
+The energy is read from the IP's own vdd source, which is still a plain voltage source, and it moved by 0.0003 pJ/bit. In the retimer deck the same change of its bench sources moved the power read from those sources' currents by 5%, so the retimer keeps its pulse sources (retimer block reference).
+
 The model bench at ss runs the same edge decks. At the same commit it printed an eye of 133.75 mV and 0.8281 UI (133.79 mV and 0.8281 UI in the CI run of ccb4532), log10 of the error rate -877.3 (-878.5), post code 8 and a worst delay of 0.375 UI as before, for 177 CPU s against 289.
