@@ -47,6 +47,11 @@ REGENERATION_RETRY = 2e-12
 REGENERATION_SPAN = 400e-12
 METHOD = ".option method=gear itl4=50"
 
+# a run ends once the latch has railed after the strobe under test, with one regeneration
+# node above RAILED and the other below 1 - RAILED of vdd, because nothing later is read
+RAILED = 0.9
+STOPPED = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b", re.IGNORECASE | re.MULTILINE)
+
 LEGS = ("pu", "pd")
 LINES = [f"pub{bit}" for bit in range(BITS)] + [f"pdv{bit}" for bit in range(BITS)]
 
@@ -188,6 +193,18 @@ def pwl_step(low, high, start, rising):
     return f"pwl(0 {first:.6g} {start:.6e} {first:.6g} {start + EDGE:.6e} {second:.6g})"
 
 
+def railed_stops(edge, vdd):
+    """Stop commands for the first time after the clock edge that the latch has railed either way.
+
+    The time of the condition is the edge's first pwl point, because ngspice adds a breakpoint
+    at it and one anywhere else changes the steps before the stop.
+    """
+    high, low = RAILED * vdd, (1 - RAILED) * vdd
+    start = f"{edge - EDGE / 2:.6e}"
+    return [f"stop when time > {start} when v(xcmp.{up}) > {high:.6g} when v(xcmp.{down}) < {low:.6g}"
+            for up, down in (("xp", "xn"), ("xn", "xp"))]
+
+
 def write_deck(path, files, params, timing, case, codes, static=False, regeneration_step=REGENERATION_STEP):
     """The chain from its operating point at the old code, a strobe, the line stepped, and the strobe under test.
 
@@ -271,6 +288,7 @@ def write_deck(path, files, params, timing, case, codes, static=False, regenerat
     columns = ["v(clk)", "v(inp)", "v(inn)", "v(xcmp.xp)", "v(xcmp.xn)", "v(vdrv)"]
     columns += [f"v({cell}.{line})" for cell in ("xrep", "xdrv") for line in LINES]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              *railed_stops(timing.strobe, vdd),
               f"tran 1p {timing.stop:.6e} 0 {MAX_STEP:.3g}",
               f"wrdata {path.stem}.txt " + " ".join(columns),
               "echo mimet_done", ".endc", ".end", ""]
@@ -279,6 +297,22 @@ def write_deck(path, files, params, timing, case, codes, static=False, regenerat
 
 
 # measurement
+
+def check_end(log, end_s, timing):
+    """A run must reach its stop time, or stop on a railed latch after the strobe under test.
+
+    A stopped run logs 'Too many iterations without convergence' and 'simulation interrupted'
+    beside the condition it met, and none of these is a failure.
+    """
+    if end_s >= timing.stop * (1 - 1e-6):
+        return
+    if not STOPPED.search(log):
+        raise StrobeError(f"the run ended at {end_s * 1e9:.3f} ns, short of {timing.stop * 1e9:.3f} ns, "
+                          "with no stop condition met")
+    if end_s <= timing.strobe:
+        raise StrobeError(f"the run stopped at {end_s * 1e9:.3f} ns, before the strobe at "
+                          f"{timing.strobe * 1e9:.3f} ns")
+
 
 def value_at(time_s, signal, at):
     if not time_s[0] <= at <= time_s[-1]:
@@ -336,7 +370,7 @@ def run_deck(files, params, timing, case, codes, folder, log, static, steps=(REG
         path = folder / (f"{name}.sp" if step == REGENERATION_STEP else f"{name}_{step * 1e12:.0f}ps.sp")
         columns = write_deck(path, files, params, timing, case, codes, static, step)
         try:
-            chain.run_deck(path, folder, log)
+            text = chain.run_deck(path, folder, log)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
@@ -344,6 +378,7 @@ def run_deck(files, params, timing, case, codes, folder, log, static, steps=(REG
             log.append(f"{path.name}: timestep too small with {step * 1e12:.0f} ps steps, run again")
     try:
         table = chain.read_columns(folder / f"{path.stem}.txt", columns)
+        check_end(text, table["scale"][-1], timing)
         edge, strobe = decision(table, params["vdd"])
     except (StrobeError, ChainError) as error:
         raise StrobeError(f"{path.name}: {error}") from None

@@ -106,6 +106,34 @@ def test_lines_are_named_by_leg():
     assert strobe.make_case("pu", 2, True, {0: 55, 1: 61}).line == "pub2"
 
 
+# deck
+
+def test_stops_once_the_latch_has_railed_either_way():
+    stops = strobe.railed_stops(23.5e-9, VDD)
+    assert stops == ["stop when time > 2.349250e-08 when v(xcmp.xp) > 0.63 when v(xcmp.xn) < 0.07",
+                     "stop when time > 2.349250e-08 when v(xcmp.xn) > 0.63 when v(xcmp.xp) < 0.07"]
+
+
+def test_deck_ends_at_the_rail_of_the_strobe_under_test(tmp_path):
+    codes = {"cmp_trim": 64, "pu_code": 58, "pd_code": 57}
+    case = strobe.Case("pu", 6, True, 0, 64, 1, 61, 3)
+    files = strobe.Files(*(tmp_path / name for name in ("h.sp", "n.sp", "r.sp", "d.sp")))
+    timing = strobe.Timing(16)
+    path = tmp_path / "pu6_on.sp"
+    strobe.write_deck(path, files, {"vdd": VDD, "vref_scale": 1.0, "rcal_scale": 1.0}, timing, case, codes)
+    lines = path.read_text().splitlines()
+    control = lines[lines.index(".control"):]
+    assert [line.split()[0] for line in control[3:6]] == ["stop", "stop", "tran"]
+    assert control[3:5] == strobe.railed_stops(timing.strobe, VDD)
+
+    # the stop's time must be a point of the clock, or ngspice steps differently
+    clock = next(line for line in lines if line.startswith("Vclk "))
+    points = clock.split("pwl(")[1].rstrip(")").split()[0::2]
+    assert control[3].split()[4] in points
+    time_s = np.array([float(point) for point in points])
+    assert np.count_nonzero(time_s < float(control[3].split()[4])) > 80
+
+
 # measurement
 
 def test_residue_of_an_exponential():
@@ -151,6 +179,31 @@ def test_decision_needs_two_edges_and_a_resolved_latch():
     table["v(xcmp.xp)"] = table["v(xcmp.xn)"] = np.full_like(table["scale"], 0.2)
     with pytest.raises((StrobeError, ChainError)):
         strobe.decision(table, VDD)
+
+
+STOPPED_LOG = """cal_out                            9.60268e-07
+2 : condition met: stop  when time > 2.34925e-08 when v(xcmp.xn) > 0.63 when v(xcmp.xp) < 0.07
+doAnalyses: Too many iterations without convergence
+tran simulation interrupted
+mimet_done
+"""
+
+
+def test_a_run_ends_at_its_stop_time_or_railed_after_the_strobe():
+    timing = strobe.Timing(16)
+    strobe.check_end("mimet_done\n", timing.stop, timing)
+    strobe.check_end(STOPPED_LOG, timing.strobe + 188e-12, timing)
+
+
+def test_a_short_run_fails():
+    timing = strobe.Timing(16)
+    with pytest.raises(StrobeError, match="no stop condition"):
+        strobe.check_end("doAnalyses: Too many iterations without convergence\nmimet_done\n",
+                         timing.strobe + 188e-12, timing)
+    with pytest.raises(StrobeError, match="before the strobe"):
+        strobe.check_end(STOPPED_LOG, timing.strobe - 1e-12, timing)
+    with pytest.raises(StrobeError):
+        strobe.check_end(STOPPED_LOG.replace("condition met", "condition"), timing.strobe + 188e-12, timing)
 
 
 def test_slowest_line_in_both_orders():
