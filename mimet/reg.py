@@ -23,10 +23,14 @@ TIME_STEP = 2e-12
 VREF = 0.45
 POST_LEGS = 14
 CODE_BITS = 7
+# 1 Tohm node shunts from the start: without them the operating point fails at tt and ff, and
+# at ff with doubled wires it settles a few microvolts off and the transient runs far longer
+SHUNT_OHM = 1e12
 
 # With the dummy load on, the loop crosses over near 300 MHz at ss and higher elsewhere
-# (tau 0.55 ns at most), so 6 ns of idle is over ten loop time constants.
-IDLE_TIME = 6e-9
+# (tau 0.55 ns at most), so 3 ns of idle is over five loop time constants. An unshunted
+# operating point 3 uV off its idle level was inside 0.01 uV of it within 2 ns.
+IDLE_TIME = 3e-9
 
 # After exit: seven ones, then PRBS7 to 12 ns. The final value is the mean over the
 # last 127 bits, one whole PRBS7 period, so it does not depend on where the pattern
@@ -157,7 +161,7 @@ def pwl_levels(levels, t_first, high):
     return "\n+ ".join(" ".join(text[i:i + 8]) for i in range(0, len(text), 8))
 
 
-def write_deck(path, corner, header, netlist, codes, stimulus, driver=DRIVER):
+def write_deck(path, corner, header, netlist, codes, stimulus, driver=DRIVER, shunt=SHUNT_OHM):
     vdd = corner.vdd
     vref = VREF * corner.params["vref_scale"]
 
@@ -180,7 +184,7 @@ def write_deck(path, corner, header, netlist, codes, stimulus, driver=DRIVER):
         f".include {folded}",
         "",
         "* operating points go straight to source stepping, gmin stepping is slow on the driver",
-        ".option klu gminsteps=0",
+        ".option klu gminsteps=0" + (f" rshunt={shunt:g}" if shunt else ""),
         "",
         "vdd vdd 0 {vdd}",
         f"vref vref_src 0 {vref:.6g}",
@@ -268,7 +272,20 @@ def run_bench(corner, header, netlist, workdir, codes):
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "reg.sp"
     write_deck(deck, corner, header, netlist, codes, stimulus)
-    spice.run_settled(deck, workdir)
+    try:
+        spice.run(deck, workdir)
+    except spice.SimulationError as error:
+        if not spice.OPERATING_POINT_FAILED.search(str(error)):
+            raise
+
+        # a shunt can also lose an operating point that settles without one, so the deck
+        # without shunts comes next, then the lower shunts
+        plain = workdir / "reg_unshunted.sp"
+        write_deck(plain, corner, header, netlist, codes, stimulus, shunt=None)
+        try:
+            spice.run_settled(plain, workdir, shunts=[ohm for ohm in spice.SHUNT_OHMS if ohm < SHUNT_OHM])
+        except spice.SimulationError as later:
+            raise spice.SimulationError(f"{deck.name}: {error}\n{later}") from None
     table = spice.read_table(workdir / "reg.txt", ["time"] + COLUMNS, t_end=stimulus.t_stop)
     return evaluate(table, stimulus)
 

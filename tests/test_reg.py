@@ -223,7 +223,7 @@ def test_stimulus_covers_judged_time_and_final_period():
     assert list(stimulus.bits[:reg.EQUAL_BITS + 1]) == [1] * reg.EQUAL_BITS + [0]
     assert stimulus.t_stop - stimulus.t_exit - reg.SETTLE_HOLD >= 10e-9 - 1e-15
     assert stimulus.t_stop - stimulus.t_final == pytest.approx(127 * reg.UI)
-    assert stimulus.t_exit >= 10 * 0.5e-9
+    assert stimulus.t_exit >= 5 * 0.55e-9
 
 
 def test_pwl_holds_first_level_and_steps_on_grid():
@@ -245,6 +245,7 @@ def test_deck_contents(tmp_path):
     assert ".include " + str(reg.DRIVER) not in text
     assert "xreg vref idle vdrv vdd 0 regulator" in text
     assert ".tran 2.000e-12" in text and "echo mimet_done" in text
+    assert ".option klu gminsteps=0 rshunt=1e+12" in text
     assert "vpu0 pu0_src 0 0.7" in text and "vpu1 pu1_src 0 0" in text
     assert "vpd1 pd1_src 0 0.7" in text and "vpd2 pd2_src 0 0" in text
     assert all(f"vpost{leg} post{leg}_src 0 0.7" in text for leg in range(14))
@@ -256,6 +257,66 @@ def test_deck_contents(tmp_path):
     assert "Xpren0 dmb dpb post0 idle gun0 gdn0 vdd vss predriver mult=14" in driver
     assert "Xprepm dm dp vss idle gupm gdpm vdd vss predriver mult=34" in driver
     assert "Xprep1 " not in driver and "Xslcp13 " not in driver
+
+
+def bench_files(tmp_path):
+    corner = reg.Corner("tt", 0.7, 25.0, {key: 1.0 for key in PARAMETERS})
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt predriver dm dp sel idle gu gd vdd vss mult=1\n.ends predriver\n"
+                     ".subckt sst_slice pad vdrv gu gd vdd vss mult=1\n.ends sst_slice\n")
+    return corner, tmp_path / "header.sp", cells
+
+
+def test_deck_without_shunts(tmp_path):
+    corner, header, cells = bench_files(tmp_path)
+    deck = tmp_path / "reg.sp"
+    reg.write_deck(deck, corner, header, cells, {"pu_code": 58, "pd_code": 57}, reg.make_stimulus(), shunt=None)
+    assert "\n.option klu gminsteps=0\n" in deck.read_text()
+
+
+def fake_runs(monkeypatch, settles):
+    """spice.run replaced: a deck settles when its shunt option is in settles, else its operating point fails."""
+    tried = []
+
+    def run(deck, workdir, **options):
+        text = deck.read_text()
+        shunt = next((word for line in text.splitlines() if line.startswith(".option")
+                      for word in line.split() if word.startswith("rshunt=")), "none")
+        tried.append(shunt)
+        if shunt not in settles:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble")
+        stimulus = reg.make_stimulus()
+        t = np.arange(0.0, stimulus.t_stop + 1e-12, 2e-12)
+        rows = "\n".join(f"{time:.6e} 0.45 0.004" for time in t)
+        (workdir / "reg.txt").write_text(" time v(vdrv) vsense#branch\n" + rows + "\n")
+        return "mimet_done\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    return tried
+
+
+def test_shunted_deck_first_then_without_then_lower_shunts(tmp_path, monkeypatch):
+    corner, header, cells = bench_files(tmp_path)
+    codes = {"pu_code": 58, "pd_code": 57}
+    tried = fake_runs(monkeypatch, {"rshunt=1e+12"})
+    assert reg.run_bench(corner, header, cells, tmp_path / "a", codes)["vdrv_final_mv"] == pytest.approx(450)
+    assert tried == ["rshunt=1e+12"]
+
+    tried = fake_runs(monkeypatch, {"none"})
+    reg.run_bench(corner, header, cells, tmp_path / "b", codes)
+    assert tried == ["rshunt=1e+12", "none"]
+
+    tried = fake_runs(monkeypatch, {"rshunt=1e+09"})
+    reg.run_bench(corner, header, cells, tmp_path / "c", codes)
+    assert tried == ["rshunt=1e+12", "none", "rshunt=1e+10", "rshunt=1e+09"]
+
+
+def test_operating_point_that_no_shunt_settles_fails(tmp_path, monkeypatch):
+    corner, header, cells = bench_files(tmp_path)
+    tried = fake_runs(monkeypatch, set())
+    with pytest.raises(spice.SimulationError, match="reg.sp"):
+        reg.run_bench(corner, header, cells, tmp_path, {"pu_code": 58, "pd_code": 57})
+    assert len(tried) == 4
 
 
 def test_failed_calibration_exits_non_zero(tmp_path, monkeypatch):
