@@ -7,3 +7,5 @@ The same deck ran to its end in 5 CPU minutes with the time-step ceiling raised 
 With the 14 post slices of each side folded into one instance (every post bit is on in this bench), the same deck at tt with codes 43 and 47 ended in 53 CPU s, and at ss with codes 104 and 99 in 67 CPU s against 633 s for the whole driver, with VDRV within 0.1 µV of the whole driver's run. Whether the stall was only the cost of the whole driver's time steps or a numerical trap that the smaller deck avoids was not found. Shown by the `reg` deck run alone outside signoff.
 
 The slow transient is not gone. With the new trim network and the folded driver, `reg` at ss under signoff (codes 95 and 87) spent 300 s in its transient with `wire_scale` 1 and 55 s with `wire_scale` 2, for 11729 and 9799 written time points. At tt with `wire_scale` 1 the whole bench took 120 CPU s with forced codes. The cause of the slow runs has not been found. Shown by `signoff sim signoff/mimet.toml reg` at ss and tt.
+
+An unshunted operating point made one more slow run. At commit ae9a3fe the deck at ff with doubled wires found its operating point without node shunts, 3.0 uV below VDRV's idle level, and its transient took 173.6 CPU s for 10621 time points (132.1 s when run again alone), while the decks at tt and ff failed their unshunted operating point and ran with 1 Tohm shunts in about 50 s. The same ff deck with 1 Tohm shunts took 50.3 s for 9798 points run alone, with every figure after the exit the same to its printed digits. The deck now has 1 Tohm shunts from the start. Whether an unshunted operating point also caused the earlier stalls at tt and ss was not checked. Shown by `signoff sim signoff/mimet.toml reg --corner ff --at wire_scale=2` and its deck run again alone with the shunts, schematic.
