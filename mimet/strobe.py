@@ -47,9 +47,10 @@ REGENERATION_RETRY = 2e-12
 REGENERATION_SPAN = 400e-12
 METHOD = ".option method=gear itl4=50"
 
-# a run ends once the latch has railed after the strobe under test, with one regeneration
-# node above RAILED and the other below 1 - RAILED of vdd, because nothing later is read
-RAILED = 0.9
+# a run ends once the latch has split after the strobe under test, with one regeneration node
+# above RAILED and the other below 1 - RAILED of vdd, because nothing later is read; the
+# split is then past the resolution level that the decision is taken at
+RAILED = 0.8
 STOPPED = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b", re.IGNORECASE | re.MULTILINE)
 
 LEGS = ("pu", "pd")

@@ -110,8 +110,13 @@ def test_lines_are_named_by_leg():
 
 def test_stops_once_the_latch_has_railed_either_way():
     stops = strobe.railed_stops(23.5e-9, VDD)
-    assert stops == ["stop when time > 2.349250e-08 when v(xcmp.xp) > 0.63 when v(xcmp.xn) < 0.07",
-                     "stop when time > 2.349250e-08 when v(xcmp.xn) > 0.63 when v(xcmp.xp) < 0.07"]
+    assert stops == ["stop when time > 2.349250e-08 when v(xcmp.xp) > 0.56 when v(xcmp.xn) < 0.14",
+                     "stop when time > 2.349250e-08 when v(xcmp.xn) > 0.56 when v(xcmp.xp) < 0.14"]
+
+
+def test_a_stopped_latch_has_resolved():
+    from mimet import chain
+    assert 2 * strobe.RAILED - 1 > chain.RESOLVED
 
 
 def test_deck_ends_at_the_rail_of_the_strobe_under_test(tmp_path):
@@ -182,7 +187,7 @@ def test_decision_needs_two_edges_and_a_resolved_latch():
 
 
 STOPPED_LOG = """cal_out                            9.60268e-07
-2 : condition met: stop  when time > 2.34925e-08 when v(xcmp.xn) > 0.63 when v(xcmp.xp) < 0.07
+2 : condition met: stop  when time > 2.34925e-08 when v(xcmp.xn) > 0.56 when v(xcmp.xp) < 0.14
 doAnalyses: Too many iterations without convergence
 tran simulation interrupted
 mimet_done
