@@ -20,7 +20,7 @@ The strobe delay comes from SETTLE_STROBE's reset value, read from the register 
 
 The transient uses gear integration with steps of at most 500 ps. For 400 ps after each rising edge of `cal_clk` and 100 ps after its fall, the clock's PWL holds a point every 5 ps. ngspice restarts with a short step after each point, so the steps average about 1 ps while the comparator regenerates and resets, and they grow while the lines settle. A deck that ends in "timestep too small" there is run again with a point every 2 ps, together with its partner, so that both decks of a pair keep the same points.
 
-A run ends once the latch has railed after the second strobe, with one regeneration node above 0.9·vdd and the other below 0.1·vdd, because nothing later is read. Two ngspice `stop when` conditions end it, one for each way the latch can resolve. Their time condition sits on the strobe's first PWL point, because ngspice adds a breakpoint at that time. With the condition 2.5 ps earlier, between two points, the steps before the stop changed. ngspice logs the stop with "condition met", "Too many iterations without convergence" and "tran simulation interrupted", and the log check passes these. A run that ends before its stop time without a met condition, or stops before the second strobe, fails the bench. A latch that never rails runs on to the end of the following clock, as before. Up to the stop every time point of a stopped deck equals that of the same deck run to its end (deck pu0_on of the `strobe` run at tt with doubled wires at commit ae9a3fe, schematic, run alone with and without the stop), so no figure moves.
+A run ends once the latch has split after the second strobe, with one regeneration node above 0.8·vdd and the other below 0.2·vdd. The split is then past the 0.5·vdd at which the decision is read, and nothing later is read. Two ngspice `stop when` conditions end it, one for each way the latch can resolve. Their time condition sits on the strobe's first PWL point, because ngspice adds a breakpoint at that time. With the condition 2.5 ps earlier, between two points, the steps before the stop changed. ngspice logs the stop with "condition met", "Too many iterations without convergence" and "tran simulation interrupted", and the log check passes these. A run that ends before its stop time without a met condition, or stops before the second strobe, fails the bench. A latch that never splits so far runs on to the end of the following clock, as before. Up to the stop every time point of a stopped deck equals that of the same deck run to its end (deck pu0_on of the `strobe` run at tt with doubled wires at commit ae9a3fe, schematic, run alone with and without the stop), so no figure moves.
 
 ## Codes and cases
 
@@ -64,18 +64,18 @@ With SETTLE_STROBE at 4 the same bench found wrong decisions at ss. The cause an
 
 ## Run time
 
-Nearly all of a run's CPU time goes into its 20 to 22 decks, 7 to 12 s each, and 24 to 32 s into the simulations of the chain's characterisation. About half the time points of a stopped deck fall in the first strobe's 400 ps window, and its operating point takes under a second. No two decks of a run start from the same codes, so none can take another's operating point.
+Nearly all of a run's CPU time goes into its 19 to 22 decks, 5.5 to 12 s each with the stop, and 20 to 32 s into the simulations of the chain's characterisation. More than half the time points of a stopped deck fall in the first strobe's 400 ps window, and its operating point takes under a second. No two decks of a run start from the same codes, so none can take another's operating point.
 
-The stop was measured by `signoff sim signoff/mimet.toml strobe --corner CORNER -j 1` at tt, ss and ff, which runs each corner with nominal and doubled wires, on the schematic. The old code is commit ae9a3fe, run on the same machine just before, which other work shared. Every printed figure, on stdout and stderr, is the same in both at all six runs, so only the time changed. The CPU time is that of the shell's `times` for the bench and its simulations. The CI sign-off run of commit ccb4532 is given for reference, and it shared the machine with up to seven other runs.
+The stop was measured by `signoff sim signoff/mimet.toml strobe --corner CORNER -j 1` at tt, ss and ff, which runs each corner with nominal and doubled wires, on the schematic. The old code is commit ae9a3fe, run on the same machine just before, which other work shared. The stop was first set at 0.9·vdd and 0.1·vdd and then at 0.8·vdd and 0.2·vdd, and every deck of the six runs stopped. Every printed figure, on stdout and stderr, is the same in all three versions at all six runs, so only the time changed. The CPU time is that of the shell's `times` for the bench and its simulations. The CI sign-off run of commit ccb4532 is given for reference, and it shared the machine with up to seven other runs.
 
-| Run | CI run of ccb4532 (s) | ae9a3fe (s) | with the stop (s) |
-|---|---|---|---|
-| tt | 390 | 240.7 | 210.1 |
-| tt, wire_scale 2 | 396 | 257.1 | 210.7 |
-| ss | 370 | 260.1 | 233.3 |
-| ss, wire_scale 2 | 403 | 274.0 | 255.3 |
-| ff | 416 | 241.9 | 205.1 |
-| ff, wire_scale 2 | 418 | 303.5 | 202.2 |
-| all six | 2393 | 1577.3 | 1316.7 |
+| Run | CI run of ccb4532 (s) | ae9a3fe (s) | stop at 0.9·vdd (s) | stop at 0.8·vdd (s) |
+|---|---|---|---|---|
+| tt | 390 | 240.7 | 210.1 | 209.9 |
+| tt, wire_scale 2 | 396 | 257.1 | 210.7 | 188.9 |
+| ss | 370 | 260.1 | 233.3 | 216.6 |
+| ss, wire_scale 2 | 403 | 274.0 | 255.3 | 203.5 |
+| ff | 416 | 241.9 | 205.1 | 170.8 |
+| ff, wire_scale 2 | 418 | 303.5 | 202.2 | 160.8 |
+| all six | 2393 | 1577.3 | 1316.7 | 1150.5 |
 
-The saving is smallest at ss, where the latch rails 279 to 328 ps after the strobe against 175 to 192 ps at tt with doubled wires, so less of the 400 ps window is left to skip. At ff with doubled wires a deck took 12.2 s on average before and 7.4 s with the stop. The first strobe's window was kept. Cut to 250 ps, it moved the residue of pu6_on at tt with doubled wires by 1.3e-9 and its error at the comparator inputs by 1 nV, both inside the printed digits (that pair alone, run while designing), but at ss with doubled wires the latch rails as late as 328 ps, and the other corners were not tried.
+The last part of the swing is slow. At ss with doubled wires the nodes reach 0.8·vdd and 0.2·vdd 262 to 272 ps after the strobe and 0.9·vdd and 0.1·vdd only 325 to 327 ps after it, while at tt with doubled wires they reach 0.9·vdd and 0.1·vdd 175 to 192 ps after it. At ff with doubled wires a deck took 12.2 s on average before and 7.4 s with the stop at 0.9·vdd. On this shared machine the same deck can differ by 10% or more in CPU time between runs, and the tt run shows no gain from the lower stop within that spread. The first strobe's window was kept. Cut to 250 ps, it moved the residue of pu6_on at tt with doubled wires by 1.3e-9 and its error at the comparator inputs by 1 nV, both inside the printed digits (that pair alone, run while designing), but at ss with doubled wires the first strobe's latch reaches 0.9·vdd and 0.1·vdd as late as 328 ps, and the other corners were not tried.
