@@ -44,3 +44,6 @@ export HOLD_SLACK_MARGIN  = 10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL     = $(MIMET_FLOW)/post_cts.tcl
 export POST_FINAL_REPORT_TCL = $(MIMET_FLOW)/corners.tcl
+
+# M2 and M3 held back in global routing only, so placement still sees the platform's capacities
+export PRE_GLOBAL_ROUTE_TCL = $(MIMET_FLOW)/global_route.tcl
