@@ -44,18 +44,20 @@ The die is square, sized for 40% utilisation with a 2 um margin around the core 
 
 Cells are placed at a density of 0.55 with one free site on each side of every cell, so they fill the core at 32 to 56% in squares of 4 um and leave room beside every cell to reach its pins.
 
+Global routing keeps 30% of the capacity of M2 and 50% of M3, where the platform keeps 75% of every layer, so the long wires go up to M4 and M5 and the M2 tracks around the cell pins are left to the stubs that reach them. The change applies to global routing only, and placement sees the platform's capacities.
+
 The constraints declare `clk` at 1000 ps and `ck2` at 500 ps, both rising at 0, with 20 ps of setup and 10 ps of hold uncertainty and a derate of 5% on cells and nets, early and late. The word interface has 40% of the word clock on each side. `cal_out` is asynchronous, so its paths into the two-flop synchroniser are false paths. Each bit of `d` carries 4 fF and must arrive between 0 and 250 ps after the `ck2` edge at the logic's pin, with the tree's insertion delay in the path, which is the datasheet's window when the logic and the retimer take the same `ck2` edge. The tree is built first and the constraints are then read again with propagated clocks, before setup and hold are repaired, so every budget counts from the built tree. After routing, the flow writes the worst paths of each corner alone, since its own metrics merge the two.
 
 `mimet.flow` runs the flow and reads its reports: the worst setup and hold slack of each corner and the latest and earliest arrival of `d` from the corner reports, the violations left by detailed routing from the route step's metrics, the passes of the detailed router from the route step's log, and the derate from the SDC that the flow writes last. A report that is missing or can't be read fails the bench. The flow uses every core unless `MIMET_FLOW_THREADS` gives a smaller number of threads, for runs on a shared machine. `flow/layout_png.py` draws the routed layout (`make layout-png`, with `PYTHON_EXE` naming a Python that has the klayout module).
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| worst setup slack | 14.38 ps | 126.30 ps | at least 0 |
-| worst hold slack | 62.49 ps | 18.24 ps | at least 0 |
-| latest arrival of d after ck2 | 215.62 ps | 103.70 ps | at most 250 ps |
-| earliest arrival of d after ck2 | 178.74 ps | 89.46 ps | at least 0 |
+| worst setup slack | 17.17 ps | 127.40 ps | at least 0 |
+| worst hold slack | 54.69 ps | 11.64 ps | at least 0 |
+| latest arrival of d after ck2 | 212.83 ps | 102.60 ps | at most 250 ps |
+| earliest arrival of d after ck2 | 179.65 ps | 89.79 ps | at least 0 |
 
-The figures are from the routed layout of bench `flow` in a run while designing at commit 12e4a85, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. The tightest path is `d` at the slow corner: 68 ps of clock tree, 113 ps from clock to output of the flop and 34 ps through the output buffer. Synthesis gives 511 um2 of cells. Detailed routing needed four passes, which left 749, 58, 29 and 0 violations, so the row of at most two passes is not met yet. With 3 threads on a shared machine the flow took 2160 CPU s and 26 minutes, of which detailed routing took 1676 CPU s and 18 minutes. Pin access now takes 11 s at each of its two calls, against 192 s before the cells were padded. With the planted layout fault (hold repair left off) the same flow gave -78.27 ps of hold slack at the fast corner and -146.62 ps at the slow corner, with the other figures within 0.2 ps of the table, in a run while designing on the settings of commit 12e4a85. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
+The figures are from the routed layout of bench `flow` in a run while designing at commit eea9aed, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. The tightest path is `d` at the slow corner: 69 ps of clock tree, 115 ps from clock to output of the flop and 28 ps through the output buffer. Synthesis gives 518 um2 of cells. Detailed routing needed four passes, which left 597, 19, 8 and 0 violations, so the row of at most two passes is not met yet. With 3 threads on a shared machine the flow took 1257 CPU s and 10 minutes, of which detailed routing took 925 CPU s and 6 minutes. The settings of commit 061aea3, before M2 and M3 were held back in global routing, took 1456 CPU s and 12 minutes in a run on the same machine with 3 threads, of which detailed routing took 1146 CPU s and 8 minutes, and their passes left 834, 50, 17 and 0 violations. Their figures, which are those of the CI run of commit ccb4532, were 16.24 ps and 126.80 ps of setup slack, 62.71 ps and 16.84 ps of hold slack, 213.76 ps and 103.20 ps for the latest d and 179.49 ps and 89.79 ps for the earliest d, at the slow and fast corners. Every figure moved because the routes moved from M2 and M3 to M4 and M5, which changes the extracted wires and the repair after global routing. The largest change is 5.20 ps less hold slack at the fast corner. Pin access takes 9 s at each of its two calls. With the planted layout fault (hold repair left off) the same flow gave -78.34 ps of hold slack at the fast corner and -146.28 ps at the slow corner, with the other figures within 0.1 ps of the table, in a run while designing on the settings of commit eea9aed. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
 
 ![routed logic, metal layers](../img/logic_layout.png)
 
