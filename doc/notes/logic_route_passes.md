@@ -38,4 +38,4 @@ Only detailed routing got faster. The other steps are unchanged apart from the n
 | fill and final reports | 46 | 49 | 42 | 47 |
 | whole bench | 729 | 1456 | 606 | 1257 |
 
-Three other settings were routed while designing, each with 3 threads and with every check as it is. Holding back M2 alone (half of it kept) left 698, 52, 17, 1, 1 and 0 violations in six passes. Keeping 20% of M2 and 30% of M3 left 643, 16, 6 and 0, with the same CPU time as the setting chosen. Synthesis without the AND, OR and OA gates whose four or five inputs sit on neighbouring M1 tracks (AND4, AND5x1, OR4, OR5, OA211 and OA22), on top of the chosen layers, left 659, 36, 4 and 0. In the first pass of the chosen setting the 150 OA211x2 gates touched 74 violations, the 546 AO21x1 touched 94, the 253 AND3x1 touched 53 and the 541 AND2x2 only 3. Without the gates of four and five inputs, however, synthesis used 93 more AND3x1 and 83 more OR3x1, whose three inputs are also on neighbouring tracks, so the change was not kept. After four recorded attempts the row of at most two passes stays on the pending list with its best figure, four passes.
+Four other settings were routed while designing, each with 3 threads and with every check as it is. Holding back M2 alone (half of it kept) left 698, 52, 17, 1, 1 and 0 violations in six passes. Keeping 20% of M2 and 30% of M3 left 643, 16, 6 and 0, with the same CPU time as the setting chosen. Routing the clock on M2 to M7 as well, where the platform keeps it on M4 to M7, left 650, 38, 20 and 0 on the chosen layers, with 848 CPU s of detailed routing against 925 CPU s and every timing figure within 1.7 ps of the chosen setting. It was not kept, because it saves less than a tenth of the routing time, leaves the count of passes as it is and puts the clock leaves on the thinner layers. Synthesis without the AND, OR and OA gates whose four or five inputs sit on neighbouring M1 tracks (AND4, AND5x1, OR4, OR5, OA211 and OA22), on top of the chosen layers, left 659, 36, 4 and 0. In the first pass of the chosen setting the 150 OA211x2 gates touched 74 violations, the 546 AO21x1 touched 94, the 253 AND3x1 touched 53 and the 541 AND2x2 only 3. Without the gates of four and five inputs, however, synthesis used 93 more AND3x1 and 83 more OR3x1, whose three inputs are also on neighbouring tracks, so the change was not kept. After four recorded attempts the row of at most two passes stays on the pending list with its best figure, four passes.
