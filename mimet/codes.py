@@ -6,6 +6,11 @@ from mimet import chain
 
 MODEL_FILE = "chain_model.json"
 
+# the offset and kickback decks end soon after their last read and run again to their full
+# span when a strobe or window is still open, which leaves every model figure as it was
+READ_SPAN = 250e-12
+KICK_SPAN = 140e-12
+
 
 class CodeError(RuntimeError):
     pass
@@ -27,7 +32,7 @@ def find_codes(corner, header, netlist, workdir):
     Returns the logic's codes and halves, the model's VDRV and the path of the model file.
     """
     workdir = Path(workdir)
-    model = chain.characterize(corner, header, netlist, workdir / "chain")
+    model = chain.characterize(corner, header, netlist, workdir / "chain", read_span=READ_SPAN, kick_span=KICK_SPAN)
     model_path = workdir / MODEL_FILE
     model.to_json(model_path)
     codes = dict(calibrate(model_path, workdir))

@@ -55,6 +55,20 @@ def test_logic_codes_match_the_python_sequence(tmp_path, monkeypatch, corner):
     assert ChainModel.from_json(found["model"]) == model
 
 
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_characterisation_ends_decks_early_with_full_span_fallback(tmp_path, monkeypatch):
+    seen = {}
+
+    def characterize(*args, **kwargs):
+        seen.update(kwargs)
+        return ChainModel.synthetic("tt")
+
+    monkeypatch.setattr(chain, "characterize", characterize)
+    codes.find_codes(CORNER, "header.sp", "cells.sp", tmp_path)
+    assert 200e-12 < seen["read_span"] < chain.READ_SPAN
+    assert 100e-12 < seen["kick_span"] < chain.KICK_SPAN
+
+
 def test_failed_calibration_raises(tmp_path, monkeypatch):
     from mimet import logic
 
