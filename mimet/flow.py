@@ -49,8 +49,11 @@ def run_flow(workdir, threads=None, config=CONFIG):
     threads = threads or os.cpu_count() or 1
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={Path(config).resolve()}",
                f"WORK_HOME={workdir}", f"NUM_CORES={threads}"]
+    # OpenMP threads that wait at a barrier sleep at once instead of spinning. On a loaded
+    # machine the spinning took ten times the CPU time of global placement, for the same result.
+    environment = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
     with open(log, "w") as stream:
-        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     if done.returncode != 0:
         raise FlowError(f"flow: make stopped with exit code {done.returncode}; see {log}")
     return workdir

@@ -217,6 +217,34 @@ def test_run_without_flow_home_fails(tmp_path, monkeypatch):
         flow.run_flow(tmp_path / "work")
 
 
+def test_flow_threads_sleep_while_they_wait(tmp_path, monkeypatch):
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    monkeypatch.setenv("OMP_WAIT_POLICY", "ACTIVE")
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    seen = {}
+
+    def run(command, **kwargs):
+        seen.update(command=command, env=kwargs["env"])
+        return flow.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.run_flow(tmp_path / "work", threads=3)
+    assert seen["env"]["OMP_WAIT_POLICY"] == "PASSIVE"
+    assert "NUM_CORES=3" in seen["command"]
+
+
+def test_failed_flow_names_its_log(tmp_path, monkeypatch):
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    monkeypatch.setattr(flow.subprocess, "run", lambda command, **kwargs: flow.subprocess.CompletedProcess(command, 2))
+    with pytest.raises(FlowError, match="exit code 2"):
+        flow.run_flow(tmp_path / "work")
+
+
 def test_work_folder_from_the_command_line_or_signoff(monkeypatch, capsys):
     from mimet.corner import work_folder
     monkeypatch.setenv("SIGNOFF_DIR", "/run/signoff")
