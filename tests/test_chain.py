@@ -409,39 +409,49 @@ def drawn_offset_mv(code, fall, step=1.8):
     return step * (code - 61.3) - (fall + step if code >= 64 and fall else 0.0)
 
 
+def comparator_jobs(text):
+    """Trim bits, source level and common mode of each StrongARM of a comparator deck."""
+    bits, delta = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("Rt"):
+            k, i = (int(x) for x in words[0][2:].split("_"))
+            bits[k] = bits.get(k, 0) | ((words[1] == "hi") << i)
+        elif line.startswith("Vp"):
+            delta[int(words[0][2:])] = float(words[3])
+        elif line.startswith("Vn"):
+            common = float(words[3]) / 2
+    return bits, delta, common
+
+
+def write_strobes(folder, time_s, clock, jobs, offset_mv, edge, vdd, tau, gain, slow=0.0):
+    """strobes.txt of a comparator deck whose StrongARMs regenerate from the edge, later by slow seconds."""
+    bits, delta, common = jobs
+    columns, names = [time_s, clock], ["time", "v(clk0)"]
+    after = np.clip(time_s - edge - slow, 0, None)
+    for k in sorted(bits):
+        difference = delta[k] - common
+        trip = -1e-3 * offset_mv(bits[k])
+        split = np.sign(difference - trip) * gain * abs(difference - trip) * np.exp(after / tau)
+        split = np.clip(split, -vdd, vdd) * (time_s > edge + slow)
+        mean = np.clip(vdd * after / 40e-12, 0, vdd)
+        columns += [np.full_like(time_s, common + difference), np.full_like(time_s, common),
+                    np.clip(mean + split / 2, 0, vdd), np.clip(mean - split / 2, 0, vdd)]
+        names += [f"v(inp{k})", f"v(inn{k})", f"v(xcmp{k}.xp)", f"v(xcmp{k}.xn)"]
+    rows = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in np.array(columns).T]
+    (Path(folder) / "strobes.txt").write_text("\n".join(rows) + "\n")
+
+
 def fake_comparators(offset_mv, vdd=0.7, tau=10e-12, gain=10.0):
     """run_deck stand-in: each job's regeneration follows t = t0 - tau*ln|d - trip| after the second edge."""
     def run_deck(path, folder, log):
         text = Path(path).read_text()
-        bits, delta = {}, {}
-        for line in text.splitlines():
-            words = line.split()
-            if line.startswith("Rt"):
-                k, i = (int(x) for x in words[0][2:].split("_"))
-                bits[k] = bits.get(k, 0) | ((words[1] == "hi") << i)
-            elif line.startswith("Vp"):
-                delta[int(words[0][2:])] = float(words[3])
-            elif line.startswith("Vn"):
-                common = float(words[3]) / 2
         time_s = np.arange(0, chain.FIRST_EDGE + chain.STROBE_PERIOD + chain.READ_SPAN, 1e-12)
         edges = [chain.FIRST_EDGE, chain.FIRST_EDGE + chain.STROBE_PERIOD]
         clock = np.zeros_like(time_s)
         for edge in edges:
             clock += vdd * np.clip((time_s - edge) / chain.EDGE, 0, 1) * (time_s < edge + chain.STROBE_HIGH)
-        columns = [time_s, clock]
-        names = ["time", "v(clk0)"]
-        for k in sorted(bits):
-            difference = delta[k] - common
-            trip = -1e-3 * offset_mv(bits[k])
-            after = np.clip(time_s - edges[1], 0, None) * (time_s > edges[1])
-            split = np.sign(difference - trip) * gain * abs(difference - trip) * np.exp(after / tau)
-            split = np.clip(split, -vdd, vdd) * (time_s > edges[1])
-            mean = np.clip(vdd * after / 40e-12, 0, vdd)
-            columns += [np.full_like(time_s, common + difference), np.full_like(time_s, common),
-                        np.clip(mean + split / 2, 0, vdd), np.clip(mean - split / 2, 0, vdd)]
-            names += [f"v(inp{k})", f"v(inn{k})", f"v(xcmp{k}.xp)", f"v(xcmp{k}.xn)"]
-        rows = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in np.array(columns).T]
-        (Path(folder) / "strobes.txt").write_text("\n".join(rows) + "\n")
+        write_strobes(folder, time_s, clock, comparator_jobs(text), offset_mv, edges[1], vdd, tau, gain)
         return ""
     return run_deck
 

@@ -7,6 +7,7 @@ import pytest
 from mimet import chain, mismatch, spice
 from mimet.mismatch import MismatchError
 from mimet.mismatch_netlist import Draws, NetlistError, transform
+from test_chain import comparator_jobs, write_strobes
 
 CELLS = """* cells
 .subckt pair a b vdd vss mult=1
@@ -352,34 +353,12 @@ def fake_offset_decks(stops, slow=0.0, vdd=0.7, tau=10e-12, gain=10.0):
         text = Path(path).read_text()
         stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
         stops.append(stop)
-        bits, delta = {}, {}
-        for line in text.splitlines():
-            words = line.split()
-            if line.startswith("Rt"):
-                k, i = (int(x) for x in words[0][2:].split("_"))
-                bits[k] = bits.get(k, 0) | ((words[1] == "hi") << i)
-            elif line.startswith("Vp"):
-                delta[int(words[0][2:])] = float(words[3])
-            elif line.startswith("Vn"):
-                common = float(words[3]) / 2
         time_s = np.arange(0, stop + 0.5e-12, 1e-12)
         edges = [chain.FIRST_EDGE, chain.FIRST_EDGE + chain.STROBE_PERIOD]
         clock = np.zeros_like(time_s)
         for edge in edges:
             clock += vdd * np.clip((time_s - edge) / chain.EDGE, 0, 1) * (time_s < edge + chain.STROBE_HIGH)
-        columns, names = [time_s, clock], ["time", "v(clk0)"]
-        after = np.clip(time_s - edges[1] - slow, 0, None)
-        for k in sorted(bits):
-            difference = delta[k] - common
-            trip = -1e-3 * offset_mv(bits[k])
-            split = np.sign(difference - trip) * gain * abs(difference - trip) * np.exp(after / tau)
-            split = np.clip(split, -vdd, vdd) * (time_s > edges[1] + slow)
-            mean = np.clip(vdd * after / 40e-12, 0, vdd)
-            columns += [np.full_like(time_s, common + difference), np.full_like(time_s, common),
-                        np.clip(mean + split / 2, 0, vdd), np.clip(mean - split / 2, 0, vdd)]
-            names += [f"v(inp{k})", f"v(inn{k})", f"v(xcmp{k}.xp)", f"v(xcmp{k}.xn)"]
-        rows = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in np.array(columns).T]
-        (Path(folder) / "strobes.txt").write_text("\n".join(rows) + "\n")
+        write_strobes(folder, time_s, clock, comparator_jobs(text), offset_mv, edges[1], vdd, tau, gain, slow)
         return ""
     return run_deck
 
