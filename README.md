@@ -16,24 +16,24 @@ Every block of the data path is transistors in ngspice. The lane bench carries P
 
 ## Results
 
-Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout) and (model). All of them were printed by the CI sign-off run of commit ccb4532 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column. The serializer and clock nets carry one wire load for each gate line that they reach (48 on each mux output, 12 on each phase, 8 on ck2 and ck2b, 4 on each mux flop output), and the replica's code lines one for each of the 96 half slices that they reach, so the lane's figures differ from those of earlier runs. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
+Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout) and (model). All of them were printed by the CI sign-off run of commit 9863df6 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column. The serializer and clock nets carry one wire load for each gate line that they reach (48 on each mux output, 12 on each phase, 8 on ck2 and ck2b, 4 on each mux flop output), and the replica's code lines one for each of the 96 half slices that they reach, so the lane's figures differ from those of earlier runs. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | codes pu, pd, cmp_trim |  | 58, 57, 64 | 95, 87, 64 | 30, 31, 64 | `lane` |
-| post code, worst aggressor delay |  | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI | `lane` (model) |
+| post code, worst aggressor delay |  | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI | `lane` (model) |
 | d launch after ck2 | within 0 to 250 ps | 60 ps | 250 ps | 0 ps | `lane` |
 | PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| far-end eye height | at least 80 mV at ss | 158.3 mV | 153.8 mV | 162.6 mV | `lane` |
-| far-end eye width | at least 0.55 UI at ss | 0.906 UI | 0.906 UI | 0.875 UI | `lane` |
-| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.255 pJ/bit | 0.230 pJ/bit | 0.289 pJ/bit | `lane` |
-| model eye height on the lane's own bits, error against transistors | at most 20% | 160.4 mV, 1.3% | 155.9 mV, 1.4% | 164.5 mV, 1.2% | `lane` (model) |
+| far-end eye height | at least 80 mV at ss | 158.85 mV | 153.91 mV | 170.85 mV | `lane` |
+| far-end eye width | at least 0.55 UI at ss | 0.906 UI | 0.891 UI | 0.906 UI | `lane` |
+| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.255 pJ/bit | 0.230 pJ/bit | 0.287 pJ/bit | `lane` |
+| model eye height on the lane's own bits, error against transistors | at most 20% | 160.3 mV, 0.9% | 155.8 mV, 1.25% | 172.0 mV, 0.7% | `lane` (model) |
 | bit errors, every wire load doubled | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| eye height and width, every wire load doubled | 80 mV and 0.55 UI at ss | 158.4 mV, 0.906 UI | 152.4 mV, 0.844 UI | 163.2 mV, 0.906 UI | `lane` |
-| model error, every wire load doubled |  | 0.8% | 6.5% | 1.0% | `lane` (model) |
+| eye height and width, every wire load doubled | 80 mV and 0.55 UI at ss | 159.0 mV, 0.906 UI | 153.1 mV, 0.844 UI | 163.8 mV, 0.922 UI | `lane` |
+| model error, every wire load doubled |  | 0.4% | 6.1% | 0.6% | `lane` (model) |
 | energy, every wire load doubled | at most 0.8 pJ/bit at tt | 0.274 pJ/bit | 0.251 pJ/bit | 0.310 pJ/bit | `lane` |
-| long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 138.8 mV, 0.828 UI | 133.8 mV, 0.828 UI | 143.9 mV, 0.828 UI | `model` |
-| estimated error rate, log10 (1 mV rms noise, 0.5 ps rms jitter assumed) | at most -12 (stretch) | -963 | -878 | -1044 | `model` |
+| long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 138.8 mV, 0.828 UI | 133.8 mV, 0.828 UI | 144.2 mV, 0.844 UI | `model` |
+| estimated error rate, log10 (1 mV rms noise, 0.5 ps rms jitter assumed) | at most -12 (stretch) | -962 | -877 | -1086 | `model` |
 | leg after trim, lowest and highest | 45 to 55 ohm | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.07, 49.13 ohm | `drv` |
 | differential return loss to 8 GHz | at least 8 dB | 10.15 dB | 10.10 dB | 10.05 dB | `drv` |
 | the same, every wire load doubled | at least 8 dB | 9.98 dB | 9.87 dB | 9.72 dB | `drv` |
@@ -52,8 +52,8 @@ Every figure below comes from the schematic, transistors in ngspice with ideal r
 | launched swing over mismatch samples, lowest | at least 0.35 Vppd | 0.4267 Vppd |  |  | `mismatch` |
 | comparator offset before trim over mismatch samples, sigma and worst |  | 19.2 mV, -46.1 mV |  |  | `mismatch` |
 | legs on the joined chain with VDRV near 387 mV, codes (own) | 45 to 55 ohm |  | 50.27, 50.62 ohm, pu 111, pd 92 |  | `cal` |
-| routed logic: worst setup and hold slack, 5% derate (slow and fast library) | at least 0 |  | 16.24 ps, 62.71 ps | 126.80 ps, 16.84 ps | `flow` (layout) |
-| routed logic: arrival of d after ck2, latest at slow and earliest at fast (own) | 0 to 250 ps |  | 213.76 ps | 89.79 ps | `flow` (layout) |
+| routed logic: worst setup and hold slack, 5% derate (slow and fast library) | at least 0 |  | 17.17 ps, 54.69 ps | 127.40 ps, 11.64 ps | `flow` (layout) |
+| routed logic: arrival of d after ck2, latest at slow and earliest at fast (own) | 0 to 250 ps |  | 212.83 ps | 89.79 ps | `flow` (layout) |
 | routed logic: violations after detailed routing, derate applied, routing passes (own) | 0, at least 5%, at most 2 | 0, 5%, 4 |  |  | `flow` (layout) |
 
 Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits.
@@ -78,64 +78,66 @@ The far-end eye at tt, the channel's loss and crosstalk, the post-code training 
 
 ## Run time
 
-Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run above the lane's transient at tt took 362 CPU s for 164.9 simulated UI, 2.19 CPU s a simulated UI and 2.38 s a bit sent (152 bits), beside the other benches.
+Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run below the lane's transient at tt took 222.6 CPU s for 164.9 simulated UI, 1.35 CPU s a simulated UI and 1.46 s a bit sent (152 bits), beside the other benches.
 
-The table gives each bench run of the CI run of commit ccb4532. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others, so the wall times read up to twice what a run alone takes.
+The table gives each bench run of the CI sign-off run of commit 9863df6. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others, so the wall times read up to twice what a run alone takes.
 
 | Bench | Run | CPU s (bench and its simulators) | Wall s | Start (min after the first bench) |
 |---|---|---|---|---|
-| `lane` | ss | 634 | 1006 | 0.0 |
-| `lane` | tt | 662 | 1046 | 0.0 |
-| `lane` | ff | 674 | 1079 | 0.0 |
-| `lane` | tt, wires doubled | 637 | 1050 | 9.0 |
-| `lane` | ss, wires doubled | 580 | 955 | 9.5 |
-| `lane` | ff, wires doubled | 641 | 1035 | 9.8 |
-| `model` | ss | 289 | 369 | 2.8 |
-| `model` | tt | 297 | 389 | 3.0 |
-| `model` | ff | 299 | 384 | 3.4 |
-| `drv` | ss | 110 | 143 | 0.0 |
-| `drv` | tt | 122 | 167 | 0.0 |
-| `drv` | ff | 133 | 179 | 0.0 |
-| `drv` | tt, wires doubled | 116 | 197 | 16.8 |
-| `drv` | ss, wires doubled | 112 | 201 | 17.4 |
-| `drv` | ff, wires doubled | 156 | 303 | 18.0 |
-| `reg` | ss | 127 | 170 | 0.0 |
-| `reg` | tt | 140 | 202 | 0.0 |
-| `reg` | ff | 150 | 292 | 2.4 |
-| `reg` | tt, wires doubled | 133 | 284 | 20.0 |
-| `reg` | ss, wires doubled | 111 | 221 | 20.8 |
-| `reg` | ff, wires doubled | 250 | 370 | 23.0 |
-| `cal` | tt | 100 | 141 | 24.5 |
-| `cal` | ss | 71 | 81 | 24.8 |
-| `cal` | ff | 119 | 134 | 25.4 |
-| `cal` | ss vref scale 0.8596 | 64 | 51 | 30.8 |
-| `strobe` | tt | 390 | 296 | 31.0 |
-| `strobe` | ss | 370 | 292 | 31.6 |
-| `strobe` | ff | 416 | 299 | 32.5 |
-| `strobe` | tt, wires doubled | 396 | 277 | 33.1 |
-| `strobe` | ss, wires doubled | 403 | 278 | 33.3 |
-| `strobe` | ff, wires doubled | 418 | 268 | 34.1 |
-| `mismatch` | tt | 3889 | 1360 | 2.8 |
-| `logic` | tt | 33 | 72 | 7.3 |
-| `flow` | tt | 2240 | 1297 | 8.5 |
-| `retimer` | tt | not logged (deck) | 226 | 25.4 |
-| `retimer` | ss | not logged (deck) | 248 | 26.1 |
-| `retimer` | ff | not logged (deck) | 175 | 26.5 |
-| `comparator` | tt | not logged (deck) | 218 | 26.8 |
-| `comparator` | ss | not logged (deck) | 226 | 27.0 |
-| `comparator` | ff | not logged (deck) | 206 | 27.6 |
-| `comparator` | tt, wires doubled | not logged (deck) | 196 | 29.2 |
-| `comparator` | ss, wires doubled | not logged (deck) | 246 | 29.2 |
-| `comparator` | ff, wires doubled | not logged (deck) | 224 | 29.4 |
-| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 243 | 30.1 |
-| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 264 | 30.3 |
-| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 258 | 30.5 |
+| `drv` | tt | 64 | 86 | 0.0 |
+| `reg` | ss | 98 | 171 | 0.0 |
+| `drv` | ff | 76 | 104 | 0.0 |
+| `reg` | tt | 97 | 164 | 0.0 |
+| `drv` | ss | 61 | 83 | 0.0 |
+| `lane` | tt | 449 | 701 | 0.0 |
+| `lane` | ff | 473 | 736 | 0.0 |
+| `lane` | ss | 453 | 700 | 0.0 |
+| `reg` | ff | 114 | 210 | 1.4 |
+| `mismatch` | tt | 2795 | 987 | 1.5 |
+| `model` | ss | 219 | 274 | 1.7 |
+| `model` | tt | 232 | 281 | 2.8 |
+| `model` | ff | 245 | 288 | 2.9 |
+| `logic` | tt | 31 | 62 | 4.9 |
+| `flow` | tt | 1395 | 952 | 5.9 |
+| `lane` | tt, wires doubled | 425 | 664 | 6.3 |
+| `lane` | ss, wires doubled | 404 | 611 | 7.4 |
+| `lane` | ff, wires doubled | 451 | 715 | 7.7 |
+| `drv` | tt, wires doubled | 61 | 96 | 11.7 |
+| `drv` | ss, wires doubled | 67 | 100 | 11.7 |
+| `drv` | ff, wires doubled | 84 | 141 | 12.3 |
+| `reg` | tt, wires doubled | 83 | 154 | 13.3 |
+| `reg` | ss, wires doubled | 94 | 174 | 13.4 |
+| `reg` | ff, wires doubled | 98 | 192 | 14.6 |
+| `strobe` | tt | 250 | 274 | 15.8 |
+| `strobe` | ss | 230 | 248 | 16.3 |
+| `strobe` | ff | 234 | 246 | 17.4 |
+| `strobe` | tt, wires doubled | 235 | 234 | 17.6 |
+| `strobe` | ss, wires doubled | 251 | 243 | 17.8 |
+| `strobe` | ff, wires doubled | 240 | 226 | 17.9 |
+| `comparator` | tt | not logged (deck) | 136 | 19.6 |
+| `comparator` | ss | not logged (deck) | 113 | 20.4 |
+| `comparator` | ff | not logged (deck) | 107 | 20.4 |
+| `comparator` | tt, wires doubled | not logged (deck) | 78 | 21.5 |
+| `comparator` | ss, wires doubled | not logged (deck) | 97 | 21.5 |
+| `comparator` | ff, wires doubled | not logged (deck) | 97 | 21.7 |
+| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 104 | 21.8 |
+| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 95 | 21.9 |
+| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 78 | 21.9 |
+| `retimer` | tt | not logged (deck) | 116 | 22.2 |
+| `retimer` | ss | not logged (deck) | 102 | 22.3 |
+| `retimer` | ff | not logged (deck) | 124 | 22.8 |
+| `cal` | tt | 80 | 65 | 23.1 |
+| `cal` | ss | 60 | 46 | 23.2 |
+| `cal` | ff | 82 | 64 | 23.3 |
+| `cal` | ss vref scale 0.8596 | 57 | 43 | 23.4 |
 
-The whole `.ci/run` took 3154 s (53 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (55 of 57 spec items met, the other two on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 551 tests passed. The spec rows took 2317 s of it and the faults 662 s. The commits after ccb4532 change documents and the wording of the pending list only. The critical path is the order in which `signoff run` starts the benches: it takes them in the order of the rows, so the six lanes, the drivers and the regulators start first, the flow (22 minutes of wall time beside the others) and the mismatch bench (23 minutes) start after a few minutes, and the project's own rows (cal, strobe, retimer, comparator) start last. The planted faults run after every row, and the layout fault runs the flow a second time. The largest shares are the six lanes, the mismatch bench, the flow and its fault, the strobe bench and the nine comparator runs.
+The whole `.ci/run` took 1907 s (31.8 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (55 of 57 spec items met, the other two on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 587 tests passed. Set-up took about 45 s, the spec rows 1491 s and the faults 371 s. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about six minutes, and then the project's own rows, longest first (strobe, comparator, retimer, cal). The command benches of the spec rows took 10289 CPU s and the plain decks about 1200 more, nearly eight cores for the whole of the spec rows, so only less work shortens them. The planted faults run after every row, and the layout fault runs the flow a second time, 368 s of wall time on a machine left almost idle, of which 142 s is detailed routing and most of the rest the flow's single-threaded steps.
+
+Against the CI run of commit ccb4532 (3154 s), the command benches of the spec rows took 10289 CPU s instead of 15282: the lanes 2655 instead of 3828, the mismatch bench 2795 instead of 3889, the flow 1395 instead of 2240, the strobe bench 1440 instead of 2393, the link model 696 instead of 885, the regulator 584 instead of 911, the driver 413 instead of 749 and `cal` 279 instead of 354. The nine comparator runs took 905 s of wall time instead of 2081, and the three retimer runs 342 s instead of 649. Each block reference gives its own cuts and figures. Two earlier CI runs the same day, of commits 2b8b94a and f834c59, took 1917 and 2047 s. The second did the same work as the run above but for the order of the own rows, and its command benches took 10561 CPU s against 10289 and its spec rows 1586 s against 1491, so the wall time of a run on this machine varies by several percent from run to run.
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. Two of the project's own rows are not met and stand on the pending list with their figures: the detailed router needs four passes where its row allows two, after three recorded floorplans, and the earliest d that the retimer takes is 2.5 ps after the ck2 edge, not 0 ps, since its bench carries the slice's clock loads. CI took 53 minutes against its aim of 30.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. Two of the project's own rows are not met and stand on the pending list with their figures: the detailed router needs four passes where its row allows two, after four recorded attempts, and the earliest d that the retimer takes is 2.5 ps after the ck2 edge, not 0 ps, since its bench carries the slice's clock loads. CI took 32 minutes against its aim of 30.
 
 ## Use
 

@@ -138,7 +138,7 @@ A calibration that fails records one of the causes below in STATUS.
 
 ## Timing of d
 
-The data d[7:0] must arrive at the pins between the limits below, measured from the 50% point of the ck2 rising edge at the pins to the 50% point of d, so the clock buffer delay lies inside the window. The early limit is set by the straight path: the next word's d[i] must not reach the selector before the buffered ck2 has shut its first input. The latch that keeps d[i+4] has a hold stage and closes first. The late limit is set by d[i], which passes straight through from the ck2 falling edge to the mux flops. The limits were found by the `retimer` bench with `clkbuf` and the slice's wire loads in the clock path and the real mux flops as stream loads, resolved to 2.5 ps (bench `retimer` in the CI sign-off run of commit ccb4532, schematic).
+The data d[7:0] must arrive at the pins between the limits below, measured from the 50% point of the ck2 rising edge at the pins to the 50% point of d, so the clock buffer delay lies inside the window. The early limit is set by the straight path: the next word's d[i] must not reach the selector before the buffered ck2 has shut its first input. The latch that keeps d[i+4] has a hold stage and closes first. The late limit is set by d[i], which passes straight through from the ck2 falling edge to the mux flops. The limits were found by the `retimer` bench with `clkbuf` and the slice's wire loads in the clock path and the real mux flops as stream loads, resolved to 2.5 ps (bench `retimer` in the CI sign-off run of commit 9863df6, schematic).
 
 | Corner | Earliest arrival | Latest arrival |
 |---|---|---|
@@ -148,7 +148,7 @@ The data d[7:0] must arrive at the pins between the limits below, measured from 
 
 The logic must deliver d inside 2.5 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The project's own window of 0 to 250 ps is not met at its early end, by one step of the sweep, and its row stands on the pending list. The lane launches d at 60 ps at tt, at 250 ps at ss and at 0 ps at ff, and the lane at ff got 0 of 127 bits wrong with d at 0 ps in the same run.
 
-The routed logic delivers d between 89.79 ps after the ck2 edge at the fast corner and 213.76 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 36 ps (bench `flow` in the CI sign-off run of commit ccb4532, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
+The routed logic delivers d between 89.79 ps after the ck2 edge at the fast corner and 212.83 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 37 ps (bench `flow` in the CI sign-off run of commit 9863df6, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
 
 ## Clock phases
 
@@ -163,7 +163,7 @@ Reset starts nothing. After reset the codes are 64, POST is 0, `cal_valid` is lo
 3. Writes SETTLE_START, SETTLE_STROBE, the time-outs and SEARCH if their reset values are not wanted. Each time-out must be at least as long as its step.
 4. Writes CONTROL with bit 0 set and the other fields as wanted (0x0005 starts a calibration and keeps the PRBS on, while 0x0001 would select `word`).
 5. Waits for `cal_busy` low with `cal_valid` or `cal_fail` high. The pins change on the first `clk` edge after the write and STATUS on the second.
-6. Writes POST with the trained post code (8 at every corner, see Lane), because POST resets to 0.
+6. Writes POST with the trained post code (8 at tt and ss, 7 at ff, see Lane), because POST resets to 0.
 
 With the reset values, `cal_valid` rises exactly SETTLE_START + 41·(SETTLE_STROBE + 7) + 21 clocks after the CONTROL write, 1092 clocks of the 1 GHz word clock (1.092 us), on any chain that calibrates. A failing calibration raises `cal_fail` no later. The `logic` bench holds both: reset alone leaves `cal_busy` and `cal_valid` low for 4000 clocks, more than the 1920 clocks of all five time-outs together, and the write raises `cal_valid` after 1092 clocks, each step checked at the pins.
 
@@ -177,7 +177,7 @@ When started, the logic enables the regulator with the driver idle, waits SETTLE
 | legs at those codes on the joined transistor chain | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.19, 49.07 ohm |
 | VDRV with the replica chain on | 449.0 mV | 444.0 mV | 455.2 mV |
 
-Codes and legs are from bench `cal` in the CI sign-off run of commit ccb4532 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
+Codes and legs are from bench `cal` in the CI sign-off run of commit 9863df6 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
 
 ## Idle entry and exit
 
@@ -187,18 +187,18 @@ Codes and legs are from bench `cal` in the CI sign-off run of commit ccb4532 (sc
 
 PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the worst delay found by the link model). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
 
-Figures are from the CI sign-off run of commit ccb4532 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
+Figures are from the CI sign-off run of commit 9863df6 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
 | pull-up and pull-down codes | 58, 57 | 95, 87 | 30, 31 | 57, 56 | 95, 87 | 29, 30 |
-| post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI |
+| post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI |
 | bit errors in 127 bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| far-end eye height | 158.3 mV | 153.8 mV | 162.6 mV | 158.4 mV | 152.4 mV | 163.2 mV |
-| far-end eye width | 0.906 UI | 0.906 UI | 0.875 UI | 0.906 UI | 0.844 UI | 0.906 UI |
-| model eye on the same bits, error | 160.4 mV, 1.3% | 155.9 mV, 1.4% | 164.5 mV, 1.2% | 159.7 mV, 0.8% | 162.4 mV, 6.5% | 164.9 mV, 1.0% |
-| energy per bit | 0.255 pJ | 0.230 pJ | 0.289 pJ | 0.274 pJ | 0.251 pJ | 0.310 pJ |
-| VDRV | 450.0 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.7 mV | 456.3 mV |
+| far-end eye height | 158.85 mV | 153.91 mV | 170.85 mV | 159.04 mV | 153.10 mV | 163.81 mV |
+| far-end eye width | 0.906 UI | 0.891 UI | 0.906 UI | 0.906 UI | 0.844 UI | 0.922 UI |
+| model eye on the same bits, error | 160.3 mV, 0.9% | 155.8 mV, 1.25% | 172.0 mV, 0.7% | 159.7 mV, 0.4% | 162.5 mV, 6.1% | 164.8 mV, 0.6% |
+| energy per bit | 0.255 pJ | 0.230 pJ | 0.287 pJ | 0.274 pJ | 0.251 pJ | 0.310 pJ |
+| VDRV | 449.9 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.7 mV | 456.3 mV |
 | latency, d pins to far-end sample | 11 UI | 12 UI | 11 UI | 12 UI | 12 UI | 11 UI |
 
 ## Link model
@@ -207,9 +207,9 @@ The model sums edge responses of the corner's own transistor decks (tx_slice fro
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, eye width | 138.8 mV, 0.828 UI | 133.8 mV, 0.828 UI | 143.9 mV, 0.828 UI |
-| estimated error rate, log10 | -963 | -878 | -1044 |
-| post code, worst aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI |
+| eye height, eye width | 138.8 mV, 0.828 UI | 133.8 mV, 0.828 UI | 144.2 mV, 0.844 UI |
+| estimated error rate, log10 | -962 | -877 | -1086 |
+| post code, worst aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI |
 
 ## Driver
 
@@ -244,16 +244,16 @@ VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns.
 
 ## Margins with every wire load doubled
 
-On this kit no analog block is laid out, so every wire load doubled stands in for layout. The table sets each figure of the CI sign-off run of commit ccb4532 with doubled wires beside its nominal one, from the benches named in each row (schematic). The codes are those of the lane, each found by the logic on that bench's own chain model at the same corner and wire scale, and the headroom of a code is its distance to the nearer end of its range, 0 or 127. The table was written by `python3 -m mimet.datasheet` from that run's values of the rows and the bench logs beside them.
+On this kit no analog block is laid out, so every wire load doubled stands in for layout. The table sets each figure of the CI sign-off run of commit 9863df6 with doubled wires beside its nominal one, from the benches named in each row (schematic). The codes are those of the lane, each found by the logic on that bench's own chain model at the same corner and wire scale, and the headroom of a code is its distance to the nearer end of its range, 0 or 127. The table was written by `python3 -m mimet.datasheet` from that run's values of the rows and the bench logs beside them.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
-| far-end eye height (lane) | 158.26 mV | 153.79 mV | 162.55 mV | 158.37 mV | 152.43 mV | 163.22 mV |
-| far-end eye width (lane) | 0.9062 UI | 0.9062 UI | 0.8750 UI | 0.9062 UI | 0.8438 UI | 0.9062 UI |
+| far-end eye height (lane) | 158.85 mV | 153.91 mV | 170.85 mV | 159.04 mV | 153.1 mV | 163.81 mV |
+| far-end eye width (lane) | 0.9062 UI | 0.8906 UI | 0.9062 UI | 0.9062 UI | 0.8438 UI | 0.9219 UI |
 | launched swing (drv) | 0.4525 Vppd | 0.4436 Vppd | 0.4617 Vppd | 0.4511 Vppd | 0.4436 Vppd | 0.4601 Vppd |
 | return loss to 8 GHz (drv) | 10.1486 dB | 10.1011 dB | 10.0518 dB | 9.9757 dB | 9.873 dB | 9.7155 dB |
 | VDRV settling after idle exit (reg) | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns |
-| energy per bit (lane) | 0.2545 pJ/bit | 0.2299 pJ/bit | 0.2895 pJ/bit | 0.2742 pJ/bit | 0.2514 pJ/bit | 0.3097 pJ/bit |
+| energy per bit (lane) | 0.2547 pJ/bit | 0.2299 pJ/bit | 0.2868 pJ/bit | 0.2742 pJ/bit | 0.2514 pJ/bit | 0.3096 pJ/bit |
 | pull-up code pu | 58 | 95 | 30 | 57 | 95 | 29 |
 | headroom of pu_code | 58 above 0 | 32 below 127 | 30 above 0 | 57 above 0 | 32 below 127 | 29 above 0 |
 | pull-down code pd | 57 | 87 | 31 | 56 | 87 | 30 |
@@ -269,7 +269,7 @@ The least headroom is 29 codes, for the pull-up code at ff with doubled wires, a
 
 ## Mismatch
 
-Bench `mismatch` draws a 15 mV sigma threshold offset for every transistor through the BSIM-CMG instance parameter `delvtrand`, over 20 fixed seeds at tt. Each seed characterises its own trim chain, the logic calibrates on that model in Icarus, and the seed's own driver, regulator and pads are then measured at the codes found. Every slice and predriver is its own instance with its own draws, and a transistor drawn with a multiplier gets one draw for its parallel devices, which overstates their spread. Figures are from the CI sign-off run of commit ccb4532 (schematic). The method and every seed are given in the mismatch bench's reference.
+Bench `mismatch` draws a 15 mV sigma threshold offset for every transistor through the BSIM-CMG instance parameter `delvtrand`, over 20 fixed seeds at tt. Each seed characterises its own trim chain, the logic calibrates on that model in Icarus, and the seed's own driver, regulator and pads are then measured at the codes found. Every slice and predriver is its own instance with its own draws, and a transistor drawn with a multiplier gets one draw for its parallel devices, which overstates their spread. Figures are from the CI sign-off run of commit 9863df6 (schematic). The method and every seed are given in the mismatch bench's reference.
 
 | Figure | Lowest (seed) | Highest (seed) | Sigma | Specification |
 |---|---|---|---|---|

@@ -75,39 +75,39 @@ Bench `model` takes its codes from `mimet.codes.find_codes` (the logic's search 
 
 ## Figures
 
-The figures are from the CI sign-off run of commit 9845ac0. Bench `model` ran at tt, ss and ff (model, built on schematic block decks), each on the codes that the logic found on the chain model of its own corner. That run was stopped before its end, so it gave no verdict, and the figures are those the benches printed in their logs.
+The figures are from the CI sign-off run of commit 9863df6. Bench `model` ran at tt, ss and ff (model, built on schematic block decks), each on the codes that the logic found on the chain model of its own corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | pu_code, pd_code, cmp_trim | 58, 57, 64 | 95, 87, 64 | 30, 31, 64 |
-| trained post code | 8 | 8 | 8 |
-| worst aggressor delay | 0.375 UI | 0.375 UI | 0.375 UI |
-| eye height, PRBS15, worst delay | 138.8 mV | 133.8 mV | 143.9 mV |
-| eye width | 0.83 UI | 0.83 UI | 0.83 UI |
-| log10 of the estimated error rate | -962.7 | -878.5 | -1043.7 |
-| eye height at k = 0, worst delay | 105.3 mV | 100.3 mV | 111.0 mV |
+| trained post code | 8 | 8 | 7 |
+| worst aggressor delay | 0.375 UI | 0.375 UI | 0.4375 UI |
+| eye height, PRBS15, worst delay | 138.8 mV | 133.8 mV | 144.2 mV |
+| eye width | 0.83 UI | 0.83 UI | 0.84 UI |
+| log10 of the estimated error rate | -961.6 | -877.3 | -1086.3 |
+| eye height at k = 0, worst delay | 105.7 mV | 100.7 mV | 111.4 mV |
 | far-end swing at k = 0 | 436.2 mV | 428.5 mV | 444.7 mV |
-| victim launch D_v | 449.4 ps | 475.9 ps | 433.7 ps |
+| victim launch D_v | 449.4 ps | 475.9 ps | 433.8 ps |
 | aggressor launch D_a | 15.3 ps | 15.5 ps | 15.1 ps |
-| slot to far-end half-way delay | 714.9 ps | 741.5 ps | 699.0 ps |
+| slot to far-end half-way delay | 715.0 ps | 741.5 ps | 699.1 ps |
 | ladder tail against the line | 0.64% | 0.64% | 0.64% |
-| cpu_s | 308 s | 299 s | 309 s |
+| cpu_s | 231 s | 219 s | 245 s |
 
-The three corners train to the same post code and the same worst delay. The error-rate estimates say little more than that the eye is 134 to 144 noise sigmas high.
+At tt and ss the model trains to post code 8 and a worst delay of 0.375 UI. At ff the eye at code 7 lies 0.41 mV above that at code 8 (144.18 and 143.77 mV), so ff trains to code 7 and a worst delay of 0.4375 UI. The error-rate estimates say little more than that the eye is 134 to 144 noise sigmas high.
 
-Bench `lane` (schematic) trains on the same model at its own corner and wire scale, runs its transistors at the trained code and delay, and then runs the model on its own 127 bits. The table gives what it printed in the CI sign-off run of commit ccb4532, after the hold stage of `sel2` that the run of 9845ac0 carried was taken out.
+Bench `lane` (schematic) trains on the same model at its own corner and wire scale, runs its transistors at the trained code and delay, and then runs the model on its own 127 bits. The table gives what it printed in the same CI run.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
 | pu_code, pd_code, cmp_trim | 58, 57, 64 | 95, 87, 64 | 30, 31, 64 | 57, 56, 64 | 95, 87, 64 | 29, 30, 64 |
-| trained post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 8, 0.375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI |
+| trained post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI |
 | bit errors | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| lane eye height | 158.3 mV | 153.8 mV | 162.6 mV | 158.4 mV | 152.4 mV | 163.2 mV |
-| lane eye width | 0.906 UI | 0.906 UI | 0.875 UI | 0.906 UI | 0.844 UI | 0.906 UI |
-| model on the lane's bits | 160.4 mV | 155.9 mV | 164.5 mV | 159.7 mV | 162.4 mV | 164.9 mV |
-| model_error_pct | 1.34% | 1.40% | 1.20% | 0.80% | 6.51% | 1.01% |
+| lane eye height | 158.85 mV | 153.91 mV | 170.85 mV | 159.04 mV | 153.10 mV | 163.81 mV |
+| lane eye width | 0.906 UI | 0.891 UI | 0.906 UI | 0.906 UI | 0.844 UI | 0.922 UI |
+| model on the lane's bits | 160.29 mV | 155.83 mV | 171.98 mV | 159.71 mV | 162.48 mV | 164.84 mV |
+| model_error_pct | 0.90% | 1.25% | 0.66% | 0.42% | 6.12% | 0.63% |
 
-The model on the lane's bits lies 0.80% to 6.51% above the lane's eye, against the 20% of `model_agreement`. The largest error is at ss with every wire load doubled, where the lane's eye lies 10 mV below the model's, from the serializer's data-dependent edge timing under its full load, which an isolated edge response does not show (design note on the serializer fan-out at ss).
+The model on the lane's bits lies 0.42% to 6.12% above the lane's eye, against the 20% of `model_agreement`. The largest error is at ss with every wire load doubled, where the lane's eye lies 9.4 mV below the model's, from the serializer's data-dependent edge timing under its full load, which an isolated edge response does not show (design note on the serializer fan-out at ss).
 
 The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half slices of txn from dm and dp, is meant to make `model_eye_height` fail at ss, and `signoff run` checks that it does. In the CI sign-off run of commit ccb4532 it failed that row, as the faults check (4 of 4 faults caught). A fault that touches only the post tap cannot fail that row, because the training then settles on a low post code, and k = 0 alone gives 100.3 mV at ss in the CI run.
 

@@ -79,3 +79,16 @@ The before columns are the CI run of ccb4532, the after columns one run at commi
 The energy is read from the IP's own vdd source, which is still a plain voltage source, and it moved by 0.0003 pJ/bit. In the retimer deck the same change of its bench sources moved the power read from those sources' currents by 5%, so the retimer keeps its pulse sources (retimer block reference).
 
 The model bench at ss runs the same edge decks. At the same commit it printed an eye of 133.75 mV and 0.8281 UI (133.79 mV and 0.8281 UI in the CI run of ccb4532), log10 of the error rate -877.3 (-878.5), post code 8 and a worst delay of 0.375 UI as before, for 177 CPU s against 289.
+
+The B sources also drive the edge decks from which the link model trains, so the trained point moved at one corner. The table sets every lane of the CI sign-off run of commit ccb4532 beside the same lane in the CI sign-off run of commit 9863df6 (schematic). At ff the model's eye at post code 7 now lies 0.41 mV above that at post code 8 (144.18 and 143.77 mV), where code 8 had led before, so the lane at ff trains to code 7 and a delay of 0.4375 UI. The eye widths move by one step of the eye's 1/64 UI grid where they move.
+
+| Lane | eye height, width before | after | post code, delay before | after | model error before | after |
+|---|---|---|---|---|---|---|
+| tt | 158.3 mV, 0.906 UI | 158.85 mV, 0.906 UI | 8, 0.375 UI | 8, 0.375 UI | 1.3% | 0.90% |
+| ss | 153.8 mV, 0.906 UI | 153.91 mV, 0.891 UI | 8, 0.375 UI | 8, 0.375 UI | 1.4% | 1.25% |
+| ff | 162.6 mV, 0.875 UI | 170.85 mV, 0.906 UI | 8, 0.375 UI | 7, 0.4375 UI | 1.2% | 0.66% |
+| tt, wires doubled | 158.4 mV, 0.906 UI | 159.04 mV, 0.906 UI | 8, 0.4375 UI | 8, 0.4375 UI | 0.8% | 0.42% |
+| ss, wires doubled | 152.4 mV, 0.844 UI | 153.10 mV, 0.844 UI | 8, 0.4375 UI | 8, 0.4375 UI | 6.5% | 6.12% |
+| ff, wires doubled | 163.2 mV, 0.906 UI | 163.81 mV, 0.922 UI | 8, 0.4375 UI | 8, 0.4375 UI | 1.0% | 0.63% |
+
+Every lane still got 0 of 127 bits wrong. The model bench at ff trains to the same point and prints a long-run eye of 144.18 mV and 0.8438 UI (143.9 mV and 0.828 UI before).
