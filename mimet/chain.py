@@ -38,6 +38,10 @@ STROBE_PERIOD = 600e-12
 STROBE_HIGH = 335e-12
 READ_SPAN = 330e-12
 KICK_SPAN = 250e-12
+# early ends for the benches' own characterisations, each run again to the full span when
+# a strobe or window is still open: the second kickback window closes about 90 ps after its edge
+SHORT_READ_SPAN = 250e-12
+SHORT_KICK_SPAN = 140e-12
 CHAIN_STEP = 4e-12
 COMPARATOR_STEP = 2e-12
 

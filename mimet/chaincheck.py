@@ -21,8 +21,6 @@ HIGH, LOW = 0.8, 0.2
 # it sooner, so a decision deck stops 250 ps after that edge. It runs again to READ_SPAN
 # when the strobe or cal_out is still open there.
 DECISION_SPAN = 250e-12
-# the second window of a kickback deck closes about 90 ps after its edge
-KICK_SPAN = 140e-12
 
 
 def searches(codes):
@@ -139,7 +137,8 @@ def check(corner, header, netlist, workdir, replica=None):
     params = dict(corner.params, vdd=corner.vdd)
     log = []
 
-    model = chain.characterize(corner, header, netlist, workdir / "chain", replica=replica, kick_span=KICK_SPAN)
+    model = chain.characterize(corner, header, netlist, workdir / "chain", replica=replica,
+                               kick_span=chain.SHORT_KICK_SPAN)
     model_path = workdir / MODEL_FILE
     model.to_json(model_path)
     codes = calibrate(model_path, workdir)

@@ -6,11 +6,6 @@ from mimet import chain
 
 MODEL_FILE = "chain_model.json"
 
-# the offset and kickback decks end soon after their last read and run again to their full
-# span when a strobe or window is still open, which leaves every model figure as it was
-READ_SPAN = 250e-12
-KICK_SPAN = 140e-12
-
 
 class CodeError(RuntimeError):
     pass
@@ -32,7 +27,8 @@ def find_codes(corner, header, netlist, workdir):
     Returns the logic's codes and halves, the model's VDRV and the path of the model file.
     """
     workdir = Path(workdir)
-    model = chain.characterize(corner, header, netlist, workdir / "chain", read_span=READ_SPAN, kick_span=KICK_SPAN)
+    model = chain.characterize(corner, header, netlist, workdir / "chain", read_span=chain.SHORT_READ_SPAN,
+                               kick_span=chain.SHORT_KICK_SPAN)
     model_path = workdir / MODEL_FILE
     model.to_json(model_path)
     codes = dict(calibrate(model_path, workdir))

@@ -100,8 +100,7 @@ def waveform_source(name, node, points, lines):
     """A bench source that follows piecewise-linear corners without making them breakpoints.
 
     ngspice stops at every corner of a pwl or pulse source and restarts with a short step,
-    so the lane's clocks, data and aggressors gave a run 40% more time points than the 2 ps
-    ceiling. As B sources of time they moved the far end of a 2.5 ns run at tt by 1.2 mV at most."""
+    and the lane's sources have corners at unrelated instants, about six to a UI."""
     kept = []
     for t, v in points:
         if kept and t <= kept[-1][0]:

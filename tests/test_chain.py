@@ -865,4 +865,4 @@ def test_cal_bench_reads_kickback_on_the_short_span(tmp_path, monkeypatch):
     corner = Corner("tt", 0.7, 25, {"res_scale": 1.0, "cap_scale": 1.0, "vref_scale": 1.0, "rcal_scale": 1.0})
     with pytest.raises(ChainError):
         chaincheck.check(corner, tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, replica=tmp_path / "r.sp")
-    assert asked["kick_span"] == chaincheck.KICK_SPAN < chain.KICK_SPAN
+    assert asked["kick_span"] == chain.SHORT_KICK_SPAN < chain.KICK_SPAN

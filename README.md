@@ -131,7 +131,7 @@ The table gives each bench run of the CI sign-off run of commit 9863df6. The CPU
 | `cal` | ff | 82 | 64 | 23.3 |
 | `cal` | ss vref scale 0.8596 | 57 | 43 | 23.4 |
 
-The whole `.ci/run` took 1907 s (31.8 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (55 of 57 spec items met, the other two on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 587 tests passed. Set-up took about 45 s, the spec rows 1491 s and the faults 371 s. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about six minutes, and then the project's own rows, longest first (strobe, comparator, retimer, cal). The command benches of the spec rows took 10289 CPU s and the plain decks about 1200 more, nearly eight cores for the whole of the spec rows, so only less work shortens them. The planted faults run after every row, and the layout fault runs the flow a second time, 368 s of wall time on a machine left almost idle, of which 142 s is detailed routing and most of the rest the flow's single-threaded steps.
+The whole `.ci/run` took 1907 s (31.8 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (55 of 57 spec items met, the other two on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 587 tests passed. Set-up took about 45 s, the spec rows 1491 s and the faults 371 s. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about six minutes, and then the project's own rows, longest first (strobe, comparator, retimer, cal). The command benches of the spec rows took 10289 CPU s, nearly seven of the eight cores for the whole of the spec rows, and the comparator and retimer decks, which log no CPU time, ran for 1247 s of wall time beside them, so only less work shortens the spec rows. The planted faults run after every row, and the layout fault runs the flow a second time, 368 s of wall time on a machine left almost idle, of which 142 s is detailed routing.
 
 Against the CI run of commit ccb4532 (3154 s), the command benches of the spec rows took 10289 CPU s instead of 15282: the lanes 2655 instead of 3828, the mismatch bench 2795 instead of 3889, the flow 1395 instead of 2240, the strobe bench 1440 instead of 2393, the link model 696 instead of 885, the regulator 584 instead of 911, the driver 413 instead of 749 and `cal` 279 instead of 354. The nine comparator runs took 905 s of wall time instead of 2081, and the three retimer runs 342 s instead of 649. Each block reference gives its own cuts and figures. Two earlier CI runs the same day, of commits 2b8b94a and f834c59, took 1917 and 2047 s. The second did the same work as the run above but for the order of the own rows, and its command benches took 10561 CPU s against 10289 and its spec rows 1586 s against 1491, so the wall time of a run on this machine varies by several percent from run to run.
 

@@ -55,7 +55,7 @@ The comparator offset is measured at codes 0, 64 and 127 by regula falsi on the 
 
 The offset-trim mode is taken with no kickback error, because both inputs then sit on equal divider taps. The `cal` bench compares its trip codes on transistors.
 
-For the benches that find their own codes, a comparator deck ends 250 ps after its second clock pulse starts and a kickback deck 140 ps after it. Each runs again to its full span (330 and 250 ps) when a strobe or decision window is still open at the early end, and only the points before the shortened last step are read, which are those of the full deck row for row. On `drv` at ss, nominal and with doubled wires, at commit cecfb78 with this change and without it (schematic), the chain models written were equal in every figure but their CPU time.
+For the benches that find their own codes, a comparator deck ends 250 ps after its second clock pulse starts and a kickback deck 140 ps after it. Each runs again to its full span (330 and 250 ps) when a strobe or decision window is still open at the early end, and only the points before the shortened last step are read, which are those of the full deck row for row. On `drv` at ss, nominal and with doubled wires, on commit cecfb78 and on the same tree with this change (schematic), the chain models written were equal in every figure but their CPU time.
 
 ## Results
 
