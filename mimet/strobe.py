@@ -38,11 +38,14 @@ FALL_SPAN = 100e-12
 READ_SPAN = CLOCK_PERIOD
 MAX_STEP = 500e-12
 
-# the clock's pwl holds a point every REGENERATION_STEP while the comparator regenerates, so
-# that the steps stay short there and may grow while the lines settle
+# the clock's pwl holds a point every REGENERATION_STEP while the comparator regenerates at the
+# strobe under test, so that the steps stay short there and may grow while the lines settle
 REGENERATION_STEP = 5e-12
+# the first strobe is never read, and 10 ps points carry it through its regeneration and
+# fall; with 20 ps points or none some decks at ss stopped on 'timestep too small' there
+FIRST_STROBE_STEP = 10e-12
 # a deck that ends in 'timestep too small' while the comparator regenerates is run again with
-# shorter steps there
+# shorter steps there, held at the first strobe too
 REGENERATION_RETRY = 2e-12
 REGENERATION_SPAN = 400e-12
 METHOD = ".option method=gear itl4=50"
@@ -223,16 +226,16 @@ def write_deck(path, files, params, timing, case, codes, static=False, regenerat
     else:
         title = f"* {case.name}: {case.line} stepped {case.old} to {case.final}"
 
-    count = int(round(REGENERATION_SPAN / regeneration_step))
+    # a retried deck holds its short steps at both strobes
+    first_step = regeneration_step if regeneration_step < REGENERATION_STEP else FIRST_STROBE_STEP
     clock = [(0.0, 0.0)]
-    for edge in (timing.first, timing.strobe):
+    for edge, step in ((timing.first, first_step), (timing.strobe, regeneration_step)):
         clock += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd)]
-        clock += [(edge + EDGE / 2 + k * regeneration_step, vdd) for k in range(1, count + 1)]
+        clock += [(edge + EDGE / 2 + k * step, vdd) for k in range(1, int(round(REGENERATION_SPAN / step)) + 1)]
         if edge == timing.first:
             fall = timing.fall
             clock += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-            clock += [(fall + EDGE / 2 + k * regeneration_step, 0.0)
-                      for k in range(1, int(round(FALL_SPAN / regeneration_step)) + 1)]
+            clock += [(fall + EDGE / 2 + k * step, 0.0) for k in range(1, int(round(FALL_SPAN / step)) + 1)]
     clock_text = " ".join(f"{t:.6e} {v:.6g}" for t, v in clock)
 
     lines = [

@@ -136,7 +136,42 @@ def test_deck_ends_at_the_rail_of_the_strobe_under_test(tmp_path):
     points = clock.split("pwl(")[1].rstrip(")").split()[0::2]
     assert control[3].split()[4] in points
     time_s = np.array([float(point) for point in points])
-    assert np.count_nonzero(time_s < float(control[3].split()[4])) > 80
+    first = (strobe.REGENERATION_SPAN + strobe.FALL_SPAN) / strobe.FIRST_STROBE_STEP
+    assert np.count_nonzero(time_s < float(control[3].split()[4])) == round(first) + 5
+
+
+def clock_times(tmp_path, step):
+    codes = {"cmp_trim": 64, "pu_code": 58, "pd_code": 57}
+    case = strobe.Case("pu", 6, True, 0, 64, 1, 61, 3)
+    files = strobe.Files(*(tmp_path / name for name in ("h.sp", "n.sp", "r.sp", "d.sp")))
+    path = tmp_path / "pu6_on.sp"
+    strobe.write_deck(path, files, {"vdd": VDD, "vref_scale": 1.0, "rcal_scale": 1.0}, strobe.Timing(16), case,
+                      codes, regeneration_step=step)
+    clock = next(line for line in path.read_text().splitlines() if line.startswith("Vclk "))
+    return np.array([float(point) for point in clock.split("pwl(")[1].rstrip(")").split()[0::2]])
+
+
+def test_the_first_strobe_holds_coarser_points_than_the_strobe_under_test(tmp_path):
+    timing = strobe.Timing(16)
+    time_s = clock_times(tmp_path, strobe.REGENERATION_STEP)
+    after_test = (time_s > timing.strobe) & (time_s <= timing.strobe + strobe.REGENERATION_SPAN + strobe.EDGE)
+    rise = (time_s > timing.first) & (time_s <= timing.first + strobe.REGENERATION_SPAN + strobe.EDGE)
+    fall = (time_s > timing.fall) & (time_s <= timing.fall + strobe.FALL_SPAN + strobe.EDGE)
+    assert np.count_nonzero(after_test) == round(strobe.REGENERATION_SPAN / strobe.REGENERATION_STEP) + 1
+    assert np.count_nonzero(rise) == round(strobe.REGENERATION_SPAN / strobe.FIRST_STROBE_STEP) + 1
+    assert np.count_nonzero(fall) == round(strobe.FALL_SPAN / strobe.FIRST_STROBE_STEP) + 1
+    assert np.all(np.diff(time_s) > 0)
+
+
+def test_a_retried_deck_holds_points_at_both_strobes(tmp_path):
+    timing = strobe.Timing(16)
+    time_s = clock_times(tmp_path, strobe.REGENERATION_RETRY)
+    rise = (time_s > timing.first) & (time_s <= timing.first + strobe.REGENERATION_SPAN + strobe.EDGE)
+    fall = (time_s > timing.fall) & (time_s <= timing.fall + strobe.FALL_SPAN + strobe.EDGE)
+    assert np.count_nonzero(rise) == round(strobe.REGENERATION_SPAN / strobe.REGENERATION_RETRY) + 1
+    assert np.count_nonzero(fall) == round(strobe.FALL_SPAN / strobe.REGENERATION_RETRY) + 1
+    after_test = (time_s > timing.strobe) & (time_s <= timing.strobe + strobe.REGENERATION_SPAN + strobe.EDGE)
+    assert np.count_nonzero(after_test) == round(strobe.REGENERATION_SPAN / strobe.REGENERATION_RETRY) + 1
 
 
 # measurement

@@ -18,7 +18,7 @@ Two decks are run for each line. The stepped deck starts from the operating poin
 
 The strobe delay comes from SETTLE_STROBE's reset value, read from the register block, and a latency of two clocks. The strobe block raises its clock a cycle after its count runs out, and the sequencer's output register adds one more. The latency was checked in Icarus (`tests/test_strobe.py`). A decision that has not resolved within the following clock stops the bench.
 
-The transient uses gear integration with steps of at most 500 ps. For 400 ps after each rising edge of `cal_clk` and 100 ps after its fall, the clock's PWL holds a point every 5 ps. ngspice restarts with a short step after each point, so the steps average about 1 ps while the comparator regenerates and resets, and they grow while the lines settle. A deck that ends in "timestep too small" there is run again with a point every 2 ps, together with its partner, so that both decks of a pair keep the same points.
+The transient uses gear integration with steps of at most 500 ps. For 400 ps after the rising edge of the strobe under test, the clock's PWL holds a point every 5 ps. ngspice restarts with a short step after each point, so the steps average about 1 ps while the comparator regenerates, and they grow while the lines settle. The first strobe is never read, and its 400 ps after the rising edge and 100 ps after the fall hold a point every 10 ps. A deck that ends in "timestep too small" is run again with a point every 2 ps after both strobes, together with its partner, so that both decks of a pair keep the same points.
 
 A run ends once the latch has split after the second strobe, with one regeneration node above 0.8·vdd and the other below 0.2·vdd. The split is then past the 0.5·vdd at which the decision is read, and nothing later is read. Two ngspice `stop when` conditions end it, one for each way the latch can resolve. Their time condition sits on the strobe's first PWL point, because ngspice adds a breakpoint at that time. With the condition 2.5 ps earlier, between two points, the steps before the stop changed. ngspice logs the stop with "condition met", "Too many iterations without convergence" and "tran simulation interrupted", and the log check passes these. A run that ends before its stop time without a met condition, or stops before the second strobe, fails the bench. A latch that never splits so far runs on to the end of the following clock, as before. Up to the stop every time point of a stopped deck equals that of the same deck run to its end (deck pu0_on of the `strobe` run at tt with doubled wires at commit ae9a3fe, schematic, run alone with and without the stop), so no figure moves.
 
@@ -79,3 +79,13 @@ The stop was measured by `signoff sim signoff/mimet.toml strobe --corner CORNER 
 | all six | 2393 | 1577.3 | 1316.7 | 1150.5 |
 
 The last part of the swing is slow. At ss with doubled wires the nodes reach 0.8·vdd and 0.2·vdd 262 to 272 ps after the strobe and 0.9·vdd and 0.1·vdd only 325 to 327 ps after it, while at tt with doubled wires they reach 0.9·vdd and 0.1·vdd 175 to 192 ps after it. At ff with doubled wires a deck took 12.2 s on average before and 7.4 s with the stop at 0.9·vdd. On this shared machine the same deck can differ by 10% or more in CPU time between runs, and the tt run shows no gain from the lower stop within that spread. The first strobe's window was kept. Cut to 250 ps, it moved the residue of pu6_on at tt with doubled wires by 1.3e-9 and its error at the comparator inputs by 1 nV, both inside the printed digits (that pair alone, run while designing), but at ss with doubled wires the first strobe's latch reaches 0.9·vdd and 0.1·vdd as late as 328 ps, and the other corners were not tried.
+
+The first strobe's points were later spaced out, because they held more than half the time points of a deck. Without any points there, 16 of the 19 decks of the run at ss stopped on "timestep too small" in the first strobe's regeneration (ngspice named node vref) and ran again at 2 ps, which cost more than it saved. With a point every 20 ps, 3 decks of the two runs at ss (nominal and doubled wires) still did, and with a point every 10 ps none did. A deck then has about 520 time points where it had 760 (deck pd1_on of the run at ss, rerun outside the bench), and the difference of inp and inn at the strobe under test moved by 10 nV.
+
+| Run | 5 ps at both strobes (s) | 10 ps at the first strobe (s) |
+|---|---|---|
+| ss | 236.7 | 157.5 |
+| ss, wire_scale 2 | 273.3 | 177.5 |
+
+The figures are from `signoff sim signoff/mimet.toml strobe --corner ss -j 2`, which runs both wire scales at once on the schematic. The old code is commit e99d443, run on the same machine just after the new one, while one other simulation shared it. Every figure printed at both runs is the same, apart from the residues of single lines. Those of the pu lines moved by 0.2% of their value at most, and those of the pd lines, which are within 3e-8 of their swing in both versions, moved by up to 7e-9 of it. The slowest line, its residue, the largest error at the comparator inputs and every decision are unchanged. tt and ff were not run with this change before the CI run.
+
