@@ -96,8 +96,8 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
     # leakage stays out of the IP's energy, which is read from vdd alone
     lines.append("vbench vbench 0 {vdd}")
 
-    slice_sources(lines, corner, codes, post_k, stimulus.victim.reshape(-1, 8), stimulus.t_first_bit,
-                  stimulus.t_stop)
+    t_ck2 = stimulus.t_first_bit
+    slice_sources(lines, corner, codes, post_k, stimulus.victim.reshape(-1, 8), t_ck2, stimulus.t_stop)
 
     # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis, started where
     # the link model puts its worst delay
