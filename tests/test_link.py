@@ -81,6 +81,29 @@ def test_isi_pattern_matches_direct_sum_and_first_order_answer():
     assert out[3 * PHASES] == pytest.approx(top * np.exp(-1 / 1.5), rel=1e-3)
 
 
+def test_each_mux_phase_launches_its_own_bits():
+    bits = prbs.prbs7(48)
+    rises = np.stack([first_order(LENGTH, 1.0 + 0.2 * p) for p in range(4)])
+    falls = -np.stack([first_order(LENGTH, 0.8 + 0.1 * p) for p in range(4)])
+    count = 48 * PHASES
+    expected = np.zeros(count)
+    for j in range(1, bits.size):
+        if bits[j] == bits[j - 1]:
+            continue
+        response = rises[j % 4] if bits[j] > bits[j - 1] else falls[j % 4]
+        for m in range(j * PHASES, count):
+            expected[m] += response[min(m - j * PHASES, response.size - 1)]
+    assert np.allclose(model.superpose(count, bits, 0.0, rises, falls), expected, atol=1e-12)
+
+    # one phase's responses alone move only the bits of that phase
+    moved = rises.copy()
+    moved[2] = first_order(LENGTH, 3.0)
+    delta = model.superpose(count, bits, 0.0, moved, falls) - model.superpose(count, bits, 0.0, rises, falls)
+    changed = [j for j in range(1, bits.size) if bits[j] > bits[j - 1] and j % 4 == 2]
+    assert changed and np.all(delta[:changed[0] * PHASES] == 0.0)
+    assert np.any(delta[changed[0] * PHASES:] != 0.0)
+
+
 def test_rising_and_falling_edges_keep_their_own_shapes():
     rise, fall = ramp(LENGTH, 8), -ramp(LENGTH, 40)
     bits = np.array([0, 1, 1, 1, 0, 0, 0, 0])

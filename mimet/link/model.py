@@ -86,7 +86,7 @@ class Terms:
 @njit(cache=False)
 def _superpose(out, bits, first, rise, fall):
     n = out.size
-    length = rise.size
+    phases, length = rise.shape
     settled = np.zeros(n + 1)
     for j in range(1, bits.size):
         change = bits[j] - bits[j - 1]
@@ -95,7 +95,7 @@ def _superpose(out, bits, first, rise, fall):
         start = first + PHASES * j
         if start >= n:
             break
-        response = rise if change > 0 else fall
+        response = rise[j % phases] if change > 0 else fall[j % phases]
         low = max(0, -start)
         high = min(length, n - start)
         for i in range(low, high):
@@ -110,14 +110,18 @@ def _superpose(out, bits, first, rise, fall):
 
 def superpose(count, bits, offset, rise, fall):
     """Sum of edge responses on `count` grid points, bit 0's edge `offset` seconds after the
-    grid's first point. Past its end, each response holds its last value."""
+    grid's first point. Past its end, each response holds its last value.
+
+    rise and fall are one response, or one for each mux phase (rows), bit j taking row
+    j mod the number of rows.
+    """
     bits = np.asarray(bits, dtype=np.int64)
-    rise = np.asarray(rise, dtype=float)
-    fall = np.asarray(fall, dtype=float)
+    rise = np.atleast_2d(np.asarray(rise, dtype=float))
+    fall = np.atleast_2d(np.asarray(fall, dtype=float))
     if bits.ndim != 1 or bits.size < 2 or np.any((bits != 0) & (bits != 1)):
         raise ModelError("bits must be a 1-D array of 0 and 1")
-    if rise.shape != fall.shape or rise.ndim != 1 or rise.size < 2:
-        raise ModelError("rise and fall must be 1-D arrays of one length")
+    if rise.shape != fall.shape or rise.ndim != 2 or rise.shape[1] < 2:
+        raise ModelError("rise and fall must be arrays of one shape, a response a row")
     if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
         raise ModelError("an edge response holds a non-finite value")
 
@@ -125,11 +129,11 @@ def superpose(count, bits, offset, rise, fall):
     first = int(np.floor(offset / DT + 1e-9))
     fraction = offset / DT - first
     if fraction > 1e-9:
-        grid = np.arange(rise.size) - fraction
-        rise = np.interp(grid, np.arange(rise.size), rise, left=0.0)
-        fall = np.interp(grid, np.arange(fall.size), fall, left=0.0)
+        grid = np.arange(rise.shape[1]) - fraction
+        rise = np.stack([np.interp(grid, np.arange(row.size), row, left=0.0) for row in rise])
+        fall = np.stack([np.interp(grid, np.arange(row.size), row, left=0.0) for row in fall])
     out = np.zeros(count)
-    _superpose(out, bits, first, rise, fall)
+    _superpose(out, bits, first, np.ascontiguousarray(rise), np.ascontiguousarray(fall))
     return out
 
 
