@@ -134,3 +134,21 @@ def test_noise_density_is_the_square_of_the_spectrum(tmp_path):
     found_freq, density = tx.read_noise(tmp_path, "n")
     assert np.allclose(found_freq, freq)
     assert np.allclose(density, 4e-18)
+
+
+def held_log(dm, dmb, dp, dpb, txp, txn):
+    return "\n".join(f"{name}_v = {value}" for name, value in
+                     (("dm", dm), ("dmb", dmb), ("dp", dp), ("dpb", dpb), ("txp", txp), ("txn", txn)))
+
+
+def test_a_held_deck_must_hold_its_bit_at_the_rails():
+    assert tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 1, 0.7, 0.2263) == pytest.approx(0.2263)
+    with pytest.raises(tx.TxError, match="not at its rail"):
+        tx.check_held(held_log(0.35, 0.35, 0.0, 0.7, 0.3385, 0.1122), 1, 0.7, 0.2263)
+    # the bit the deck holds decides which rail each input must sit at
+    with pytest.raises(tx.TxError, match="not at its rail"):
+        tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 0, 0.7, 0.2263)
+    with pytest.raises(tx.TxError, match="launched against"):
+        tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 1, 0.7, 0.2363)
+    with pytest.raises(tx.TxError, match="held deck"):
+        tx.check_held("dm_v = 0.7", 1, 0.7, 0.2263)

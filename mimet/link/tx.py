@@ -245,6 +245,12 @@ AC_STEP_HZ = 250e6
 AC_STOP_HZ = 64e9
 
 
+# the driver's inputs from the mux, and the pads
+HELD_NODES = ("xdut.dm", "xdut.dmb", "xdut.dp", "xdut.dpb", "txp", "txn")
+RAIL_SHARE = 0.05
+LEVEL_SHARE = 0.01
+
+
 def ac_points():
     return int(round(AC_STOP_HZ / AC_STEP_HZ))
 
@@ -269,7 +275,9 @@ def write_held_deck(path, corner, header, netlist, codes, post_k, bit, parents=N
               "icmp 0 txp dc 0 ac 0",
               "icmn 0 txn dc 0 ac 0",
               ".option gminsteps=0 rshunt=1e12" + ("" if noise else " klu"),
-              ".control", "set wr_singlescale", "set wr_vecnames"]
+              ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for node in HELD_NODES:
+        lines += [f"let level = v({node})", f'echo "{node.replace("xdut.", "")}_v = $&level"']
     if noise:
         lines += [f"noise v(txp, txn) idiff {sweep}", "setplot noise1",
                   f"wrdata {path.stem}.txt onoise_spectrum"]
@@ -279,6 +287,24 @@ def write_held_deck(path, corner, header, netlist, codes, post_k, bit, parents=N
                   f"ac {sweep}", f"wrdata {path.stem}_common.txt v(txp) v(txn)"]
     lines += ["echo mimet_done", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
+
+
+def check_held(log, bit, vdd, launched_v):
+    """The operating point of a held deck must hold the bit on the driver's inputs and launch
+    the level that the edge deck settled at, or a latch sat between its states at DC."""
+    try:
+        levels = {node: spice.measure(log, f"{node.replace('xdut.', '')}_v") for node in HELD_NODES}
+    except spice.SimulationError as error:
+        raise TxError(f"held deck: {error}") from None
+    expected = {"xdut.dm": bit, "xdut.dmb": 1 - bit, "xdut.dp": 1 - bit, "xdut.dpb": bit}
+    for node, high in expected.items():
+        rail = vdd if high else 0.0
+        if abs(levels[node] - rail) > RAIL_SHARE * vdd:
+            raise TxError(f"held deck: {node} sits at {levels[node]:.3f} V, not at its rail")
+    level = levels["txp"] - levels["txn"]
+    if abs(level - launched_v) > LEVEL_SHARE * abs(launched_v):
+        raise TxError(f"held deck: {level * 1e3:.2f} mV launched against {launched_v * 1e3:.2f} mV in the edge deck")
+    return level
 
 
 def read_sweep(path, names, complex_values=True):
