@@ -39,8 +39,8 @@ W_LOW = 2 * np.pi * 1e3
 W_HIGH = 2 * np.pi * 1e12
 
 # ladder
-SECTIONS = 32
-SKIN_POLES = (0.15e9, 1.2e9, 9.6e9)
+SECTIONS = 72
+SKIN_POLES = (0.1e9, 0.65e9, 8e9)
 DEBYE_POLES = (2e9, 40e9)
 FIT_BAND = (10e6, 30e9)
 
@@ -56,6 +56,10 @@ F_PLOT = 20e9
 S21_LIMIT_DB = 0.5
 PULSE_PEAK_LIMIT = 0.02
 PULSE_RMS_LIMIT = 0.005
+DELAY_STEP = 20e6
+DELAY_START = 100e6
+# 1/16 UI, the step of the link model's aggressor-delay sweep
+DELAY_LIMIT = 4e-12
 
 
 def proximity():
@@ -361,6 +365,16 @@ def ac_deck(netlist):
     return deck("channel ac", netlist, body, "ac lin 801 0 100g", vectors, "ac.txt")
 
 
+def delay_deck(netlist):
+    # victim only, on a fine grid that runs a few steps past the band so that the
+    # difference quotient at its top is a central one
+    p, n = LANES["vi"]
+    body = instance("vi", {p: "dc 0 ac 1", n: "dc 0 ac 1 180"})
+    count = int(round(F_CHECK / DELAY_STEP)) + 5
+    analysis = f"ac lin {count} {DELAY_STEP:g} {count * DELAY_STEP:g}"
+    return deck("channel delay", netlist, body, analysis, {"sdd21": "v(vi_vi_fp) - v(vi_vi_fn)"}, "delay.txt")
+
+
 def pulse_deck(netlist):
     p, n = LANES["vi"]
     body = instance("x", {p: pulse_source(PULSE_AMPLITUDE), n: pulse_source(-PULSE_AMPLITUDE)})
@@ -379,7 +393,9 @@ def timing_deck(netlist):
 
 def simulate(netlist, folder):
     runs = {}
-    for name, text in (("ac", ac_deck(netlist)), ("pulse", pulse_deck(netlist)), ("timing", timing_deck(netlist))):
+    decks = (("ac", ac_deck(netlist)), ("delay", delay_deck(netlist)), ("pulse", pulse_deck(netlist)),
+             ("timing", timing_deck(netlist)))
+    for name, text in decks:
         (Path(folder) / name).mkdir()
         runs[name] = ngspice(text, [f"{name}.txt"], Path(folder) / name)
     return runs
@@ -408,6 +424,10 @@ def db(x):
 def phase_delay(freq, response, at):
     index = int(np.argmin(np.abs(freq - at)))
     return -np.unwrap(np.angle(response))[index] / (2 * np.pi * freq[index])
+
+
+def group_delay(freq, response):
+    return -np.gradient(np.unwrap(np.angle(response)), 2 * np.pi * freq)
 
 
 def ladder_responses(table):
@@ -441,6 +461,24 @@ def evaluate(runs):
     figures["s21_worst_dev_db"] = deviation.max()
     figures["s21_worst_dev_ghz"] = freq[band][np.argmax(deviation)] / 1e9
     checks["s21_match"] = (deviation.max() <= S21_LIMIT_DB, f"ladder sdd21 within {S21_LIMIT_DB} dB of the line to 16 GHz")
+
+    # group delay against the line
+    table = runs["delay"][0]["delay.txt"]
+    fine = table[:, 0]
+    ladder_delay = group_delay(fine, table[:, 1] + 1j * table[:, 2])
+    line_delay = group_delay(fine, line_responses(fine)["sdd21"])
+    band = (fine >= DELAY_START * (1 - 1e-9)) & (fine <= F_CHECK * (1 + 1e-9))
+    difference = (ladder_delay - line_delay)[band]
+    worst = int(np.argmax(np.abs(difference)))
+    for source, delay in (("line", line_delay), ("ladder", ladder_delay)):
+        figures[f"{source}_group_delay_16ghz_ps"] = delay[band][-1] * 1e12
+    figures["group_delay_worst_dev_ps"] = difference[worst] * 1e12
+    figures["group_delay_worst_dev_ghz"] = fine[band][worst] / 1e9
+    checks["group_delay_match"] = (
+        abs(difference[worst]) <= DELAY_LIMIT,
+        f"ladder sdd21 group delay within {DELAY_LIMIT * 1e12:g} ps of the line from "
+        f"{DELAY_START / 1e6:g} MHz to 16 GHz, worst {difference[worst] * 1e12:+.2f} ps at {fine[band][worst] / 1e9:.2f} GHz",
+    )
 
     # transient pulse against the ifft of the ladder's own s21, and of the line's for reference
     transient = runs["pulse"][0]["pulse.txt"]
@@ -557,9 +595,9 @@ def main(argv=None):
                 runs = simulate(NETLIST, folder)
             except SimulationError as error:
                 print(error, file=sys.stderr)
-                checks["ngspice"] = (False, "ac, pulse and timing runs")
+                checks["ngspice"] = (False, "ac, delay, pulse and timing runs")
             else:
-                checks["ngspice"] = (True, "ac, pulse and timing runs")
+                checks["ngspice"] = (True, "ac, delay, pulse and timing runs")
                 figures, more, results = evaluate(runs)
                 checks.update(more)
                 for name, number in figures.items():
