@@ -106,3 +106,37 @@ def test_same_netlist_allows_last_digit_only():
     assert not same_netlist(base, base.replace("R1 a b", "R1 a c"))
     assert not same_netlist(base, base + "C2 b 0 1e-15\n")
     assert not same_netlist(None, base)
+
+
+def test_group_delay_of_a_delay_and_a_low_pass():
+    freq = np.arange(1, 801) * 20e6
+    w = 2 * np.pi * freq
+    assert np.allclose(channel.group_delay(freq, np.exp(-1j * w * 240e-12)), 240e-12, rtol=1e-9)
+    assert np.allclose(channel.group_delay(freq, np.exp(1j * w * 30e-12)), -30e-12, rtol=1e-9)
+    tau = 10e-12
+    inner = slice(1, -1)
+    expected = tau / (1 + (w * tau) ** 2)
+    assert np.allclose(channel.group_delay(freq, 1 / (1 + 1j * w * tau))[inner], expected[inner], rtol=1e-3)
+
+
+def line_runs(extra_delay):
+    # the line standing in for the ladder, with a further pure delay on the fine grid
+    freq = np.arange(801) * 125e6
+    line = channel.line_responses(freq)
+    names = ("sdd21", "fext_a1", "next_a1", "fext_a2", "next_a2")
+    columns = [freq] + [part for name in names for part in (line[name].real, line[name].imag)]
+    fine = np.arange(1, 806) * channel.DELAY_STEP
+    delayed = channel.line_responses(fine)["sdd21"] * np.exp(-2j * np.pi * fine * extra_delay)
+    time, wave = channel.pulse_from_response(freq, line["sdd21"])
+    return {"ac": ({"ac.txt": np.array(columns).T}, 1.0),
+            "delay": ({"delay.txt": np.array([fine, delayed.real, delayed.imag]).T}, 1.0),
+            "pulse": ({"pulse.txt": np.array([time, wave]).T}, 1.0),
+            "timing": ({}, 1.0)}
+
+
+@pytest.mark.parametrize("extra, passed", [(0.0, True), (3.5e-12, True), (4.5e-12, False), (-4.5e-12, False)])
+def test_group_delay_check(extra, passed):
+    figures, checks, _ = channel.evaluate(line_runs(extra))
+    assert bool(checks["group_delay_match"][0]) is passed
+    assert abs(figures["group_delay_worst_dev_ps"] - extra * 1e12) < 0.01
+    assert abs(figures["line_group_delay_16ghz_ps"] - 238.8) < 0.1
