@@ -503,9 +503,9 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
                     precursors=PRECURSORS, start=None):
     """Error rate against sampling phase and decision level with independent, equiprobable bits.
 
-    The enumerated bits give equally likely levels, every other victim and aggressor cursor
-    is convolved in as a two-valued contribution, then the Gaussian noise; random jitter mixes
-    the error rates of neighbouring sampling phases.
+    The enumerated bits give equally likely levels. Every other victim and aggressor bit is
+    convolved in as a two-valued contribution along its chain, then the Gaussian noise, and
+    random jitter mixes the error rates of neighbouring sampling phases.
     """
     terms = checked(terms)
     cursors, precursors = _window(cursors, precursors)

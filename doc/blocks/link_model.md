@@ -51,6 +51,48 @@ The long run is one whole period of PRBS15 on the victim (32767 bits after a lea
 | noise σn | 1.0 mV rms, differential at the far end | the terminations' thermal noise over 16 GHz is about 0.13 mV at 105 C, and the rest stands for a receiver front end |
 | random jitter σj | 0.5 ps rms | a PLL clock of about 0.3 ps rms and the slice's own device noise |
 
+## Worst-case and statistical eyes
+
+`mimet/link/eyes.py` computes two eyes of the four-phase transmitter directly from its terms, with no bit stream. The victim is given by a rising and a falling edge response for each mux phase (bit n is launched by phase n mod 4), and each aggressor by its rising and falling crosstalk and its own delay in UI from the victim's bits. Every response is on the grid of T/64 and starts at its bit's slot. A victim response must settle to +A or −A about v_low, and a crosstalk response to zero, within 1% of A over its last UI. A response that does not settle, a value that is not finite, a phase count other than four or a noise that is not positive stops the call with `EyeError`. Neither bench calls these eyes yet.
+
+The sum of edge responses is rewritten bit by bit. Bit n, launched by phase p, adds
+
+b_n·h_p(t − nT) + b_n·b_n−1·g_p(t − nT), with h_p(t) = r_p(t) + f_p+1(t − T) and g_p(t) = −(r_p(t) + f_p(t)).
+
+Here h_p is the pulse of a lone 1, and the pair term g_p is zero only where the rising and falling edges are mirror images. The rewriting is exact for any pair of edges, and both terms settle to zero, so bits older than the responses drop out. The aggressors are rewritten in the same way after their delay is applied. A whole UI of aggressor delay only renames the aggressor's independent bits, so only the fraction of a UI is used.
+
+A fixed timing offset of a phase delays both edges that the phase launches, by linear interpolation between grid points, before the rewriting. The sampled bit's own eye and the eyes of its neighbours therefore move together.
+
+The eye is read over one UI of 64 sampling phases. By default the window is centred between the half-peak crossings of the mean pulse of the four phases, and the caller can set its first phase instead.
+
+### Worst-case eye
+
+The 12 bits nearest the sampled bit (one later bit and ten earlier ones by default) are enumerated for each of the four phases that can launch the sampled bit, with the pair terms among them, so unequal edges and unequal phases are exact over those bits. Every other victim bit and every aggressor bit adds its peak-distortion bound, the sum of the negative parts of its h and g terms for the lowest 1 and of the positive parts for the highest 0. At each sampling phase the inner levels are the lowest 1 and the highest 0 over the four phases. The height is their difference at the best phase, and the width is the span of phases around it with a positive height, with the zero crossings interpolated linearly. A closed eye has a negative height and a width of zero.
+
+### Statistical eye
+
+All bits are independent and equally likely. At each sampling phase and for each phase of the sampled bit, the 2048 patterns of the other enumerated bits give equally likely levels of a received 1 and a received 0, placed on a voltage grid of 0.1 mV. Everything else is convolved in through its characteristic function on the same grid. The older victim bits, the later victim bits and the bits of each aggressor are each walked as a chain of two-valued contributions whose pair terms depend on the neighbouring bit, so the pair terms of unequal edges are exact there too. The ends of the victim's chains are conditioned on the enumerated bits next to them. The Gaussian noise multiplies the spectrum, and one inverse FFT gives the distribution of each level, taken as the mean over the four phases because each phase launches a quarter of the bits.
+
+| Grid | Value | Reason |
+|---|---|---|
+| voltage step | 0.1 mV, or a quarter of the noise sigma if finer | noise of less than a few steps would ring after the inverse FFT |
+| voltage span | the peak-distortion range and 12 noise sigmas either side | no probability wraps around the FFT |
+| highest frequency | where the noise spectrum falls to 9 sigma | the rest is below 1e-17 |
+| contributions left out | below 1 µV, replaced by their mean | their spread is far below the noise |
+| jitter weights | the Gaussian integral over each T/64 cell, out to 9 sigma | a sampling phase stands for its cell |
+
+The error rate at a sampling phase and a decision level is ½·P(1 below the level) + ½·P(0 above it), with the levels placed between grid cells. The random jitter mixes the error rates of neighbouring sampling phases with Gaussian weights. Because a sampling phase stands for its whole cell, an eye edge in time is resolved to half a cell (0.5 ps). Error rates below about 1e-16 are lost in the rounding of the FFT and are not resolved.
+
+| Figure | Meaning |
+|---|---|
+| height | at the best phase, the span of decision levels whose error rate is at most the target (1e-12 by default), with the crossings interpolated in log10 of the rate |
+| level | the decision level at the centre of that span |
+| width | the span of sampling phases around the best one at which the error rate at that level is at most the target |
+| bathtub | log10 of the error rate against sampling phase at that level |
+| error map | log10 of the error rate against sampling phase and decision level, whose contour at the target is the eye |
+
+A late phase narrows the width by a little less than its offset, because only the quarter of the bits that it launches open late.
+
 ## Model against the lane
 
 `mimet.link.model_error_pct` runs the model on the lane's own victim bits (PRBS7, 127 checked after a lead-in of 16), its aggressor streams and its aggressor start, and reads both waveforms with the same eye code. It returns 100·|model − transistor|/transistor on eye height, which the lane prints as `model_error_pct` with the model's eye on the same bits.
