@@ -185,6 +185,27 @@ def test_aggressor_delay_moves_its_cursors():
     assert crosstalk_part(1.25, start)[1] == pytest.approx(at_quarter[1], abs=1e-12)
 
 
+def test_delay_sweep_matches_single_eyes():
+    rise = ramp(200.5)
+    triangle = 0.02 * np.interp(np.arange(6 * PHASES) / PHASES, [2, 2.5, 3], [0, 1, 0])
+    edge = bump([0.01, -0.003])
+
+    def terms(first, second):
+        aggressors = {"a1": Aggressor(triangle, -triangle, first), "a2": Aggressor(edge, -0.8 * edge, second)}
+        return EyeTerms(-0.2, 0.4, np.stack([rise] * 4), np.stack([-rise] * 4), aggressors)
+
+    delays = np.arange(4) / 4
+    heights = eyes.worst_case_heights(terms(0.0, 0.0), delays)
+    assert heights.shape == (4, 4)
+    for i, j in ((0, 0), (1, 3), (2, 1), (3, 2)):
+        single = eyes.worst_case_eye(terms(delays[i], delays[j]))
+        assert heights[i, j] == pytest.approx(single.height, abs=1e-12)
+    assert np.ptp(heights) > 1e-3
+    quiet = EyeTerms(-0.2, 0.4, np.stack([rise] * 4), np.stack([-rise] * 4))
+    alone = eyes.worst_case_eye(quiet).height
+    assert eyes.worst_case_heights(quiet, delays) == pytest.approx(alone, abs=1e-12)
+
+
 def test_worst_case_offset_delays_the_left_edge_of_the_eye():
     rise = ramp(200.5)
     terms = EyeTerms(-0.20005, 0.4, np.stack([rise] * 4), np.stack([-rise] * 4))

@@ -410,6 +410,41 @@ def worst_case_eye(terms, cursors=CURSORS, precursors=PRECURSORS, offsets_s=None
                         one_by_phase, zero_by_phase)
 
 
+def worst_case_heights(terms, delays_ui, cursors=CURSORS, precursors=PRECURSORS, offsets_s=None,
+                       start=None):
+    """Worst-case eye height at its best phase for every combination of aggressor delays.
+
+    Each aggressor takes each of `delays_ui` in turn, in place of its own delay. The result
+    has one axis for each aggressor, in the order of `terms.aggressors`.
+    """
+    terms = checked(terms)
+    cursors, precursors = _window(cursors, precursors)
+    offsets = _offsets(offsets_s)
+    delays = _array("delays", delays_ui, 1)
+    if start is None:
+        start = default_start(victim_pulses(terms.rise, terms.fall, np.zeros(MUX_PHASES))[0])
+    phases = int(start) + np.arange(PHASES)
+
+    # the victim's part is shared by every delay, and each aggressor's bound adds to it
+    quiet = EyeTerms(terms.low, terms.swing, terms.rise, terms.fall, {})
+    split = _split(quiet, phases, offsets, cursors, precursors)
+    low, high = _tail_bounds(split)
+    one = (split.one_levels.min(axis=0) + low).min(axis=0)
+    gap = one - (split.zero_levels.max(axis=0) + high).max(axis=0)
+    count = len(terms.aggressors)
+    for axis, aggressor in enumerate(terms.aggressors.values()):
+        closing = np.zeros((delays.size, PHASES))
+        for j, delay in enumerate(delays):
+            h, g = aggressor_pulses(Aggressor(aggressor.rise, aggressor.fall, delay))
+            (h_table, g_table), = _aggressor_tables([(h, g)], phases)
+            chain_low, chain_high = _bounds(_chain_table(h_table, 0.0, g_table))
+            closing[j] = chain_low - chain_high
+        shape = [1] * count + [PHASES]
+        shape[axis] = delays.size
+        gap = gap + closing.reshape(shape)
+    return gap.max(axis=-1)
+
+
 # statistical
 
 @njit(cache=False, fastmath=True)

@@ -69,6 +69,8 @@ The eye is read over one UI of 64 sampling phases. By default the window is cent
 
 The 12 bits nearest the sampled bit (one later bit and ten earlier ones by default) are enumerated for each of the four phases that can launch the sampled bit, with the pair terms among them, so unequal edges and unequal phases are exact over those bits. Every other victim bit and every aggressor bit adds its peak-distortion bound, the sum of the negative parts of its h and g terms for the lowest 1 and of the positive parts for the highest 0. At each sampling phase the inner levels are the lowest 1 and the highest 0 over the four phases. The height is their difference at the best phase, and the width is the span of phases around it with a positive height, with the zero crossings interpolated linearly. A closed eye has a negative height and a width of zero.
 
+For a sweep of aggressor delays, `worst_case_heights` gives the height at the best phase for every combination of the aggressors' delays. The victim's part is computed once, and each aggressor's bound at each delay is added to it, since the bounds of the aggressors and of the victim add.
+
 ### Statistical eye
 
 All bits are independent and equally likely. At each sampling phase and for each phase of the sampled bit, the 2048 patterns of the other enumerated bits give equally likely levels of a received 1 and a received 0, placed on a voltage grid of 0.1 mV. Everything else is convolved in through its characteristic function on the same grid. The older victim bits, the later victim bits and the bits of each aggressor are each walked as a chain of two-valued contributions whose pair terms depend on the neighbouring bit, so the pair terms of unequal edges are exact there too. The ends of the victim's chains are conditioned on the enumerated bits next to them. The Gaussian noise multiplies the spectrum, and one inverse FFT gives the distribution of each level, taken as the mean over the four phases because each phase launches a quarter of the bits.
