@@ -457,6 +457,8 @@ def test_noise_jitter_offsets_and_rate_are_checked():
     for noise in (0.0, -1e-3, np.nan):
         with pytest.raises(EyeError, match="noise"):
             eyes.statistical_eye(terms, noise, 0.0)
+    with pytest.raises(EyeError, match="too small"):
+        eyes.statistical_eye(terms, 1e-6, 0.0)
     with pytest.raises(EyeError, match="jitter"):
         eyes.statistical_eye(terms, 1e-3, -1e-12)
     with pytest.raises(EyeError, match="phase offsets"):

@@ -16,6 +16,7 @@ PRECURSORS = 1
 MAX_CURSORS = 14
 VOLTAGE_STEP = 1e-4
 CELLS_PER_SIGMA = 4
+MAX_CELLS = 1 << 17
 SETTLE_TOLERANCE = 0.01
 MAX_JITTER = 0.1 * UI
 
@@ -574,6 +575,10 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
     floor = np.floor(bottom.min() / resolution) * resolution
     offset = np.floor((bottom - floor) / resolution).astype(np.int64)
     size = fft.next_fast_len(int(np.ceil((top - bottom).max() / resolution)) + 2, real=True)
+    if size > MAX_CELLS:
+        raise EyeError(f"a voltage grid of {size} cells of {resolution * 1e6:.3g} uV; the noise of "
+                       f"{noise * 1e3:.3g} mV is too small against a spread of "
+                       f"{(top - bottom).max() * 1e3:.4g} mV")
     cells = int(offset.max()) + size
     step = 2 * np.pi / (size * resolution)
     count = min(size // 2 + 1, int(np.ceil(SPECTRUM_SIGMAS / (noise * step))) + 1)
