@@ -290,6 +290,12 @@ def test_chain_matches_enumeration():
         assert np.max(np.abs(zero - expected[0])) < 1e-12
         assert np.max(np.abs(one - expected[1])) < 1e-12
 
+    # negligible steps leave only their mean
+    tiny = np.array([[4e-7, 0.0, -8e-7], [0.0, 6e-7, 2e-7]])
+    zero, one, shift = eyes._chain(tiny, omega.size, step)
+    assert shift == pytest.approx(0.5 * 4e-7 - 0.25 * 8e-7 + 0.5 * 6e-7 + 0.25 * 2e-7, abs=1e-15)
+    assert np.allclose(zero, 1.0) and np.allclose(one, 1.0)
+
 
 def test_unequal_edges_with_long_tails_need_no_enumeration():
     t = np.arange(8 * PHASES) / PHASES
@@ -303,6 +309,42 @@ def test_unequal_edges_with_long_tails_need_no_enumeration():
         assert chained.best == exact.best
         mean = lambda eye: (eye.one[eye.best] * eye.cells).sum()  # noqa: E731
         assert mean(chained) == pytest.approx(mean(exact), abs=1e-9)
+
+
+def test_slow_precursors_need_no_enumeration():
+    rise = knotted([(0.2, 0), (1.2, 0.1), (2.2, 0.3), (3.0, 0.9), (3.6, 1.05), (4.4, 1)], 0.4)
+    fall = -knotted([(0.3, 0), (1.4, 0.15), (2.5, 0.35), (3.2, 0.95), (3.8, 1.02), (4.6, 1)], 0.4)
+    terms = EyeTerms(-0.2, 0.4, np.stack([rise] * 4), np.stack([fall] * 4))
+    exact = eyes.statistical_eye(terms, 1e-3, 0.0, cursors=10, precursors=5)
+    chained = eyes.statistical_eye(terms, 1e-3, 0.0, cursors=1, precursors=0, start=exact.phases[0])
+    assert chained.height == pytest.approx(exact.height, abs=2e-5)
+    assert exact.height < 0.35
+
+
+def test_unequal_crosstalk_matches_the_direct_sum():
+    victim = step_from_pulse([0.1, 0.02])
+    rise, fall = bump([0.006, 0.003]), -bump([0.002, 0.005, 0.001])
+    terms = symmetric(victim, aggressors={"a1": Aggressor(rise, fall, 0.0)})
+    eye = eyes.statistical_eye(terms, 1e-3, 0.0, cursors=4, precursors=1)
+    m = eye.phases[eye.best]
+
+    # every pattern of the aggressor bits that reach the sampled instant
+    crosstalk = []
+    for bits in itertools.product((0, 1), repeat=6):
+        total = 0.0
+        for i in range(1, 6):
+            if bits[i] != bits[i - 1]:
+                index = m + PHASES * (5 - i) - 2 * PHASES
+                response = rise if bits[i] else fall
+                total += response[index] if 0 <= index < response.size else 0.0
+        crosstalk.append(total)
+    ones = (-0.05 + 0.1 + np.add.outer([0.0, 0.02], crosstalk)).ravel()
+    zeros = ones - 0.1
+    bottom, top = contour(ones, zeros, 1e-3)
+    assert eye.height == pytest.approx(top - bottom, abs=1e-4)
+    column = int(np.argmin(np.abs(eye.levels - (bottom - 1e-3))))
+    expected = log_error_rate(ones, zeros, eye.levels[column], 1e-3) / np.log(10)
+    assert eye.log10_error[eye.best, column] == pytest.approx(expected, abs=0.02)
 
 
 def linear_edge_width(sigma, opening, closing, ber=1e-12):
