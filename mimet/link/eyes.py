@@ -82,7 +82,8 @@ class StatisticalEye:
     """Error rates against sampling phase (rows) and decision level (columns).
 
     `levels` are the decision levels, each between two cells of `cells`, the centres of the
-    voltage grid that carries `one` and `zero`, the probabilities of the received 1 and 0.
+    voltage grid that carries `one` and `zero`, the probabilities of the received 1 and 0 after
+    the jitter.
     """
     height: float
     width_ui: float
@@ -541,7 +542,7 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
 
     The enumerated bits give equally likely levels. Every other victim and aggressor bit is
     convolved in as a two-valued contribution along its chain, then the Gaussian noise, and
-    random jitter mixes the error rates of neighbouring sampling phases.
+    random jitter mixes the distributions of neighbouring sampling phases.
     """
     terms = checked(terms)
     cursors, precursors = _window(cursors, precursors)
@@ -608,15 +609,18 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
             spectrum[:count] = shared * total / MUX_PHASES
             out[m, offset[value, m]:offset[value, m] + size] = fft.irfft(spectrum, size)
 
-    # error rate at a level between cells i and i+1
-    below = np.cumsum(one, axis=1)
-    above = np.cumsum(zero[:, ::-1], axis=1)[:, ::-1]
-    above = np.concatenate((above[:, 1:], np.zeros((phases.size, 1))), axis=1)
-    error = np.maximum(0.5 * (below + above), 0.0)
-    jittered = np.zeros((PHASES, cells))
+    # random jitter mixes the distributions of neighbouring sampling phases
+    one_jittered = np.zeros((PHASES, cells))
+    zero_jittered = np.zeros((PHASES, cells))
     for k, weight in enumerate(weights):
-        jittered += weight * error[k:k + PHASES]
-    log_error = _log10(jittered)
+        one_jittered += weight * one[k:k + PHASES]
+        zero_jittered += weight * zero[k:k + PHASES]
+
+    # error rate at a level between cells i and i+1
+    below = np.cumsum(one_jittered, axis=1)
+    above = np.cumsum(zero_jittered[:, ::-1], axis=1)[:, ::-1]
+    above = np.concatenate((above[:, 1:], np.zeros((PHASES, 1))), axis=1)
+    log_error = _log10(np.maximum(0.5 * (below + above), 0.0))
     levels = floor + (np.arange(cells) + 0.5) * resolution
 
     # height of each phase's open interval, and the phase and level at its best
@@ -640,7 +644,6 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
     width, opening = _opening(span)
 
     cell_centres = floor + np.arange(cells) * resolution
-    window = slice(reach, reach + PHASES)
     return StatisticalEye(float(heights[best]), width, opening, best, float(levels[level_index]), ber,
-                          phases[window], levels, log_error, bathtub, heights, cell_centres,
-                          one[window], zero[window])
+                          phases[reach:reach + PHASES], levels, log_error, bathtub, heights,
+                          cell_centres, one_jittered, zero_jittered)

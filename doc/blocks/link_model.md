@@ -83,7 +83,7 @@ All bits are independent and equally likely. At each sampling phase and for each
 | contributions left out | below 1 µV, replaced by their mean | their spread is far below the noise |
 | jitter weights | the Gaussian integral over each T/64 cell, out to 9 sigma | a sampling phase stands for its cell |
 
-The error rate at a sampling phase and a decision level is ½·P(1 below the level) + ½·P(0 above it), with the levels placed between grid cells. The random jitter mixes the error rates of neighbouring sampling phases with Gaussian weights. Because a sampling phase stands for its whole cell, an eye edge in time is resolved to half a cell (0.5 ps). Error rates below about 1e-16 are lost in the rounding of the FFT and are not resolved.
+The random jitter mixes the distributions of neighbouring sampling phases with Gaussian weights. The error rate at a sampling phase and a decision level is then ½·P(1 below the level) + ½·P(0 above it), with the levels placed between grid cells. Because a sampling phase stands for its whole cell, an eye edge in time is resolved to half a cell (0.5 ps). Error rates below about 1e-16 are lost in the rounding of the FFT and are not resolved.
 
 | Figure | Meaning |
 |---|---|
