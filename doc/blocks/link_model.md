@@ -59,7 +59,7 @@ The sum of edge responses is rewritten bit by bit. Bit n, launched by phase p, a
 
 b_n·h_p(t − nT) + b_n·b_n−1·g_p(t − nT), with h_p(t) = r_p(t) + f_p+1(t − T) and g_p(t) = −(r_p(t) + f_p(t)).
 
-Here h_p is the pulse of a lone 1, and the pair term g_p is zero only where the rising and falling edges are mirror images. The rewriting is exact for any pair of edges, and both terms settle to zero, so bits older than the responses drop out. The aggressors are rewritten in the same way after their delay is applied. A whole UI of aggressor delay only renames the aggressor's independent bits, so only the fraction of a UI is used.
+Here h_p is the pulse of a lone 1, and the pair term g_p vanishes where the rising and falling edges are mirror images. The rewriting is exact for any pair of edges, and both terms settle to zero, so bits older than the responses drop out. The aggressors are rewritten in the same way after their delay is applied. A whole UI of aggressor delay only renames the aggressor's independent bits, so only the fraction of a UI is used.
 
 A fixed timing offset of a phase delays both edges that the phase launches, by linear interpolation between grid points, before the rewriting. The sampled bit's own eye and the eyes of its neighbours therefore move together.
 
@@ -79,19 +79,21 @@ All bits are independent and equally likely. At each sampling phase and for each
 |---|---|---|
 | voltage step | 0.1 mV, or a quarter of the noise sigma if finer | noise of less than a few steps would ring after the inverse FFT |
 | voltage span | the peak-distortion range and 12 noise sigmas either side | no probability wraps around the FFT |
-| highest frequency | where the noise spectrum falls to 9 sigma | the rest is below 1e-17 |
+| highest angular frequency | 9/σn | the noise spectrum is below 1e-17 beyond it |
 | contributions left out | below 1 µV, replaced by their mean | their spread is far below the noise |
 | jitter weights | the Gaussian integral over each T/64 cell, out to 9 sigma | a sampling phase stands for its cell |
 
 The random jitter mixes the distributions of neighbouring sampling phases with Gaussian weights. The error rate at a sampling phase and a decision level is then ½·P(1 below the level) + ½·P(0 above it), with the levels placed between grid cells. Because a sampling phase stands for its whole cell, an eye edge in time is resolved to half a cell (0.5 ps). Error rates below about 1e-16 are lost in the rounding of the FFT and are not resolved.
 
+Heights and levels are in volts.
+
 | Figure | Meaning |
 |---|---|
-| height | at the best phase, the span of decision levels whose error rate is at most the target (1e-12 by default), with the crossings interpolated in log10 of the rate |
-| level | the decision level at the centre of that span |
-| width | the span of sampling phases around the best one at which the error rate at that level is at most the target |
-| bathtub | log10 of the error rate against sampling phase at that level |
-| error map | log10 of the error rate against sampling phase and decision level, whose contour at the target is the eye |
+| `height` | at the best phase, the span of decision levels whose error rate is at most the target (1e-12 by default), with the crossings interpolated in log10 of the rate |
+| `level` | the decision level at the centre of that span |
+| `width_ui` | the span of sampling phases around the best one at which the error rate at that level is at most the target |
+| `bathtub` | log10 of the error rate against sampling phase at that level |
+| `log10_error` | log10 of the error rate against sampling phase and decision level, whose contour at the target is the eye |
 
 A late phase narrows the width by a little less than its offset, because only the quarter of the bits that it launches open late.
 
