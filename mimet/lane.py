@@ -33,6 +33,11 @@ PHASES = 64
 # post code of runs that skip training, such as the harness test
 POST_K = 8
 
+# the model is also compared away from its trained point at ss
+COMPARISON_CORNER = "ss"
+LOW_POST_K = 4
+DELAY_STEP_UI = 0.25
+
 # aggressor launch of runs that skip training, relative to the victim's first bit at the
 # bench, in UI, chosen so aggressor edges reach the far end near the victim's eye centre
 AGGRESSOR_OFFSET_UI = 0.5
@@ -80,7 +85,7 @@ def folded_parents(folder, netlist, post_k):
 
 
 def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, parents=None,
-               post_k=POST_K, t_aggressor=None):
+               post_k=POST_K, t_aggressors=None):
     if parents is None:
         parents = folded_parents(path.parent, netlist, post_k)
     vdd = corner.vdd
@@ -101,11 +106,12 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
 
     # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis, started where
     # the link model puts its worst delay
-    t0 = t_aggressor
-    if t0 is None:
+    if t_aggressors is None:
         t_reference = t_ck2 + CK2_PERIOD / 2 + AGGRESSOR_OFFSET_UI * UI
-        t0 = t_reference - (int(t_reference / UI) - 1) * UI
+        t_start = t_reference - (int(t_reference / UI) - 1) * UI
+        t_aggressors = {"a1": t_start, "a2": t_start}
     for name, bits in (("a1", stimulus.aggressor1), ("a2", stimulus.aggressor2)):
+        t0 = t_aggressors[name]
         waveform_source(f"{name}p", f"{name}p_src", pwl_points(bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE), lines)
         waveform_source(f"{name}n", f"{name}n_src", pwl_points(1 - bits, t0, UI, 0.0, vdrv, AGGRESSOR_EDGE),
                         lines)
@@ -179,11 +185,13 @@ def evaluate(table, stimulus, corner):
 
 
 def run_lane(corner, header, netlist, workdir, codes, parents=None, post_k=POST_K,
-             t_aggressor=None):
+             t_aggressors=None):
     stimulus = make_stimulus()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "lane.sp"
     write_deck(deck, corner, header, netlist, codes, stimulus, parents=parents, post_k=post_k,
-               t_aggressor=t_aggressor)
+               t_aggressors=t_aggressors)
     log = spice.run_settled(deck, workdir)
     table = spice.read_table(workdir / "lane.txt",
                              ["time", "v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "vdd#branch",
@@ -262,23 +270,30 @@ def main(argv=None):
                   file=sys.stderr)
             return 1
     else:
-        trained = link.train(corner, header, netlist, workdir / "link", codes)
+        try:
+            trained = link.train(corner, header, netlist, workdir / "link", codes)
+        except (link.ModelError, spice.SimulationError, *link.BlockError) as error:
+            print(f"lane: FAIL: link model: {error}", file=sys.stderr)
+            return 1
         terms = trained["terms"]
-        post_k, delay = trained["post_k"], trained["aggressor_delay_ui"]
+        post_k, delays = trained["result"].post_k, dict(trained["result"].delays_ui)
     if args.post is not None:
         post_k = args.post
         print("lane: post code forced from the command line, not a sign-off result", file=sys.stderr)
     if args.delay is not None:
-        delay = args.delay
+        delays = {"a1": args.delay, "a2": args.delay}
         print("lane: aggressor delay forced from the command line, not a sign-off result",
               file=sys.stderr)
-    t_aggressor = link.aggressor_start(terms, delay)
     stages.append(("training", cpu_seconds()))
     print(f"post_k = {post_k}")
-    print(f"aggressor_delay_ui = {delay:.4f}")
+    for name, delay in delays.items():
+        print(f"aggressor_delay_{name}_ui = {delay:.4f}")
+
+    def starts(chosen):
+        return {name: link.aggressor_start(terms, delay) for name, delay in chosen.items()}
 
     result, stimulus = run_lane(corner, header, netlist, workdir, codes, post_k=post_k,
-                                t_aggressor=t_aggressor)
+                                t_aggressors=starts(delays))
     print(f"bit_errors = {result.bit_errors}")
     print(f"bits_checked = {result.bits_checked}")
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
@@ -291,17 +306,33 @@ def main(argv=None):
     print(f"simulated_ui = {result.simulated_ui:.1f}")
     stages.append(("transient", cpu_seconds()))
 
-    # the model on this run's own bits, streams and launch, through the same eye code. With
+    # the model on each run's own bits, streams and launches, through the same eye code. With
     # the transistor eye closed the error has no meaning, so it is left unprinted and its
     # row fails as unmeasured, while the lane's own figures still stand.
-    try:
-        comparison = link.model_error_pct(terms, stimulus, result.waveform, post_k,
-                                          t_aggressor)
-    except link.ModelError as error:
-        print(f"lane: no model error: {error}", file=sys.stderr)
-    else:
-        print(f"model_lane_bits_eye_mv = {comparison.model_mv:.2f}")
-        print(f"model_error_pct = {comparison.error_pct:.2f}")
+    def compare(run, code, chosen, suffix):
+        try:
+            comparison = link.model_error_pct(terms, stimulus, run.waveform, code, starts(chosen),
+                                              LEAD_IN_BITS, CHECKED_BITS)
+        except link.ModelError as error:
+            print(f"lane: no model error{suffix}: {error}", file=sys.stderr)
+        else:
+            print(f"model_lane_bits_eye{suffix}_mv = {comparison.model_mv:.2f}")
+            print(f"model_error{suffix}_pct = {comparison.error_pct:.2f}")
+
+    compare(result, post_k, delays, "")
+
+    # at ss two more runs test the model away from its trained point: a low post code, and
+    # the aggressors a quarter UI from their trained delays
+    if corner.name == COMPARISON_CORNER and corner.params.get("wire_scale", 1.0) == 1.0 and not untrained:
+        low, _ = run_lane(corner, header, netlist, workdir / "low_post", codes, post_k=LOW_POST_K,
+                          t_aggressors=starts(delays))
+        print(f"eye_height_low_post_mv = {low.eye_height_mv:.2f}")
+        compare(low, LOW_POST_K, delays, "_low_post")
+        moved = {name: (delay + DELAY_STEP_UI) % 1.0 for name, delay in delays.items()}
+        shifted, _ = run_lane(corner, header, netlist, workdir / "delay", codes, post_k=post_k,
+                              t_aggressors=starts(moved))
+        print(f"eye_height_delay_mv = {shifted.eye_height_mv:.2f}")
+        compare(shifted, post_k, moved, "_delay")
 
     stages.append(("comparison", cpu_seconds()))
     cpu_report(workdir, stages)

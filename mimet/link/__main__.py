@@ -8,7 +8,7 @@ from pathlib import Path
 from mimet import codes as calibration
 from mimet import spice
 from mimet.corner import Corner, signoff_files
-from mimet.link import BlockError, ModelError, figures, train
+from mimet.link import JITTER_PS, BlockError, ModelError, figures, train
 
 
 def parse_codes(text):
@@ -47,39 +47,42 @@ def main(argv=None):
             print(f"{key} = {codes[key]}")
 
         trained = train(corner, header, netlist, workdir / "link", codes)
-    except (calibration.CodeError, BlockError, ModelError, spice.SimulationError) as error:
+    except (calibration.CodeError, ModelError, spice.SimulationError, *BlockError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    terms = trained["terms"]
-    print(f"post_k = {trained['post_k']}")
-    print(f"aggressor_delay_ui = {trained['aggressor_delay_ui']:.4f}")
-    print(f"eye_height_mv = {trained['eye_height_mv']:.2f}")
-    print(f"eye_width_ui = {trained['eye_width_ui']:.4f}")
-    print(f"log10_ber = {trained['log10_ber']:.1f}")
-    print(f"noise_mv = {trained['noise_mv']:.2f}")
-    print(f"jitter_ps = {trained['jitter_ps']:.2f}")
+    terms, result = trained["terms"], trained["result"]
+    print(f"post_k = {result.post_k}")
+    for name, delay in result.delays_ui.items():
+        print(f"aggressor_delay_{name}_ui = {delay:.4f}")
+    print(f"eye_height_mv = {result.eye_height_mv:.2f}")
+    print(f"eye_width_ui = {result.eye_width_ui:.4f}")
+    print(f"worst_case_height_mv = {result.worst_case_mv:.2f}")
+    print(f"worst_case_width_ui = {result.worst_case_width_ui:.4f}")
+    print(f"eye_height_1e12_mv = {result.eye_height_1e12_mv:.2f}")
+    print(f"eye_width_1e12_ui = {result.eye_width_1e12_ui:.4f}")
+    print(f"log10_ber = {result.log10_ber:.1f}")
+    print(f"noise_mv = {terms.noise_v * 1e3:.3f}")
+    print(f"driver_noise_mv = {trained['driver_noise_v'] * 1e3:.3f}")
+    print(f"jitter_ps = {JITTER_PS:.2f}")
     print(f"far_end_swing_mv = {terms.swing[0] * 1e3:.1f}")
     print(f"victim_launch_ps = {terms.victim_launch * 1e12:.2f}")
     print(f"aggressor_launch_ps = {terms.aggressor_launch * 1e12:.2f}")
     print(f"far_delay_ps = {terms.far_delay * 1e12:.2f}")
-    print(f"tail_line_error_pct = {terms.line_tail_error_pct:.2f}")
-    for k, height in enumerate(trained["heights_by_code"]):
+    for k, height in enumerate(result.heights_by_code):
         print(f"eye_k{k}_mv = {height:.2f}")
-    for j, height in enumerate(trained["heights_by_delay"]):
-        print(f"eye_delay{j}_mv = {height:.2f}")
 
     folder = args.plots or workdir
     folder.mkdir(parents=True, exist_ok=True)
     run = (f"bench model at {corner.name} (model), codes {codes['pu_code']}/{codes['pd_code']}, "
-           f"PRBS15 victim")
-    figures.training_plot(trained["heights_by_code"], trained["post_k"],
+           f"worst-case eye at each aggressor's worst delay")
+    figures.training_plot(result.heights_by_code, result.post_k,
                           folder / f"link_training_{corner.name}.png",
                           f"post code training, {run}")
-    offset, curve = trained["bathtub"]
+    offset, curve = result.bathtub
     figures.bathtub_plot(offset, curve, folder / f"link_bathtub_{corner.name}.png",
-                         f"estimate at k = {trained['post_k']}, {trained['noise_mv']:g} mV rms noise and "
-                         f"{trained['jitter_ps']:g} ps rms jitter\n{run}")
+                         f"statistical eye at k = {result.post_k}, {terms.noise_v * 1e3:.2f} mV rms noise and "
+                         f"{JITTER_PS:g} ps rms jitter\nbench model at {corner.name} (model)")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -8,7 +8,10 @@ from numba import njit
 from scipy import fft
 from scipy.special import ndtr
 
-from mimet.link.model import DT, PHASES, UI
+from mimet.sources import UI
+
+PHASES = 64
+DT = UI / PHASES
 
 MUX_PHASES = 4
 CURSORS = 12

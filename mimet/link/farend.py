@@ -1,88 +1,69 @@
 """Far-end terms of the link model: the transmitter's block decks carried through the ladder's network."""
 
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import skrf
 
-from mimet import sources
+from mimet import sources, spice
 from mimet.link import ladder, network, tx
+from mimet.link.model import Terms
 
 UI = tx.UI
 PHASES = tx.PHASES
 DT = tx.DT
 POST_CODES = (0, tx.POST_SLICES)
 
-# responses run 320 UI from their bit's slot; the channel's memory is shorter
+# responses run 320 UI from their bit's slot, far beyond the channel's memory
 RESPONSE_UI = 320
 STEP_HZ = 20e6
 STOP_HZ = 64e9
 
-# stated, not simulated: the receiver's own input noise
+# stated, not simulated: the receiver's own noise at its input
 RECEIVER_NOISE_V = 1e-3
 
-# the bench's far-end pads and the aggressors' near-end pads sit at the lanes' common mode
+# the far-end pads and the aggressors' near-end pads sit at the lanes' common mode, VDRV/2
 PAD_BIAS_SHARE = 0.5
+RECEIVER_OHM = 100.0
 
 
 class FarEndError(RuntimeError):
     pass
 
 
-@dataclass
-class FarEnd:
-    """Everything the eyes and the long run take from one corner.
-
-    rise[k][p] and fall[k][p] are the victim's far-end edge responses at post code k (0 and 14)
-    for mux phase p, from the bit's slot at the d pins; crosstalk[name] holds the rising and falling
-    responses to that aggressor's bench edge from the start of its PWL ramp.
-    """
-    corner: str
-    t_first_bit: float
-    low: list
-    swing: list
-    rise: np.ndarray
-    fall: np.ndarray
-    crosstalk: dict
-    victim_launch: float
-    aggressor_launch: float
-    noise_v: float
-    far_delay: float
-
-
 def frequency_grid():
-    count = int(round(STOP_HZ / STEP_HZ))
-    return STEP_HZ * np.arange(count + 1)
+    return STEP_HZ * np.arange(int(round(STOP_HZ / STEP_HZ)) + 1)
 
 
 def channel_network(freq):
-    """The ladder's network on the grid, with its dc point taken just above 0 Hz."""
-    points = np.where(freq > 0, freq, 1.0)
-    found = ladder.network(points)
-    found.frequency._f = np.asarray(freq, dtype=float)
-    return found
+    """The ladder's network on the grid, its dc point taken at 1 Hz."""
+    found = ladder.network(np.where(freq > 0, freq, 1.0))
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=found.s, z0=found.z0[0, 0].real)
 
 
-def impedance_on(freq, impedance):
-    """The driver's impedance, measured on the coarse grid, on the model's grid."""
-    inside = np.clip(freq, impedance.freq[0], impedance.freq[-1])
-    differential = np.interp(inside, impedance.freq, impedance.differential.real) \
-        + 1j * np.interp(inside, impedance.freq, impedance.differential.imag)
-    common = np.interp(inside, impedance.freq, impedance.common.real) \
-        + 1j * np.interp(inside, impedance.freq, impedance.common.imag)
-    return differential, common
+def on_grid(freq, coarse, values):
+    inside = np.clip(freq, coarse[0], coarse[-1])
+    return np.interp(inside, coarse, values.real) + 1j * np.interp(inside, coarse, values.imag)
 
 
-def far_end_noise(freq, noise_freq, density, transfer, thevenin):
-    """Far-end rms noise of the driver, its launched density carried as a Thevenin source."""
+def far_end_noise(freq, noise_freq, density, transfer):
+    """rms at the far end of the driver's launched noise, carried as a Thevenin density."""
     launched = np.interp(freq, noise_freq, density, left=density[0], right=0.0)
-    far = launched * np.abs(thevenin * transfer) ** 2
-    return float(np.sqrt(np.trapezoid(far, freq)))
+    return float(np.sqrt(np.trapezoid(launched * np.abs(transfer) ** 2, freq)))
+
+
+def crossing(wave, level=0.0):
+    """First grid time at which a rising wave passes `level`, interpolated."""
+    above = np.flatnonzero(wave > level)
+    if above.size == 0 or above[0] == 0:
+        raise FarEndError("a near-end edge never crosses its mid level")
+    j = above[0]
+    return (j - 1 + (level - wave[j - 1]) / (wave[j] - wave[j - 1])) * DT
 
 
 def measure(corner, header, netlist, workdir, codes, workers=2):
-    """Block decks of one corner, carried to the far end."""
+    """Block decks of one corner, carried to the far end, as the model's terms."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     freq = frequency_grid()
@@ -94,7 +75,7 @@ def measure(corner, header, netlist, workdir, codes, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         launched = dict(zip(POST_CODES, pool.map(edges, POST_CODES)))
 
-    # impedance and noise at a held 1, each post code
+    # the driver's impedance and noise at a held 1 of each post code
     impedance, noise = {}, {}
     for k in POST_CODES:
         folder = workdir / f"held_k{k}"
@@ -102,26 +83,30 @@ def measure(corner, header, netlist, workdir, codes, workers=2):
         for kind in ("impedance", "noise"):
             deck = folder / f"{kind}.sp"
             tx.write_held_deck(deck, corner, header, netlist, codes, k, 1, noise=kind == "noise")
-            log = tx.spice.run_settled(deck, folder)
+            try:
+                log = spice.run_settled(deck, folder)
+            except spice.SimulationError as error:
+                raise FarEndError(f"held deck at post code {k}: {error}") from None
             tx.check_held(log, 1, corner.vdd, launched[k].high)
         impedance[k] = tx.read_impedance(folder, "impedance")
         noise[k] = tx.read_noise(folder, "noise")
 
-    # pads of the bench ends, then the terminated ladder
+    # the bench ends: far-end pads and 100 ohm with the common mode open, aggressors behind
+    # their 45-ohm legs and pads
     vdrv = 0.45 * corner.params["vref_scale"]
     pad = network.pad_admittance(header, netlist, workdir / "pad", freq[1:], PAD_BIAS_SHARE * vdrv)
     pad = np.concatenate([[pad[0].real], pad])
     channel = channel_network(freq)
     aggressor = network.Source(differential=2 * sources.AGGRESSOR_LEG_OHM, common=sources.AGGRESSOR_LEG_OHM / 2,
                                shunt=pad)
-    far = network.Load(shunt=pad, differential=100.0)
+    far = network.Load(shunt=pad, differential=RECEIVER_OHM)
 
     rise = np.zeros((len(POST_CODES), tx.MUX_PHASES, count))
     fall = np.zeros_like(rise)
-    lows, swings = [], []
-    transfers = {}
+    lows, swings, transfers = [], [], {}
     for i, k in enumerate(POST_CODES):
-        differential, common = impedance_on(freq, impedance[k])
+        differential = on_grid(freq, impedance[k].freq, impedance[k].differential)
+        common = on_grid(freq, impedance[k].freq, impedance[k].common)
         loads = {"vi_n": network.Source(differential=differential, common=common), "a1_n": aggressor,
                  "a2_n": aggressor, "a1_f": far, "vi_f": far, "a2_f": far}
         transfers[k] = network.terminate(channel, loads)
@@ -130,21 +115,39 @@ def measure(corner, header, netlist, workdir, codes, workers=2):
         # that edge times (Zout + Zref) / Zref
         thevenin = (differential + 2 * tx.REFERENCE_OHM) / (2 * tx.REFERENCE_OHM)
         h = transfers[k].victim * thevenin
-        for p in range(tx.MUX_PHASES):
-            rise[i, p] = network.edge_response(freq, h, launched[k].rise[p], DT, count)
-            fall[i, p] = network.edge_response(freq, h, launched[k].fall[p], DT, count)
-        lows.append(None)
-        swings.append(float(0.5 * (np.mean(rise[i, :, -1]) - np.mean(fall[i, :, -1]))))
+        for phase in range(tx.MUX_PHASES):
+            rise[i, phase] = network.edge_response(freq, h, launched[k].rise[phase], DT, count)
+            fall[i, phase] = network.edge_response(freq, h, launched[k].fall[phase], DT, count)
+        step = 0.5 * (np.mean(rise[i, :, -1]) - np.mean(fall[i, :, -1]))
+        if not step > 0:
+            raise FarEndError(f"post code {k}: the far end does not follow the data")
+
+        # every edge ends on the same step, so that a long stream never drifts; the phases'
+        # settled steps differ by a few tenths of a millivolt in the block decks
+        rise[i] *= (step / rise[i, :, -1])[:, None]
+        fall[i] *= (-step / fall[i, :, -1])[:, None]
+        lows.append(-0.5 * float(step))
+        swings.append(float(step))
 
     # aggressors: the bench PWL edge from 0 to vdrv on one pin and back on the other
     edge = network.ramp(DT, 4 * PHASES, 0.0, sources.AGGRESSOR_EDGE, 2 * vdrv)
     crosstalk = {}
     for name, key in (("a1", "a1"), ("a2", "a2")):
-        transfer = getattr(transfers[0], key)
-        step = network.edge_response(freq, transfer, edge, DT, count)
+        step = network.edge_response(freq, getattr(transfers[0], key), edge, DT, count)
         crosstalk[name] = (step, -step)
 
-    held = noise[POST_CODES[0]]
-    thevenin = (impedance_on(freq, impedance[0])[0] + 2 * tx.REFERENCE_OHM) / (2 * tx.REFERENCE_OHM)
-    driver_noise = far_end_noise(freq, held[0], held[1], transfers[0].victim, thevenin)
-    return launched, impedance, rise, fall, swings, crosstalk, float(np.hypot(driver_noise, RECEIVER_NOISE_V))
+    # launches at the near-end pads: the victim's from its slot at the d pins, the aggressors'
+    # from the start of their PWL ramp
+    victim_launch = float(np.mean([launched[k].latency for k in POST_CODES]))
+    near = network.edge_response(freq, transfers[0].near["a1_n"], edge, DT, 8 * PHASES)
+    aggressor_launch = crossing(near, 0.5 * near[-1])
+
+    # noise: the driver's at the far end, and the receiver's stated own
+    thevenin = (on_grid(freq, impedance[0].freq, impedance[0].differential) + 2 * tx.REFERENCE_OHM) \
+        / (2 * tx.REFERENCE_OHM)
+    driver_noise = far_end_noise(freq, noise[0][0], noise[0][1], transfers[0].victim * thevenin)
+    far_delay = float(network.bulk_delay(freq, transfers[0].victim))
+    terms = Terms(corner=corner.name, t_first_bit=tx.t_first_bit(), low=lows, swing=swings, rise=rise, fall=fall,
+                  crosstalk=crosstalk, victim_launch=victim_launch, aggressor_launch=aggressor_launch,
+                  far_delay=far_delay, noise_v=float(np.hypot(driver_noise, RECEIVER_NOISE_V)))
+    return terms, {"driver_noise_v": driver_noise, "launched": launched, "impedance": impedance}

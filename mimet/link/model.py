@@ -9,6 +9,7 @@ from numba import njit
 from scipy.special import log_ndtr
 
 from mimet import measure, prbs
+from mimet.link import eyes
 
 PHASES = 64
 UI = 62.5e-12
@@ -38,9 +39,10 @@ class ModelError(RuntimeError):
 class Terms:
     """Responses on a grid of UI/64, each from the start of its bit.
 
-    Victim responses start at the bit's slot at the d pins (t_first_bit + n UI) and are
-    kept at post codes 0 and 14; any other code is their linear blend. Aggressor
-    responses start where the bench driver's PWL ramp starts.
+    Victim responses start at the bit's slot at the d pins (t_first_bit + n UI), one for
+    each mux phase, and are kept at post codes 0 and 14; any other code is their linear
+    blend. Aggressor responses start where the bench driver's PWL ramp starts. noise_v is
+    the rms noise at the sampler, the driver's and the receiver's.
     """
     corner: str
     t_first_bit: float
@@ -52,7 +54,7 @@ class Terms:
     victim_launch: float
     aggressor_launch: float
     far_delay: float = 0.0
-    line_tail_error_pct: float = 0.0
+    noise_v: float = 0.0
 
     def victim(self, post_k):
         if not 0 <= post_k <= POST_SLICES:
@@ -64,7 +66,7 @@ class Terms:
     def to_json(self, path):
         data = {key: getattr(self, key) for key in ("corner", "t_first_bit", "low", "swing",
                                                      "victim_launch", "aggressor_launch",
-                                                     "far_delay", "line_tail_error_pct")}
+                                                     "far_delay", "noise_v")}
         data["rise"] = np.asarray(self.rise).tolist()
         data["fall"] = np.asarray(self.fall).tolist()
         data["crosstalk"] = {name: [np.asarray(r).tolist() for r in pair]
@@ -257,10 +259,13 @@ def long_run(terms, order=LONG_ORDER):
     return LongRun(bits, count, victim, aggressors, nbits)
 
 
-def long_crosstalk(terms, run, delay_ui):
-    # aggressors start about 8 UI ahead of the victim's first bit, so every checked bit has them
-    t_start = aggressor_start(terms, delay_ui, earliest=terms.t_first_bit - 8 * UI)
-    streams = {name: (bits, t_start) for name, bits in run.aggressors.items()}
+def long_crosstalk(terms, run, delays):
+    """Crosstalk of both aggressors on their own PRBS15 seeds, each at its own delay."""
+    streams = {}
+    for name, bits in run.aggressors.items():
+        # aggressors start about 8 UI ahead of the victim's first bit, so every checked bit has them
+        t_start = aggressor_start(terms, delays[name], earliest=terms.t_first_bit - 8 * UI)
+        streams[name] = (bits, t_start)
     return crosstalk_wave(terms, streams, run.count)
 
 
@@ -269,59 +274,77 @@ def blend(run, post_k):
     return (1 - weight) * run.victim[0] + weight * run.victim[POST_SLICES]
 
 
+def eye_delay(terms, delay_ui):
+    """An aggressor delay, read at the near-end pads, as the eyes take it: from the victim
+    bit's slot at the d pins to the aggressor bit's PWL start, in UI."""
+    return ((terms.victim_launch - terms.aggressor_launch) / UI + delay_ui) % 1.0
+
+
+def eye_terms(terms, post_k, delays=None):
+    low, swing, rise, fall = terms.victim(post_k)
+    delays = delays or {}
+    aggressors = {name: eyes.Aggressor(pair[0], pair[1], eye_delay(terms, delays.get(name, 0.0)))
+                  for name, pair in terms.crosstalk.items()}
+    return eyes.EyeTerms(low, swing, rise, fall, aggressors)
+
+
 def pick(heights):
-    """Post code whose worst delay gives the highest eye, and that worst delay; the first on ties."""
+    """Post code whose worst delay pair gives the highest eye, and that pair; the first on ties."""
     heights = np.asarray(heights, dtype=float)
-    post_k = int(np.argmax(heights.min(axis=1)))
-    return post_k, int(np.argmin(heights[post_k]))
+    worst = heights.reshape(heights.shape[0], -1).min(axis=1)
+    post_k = int(np.argmax(worst))
+    pair = np.unravel_index(int(np.argmin(heights[post_k])), heights.shape[1:])
+    return post_k, tuple(int(j) for j in pair)
 
 
 @dataclass
 class Training:
     post_k: int
-    aggressor_delay_ui: float
+    delays_ui: dict
     heights_by_code: list
-    heights_by_delay: list
+    worst_case_mv: float
+    worst_case_width_ui: float
     eye_height_mv: float
     eye_width_ui: float
+    eye_height_1e12_mv: float
+    eye_width_1e12_ui: float
     log10_ber: float
     bathtub: tuple
     lag: int
 
 
-def train(terms, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, order=LONG_ORDER):
-    """Post code with the best worst-delay eye, then the worst aggressor delay at that code."""
+def train(terms, jitter_ps=JITTER_PS, order=LONG_ORDER):
+    """Post code and each aggressor's delay on the worst-case eye, then the three eyes there."""
+    delays = [j / DELAY_STEPS for j in range(DELAY_STEPS)]
+    names = list(terms.crosstalk)
+    grid = [eye_delay(terms, d) for d in delays]
+    heights = np.stack([eyes.worst_case_heights(eye_terms(terms, k), grid) for k in range(POST_SLICES + 1)])
+    post_k, pair = pick(heights)
+    chosen = {name: delays[j] for name, j in zip(names, pair)}
+    trained = eye_terms(terms, post_k, chosen)
+    worst = eyes.worst_case_eye(trained)
+    statistical = eyes.statistical_eye(trained, terms.noise_v, jitter_ps * 1e-12)
+
+    # the long run goes through the lane's own eye code
     run = long_run(terms, order)
     period = (1 << order) - 1
-    nbits = run.nbits
-    delays = [j / DELAY_STEPS for j in range(DELAY_STEPS)]
-    crosstalk = [grid_samples(long_crosstalk(terms, run, d), nbits) for d in delays]
-    victims = {k: grid_samples(run.victim[k], nbits) for k in (0, POST_SLICES)}
-
-    # one alignment serves the whole sweep, because crosstalk never moves the lag
-    lag, _ = measure.align(victims[0], run.bits, MAX_LAG_BITS)
-    heights = np.zeros((POST_SLICES + 1, DELAY_STEPS))
-    for k in range(POST_SLICES + 1):
-        weight = k / POST_SLICES
-        victim = (1 - weight) * victims[0] + weight * victims[POST_SLICES]
-        for j, samples in enumerate(crosstalk):
-            heights[k, j] = measure.eye(victim + samples, run.bits, lag, LONG_LEAD_BITS, period)[0]
-    post_k, delay_index = pick(heights)
-    worst = heights.min(axis=1)
-
-    # the reported eye goes through the lane's whole eye code
-    wave = blend(run, post_k) + long_crosstalk(terms, run, delays[delay_index])
+    wave = blend(run, post_k) + long_crosstalk(terms, run, chosen)
     t, v = waveform(terms, wave)
-    height, width, lag, samples = measured_eye(t, v, terms.t_first_bit, run.bits, LONG_LEAD_BITS, period)
-    low_one, high_zero = margins(samples, run.bits, lag, LONG_LEAD_BITS, period)
-    curve = log10_ber_curve(low_one, high_zero, noise_mv * 1e-3, jitter_ps * 1e-12)
+    height, width, lag, _ = measured_eye(t, v, terms.t_first_bit, run.bits, LONG_LEAD_BITS, period)
 
-    # bathtub centred on the best sampling phase
+    # bathtub at the statistical eye's best level, centred on its best phase
+    curve = statistical.bathtub
     centred = np.roll(curve, curve.size // 2 - int(np.argmin(curve)))
     offset = np.arange(curve.size) / curve.size - 0.5
-    return Training(post_k, delays[delay_index], (worst * 1e3).tolist(),
-                    (heights[post_k] * 1e3).tolist(), height * 1e3, width, float(curve.min()),
-                    (offset, centred), lag)
+    return Training(post_k, chosen, (heights.reshape(POST_SLICES + 1, -1).min(axis=1) * 1e3).tolist(),
+                    worst.height * 1e3, worst.width_ui, height * 1e3, width,
+                    statistical.height * 1e3, statistical.width_ui, float(curve.min()), (offset, centred), lag)
+
+
+def mismatch_width(terms, post_k, delays, offsets_s, jitter_ps=JITTER_PS):
+    """Width at 1e-12 of the statistical eye with fixed per-phase timing offsets."""
+    return eyes.statistical_eye(eye_terms(terms, post_k, delays), terms.noise_v, jitter_ps * 1e-12,
+                                offsets_s=offsets_s).width_ui
 
 
 # the lane's own stimulus

@@ -194,6 +194,7 @@ class Transfers:
     a1: np.ndarray
     a2: np.ndarray
     input_impedance: np.ndarray
+    near: dict = None
 
 
 def on_grid(value, count, name):
@@ -274,7 +275,13 @@ def terminate(network, loads):
     fp, fn = ENDS[FAR]
     far = voltages[:, fp, :3] - voltages[:, fn, :3]
     zin = voltages[:, p, 3] - voltages[:, n, 3]
-    return Transfers(freq, far[:, 0], far[:, 1], far[:, 2], zin)
+
+    # each source's own near-end differential voltage, where the lane reads its launch
+    near = {}
+    for column, name in enumerate((VICTIM,) + AGGRESSORS):
+        sp, sn = ENDS[name]
+        near[name] = voltages[:, sp, column] - voltages[:, sn, column]
+    return Transfers(freq, far[:, 0], far[:, 1], far[:, 2], zin, near)
 
 
 # time domain

@@ -50,8 +50,10 @@ class Edge:
 def edge_plan():
     """Bits of one deck and its eight edges, each phase rising once and falling once."""
     positions = LEAD_BITS + np.concatenate(([0], np.cumsum(EDGE_GAPS)))
+    # the d pins hold their last word, which the serializer then repeats, so a word of the
+    # last level follows the edges
     nbits = int(positions[-1]) + 1
-    nbits += (-nbits) % 8
+    nbits += (-nbits) % 8 + 8
     bits = np.zeros(nbits, dtype=np.uint8)
     edges = []
     for k, bit in enumerate(positions):
