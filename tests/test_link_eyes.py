@@ -299,7 +299,11 @@ def test_chain_matches_enumeration():
 
 def test_unequal_edges_with_long_tails_need_no_enumeration():
     t = np.arange(8 * PHASES) / PHASES
-    edge = lambda tau: np.where(t > 1, 1 - np.exp(-np.maximum(t - 1, 0) / tau), 0.0)  # noqa: E731
+
+    def edge(tau):
+        shape = np.where(t > 1, 1 - np.exp(-np.maximum(t - 1, 0) / tau), 0.0)
+        return shape / shape[-1]
+
     terms = EyeTerms(-0.2, 0.4, np.stack([0.4 * edge(0.5)] * 4), np.stack([-0.4 * edge(0.8)] * 4))
     exact = eyes.statistical_eye(terms, 1e-3, 0.0, cursors=10, precursors=1)
     for cursors, precursors in ((1, 0), (2, 1), (3, 1)):
@@ -447,6 +451,16 @@ def test_unsettled_responses_fail():
     terms = good_terms()
     terms.rise[1, -10:] += 0.01
     with pytest.raises(EyeError, match="rise of phase 1 does not settle"):
+        eyes.worst_case_eye(terms)
+    terms = good_terms()
+    terms.fall[3, -1] += 1e-5
+    with pytest.raises(EyeError, match="fall of phase 3 and the swing leave"):
+        eyes.worst_case_eye(terms)
+    crosstalk = bump([0.006])
+    crosstalk[-PHASES:] = 1e-4
+    aggressor = Aggressor(crosstalk, -0.5 * crosstalk, 0.0)
+    terms = symmetric(step_from_pulse([0.1, 0.02]), aggressors={"a1": aggressor})
+    with pytest.raises(EyeError, match="aggressor a1 leave"):
         eyes.worst_case_eye(terms)
     terms = good_terms()
     terms.fall = -terms.fall

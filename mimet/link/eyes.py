@@ -18,6 +18,7 @@ VOLTAGE_STEP = 1e-4
 CELLS_PER_SIGMA = 4
 MAX_CELLS = 1 << 17
 SETTLE_TOLERANCE = 0.01
+FINAL_TOLERANCE = 1e-5
 MAX_JITTER = 0.1 * UI
 
 # the voltage grid reaches this many noise sigmas past the extreme levels, the spectrum
@@ -132,6 +133,13 @@ def _check_settled(name, response, final, scale):
                        f"{final * 1e3:.4g} mV")
 
 
+def _check_ends(name, residue, scale):
+    # every older bit adds the residue, so a few hundred of them would add a visible drift
+    if abs(residue) > FINAL_TOLERANCE * scale:
+        raise EyeError(f"{name} leave {residue * 1e3:.3g} mV at their ends, and a long stream "
+                       f"would drift by that much a bit")
+
+
 def checked(terms):
     """The terms as float arrays, or EyeError."""
     if not isinstance(terms, EyeTerms):
@@ -152,6 +160,8 @@ def checked(terms):
     for p in range(MUX_PHASES):
         _check_settled(f"rise of phase {p}", rise[p], swing, swing)
         _check_settled(f"fall of phase {p}", fall[p], -swing, swing)
+        _check_ends(f"the rise of phase {p} less the swing", rise[p, -1] - swing, swing)
+        _check_ends(f"the fall of phase {p} and the swing", fall[p, -1] + swing, swing)
 
     if not isinstance(terms.aggressors, dict):
         raise EyeError("aggressors must be a dict of Aggressor")
@@ -165,6 +175,7 @@ def checked(terms):
             raise EyeError(f"aggressor {name}: rise and fall must be of one length, at least 2 UI")
         _check_settled(f"rise of aggressor {name}", a_rise, 0.0, swing)
         _check_settled(f"fall of aggressor {name}", a_fall, 0.0, swing)
+        _check_ends(f"the rise and fall of aggressor {name}", a_rise[-1] + a_fall[-1], swing)
         delay = _scalar(f"delay of aggressor {name}", aggressor.delay_ui)
         aggressors[name] = Aggressor(a_rise, a_fall, delay)
     return EyeTerms(low, swing, rise, fall, aggressors)
