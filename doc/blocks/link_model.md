@@ -53,7 +53,7 @@ The long run is one whole period of PRBS15 on the victim (32767 bits after a lea
 
 ## Worst-case and statistical eyes
 
-`mimet/link/eyes.py` computes two eyes of the four-phase transmitter directly from its terms, with no bit stream. The victim is given by a rising and a falling edge response for each mux phase (bit n is launched by phase n mod 4), and each aggressor by its rising and falling crosstalk and its own delay in UI from the victim's bits. Every response is on the grid of T/64 and starts at its bit's slot. A victim response must settle to +A or −A about v_low, and a crosstalk response to zero, within 1% of A over its last UI. The last value of a victim response must lie within 1e-5 of A from ±A, and the last values of an aggressor's rise and fall must cancel to the same accuracy, because every older bit adds what is left and a long stream would drift. A response that does not settle, a value that is not finite, a phase count other than four or a noise that is not positive stops the call with `EyeError`. Neither bench calls these eyes yet.
+`mimet/link/eyes.py` computes two eyes of the four-phase transmitter directly from its terms, with no bit stream. The victim is given by a rising and a falling edge response for each mux phase (bit n is launched by phase n mod 4), and each aggressor by its rising and falling crosstalk and its own delay in UI from the victim's bits. Every response is on the grid of T/64 and starts at its bit's slot. A victim response must settle to +A or −A about v_low, and a crosstalk response to zero, within 1% of A over its last UI. A victim response must end at ±A to within 1e-5·A, and an aggressor's rise and fall must end at opposite values to the same accuracy, because every older bit adds what is left and a long stream would drift. A response that does not settle, a value that is not finite, a phase count other than four or a noise that is not positive stops the call with `EyeError`. Neither bench calls these eyes yet.
 
 The sum of edge responses is rewritten bit by bit. Bit n, launched by phase p, adds
 
