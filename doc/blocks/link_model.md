@@ -73,7 +73,7 @@ For a sweep of aggressor delays, `worst_case_heights` gives the height at the be
 
 ### Statistical eye
 
-All bits are independent and equally likely. At each sampling phase and for each phase of the sampled bit, the 2048 patterns of the other enumerated bits give equally likely levels of a received 1 and a received 0, placed on a voltage grid of 0.1 mV. Everything else is convolved in through its characteristic function on the same grid. The older victim bits, the later victim bits and the bits of each aggressor are each walked as a chain of two-valued contributions whose pair terms depend on the neighbouring bit, so the pair terms of unequal edges are exact there too. The ends of the victim's chains are conditioned on the enumerated bits next to them. The Gaussian noise multiplies the spectrum, and one inverse FFT gives the distribution of each level, taken as the mean over the four phases because each phase launches a quarter of the bits.
+All bits are independent and equally likely. At each sampling phase and for each phase of the sampled bit, the 2048 patterns of the other enumerated bits give equally likely levels of a received 1 and a received 0, placed on a voltage grid of 0.1 mV. Everything else is convolved in through its characteristic function on the same grid. The older victim bits, the later victim bits and the bits of each aggressor are each walked as a chain of two-valued contributions whose pair terms depend on the neighbouring bit, so the pair terms of unequal edges are exact there too. The ends of the victim's chains are conditioned on the enumerated bits next to them, so the statistical eye does not depend on how many bits are enumerated, apart from the binning of their levels. The Gaussian noise multiplies the spectrum, and one inverse FFT gives the distribution of each level, taken as the mean over the four phases because each phase launches a quarter of the bits.
 
 | Grid | Value | Reason |
 |---|---|---|
