@@ -597,6 +597,8 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
     omega = step * np.arange(count)
     gaussian = np.exp(-0.5 * (noise * omega) ** 2)
 
+    # the enumerated bits at either end pick the chains' conditional spectra
+    ends = [np.unique(split.one_ends, return_inverse=True), np.unique(split.zero_ends, return_inverse=True)]
     one = np.zeros((phases.size, cells))
     zero = np.zeros((phases.size, cells))
     for m in range(phases.size):
@@ -605,19 +607,17 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
             shared *= 0.5 * sum(_walk(chain[m], count, step))
         walks = [(_walk(split.older[p, m], count, step), _walk(split.newer[p, m], count, step))
                  for p in range(MUX_PHASES)]
-        for value, atoms, ends, out in ((0, split.one_levels, split.one_ends, one),
-                                        (1, split.zero_levels, split.zero_ends, zero)):
-            # the enumerated bits at either end pick the chains' conditional spectra
-            kinds, groups = np.unique(ends, return_inverse=True)
+        for value, atoms, out in ((0, split.one_levels, one), (1, split.zero_levels, zero)):
+            kinds, groups = ends[value]
+            conditional = np.array([[older[kind >> 1] * newer[kind & 1] for kind in kinds]
+                                    for older, newer in walks])
+            rows = groups[:, None] + kinds.size * np.arange(MUX_PHASES)[None, :]
             origin = floor + offset[value, m] * resolution
-            total = np.zeros(count, dtype=complex)
-            for p, (older, newer) in enumerate(walks):
-                rows = _histograms(atoms[:, p, m], groups, kinds.size, origin, size, resolution)
-                spectra = fft.rfft(rows, axis=1)[:, :count]
-                for row, kind in zip(spectra, kinds):
-                    total += row * older[kind >> 1] * newer[kind & 1]
+            histograms = _histograms(atoms[:, :, m].ravel(), rows.ravel(), MUX_PHASES * kinds.size,
+                                     origin, size, resolution)
+            spectra = fft.rfft(histograms, axis=1)[:, :count].reshape(MUX_PHASES, kinds.size, count)
             spectrum = np.zeros(size // 2 + 1, dtype=complex)
-            spectrum[:count] = shared * total / MUX_PHASES
+            spectrum[:count] = shared * (spectra * conditional).sum(axis=(0, 1))
             out[m, offset[value, m]:offset[value, m] + size] = fft.irfft(spectrum, size)
 
     # random jitter mixes the distributions of neighbouring sampling phases
