@@ -21,6 +21,7 @@ VOLTAGE_STEP = 1e-4
 CELLS_PER_SIGMA = 4
 MAX_CELLS = 1 << 17
 SETTLE_TOLERANCE = 0.01
+FINAL_TOLERANCE = 1e-5
 MAX_JITTER = 0.1 * UI
 
 # the voltage grid reaches this many noise sigmas past the extreme levels, the spectrum
@@ -135,6 +136,13 @@ def _check_settled(name, response, final, scale):
                        f"{final * 1e3:.4g} mV")
 
 
+def _check_ends(name, residue, scale):
+    # every older bit adds the residue, so a few hundred of them would add a visible drift
+    if abs(residue) > FINAL_TOLERANCE * scale:
+        raise EyeError(f"{name} leave {residue * 1e3:.3g} mV at their ends, and a long stream "
+                       f"would drift by that much a bit")
+
+
 def checked(terms):
     """The terms as float arrays, or EyeError."""
     if not isinstance(terms, EyeTerms):
@@ -155,6 +163,8 @@ def checked(terms):
     for p in range(MUX_PHASES):
         _check_settled(f"rise of phase {p}", rise[p], swing, swing)
         _check_settled(f"fall of phase {p}", fall[p], -swing, swing)
+        _check_ends(f"the rise of phase {p} less the swing", rise[p, -1] - swing, swing)
+        _check_ends(f"the fall of phase {p} and the swing", fall[p, -1] + swing, swing)
 
     if not isinstance(terms.aggressors, dict):
         raise EyeError("aggressors must be a dict of Aggressor")
@@ -168,6 +178,7 @@ def checked(terms):
             raise EyeError(f"aggressor {name}: rise and fall must be of one length, at least 2 UI")
         _check_settled(f"rise of aggressor {name}", a_rise, 0.0, swing)
         _check_settled(f"fall of aggressor {name}", a_fall, 0.0, swing)
+        _check_ends(f"the rise and fall of aggressor {name}", a_rise[-1] + a_fall[-1], swing)
         delay = _scalar(f"delay of aggressor {name}", aggressor.delay_ui)
         aggressors[name] = Aggressor(a_rise, a_fall, delay)
     return EyeTerms(low, swing, rise, fall, aggressors)
@@ -589,6 +600,8 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
     omega = step * np.arange(count)
     gaussian = np.exp(-0.5 * (noise * omega) ** 2)
 
+    # the enumerated bits at either end pick the chains' conditional spectra
+    ends = [np.unique(split.one_ends, return_inverse=True), np.unique(split.zero_ends, return_inverse=True)]
     one = np.zeros((phases.size, cells))
     zero = np.zeros((phases.size, cells))
     for m in range(phases.size):
@@ -597,19 +610,17 @@ def statistical_eye(terms, noise_v, jitter_s, offsets_s=None, ber=1e-12, cursors
             shared *= 0.5 * sum(_walk(chain[m], count, step))
         walks = [(_walk(split.older[p, m], count, step), _walk(split.newer[p, m], count, step))
                  for p in range(MUX_PHASES)]
-        for value, atoms, ends, out in ((0, split.one_levels, split.one_ends, one),
-                                        (1, split.zero_levels, split.zero_ends, zero)):
-            # the enumerated bits at either end pick the chains' conditional spectra
-            kinds, groups = np.unique(ends, return_inverse=True)
+        for value, atoms, out in ((0, split.one_levels, one), (1, split.zero_levels, zero)):
+            kinds, groups = ends[value]
+            conditional = np.array([[older[kind >> 1] * newer[kind & 1] for kind in kinds]
+                                    for older, newer in walks])
+            rows = groups[:, None] + kinds.size * np.arange(MUX_PHASES)[None, :]
             origin = floor + offset[value, m] * resolution
-            total = np.zeros(count, dtype=complex)
-            for p, (older, newer) in enumerate(walks):
-                rows = _histograms(atoms[:, p, m], groups, kinds.size, origin, size, resolution)
-                spectra = fft.rfft(rows, axis=1)[:, :count]
-                for row, kind in zip(spectra, kinds):
-                    total += row * older[kind >> 1] * newer[kind & 1]
+            histograms = _histograms(atoms[:, :, m].ravel(), rows.ravel(), MUX_PHASES * kinds.size,
+                                     origin, size, resolution)
+            spectra = fft.rfft(histograms, axis=1)[:, :count].reshape(MUX_PHASES, kinds.size, count)
             spectrum = np.zeros(size // 2 + 1, dtype=complex)
-            spectrum[:count] = shared * total / MUX_PHASES
+            spectrum[:count] = shared * (spectra * conditional).sum(axis=(0, 1))
             out[m, offset[value, m]:offset[value, m] + size] = fft.irfft(spectrum, size)
 
     # random jitter mixes the distributions of neighbouring sampling phases

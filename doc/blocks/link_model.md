@@ -53,7 +53,7 @@ The long run is one whole period of PRBS15 on the victim (32767 bits after a lea
 
 ## Worst-case and statistical eyes
 
-`mimet/link/eyes.py` computes two eyes of the four-phase transmitter directly from its terms, with no bit stream. The victim is given by a rising and a falling edge response for each mux phase (bit n is launched by phase n mod 4), and each aggressor by its rising and falling crosstalk and its own delay in UI from the victim's bits. Every response is on the grid of T/64 and starts at its bit's slot. A victim response must settle to +A or −A about v_low, and a crosstalk response to zero, within 1% of A over its last UI. A response that does not settle, a value that is not finite, a phase count other than four or a noise that is not positive stops the call with `EyeError`. Neither bench calls these eyes yet.
+`mimet/link/eyes.py` computes two eyes of the four-phase transmitter directly from its terms, with no bit stream. The victim is given by a rising and a falling edge response for each mux phase (bit n is launched by phase n mod 4), and each aggressor by its rising and falling crosstalk and its own delay in UI from the victim's bits. Every response is on the grid of T/64 and starts at its bit's slot. A victim response must settle to +A or −A about v_low, and a crosstalk response to zero, within 1% of A over its last UI. A victim response must end at ±A to within 1e-5·A, and an aggressor's rise and fall must end at opposite values to the same accuracy, because every older bit adds what is left and a long stream would drift. A response that does not settle, a value that is not finite, a phase count other than four or a noise that is not positive stops the call with `EyeError`. Neither bench calls these eyes yet.
 
 The sum of edge responses is rewritten bit by bit. Bit n, launched by phase p, adds
 
@@ -73,7 +73,7 @@ For a sweep of aggressor delays, `worst_case_heights` gives the height at the be
 
 ### Statistical eye
 
-All bits are independent and equally likely. At each sampling phase and for each phase of the sampled bit, the 2048 patterns of the other enumerated bits give equally likely levels of a received 1 and a received 0, placed on a voltage grid of 0.1 mV. Everything else is convolved in through its characteristic function on the same grid. The older victim bits, the later victim bits and the bits of each aggressor are each walked as a chain of two-valued contributions whose pair terms depend on the neighbouring bit, so the pair terms of unequal edges are exact there too. The ends of the victim's chains are conditioned on the enumerated bits next to them. The Gaussian noise multiplies the spectrum, and one inverse FFT gives the distribution of each level, taken as the mean over the four phases because each phase launches a quarter of the bits.
+All bits are independent and equally likely. At each sampling phase and for each phase of the sampled bit, the 2048 patterns of the other enumerated bits give equally likely levels of a received 1 and a received 0, placed on a voltage grid of 0.1 mV. Everything else is convolved in through its characteristic function on the same grid. The older victim bits, the later victim bits and the bits of each aggressor are each walked as a chain of two-valued contributions whose pair terms depend on the neighbouring bit, so the pair terms of unequal edges are exact there too. The ends of the victim's chains are conditioned on the enumerated bits next to them, so the statistical eye does not depend on how many bits are enumerated, apart from the binning of their levels. The Gaussian noise multiplies the spectrum, and one inverse FFT gives the distribution of each level, taken as the mean over the four phases because each phase launches a quarter of the bits.
 
 | Grid | Value | Reason |
 |---|---|---|
