@@ -2,11 +2,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.stats import norm
 
 from mimet import lane, prbs
 from mimet.corner import Corner
-from mimet.link import blocks, model, model_error_pct
+from mimet.link import farend, model, model_error_pct, tx
 from mimet.link.model import DT, PHASES, UI, ModelError, Terms
 
 CASES = Path(__file__).parent / "cases"
@@ -134,124 +133,20 @@ def test_victim_level_starts_on_the_first_bit():
     assert wave[-1] == pytest.approx(-0.2)
 
 
-# edge runs into terms
+# far-end helpers
 
-def synthetic_edge_table(bits, post_k, shape_tau=3.0, swing=0.4, delay=700e-12, post_sign=-1):
-    """Far end of a Thevenin source of 48 half slices through a first-order channel."""
-    t0 = T_FIRST
-    t = np.arange(0, t0 + (bits.size + blocks.LATENCY_ALLOWANCE_BITS) * UI, 1e-12)
-    main = (2 * bits.astype(float) - 1) * (48 - post_k) / 48
-    previous = np.concatenate(([bits[0]], bits[:-1])).astype(float)
-    post = post_sign * (2 * previous - 1) * post_k / 48
-    source = 0.5 * swing * (main + post)
-    far = np.full_like(t, source[0])
-    for n in range(1, bits.size):
-        change = source[n] - source[n - 1]
-        if change:
-            tau = (t - t0 - n * UI - delay) / (shape_tau * UI)
-            far += change * np.where(tau > 0, 1 - np.exp(-np.maximum(tau, 0)), 0)
-    near = np.interp(t + 300e-12, t, far)
-    return {"time": t, "v(rxp)": far / 2, "v(rxn)": -far / 2, "v(txp)": near / 2, "v(txn)": -near / 2}
+def test_near_end_crossing_is_interpolated():
+    wave = np.clip((np.arange(200) - 50) / 20.0, 0.0, 1.0)
+    assert farend.crossing(wave, 0.5) == pytest.approx(60 * DT)
+    with pytest.raises(farend.FarEndError):
+        farend.crossing(np.zeros(10), 0.5)
 
 
-def synthetic_tail(shape_tau=3.0):
-    shape = first_order(blocks.TAIL_UI * PHASES, shape_tau)
-    return blocks.Tail(shape, blocks.half_index(shape, 1.0))
+def test_far_end_noise_of_a_flat_density_through_a_flat_gain():
+    freq = np.linspace(0, 10e9, 1001)
+    rms = farend.far_end_noise(freq, freq, np.full(freq.size, 1e-18), np.full(freq.size, 0.5 + 0j))
+    assert rms == pytest.approx(0.5 * np.sqrt(1e-18 * 10e9), rel=1e-6)
 
-
-def test_edge_run_gives_rise_fall_and_swing():
-    bits = blocks.edge_bits()
-    edges = blocks.edge_responses(synthetic_edge_table(bits, 0), T_FIRST, bits, synthetic_tail())
-    assert edges.low == pytest.approx(-0.2, abs=1e-6)
-    assert edges.swing == pytest.approx(0.4, rel=1e-3)
-    expected = 0.4 * first_order(edges.rise.size, 3.0, delay_ui=700e-12 / UI)
-    assert np.max(np.abs(edges.rise - expected)) < 2e-3
-    assert np.max(np.abs(edges.fall + expected)) < 2e-3
-    assert edges.far_delay == pytest.approx(700e-12 + 3.0 * UI * np.log(2), abs=1e-12)
-
-
-def test_post_tap_lowers_the_repeated_level():
-    bits = blocks.edge_bits()
-    tail = synthetic_tail()
-    plain = blocks.edge_responses(synthetic_edge_table(bits, 0), T_FIRST, bits, tail)
-    emphasis = blocks.edge_responses(synthetic_edge_table(bits, 14), T_FIRST, bits, tail)
-    assert emphasis.swing / plain.swing == pytest.approx(20 / 48, rel=1e-3)
-
-    # a post tap of the wrong sign raises the repeated level instead
-    wrong = blocks.edge_responses(synthetic_edge_table(bits, 14, post_sign=1), T_FIRST, bits, tail)
-    assert wrong.swing / plain.swing == pytest.approx(1.0, rel=1e-3)
-
-
-def test_swapped_edge_run_is_refused():
-    bits = blocks.edge_bits()
-    with pytest.raises(blocks.BlockError, match="rising"):
-        blocks.edge_responses(synthetic_edge_table(bits, 0), T_FIRST, 1 - bits, synthetic_tail())
-
-
-def test_inverting_driver_is_measured_with_its_sign():
-    bits = blocks.edge_bits()
-    table = synthetic_edge_table(bits, 0)
-    table["v(rxp)"], table["v(rxn)"] = table["v(rxn)"], table["v(rxp)"]
-    edges = blocks.edge_responses(table, T_FIRST, bits, synthetic_tail())
-    assert edges.swing == pytest.approx(-0.4, rel=1e-3)
-    assert edges.low == pytest.approx(0.2, abs=1e-6)
-
-
-def test_dead_edge_run_is_refused():
-    bits = blocks.edge_bits()
-    table = synthetic_edge_table(bits, 0)
-    table["v(rxp)"] = np.full_like(table["time"], 0.1)
-    table["v(rxn)"] = np.zeros_like(table["time"])
-    with pytest.raises(blocks.BlockError, match="no edge"):
-        blocks.edge_responses(table, T_FIRST, bits, synthetic_tail())
-
-
-def test_unsettled_lead_in_is_refused():
-    bits = blocks.edge_bits()
-    table = synthetic_edge_table(bits, 0)
-    table["v(rxp)"] = table["v(rxp)"] + 0.02 * np.sin(table["time"] / 100e-12)
-    with pytest.raises(blocks.BlockError, match="settled"):
-        blocks.edge_responses(table, T_FIRST, bits, synthetic_tail())
-
-
-def test_crosstalk_terms_and_aggressor_launch():
-    streams, steps, t_stop = blocks.crosstalk_stimulus()
-    t = np.arange(0, t_stop, 1e-12)
-    rx = np.zeros_like(t)
-    table = {"time": t}
-    for name, rising, t_step in steps:
-        sign = 1 if rising else -1
-        pulse = np.exp(-0.5 * ((t - t_step - 250e-12) / 10e-12) ** 2)
-        rx += sign * (0.015 if name == "a1" else 0.010) * pulse
-    for name, (bits, t_start) in streams.items():
-        level = np.zeros_like(t)
-        for rising_name, rising, t_step in steps:
-            if rising_name == name:
-                level = np.where(t > t_step + 15e-12, 1.0 if rising else 0.0, level)
-        table[f"v({name}_np)"] = 0.45 * level
-        table[f"v({name}_nn)"] = 0.45 * (1 - level)
-    table["v(rxp)"], table["v(rxn)"] = rx / 2, -rx / 2
-    crosstalk, launch = blocks.crosstalk_responses(table, steps)
-    assert crosstalk["a1"][0].max() == pytest.approx(0.015, rel=1e-3)
-    assert crosstalk["a2"][1].min() == pytest.approx(-0.010, rel=1e-3)
-    assert np.argmax(crosstalk["a1"][0]) == pytest.approx(250e-12 / DT, abs=1)
-    assert launch == pytest.approx(15e-12, abs=1.5e-12)
-
-
-def test_line_check_reads_its_own_step_as_zero():
-    line = blocks.line_step(64)
-    tail = blocks.Tail(line, blocks.half_index(line, 1.0))
-    assert blocks.line_tail_error_pct(tail, line) < 1e-6
-
-    # a tail that settles 2% lower, or half a UI late, is seen
-    low = blocks.Tail(line * 0.98, blocks.half_index(line, 1.0))
-    assert blocks.line_tail_error_pct(low, line) == pytest.approx(2.0, rel=0.05)
-    late = blocks.Tail(np.interp(np.arange(line.size) - 32, np.arange(line.size), line, left=0),
-                       blocks.half_index(line, 1.0))
-    assert blocks.line_tail_error_pct(late, line) > 0.05
-
-
-# aggressor delay
 
 def test_delay_counts_from_the_victim_boundary_at_the_near_end():
     terms = terms_from(ramp(LENGTH, 16), -ramp(LENGTH, 16))
@@ -280,35 +175,15 @@ def test_aggressor_edge_lands_at_its_pwl_start():
 
 # error-rate estimate
 
-def test_ber_of_a_flat_eye_is_the_gaussian_tail():
-    margin = np.full(PHASES, 0.007034484)
-    for jitter in (0.0, 0.5e-12):
-        curve = model.log10_ber_curve(margin, -margin, 1e-3, jitter)
-        assert curve.min() == pytest.approx(-12.0, abs=0.01)
-    curve = model.log10_ber_curve(margin, -margin, 2e-3, 0.0)
-    assert curve.min() == pytest.approx(np.log10(norm.sf(3.517242)), abs=0.01)
-
-    # one side closer than the other
-    curve = model.log10_ber_curve(margin, -margin / 2, 1e-3, 0.0)
-    assert curve.min() == pytest.approx(np.log10(0.5 * norm.sf(3.517242)), abs=0.01)
-
-
-def test_ber_of_a_box_eye_is_the_jitter_tail():
-    inside = (np.arange(PHASES) >= 16) & (np.arange(PHASES) < 48)
-    margin = np.where(inside, 0.2, -0.2)
-    sigma = 3e-12
-    curve = model.log10_ber_curve(margin, -margin, 1e-6, sigma)
-    centre = curve[32 * model.SUBSTEPS]
-    expected = norm.sf(16.5 * DT / sigma) + norm.sf(15.5 * DT / sigma)
-    assert centre == pytest.approx(np.log10(expected), abs=0.05)
-
-
 # training choice
 
-def test_training_picks_best_worst_delay_in_both_orders():
-    heights = np.array([[0.10, 0.12, 0.11], [0.14, 0.09, 0.15], [0.13, 0.12, 0.125]])
-    assert model.pick(heights) == (2, 1)
-    assert model.pick(heights[::-1, ::-1]) == (0, 1)
+def test_training_picks_best_worst_delay_pair_in_both_orders():
+    # code 2 has the highest worst pair (0.12 at a1 = 1, a2 = 0)
+    heights = np.array([[[0.10, 0.12], [0.11, 0.13]],
+                        [[0.14, 0.09], [0.15, 0.16]],
+                        [[0.13, 0.125], [0.12, 0.14]]])
+    assert model.pick(heights) == (2, (1, 0))
+    assert model.pick(heights[::-1, ::-1, ::-1]) == (0, (0, 1))
 
 
 # the lane's own stimulus
@@ -331,18 +206,19 @@ def lane_stimulus():
 def test_model_fed_its_own_waveform_reads_zero():
     terms = lane_terms(0.05, 0.0)
     stimulus = lane_stimulus()
-    t_aggressor = model.aggressor_start(terms, 0.5)
-    streams = {"a1": (stimulus.aggressor1, t_aggressor), "a2": (stimulus.aggressor2, t_aggressor)}
+    starts = {"a1": model.aggressor_start(terms, 0.5), "a2": model.aggressor_start(terms, 0.25)}
+    streams = {"a1": (stimulus.aggressor1, starts["a1"]), "a2": (stimulus.aggressor2, starts["a2"])}
     own = model.lane_wave(terms, 8, stimulus.victim, streams, stimulus.t_stop)
-    result = model_error_pct(terms, stimulus, own, 8, t_aggressor)
+    result = model_error_pct(terms, stimulus, own, 8, starts, lane.LEAD_IN_BITS, lane.CHECKED_BITS)
     assert result.error_pct == 0.0
     assert result.transistor_mv > 100
 
-    # the aggressor streams swapped between lanes, or one bit late
+    # the aggressor streams swapped between lanes, or one aggressor a bit late
     swapped = lane_stimulus()
     swapped.aggressor1, swapped.aggressor2 = stimulus.aggressor2, stimulus.aggressor1
-    assert model_error_pct(terms, swapped, own, 8, t_aggressor).error_pct > 1.0
-    late = model_error_pct(terms, stimulus, own, 8, t_aggressor + UI)
+    assert model_error_pct(terms, swapped, own, 8, starts, lane.LEAD_IN_BITS, lane.CHECKED_BITS).error_pct > 1.0
+    late = model_error_pct(terms, stimulus, own, 8, dict(starts, a1=starts["a1"] + UI), lane.LEAD_IN_BITS,
+                           lane.CHECKED_BITS)
     assert late.error_pct > 1.0
 
 
@@ -353,35 +229,14 @@ def test_closed_transistor_eye_is_an_error():
     assert model.error_pct(110.0, 100.0) == pytest.approx(10.0)
 
 
-# block-deck output
-
-def test_missing_or_garbled_run_output_fails(tmp_path):
-    columns = ["v(rxp)", "v(rxn)"]
-    with pytest.raises(blocks.BlockError, match="not found"):
-        blocks.read_run(tmp_path / "absent.txt", columns, 1e-9)
-
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(rxp) v(rxn)\n0 0.1 0.2\n1e-9 0.1 ?\n")
-    with pytest.raises(blocks.BlockError, match="not a number"):
-        blocks.read_run(garbled, columns, 1e-9)
-
-    short = tmp_path / "short.txt"
-    short.write_text("time v(rxp) v(rxn)\n0 0 0\n1e-10 0 0\n")
-    with pytest.raises(blocks.BlockError, match="ends at"):
-        blocks.read_run(short, columns, 1e-9)
-
-    renamed = tmp_path / "renamed.txt"
-    renamed.write_text("time v(rxp) v(rx)\n0 0 0\n1e-9 0 0\n")
-    with pytest.raises(blocks.BlockError, match="missing"):
-        blocks.read_run(renamed, columns, 1e-9)
-
+# block decks
 
 def test_failing_block_deck_stops_the_model(tmp_path):
-    with pytest.raises(blocks.BlockError, match="not found"):
-        blocks.measure(TYPICAL, tmp_path / "absent.sp", CASES / "esd_pad_capacitor.sp", tmp_path,
+    with pytest.raises(tx.TxError, match="absent.sp"):
+        farend.measure(TYPICAL, tmp_path / "absent.sp", CASES / "esd_pad_capacitor.sp", tmp_path,
                        CODES, parents=[CASES / "tx_slice_behavioural.sp"])
-    with pytest.raises(blocks.BlockError, match="ngspice"):
-        blocks.measure(TYPICAL, CASES / "syntax_error.sp", CASES / "esd_pad_capacitor.sp", tmp_path,
+    with pytest.raises(tx.TxError, match="ngspice"):
+        farend.measure(TYPICAL, CASES / "syntax_error.sp", CASES / "esd_pad_capacitor.sp", tmp_path,
                        CODES, parents=[CASES / "tx_slice_behavioural.sp"])
 
 
@@ -392,11 +247,11 @@ def behavioural(tmp_path_factory):
     workdir = tmp_path_factory.mktemp("link")
     header, netlist = CASES / "header_behavioural.sp", CASES / "esd_pad_capacitor.sp"
     parents = [CASES / "tx_slice_behavioural.sp"]
-    terms = blocks.measure(TYPICAL, header, netlist, workdir / "blocks", CODES, parents=parents)
-    t_aggressor = model.aggressor_start(terms, 0.25)
-    result, stimulus = lane.run_lane(TYPICAL, header, netlist, workdir, CODES, parents=parents,
-                                     post_k=8, t_aggressor=t_aggressor)
-    return terms, result, stimulus, t_aggressor
+    terms, _ = farend.measure(TYPICAL, header, netlist, workdir / "blocks", CODES, parents=parents)
+    starts = {"a1": model.aggressor_start(terms, 0.25), "a2": model.aggressor_start(terms, 0.625)}
+    result, stimulus = lane.run_lane(TYPICAL, header, netlist, workdir / "lane", CODES, parents=parents,
+                                     post_k=8, t_aggressors=starts)
+    return terms, result, stimulus, starts
 
 
 def test_behavioural_terms(behavioural):
@@ -412,7 +267,7 @@ def test_behavioural_terms(behavioural):
 
 
 def test_behavioural_model_agrees_with_its_lane(behavioural):
-    terms, result, stimulus, t_aggressor = behavioural
-    comparison = model_error_pct(terms, stimulus, result.waveform, 8, t_aggressor)
+    terms, result, stimulus, starts = behavioural
+    comparison = model_error_pct(terms, stimulus, result.waveform, 8, starts, lane.LEAD_IN_BITS, lane.CHECKED_BITS)
     assert comparison.transistor_mv == pytest.approx(result.eye_height_mv)
     assert comparison.error_pct < 3.0

@@ -17,10 +17,10 @@ __all__ = ["BlockError", "ModelError", "Terms", "aggressor_start", "train", "mod
 BlockError = (FarEndError, TxError, EyeError)
 
 
-def train(corner, header, netlist, workdir, codes):
+def train(corner, header, netlist, workdir, codes, parents=None):
     """Measure the corner's terms, then train the post code and each aggressor's delay."""
     workdir = Path(workdir)
-    terms, extra = farend.measure(corner, header, netlist, workdir, codes)
+    terms, extra = farend.measure(corner, header, netlist, workdir, codes, parents)
 
     # kept as a record of the run; no bench reads it back
     terms.to_json(workdir / "terms.json")

@@ -62,7 +62,7 @@ def crossing(wave, level=0.0):
     return (j - 1 + (level - wave[j - 1]) / (wave[j] - wave[j - 1])) * DT
 
 
-def measure(corner, header, netlist, workdir, codes, workers=2):
+def measure(corner, header, netlist, workdir, codes, parents=None, workers=2):
     """Block decks of one corner, carried to the far end, as the model's terms."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -70,7 +70,7 @@ def measure(corner, header, netlist, workdir, codes, workers=2):
     count = RESPONSE_UI * PHASES
 
     def edges(k):
-        return tx.measure_edges(corner, header, netlist, workdir / f"tx_k{k}", codes, k)
+        return tx.measure_edges(corner, header, netlist, workdir / f"tx_k{k}", codes, k, parents)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         launched = dict(zip(POST_CODES, pool.map(edges, POST_CODES)))
@@ -82,7 +82,7 @@ def measure(corner, header, netlist, workdir, codes, workers=2):
         folder.mkdir(parents=True, exist_ok=True)
         for kind in ("impedance", "noise"):
             deck = folder / f"{kind}.sp"
-            tx.write_held_deck(deck, corner, header, netlist, codes, k, 1, noise=kind == "noise")
+            tx.write_held_deck(deck, corner, header, netlist, codes, k, 1, parents, noise=kind == "noise")
             try:
                 log = spice.run_settled(deck, folder)
             except spice.SimulationError as error:

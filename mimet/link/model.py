@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 from numba import njit
-from scipy.special import log_ndtr
 
 from mimet import measure, prbs
 from mimet.link import eyes
@@ -25,10 +24,8 @@ LONG_TAIL_BITS = 64
 AGGRESSOR_SEEDS = {"a1": 0x1D2B, "a2": 0x5A17}
 DELAY_STEPS = 16
 
-# assumed random noise and jitter, neither of which ngspice's devices produce in a transient
-NOISE_MV = 1.0
+# stated random jitter, which ngspice's devices do not produce in a transient
 JITTER_PS = 0.5
-SUBSTEPS = 16
 
 
 class ModelError(RuntimeError):
@@ -187,55 +184,6 @@ def measured_eye(t, v, t0, bits, lead_in, count):
     lag, phase = measure.align(samples, bits, MAX_LAG_BITS)
     height, width, best = measure.eye(samples, bits, lag, lead_in, count)
     return height, width, lag, samples
-
-
-def margins(samples, bits, lag, first, count):
-    """Lowest one and highest zero at each phase, each phase read against the bit under it."""
-    labels = np.asarray(bits[first:first + count]).astype(bool)
-    best = np.full(samples.shape[1], -np.inf)
-    low_one = np.zeros(samples.shape[1])
-    high_zero = np.zeros(samples.shape[1])
-    for shift in (-1, 0, 1):
-        start = first + lag + shift
-        if start < 0 or start + count > samples.shape[0]:
-            continue
-        rows = samples[start:start + count]
-        ones, zeros = rows[labels].min(axis=0), rows[~labels].max(axis=0)
-        better = ones - zeros > best
-        best = np.where(better, ones - zeros, best)
-        low_one = np.where(better, ones, low_one)
-        high_zero = np.where(better, zeros, high_zero)
-    return low_one, high_zero
-
-
-def log10_ber_curve(low_one, high_zero, noise_v, jitter_s):
-    """log10 of the error rate at each phase of the inner eye, with Gaussian noise and jitter.
-
-    Every bit is taken at the worst one or worst zero, and the slicer at 0 V. Jitter moves
-    the sampling instant, so the voltage bathtub is averaged over a Gaussian in time.
-    """
-    if not noise_v > 0 or not jitter_s >= 0:
-        raise ModelError("noise must be positive and jitter non-negative")
-    phases = low_one.size
-    fine = phases * SUBSTEPS
-    x = np.arange(fine) / SUBSTEPS
-    ring = np.arange(phases + 1)
-    one = np.interp(x, ring, np.append(low_one, low_one[0]))
-    zero = np.interp(x, ring, np.append(high_zero, high_zero[0]))
-    log_voltage = np.logaddexp(log_ndtr(-one / noise_v), log_ndtr(zero / noise_v)) + np.log(0.5)
-    if jitter_s == 0:
-        return log_voltage / np.log(10)
-
-    sigma = jitter_s / (UI / fine)
-    reach = int(np.ceil(10 * sigma))
-    if reach >= fine // 2:
-        raise ModelError("jitter too large for a one-UI bathtub")
-    offsets = np.arange(-reach, reach + 1)
-    log_weight = -0.5 * (offsets / sigma) ** 2
-    log_weight -= np.log(np.sum(np.exp(log_weight)))
-    stacked = np.stack([np.roll(log_voltage, -o) for o in offsets]) + log_weight[:, None]
-    peak = stacked.max(axis=0)
-    return (peak + np.log(np.sum(np.exp(stacked - peak), axis=0))) / np.log(10)
 
 
 # long run

@@ -8,7 +8,9 @@
 .model mimet_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model mimet_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model mimet_or d_or(rise_delay=1e-12 fall_delay=1e-12)
-.model mimet_dff d_dff(clk_delay=8e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+* the flops start at 1, so that the link model's held decks at a 1 find it at dc as the
+* transistor slice's operating point does
+.model mimet_dff d_dff(clk_delay=8e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)
 .model mimet_latch d_dlatch(data_delay=5e-12 enable_delay=5e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 
 .subckt tx_slice d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4_0 ck4_90 ck4_180 ck4_270
@@ -50,15 +52,15 @@ am0 [q0 dc0 dc270] m0 mimet_and
 am1 [q1 dc90 dc0] m1 mimet_and
 am2 [q2 dc180 dc90] m2 mimet_and
 am3 [q3 dc270 dc180] m3 mimet_and
-adm [m0 m1 m2 m3] dm mimet_or
+adm [m0 m1 m2 m3] dmd mimet_or
 ap0 [q3n dc0 dc270] p0 mimet_and
 ap1 [q0n dc90 dc0] p1 mimet_and
 ap2 [q1n dc180 dc90] p2 mimet_and
 ap3 [q2n dc270 dc180] p3 mimet_and
-adp [p0 p1 p2 p3] dp mimet_or
+adp [p0 p1 p2 p3] dpd mimet_or
 
 * driver: 48 half slices, k of them on the post tap, 50 ohm a side
-adac [dm dp] [am ap] mimet_dac
+adac [dmd dpd] [am ap] mimet_dac
 bpost kpost 0 v=v(post0)+v(post1)+v(post2)+v(post3)+v(post4)+v(post5)+v(post6)+v(post7)+v(post8)+v(post9)+v(post10)+v(post11)+v(post12)+v(post13)
 vdrv vdrv vss {0.45*vref_scale}
 bp sp 0 v=v(vdrv)*((48-v(kpost)/{vdd})*v(am)+v(kpost)/{vdd}*v(ap))/48
@@ -66,4 +68,10 @@ bn sn 0 v=v(vdrv)*((48-v(kpost)/{vdd})*(1-v(am))+v(kpost)/{vdd}*(1-v(ap)))/48
 rp sp txp 50
 rn sn txn 50
 ccal cal_out vss 1f
+
+* the driver's inputs at logic levels, where the link model's held decks read them
+bdm dm vss v={vdd}*v(am)
+bdmb dmb vss v={vdd}*(1-v(am))
+bdp dp vss v={vdd}*v(ap)
+bdpb dpb vss v={vdd}*(1-v(ap))
 .ends tx_slice
