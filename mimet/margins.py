@@ -26,8 +26,8 @@ EXTRA_POSTS = (4, 12)
 DELAY_OFFSETS = (4, 8)
 LANE_CELLS = ["latch", "sel2", "flop", "qsel", "clkbuf", "predriver", "sst_slice", "codebuf", "esd_pad",
               "regulator", "calswitch", "strongarm"]
-LANE_FIGURES = ("pu_code", "pd_code", "cmp_trim", "post_k", "aggressor_delay_ui", "bit_errors",
-                "bits_checked", "eye_height_mv", "eye_width_ui")
+LANE_FIGURES = ("pu_code", "pd_code", "cmp_trim", "post_k", "aggressor_delay_a1_ui", "aggressor_delay_a2_ui",
+                "bit_errors", "bits_checked", "eye_height_mv", "eye_width_ui")
 JOBS = 2
 
 FIGSIZE = (6.4, 3.6)
@@ -67,12 +67,22 @@ def model_sweeps(path):
     """Eye height at each post code (its own worst delay) and at each delay (trained code), in mV."""
     codes = [f"eye_k{k}_mv" for k in range(POST_SLICES + 1)]
     delays = [f"eye_delay{j}_mv" for j in range(DELAY_STEPS)]
-    values = printed(path, ["post_k", "aggressor_delay_ui", *codes, *delays])
+    values = printed(path, ["post_k", "aggressor_delay_a1_ui", "aggressor_delay_a2_ui", *codes, *delays])
+    values["aggressor_delay_ui"] = shared_delay(values, path)
     return values, np.array([values[n] for n in codes]), np.array([values[n] for n in delays])
+
+
+def shared_delay(values, path):
+    """The scans move both aggressors together, so they start from a trained pair at one delay."""
+    if values["aggressor_delay_a1_ui"] != values["aggressor_delay_a2_ui"]:
+        raise MarginError(f"{path}: the aggressors trained to {values['aggressor_delay_a1_ui']} and "
+                          f"{values['aggressor_delay_a2_ui']} UI, and the scans take one delay for both")
+    return values["aggressor_delay_a1_ui"]
 
 
 def lane_point(path):
     values = printed(path, LANE_FIGURES)
+    values["aggressor_delay_ui"] = shared_delay(values, path)
     if "model_lane_bits_eye_mv" not in values:
         values["model_lane_bits_eye_mv"] = math.nan
     return values

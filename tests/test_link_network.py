@@ -5,7 +5,7 @@ import pytest
 import skrf
 
 from mimet import channel, spice
-from mimet.link import network
+from mimet.link import farend, network
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = channel.NEAR_PORTS + channel.FAR_PORTS
@@ -137,51 +137,6 @@ def test_missing_table_fails(tmp_path):
         network.read_ac_table(tmp_path / "none.txt", 2, np.array([1e9, 2e9]))
 
 
-def resistive_channel(path):
-    lines = [".subckt channel " + " ".join(PORTS)]
-    for k in range(6):
-        lines += [f"rs{k} {PORTS[k]} {PORTS[k + 6]} {10 + k}", f"rn{k} {PORTS[k]} 0 200",
-                  f"rf{k} {PORTS[k + 6]} 0 300", f"cn{k} {PORTS[k]} 0 1p"]
-    lines += [f"rc {PORTS[2]} {PORTS[0]} 1k", ".ends channel"]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def resistive_s(freq):
-    y = np.zeros((len(freq), 12, 12), dtype=complex)
-    for k in range(6):
-        g = 1 / (10 + k)
-        y[:, k, k] += g + 1 / 200 + 2j * np.pi * freq * 1e-12
-        y[:, k + 6, k + 6] += g + 1 / 300
-        y[:, k, k + 6] -= g
-        y[:, k + 6, k] -= g
-    y[:, [0, 2], [0, 2]] += 1e-3
-    y[:, [0, 2], [2, 0]] -= 1e-3
-    return skrf.network.y2s(y, 50.0)
-
-
-def test_ladder_network_of_a_known_circuit(tmp_path):
-    resistive_channel(tmp_path / "channel.sp")
-    result = network.ladder_network(tmp_path / "channel.sp", tmp_path / "run", step_hz=20e6, stop_hz=2e9)
-    assert result.f[0] == 0 and result.f[1] == 20e6 and len(result.f) == 101
-    assert result.port_names == list(PORTS)
-    assert np.allclose(result.s[1:], resistive_s(result.f[1:]), atol=1e-9)
-    assert np.allclose(result.s[0], resistive_s(np.array([0.0]))[0], atol=1e-6)
-    assert np.all(result.s[0].imag == 0)
-
-
-def test_ladder_network_failures(tmp_path):
-    with pytest.raises(network.NetworkError, match="not found"):
-        network.ladder_network(tmp_path / "none.sp", tmp_path / "run")
-    (tmp_path / "other.sp").write_text(".subckt other a b\nr1 a b 1\n.ends\n")
-    with pytest.raises(network.NetworkError, match="no subcircuit"):
-        network.ladder_network(tmp_path / "other.sp", tmp_path / "run")
-    (tmp_path / "broken.sp").write_text(".subckt channel " + " ".join(PORTS) + "\nx1 a1_np 0 nosuchcell\n.ends\n")
-    with pytest.raises(network.NetworkError):
-        network.ladder_network(tmp_path / "broken.sp", tmp_path / "run", step_hz=1e9, stop_hz=4e9)
-    with pytest.raises(ValueError):
-        network.frequency_grid(30e6, 64e9)
-
-
 # pads
 
 def fake_pad(tmp_path, body):
@@ -277,9 +232,8 @@ def nearest(grid, points):
 
 
 @pytest.fixture(scope="module")
-def ladder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ladder")
-    return network.ladder_network(ROOT / "benches" / "channel.sp", folder, step_hz=100e6, stop_hz=64e9)
+def ladder():
+    return farend.channel_network(100e6 * np.arange(641))
 
 
 def test_real_ladder_matches_the_generator(ladder, tmp_path):
@@ -300,7 +254,7 @@ def test_real_ladder_edge_matches_a_transient(ladder, tmp_path):
     for conductor, sign in zip(channel.LANES["vi"], (1, -1)):
         sources[conductor] = f"pwl(0 0 {start * 1e12:g}p 0 {(start + rise) * 1e12:g}p {0.5 * sign:g})"
     deck = channel.deck("ladder edge", ROOT / "benches" / "channel.sp", channel.instance("x", sources),
-                        f"tran 0.5p {stop * 1e9:g}n 0 0.5p", {"vd": "v(x_vi_fp) - v(x_vi_fn)"}, "edge.txt")
+                        f"tran 1p {stop * 1e9:g}n 0 1p", {"vd": "v(x_vi_fp) - v(x_vi_fn)"}, "edge.txt")
     tables, _ = channel.ngspice(deck, ["edge.txt"], tmp_path)
     transient = tables["edge.txt"]
 

@@ -14,7 +14,7 @@ def write_log(path, lines):
 
 def model_log(path, post_k=8, delay=0.375):
     lines = ["lane: codes forced from the command line, not a sign-off result",
-             f"post_k = {post_k}", f"aggressor_delay_ui = {delay}"]
+             f"post_k = {post_k}", f"aggressor_delay_a1_ui = {delay}", f"aggressor_delay_a2_ui = {delay}"]
     lines += [f"eye_k{k}_mv = {100 + k}" for k in range(15)]
     lines += [f"eye_delay{j}_mv = {200 - j}" for j in range(16)]
     return write_log(path, lines)
@@ -87,3 +87,12 @@ def test_lane_development_flags_refuse_bad_use(argv):
     with pytest.raises(SystemExit) as stop:
         lane.main(argv)
     assert stop.value.code == 2
+
+
+def test_scans_refuse_aggressors_trained_apart(tmp_path):
+    path = tmp_path / "lane.log"
+    path.write_text("\n".join(["pu_code = 95", "pd_code = 87", "cmp_trim = 64", "post_k = 8",
+                               "aggressor_delay_a1_ui = 0.375", "aggressor_delay_a2_ui = 0.5", "bit_errors = 0",
+                               "bits_checked = 127", "eye_height_mv = 150", "eye_width_ui = 0.85"]) + "\n")
+    with pytest.raises(margins.MarginError, match="one delay for both"):
+        margins.lane_point(path)

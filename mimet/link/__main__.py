@@ -71,6 +71,8 @@ def main(argv=None):
     print(f"far_delay_ps = {terms.far_delay * 1e12:.2f}")
     for k, height in enumerate(result.heights_by_code):
         print(f"eye_k{k}_mv = {height:.2f}")
+    for j, height in enumerate(result.heights_by_delay):
+        print(f"eye_delay{j}_mv = {height:.2f}")
 
     folder = args.plots or workdir
     folder.mkdir(parents=True, exist_ok=True)

@@ -250,6 +250,7 @@ class Training:
     post_k: int
     delays_ui: dict
     heights_by_code: list
+    heights_by_delay: list
     worst_case_mv: float
     worst_case_width_ui: float
     eye_height_mv: float
@@ -284,7 +285,9 @@ def train(terms, jitter_ps=JITTER_PS, order=LONG_ORDER):
     curve = statistical.bathtub
     centred = np.roll(curve, curve.size // 2 - int(np.argmin(curve)))
     offset = np.arange(curve.size) / curve.size - 0.5
-    return Training(post_k, chosen, (heights.reshape(POST_SLICES + 1, -1).min(axis=1) * 1e3).tolist(),
+    # both aggressors at one delay, at the trained code, for the margin scans
+    shared = [float(heights[post_k][(j,) * len(names)]) * 1e3 for j in range(DELAY_STEPS)]
+    return Training(post_k, chosen, (heights.reshape(POST_SLICES + 1, -1).min(axis=1) * 1e3).tolist(), shared,
                     worst.height * 1e3, worst.width_ui, height * 1e3, width,
                     statistical.height * 1e3, statistical.width_ui, float(curve.min()), (offset, centred), lag)
 

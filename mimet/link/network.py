@@ -1,4 +1,4 @@
-"""The channel's 12-port network from its ladder, its terminations and its edge responses."""
+"""The terminations of the channel's 12-port network, the pads' admittance and the edge responses."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,9 +17,6 @@ VICTIM = "vi_n"
 AGGRESSORS = ("a1_n", "a2_n")
 FAR = "vi_f"
 
-# points of the real part's even fit at dc
-DC_FIT_POINTS = 3
-
 # time domain
 DELAY_BAND_HZ = 1e9
 ROLL_OFF_HZ = (48e9, 64e9)
@@ -27,47 +24,6 @@ ROLL_OFF_HZ = (48e9, 64e9)
 
 class NetworkError(RuntimeError):
     pass
-
-
-# ladder
-
-def subcircuit_ports(text, name="channel"):
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
-            return fields[2:]
-    raise NetworkError(f"no subcircuit {name} in the channel netlist")
-
-
-def frequency_grid(step_hz, stop_hz):
-    count = int(round(stop_hz / step_hz))
-    if count < DC_FIT_POINTS or abs(count * step_hz - stop_hz) > 1e-6 * step_hz:
-        raise ValueError(f"{stop_hz:g} Hz is not a whole number of {step_hz:g} Hz steps")
-    return step_hz * np.arange(1, count + 1)
-
-
-def ladder_deck(channel_netlist, ports, freq):
-    nodes = [f"p{k}" for k in range(len(ports))]
-    lines = ["channel z-parameters, each port driven by 1 A in turn", f".include {Path(channel_netlist).resolve()}",
-             "xch " + " ".join(nodes) + " channel"]
-
-    # the ports have no dc path of their own, which the operating point needs; 1 Tohm is
-    # below a part in 1e8 of every port impedance from the first step up
-    for k, node in enumerate(nodes):
-        lines.append(f"i{k} 0 {node} dc 0 ac 0")
-        lines.append(f"rdc{k} {node} 0 1e12")
-    lines.append(".save " + " ".join(f"v({node})" for node in nodes))
-
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"set numdgt={DIGITS}"]
-    voltages = " ".join(f"v({node})" for node in nodes)
-    for k in range(len(nodes)):
-        lines.append(f"alter i{k} acmag=1")
-        lines.append(f"ac lin {len(freq)} {freq[0]:.12g} {freq[-1]:.12g}")
-        lines.append(f"wrdata z{k}.txt {voltages}")
-        lines.append(f"alter i{k} acmag=0")
-        lines.append("destroy all")
-    lines += [f"echo {spice.END_MARKER}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def read_ac_table(path, columns, freq):
@@ -92,46 +48,6 @@ def read_ac_table(path, columns, freq):
     if np.max(np.abs(data[:, 0] - freq)) > 1e-6 * freq[-1]:
         raise NetworkError(f"{path} is not on the expected frequency grid")
     return data[:, 1::2] + 1j * data[:, 2::2]
-
-
-def dc_point(freq, s):
-    # the real part of a real network's response is even in frequency and its imaginary part
-    # odd, so dc is the constant of an even polynomial through the first points
-    f = freq[:DC_FIT_POINTS]
-    powers = np.stack([(f / f[-1]) ** (2 * k) for k in range(DC_FIT_POINTS)], axis=1)
-    flat = s[:DC_FIT_POINTS].real.reshape(DC_FIT_POINTS, -1)
-    coefficients = np.linalg.solve(powers, flat)
-    return coefficients[0].reshape(s.shape[1:])
-
-
-def ladder_network(channel_netlist, folder, step_hz=20e6, stop_hz=64e9):
-    """S-parameters on 50 ohm of the channel subcircuit, ports in its own order, from dc."""
-    channel_netlist = Path(channel_netlist)
-    if not channel_netlist.is_file():
-        raise NetworkError(f"channel netlist not found: {channel_netlist}")
-    ports = subcircuit_ports(channel_netlist.read_text())
-    freq = frequency_grid(step_hz, stop_hz)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "ladder.sp"
-    deck.write_text(ladder_deck(channel_netlist, ports, freq))
-    try:
-        spice.run(deck, folder)
-    except spice.SimulationError as error:
-        raise NetworkError(str(error)) from error
-
-    n = len(ports)
-    z = np.empty((len(freq), n, n), dtype=complex)
-    for k in range(n):
-        z[:, :, k] = read_ac_table(folder / f"z{k}.txt", n, freq)
-    s = skrf.network.z2s(z, Z0)
-    s = np.concatenate([dc_point(freq, s)[None], s])
-    if not np.all(np.isfinite(s)):
-        raise NetworkError("the ladder's S-parameters hold a non-finite value")
-    network = skrf.Network(frequency=skrf.Frequency.from_f(np.concatenate([[0.0], freq]), unit="hz"),
-                           s=s, z0=Z0, name="channel")
-    network.port_names = list(ports)
-    return network
 
 
 # pads
