@@ -271,3 +271,32 @@ def test_behavioural_model_agrees_with_its_lane(behavioural):
     comparison = model_error_pct(terms, stimulus, result.waveform, 8, starts, lane.LEAD_IN_BITS, lane.CHECKED_BITS)
     assert comparison.transistor_mv == pytest.approx(result.eye_height_mv)
     assert comparison.error_pct < 3.0
+
+
+# the serializer's phase errors
+
+def test_phase_offsets_are_read_in_seconds(tmp_path):
+    path = tmp_path / "offsets.json"
+    path.write_text('{"run": "bench serializer at tt", "worst_seed": 7, "offsets_ps": [1.5, -0.5, -2.0, 1.0]}')
+    offsets, run = model.phase_offsets(path)
+    assert offsets == pytest.approx([1.5e-12, -0.5e-12, -2.0e-12, 1.0e-12])
+    assert run == "bench serializer at tt"
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"run": "x", "offsets_ps": [1.5, -0.5, -2.0, 1.5]}', "sum"),
+    ('{"run": "x", "offsets_ps": [1.5, -1.5, 0.0]}', "4 finite"),
+    ('{"offsets_ps": [0, 0, 0, 0]}', "run"),
+    ('{"run": "x", "offsets_ps": [0, 0, "a", 0]}', "could not convert"),
+    ("not json", "Expecting"),
+])
+def test_garbled_phase_offsets_fail(tmp_path, text, message):
+    path = tmp_path / "offsets.json"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.phase_offsets(path)
+
+
+def test_missing_phase_offsets_fail(tmp_path):
+    with pytest.raises(ModelError, match="No such file"):
+        model.phase_offsets(tmp_path / "none.json")

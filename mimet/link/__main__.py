@@ -1,4 +1,4 @@
-"""Bench model: block decks of the corner, training and the long-run eye of the link model."""
+"""Bench model: block decks of the corner, training, and the worst-case, statistical and long-run eyes."""
 
 import argparse
 import resource
@@ -8,7 +8,9 @@ from pathlib import Path
 from mimet import codes as calibration
 from mimet import spice
 from mimet.corner import Corner, signoff_files
-from mimet.link import JITTER_PS, BlockError, ModelError, figures, train
+from mimet.link import JITTER_PS, BlockError, ModelError, figures, model, train
+
+MISMATCH_CORNER = "ss"
 
 
 def parse_codes(text):
@@ -69,6 +71,17 @@ def main(argv=None):
     print(f"victim_launch_ps = {terms.victim_launch * 1e12:.2f}")
     print(f"aggressor_launch_ps = {terms.aggressor_launch * 1e12:.2f}")
     print(f"far_delay_ps = {terms.far_delay * 1e12:.2f}")
+    # the serializer's phase errors over mismatch, measured once at tt, at the corner that
+    # bounds the eye
+    if corner.name == MISMATCH_CORNER:
+        try:
+            offsets, source = model.phase_offsets()
+            width = model.mismatch_width(terms, result.post_k, result.delays_ui, offsets)
+        except (ModelError, *BlockError) as error:
+            print(f"model: no eye width with the phase errors: {error}", file=sys.stderr)
+        else:
+            print(f"eye_width_mismatch_ui = {width:.4f}")
+            print(f"# phase errors of {source}: " + ", ".join(f"{x * 1e12:+.2f} ps" for x in offsets))
     for k, height in enumerate(result.heights_by_code):
         print(f"eye_k{k}_mv = {height:.2f}")
     for j, height in enumerate(result.heights_by_delay):

@@ -292,6 +292,26 @@ def train(terms, jitter_ps=JITTER_PS, order=LONG_ORDER):
                     statistical.height * 1e3, statistical.width_ui, float(curve.min()), (offset, centred), lag)
 
 
+OFFSETS_FILE = Path(__file__).with_name("phase_offsets.json")
+
+
+def phase_offsets(path=OFFSETS_FILE):
+    """The worst mismatch seed's per-phase timing errors less the nominal ones, in seconds, as the
+    serializer bench wrote them, and the run that made them."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        offsets = [float(x) * 1e-12 for x in data["offsets_ps"]]
+        run = str(data["run"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path.name}: {error}") from None
+    if len(offsets) != eyes.MUX_PHASES or not all(np.isfinite(offsets)):
+        raise ModelError(f"{path.name}: expected {eyes.MUX_PHASES} finite offsets")
+    if abs(sum(offsets)) > 1e-15:
+        raise ModelError(f"{path.name}: the offsets sum to {sum(offsets) * 1e12:.3g} ps, not 0")
+    return offsets, run
+
+
 def mismatch_width(terms, post_k, delays, offsets_s, jitter_ps=JITTER_PS):
     """Width at 1e-12 of the statistical eye with fixed per-phase timing offsets."""
     return eyes.statistical_eye(eye_terms(terms, post_k, delays), terms.noise_v, jitter_ps * 1e-12,

@@ -1,59 +1,57 @@
 # Link model
 
-The link model predicts the far-end eye of a long PRBS from responses that the corner's own transistor decks measure. The victim is a sum of edge responses, one for every change of its bits, and each aggressor adds its own crosstalk response for every change of its bits. The model trains the post code and finds the worst aggressor delay on that sum, and the lane judges the model against its transistors on the lane's own bits. The code is the package `mimet/link` (numpy, numba, and scikit-rf through the channel generator), and bench `model` runs it (`python3 -m mimet.link`).
+The link model predicts the far-end eye of the lane from two sources that never include the lane's own deck: transmitter block decks of the corner being judged, which drive tx_slice from its d pins into a reference load, and the 12-port network of the channel ladder that the lane simulates. The victim is a sum of edge responses, one for every change of its bits and one set for each of the four mux phases, and each aggressor adds its own crosstalk response for every change of its bits. The model trains the post code and each aggressor's delay on its worst-case eye, and gives three eyes at the trained point: the worst case, a statistical eye at an error rate of 1e-12, and the eye of one period of PRBS15. The lane judges the model against its transistors on the lane's own bits. The code is the package `mimet/link` (numpy, scipy, numba, scikit-rf), which imports no bench, and bench `model` runs it (`python3 -m mimet.link`).
 
 ## Equations
 
-Time runs as in the lane deck, and t0 is the lane's first ck2 rising edge at the bench. Victim bit n has its slot at t0 + n·T at the d pins, with T = 62.5 ps. With post code k, the far-end differential voltage of victim bits b0, b1, ... is
+Time runs as in the lane deck, and t0 is the lane's first ck2 rising edge at the bench. Victim bit n has its slot at t0 + n·T at the d pins, with T = 62.5 ps, and is launched by mux phase n mod 4. With post code k, the far-end differential voltage of victim bits b0, b1, ... is
 
-v(t) = v_low,k + A_k·b0 + Σ over n ≥ 1 with b_n ≠ b_n-1 of e_k(t − t0 − nT),
+v(t) = v_low,k + A_k·b0 + Σ over n ≥ 1 with b_n ≠ b_n-1 of e_k,n mod 4(t − t0 − nT),
 
-where e_k is the rising response r_k for a change to 1 and the falling response f_k for a change to 0. Each response holds its last value past its end. The driver's legs sum linearly in the pad voltage, so the post code enters as a blend of the two measured settings:
+where e_k,p is the rising response r_k,p of phase p for a change to 1 and its falling response f_k,p for a change to 0. Each response holds its last value past its end. The driver's legs sum linearly in the pad voltage, so the post code enters as a blend of the two measured settings:
 
 r_k = (1 − k/14)·r_0 + (k/14)·r_14, and likewise f_k, v_low,k and A_k.
 
 Each aggressor a with bits c_m adds Σ over m with c_m ≠ c_m-1 of x_a(t − t_a − mT), where t_a is the start of its PWL ramp and x_a is its rising or falling crosstalk response at the victim's far end. Crosstalk has no DC path, so x_a ends at zero.
 
-The sum is evaluated by numba on a grid of T/64, the same 64 phases at which the lane samples. A start that falls between grid points shifts the response by linear interpolation. The eye is read by the lane's own code in `mimet/measure.py` (sample, align, eye).
+The sum is evaluated by numba on a grid of T/64, the same 64 phases at which the lane samples. A start that falls between grid points shifts the response by linear interpolation. The long-run eye and the model's eye on the lane's bits are read by the lane's own code in `mimet/measure.py` (sample, align, eye).
 
 ## Terms and their decks
 
-Every term comes from decks of the corner being judged, run by `mimet/link/blocks.py` with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the codes of the corner.
+Every term comes from decks of the corner being judged (`mimet/link/tx.py` and `mimet/link/farend.py`), with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the codes that the logic found on the corner's chain model.
 
-| Deck | Circuit | Stimulus | Gives |
-|---|---|---|---|
-| `edges_k0`, `edges_k14` | the lane's deck at post code 0 and 14: tx_slice from the d pins, with its post groups folded as in the lane, the regulator, the pads, the channel and the far-end pads into 100 ohm | victim bits 8 zeros, 16 ones, then zeros, timed as in the lane; aggressors held at 0 | r, f, v_low and A at k = 0 and 14; victim launch |
-| `victim_step` | channel and pads, victim behind 50-ohm legs from a 0.45 V Thevenin step with 20 ps edges, aggressors held | one step, 200 UI | the channel's own step shape, for the tail |
-| `crosstalk` | channel and pads, victim held at data 1 behind 50-ohm legs, aggressors as the lane builds them (PWL at VDRV swing through 45-ohm legs, 20 ps edges, pads) | each aggressor rises and falls once, 48 UI apart | x_a rising and falling; aggressor launch |
+| Deck or step | Circuit | Gives |
+|---|---|---|
+| `tx_edges_k0`, `tx_edges_k14` | tx_slice as in the lane (d pins and clocks from 50-ohm bench sources with 15 ps edges, post groups folded, regulator, replica and comparator idle, its own pads), each pad through 50 ohm to a bench source at half the VDRV that the regulator is set to; eight edges 4 or 5 UI apart after 8 bits of zeros, so that each mux phase launches one rising and one falling edge | the launched edge of each phase and direction, from its slot at the d pins, at k = 0 and 14; the pipeline latency |
+| `held_k0`, `held_k14` | the same slice settled on a held 1, `.ac` with 1 A between the pads and then 0.5 A into each, and `.noise` across the pads, 250 MHz to 64 GHz | the driver's differential and common-mode impedance, the reference load taken out; its differential noise density |
+| pad | one `esd_pad` biased at VDRV/2, `.ac` | the admittance of each bench pad |
+| ladder | `benches/channel.sp` read element by element and cascaded section by section in numpy, 0 to 64 GHz in 20 MHz steps | the ladder's 12-port S-parameters |
 
-An edge deck covers only the fast part of a step, because the channel's skin-effect tail is slow. The ladder's step reaches 96% of its final value 24 UI after the edge and 99.5% after 64 UI. Each measured response is therefore carried past its end by the `victim_step` shape, lined up where both cross half their final value, with the final value fitted over the last 8 UI of the measured part. The rising and falling responses are then given the mean of their two final values, so a long stream never drifts. The falling response is read after the rising response, carried on in the same way, has been taken out. An edge deck with a far end that moves by more than 2% before its first edge, or with no edge of at least 1 mV, stops the bench. A driver that inverts is measured with its sign.
+Each launched edge is cut from one UI before it leaves the pads, where the edge before it has settled, until the next edge is about to leave, and is zero before the cut. An edge that steps the wrong way, that has not settled within 1% over its last UI, or a launched wave that moves before its first edge stops the bench. A held deck's operating point must hold its bit on the driver's inputs within 5% of the rails and launch the edge deck's level within 1%, because a latch that sits between its states at DC would give an impedance and a noise of no real state.
 
-The bench also prints `tail_line_error_pct`, the largest gap between the ladder's step and the step of the generator line's own Sdd21 (computed with scikit-rf) from 8 UI after the half-way crossing on. It is a check on the tail and enters no figure.
+The terminations are the lane's own: the victim's near end sees the driver's impedance, each aggressor's near end its 45-ohm legs and pads, and every far end its pads and 100 ohm differential with the common mode open (`mimet/link/network.py`, nodal analysis on the 12-port). The launched edge was read into 100 ohm differential, so the victim's source is that edge times (Zout + 100)/100. Each far-end response is the inverse FFT of the transfer times the spectrum of the edge's derivative, with the bulk delay taken out before the transform and put back after it and a raised-cosine roll-off from 48 to 64 GHz, and is then integrated, so the held end of an edge never wraps round the FFT window. The responses run 320 UI. The phases' settled steps differ by a few tenths of a millivolt, so each response is scaled to end exactly on the mean step, and a long stream never drifts. The aggressors' source is their bench edge, from 0 to VDRV on one pin and back on the other with a 20 ps ramp.
+
+The ladder's cascade agrees with ngspice's `.ac` of the same netlist to a part in 1e6 (`tests/test_link_ladder.py`), and a far-end edge from the network agrees with a transient of the ladder with 50-ohm ends within 1% of its step (`tests/test_link_network.py`). The channel generator holds the ladder's differential group delay within 4 ps of the line's up to 16 GHz (channel block reference).
+
+## Noise and jitter
+
+The driver's noise is its launched density at the held 1 of k = 0, carried to the far end as a Thevenin density through the same transfer and integrated to 64 GHz. A receiver noise of 1.0 mV rms is stated, not simulated, and added in power. The random jitter is a stated 0.5 ps rms. ngspice's devices make no noise in a transient, so neither enters the lane. At ss the statistical eye is also read with the serializer's phase errors over mismatch as fixed per-phase timing offsets (serializer bench reference): the worst seed's errors less those of the run with no draws, because the block decks' edges of the four phases already carry the nominal errors.
 
 ## Aggressor delay
 
-The aggressor delay is the time from a victim bit boundary to the next aggressor bit boundary, both taken where the differential voltage crosses half of its step at the near-end pads (txp, txn for the victim, a1_np, a1_nn for aggressor 1). It is given in UI, in 16 steps from 0 to 15/16. The edge decks measure the victim launch D_v, from a slot to its near-end crossing, and the crosstalk deck measures the aggressor launch D_a, from the start of a PWL ramp to its near-end crossing. The lane starts its aggressor PWL sources at
+The aggressor delay is the time from a victim bit boundary to the next aggressor bit boundary, both taken where the differential voltage crosses half of its step at the near-end pads. It is given in UI, in 16 steps from 0 to 15/16, and each aggressor has its own. The edge decks give the victim launch D_v, from a slot to its launched crossing, and the terminated network gives the aggressor launch D_a, from the start of a PWL ramp to its near-end crossing. The lane starts each aggressor's PWL sources at
 
-t_a = t0 + D_v − D_a + delay·T,
+t_a = t0 + D_v − D_a + delay_a·T,
 
 moved by whole UI into the range T to 2T (`mimet.link.aggressor_start`).
 
-## Training and long run
+## Training
 
-The long run is one whole period of PRBS15 on the victim (32767 bits after a lead-in of 320 bits, longer than the channel's memory), with each aggressor on its own PRBS15 seed as in the lane (0x1D2B and 0x5A17). For every post code from 0 to 14 and every delay, the eye height is read. The post code with the highest eye at its worst delay is chosen, and the worst delay at that code is reported. The first is taken on a tie. The eye height and width of that pair are read again through the whole eye code, with a fresh alignment.
-
-## Error-rate estimate
-
-`log10_ber` is an estimate, never a measurement, because ngspice's devices make no noise in a transient. At each phase of the inner eye every one is taken at the lowest one and every zero at the highest zero, and the slicer sits at 0 V, so the voltage bathtub is ½·Q(v1/σn) + ½·Q(−v0/σn). The sampling instant is then spread by Gaussian jitter of σj, and the bench prints the lowest rate over the phases.
-
-| Assumption | Value | Reason |
-|---|---|---|
-| noise σn | 1.0 mV rms, differential at the far end | the terminations' thermal noise over 16 GHz is about 0.13 mV at 105 C, and the rest stands for a receiver front end |
-| random jitter σj | 0.5 ps rms | a PLL clock of about 0.3 ps rms and the slice's own device noise |
+For every post code from 0 to 14 and every pair of the two aggressors' delays (16 by 16), the worst-case eye height is read. The post code whose worst pair gives the highest eye is chosen, and that code's worst pair is taken as the aggressors' delays. The first is taken on a tie. The lane runs at the trained code and delays. The long-run eye is one whole period of PRBS15 on the victim after a lead-in of 320 bits, with each aggressor on its own PRBS15 seed (0x1D2B and 0x5A17) at its own delay, read through the whole eye code.
 
 ## Worst-case and statistical eyes
 
-`mimet/link/eyes.py` computes two eyes of the four-phase transmitter directly from its terms, with no bit stream. The victim is given by a rising and a falling edge response for each mux phase (bit n is launched by phase n mod 4), and each aggressor by its rising and falling crosstalk and its own delay in UI from the victim's bits. Every response is on the grid of T/64 and starts at its bit's slot. A victim response must settle to +A or −A about v_low, and a crosstalk response to zero, within 1% of A over its last UI. A victim response must end at ±A to within 1e-5·A, and an aggressor's rise and fall must end at opposite values to the same accuracy, because every older bit adds what is left and a long stream would drift. A response that does not settle, a value that is not finite, a phase count other than four or a noise that is not positive stops the call with `EyeError`. Neither bench calls these eyes yet.
+`mimet/link/eyes.py` computes two eyes of the four-phase transmitter directly from its terms, with no bit stream. The victim is given by a rising and a falling edge response for each mux phase (bit n is launched by phase n mod 4), and each aggressor by its rising and falling crosstalk and its own delay in UI from the victim's bits. Every response is on the grid of T/64 and starts at its bit's slot. A victim response must settle to +A or −A about v_low, and a crosstalk response to zero, within 1% of A over its last UI. A victim response must end at ±A to within 1e-5·A, and an aggressor's rise and fall must end at opposite values to the same accuracy, because every older bit adds what is left and a long stream would drift. A response that does not settle, a value that is not finite, a phase count other than four or a noise that is not positive stops the call with `EyeError`.
 
 The sum of edge responses is rewritten bit by bit. Bit n, launched by phase p, adds
 
@@ -99,24 +97,27 @@ A late phase narrows the width by a little less than its offset, because only th
 
 ## Model against the lane
 
-`mimet.link.model_error_pct` runs the model on the lane's own victim bits (PRBS7, 127 checked after a lead-in of 16), its aggressor streams and its aggressor start, and reads both waveforms with the same eye code. It returns 100·|model − transistor|/transistor on eye height, which the lane prints as `model_error_pct` with the model's eye on the same bits.
+`mimet.link.model_error_pct` runs the model on the lane's own victim bits (PRBS7, 127 checked after a lead-in of 16), its aggressor streams and its aggressors' starts, and reads both waveforms with the same eye code. It returns 100·|model − transistor|/transistor on eye height, which the lane prints as `model_error_pct` with the model's eye on the same bits. At ss the lane runs twice more, once at post code 4 and once with both aggressors 0.25 UI from their trained delays, and prints `model_error_low_post_pct` and `model_error_delay_pct` for them (rows `model_agreement_low_post` and `model_agreement_delay`).
 
 ## Bench
 
-Bench `model` takes its codes from `mimet.codes.find_codes` (the logic's search on the chain model of the corner), runs the four decks two at a time, trains, and prints the figures below. It exits non-zero when a deck fails or its output cannot be read. The decks and `terms.json`, a record of the measured terms, are written to the run folder, with the training trace and the bathtub as PNGs, which `--plots DIR` sends to another folder. `--codes PU,PD,CMP_TRIM` replaces the calibration in development runs.
+Bench `model` takes its codes from `mimet.codes.find_codes` (the logic's search on the chain model of the corner), runs the two edge decks side by side and then the held decks and the pad, trains, and prints the figures below. It exits non-zero when a deck fails, its output cannot be read or a check of its terms fails. The decks and `terms.json`, a record of the terms, are written to the run folder, with the training trace and the bathtub as PNGs, which `--plots DIR` sends to another folder. `--codes PU,PD,CMP_TRIM` replaces the calibration in development runs.
 
 | Figure | Meaning |
 |---|---|
 | pu_code, pd_code, cmp_trim | codes found by the logic on the chain model |
 | post_k | trained post code |
-| aggressor_delay_ui | worst aggressor delay at post_k |
-| eye_height_mv, eye_width_ui | long-run eye at post_k and the worst delay |
-| log10_ber | estimated error rate, with noise_mv and jitter_ps |
-| eye_k0_mv .. eye_k14_mv | eye height at each post code, at its own worst delay |
-| eye_delay0_mv .. eye_delay15_mv | eye height at post_k for each delay, in steps of 1/16 UI |
+| aggressor_delay_a1_ui, aggressor_delay_a2_ui | each aggressor's worst delay at post_k |
+| worst_case_height_mv, worst_case_width_ui | worst-case eye at the trained point |
+| eye_height_1e12_mv, eye_width_1e12_ui | statistical eye at 1e-12 at the trained point |
+| eye_width_mismatch_ui | the same width with the serializer's phase errors of the worst mismatch seed, at ss |
+| eye_height_mv, eye_width_ui | long-run eye (PRBS15) at the trained point |
+| log10_ber | lowest error rate of the statistical eye, an estimate |
+| noise_mv, driver_noise_mv, jitter_ps | noise at the sampler (driver and receiver), the driver's share, random jitter |
+| eye_k0_mv .. eye_k14_mv | worst-case eye height at each post code, at its own worst pair of delays |
+| eye_delay0_mv .. eye_delay15_mv | worst-case eye height at post_k with both aggressors at each delay |
 | far_end_swing_mv | A at k = 0 |
-| victim_launch_ps, aggressor_launch_ps, far_delay_ps | D_v, D_a, and the slot to far-end half-way delay |
-| tail_line_error_pct | ladder tail against the generator line |
+| victim_launch_ps, aggressor_launch_ps, far_delay_ps | D_v, D_a, and the bulk delay of the terminated ladder |
 | cpu_s | CPU time of the bench and its simulations |
 
 ## Figures
