@@ -87,7 +87,8 @@ def measure(corner, header, netlist, workdir, codes, parents=None, workers=2):
                 log = spice.run_settled(deck, folder)
             except spice.SimulationError as error:
                 raise FarEndError(f"held deck at post code {k}: {error}") from None
-            tx.check_held(log, 1, corner.vdd, launched[k].high)
+            if kind == "impedance":
+                tx.check_held(log, 1, corner.vdd, launched[k].high)
         impedance[k] = tx.read_impedance(folder, "impedance")
         noise[k] = tx.read_noise(folder, "noise")
 

@@ -277,9 +277,15 @@ def write_held_deck(path, corner, header, netlist, codes, post_k, bit, parents=N
               "icmp 0 txp dc 0 ac 0",
               "icmn 0 txn dc 0 ac 0",
               ".option gminsteps=0 rshunt=1e12" + ("" if noise else " klu"),
-              ".control", "set wr_singlescale", "set wr_vecnames", "op"]
-    for node in HELD_NODES:
-        lines += [f"let level = v({node})", f'echo "{node.replace("xdut.", "")}_v = $&level"']
+              ".control", "set wr_singlescale", "set wr_vecnames"]
+
+    # the noise analysis finds its own operating point; a second one after an explicit op
+    # failed on source stepping at ss and fell back to minutes of transient operating point,
+    # so only the impedance deck reads its levels
+    if not noise:
+        lines.append("op")
+        for node in HELD_NODES:
+            lines += [f"let level = v({node})", f'echo "{node.replace("xdut.", "")}_v = $&level"']
     if noise:
         lines += [f"noise v(txp, txn) idiff {sweep}", "setplot noise1",
                   f"wrdata {path.stem}.txt onoise_spectrum"]
