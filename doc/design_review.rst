@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading the specification, the plan and the locked rows and working concrete cases through them. A second reading of the plan added cases S1 and S2. The first lane was then reviewed as built (cases L1 to L4), the leg trim that replaced the first one was reviewed on the specification and the changed plan alone (cases T1 to T6), and the built design was read again as a whole (cases B3 to B7). Each table keeps a finding with its failing case, its severity, the fix taken into the design, and the bench or run that covers it. A test named as pending stands in ``signoff/pending`` until it is built.
+The plan was reviewed before any circuit was designed, by reading the specification, the plan and the locked rows and working concrete cases through them. A second reading of the plan added cases S1 and S2. The first lane was then reviewed as built (cases L1 to L4), the leg trim that replaced the first one was reviewed on the specification and the changed plan alone (cases T1 to T6), the built design was read again as a whole (cases B3 to B7), and the link model's rebuild was reviewed as a plan on the specification alone (cases M1 to M8, with B1, B2 and P1 to P3). Each table keeps a finding with its failing case, its severity, the fix taken into the design, and the bench or run that covers it. A test named as pending stands in ``signoff/pending`` until it is built.
 
 Figures below are from the schematic (transistors in ngspice, no layout). Each names the bench and corner that printed it. They come from ``signoff sim`` runs of each bench while designing, on the cells as they stand, except those that name a CI sign-off run; the sign-off run's figures for the rows are in the README's results table, which names its run.
 
@@ -154,7 +154,7 @@ Review of the trim change
 Review of the built design
 --------------------------
 
-The design as built was read again with one focus each on the transistor lane and its benches, the link model, the logic and the faults, and the documents as an integrator meets them. Cases B1 and B2 concern the link model and are taken up with its rebuild from block decks.
+The design as built was read again with one focus each on the transistor lane and its benches, the link model, the logic and the faults, and the documents as an integrator meets them. Cases B1 and B2 concern the link model and are taken up with its rebuild from block decks, in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +190,84 @@ The design as built was read again with one focus each on the transistor lane an
      - minor
      - Every serializer and clock net carries a wire load for each gate line it reaches (dm 48, each ck4 phase 12, ck2 8, the mux flop outputs 4), and the bench pads have their own supply. With these loads the lane at ss with doubled wires failed (15 of 127 bits wrong), so the ck2 drivers of the clock buffer were sized to keep ck2 on the phases and the mux output inverter was doubled. That lane then passed with an eye of 117.2 mV and 0.625 UI against 153.2 mV at nominal wires, and the data-dependent edge timing behind the loss lay in the mux tree's four-input NAND and the predriver's single-fin tap select. Each mux tree now has a tapered buffer of three inverters and the tap select two fins, and the lane at ss with doubled wires gave 152.5 mV and 0.844 UI with a model error of 6.5% in a run while designing. The retimer bench's clocks carry the slice's loads too, and with them the earliest d that the retimer takes moved from 0 to 2.5 ps after the ck2 edge at tt, ss and ff. A hold stage on the first input of ``sel2`` mended that but closed the window at ss with doubled wires, so it was taken out, and row ``d_window_early`` stands on the pending list (design note on the early edge under the clock loads).
      - ``lane`` and ``drv`` rows at every corner, nominal and with doubled wires. In the CI sign-off run of commit 9863df6 every lane got 0 of 127 bits wrong, with 153.91 mV and 0.891 UI at ss and 153.10 mV and 0.844 UI at ss with doubled wires, and 0.2547 pJ/bit at tt.
+
+Review of the link model's rebuild
+----------------------------------
+
+The rebuild of the link model from block decks and the ladder's network (cases B1 and B2 of the built design, P1 to P3 of the changed plan) was given, as a plan of the model's structure, to a fresh reviewer with the specification and nothing else of the project. The reviewer worked its cases on a toy channel of its own (a 100-ohm line of 0.6 ns with skin and dielectric loss of 6 dB at 8 GHz, FEXT of -26 dB) and on small decks of its own, so its figures show the size of each effect and are not MIMET's. Its findings are M1 to M8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The model took its victim terms from the lane's own deck, so its agreement with the lane checked the lane's linearity.
+     - major
+     - The victim's terms come from transmitter block decks with no channel in them (tx_slice from the d pins into 50 ohm a pad to a held VDRV/2, eight edges a post code, k = 0 and 14), its impedance and noise from held decks, and the channel from the ladder's own 12-port network with the lane's terminations. The package imports no bench, and the lane deck serves the comparison only.
+     - ``lane.model_error_pct`` (row ``model_agreement``) at every corner, nominal and with doubled wires; ``tests/test_link.py`` runs the new terms end to end on the behavioural slice against its own lane (under 3%).
+   * - B2
+     - The model's eye and error rate were one PRBS15 period, and the rate read log10 -875.
+     - major
+     - A worst-case eye and a statistical eye at 1e-12 from the same terms (rows ``model_eye_height_1e12`` and ``model_eye_width_1e12`` at ss), with the driver's noise from ``.noise``, a stated receiver noise and jitter, and the PRBS15 eye kept as the third figure.
+     - ``tests/test_link_eyes.py`` (a pulse of known peak distortion, a two-cursor eye against its closed form at 1e-12, a jittered edge's width, a late phase); bench ``model`` at ss.
+   * - P1
+     - The model's channel was the analytic line, 20 ps of group delay away from the ladder at 16 GHz.
+     - major
+     - The model cascades the ladder's own netlist section by section, and the generator holds the ladder's group delay within 4 ps of the line's to 16 GHz (72 sections).
+     - ``tests/test_link_ladder.py`` (against ngspice's ``.ac`` of the same netlist to a part in 1e6); ``make channel-check``; row ``model_agreement_delay`` (the lane 0.25 UI from the trained delays at ss).
+   * - P2
+     - The new decks and lanes would add about CI's whole budget.
+     - major
+     - All eight edges of a post code in one deck, the comparisons away from the trained point at ss only, the channel in numpy instead of twelve ``.ac`` runs, the serializer's seeds once at tt.
+     - The CPU table of the README from one CI run.
+   * - P3
+     - The four phases' nominal timing errors are in the block decks' edges already, so adding the measured errors would count them twice.
+     - minor
+     - The statistical eye takes the worst seed's errors less those of the run with no draws as fixed per-phase offsets.
+     - ``tests/test_link_eyes.py`` (one phase 5 ps late); row ``model_eye_width_mismatch``.
+   * - M1
+     - As planned, the worst-case eye took each earlier edge's extremes alone, which allows patterns that cannot occur (two rising edges in a row) and gave -51.5 V for an eye of 167.9 mV on 60 edges. The crosstalk at its worst sign was 22% pessimistic, and with earlier bits only the width read 1.23 UI where two later bits give 0.89 UI.
+     - blocker
+     - Each bit contributes the pulse of a lone 1 of its phase and a pair term with the bit before it, exact for unequal edges. The 12 bits nearest the sampled one, one later bit among them, are enumerated for each phase, and the rest is bounded by its peak distortion. The statistical eye walks the same terms as chains of two-valued contributions.
+     - ``tests/test_link_eyes.py``: enumeration against direct sums of unequal edges and phases, the chains against full enumeration, slow precursors and unequal crosstalk edges.
+   * - M2
+     - An edge held to the end of a 320-UI FFT window wraps round to its start, 38 mV at the main cursor of a 0.9 V source.
+     - major
+     - Each far-end response is the inverse FFT of the transfer times the spectrum of the edge's derivative, integrated afterwards, with the bulk delay taken out and put back.
+     - ``tests/test_link_network.py``: an edge through a delayed low pass against its closed form, and the real ladder's edge against a transient of the ladder with 50-ohm ends within 1% of the step.
+   * - M3
+     - Edges 6 UI apart reach two of the eight pairs of phase and direction.
+     - major
+     - Edges 4 and 5 UI apart in turn, so each phase launches one rising and one falling edge.
+     - ``tests/test_link_tx.py``: every phase rises and falls once.
+   * - M4
+     - With the clocks held at DC, an opaque latch can settle between its states, so an ``.ac`` or ``.noise`` at a held bit may be taken at no real state.
+     - major
+     - The impedance deck prints the driver's inputs and pad levels at its operating point, and the bench stops unless every input sits within 5% of its rail and the launched level is within 1% of the edge deck's. The noise analysis finds its own operating point, because a second one after an explicit op fell back to a transient operating point at ss.
+     - ``tests/test_link_tx.py``; every held deck of bench ``model`` and ``lane``.
+   * - M5
+     - Twelve ``.ac`` runs of the ladder in every model and lane run would cost about 7900 CPU s a CI run.
+     - major
+     - The ladder's network is cascaded in numpy from its netlist, about a second at 3201 frequencies.
+     - ``tests/test_link_ladder.py`` against ngspice's ``.ac``.
+   * - M6
+     - Windows cut from each bit's slot at the d pins miss the edge's own de-emphasis step, because the pad edge comes 4.5 UI or more later.
+     - major
+     - Each edge is cut from one UI before it leaves the pads, found from the measured latency (7.2 UI at tt), until the next edge is about to leave, and must settle within 1% over its last UI.
+     - ``tests/test_link_tx.py``: edges with a latency of 8.3 UI and phase shifts cut per phase; an edge that does not settle fails.
+   * - M7
+     - The 1010 pattern shows only four of the eight edges, whole-pulse shifts hide part of the loss, the errors measured at tt are applied at ss, and a tt-only bench reaches one temperature.
+     - minor
+     - The offsets shift both edges of their phase. The serializer's seeds run at tt, as the issue sets, and the figure at ss is stated as taking the tt errors.
+     - Row ``model_eye_width_mismatch`` at ss; the serializer bench's reference. Both patterns and the other corners were not run.
+   * - M8
+     - The lane comparison passes a crosstalk term 50% too small or too large (+14.4% and -14.4% on the toy), and the channel check uses Sdd21 alone.
+     - minor
+     - A ladder-only transient with a bench aggressor, its pads and the lane's terminations, compared with the model's crosstalk within 10% of its peak, with a planted x1.5 fault.
+     - Not built; it stands in ``signoff/pending`` (``model-crosstalk-check``).
+

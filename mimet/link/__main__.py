@@ -95,9 +95,10 @@ def main(argv=None):
                           folder / f"link_training_{corner.name}.png",
                           f"post code training, {run}")
     offset, curve = result.bathtub
-    figures.bathtub_plot(offset, curve, folder / f"link_bathtub_{corner.name}.png",
-                         f"statistical eye at k = {result.post_k}, {terms.noise_v * 1e3:.2f} mV rms noise and "
-                         f"{JITTER_PS:g} ps rms jitter\nbench model at {corner.name} (model)")
+    figures.bathtub_plot(offset, curve, folder / f"link_bathtub_{corner.name}.png", floor=model.RESOLVED_LOG10,
+                         title=f"statistical eye at k = {result.post_k}, {terms.noise_v * 1e3:.2f} mV rms noise and "
+                               f"{JITTER_PS:g} ps rms jitter, rates below 1e-16 not resolved\n"
+                               f"bench model at {corner.name} (model)")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -17,7 +17,7 @@ def training_plot(heights_by_code, post_k, path, title):
     ax.plot(codes, heights_by_code, "o-", color="tab:blue")
     ax.plot([post_k], [heights_by_code[post_k]], "o", color="tab:red", label=f"k = {post_k}")
     ax.set_xlabel("post code k (half slices on the post tap)")
-    ax.set_ylabel("eye height at the worst delay (mV)")
+    ax.set_ylabel("worst-case eye at the worst delays (mV)")
     ax.set_xticks(codes)
     ax.grid(alpha=0.3)
     ax.legend()

@@ -27,6 +27,10 @@ DELAY_STEPS = 16
 # stated random jitter, which ngspice's devices do not produce in a transient
 JITTER_PS = 0.5
 
+# the statistical eye's FFT loses error rates below about 1e-16 in its rounding, so a rate
+# is given as at most that
+RESOLVED_LOG10 = -16.0
+
 
 class ModelError(RuntimeError):
     pass
@@ -282,7 +286,7 @@ def train(terms, jitter_ps=JITTER_PS, order=LONG_ORDER):
     height, width, lag, _ = measured_eye(t, v, terms.t_first_bit, run.bits, LONG_LEAD_BITS, period)
 
     # bathtub at the statistical eye's best level, centred on its best phase
-    curve = statistical.bathtub
+    curve = np.maximum(statistical.bathtub, RESOLVED_LOG10)
     centred = np.roll(curve, curve.size // 2 - int(np.argmin(curve)))
     offset = np.arange(curve.size) / curve.size - 0.5
     # both aggressors at one delay, at the trained code, for the margin scans
