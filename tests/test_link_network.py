@@ -267,3 +267,61 @@ def test_real_ladder_edge_matches_a_transient(ladder, tmp_path):
     step = simulated[-1]
     assert 0.45 < step < 0.5
     assert np.abs(wave[keep] - simulated).max() < 0.01 * step
+
+
+def test_real_ladder_crosstalk_matches_a_transient(ladder, tmp_path):
+    """An aggressor's far-end crosstalk through the terminated ladder against a transient of the
+    ladder with the same terminations: a bench driver behind 45-ohm legs, 0.2 pF pads, 100 ohm at
+    every far end and the victim's near end on 50 ohm a pin."""
+    start, rise, stop, swing, pad = 100e-12, 20e-12, 2.5e-9, 0.45, 0.2e-12
+    names = channel.NEAR_PORTS + channel.FAR_PORTS
+    lines = ["X " + " ".join(names) + " channel"]
+    for conductor, sign in zip(channel.LANES["a1"], (1, -1)):
+        level = swing if sign > 0 else 0.0
+        other = 0.0 if sign > 0 else swing
+        lines.append(f"V{conductor} s{conductor} 0 pwl(0 {other:g} {start * 1e12:g}p {other:g} "
+                     f"{(start + rise) * 1e12:g}p {level:g})")
+        lines.append(f"R{conductor} s{conductor} {names[conductor]} 45")
+    for conductor in channel.LANES["a2"]:
+        lines.append(f"Ra2{conductor} {names[conductor]} 0 45")
+    for conductor in channel.LANES["vi"]:
+        lines.append(f"Rvi{conductor} {names[conductor]} 0 50")
+    for index, node in enumerate(names):
+        lines.append(f"Cpad{index} {node} 0 {pad:g}")
+    for lane, (p, n) in channel.LANES.items():
+        lines.append(f"Rfar_{lane} {names[p + 6]} {names[n + 6]} 100")
+    deck = channel.deck("ladder crosstalk", ROOT / "benches" / "channel.sp", lines, f"tran 1p {stop * 1e9:g}n 0 1p",
+                        {"vx": "v(vi_fp) - v(vi_fn)"}, "crosstalk.txt")
+    tables, _ = channel.ngspice(deck, ["crosstalk.txt"], tmp_path)
+    transient = tables["crosstalk.txt"]
+
+    shunt = 2j * np.pi * ladder.f * pad
+    aggressor = network.Source(differential=90.0, common=22.5, shunt=shunt)
+    loads = {"vi_n": network.Source(differential=100.0, common=25.0, shunt=shunt), "a1_n": aggressor,
+             "a2_n": aggressor, "a1_f": network.Load(shunt=shunt, differential=100.0),
+             "vi_f": network.Load(shunt=shunt, differential=100.0), "a2_f": network.Load(shunt=shunt, differential=100.0)}
+    count = 10240
+    wave = network.edge_response(ladder.f, network.terminate(ladder, loads).a1,
+                                 network.ramp(DT, count, start, rise, 2 * swing), DT, count)
+    t = DT * np.arange(count)
+    keep = t <= stop
+    simulated = np.interp(t[keep], transient[:, 0], transient[:, 1])
+    assert 5e-3 < np.max(np.abs(simulated)) < 0.1
+    assert farend.crosstalk_error_pct(wave[keep], simulated) < 10.0
+
+    # a crosstalk term half again too large is caught
+    assert farend.crosstalk_error_pct(1.5 * wave[keep], simulated) > 10.0
+
+
+def test_crosstalk_error_of_known_waves():
+    transient = np.sin(np.linspace(0, np.pi, 100)) * 0.02
+    assert farend.crosstalk_error_pct(transient, transient) == 0.0
+    assert farend.crosstalk_error_pct(2 * transient, transient) == pytest.approx(100.0)
+    assert farend.crosstalk_error_pct(-transient, transient) == pytest.approx(200.0)
+    with pytest.raises(farend.FarEndError):
+        farend.crosstalk_error_pct(transient[:-1], transient)
+    with pytest.raises(farend.FarEndError):
+        farend.crosstalk_error_pct(transient, np.zeros(100))
+    with pytest.raises(farend.FarEndError):
+        farend.crosstalk_error_pct(np.full(100, np.nan), transient)
+

@@ -53,6 +53,21 @@ def far_end_noise(freq, noise_freq, density, transfer):
     return float(np.sqrt(np.trapezoid(launched * np.abs(transfer) ** 2, freq)))
 
 
+def crosstalk_error_pct(model, transient):
+    """Largest gap between the model's far-end crosstalk and a transient's, in percent of the
+    transient's peak, both on one grid."""
+    model = np.asarray(model, dtype=float)
+    transient = np.asarray(transient, dtype=float)
+    if model.shape != transient.shape or model.ndim != 1 or model.size < 2:
+        raise FarEndError("the two crosstalk waves need one grid")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transient))):
+        raise FarEndError("a crosstalk wave holds a value that is not finite")
+    peak = float(np.max(np.abs(transient)))
+    if not peak > 0:
+        raise FarEndError("the transient shows no crosstalk")
+    return 100.0 * float(np.max(np.abs(model - transient))) / peak
+
+
 def crossing(wave, level=0.0):
     """First grid time at which a rising wave passes `level`, interpolated."""
     above = np.flatnonzero(wave > level)
