@@ -269,5 +269,5 @@ The rebuild of the link model from block decks and the ladder's network (cases B
      - The lane comparison passes a crosstalk term 50% too small or too large (+14.4% and -14.4% on the toy), and the channel check uses Sdd21 alone.
      - minor
      - The network's crosstalk path is checked on its own: a transient of the ladder with a bench aggressor behind 45-ohm legs, 0.2 pF pads, 100 ohm at the far ends and 50 ohm a pin at the victim's near end, against the model's far-end crosstalk with the same terminations.
-     - ``tests/test_link_network.py``: the model's crosstalk lies within 0.37% of the transient's 31 mV peak (limit 10%), and the same response made half again larger is caught. It is a test, not a row, and does not run the lane's own pads or driver.
+     - ``tests/test_link_network.py``: the model's crosstalk lies within 2.65% of the transient's 18.1 mV peak (limit 10%), and the same response made half again larger is caught. It is a test, not a row, and does not run the lane's own pads or driver.
 
