@@ -3,6 +3,7 @@
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -324,15 +325,18 @@ def main(argv=None):
     # at ss two more runs test the model away from its trained point: a low post code, and
     # the aggressors a quarter UI from their trained delays
     if corner.name == COMPARISON_CORNER and corner.params.get("wire_scale", 1.0) == 1.0 and not untrained:
-        low, _ = run_lane(corner, header, netlist, workdir / "low_post", codes, post_k=LOW_POST_K,
-                          t_aggressors=starts(delays))
-        print(f"eye_height_low_post_mv = {low.eye_height_mv:.2f}")
-        compare(low, LOW_POST_K, delays, "_low_post")
         moved = {name: (delay + DELAY_STEP_UI) % 1.0 for name, delay in delays.items()}
-        shifted, _ = run_lane(corner, header, netlist, workdir / "delay", codes, post_k=post_k,
-                              t_aggressors=starts(moved))
-        print(f"eye_height_delay_mv = {shifted.eye_height_mv:.2f}")
-        compare(shifted, post_k, moved, "_delay")
+        runs = {"low_post": (LOW_POST_K, delays), "delay": (post_k, moved)}
+
+        # the two runs side by side, so that the bench takes about one run longer
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            jobs = {name: pool.submit(run_lane, corner, header, netlist, workdir / name, codes, post_k=code,
+                                      t_aggressors=starts(chosen))
+                    for name, (code, chosen) in runs.items()}
+            for name, (code, chosen) in runs.items():
+                run, _ = jobs[name].result()
+                print(f"eye_height_{name}_mv = {run.eye_height_mv:.2f}")
+                compare(run, code, chosen, f"_{name}")
 
     stages.append(("comparison", cpu_seconds()))
     cpu_report(workdir, stages)
