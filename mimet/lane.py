@@ -18,7 +18,6 @@ from mimet.sources import (  # noqa: F401
     static_level, slice_sources)
 
 ROOT = Path(__file__).resolve().parents[1]
-PARENTS = ["retimer8to4", "mux4to1", "sst_driver", "replica", "tx_slice"]
 
 LEAD_IN_BITS = 16
 CHECKED_BITS = 127
@@ -68,27 +67,10 @@ def make_stimulus():
 TIME_STEP = 2e-12
 
 
-def folded_parents(folder, netlist, post_k):
-    """Parents with the idle replica's slices and each post group folded, for decks without mismatch."""
-    scalable = merge.multiplier_cells(Path(netlist).read_text())
-    tied = {"replica": [],
-            "sst_driver": [[f"post{i}" for i in range(post_k)],
-                           [f"post{i}" for i in range(post_k, POST_SLICES)]]}
-    parents = []
-    for name in PARENTS:
-        source = ROOT / "cells" / (name + ".sp")
-        if name in tied:
-            folded = Path(folder) / (name + "_folded.sp")
-            folded.write_text(merge.fold(source.read_text(), tied[name], scalable))
-            source = folded
-        parents.append(source)
-    return parents
-
-
 def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, parents=None,
                post_k=POST_K, t_aggressors=None):
     if parents is None:
-        parents = folded_parents(path.parent, netlist, post_k)
+        parents = merge.folded_parents(path.parent, netlist, post_k)
     vdd = corner.vdd
     vdrv = 0.45 * corner.params["vref_scale"]
     lines = ["mimet lane, PRBS7 through the slice, pads and the coupled channel",

@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 
 class MergeError(ValueError):
@@ -216,3 +217,26 @@ def fold(text, tied=(), scalable=()):
         lines.append(" ".join(part for part in (element.name, nets, middle, tail) if part))
     lines.append(f".ends {subckt.name}")
     return "\n".join(lines) + "\n"
+
+
+# the slice's parents above the leaf cells, in the order a deck includes them
+SLICE_PARENTS = ["retimer8to4", "mux4to1", "sst_driver", "replica", "tx_slice"]
+POST_SLICES = 14
+
+
+def folded_parents(folder, netlist, post_k):
+    """Parents with the idle replica's slices and each post group folded, for decks without mismatch."""
+    cells = Path(__file__).resolve().parents[1] / "cells"
+    scalable = multiplier_cells(Path(netlist).read_text())
+    tied = {"replica": [],
+            "sst_driver": [[f"post{i}" for i in range(post_k)],
+                           [f"post{i}" for i in range(post_k, POST_SLICES)]]}
+    parents = []
+    for name in SLICE_PARENTS:
+        source = cells / (name + ".sp")
+        if name in tied:
+            folded = Path(folder) / (name + "_folded.sp")
+            folded.write_text(fold(source.read_text(), tied[name], scalable))
+            source = folded
+        parents.append(source)
+    return parents

@@ -8,7 +8,6 @@ import numpy as np
 from mimet import merge, spice, sources
 
 ROOT = Path(__file__).resolve().parents[2]
-PARENTS = ["retimer8to4", "mux4to1", "sst_driver", "replica", "tx_slice"]
 
 UI = sources.UI
 PHASES = 64
@@ -78,22 +77,6 @@ def reference_level(corner):
     return 0.5 * 0.45 * corner.params["vref_scale"]
 
 
-def folded_parents(folder, netlist, post_k):
-    scalable = merge.multiplier_cells(Path(netlist).read_text())
-    tied = {"replica": [],
-            "sst_driver": [[f"post{i}" for i in range(post_k)],
-                           [f"post{i}" for i in range(post_k, POST_SLICES)]]}
-    parents = []
-    for name in PARENTS:
-        source = ROOT / "cells" / (name + ".sp")
-        if name in tied:
-            folded = Path(folder) / (name + "_folded.sp")
-            folded.write_text(merge.fold(source.read_text(), tied[name], scalable))
-            source = folded
-        parents.append(source)
-    return parents
-
-
 def slice_deck(title, corner, header, netlist, codes, post_k, words, t_stop, parents):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {parent}" for parent in parents]
@@ -110,7 +93,7 @@ def write_edge_deck(path, corner, header, netlist, codes, post_k, parents=None):
     """The eight edges of one post code; returns the bits, the edges and the stop time."""
     path = Path(path)
     if parents is None:
-        parents = folded_parents(path.parent, netlist, post_k)
+        parents = merge.folded_parents(path.parent, netlist, post_k)
     bits, edges = edge_plan()
     t_stop = t_first_bit() + (edges[-1].bit + LATENCY_ALLOWANCE_BITS + SETTLE_BITS) * UI
     lines = slice_deck(f"mimet link model, transmitter edges at post code {post_k}", corner, header, netlist,
@@ -266,7 +249,7 @@ def write_held_deck(path, corner, header, netlist, codes, post_k, bit, parents=N
     """
     path = Path(path)
     if parents is None:
-        parents = folded_parents(path.parent, netlist, post_k)
+        parents = merge.folded_parents(path.parent, netlist, post_k)
     words = np.full((2, 8), bit, dtype=np.uint8)
     kind = "noise" if noise else "impedance"
     lines = slice_deck(f"mimet link model, transmitter {kind} held at {bit}, post code {post_k}", corner, header,
