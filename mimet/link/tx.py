@@ -7,7 +7,6 @@ import numpy as np
 
 from mimet import merge, spice, sources
 
-ROOT = Path(__file__).resolve().parents[2]
 
 UI = sources.UI
 PHASES = 64
