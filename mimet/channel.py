@@ -297,10 +297,9 @@ def ngspice(deck, outputs, folder):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=900
-        )
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True)
+    except OSError as error:
         raise SimulationError(f"ngspice did not run: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 

@@ -51,12 +51,9 @@ def xschem_netlist(cell, workdir):
     command = ["xschem", "--rcfile", str(RCFILE), "-n", "-s", "-q", "-x", "--netlist_path", str(workdir),
                str(wrapper)]
     try:
-        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=120,
-                                stdin=subprocess.DEVNULL)
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError as error:
         raise SchematicError("xschem is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SchematicError(f"xschem did not finish netlisting {cell}") from error
     output = workdir / f"netlist_{cell}.spice"
     if result.returncode != 0 or not output.is_file():
         raise SchematicError(f"xschem failed on {cell} (exit {result.returncode}): {result.stderr.strip()}")
