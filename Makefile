@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath build/mpl)
 export NUMBA_CACHE_DIR := $(abspath build/numba)
 
-.PHONY: setup lane test channel channel-check netlists netlists-build signoff bench crossed chain-cases plots margins flow layout-png clean
+.PHONY: setup lane test channel channel-check netlists netlists-build signoff bench comparator-full crossed chain-cases plots margins flow layout-png clean
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -35,6 +35,15 @@ netlists-build:
 # one block bench at one corner: make bench BENCH=mux CORNER=ss
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the comparator over every characterised trim code at each corner, nominal and with doubled
+# wires, outside CI; the rows' own deck reads codes 64 and 63 alone
+comparator-full: setup
+	python3 -m mimet.comparator_full --check
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) comparator_full --corner $$corner --at wire_scale=1,2 -j 2 \
+	    --out build/signoff/comparator_full.$$corner || exit 1; \
+	done
 
 # block benches at the crossed corners, outside CI: make crossed BENCHES="mux clock"
 crossed: setup

@@ -1,4 +1,4 @@
-strongarm offset, trim step, decision time and kickback
+strongarm offset, mid-scale trim step, decision time and kickback
 
 * one comparator, set by parameters to each trim code and input order in turn, sees a 50-ohm
 * source on one input and the replica's vdrv/2 divider on the other, both with the wire load of
@@ -124,7 +124,9 @@ let adapted = 0
 let retry = 0
 let known = 0
 
-foreach name s64 w64 s63 s48 s80 s0 s127
+* codes 48, 80, 0 and 127 give the trim step and the ends of the trim range, which no row reads;
+* they run in the deck that `make comparator-full` generates from this one
+foreach name s64 w64 s63
   let code = codes[c]
   let weight = 1
   foreach b 0 1 2 3 4 5 6
@@ -281,15 +283,18 @@ let trip_s48 = trips[3]
 let trip_s80 = trips[4]
 let trip_s0 = trips[5]
 let trip_s127 = trips[6]
-if vecmax(trips) lt 1
+if vecmax(trips[0,2]) lt 1
   let offset_mv = floor(1e6 * (trip_s64 - trip_w64) / 2 + 0.5) / 1e3
   let kickback_mv = floor(1e6 * (trip_s64 + trip_w64) / 2 + 0.5) / 1e3
-  let trim_step_mv = floor(1e6 * (trip_s48 - trip_s80) / 32 + 0.5) / 1e3
   let trim_mid_step_mv = floor(1e6 * (trip_s63 - trip_s64) + 0.5) / 1e3
+  let decision_ps = floor(1e12 * (rise - edge) + 0.5)
+  print offset_mv trim_mid_step_mv decision_ps kickback_mv
+end
+if vecmax(trips) lt 1
+  let trim_step_mv = floor(1e6 * (trip_s48 - trip_s80) / 32 + 0.5) / 1e3
   let trip_code0_mv = floor(1e4 * trip_s0 + 0.5) / 10
   let trip_code127_mv = floor(1e4 * trip_s127 + 0.5) / 10
-  let decision_ps = floor(1e12 * (rise - edge) + 0.5)
-  print offset_mv trim_step_mv trim_mid_step_mv trip_code0_mv trip_code127_mv decision_ps kickback_mv
+  print trim_step_mv trip_code0_mv trip_code127_mv
 end
 .endc
 

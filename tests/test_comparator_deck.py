@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from mimet import spice
+from mimet import comparator_full, spice
 
 DECK = Path(__file__).parents[1] / "benches" / "comparator.sp"
+FULL = Path(__file__).parents[1] / "benches" / "comparator_full.sp"
 
 # stand-in comparator: inp - inn plus a trim shift, taken at the rising clock edge by two
 # track-and-hold stages, so out holds the last decision as the strongarm's latch does
@@ -26,8 +27,8 @@ Bout out vss v = v(vdd)/2*(1 + tanh(1e6*v(shown)))
 """
 
 
-def run_deck(tmp_path, shift64, slope, bend=0):
-    body = DECK.read_text().split("\n", 1)[1]
+def run_deck(tmp_path, shift64, slope, bend=0, deck=FULL):
+    body = deck.read_text().split("\n", 1)[1]
     body = body.replace(".control\n", ".control\nset numdgt=10\n", 1)
     body = body.replace("\n.endc\n", "\necho mimet_done\n.endc\n", 1)
     header = (f"comparator deck on a stand-in comparator\n.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1\n"
@@ -71,3 +72,30 @@ def test_trip_below_the_first_pass_prints_no_figures(tmp_path):
     assert "sweep of s127 found no single flip in pass 0" in log
     assert "offset_mv" not in figures
     assert "trim_step_mv" not in figures
+
+
+def test_rows_deck_reads_mid_scale_alone(tmp_path):
+    log, figures = run_deck(tmp_path, 0.52e-3, 1.8e-3, deck=DECK)
+    assert set(figures) == {"offset_mv", "kickback_mv", "trim_mid_step_mv", "decision_ps"}
+    assert figures["offset_mv"] == pytest.approx(-0.52, abs=0.032)
+    assert figures["trim_mid_step_mv"] == pytest.approx(1.8, abs=0.063)
+    assert "s48" not in log and "s127" not in log
+
+
+def test_rows_deck_with_no_trip_at_mid_scale_prints_nothing(tmp_path):
+    # code 64 then trips near -440 mV, under the first pass's start
+    log, figures = run_deck(tmp_path, 0.44, 1.8e-3, deck=DECK)
+    assert "no single flip" in log
+    assert not figures
+
+
+def test_full_deck_equals_its_generator():
+    assert FULL.read_text() == comparator_full.full_deck(DECK.read_text())
+
+
+def test_generator_needs_exactly_one_code_list():
+    text = DECK.read_text()
+    with pytest.raises(comparator_full.DeckError, match="holds 0"):
+        comparator_full.full_deck(text.replace(comparator_full.CODES, "foreach name s64\n"))
+    with pytest.raises(comparator_full.DeckError, match="holds 2"):
+        comparator_full.full_deck(text + comparator_full.CODES)

@@ -34,7 +34,7 @@ Trim bit i switches a capacitor of 2^i units (0.35 fF each) onto p when set and 
 
 ## Results
 
-Bench `comparator` measures one comparator at a time. Parameters set its trim code and input order, and it takes code 64 in both orders and codes 48, 63, 80, 0 and 127 in the straight order, one after the other. One input sees a 50-ohm source and the other a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF), at a common mode of 0.225 V. In the swapped order the two networks change places, and the branch that an input does not use is left open through 1 Tohm. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read, and a pass ends at the read of the strobe on which the comparator first flips. The first pass starts each code a whole number of 32 mV steps above -240 mV, on the grid that a start at -240 mV would step through. Code 64 in the straight order starts at -112 mV and code 127 at -240 mV. Each of the other codes starts one step below the trip point expected from the codes measured before it: the swapped order at the mirror of code 64, code 63 at code 64, codes 48 and 80 at code 64 plus or minus 16 times the step from 64 to 63, and code 0 at code 64 plus 64 times the average step from codes 48 and 80. Where that start lies above the trip point, the first read already shows the flip and the first pass runs again from a fixed start: -112 mV for codes 48, 63 and 64, -144 mV for code 80 and -16 mV for code 0, each at least 100 mV below the trip point of its code at every corner, crossing and wire load run so far. A trip point below the fixed start is reported as a sweep that found no single flip, and the later passes of that code then start from -240 mV in their finer steps. The first pass only brackets each trip point to 32 mV, so the later passes see the same levels whatever the start. The transient steps are at most 2 ps, because above about 3 ps the quiet clock and integration nodes start a growing numerical oscillation that stops the run at ff. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
+Bench `comparator` measures one comparator at a time. Parameters set its trim code and input order, and its full deck takes code 64 in both orders and codes 48, 63, 80, 0 and 127 in the straight order, one after the other. One input sees a 50-ohm source and the other a copy of the replica's VDRV/2 divider (two 4 kohm resistors and 2 pF), at a common mode of 0.225 V. In the swapped order the two networks change places, and the branch that an input does not use is left open through 1 Tohm. Both inputs carry the wire load of the comparator input nets. The 50-ohm side steps once a strobe (0.6 ns period, clock through 50 ohm with 15 ps edges), and four passes with steps of 32, 4, 0.5 and 0.0625 mV find each trip point. The first strobe of every pass is not read, and a pass ends at the read of the strobe on which the comparator first flips. The first pass starts each code a whole number of 32 mV steps above -240 mV, on the grid that a start at -240 mV would step through. Code 64 in the straight order starts at -112 mV and code 127 at -240 mV. Each of the other codes starts one step below the trip point expected from the codes measured before it: the swapped order at the mirror of code 64, code 63 at code 64, codes 48 and 80 at code 64 plus or minus 16 times the step from 64 to 63, and code 0 at code 64 plus 64 times the average step from codes 48 and 80. Where that start lies above the trip point, the first read already shows the flip and the first pass runs again from a fixed start: -112 mV for codes 48, 63 and 64, -144 mV for code 80 and -16 mV for code 0, each at least 100 mV below the trip point of its code at every corner, crossing and wire load run so far. A trip point below the fixed start is reported as a sweep that found no single flip, and the later passes of that code then start from -240 mV in their finer steps. The first pass only brackets each trip point to 32 mV, so the later passes see the same levels whatever the start. The transient steps are at most 2 ps, because above about 3 ps the quiet clock and integration nodes start a growing numerical oscillation that stops the run at ff. The offset is the mean of the trip points in both input orders at code 64, and the kickback error is their common part, the amount by which the divider side seems raised at the decision. The trim step is taken from codes 48 and 80, the step at mid-scale from codes 63 and 64, and the range ends from codes 0 and 127 with only the 50-ohm input moving. The decision time runs from the clock edge to `out` at the first decision of the last pass, which has an overdrive below 0.07 mV.
 
 | Figure | tt | ss | ff | tt, wire_scale 2 | ss, wire_scale 2 | ff, wire_scale 2 |
 |---|---|---|---|---|---|---|
@@ -47,6 +47,8 @@ Bench `comparator` measures one comparator at a time. Parameters set its trim co
 | kickback_mv | -0.06 | -0.03 | -0.22 | -0.09 | 0 | -0.19 |
 
 The figures were printed by bench `comparator` in the CI sign-off run of commit 7e18640 (schematic).
+
+The rows read only the step at mid-scale, so the bench that CI runs (`benches/comparator.sp`) takes code 64 in both orders and code 63, and prints offset_mv, trim_mid_step_mv, decision_ps and kickback_mv. Codes 48, 80, 0 and 127, for trim_step_mv and the ends of the trim range, run in `benches/comparator_full.sp`, which `python3 -m mimet.comparator_full` generates from the bench by giving it every code, and which `make comparator-full` runs at tt, ss and ff with nominal and doubled wires. A test compares the committed full deck with its generator. Under `signoff sim` at tt (schematic, two runs at a time beside other work, at the commit that made the change) the bench printed the four figures of the CI run of commit 9863df6 to their last digit at tt and at tt with doubled wires, and its five runs at tt (nominal, doubled wires and the three crossings' settings) took 210 CPU s together, about 42 s a run, against 78 to 136 s of wall time a run of one thread in that CI run.
 
 The deck of commit d84eecf ends each pass early and steps at up to 2 ps. Run with ngspice alone on the netlists of the CI run of commit b42b3e7, it printed the same seven figures as that run at ss, ff and the three crossings that the rows name. At tt it printed trim_step_mv 1.748 and trip_code127_mv -137.0 in place of 1.744 and -136.9, because the trip points of codes 48, 80 and 127 moved by one or two steps of the last pass (0.0625 mV), and the other five figures were the same. Those six runs took 209 to 271 CPU s each on a shared machine, against 462 to 550 s for the previous deck at tt and ss. Run side by side at tt, the new and the previous deck took 250 and 490 CPU s, with 37563 and 79202 Newton iterations. In the CI sign-off run of commit 7e18640 the doubled-wire variants printed the figures of the previous deck too, except trim_step_mv at ff, 2.137 mV against 2.133 mV.
 
