@@ -48,7 +48,7 @@ Bench `comparator` measures one comparator at a time. Parameters set its trim co
 
 The figures were printed by bench `comparator` in the CI sign-off run of commit 7e18640 (schematic).
 
-The rows read only the step at mid-scale, so the bench that CI runs (`benches/comparator.sp`) takes code 64 in both orders and code 63, and prints offset_mv, trim_mid_step_mv, decision_ps and kickback_mv. Codes 48, 80, 0 and 127, for trim_step_mv and the ends of the trim range, run in `benches/comparator_full.sp`, which `python3 -m mimet.comparator_full` generates from the bench by giving it every code, and which `make comparator-full` runs at tt, ss and ff with nominal and doubled wires. A test compares the committed full deck with its generator. Under `signoff sim` at tt (schematic, two runs at a time beside other work, at the commit that made the change) the bench printed the four figures of the CI run of commit 9863df6 to their last digit at tt and at tt with doubled wires, and its five runs at tt (nominal, doubled wires and the three crossings' settings) took 210 CPU s together, about 42 s a run, against 78 to 136 s of wall time a run of one thread in that CI run.
+The rows read only the step at mid-scale, so the bench that CI runs (`benches/comparator.sp`) takes code 64 in both orders and code 63, and prints offset_mv, trim_mid_step_mv, decision_ps and kickback_mv. Codes 48, 80, 0 and 127, for trim_step_mv and the ends of the trim range, run in `benches/comparator_full.sp`, which `python3 -m mimet.comparator_full` generates from the bench by giving it every code, and which `make comparator-full` runs at tt, ss and ff with nominal and doubled wires. A test compares the committed full deck with its generator. `make comparator-full` at commit 75dbd5b (schematic, two runs at a time beside other work) printed every figure of the table above to its printed digits at all six runs. Under `signoff sim` at tt (schematic, two runs at a time beside other work, at the commit that made the change) the bench printed the four figures of the CI run of commit 9863df6 to their last digit at tt and at tt with doubled wires, and its five runs at tt (nominal, doubled wires and the three crossings' settings) took 210 CPU s together, about 42 s a run, against 78 to 136 s of wall time a run of one thread in that CI run.
 
 The deck of commit d84eecf ends each pass early and steps at up to 2 ps. Run with ngspice alone on the netlists of the CI run of commit b42b3e7, it printed the same seven figures as that run at ss, ff and the three crossings that the rows name. At tt it printed trim_step_mv 1.748 and trip_code127_mv -137.0 in place of 1.744 and -136.9, because the trip points of codes 48, 80 and 127 moved by one or two steps of the last pass (0.0625 mV), and the other five figures were the same. Those six runs took 209 to 271 CPU s each on a shared machine, against 462 to 550 s for the previous deck at tt and ss. Run side by side at tt, the new and the previous deck took 250 and 490 CPU s, with 37563 and 79202 Newton iterations. In the CI sign-off run of commit 7e18640 the doubled-wire variants printed the figures of the previous deck too, except trim_step_mv at ff, 2.137 mV against 2.133 mV.
 
