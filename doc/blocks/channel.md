@@ -37,7 +37,7 @@ The ladder has 72 symmetric sections of 3.4 ps each, and each end node carries h
 
 A lumped section attenuates (1 + (ωτ)²/8) times more than the line it replaces, where τ is the section delay. Both fits therefore aim at the line's loss divided by that factor, held at ωτ = 2. Without this correction, 40 sections still missed 0.5 dB at 16 GHz.
 
-The section count is set by the group delay. A lumped section delays the signal (1 + (ωτ)²/8) times more than the line, and this excess cannot be fitted away. With 32 sections of 7.7 ps, the ladder's Sdd21 group delay was 258.7 ps at 16 GHz against the line's 238.8 ps. That is 19.9 ps, more than 1/16 UI, which is the step of the link model's aggressor-delay sweep. With 72 sections it is 241.4 ps. The skin poles set the low end of the band. With poles at 0.15, 1.2 and 9.6 GHz, the ladder was 7 ps off the line at 100 MHz at any section count. The poles at 0.1, 0.65 and 8 GHz bring every frequency from 100 MHz to 16 GHz within 3.1 ps. The choice of these poles is sensitive, because poles at 0.1, 0.7 and 8 GHz miss the check by 0.2 ps at 120 MHz. With the new poles, 64 sections would meet the check by 0.4 ps at 16 GHz and 56 sections would not.
+The section count is set by the group delay. A lumped section also delays the signal by that factor more than the line, and this excess cannot be fitted away. With 32 sections of 7.7 ps, the ladder's Sdd21 group delay was 258.7 ps at 16 GHz against the line's 238.8 ps. That is 19.9 ps, more than 1/16 UI, which is the step of the link model's aggressor-delay sweep. With 72 sections it is 241.4 ps. The skin poles set the low end of the band. With poles at 0.15, 1.2 and 9.6 GHz, the ladder was 7 ps off the line at 100 MHz at any section count. The poles at 0.1, 0.65 and 8 GHz bring every frequency from 100 MHz to 16 GHz within 3.1 ps. The choice of these poles is sensitive, because poles at 0.1, 0.7 and 8 GHz miss the check by 0.2 ps at 120 MHz. With the new poles, 64 sections would meet the check by 0.4 ps at 16 GHz and 56 sections would not.
 
 Each conductor has 7 nodes a section (one shunt node, four along the series chain and two in the dielectric branches) plus 3 at the end node, which gives 6·(7N + 3) nodes, 3042 for N = 72. Its section cut-off is near 93 GHz.
 
@@ -94,3 +94,29 @@ The lane bench at tt was run before and after the change with `signoff sim`, one
 The codes (58, 57, 64 nominal and 57, 56, 64 with doubled wires), the energy (0.2547 and 0.2742 pJ/bit), the latency and VDRV (449.9 mV) did not change. Every row of the lane at tt was met before and after.
 
 The lane's eye figures moved, because the model now trains for a different aggressor delay and the lane runs there. The 32-section ladder held the high frequencies late (by 4.7 ps at 8 GHz and 10.2 ps at 12 GHz), and with them the far-end crosstalk, which is mostly high frequency. In the terms that the model measured in each run, an aggressor edge's far-end crosstalk now peaks 5.9 ps earlier and is 15% higher (17.7 mV against 15.4 mV), while the victim's edge crosses its mid level 1.9 ps earlier. The notch of the model's long-run eye against aggressor delay therefore moved from 0.375 UI to 0.625 UI. Its depth at post code 8 changed by 0.4 mV (138.8 mV before and 139.2 mV after, recomputed from the terms that each run recorded).
+
+The lane was also run at ss and ff with 72 sections (commit 66fe250, schematic, two simulations at a time). No run of the 32-section ladder at these corners was made here, so the first column of each pair is the CI sign-off run of commit 9863df6, which had 32 sections and ran beside the other benches.
+
+| Figure | ss, CI 9863df6 | ss, 72 sections | ff, CI 9863df6 | ff, 72 sections |
+|---|---|---|---|---|
+| trained post code, aggressor delay | 8, 0.375 UI | 8, 0.5625 UI | 7, 0.4375 UI | 8, 0.625 UI |
+| bit errors | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
+| far-end eye height and width | 153.91 mV, 0.891 UI | 151.80 mV, 0.938 UI | 170.85 mV, 0.906 UI | 166.18 mV, 0.922 UI |
+| model eye on the lane's bits, error | 155.8 mV, 1.25% | 154.02 mV, 1.46% | 172.0 mV, 0.7% | 165.61 mV, 0.35% |
+| energy | 0.230 pJ/bit | 0.2299 pJ/bit | 0.287 pJ/bit | 0.2894 pJ/bit |
+| eye height and width, wires doubled | 153.1 mV, 0.844 UI | 151.53 mV, 0.891 UI | 163.8 mV, 0.922 UI | 163.79 mV, 0.938 UI |
+| model error, wires doubled | 6.1% | 8.49% | 0.6% | 0.89% |
+| lane transient, CPU s | | 215.1 | | 255.5 |
+| whole bench, CPU s | 453 | 470.1 | 473 | 524.9 |
+
+The codes did not change. Every row of the lane at ss and ff was met, nominal and with doubled wires. The trained aggressor delay moved at both corners, for the reason given above. At ff the model now trains post code 8 instead of 7. With doubled wires at ss it trains post code 9, and the model's error on that lane rose from 6.1% to 8.49%.
+
+The model bench, which measures its edge and channel decks through the ladder, was run at tt, ss and ff with 72 sections as well (commit 66fe250, model). Its first column is again the CI run of commit 9863df6.
+
+| Corner | Long-run eye, CI 9863df6 | Long-run eye, 72 sections | log10 error rate, CI and 72 sections | Bench CPU s, CI and 72 sections |
+|---|---|---|---|---|
+| tt | 138.8 mV, 0.828 UI | 139.22 mV, 0.906 UI | -962, -945.2 | 232, 247.5 |
+| ss | 133.8 mV, 0.828 UI | 134.64 mV, 0.906 UI | -877, -906 | 219, 264.4 |
+| ff | 144.2 mV, 0.844 UI | 143.81 mV, 0.906 UI | -1086, -1005.4 | 245, 270.3 |
+
+Every row of the model bench was met at the three corners.
