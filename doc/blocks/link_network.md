@@ -1,10 +1,10 @@
 # Channel network of the link model
 
-The package `mimet.link.network` gives the link model the channel that the lane simulates. It measures the ladder's 12-port S-parameters and the pads' small-signal admittance in ngspice, terminates the 12-port with the lane's own sources and loads, and turns each transfer into a far-end response to an edge. It imports no bench.
+The link model's channel is the ladder that the lane simulates. `mimet.link.ladder` gives its 12-port S-parameters, and `mimet.link.network` measures the pads' small-signal admittance in ngspice, terminates the 12-port with the lane's own sources and loads, and turns each transfer into a far-end response to an edge. Neither imports a bench.
 
 ## 12-port network
 
-`ladder_network(channel_netlist, folder, step_hz=20e6, stop_hz=64e9)` writes one deck that includes the channel subcircuit once and drives its 12 ports in turn, each with a 1 A ac current source while every other port is open. Each drive is one `ac lin` sweep from step_hz to stop_hz, and wrdata writes the 12 port voltages with 15 digits. These voltages are the Z matrix, which scikit-rf converts to S-parameters on 50 ohm. The ports keep the subcircuit's order.
+`mimet.link.ladder.read_ladder` reads the generated `benches/channel.sp` element by element: at each node the ground capacitance with its dielectric R-C branches and the coupling capacitances, and in each section the DC resistance, the skin blocks (R in parallel with L) and the coupled inductance (the K elements). Every element must fall in a node or a section, or the read fails, so a netlist that the cascade does not read as written is refused. `mimet.link.ladder.network(freq)` then cascades the chain matrices of the nodes and sections in numpy and converts the result to S-parameters on 50 ohm, ports in the subcircuit's order.
 
 | Ports | Lane end |
 |---|---|
@@ -13,11 +13,7 @@ The package `mimet.link.network` gives the link model the channel that the lane 
 | 5, 6 (a2_np, a2_nn) | aggressor 2, near end |
 | 7 to 12 | the same lanes at the far end |
 
-Each port has 1 Tohm to ground, because the ladder has no DC path to ground of its own and the operating point needs one. With the ports open, Z has no DC value, so the DC point of S is extrapolated. The real part of S is even in frequency and its imaginary part is odd, so S(0) is taken as the constant term of a polynomial in f² through the first three points, and it is real. The grid then starts at 0 Hz.
-
-The call fails on an ngspice error line or a missing end marker, on a missing table, on a table with a wrong header, row count or frequency grid, and on an entry that is not a finite number.
-
-On the 72-section ladder at 20 MHz steps to 64 GHz (3200 points for each port), ngspice took 112.6 CPU seconds, and the call took 136 s of wall time. This was run once, at commit 18c2fc2, beside a lane transient on a machine shared with other work. The DC transmission of each conductor is 0.963, which is its 3.82 ohm in series between 50-ohm ports.
+The model takes it from 0 to 64 GHz in 20 MHz steps, with the DC point computed at 1 Hz, in about a second. The cascade gives the same impedances as ngspice's `.ac` of the netlist to a part in 1e6 (`tests/test_link_ladder.py`, victim near-end port driven, six ports read, 1 to 17 GHz). An earlier version drove each of the 12 ports in ngspice, which on the 72-section ladder at 20 MHz steps took 112.6 CPU s a run (commit 18c2fc2, beside a lane transient); twelve such runs in every model and lane run would have cost CI far more than the decks, and the cascade replaced them.
 
 ## Pads
 
@@ -51,19 +47,19 @@ Because the bulk delay is a whole number of steps, putting it back is exact. The
 
 ## Tests
 
-`tests/test_link_network.py` runs without the kit. Only ngspice is needed.
+`tests/test_link_network.py` runs without the kit. Only ngspice is needed, and the three tests of the real ladder take about a minute together.
 
 | Test | Known answer | Result |
 |---|---|---|
 | three uncoupled ideal 50-ohm lines, 200 ps, 50-ohm sources and loads, DC to 19.5 GHz | victim 0.5·e^(-jωT), aggressors 0, input impedance 100 ohm | within 1e-12 |
 | ideal lines with 300 ohm between a1_fp and vi_fp | aggressor 1 from the nodal solution by hand | within 1e-9 relative |
 | victim far end open, and 100 ohm differential alone | victim e^(-jωT), and magnitude 0.5 | within 1e-9. At DC the open pair is singular and fails |
-| resistive 12-port netlist with 1 pF at each near port, through ngspice | S from its Y matrix in numpy | within 1e-9, DC point within 1e-6 and real |
 | pad of 150 fF | Y = jωC | within 1e-9 |
 | pad of i = 1 mA/V²·v² with 1 kohm to vdd, at 0.2 V and 0.5 V | g = 2 mA/V²·bias + 1 mS | within 1e-6 |
-| tables with a non-number, a NaN, a missing row, a short row, a wrong frequency or no text, a missing table, an unknown subcircuit, a missing netlist | failure | fail |
+| tables with a non-number, a NaN, a missing row, a short row, a wrong frequency or no text, a missing table | failure | fail |
 | 30 ps ramp through 230 ps of delay and a 20 ps first-order low pass | analytic step response | within 0.5% of the step (0.17% found), mid-level crossing within one step |
-| real ladder at 100 MHz steps to 64 GHz, 50 ohm on every pin | Sdd21 of the generator's ac run, 0.5 to 20 GHz, within 0.1 dB and 1 ps | 1e-8 dB and 1e-7 ps |
-| real ladder, a 15 ps ramp of ±0.5 V behind 50 ohm | ngspice transient of the ladder at a 0.5 ps step, to 2.5 ns | within 1% of the step at every point |
+| real ladder (cascade) at 100 MHz steps to 64 GHz, 50 ohm on every pin | Sdd21 of the generator's ac run, 0.5 to 20 GHz, within 0.1 dB and 1 ps | passes |
+| real ladder, a 15 ps ramp of ±0.5 V behind 50 ohm | ngspice transient of the ladder at a 1 ps step, to 2.5 ns | within 1% of the step at every point |
+| real ladder, aggressor 1 from a bench driver behind 45-ohm legs, 0.2 pF pads, 100 ohm far ends, victim on 50 ohm a pin | ngspice transient of the same circuit | within 10% of the crosstalk's peak (2.65% found, on 18.1 mV), and a response half again larger fails |
 
-The two tests of the real ladder take about a minute together. With the 20 MHz network of the run above, the same edge differs from the transient by 0.79 mV at most on a step of 474.8 mV (0.17%), at 369 ps, and a network at 200 MHz steps to 20 GHz agrees with the generator's Sdd21 as closely as the 100 MHz one. These checks were run at commit 18c2fc2.
+With the network measured in ngspice at 20 MHz steps (commit 18c2fc2), the same edge differed from the transient by 0.79 mV at most on a step of 474.8 mV (0.17%), at 369 ps.
