@@ -248,7 +248,7 @@ The rebuild of the link model from block decks and the ladder's network (cases B
    * - M4
      - With the clocks held at DC, an opaque latch can settle between its states, so an ``.ac`` or ``.noise`` at a held bit may be taken at no real state.
      - major
-     - The impedance deck prints the driver's inputs and pad levels at its operating point, and the bench stops unless every input sits within 5% of its rail and the launched level is within 1% of the edge deck's. The noise analysis finds its own operating point, because a second one after an explicit op fell back to a transient operating point at ss.
+     - A deck of its own prints the driver's inputs and pad levels at its operating point, and the bench stops unless every input sits within 5% of its rail and the launched level is within 1% of the edge deck's. Every held deck runs one analysis, because a second operating point in the same deck failed on source stepping at ss and ff where the first had converged.
      - ``tests/test_link_tx.py``; every held deck of bench ``model`` and ``lane``.
    * - M5
      - Twelve ``.ac`` runs of the ladder in every model and lane run would cost about 7900 CPU s a CI run.

@@ -104,11 +104,11 @@ def test_driver_impedance_takes_the_reference_load_out(tmp_path):
     # a 100-ohm differential driver with 0.3 pF across its pads, and 25 ohm common mode
     driver = 1 / (1 / 100.0 + 1j * 2 * np.pi * freq * 0.3e-12)
     total = 1 / (1 / driver + 1 / 100.0)
-    write_sweep(tmp_path / "z_diff.txt", freq, {"v(txp)": total / 2, "v(txn)": -total / 2})
+    write_sweep(tmp_path / "differential.txt", freq, {"v(txp)": total / 2, "v(txn)": -total / 2})
     common = 1 / (1 / 25.0 + 1 / 25.0)
-    write_sweep(tmp_path / "z_common.txt", freq, {"v(txp)": np.full(freq.size, common, complex),
+    write_sweep(tmp_path / "common.txt", freq, {"v(txp)": np.full(freq.size, common, complex),
                                                   "v(txn)": np.full(freq.size, common, complex)})
-    found = tx.read_impedance(tmp_path, "z")
+    found = tx.read_impedance(tmp_path)
     assert np.allclose(found.differential, driver, rtol=1e-8)
     assert np.allclose(found.common, 25.0, rtol=1e-8)
 
@@ -130,8 +130,8 @@ def test_a_sweep_with_other_columns_or_rows_fails(tmp_path):
 
 def test_noise_density_is_the_square_of_the_spectrum(tmp_path):
     freq = tx.AC_STEP_HZ * np.arange(1, tx.ac_points() + 1)
-    write_sweep(tmp_path / "n.txt", freq, {"onoise_spectrum": np.full(freq.size, 2e-9)}, complex_values=False)
-    found_freq, density = tx.read_noise(tmp_path, "n")
+    write_sweep(tmp_path / "noise.txt", freq, {"onoise_spectrum": np.full(freq.size, 2e-9)}, complex_values=False)
+    found_freq, density = tx.read_noise(tmp_path)
     assert np.allclose(found_freq, freq)
     assert np.allclose(density, 4e-18)
 
@@ -152,3 +152,22 @@ def test_a_held_deck_must_hold_its_bit_at_the_rails():
         tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 1, 0.7, 0.2363)
     with pytest.raises(tx.TxError, match="held deck"):
         tx.check_held("dm_v = 0.7", 1, 0.7, 0.2263)
+
+
+@pytest.mark.parametrize("kind, analysis", [("levels", "op"), ("differential", "ac lin"), ("common", "ac lin"),
+                                            ("noise", "noise v(txp, txn) idiff")])
+def test_each_held_deck_runs_one_analysis(tmp_path, kind, analysis):
+    corner = Corner("ff", 0.735, -5, {"vref_scale": 1.01})
+    codes = {"pu_code": 30, "pd_code": 31, "cmp_trim": 64}
+    path = tmp_path / f"{kind}.sp"
+    tx.write_held_deck(path, corner, tmp_path / "h.sp", tmp_path / "n.sp", codes, 0, 1, kind, parents=[tmp_path / "p.sp"])
+    control = path.read_text().split(".control")[1].splitlines()
+    analyses = [line for line in control if line.split()[:1] in (["op"], ["ac"], ["noise"])]
+    assert len(analyses) == 1 and analyses[0].startswith(analysis)
+    text = path.read_text()
+    assert ("klu" in text) == (kind != "noise")
+    if kind == "common":
+        assert "icmp 0 txp dc 0 ac 0.5" in text and "idiff txn txp dc 0 ac 0" in text
+    with pytest.raises(tx.TxError, match="no held deck"):
+        tx.write_held_deck(path, corner, tmp_path / "h.sp", tmp_path / "n.sp", codes, 0, 1, "transient")
+

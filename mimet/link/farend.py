@@ -95,17 +95,17 @@ def measure(corner, header, netlist, workdir, codes, parents=None, workers=2):
     for k in POST_CODES:
         folder = workdir / f"held_k{k}"
         folder.mkdir(parents=True, exist_ok=True)
-        for kind in ("impedance", "noise"):
+        for kind in tx.HELD_KINDS:
             deck = folder / f"{kind}.sp"
-            tx.write_held_deck(deck, corner, header, netlist, codes, k, 1, parents, noise=kind == "noise")
+            tx.write_held_deck(deck, corner, header, netlist, codes, k, 1, kind, parents)
             try:
                 log = spice.run_settled(deck, folder)
             except spice.SimulationError as error:
-                raise FarEndError(f"held deck at post code {k}: {error}") from None
-            if kind == "impedance":
+                raise FarEndError(f"held deck {kind} at post code {k}: {error}") from None
+            if kind == "levels":
                 tx.check_held(log, 1, corner.vdd, launched[k].high)
-        impedance[k] = tx.read_impedance(folder, "impedance")
-        noise[k] = tx.read_noise(folder, "noise")
+        impedance[k] = tx.read_impedance(folder)
+        noise[k] = tx.read_noise(folder)
 
     # the bench ends: far-end pads and 100 ohm with the common mode open, aggressors behind
     # their 45-ohm legs and pads

@@ -239,42 +239,42 @@ def ac_points():
     return int(round(AC_STOP_HZ / AC_STEP_HZ))
 
 
-def write_held_deck(path, corner, header, netlist, codes, post_k, bit, parents=None, noise=False):
-    """The slice settled on a held bit, with test currents into its pads.
+HELD_KINDS = ("levels", "differential", "common", "noise")
 
-    The .ac deck gives the differential impedance (1 A between the pads) and the common-mode one
-    (0.5 A into each pad); the noise deck gives the differential output noise, without KLU,
-    which ngspice's noise analysis does not take.
+
+def write_held_deck(path, corner, header, netlist, codes, post_k, bit, kind, parents=None):
+    """The slice settled on a held bit, with test currents into its pads, and one analysis.
+
+    Each deck runs one analysis, because a second operating point after a first one failed on
+    source stepping at ss and ff where the first had converged. `levels` prints the driver's
+    inputs and pads, `differential` and `common` sweep the impedance with 1 A between the pads
+    or 0.5 A into each, and `noise` gives the differential output noise, without KLU, which
+    ngspice's noise analysis does not take.
     """
+    if kind not in HELD_KINDS:
+        raise TxError(f"no held deck of kind {kind}")
     path = Path(path)
     if parents is None:
         parents = merge.folded_parents(path.parent, netlist, post_k)
     words = np.full((2, 8), bit, dtype=np.uint8)
-    kind = "noise" if noise else "impedance"
     lines = slice_deck(f"mimet link model, transmitter {kind} held at {bit}, post code {post_k}", corner, header,
                        netlist, codes, post_k, words, 1e-9, parents)
+    differential, common = (1, 0) if kind != "common" else (0, 0.5)
     sweep = f"lin {ac_points()} {AC_STEP_HZ:.6g} {AC_STOP_HZ:.6g}"
     lines += ["", "* test currents into the pads",
-              "idiff txn txp dc 0 ac 1",
-              "icmp 0 txp dc 0 ac 0",
-              "icmn 0 txn dc 0 ac 0",
-              ".option gminsteps=0 rshunt=1e12" + ("" if noise else " klu"),
+              f"idiff txn txp dc 0 ac {differential}",
+              f"icmp 0 txp dc 0 ac {common}",
+              f"icmn 0 txn dc 0 ac {common}",
+              ".option gminsteps=0 rshunt=1e12" + ("" if kind == "noise" else " klu"),
               ".control", "set wr_singlescale", "set wr_vecnames"]
-
-    # the noise analysis finds its own operating point; a second one after an explicit op
-    # failed on source stepping at ss and fell back to minutes of transient operating point,
-    # so only the impedance deck reads its levels
-    if not noise:
+    if kind == "levels":
         lines.append("op")
         for node in HELD_NODES:
             lines += [f"let level = v({node})", f'echo "{node.replace("xdut.", "")}_v = $&level"']
-    if noise:
-        lines += [f"noise v(txp, txn) idiff {sweep}", "setplot noise1",
-                  f"wrdata {path.stem}.txt onoise_spectrum"]
+    elif kind == "noise":
+        lines += [f"noise v(txp, txn) idiff {sweep}", "setplot noise1", f"wrdata {path.stem}.txt onoise_spectrum"]
     else:
-        lines += [f"ac {sweep}", f"wrdata {path.stem}_diff.txt v(txp) v(txn)",
-                  "alter idiff ac = 0", "alter icmp ac = 0.5", "alter icmn ac = 0.5",
-                  f"ac {sweep}", f"wrdata {path.stem}_common.txt v(txp) v(txn)"]
+        lines += [f"ac {sweep}", f"wrdata {path.stem}.txt v(txp) v(txn)"]
     lines += ["echo mimet_done", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
@@ -339,16 +339,16 @@ def driver_impedance(freq, total_differential, total_common):
     return Impedance(np.asarray(freq), differential, common)
 
 
-def read_impedance(folder, stem):
-    freq, diff = read_sweep(Path(folder) / f"{stem}_diff.txt", ["v(txp)", "v(txn)"])
-    freq_cm, common = read_sweep(Path(folder) / f"{stem}_common.txt", ["v(txp)", "v(txn)"])
+def read_impedance(folder):
+    freq, diff = read_sweep(Path(folder) / "differential.txt", ["v(txp)", "v(txn)"])
+    freq_cm, common = read_sweep(Path(folder) / "common.txt", ["v(txp)", "v(txn)"])
     if not np.array_equal(freq, freq_cm):
-        raise TxError(f"{stem}: the two sweeps have different frequencies")
+        raise TxError(f"{Path(folder).name}: the two sweeps have different frequencies")
     return driver_impedance(freq, diff["v(txp)"] - diff["v(txn)"], 0.5 * (common["v(txp)"] + common["v(txn)"]))
 
 
-def read_noise(folder, stem):
+def read_noise(folder):
     """Differential output noise density at the pads with the reference load, in V^2/Hz."""
-    freq, columns = read_sweep(Path(folder) / f"{stem}.txt", ["onoise_spectrum"], complex_values=False)
+    freq, columns = read_sweep(Path(folder) / "noise.txt", ["onoise_spectrum"], complex_values=False)
     density = columns["onoise_spectrum"] ** 2
     return freq, density

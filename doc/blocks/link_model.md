@@ -23,7 +23,7 @@ Every term comes from decks of the corner being judged (`mimet/link/tx.py` and `
 | Deck or step | Circuit | Gives |
 |---|---|---|
 | `tx_edges_k0`, `tx_edges_k14` | tx_slice as in the lane (d pins and clocks from 50-ohm bench sources with 15 ps edges, post groups folded, regulator, replica and comparator idle, its own pads), each pad through 50 ohm to a bench source at half the VDRV that the regulator is set to; eight edges 4 or 5 UI apart after 8 bits of zeros, so that each mux phase launches one rising and one falling edge | the launched edge of each phase and direction, from its slot at the d pins, at k = 0 and 14; the pipeline latency |
-| `held_k0`, `held_k14` | the same slice settled on a held 1, `.ac` with 1 A between the pads and then 0.5 A into each, and `.noise` across the pads, 250 MHz to 64 GHz | the driver's differential and common-mode impedance, the reference load taken out; its differential noise density |
+| `held_k0`, `held_k14` | the same slice settled on a held 1, in four decks of one analysis each: an operating point, `.ac` with 1 A between the pads, `.ac` with 0.5 A into each, and `.noise` across the pads, 250 MHz to 64 GHz | the levels of the driver's inputs; the driver's differential and common-mode impedance, the reference load taken out; its differential noise density |
 | pad | one `esd_pad` biased at VDRV/2, `.ac` | the admittance of each bench pad |
 | ladder | `benches/channel.sp` read element by element and cascaded section by section in numpy, 0 to 64 GHz in 20 MHz steps | the ladder's 12-port S-parameters |
 
