@@ -12,7 +12,8 @@ from mimet.merge import split_params
 SIGMA_V = 0.015
 
 # blocks by their role in the product, whatever a deck calls their instance
-ROLES = ("regulator", "replica", "comparator", "rcal_pad", "driver", "txp_pad", "txn_pad")
+ROLES = ("regulator", "replica", "comparator", "rcal_pad", "driver", "txp_pad", "txn_pad",
+         "clock", "retimer", "mux", "predriver")
 
 DEVICE_MODEL = re.compile(r"[np]mos_\w+", re.IGNORECASE)
 INTEGER = re.compile(r"\d+")
