@@ -33,7 +33,7 @@ PU_CODE = 58
 PD_CODE = 58
 CMP_TRIM = 64
 
-# the first two ck2 cycles let the clock buffers and the pipeline leave the operating point
+# the first ck2 cycle lets the clock buffers and the pipeline leave the operating point
 SETTLE_CYCLES = 1
 MEASURED_CYCLES = 4
 TAIL = 120e-12
@@ -53,6 +53,10 @@ RESULT_FILE = "result.json"
 # the blocks that make the phases carry a draw on every transistor; the driver's legs, the
 # regulator, the replica and the comparator carry none and keep their multipliers
 DRAWN = {"xclk": "clock", "xret": "retimer", "xmux": "mux", "xpre": "predriver"}
+
+# driver ports on the predriver side and on the leg side, by prefix
+GATE_PORTS = ("dm", "dp", "post", "idle")
+LEG_PORTS = ("pu", "pd", "tx", "vdrv")
 
 
 class SerializerError(RuntimeError):
@@ -197,8 +201,8 @@ def split_driver():
             gates_lines.append(line)
         else:
             legs_lines.append(line)
-    inputs = [port for port in driver.ports if port.startswith(("dm", "dp", "post", "idle"))]
-    outputs = [port for port in driver.ports if port.startswith(("pu", "pd", "tx", "vdrv"))]
+    inputs = [port for port in driver.ports if port.startswith(GATE_PORTS)]
+    outputs = [port for port in driver.ports if port.startswith(LEG_PORTS)]
     gates = [".subckt driver_gates " + " ".join(inputs + gate_nets + ["vdd", "vss"])] + gates_lines
     legs = [".subckt driver_legs " + " ".join(gate_nets + outputs + ["vdd", "vss"])] + legs_lines
     return ("\n".join(gates + [".ends driver_gates", ""]), "\n".join(legs + [".ends driver_legs", ""]), gate_nets,
@@ -234,11 +238,11 @@ def decks(header, netlist, folder):
     for line in slice_cell.lines:
         name = line.split()[0].lower()
         if name == "xdrv":
-            gates_ports = [p for p in driver_ports if p.startswith(("dm", "dp", "post", "idle"))]
-            drawn.append(instance(line, driver_ports, gates_ports + gate_nets + ["vdd", "vss"], "xpre",
+            inputs = [port for port in driver_ports if port.startswith(GATE_PORTS)]
+            drawn.append(instance(line, driver_ports, inputs + gate_nets + ["vdd", "vss"], "xpre",
                                   "driver_gates"))
-            legs_ports = [p for p in driver_ports if p.startswith(("pu", "pd", "tx", "vdrv"))]
-            plain.append(instance(line, driver_ports, gate_nets + legs_ports + ["vdd", "vss"], "xlegs",
+            outputs = [port for port in driver_ports if port.startswith(LEG_PORTS)]
+            plain.append(instance(line, driver_ports, gate_nets + outputs + ["vdd", "vss"], "xlegs",
                                   "driver_legs"))
         elif name in DRAWN or name.startswith("cw_"):
             drawn.append(line)
@@ -321,7 +325,7 @@ def run_one(seed, corner, header, netlist, folder):
         deck = folder / "serializer.sp"
         result["devices"] = write_deck(deck, corner, header, netlist, Draws(seed))
         (folder / TABLE).unlink(missing_ok=True)
-        log = spice.run(deck, folder)
+        log = spice.run_settled(deck, folder)
         result["cpu_s"] = spice.cpu_seconds(log)
         table = spice.read_table(folder / TABLE, ["time"] + [f"v({node})" for node in GATES + PADS], t_end=t_stop())
         result.update(evaluate(table))

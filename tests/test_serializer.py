@@ -198,3 +198,17 @@ def test_draws_only_where_the_phases_are_made(tmp_path):
     assert re.search(r"^xlegs .* driver_legs$", text, re.MULTILINE)
     assert re.search(r"^\.include .*driver_legs\.sp$", text, re.MULTILINE)
     assert "sst_slice__" not in text and "regulator__" not in text
+
+
+def test_evaluate_reads_the_gate_and_pad_columns():
+    errors = np.array([0.0, 1.5, 0.0, -1.5])
+    origin = serializer.CK4_START + serializer.LAUNCH_DELAY
+    gates = edge_times(errors, count=48, origin=origin)
+    t, gate = square(gates)
+    _, pad = square(gates + 12e-12)
+    table = {"time": t, "v(gupm)": 0.35 + 0.35 * gate, "v(gunm)": 0.35 - 0.35 * gate,
+             "v(txp)": 0.2 + 0.1 * pad, "v(txn)": 0.2 - 0.1 * pad}
+    figures = serializer.evaluate(table)
+    assert figures["ui_ps"] == pytest.approx(UI_PS + np.roll(errors, -1) - errors, abs=1e-3)
+    assert figures["pad_ui_ps"] == pytest.approx(figures["ui_ps"], abs=1e-3)
+    assert figures["offset_ps"] == pytest.approx(errors, abs=1e-3)
