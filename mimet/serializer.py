@@ -33,10 +33,11 @@ PU_CODE = 58
 PD_CODE = 58
 CMP_TRIM = 64
 
-# the first ck2 cycle lets the clock buffers and the pipeline leave the operating point
-SETTLE_CYCLES = 1
-MEASURED_CYCLES = 4
-TAIL = 120e-12
+# in ck4 periods from the first gate edge of phase 0: one ck2 cycle lets the clock buffers
+# and the pipeline leave the operating point, and four are measured
+SETTLE_PERIODS = 2
+MEASURED_PERIODS = 8
+TAIL = 60e-12
 # on seed 1 a 4 ps ceiling moved a UI by 0.15 ps at most against 1 ps, and the seed's errors
 # less nominal by 0.06 ps, at 41% of the CPU time
 TIME_STEP = 4e-12
@@ -110,7 +111,7 @@ def grid_edges(times, rising, t_origin, start, cycles):
     return times[first:first + count], offsets[first:first + count]
 
 
-def phase_figures(times, rising, t_origin, start, cycles=MEASURED_CYCLES):
+def phase_figures(times, rising, t_origin, start, cycles=MEASURED_PERIODS):
     """Width of the UI that each phase launches and each phase's timing error, in ps.
 
     A phase's timing error is its start edge against the grid, less the mean of the four,
@@ -122,7 +123,7 @@ def phase_figures(times, rising, t_origin, start, cycles=MEASURED_CYCLES):
     return 1e12 * widths, 1e12 * (errors - errors.mean())
 
 
-def following_edges(gate_times, times, rising, cycles=MEASURED_CYCLES):
+def following_edges(gate_times, times, rising, cycles=MEASURED_PERIODS):
     """Pad edges numbered as the gate edges that they follow, each within half a UI."""
     gate_times = np.asarray(gate_times, dtype=float)
     times = np.asarray(times, dtype=float)
@@ -284,7 +285,7 @@ def stimulus_lines(corner, t_stop):
 
 
 def t_stop():
-    return CK4_START + CK2_AFTER_CK4 + (SETTLE_CYCLES + MEASURED_CYCLES) * CK2_PERIOD + TAIL
+    return CK4_START + LAUNCH_DELAY + (SETTLE_PERIODS + MEASURED_PERIODS) * CK4_PERIOD + TAIL
 
 
 def write_deck(path, corner, header, netlist, draws):
@@ -307,10 +308,10 @@ def evaluate(table):
     """Figures of one run from its table of gate and pad voltages."""
     t = table["time"]
     t_origin = CK4_START + LAUNCH_DELAY
-    start = CK4_START + CK2_AFTER_CK4 + SETTLE_CYCLES * CK2_PERIOD
+    start = t_origin + SETTLE_PERIODS * CK4_PERIOD - UI / 2
     gate_times, gate_rising = crossings(t, table["v(gupm)"] - table["v(gunm)"])
     ui_ps, offset_ps = phase_figures(gate_times, gate_rising, t_origin, start)
-    edges, _ = grid_edges(gate_times, gate_rising, t_origin, start, MEASURED_CYCLES)
+    edges, _ = grid_edges(gate_times, gate_rising, t_origin, start, MEASURED_PERIODS)
     pad_times, pad_rising = crossings(t, table["v(txp)"] - table["v(txn)"])
     pad_ui_ps = following_edges(edges, pad_times, pad_rising)
     return {"ui_ps": ui_ps.tolist(), "offset_ps": offset_ps.tolist(), "pad_ui_ps": pad_ui_ps.tolist()}

@@ -94,8 +94,8 @@ def test_an_edge_off_the_grid_fails():
 
 
 def test_a_run_too_short_for_the_cycles_fails():
-    times = edge_times([0, 0, 0, 0], count=18)
-    with pytest.raises(SerializerError, match="need 17"):
+    times = edge_times([0, 0, 0, 0], count=36)
+    with pytest.raises(SerializerError, match="need 33"):
         serializer.phase_figures(*serializer.crossings(*square(times)), ORIGIN, START)
 
 
@@ -104,7 +104,7 @@ def test_pad_widths_follow_their_gate_edges():
     gates = edge_times(errors)
     edges, _ = serializer.grid_edges(*serializer.crossings(*square(gates)), ORIGIN, START, 4)
     pads = gates + 11e-12 + 1e-12 * np.array([0.5, 0, 0, 0])[np.arange(gates.size) % 4]
-    widths = serializer.following_edges(edges, *serializer.crossings(*square(pads)))
+    widths = serializer.following_edges(edges, *serializer.crossings(*square(pads)), 4)
     assert widths == pytest.approx(UI_PS + np.roll(errors, -1) - errors + np.array([-0.5, 0, 0, 0.5]), abs=1e-3)
 
 
@@ -112,7 +112,7 @@ def test_pads_that_lag_by_more_than_half_a_ui_fail():
     gates = edge_times([0, 0, 0, 0])
     edges, _ = serializer.grid_edges(*serializer.crossings(*square(gates)), ORIGIN, START, 4)
     with pytest.raises(SerializerError, match="half a UI"):
-        serializer.following_edges(edges, *serializer.crossings(*square(gates + 40e-12)))
+        serializer.following_edges(edges, *serializer.crossings(*square(gates + 40e-12)), 4)
 
 
 def test_worst_seed_is_the_largest_deviation_either_way():
