@@ -38,8 +38,8 @@ CMP_TRIM = 64
 SETTLE_PERIODS = 2
 MEASURED_PERIODS = 8
 TAIL = 60e-12
-# on seed 1 a 4 ps ceiling moved a UI by 0.15 ps at most against 1 ps, and the seed's errors
-# less nominal by 0.06 ps, at 41% of the CPU time
+# on seed 1 a 4 ps ceiling moved a UI by 0.11 ps at most against 1 ps, and the seed's errors
+# less nominal by 0.03 ps, at 41% of the CPU time
 TIME_STEP = 4e-12
 
 # delay from a bench ck4 rising edge to the gate edge of the UI that its phase launches; an
