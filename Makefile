@@ -7,7 +7,7 @@ export PIP_NO_CACHE_DIR := 1
 export MPLCONFIGDIR := $(abspath build/mpl)
 export NUMBA_CACHE_DIR := $(abspath build/numba)
 
-.PHONY: setup lane test channel channel-check netlists netlists-build signoff bench comparator-full crossed chain-cases plots margins flow layout-png clean
+.PHONY: setup lane test channel channel-check netlists netlists-build signoff bench comparator-full serializer crossed chain-cases plots margins flow layout-png clean
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -44,6 +44,12 @@ comparator-full: setup
 	  signoff sim $(CONFIG) comparator_full --corner $$corner --at wire_scale=1,2 -j 2 \
 	    --out build/signoff/comparator_full.$$corner || exit 1; \
 	done
+
+# the serializer's phase errors over 20 mismatch seeds at tt, outside CI; the link model at ss
+# reads the worst seed's errors from the file this copies, and refuses it once its inputs change
+serializer: setup
+	signoff sim $(CONFIG) serializer --corner tt -j 1 --out build/signoff/serializer
+	cp build/signoff/serializer/spec/serializer/tt/phase_offsets.json mimet/link/phase_offsets.json
 
 # block benches at the crossed corners, outside CI: make crossed BENCHES="mux clock"
 crossed: setup

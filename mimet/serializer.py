@@ -13,8 +13,10 @@ import numpy as np
 
 from mimet import merge, spice
 from mimet.corner import Corner, signoff_files
-from mimet.lane import (CK2_AFTER_CK4, CK2_PERIOD, CK4_PERIOD, CK4_START, D_LAUNCH, SOURCE_OHM, UI, clock_source,
-                        cpu_seconds, pwl_points, static_level, waveform_source)
+from mimet.chain import cpu_seconds
+from mimet.link.model import OFFSETS_FILE, serializer_digest
+from mimet.sources import (CK2_AFTER_CK4, CK2_PERIOD, CK4_PERIOD, CK4_START, D_LAUNCH, SOURCE_OHM, UI, clock_source,
+                           pwl_points, static_level, waveform_source)
 from mimet.mismatch_netlist import Draws, NetlistError, logical_lines, read_cells, transform
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -417,6 +419,17 @@ def main(argv=None):
     figures["wall_s"] = time.monotonic() - wall
     for name, value in figures.items():
         print(show(name, value))
+
+    # the link model takes these at ss; make serializer copies them into the model package
+    offsets = [figures[f"worst_offset{phase}_ps"] for phase in range(PHASES)]
+    mean = sum(offsets) / PHASES
+    record = {"generated_by": "python3 -m mimet.serializer, bench serializer under signoff sim, copied by "
+                              "make serializer; do not edit by hand",
+              "run": f"bench serializer at {corner.name}, schematic, {len(results)} seeds",
+              "worst_seed": figures["worst_seed"],
+              "offsets_ps": [round(x - mean, 4) for x in offsets],
+              "inputs_sha256": serializer_digest()}
+    (workdir / OFFSETS_FILE.name).write_text(json.dumps(record, indent=1) + "\n")
     return 0
 
 

@@ -275,22 +275,28 @@ def test_behavioural_model_agrees_with_its_lane(behavioural):
 
 # the serializer's phase errors
 
+def offsets_json(offsets="[1.5, -0.5, -2.0, 1.0]", digest=None, run='"bench serializer at tt"'):
+    digest = model.serializer_digest() if digest is None else digest
+    return f'{{"run": {run}, "worst_seed": 7, "offsets_ps": {offsets}, "inputs_sha256": "{digest}"}}'
+
+
 def test_phase_offsets_are_read_in_seconds(tmp_path):
     path = tmp_path / "offsets.json"
-    path.write_text('{"run": "bench serializer at tt", "worst_seed": 7, "offsets_ps": [1.5, -0.5, -2.0, 1.0]}')
+    path.write_text(offsets_json())
     offsets, run = model.phase_offsets(path)
     assert offsets == pytest.approx([1.5e-12, -0.5e-12, -2.0e-12, 1.0e-12])
     assert run == "bench serializer at tt"
 
 
 @pytest.mark.parametrize("text, message", [
-    ('{"run": "x", "offsets_ps": [1.5, -0.5, -2.0, 1.5]}', "sum"),
-    ('{"run": "x", "offsets_ps": [1.5, -1.5, 0.0]}', "4 finite"),
-    ('{"offsets_ps": [0, 0, 0, 0]}', "run"),
-    ('{"run": "x", "offsets_ps": [0, 0, "a", 0]}', "could not convert"),
+    (offsets_json("[1.5, -0.5, -2.0, 1.5]"), "sum"),
+    (offsets_json("[1.5, -1.5, 0.0]"), "4 finite"),
+    ('{"offsets_ps": [0, 0, 0, 0], "inputs_sha256": "x"}', "run"),
+    (offsets_json('[0, 0, "a", 0]'), "could not convert"),
+    (offsets_json(digest="0" * 64), "make serializer"),
     ("not json", "Expecting"),
 ])
-def test_garbled_phase_offsets_fail(tmp_path, text, message):
+def test_garbled_or_stale_phase_offsets_fail(tmp_path, text, message):
     path = tmp_path / "offsets.json"
     path.write_text(text)
     with pytest.raises(ModelError, match=message):
@@ -300,3 +306,15 @@ def test_garbled_phase_offsets_fail(tmp_path, text, message):
 def test_missing_phase_offsets_fail(tmp_path):
     with pytest.raises(ModelError, match="No such file"):
         model.phase_offsets(tmp_path / "none.json")
+
+
+def test_serializer_digest_follows_its_inputs(tmp_path):
+    for name in model.SERIALIZER_INPUTS:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(name)
+    first = model.serializer_digest(tmp_path)
+    (tmp_path / "cells" / "sel2.sp").write_text("changed")
+    assert model.serializer_digest(tmp_path) != first
+    (tmp_path / "cells" / "sel2.sp").unlink()
+    with pytest.raises(ModelError, match="sel2"):
+        model.serializer_digest(tmp_path)

@@ -1,5 +1,6 @@
 """Bit-by-bit superposition of measured edge responses, and its eye and error-rate estimate."""
 
+import hashlib
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -298,6 +299,22 @@ def train(terms, jitter_ps=JITTER_PS, order=LONG_ORDER):
 
 OFFSETS_FILE = Path(__file__).with_name("phase_offsets.json")
 
+# what the serializer's phase errors depend on: its cells, the slice, its sources and its deck
+ROOT = Path(__file__).resolve().parents[2]
+SERIALIZER_INPUTS = ["cells/clkbuf.sp", "cells/latch.sp", "cells/sel2.sp", "cells/flop.sp", "cells/qsel.sp",
+                     "cells/retimer8to4.sp", "cells/mux4to1.sp", "cells/predriver.sp", "cells/sst_driver.sp",
+                     "cells/tx_slice.sp", "mimet/sources.py", "mimet/serializer.py"]
+
+
+def serializer_digest(root=ROOT):
+    digest = hashlib.sha256()
+    for name in SERIALIZER_INPUTS:
+        path = Path(root) / name
+        if not path.is_file():
+            raise ModelError(f"{name}, an input of the serializer's phase errors, not found")
+        digest.update(name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
 
 def phase_offsets(path=OFFSETS_FILE):
     """The worst mismatch seed's per-phase timing errors less the nominal ones, in seconds, as the
@@ -307,8 +324,11 @@ def phase_offsets(path=OFFSETS_FILE):
         data = json.loads(path.read_text())
         offsets = [float(x) * 1e-12 for x in data["offsets_ps"]]
         run = str(data["run"])
+        inputs = str(data["inputs_sha256"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path.name}: {error}") from None
+    if inputs != serializer_digest():
+        raise ModelError(f"{path.name} was measured on other serializer cells or another deck; run make serializer")
     if len(offsets) != eyes.MUX_PHASES or not all(np.isfinite(offsets)):
         raise ModelError(f"{path.name}: expected {eyes.MUX_PHASES} finite offsets")
     if abs(sum(offsets)) > 1e-15:
