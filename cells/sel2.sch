@@ -7,8 +7,17 @@ E {}
 T {clocked inverter on a, on while ck is low
 clock devices at m} 120 -260 0 0 0.2 0.2 {}
 T {clocked inverter on b, on while ck is high} 380 -260 0 0 0.2 0.2 {}
-T {output inverter, two fins
-for a flop input and wire} 620 -160 0 0 0.2 0.2 {}
+T {output inverter, four fins
+for a flop input and the stream wire} 620 -160 0 0 0.2 0.2 {}
+T {hold stage on a, two inverters of two fins
+d[i] of the next word can reach a with the ck2 edge, before
+the buffered ck2 has shut the a inverter, and this stage keeps
+the old bit on m past that point, about 7.5 ps at ff. The late
+edge of the d window loses the same, so no stacked devices here.
+Two fins leave the load on the d[i] pin as it was.} -400 -360 0 0 0.2 0.2 {}
+T {three fins in both clocked inverters, because with two the
+streams settled after the first sampling edge of the mux flops
+at ss with doubled wires} 380 -400 0 0 0.2 0.2 {}
 T {wire loads} 180 330 0 0 0.2 0.2 {}
 N 220 -120 220 -110 {lab=}
 N 220 -110 220 -100 {lab=}
@@ -22,7 +31,9 @@ N 180 -150 140 -150 {lab=}
 N 140 -150 140 0 {lab=}
 N 140 0 140 150 {lab=}
 N 140 150 180 150 {lab=}
-N 40 0 140 0 {lab=}
+N -120 0 60 0 {lab=}
+N 60 0 140 0 {lab=}
+N 60 0 60 -20 {lab=ad}
 N 220 0 280 0 {lab=m}
 N 480 -120 480 -110 {lab=}
 N 480 -110 480 -100 {lab=}
@@ -74,28 +85,52 @@ N 700 -100 700 -120 {lab=vdd}
 N 700 -70 720 -70 {lab=vdd}
 N 700 100 700 120 {lab=vss}
 N 700 70 720 70 {lab=vss}
+N -400 0 -320 0 {lab=a}
+N -320 -70 -320 0 {lab=a}
+N -320 0 -320 70 {lab=a}
+N -280 -40 -280 0 {lab=}
+N -280 0 -280 40 {lab=}
+N -280 0 -220 0 {lab=}
+N -220 0 -160 0 {lab=}
+N -220 0 -220 -20 {lab=ab}
+N -160 -70 -160 0 {lab=}
+N -160 0 -160 70 {lab=}
+N -120 -40 -120 0 {lab=}
+N -120 0 -120 40 {lab=}
+N -280 -100 -280 -120 {lab=vdd}
+N -280 -70 -260 -70 {lab=vdd}
+N -280 100 -280 120 {lab=vss}
+N -280 70 -260 70 {lab=vss}
+N -120 -100 -120 -120 {lab=vdd}
+N -120 -70 -100 -70 {lab=vdd}
+N -120 100 -120 120 {lab=vss}
+N -120 70 -100 70 {lab=vss}
+N 1000 390 1000 370 {lab=ab}
+N 1000 450 1000 470 {lab=vss}
+N 1160 390 1160 370 {lab=ad}
+N 1160 450 1160 470 {lab=vss}
 C {iopin.sym} 40 -360 0 1 {name=p1 lab=b}
 C {iopin.sym} 40 -330 0 1 {name=p2 lab=ck}
 C {iopin.sym} 40 -300 0 1 {name=p3 lab=ckb}
 C {iopin.sym} 40 -270 0 1 {name=p4 lab=vdd}
 C {iopin.sym} 40 -240 0 1 {name=p5 lab=vss}
-C {iopin.sym} 40 0 0 1 {name=p6 lab=a}
-C {symbols/pfet.sym} 200 -150 0 0 {name=Map1 model=pmos_lvt l=20n nfin=2 m=1}
-C {symbols/pfet.sym} 200 -70 0 0 {name=Map2 model=pmos_lvt l=20n nfin=2 m=1}
-C {symbols/nfet.sym} 200 70 0 0 {name=Man2 model=nmos_lvt l=20n nfin=2 m=1}
-C {symbols/nfet.sym} 200 150 0 0 {name=Man1 model=nmos_lvt l=20n nfin=2 m=1}
+C {iopin.sym} -400 0 0 1 {name=p6 lab=a}
+C {symbols/pfet.sym} 200 -150 0 0 {name=Map1 model=pmos_lvt l=20n nfin=3 m=1}
+C {symbols/pfet.sym} 200 -70 0 0 {name=Map2 model=pmos_lvt l=20n nfin=3 m=1}
+C {symbols/nfet.sym} 200 70 0 0 {name=Man2 model=nmos_lvt l=20n nfin=3 m=1}
+C {symbols/nfet.sym} 200 150 0 0 {name=Man1 model=nmos_lvt l=20n nfin=3 m=1}
 C {lab_pin.sym} 240 -110 0 1 {name=l1 lab=ap}
 C {lab_pin.sym} 240 110 0 1 {name=l2 lab=an}
 C {lab_pin.sym} 280 0 0 1 {name=l3 lab=m}
-C {symbols/pfet.sym} 460 -150 0 0 {name=Mbp1 model=pmos_lvt l=20n nfin=2 m=1}
-C {symbols/pfet.sym} 460 -70 0 0 {name=Mbp2 model=pmos_lvt l=20n nfin=2 m=1}
-C {symbols/nfet.sym} 460 70 0 0 {name=Mbn2 model=nmos_lvt l=20n nfin=2 m=1}
-C {symbols/nfet.sym} 460 150 0 0 {name=Mbn1 model=nmos_lvt l=20n nfin=2 m=1}
+C {symbols/pfet.sym} 460 -150 0 0 {name=Mbp1 model=pmos_lvt l=20n nfin=3 m=1}
+C {symbols/pfet.sym} 460 -70 0 0 {name=Mbp2 model=pmos_lvt l=20n nfin=3 m=1}
+C {symbols/nfet.sym} 460 70 0 0 {name=Mbn2 model=nmos_lvt l=20n nfin=3 m=1}
+C {symbols/nfet.sym} 460 150 0 0 {name=Mbn1 model=nmos_lvt l=20n nfin=3 m=1}
 C {lab_pin.sym} 500 -110 0 1 {name=l4 lab=bp}
 C {lab_pin.sym} 500 110 0 1 {name=l5 lab=bn}
 C {lab_pin.sym} 400 -170 3 0 {name=l6 lab=b}
-C {symbols/pfet.sym} 680 -70 0 0 {name=Myp model=pmos_lvt l=20n nfin=2 m=1}
-C {symbols/nfet.sym} 680 70 0 0 {name=Myn model=nmos_lvt l=20n nfin=2 m=1}
+C {symbols/pfet.sym} 680 -70 0 0 {name=Myp model=pmos_lvt l=20n nfin=4 m=1}
+C {symbols/nfet.sym} 680 70 0 0 {name=Myn model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 570 -20 3 0 {name=l7 lab=m}
 C {iopin.sym} 780 0 0 0 {name=p7 lab=y}
 C {capa.sym} 200 420 0 0 {name=Cw_m value="\{0.15f*cap_scale*wire_scale\}" m=1}
@@ -133,3 +168,23 @@ C {lab_pin.sym} 700 -120 3 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 720 -70 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 700 120 1 0 {name=l36 lab=vss}
 C {lab_pin.sym} 720 70 0 1 {name=l37 lab=vss}
+C {symbols/pfet.sym} -300 -70 0 0 {name=Mhp1 model=pmos_lvt l=20n nfin=2 m=1}
+C {symbols/nfet.sym} -300 70 0 0 {name=Mhn1 model=nmos_lvt l=20n nfin=2 m=1}
+C {symbols/pfet.sym} -140 -70 0 0 {name=Mhp2 model=pmos_lvt l=20n nfin=2 m=1}
+C {symbols/nfet.sym} -140 70 0 0 {name=Mhn2 model=nmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} -220 -20 3 0 {name=l38 lab=ab}
+C {lab_pin.sym} 60 -20 3 0 {name=l39 lab=ad}
+C {lab_pin.sym} -280 -120 3 0 {name=l40 lab=vdd}
+C {lab_pin.sym} -260 -70 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} -280 120 1 0 {name=l42 lab=vss}
+C {lab_pin.sym} -260 70 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} -120 -120 3 0 {name=l44 lab=vdd}
+C {lab_pin.sym} -100 -70 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} -120 120 1 0 {name=l46 lab=vss}
+C {lab_pin.sym} -100 70 0 1 {name=l47 lab=vss}
+C {capa.sym} 1000 420 0 0 {name=Cw_ab value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1000 370 3 0 {name=l48 lab=ab}
+C {lab_pin.sym} 1000 470 1 0 {name=l49 lab=vss}
+C {capa.sym} 1160 420 0 0 {name=Cw_ad value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1160 370 3 0 {name=l50 lab=ad}
+C {lab_pin.sym} 1160 470 1 0 {name=l51 lab=vss}
