@@ -138,21 +138,21 @@ A calibration that fails records one of the causes below in STATUS.
 
 ## Timing of d
 
-The data d[7:0] must arrive at the pins between the limits below, measured from the 50% point of the ck2 rising edge at the pins to the 50% point of d, so the clock buffer delay lies inside the window. The early limit is set by the straight path: the next word's d[i] must not reach the selector before the buffered ck2 has shut its first input. The latch that keeps d[i+4] has a hold stage and closes first. The late limit is set by d[i], which passes straight through from the ck2 falling edge to the mux flops. The limits were found by the `retimer` bench with `clkbuf` and the slice's wire loads in the clock path and the real mux flops as stream loads, resolved to 2.5 ps (bench `retimer` in the CI sign-off run of commit 9863df6, schematic).
+The data d[7:0] must arrive at the pins between the limits below, measured from the 50% point of the ck2 rising edge at the pins to the 50% point of d, so the clock buffer delay lies inside the window. The early limit is set by the straight path: the next word's d[i] must not pass the hold stage of the selector before the buffered ck2 has shut its first input. The latch that keeps d[i+4] has a longer hold stage and closes first. The late limit is set by d[i], which passes from the ck2 falling edge through the selector to the mux flops. The limits were found by the `retimer` bench with `clkbuf` and the slice's wire loads in the clock path and the real mux flops as stream loads, resolved to 2.5 ps (bench `retimer` under `signoff sim` at commit 07b1c8d, schematic, runs while designing).
 
 | Corner | Earliest arrival | Latest arrival |
 |---|---|---|
-| tt | 2.5 ps | 270.0 ps |
-| ss | 2.5 ps | 275.0 ps |
-| ff | 2.5 ps | 265.0 ps |
+| tt | -5.0 ps | 260.0 ps |
+| ss | -7.5 ps | 265.0 ps |
+| ff | -2.5 ps | 257.5 ps |
 
-The logic must deliver d inside 2.5 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The project's own window of 0 to 250 ps is not met at its early end, by one step of the sweep, and its row stands on the pending list. The lane launches d at 60 ps at tt, at 250 ps at ss and at 0 ps at ff, and the lane at ff got 0 of 127 bits wrong with d at 0 ps in the same run.
+With every wire load doubled the limits are -10.0 and 257.5 ps at ss and -5.0 and 260.0 ps at ff. The logic must deliver d inside 0 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The lane launches d at 60 ps at tt, at 250 ps at ss and at 0 ps at ff. At commit 07b1c8d the lane at ff got 0 of 127 bits wrong with d at 0 ps, nominal and with doubled wires, and the lane at ss with doubled wires 0 of 127 with d at 250 ps (schematic, runs while designing).
 
 The routed logic delivers d between 89.79 ps after the ck2 edge at the fast corner and 212.83 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 37 ps (bench `flow` in the CI sign-off run of commit 9863df6, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
 
 ## Clock phases
 
-The stream edges must fall 31.25 ps after the ck180 sampling edge, midway to the ck270 one. The bench phases were set once at tt: ck2 rises 143.5 ps after a ck4_0 rising edge at the pins, from the clock buffer delay (equal on all six paths within 0.5 ps) and the retimer's 12.7 ps from ck2 to a stream. The `mux` bench passes with the stream edge moved by -20 and +20 ps at every corner.
+The stream edges must fall 31.25 ps after the ck180 sampling edge, midway to the ck270 one. The bench phases were set once at tt: ck2 rises 143.5 ps after a ck4_0 rising edge at the pins, from the clock buffer delay (equal on all six paths within 0.5 ps) and the retimer's 12.7 ps from ck2 to a stream. The selector of commit 07b1c8d takes about 11 ps at tt, so the streams change about 2 ps before that point. The `mux` bench passes with the stream edge moved by -20 and +20 ps at every corner.
 
 ## Start sequence
 

@@ -20,19 +20,19 @@ Subcircuit line: `clkbuf ck2_i ck2b_i ck0_i ck90_i ck180_i ck270_i idle ck2 ck2b
 | ck0 .. ck270 | 6 | 4 | 9 / 10 |
 | ck2, ck2b | 3 | 3 | 5 / 7 |
 
-A phase drives 52 gate fins of the mux (12 on two flops and 40 on eight NAND3 inputs), and ck2 drives 24 fins of the retimer. The phase paths are sized so that rising and falling delays agree, because each window of the mux closes on a falling phase while the next opens on a rising one, and any difference becomes window overlap and dm/dmb skew. The ck2 paths were then sized to the same delay on their own load. In `tx_slice` each phase carries 12 wire loads and ck2 and ck2b 8 each, one for every gate line they reach. The ck2 drivers were first 3 n and 4 p fins, sized on the retimer's gates alone, and with the wire they fell 3.3 ps further behind the phases at ss with doubled wires, which broke the lane there (see the design note on the lane at ss with doubled wires). They now have 5 n and 7 p fins.
+A phase drives 52 gate fins of the mux (12 on two flops and 40 on eight NAND3 inputs), and ck2 drives 32 fins of the retimer. The phase paths are sized so that rising and falling delays agree, because each window of the mux closes on a falling phase while the next opens on a rising one, and any difference becomes window overlap and dm/dmb skew. The ck2 paths were then sized to the same delay on their own load. In `tx_slice` each phase carries 12 wire loads and ck2 and ck2b 8 each, one for every gate line they reach. The ck2 drivers were first 3 n and 4 p fins, sized on the retimer's gates alone, and with the wire they fell 3.3 ps further behind the phases at ss with doubled wires, which broke the lane there (see the design note on the lane at ss with doubled wires). They now have 5 n and 7 p fins.
 
 ## Results
 
-The table below was printed before the ck2 drivers were sized up and the clock nets given their wire loads, and the bench has not been run since. Its deck carries no wire load on the buffer outputs. Figures are from `benches/clock.sp`, averaged over six 4 GHz periods. Delays run from the 50% point of the bench source to the 50% point of the buffer output, so they include the 50-ohm source. Phase skew is the largest difference among the eight rise and fall delays of the four phases, and the ck2 offset is the mean ck2 delay less the mean phase delay. Power is the mean current of the buffer's own supply while running, times vdd.
+Figures are from `benches/clock.sp`, averaged over six 4 GHz periods, printed by bench `clock` under `signoff sim` at commit 07b1c8d (schematic, runs while designing). The deck carries no wire load on the buffer outputs. Delays run from the 50% point of the bench source to the 50% point of the buffer output, so they include the 50-ohm source. Phase skew is the largest difference among the eight rise and fall delays of the four phases, and the ck2 offset is the mean ck2 delay less the mean phase delay. Power is the mean current of the buffer's own supply while running, times vdd.
 
 | Corner | ck2 rise / fall (ps) | ck0 rise / fall (ps) | Phase skew (ps) | ck2 offset (ps) | ck0 duty (%) | Phases in idle (mV) | Power (uW) |
 |---|---|---|---|---|---|---|---|
-| tt | 11.0 / 10.2 | 11.0 / 11.1 | 0.13 | -0.45 | 50.05 | 0.7 | 33.8 |
-| ss | 13.5 / 12.5 | 13.2 / 13.6 | 0.40 | -0.43 | 50.16 | 0.9 | 28.2 |
-| ff | 9.3 / 8.7 | 9.5 / 9.5 | 0.03 | -0.53 | 50.01 | 0.7 | 42.7 |
+| tt | 11.9 / 11.0 | 11.0 / 11.1 | 0.13 | 0.45 | 50.05 | 0.7 | 35.1 |
+| ss | 14.5 / 13.6 | 13.2 / 13.6 | 0.40 | 0.60 | 50.16 | 0.8 | 29.3 |
+| ff | 10.3 / 9.4 | 9.5 / 9.5 | 0.02 | 0.34 | 50.01 | 0.6 | 44.3 |
 
-ck2b has the same delays as ck2 within 0.01 ps, and ck90, ck180 and ck270 lie within 0.02 ps of ck0. During idle the four phases stay below 1 mV, and ck2 keeps switching rail to rail. The buffer delay moves by +2.3 ps at ss and -1.5 ps at ff from tt, and the ck2 pair follows the phases within 0.6 ps at every corner.
+ck2b has the same delays as ck2 within 0.01 ps, and ck90, ck180 and ck270 lie within 0.02 ps of ck0. During idle the four phases stay below 1 mV, and ck2 keeps switching rail to rail. The buffer delay moves by +2.3 ps at ss and -1.5 ps at ff from tt, and the ck2 pair follows the phases within 0.6 ps at every corner. The larger clocked inverters of `sel2` in that commit added 0.5 to 0.75 ps to the ck2 delays. With the selector of commit e99d443 in the same decks the ck2 offset was -0.12 ps at tt, -0.14 ps at ss and -0.14 ps at ff.
 
 ## Testbench
 

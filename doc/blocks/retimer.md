@@ -5,44 +5,48 @@ The retimer turns the eight 2 Gb/s bits d[7:0] into four 4 Gb/s streams s[3:0] w
 | Block | Subcircuit line | Devices |
 |---|---|---|
 | `latch` | `latch d ck ckb q vdd vss` | 18 |
-| `sel2` | `sel2 a b ck ckb y vdd vss` | 10 |
-| `retimer8to4` | `retimer8to4 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b s0 s1 s2 s3 vdd vss` | 112 |
+| `sel2` | `sel2 a b ck ckb y vdd vss` | 14 |
+| `retimer8to4` | `retimer8to4 d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b s0 s1 s2 s3 vdd vss` | 128 |
 
 ## Cells
 
-The latch has a hold stage on d, a transmission-gate input (nmos on ck, pmos on ckb) into the storage node, a storage inverter, a clocked keeper that is enabled while ck is low, and an output inverter, so q follows d without inversion while ck is high. Every device is one fin of lvt. The latch has half a ck2 period to settle and drives only one selector input, so it needs no more. The hold stage is two inverters, each with two single-fin devices in series on both sides, and delays d by about 21 ps at ff, 26 ps at tt and 35 ps at ss. It keeps the held bit while new data arrives in the first picoseconds after the ck2 edge at the slice pins, before the buffered clock has closed the latch. The straight path of d[i] into the selector has no such stage, so the late edge of the window is not moved.
+The latch has a hold stage on d, a transmission-gate input (nmos on ck, pmos on ckb) into the storage node, a storage inverter, a clocked keeper that is enabled while ck is low, and an output inverter, so q follows d without inversion while ck is high. Every device is one fin of lvt. The latch has half a ck2 period to settle and drives only one selector input, so it needs no more. The hold stage is two inverters, each with two single-fin devices in series on both sides, and delays d by about 21 ps at ff, 26 ps at tt and 35 ps at ss. It keeps the held bit while new data arrives in the first picoseconds after the ck2 edge at the slice pins, before the buffered clock has closed the latch.
 
-The selector has two clocked inverters into one node, followed by an output inverter. The a inverter is enabled while ck is low and the b inverter while ck is high, and the clock devices sit next to the shared node to limit charge sharing. All ten devices are lvt with two fins, which drives one `flop` data input and 0.3 fF of wire in 12 to 13 ps at tt. Each stream edge passes one n stack and one p stage (or the reverse), so rise and fall delays stay within 2 ps of each other at every corner.
+The selector has a hold stage on a, two clocked inverters into one node and an output inverter. The a inverter is enabled while ck is low and the b inverter while ck is high, and the clock devices sit next to the shared node to limit charge sharing. The hold stage is two inverters of two fins on each side and delays d[i] by about 7.5 ps at ff, 14 ps at ss with doubled wires. It keeps the old bit on the shared node when the next word's d[i] arrives with the ck2 edge at the slice pins, before the buffered clock has shut the a inverter. The late edge of the window loses the same delay, so the stage has no stacked devices like those of the latch. The clocked inverters have three fins and the output inverter four, which drive one `flop` data input and 0.3 fF of wire in about 11 ps at tt. With two fins the streams settled after the first sampling instant of the mux flops at ss with doubled wires. Every device is lvt. Each stream edge passes one n stack and one p stage (or the reverse), so rise and fall delays stay within 2 ps of each other at every corner.
 
 The parent holds the eight instances and a wire load on each held net (held4 to held7).
 
 ## Timing and power
 
-Figures are from `benches/retimer.sp` with d launched 40 ps after each ck2 rising edge, the clocks passed through `clkbuf` with the slice's wire loads on its outputs (8 on ck2 and ck2b, 12 on each phase) and the four `flop` cells of the mux as stream loads, printed by bench `retimer` in the CI sign-off run of commit ccb4532 (schematic). Delays run from the 50% point of ck2 at the retimer's clock pin (the buffer output) to the 50% point of the stream, averaged over every stream edge of the pattern (maximum in parentheses). Power is the mean current of the retimer's own vdd over six ck2 periods, times vdd. The clock pins are charged by the buffer and are not in that figure. The ck2 load is the charge into the retimer's ck2 pin over its rising edge divided by vdd.
+Figures are from `benches/retimer.sp` with d launched 40 ps after each ck2 rising edge, the clocks passed through `clkbuf` with the slice's wire loads on its outputs (8 on ck2 and ck2b, 12 on each phase) and the four `flop` cells of the mux as stream loads, printed by bench `retimer` under `signoff sim` at commit 07b1c8d (schematic, runs while designing). Delays run from the 50% point of ck2 at the retimer's clock pin (the buffer output) to the 50% point of the stream, averaged over every stream edge of the pattern (maximum in parentheses). Power is the mean current of the retimer's own vdd over six ck2 periods, times vdd. The clock pins are charged by the buffer and are not in that figure. The ck2 load is the charge into the retimer's ck2 pin over its rising edge divided by vdd.
 
-| Corner | ck2 to s rise (ps) | ck2 to s fall (ps) | Stream errors | Flop errors | Power (uW) | ck2 load (fF) |
+| Run | ck2 to s rise (ps) | ck2 to s fall (ps) | Stream errors | Flop errors | Power (uW) | ck2 load (fF) |
 |---|---|---|---|---|---|---|
-| tt | 12.3 (15.2) | 12.5 (15.1) | 0 | 0 | 5.84 | 0.65 |
-| ss | 17.1 (21.3) | 17.7 (21.6) | 0 | 0 | 5.43 | 0.58 |
-| ff | 9.5 (11.7) | 9.4 (11.4) | 0 | 0 | 6.64 | 0.74 |
+| tt | 10.8 (12.7) | 11.1 (12.7) | 0 | 0 | 8.30 | 0.83 |
+| ss | 14.6 (17.2) | 15.3 (17.7) | 0 | 0 | 7.62 | 0.76 |
+| ff | 8.5 (10.0) | 8.5 (9.8) | 0 | 0 | 9.67 | 0.96 |
+| ss, doubled wires | 19.8 (23.8) | 21.0 (24.8) | 0 | 0 | 10.87 | 0.79 |
+| ff, doubled wires | 10.6 (12.6) | 11.0 (12.7) | 0 | 0 | 12.87 | 0.98 |
 
 ## Arrival window of d
 
-The arrival of d is the 50% point of its edge at the slice pins, measured from the 50% point of the ck2 rising edge at the slice pins, so the clock buffer delay is inside the window. Data may arrive anywhere in the window below. Two things set the early edge. New d[i+4] that passes the hold stage before the latch has closed overwrites the held bit, and the next word's d[i] that reaches the selector before its a input is shut puts a runt on the stream at the start of the held slot. With the hold stage in place the runt comes first. The late edge is the setup of the straight path: d[i] that arrives after ck2 has fallen puts a runt of the old bit on the stream, or moves the stream edge past the flop's sampling point.
+The arrival of d is the 50% point of its edge at the slice pins, measured from the 50% point of the ck2 rising edge at the slice pins, so the clock buffer delay is inside the window. Data may arrive anywhere in the window below. Two things set the early edge. New d[i+4] that passes the latch's hold stage before the latch has closed overwrites the held bit, and the next word's d[i] that passes the selector's hold stage before the a inverter is shut puts a runt on the stream at the start of the held slot. The runt comes first. The late edge is the setup of the straight path: d[i] that arrives after ck2 has fallen puts a runt of the old bit on the stream, or moves the stream edge past the flop's sampling point. At tt, ss and ff the runt sets it, and at ss with doubled wires the stream level at the first sampling instant.
 
-| Corner | d_arrival_min_ps | d_arrival_max_ps |
+| Run | d_arrival_min_ps | d_arrival_max_ps |
 |---|---|---|
-| tt | 2.5 | 270.0 |
-| ss | 2.5 | 275.0 |
-| ff | 2.5 | 265.0 |
+| tt | -5.0 | 260.0 |
+| ss | -7.5 | 265.0 |
+| ff | -2.5 | 257.5 |
+| ss, doubled wires | -10.0 | 257.5 |
+| ff, doubled wires | -5.0 | 260.0 |
 
-The edges are from the runs of the timing table and are resolved to 2.5 ps. With the slice's wire loads on the clocks the early edge lies one step after 0 ps at every corner, so a d that arrives exactly with the ck2 edge at the pins is not taken, and the row `d_window_early` stands on the pending list. Before those loads the early edge lay at 0 ps. A hold stage on the first input of `sel2` moved the early edge to -10, -15 and -5 ps but closed the window at ss with doubled wires, and was taken out again (design note on the early edge under the clock loads). The routed logic delivers d no earlier than 89 ps after the ck2 edge at the fast corner, so the lane's own logic is not affected.
+The edges are from the runs of the timing table and are resolved to 2.5 ps. The window is narrowest at ff, where it reaches one step beyond 0 ps and three beyond 250 ps. Before the selector had its hold stage and its larger clocked and output inverters, the early edge lay at 2.5 ps at tt, ss and ff once the clocks carried the slice's wire loads, and at ss with doubled wires the nominal launch failed, because the streams settled after the first sampling instant (design note on the early edge under the clock loads). The routed logic delivers d no earlier than 89 ps after the ck2 edge at the fast corner, so the lane's own logic is not affected.
 
 ## Testbench
 
-ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period, and reach the retimer through `clkbuf`, as in the slice. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases through the same `clkbuf`. The phases are placed at the pins from the tt ck2-to-stream delay (`tck_tt`, 13 ps), so that ck2 rises 143.25 ps after ck4_0 at the pins and every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. The checks expect each stream edge `tck_tt` plus the tt buffer delay (`tbuf_tt`, 11 ps) after the ck2 edge at the pins. These phases are not moved at ss or ff. The phases carry the flops and the slice's wire loads here, not the select gates of the mux.
+ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period, and reach the retimer through `clkbuf`, as in the slice. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases through the same `clkbuf`. The phases are placed at the pins from the tt ck2-to-stream delay (`tck_tt`, 13 ps), so that ck2 rises 143.25 ps after ck4_0 at the pins and every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. The checks expect each stream edge `tck_tt` plus the tt buffer delay (`tbuf_tt`, 11 ps) after the ck2 edge at the pins. These phases are not moved at ss or ff. The selector now takes about 11 ps from ck2 to a stream at tt, so the streams change about 2 ps ahead of the expected edges. The phases carry the flops and the slice's wire loads here, not the select gates of the mux.
 
-A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The search covers launch delays from -60 to 320 ps on a 2.5 ps grid. The early search starts at 0 ps and the late search at 275 ps, the latest late edge of tt, ss and ff. While the launch fails, the search steps back towards the nominal launch one grid point at a time, and while it passes, it steps outward by 1, 2, 4 and more grid points, until the result changes. The bracket so found is then bisected, which a search that came in from a failing launch never needs. Each edge is therefore a passing launch next to a failing one. As with the bisection it replaced, the search assumes that every launch between the nominal launch and an edge passes and every launch from the edge to the end of the range fails, as every 20 ps step of the earlier full sweep did at tt, ss and ff. The end of the range is simulated only if the search reaches it, and if it passes, the edge is reported at the end of the range. The nominal launch always runs the whole pattern. A search launch pauses after each slot, checks the new slots and is stopped at the first failure, because a failure in part of the pattern fails the whole of it. At a pause the crossings are counted up to the last sampling instant checked. With every level right, each stretch between two slots holds at least its own bit changes, so a count that differs there cannot come right over the whole pattern.
+A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The search covers launch delays from -60 to 320 ps on a 2.5 ps grid. The early search starts at 0 ps and the late search at 275 ps, the latest late edge of tt, ss and ff before the selector had its hold stage. While the launch fails, the search steps back towards the nominal launch one grid point at a time, and while it passes, it steps outward by 1, 2, 4 and more grid points, until the result changes. The bracket so found is then bisected, which a search that came in from a failing launch never needs. Each edge is therefore a passing launch next to a failing one. As with the bisection it replaced, the search assumes that every launch between the nominal launch and an edge passes and every launch from the edge to the end of the range fails, as every 20 ps step of the earlier full sweep did at tt, ss and ff. The end of the range is simulated only if the search reaches it, and if it passes, the edge is reported at the end of the range. The nominal launch always runs the whole pattern. A search launch pauses after each slot, checks the new slots and is stopped at the first failure, because a failure in part of the pattern fails the whole of it. At a pause the crossings are counted up to the last sampling instant checked. With every level right, each stretch between two slots holds at least its own bit changes, so a count that differs there cannot come right over the whole pattern.
 
 Every launch that passes runs the whole pattern, and a launch one step beyond an edge fails anywhere from its second to its ninth slot, so the cost is set mostly by the number of passing launches. The stepped search passes at the nominal launch and at one or two launches at each edge, against seven to nine passing launches of the bisection.
 
