@@ -1,6 +1,6 @@
 # Serializer phase testbench
 
-The quarter-rate mux launches each bit on one of four clock phases, so any skew between the phase paths (the clock buffers, the mux flops and the selects) and any difference between the two sides of the predrivers makes the four UIs unequal. The `serializer` testbench measures the width of each of the four UIs at the driver's gate inputs over 20 fixed seeds of threshold mismatch and once with no draws. It is a command bench, `python3 -m mimet.serializer`, run with `signoff sim signoff/mimet.toml serializer --corner tt`. The worst seed's phase errors are meant for the link model's statistical eye, as fixed offsets of the four phases. No spec row names the bench yet, so a full `signoff run` leaves it out.
+The quarter-rate mux launches each bit on one of four clock phases, so any skew between the phase paths (the clock buffers, the mux flops and the selects) and any difference between the two sides of the predrivers makes the four UIs unequal. The `serializer` testbench measures the width of each of the four UIs at the driver's gate inputs over 20 fixed seeds of threshold mismatch and once with no draws. It is a command bench, `python3 -m mimet.serializer`, which `make serializer` runs under `signoff sim` at tt. Besides its figures it writes `phase_offsets.json`, the worst seed's phase errors less those of the run with no draws, and the make target copies that file into the link model's package, where bench `model` at ss reads it as fixed offsets of the four phases (row `model_eye_width_mismatch`). The file carries a SHA-256 digest of what the errors depend on (the serializer's cells, `tx_slice`, `sst_driver`, the bench sources and this bench), and the model refuses the file once any of them changes, so a stale file fails that row rather than pass it. The bench costs about 2600 CPU s, so no row names it and a full `signoff run` leaves it out, as the specification lets longer sweeps run as make targets with recorded results.
 
 ## Deck
 
