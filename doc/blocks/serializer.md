@@ -54,6 +54,10 @@ A run whose operating point fails is run again with node shunts of 10 Gohm and t
 
 ## Results
 
+`make serializer` at commit 631d65c, on the selector with its hold stage (bench `serializer`, corner tt, schematic, eight runs at a time), wrote the file that the link model reads: worst seed 8, with phase errors less those of the run with no draws of -0.370, +1.353, -1.358 and +0.376 ps. Its shortest UI was 59.79 ps (seed 8) and its longest 64.47 ps (seed 1), the spread of the 80 UIs 1.077 ps, the largest gap between a pad UI and its gate UI 0.61 ps, and the bench took 2862 CPU s and 463 s of wall time.
+
+The table below is from the earlier selector of commit 33c7105 and shows each seed.
+
 The figures below were printed by `signoff sim signoff/mimet.toml serializer --corner tt` at commit 33c7105 (bench `serializer`, corner tt, schematic), with the bench's command given `--workers 2`, which changes how many runs go at a time and nothing else. Every run passed. Seed 5 needed the 10 Gohm node shunts for its operating point. UIs are in ps at the gates, with the pad UIs beside them.
 
 | Run | UI 0 | UI 1 | UI 2 | UI 3 | pad UI 0 | pad UI 1 | pad UI 2 | pad UI 3 |
