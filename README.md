@@ -2,7 +2,7 @@
 
 MIMET is a 16 Gb/s NRZ transmitter slice for the retimer of a four-lane optical module, designed on the ASAP7 predictive FinFET PDK at 0.70 V (0.665 to 0.735 V, -5 to 105 C). It drives a short differential trace to the modulator driver. The output stage is a source-series-terminated (SST) voltage-mode driver with a main and a post-cursor tap, 24 segments a side. Its supply VDRV comes from a PMOS-pass regulator that follows a bench reference. A replica of the driver legs, trimmed against a bench 50-ohm resistor by an offset-trimmed StrongARM comparator, sets the impedance of every leg, so swing and output impedance hold over corners.
 
-Every block of the data path is transistors in ngspice. The lane bench carries PRBS7 from the 16:8 stage's output word through the retimer, the quarter-rate mux, the predrivers, the driver, the pads and a three-lane coupled channel with both neighbours switching, and compares the received bits with those sent. The SystemVerilog logic (sequencer, calibration loop, PRBS, registers, 16:8 stage and FFE setting) finds the trim codes in Icarus on a model of the trim chain that each bench characterises from its own transistor decks, and a bit-by-bit link model trains the post tap and finds the worst aggressor delay from the same corner's block decks.
+Every block of the data path is transistors in ngspice. The lane bench carries PRBS7 from the 16:8 stage's output word through the retimer, the quarter-rate mux, the predrivers, the driver, the pads and a three-lane coupled channel with both neighbours switching, and compares the received bits with those sent. The SystemVerilog logic (sequencer, calibration loop, PRBS, registers, 16:8 stage and FFE setting) finds the trim codes in Icarus on a model of the trim chain that each bench characterises from its own transistor decks, and a bit-by-bit link model, built from the same corner's transmitter block decks and the channel ladder's own network, trains the post tap and each aggressor's worst delay on its worst-case eye.
 
 ## Block diagram
 
@@ -148,7 +148,7 @@ make lane
 make test
 ```
 
-Both first run `tools/setup.sh`, as `.ci/run` does. It installs the Debian packages that the project uses when they are missing (make, ngspice, Icarus Verilog, patch, xschem, Python with its venv module) and the Python environment in `build/venv` from `requirements.txt`, whose versions are pinned to those of the last CI run. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 10 minutes on two cores, because the doubled-wire copy runs beside it. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `signoff run` runs only the benches that a row names (lane, model, drv, reg, cal, strobe, retimer, comparator, mismatch, logic and flow), so the block benches mux, clock, slice, pad, regulator and pins are run this way, by hand, and their figures are recorded in the block references. `make crossed` runs every block bench at the crossed corners, `make chain-cases` regenerates the committed chain models for the logic bench, `make plots` redraws the committed figures, `make margins` redraws the margin scans at ss with their forced lane runs, `make netlists` writes the leaf cells' netlists from their xschem schematics, `make flow` places and routes the logic in `build/flow` and prints its slack, `make layout-png` draws the routed logic, and `make channel` regenerates the channel netlist and its loss plot.
+Both first run `tools/setup.sh`, as `.ci/run` does. It installs the Debian packages that the project uses when they are missing (make, ngspice, Icarus Verilog, patch, xschem, Python with its venv module) and the Python environment in `build/venv` from `requirements.txt`, whose versions are pinned to those of the last CI run. `make lane` runs `signoff sim signoff/mimet.toml lane --corner tt` and prints the lane's figures; it takes about 10 minutes on two cores, because the doubled-wire copy runs beside it. A block bench runs at one corner with `make bench BENCH=mux CORNER=ss`. `signoff run` runs only the benches that a row names (lane, model, drv, reg, cal, strobe, retimer, comparator, mismatch, logic and flow), so the block benches mux, clock, slice, pad, regulator, pins, serializer and comparator_full are run this way, by hand, and their figures are recorded in the block references. `make comparator-full` runs the comparator over every characterised trim code at each corner, `make serializer` runs the serializer's 20 mismatch seeds at tt and writes the phase errors that the link model reads at ss, `make crossed` runs every block bench at the crossed corners, `make chain-cases` regenerates the committed chain models for the logic bench, `make plots` redraws the committed figures, `make margins` redraws the margin scans at ss with their forced lane runs, `make netlists` writes the leaf cells' netlists from their xschem schematics, `make flow` places and routes the logic in `build/flow` and prints its slack, `make layout-png` draws the routed logic, and `make channel` regenerates the channel netlist and its loss plot.
 
 The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, xschem 3.4, Icarus Verilog, Yosys with its slang front end, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (for the layout picture only), Python 3.11, GNU make, and `signoff`, the sign-off command of this design flow. `signoff run signoff/mimet.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason for each entry.
 
