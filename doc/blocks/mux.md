@@ -58,6 +58,8 @@ The bench moves the stream edges by -20, 0 and +20 ps against the phases at each
 
 The phases of the bench are placed from the buffer delay at tt (11 ps) and are not moved at the other corners, so the buffer's own drift (13.3 ps at ss, 9.5 ps at ff) adds to the shift. Shorter runs of the same deck over 56 bits, outside the bench, found the edges of the passing range. At ss the streams may move from -32 to +26 ps (failing at -34 and +27), and at ff from -34 to +24 ps (failing at -38 and +26). The nominal stream edge therefore sits 3 to 6 ps later than the centre of the passing range, because the flop aperture lies a few picoseconds before its clock edge.
 
+At commit 07b1c8d, whose `sel2` loads ck2 with larger clocked inverters, `signoff sim signoff/mimet.toml mux` passed at tt, ss and ff with no error or runt at any of the three shifts (schematic, runs while designing). The retimer reaches this bench only as the load on ck2 and ck2b. With the selector of commit e99d443 in the deck emitted at tt, every figure of the mux was the same to its last printed digit, and only the power of the clock buffer moved, from 34.41 to 34.95 uW. Setup and hold of the sweep are those of the table above, but the delays differ from the results table, which predates the loads named below: clk to dm 36.1, 48.1 and 29.3 ps and flop clock to q 12.8, 17.5 and 10.1 ps at tt, ss and ff.
+
 ## Testbench
 
 The four phases and the ck2 pair come from bench pulse sources through 50 ohm with 15 ps edges and pass through `clkbuf`. A `retimer8to4` with its data held low loads ck2 and ck2b. The streams are PWL sources through 50 ohm with 15 ps edges, all changing once per 250 ps, 156.25 ps after ck0 at the flops at tt (`tbuf`). Each side carries its real next stage: one `predriver` with mult=34 on the main tap and one with mult=14 switched to the post tap, with 1 fF a slice on gu and 0.3 fF on gd for the slice gates, and 5 fF of wiring on each output. In `tx_slice` each output carries one wire load for each of the 48 predriver inputs it reaches (7.2 fF at nominal wire) and each phase twelve, and the bench has not been run with those loads. Each flop output carries four (its own keeper, the selector's inverter and two window inputs) in `mux4to1` itself. The figures of this reference predate those loads, the output buffer and the two-fin predriver inputs.
