@@ -9,8 +9,10 @@ pins bench: input loads of tx_slice, pad common mode, idle and active supply cur
 * codes of the tt lane, kept at every corner
 .param pu_code=58 pd_code=57 trim_code=64 post_code=8
 
-* as in the lane, source stepping settles the operating point where gmin stepping fails
-.option klu gminsteps=0 rshunt=1e12
+* as in the lane, source stepping settles the operating point where gmin stepping fails.
+* The shunts are 10 Gohm, because with 1 Tohm source stepping lost the last operating point
+* (every static pin flipped) once sel2 had its hold stage; they draw 70 pA a node at vdd.
+.option klu gminsteps=0 rshunt=1e10
 
 vdd vdd 0 {vdd}
 

@@ -43,6 +43,8 @@ Figures are from the schematic, run while designing with `signoff sim signoff/mi
 
 The eight d pins fall into two groups by structure, and the bench measures all eight. d0 to d3 each drive one `sel2` input, and d4 to d7 each drive the hold stage of one `latch`. Within a group the figures agree to 0.0001 fF. The four phases differ by less than 0.005 fF. Each code bit drives one `codebuf` input in the driver and one in the replica, so every bit of pu (two-fin inverters) or pd (one-fin inverters) carries the same load, and the binary weight lies on the buffer's output. The comparator trim is binary at its gates, so cmp_trim6 is 64 times cmp_trim0. Each post bit drives one `predriver`. The idle pin reaches every predriver, the clock buffer and the regulator's dummy load, and is the heaviest input by far. At tt, small-signal figures at 1 GHz were 0.176 fF for d0, 0.269 fF for ck2 and 0.404 fF for ck4_0, so the edge charge is 30 to 45% higher than the small-signal load on the switching pins.
 
+At commit 07b1c8d the d0 to d3 inputs drive the hold stage of `sel2`, two-fin inverters in place of the two-fin gates of its a inverter. In the deck with 10 Gohm shunts their edge charge is 0.234, 0.206 and 0.275 fF at tt, ss and ff, against 0.227 fF at tt and 0.267 fF at ff with the selector of commit e99d443 in the same decks (runs while designing). The same shunts moved d4 to d7 from 0.209 to 0.218 fF at tt and from 0.248 to 0.264 fF at ff with either selector, and at tt every other figure by less than 0.1% (design note on the pins bench's last operating point). ck2 and ck2b stay at 0.349 fF at tt, because `clkbuf` stands between the pins and the retimer. The other figures of the table above were not rerun against those of commit 3548af8.
+
 ### Pads
 
 | Figure | tt | ss | ff |
