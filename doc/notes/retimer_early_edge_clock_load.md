@@ -46,4 +46,4 @@ The figures are from the schematic, printed by `signoff sim signoff/mimet.toml r
 
 The failing lane of the single-fin stage fits the same picture. At ss the lane launches d at 250 ps, and with doubled wires that stage brought d[i] to the a inverter 20.6 ps after the pin, together with the falling c2 edge at 21.1 ps, so the stream edge of the d[i] slot came late. The two-fin stage takes 14.2 ps there, 7.7 ps ahead of c2. In the retimer bench at ss with doubled wires and d at 250 ps, the s0 edge of that slot led the c270 edge of flop 0 by at least 9.5 ps without a hold stage, 4.2 ps with the single-fin stage, inside the flop's aperture of about 7 ps, and 15.7 ps with the selector above (sel2 exchanged in the deck that `signoff sim` emitted at commit e99d443, run while designing). The bench's phases carry no select gates of the mux, unlike the lane's, so these leads are not those of the lane.
 
-The lane at commit 07b1c8d under `signoff sim` (schematic) kept every row. At ss with doubled wires (codes 95/87, trim 64, post code 8, d launched at 250 ps) it got 0 of 127 bits wrong with an eye of 153.05 mV and 0.844 UI at 0.252 pJ/bit, against 153.1 mV and 0.844 UI in the CI run of commit 9863df6. At ff (codes 30/31, trim 64, post code 7, d launched at 0 ps) it got 0 of 127 wrong with 170.83 mV and 0.906 UI at 0.287 pJ/bit, and with doubled wires 0 of 127 with 163.81 mV and 0.922 UI at 0.310 pJ/bit, against 170.85 mV, 0.906 UI, 163.8 mV and 0.922 UI in that CI run. At tt (d launched at 60 ps) it got 0 of 127 wrong with 158.85 mV and 0.906 UI at 0.255 pJ/bit, and with doubled wires 0 of 127 with 159.04 mV and 0.906 UI at 0.274 pJ/bit, as in that CI run. At ss (d launched at 250 ps) it got 0 of 127 wrong with 153.91 mV and 0.891 UI at 0.230 pJ/bit, also as in that run. The link model (`signoff sim ... model`) gave a long-run eye of 133.75 mV and 0.828 UI at ss and an error rate of 10^-962, 10^-877 and 10^-1086 at tt, ss and ff, and the mux bench passed at tt, ss and ff, all at commit 07b1c8d. The row `d_window_early` is met at tt, ss and ff and was taken off the pending list.
+The lane at commit 07b1c8d under `signoff sim` (schematic) kept every row. At ss with doubled wires (codes 95/87, trim 64, post code 8, d launched at 250 ps) it got 0 of 127 bits wrong with an eye of 153.05 mV and 0.844 UI at 0.252 pJ/bit, against 153.1 mV and 0.844 UI in the CI run of commit 9863df6. At ff (codes 30/31, trim 64, post code 7, d launched at 0 ps) it got 0 of 127 wrong with 170.83 mV and 0.906 UI at 0.287 pJ/bit, and with doubled wires 0 of 127 with 163.81 mV and 0.922 UI at 0.310 pJ/bit, against 170.85 mV, 0.906 UI, 163.8 mV and 0.922 UI in that CI run. At tt (d launched at 60 ps) it got 0 of 127 wrong with 158.85 mV and 0.906 UI at 0.255 pJ/bit, and with doubled wires 0 of 127 with 159.04 mV and 0.906 UI at 0.274 pJ/bit, as in that CI run. At ss (d launched at 250 ps) it got 0 of 127 wrong with 153.91 mV and 0.891 UI at 0.230 pJ/bit, also as in that run. The link model (`signoff sim ... model`) gave a long-run eye of 133.75 mV and 0.828 UI at ss and an error rate of 10^-962, 10^-877 and 10^-1086 at tt, ss and ff, and the mux bench passed at tt, ss and ff, all at commit 07b1c8d. At the four crossed corners of the retimer reference (`python3 -m mimet.crossed --bench retimer` at commit 657cdc6, schematic) every check passed and the window was -7.5 to 262.5 ps at ss and -5 C, -5 to 260 ps at ff with 0.665 V and 105 C, -7.5 to 265 ps at ss with low passives and -2.5 to 260 ps at ff with high passives. The row `d_window_early` is met at tt, ss and ff and was taken off the pending list.
