@@ -30,6 +30,7 @@ LATENCY_ALLOWANCE_BITS = 12
 SETTLE_BITS = 3
 SETTLED_UI = 1.0
 SETTLED_FLATNESS = 0.01
+HELD_FLATNESS = 0.1
 
 COLUMNS = ["v(txp)", "v(txn)", "v(xdut.vdrv)", "vdd#branch"]
 
@@ -182,12 +183,15 @@ def launched_edges(t, v, vdrv, bits, edges, t0):
         wave = on_grid(t, v, start, int((end - start) / DT))
         held = wave[lead - settled:lead]
         before = float(np.mean(held))
-        if np.ptp(held) > 1e-3:
-            raise TxError(f"edge at bit {edge.bit}: the wave moves {np.ptp(held) * 1e3:.2f} mV before it leaves")
         after = float(np.mean(wave[-settled:]))
         step = after - before
         if (step > 0) != edge.rising or abs(step) < 1e-3:
             raise TxError(f"edge at bit {edge.bit}: the launched wave steps {step * 1e3:+.2f} mV")
+
+        # a driver whose level drifts slowly after each edge, as a broken one can, still gives
+        # terms, so that its eye is measured rather than refused
+        if np.ptp(held) > HELD_FLATNESS * abs(step):
+            raise TxError(f"edge at bit {edge.bit}: the wave moves {np.ptp(held) * 1e3:.2f} mV before it leaves")
         if np.ptp(wave[-settled:]) > SETTLED_FLATNESS * abs(step):
             raise TxError(f"edge at bit {edge.bit}: the launched wave has not settled "
                           f"{(end - start) * 1e12:.0f} ps after its slot")
