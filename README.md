@@ -137,7 +137,7 @@ Against the CI run of commit ccb4532 (3154 s), the command benches of the spec r
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. Two of the project's own rows are not met and stand on the pending list with their figures: the detailed router needs four passes where its row allows two, after four recorded attempts, and the earliest d that the retimer takes is 2.5 ps after the ck2 edge, not 0 ps, since its bench carries the slice's clock loads. CI took 32 minutes against its aim of 30.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. One of the project's own rows is not met and stands on the pending list with its figure: the detailed router needs four passes where its row allows two, after four recorded attempts. The earliest d that the retimer takes is again before the ck2 edge (-5, -7.5 and -2.5 ps at tt, ss and ff) with the hold stage and faster inverters of `sel2` (design note on the early edge). The link model now takes its terms from transmitter block decks and the ladder's own network, trains each aggressor's delay on a worst-case eye and gives a statistical eye at 1e-12 (link model reference). The results table above is still that of the CI run of commit 9863df6. The last CI run, of commit 882dd82 with a helper's simulations beside it, took 1999 s and ended SIGNOFF FAIL: every spec row but the routing passes was met (61 of 62), but the planted fault `txn_main_data` stopped the model bench instead of failing its row, which commit 'Transmitter decks: the level before an edge may drift' mends without a full CI run since.
 
 ## Use
 
