@@ -57,10 +57,17 @@ def test_an_edge_that_does_not_settle_fails():
         tx.launched_edges(t, v, np.full(t.size, 0.45), bits, edges, t0)
 
 
-def test_an_inverted_wave_fails():
+def test_an_inverted_wave_is_measured_with_its_sign():
+    t, v, bits, edges, t0 = synthetic_wave()
+    low, high, rise, fall, _, _ = tx.launched_edges(t, -v, np.full(t.size, 0.45), bits, edges, t0)
+    assert rise[0, -1] == pytest.approx(-0.4, abs=1e-5)
+    assert fall[0, -1] == pytest.approx(0.4, abs=1e-5)
+
+
+def test_a_dead_wave_fails():
     t, v, bits, edges, t0 = synthetic_wave()
     with pytest.raises(tx.TxError, match="steps"):
-        tx.launched_edges(t, -v, np.full(t.size, 0.45), bits, edges, t0)
+        tx.launched_edges(t, 1e-3 * v, np.full(t.size, 0.45), bits, edges, t0)
 
 
 def test_a_garbled_wave_fails():

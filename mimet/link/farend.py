@@ -135,7 +135,7 @@ def measure(corner, header, netlist, workdir, codes, parents=None, workers=2):
             rise[i, phase] = network.edge_response(freq, h, launched[k].rise[phase], DT, count)
             fall[i, phase] = network.edge_response(freq, h, launched[k].fall[phase], DT, count)
         step = 0.5 * (np.mean(rise[i, :, -1]) - np.mean(fall[i, :, -1]))
-        if not step > 0:
+        if not abs(step) > 1e-4:
             raise FarEndError(f"post code {k}: the far end does not follow the data")
 
         # every edge ends on the same step, so that a long stream never drifts; the phases'

@@ -185,7 +185,8 @@ def launched_edges(t, v, vdrv, bits, edges, t0):
         before = float(np.mean(held))
         after = float(np.mean(wave[-settled:]))
         step = after - before
-        if (step > 0) != edge.rising or abs(step) < 1e-3:
+        # a driver that inverts is measured with its sign
+        if abs(step) < 1e-3:
             raise TxError(f"edge at bit {edge.bit}: the launched wave steps {step * 1e3:+.2f} mV")
 
         # a driver whose level drifts slowly after each edge, as a broken one can, still gives
