@@ -8,8 +8,10 @@ UI = tx.UI
 LATENCY = 8.3 * UI
 
 
-def synthetic_wave(shift_ps=(0.0, 3.0, -2.0, 1.0), step_mv=400.0, tau=8e-12, latency=LATENCY):
-    """A launched wave with one exponential edge for each planned edge, each phase shifted."""
+def synthetic_wave(shift_ps=(0.0, 3.0, -2.0, 1.0), step_mv=400.0, tau=8e-12, latency=LATENCY, tail=0.0,
+                   tail_tau=200e-12):
+    """A launched wave with one exponential edge for each planned edge, each phase shifted,
+    and a slow tail of `tail` of each step."""
     bits, edges = tx.edge_plan()
     t0 = tx.t_first_bit()
     t = np.arange(0.0, t0 + (edges[-1].bit + tx.LATENCY_ALLOWANCE_BITS + tx.SETTLE_BITS) * UI, 0.5e-12)
@@ -18,6 +20,7 @@ def synthetic_wave(shift_ps=(0.0, 3.0, -2.0, 1.0), step_mv=400.0, tau=8e-12, lat
         start = t0 + edge.bit * UI + latency + shift_ps[edge.phase] * 1e-12
         step = (step_mv if edge.rising else -step_mv) * 1e-3
         v += np.where(t > start, step * (1 - np.exp(-(t - start) / tau)), 0.0)
+        v += np.where(t > start, -tail * step * np.exp(-(t - start) / tail_tau), 0.0)
     return t, v, bits, edges, t0
 
 
@@ -55,6 +58,15 @@ def test_an_edge_that_does_not_settle_fails():
     t, v, bits, edges, t0 = synthetic_wave(tau=300e-12)
     with pytest.raises(tx.TxError, match="not settled|moves"):
         tx.launched_edges(t, v, np.full(t.size, 0.45), bits, edges, t0)
+
+
+def test_a_slow_tail_is_measured_rather_than_refused():
+    # 15% of each step comes in with 200 ps, 1.5% of the step or more over the last UI of a cut
+    t, v, bits, edges, t0 = synthetic_wave(tail=0.15)
+    low, high, rise, fall, _, _ = tx.launched_edges(t, v, np.full(t.size, 0.45), bits, edges, t0)
+    # the tail is still coming in at the cut's end, so the step is short of 400 mV
+    assert 0.35 < rise[0, -1] < 0.39
+    assert -0.39 < fall[0, -1] < -0.35
 
 
 def test_an_inverted_wave_is_measured_with_its_sign():

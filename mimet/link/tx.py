@@ -29,8 +29,12 @@ EDGE_GAPS = (4, 5, 4, 5, 4, 5, 4)
 LATENCY_ALLOWANCE_BITS = 12
 SETTLE_BITS = 3
 SETTLED_UI = 1.0
-SETTLED_FLATNESS = 0.01
-HELD_FLATNESS = 0.1
+# a cut's last UI, and the UI before its edge leaves, may drift by a tenth of its step: the
+# response is held at its last level beyond the cut, and rows model_agreement_* measure what
+# that costs against the lane; a driver that settles slowly, as a broken one can, is then
+# measured rather than refused (the healthy slice drifted under 1% of its step at every
+# corner in CI)
+FLATNESS = 0.1
 
 COLUMNS = ["v(txp)", "v(txn)", "v(xdut.vdrv)", "vdd#branch"]
 
@@ -189,11 +193,9 @@ def launched_edges(t, v, vdrv, bits, edges, t0):
         if abs(step) < 1e-3:
             raise TxError(f"edge at bit {edge.bit}: the launched wave steps {step * 1e3:+.2f} mV")
 
-        # a driver whose level drifts slowly after each edge, as a broken one can, still gives
-        # terms, so that its eye is measured rather than refused
-        if np.ptp(held) > HELD_FLATNESS * abs(step):
+        if np.ptp(held) > FLATNESS * abs(step):
             raise TxError(f"edge at bit {edge.bit}: the wave moves {np.ptp(held) * 1e3:.2f} mV before it leaves")
-        if np.ptp(wave[-settled:]) > SETTLED_FLATNESS * abs(step):
+        if np.ptp(wave[-settled:]) > FLATNESS * abs(step):
             raise TxError(f"edge at bit {edge.bit}: the launched wave has not settled "
                           f"{(end - start) * 1e12:.0f} ps after its slot")
         response = wave - before
