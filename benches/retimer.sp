@@ -99,8 +99,8 @@ let lo_pass = 0
 let lo_fail = -40
 let hi_pass = 0
 let hi_fail = 112
-let lo_guess = -16
-let hi_guess = 94
+let lo_guess = -19
+let hi_guess = 88
 let stride = 1
 let galloping = 1
 let gallop_pass = 0
@@ -128,12 +128,13 @@ let fall_n = 0
 let fall_max = 0
 
 * Launches lie on a 2.5 ps grid, 40p + 2.5p*probe, from -60p (probe -40) to 320p (probe 112).
-* The early search starts at 0 ps and the late one at 275 ps, the latest edge of tt, ss and ff.
+* The early search starts at -7.5 ps and the late one at 260 ps, about where the edges lay at
+* tt, ss and ff, nominal and with doubled wires, in the CI run of commit 882dd82 (early -10 to
+* -2.5 ps, late 257.5 to 265 ps), so that most corners need two launches an edge.
 * While the launch fails the search steps one grid point towards the nominal launch, and while
 * it passes it steps 1, 2, 4 ... grid points outward, until the result changes, and then bisects
-* that bracket. A failing launch stops at its first failing slot and a passing one runs all 14,
-* so the search starts outside the edge and comes in a step at a time. The end of the range is
-* taken to fail and is simulated only if the search reaches it.
+* that bracket; the start sets only how many launches the search takes, not the edge it finds.
+* The end of the range is taken to fail and is simulated only if the search reaches it.
 
 * phase 0 nominal launch, 1 early edge, 2 late edge, 3 done
 while phase lt 3

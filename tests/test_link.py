@@ -186,6 +186,34 @@ def test_training_picks_best_worst_delay_pair_in_both_orders():
     assert model.pick(heights[::-1, ::-1, ::-1]) == (0, (0, 1))
 
 
+def test_training_never_picks_a_code_without_an_eye():
+    heights = np.array([[[0.10, 0.12], [0.11, 0.13]],
+                        [[np.nan] * 2] * 2,
+                        [[0.13, 0.125], [0.12, 0.14]]])
+    assert model.pick(heights) == (2, (1, 0))
+    assert model.pick(heights[::-1]) == (0, (1, 0))
+    with pytest.raises(ModelError, match="no post code has an eye"):
+        model.pick(np.full((3, 2, 2), np.nan))
+
+
+def test_codes_whose_step_is_inverted_have_no_eye():
+    # the post slices pull the other way three times as hard as the main ones: the step is
+    # positive at code 0, zero at code 3.5 and negative from code 4 on
+    step = first_order(40 * PHASES, 0.6, delay_ui=11.0) * 0.4
+    terms = terms_from(step, -step)
+    terms.low = [-0.2, 0.6]
+    terms.swing = [0.4, -1.2]
+    terms.rise = np.stack([[step] * 4, [-3 * step] * 4])
+    terms.fall = -terms.rise
+    terms.noise_v = 1e-3
+    result = model.train(terms, order=7)
+    codes = np.arange(model.POST_SLICES + 1)
+    heights = np.array(result.heights_by_code)
+    assert np.all(np.isnan(heights[codes >= 4]))
+    assert np.all(np.isfinite(heights[codes < 4]))
+    assert result.post_k == 0
+
+
 # the lane's own stimulus
 
 def lane_terms(a1_gain, a2_gain):

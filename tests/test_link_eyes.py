@@ -472,6 +472,31 @@ def test_unsettled_responses_fail():
         eyes.worst_case_eye(terms)
 
 
+def test_a_tiny_swing_is_judged_against_its_edges():
+    # main and post slices nearly cancel: the step ends at 10 uV after a 100 mV pulse, and the
+    # victim's residue of 0.9 mV and the aggressor's of 0.4 mV are under 1% of their peaks but
+    # 90 and 40 swings
+    length = 8 * PHASES
+    edge = np.zeros(length)
+    edge[2 * PHASES:3 * PHASES] = 0.1
+    edge[3 * PHASES:] = 1e-5
+    wobble = np.sin(np.linspace(0.0, np.pi, PHASES))
+    edge[-PHASES:] += 0.9e-3 * wobble
+    crosstalk = bump([0.05], length_ui=8)
+    crosstalk[-PHASES:] = 0.4e-3 * wobble
+    terms = EyeTerms(-0.05, 1e-5, np.stack([edge] * 4), np.stack([-edge] * 4),
+                     {"a1": Aggressor(crosstalk, -crosstalk, 0.0)})
+    eyes.checked(terms)
+    # twice those residues are too much against the peaks as well
+    terms.rise = terms.rise + np.concatenate((np.zeros(length - PHASES), 0.9e-3 * wobble))
+    with pytest.raises(EyeError, match="rise of phase 0 does not settle"):
+        eyes.checked(terms)
+    terms = EyeTerms(-0.05, 1e-5, np.stack([edge] * 4), np.stack([-edge] * 4),
+                     {"a1": Aggressor(2 * crosstalk - bump([0.05], length_ui=8), -crosstalk, 0.0)})
+    with pytest.raises(EyeError, match="aggressor a1 does not settle"):
+        eyes.checked(terms)
+
+
 def test_non_finite_values_fail():
     terms = good_terms()
     terms.rise[2, 300] = np.nan

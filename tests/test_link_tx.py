@@ -167,8 +167,11 @@ def test_a_held_deck_must_hold_its_bit_at_the_rails():
     # the bit the deck holds decides which rail each input must sit at
     with pytest.raises(tx.TxError, match="not at its rail"):
         tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 0, 0.7, 0.2263)
-    with pytest.raises(tx.TxError, match="launched against"):
-        tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 1, 0.7, 0.2363)
+    # a slow driver's edge deck may still be 6% short of its DC level, not 13% either way
+    assert tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 1, 0.7, 0.2400) == pytest.approx(0.2263)
+    for launched in (0.26, 0.20):
+        with pytest.raises(tx.TxError, match="launched against"):
+            tx.check_held(held_log(0.7, 0.0, 0.0, 0.7, 0.3385, 0.1122), 1, 0.7, launched)
     with pytest.raises(tx.TxError, match="held deck"):
         tx.check_held("dm_v = 0.7", 1, 0.7, 0.2263)
 

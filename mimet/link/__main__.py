@@ -1,6 +1,7 @@
 """Bench model: block decks of the corner, training, and the worst-case, statistical and long-run eyes."""
 
 import argparse
+import math
 import resource
 import sys
 from pathlib import Path
@@ -83,7 +84,11 @@ def main(argv=None):
             print(f"eye_width_mismatch_ui = {width:.4f}")
             print(f"# phase errors of {source}: " + ", ".join(f"{x * 1e12:+.2f} ps" for x in offsets))
     for k, height in enumerate(result.heights_by_code):
-        print(f"eye_k{k}_mv = {height:.2f}")
+        if math.isnan(height):
+            print(f"# eye_k{k}_mv: none, the far-end step at post code {k} is "
+                  f"{terms.victim(k)[1] * 1e3:+.2f} mV")
+        else:
+            print(f"eye_k{k}_mv = {height:.2f}")
     for j, height in enumerate(result.heights_by_delay):
         print(f"eye_delay{j}_mv = {height:.2f}")
 

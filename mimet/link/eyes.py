@@ -130,6 +130,10 @@ def _scalar(name, value):
 
 
 def _check_settled(name, response, final, scale):
+    # judged against the larger of the swing and the response's own peak: a post code at
+    # which the main and post slices nearly cancel has a tiny swing but edges and crosstalk
+    # as large as any other code's, and their truncation costs the same
+    scale = max(scale, float(np.max(np.abs(response))))
     spread = np.max(np.abs(response[-PHASES:] - final))
     if spread > SETTLE_TOLERANCE * scale:
         raise EyeError(f"{name} does not settle: its last UI lies {spread * 1e3:.3g} mV from "

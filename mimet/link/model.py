@@ -242,10 +242,14 @@ def eye_terms(terms, post_k, delays=None):
 
 
 def pick(heights):
-    """Post code whose worst delay pair gives the highest eye, and that pair; the first on ties."""
+    """Post code whose worst delay pair gives the highest eye, and that pair; the first on ties.
+
+    A code whose heights are NaN has no eye and is never picked."""
     heights = np.asarray(heights, dtype=float)
     worst = heights.reshape(heights.shape[0], -1).min(axis=1)
-    post_k = int(np.argmax(worst))
+    if np.all(np.isnan(worst)):
+        raise ModelError("no post code has an eye")
+    post_k = int(np.argmax(np.where(np.isnan(worst), -np.inf, worst)))
     pair = np.unravel_index(int(np.argmin(heights[post_k])), heights.shape[1:])
     return post_k, tuple(int(j) for j in pair)
 
@@ -272,7 +276,12 @@ def train(terms, jitter_ps=JITTER_PS, order=LONG_ORDER):
     delays = [j / DELAY_STEPS for j in range(DELAY_STEPS)]
     names = list(terms.crosstalk)
     grid = [eye_delay(terms, d) for d in delays]
-    heights = np.stack([eyes.worst_case_heights(eye_terms(terms, k), grid) for k in range(POST_SLICES + 1)])
+    # a code whose far-end step is not positive, as a broken driver's can be, carries the data
+    # inverted or not at all: it has no eye, and its heights stay NaN
+    heights = np.full((POST_SLICES + 1,) + (DELAY_STEPS,) * len(names), np.nan)
+    for k in range(POST_SLICES + 1):
+        if terms.victim(k)[1] > 0:
+            heights[k] = eyes.worst_case_heights(eye_terms(terms, k), grid)
     post_k, pair = pick(heights)
     chosen = {name: delays[j] for name, j in zip(names, pair)}
     trained = eye_terms(terms, post_k, chosen)

@@ -239,7 +239,9 @@ AC_STOP_HZ = 64e9
 # the driver's inputs from the mux, and the pads
 HELD_NODES = ("xdut.dm", "xdut.dmb", "xdut.dp", "xdut.dpb", "txp", "txn")
 RAIL_SHARE = 0.05
-LEVEL_SHARE = 0.01
+# the edge deck's level is read at the end of a cut, which may still drift by FLATNESS of
+# its step; a latch between its states at DC misses by far more, and by its inputs' rails
+LEVEL_SHARE = FLATNESS
 
 
 def ac_points():
