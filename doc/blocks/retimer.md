@@ -46,7 +46,7 @@ The edges are from the runs of the timing table and are resolved to 2.5 ps. The 
 
 ck2 and ck2b come from complementary 50-ohm sources with 15 ps edges and a 500 ps period, and reach the retimer through `clkbuf`, as in the slice. Each d input is a 50-ohm PWL source carrying eight words of PRBS7 (seed 97). The words were chosen so that, for each stream, the held bit changes in both directions between words and both runt cases (late d[i] and early next d[i]) occur. The four flops are clocked by bench 4 GHz phases through the same `clkbuf`. The phases are placed at the pins from the tt ck2-to-stream delay (`tck_tt`, 13 ps), so that ck2 rises 143.25 ps after ck4_0 at the pins and every stream edge sits 31.25 ps from the two nearest sampling edges, as in the lane. The checks expect each stream edge `tck_tt` plus the tt buffer delay (`tbuf_tt`, 11 ps) after the ck2 edge at the pins. These phases are not moved at ss or ff. The selector now takes about 11 ps from ck2 to a stream at tt, so the streams change about 2 ps ahead of the expected edges. The phases carry the flops and the slice's wire loads here, not the select gates of the mux.
 
-A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The search covers launch delays from -60 to 320 ps on a 2.5 ps grid. The early search starts at 0 ps and the late search at 275 ps, the latest late edge of tt, ss and ff before the selector had its hold stage. While the launch fails, the search steps back towards the nominal launch one grid point at a time, and while it passes, it steps outward by 1, 2, 4 and more grid points, until the result changes. The bracket so found is then bisected, which a search that came in from a failing launch never needs. Each edge is therefore a passing launch next to a failing one. As with the bisection it replaced, the search assumes that every launch between the nominal launch and an edge passes and every launch from the edge to the end of the range fails, as every 20 ps step of the earlier full sweep did at tt, ss and ff. The end of the range is simulated only if the search reaches it, and if it passes, the edge is reported at the end of the range. The nominal launch always runs the whole pattern. A search launch pauses after each slot, checks the new slots and is stopped at the first failure, because a failure in part of the pattern fails the whole of it. At a pause the crossings are counted up to the last sampling instant checked. With every level right, each stretch between two slots holds at least its own bit changes, so a count that differs there cannot come right over the whole pattern.
+A launch passes when every stream sits beyond 70% of vdd (for a 1) or below 30% (for a 0) at the four flop sampling instants of each slot, crosses vdd/2 only where its bit changes, and every flop captures its bit. `stream_errors` counts wrong values sampled mid-slot at the nominal launch. The search covers launch delays from -60 to 320 ps on a 2.5 ps grid. The early search starts at -7.5 ps and the late search at 260 ps, about where the edges lay at tt, ss and ff, nominal and with doubled wires, in the CI run of commit 882dd82 (early -10 to -2.5 ps, late 257.5 to 265 ps); the start sets how many launches the search takes, not the edge it finds. While the launch fails, the search steps back towards the nominal launch one grid point at a time, and while it passes, it steps outward by 1, 2, 4 and more grid points, until the result changes. The bracket so found is then bisected, which a search that came in from a failing launch never needs. Each edge is therefore a passing launch next to a failing one. As with the bisection it replaced, the search assumes that every launch between the nominal launch and an edge passes and every launch from the edge to the end of the range fails, as every 20 ps step of the earlier full sweep did at tt, ss and ff. The end of the range is simulated only if the search reaches it, and if it passes, the edge is reported at the end of the range. The nominal launch always runs the whole pattern. A search launch pauses after each slot, checks the new slots and is stopped at the first failure, because a failure in part of the pattern fails the whole of it. At a pause the crossings are counted up to the last sampling instant checked. With every level right, each stretch between two slots holds at least its own bit changes, so a count that differs there cannot come right over the whole pattern.
 
 Every launch that passes runs the whole pattern, and a launch one step beyond an edge fails anywhere from its second to its ninth slot, so the cost is set mostly by the number of passing launches. The stepped search passes at the nominal launch and at one or two launches at each edge, against seven to nine passing launches of the bisection.
 
@@ -65,6 +65,8 @@ The late search of commit 59f1f5a starts at 275 ps, where the deck of commit ae9
 | tt | 4 and 3, 136 (whole command) | 3 and 3, 108 (whole command) |
 | ss | 5 and 4, 148 | 3 and 2, 94 |
 | ff | 3 and 2, 98 | 3 and 5, 113 |
+
+The third selector (sel2 with its two-fin hold stage) moved the edges in to -10 to -2.5 ps and 257.5 to 265 ps, and the searches of commit 882dd82, which still started at 0 and 275 ps, took up to seven failing launches on the late edge and four on the early one; the retimer runs cost 250 to 280 CPU s each in the CI run of commit 882dd82, beside the rest. Commit d99a0a4 starts them at -7.5 and 260 ps. At tt, `signoff sim` of the bench alone (schematic, one thread, beside one model run) then made five launches (40, -7.5, -5, 260 and 262.5 ps; the two failing ones stopped after slots 2 and 5) in 49 s and printed -5 and 260 ps, the window of commit 882dd82. The other corners' runs are in the CPU table of the README.
 
 Bench clocks and d waves as B sources of time, whose corners set no breakpoints, were tried on the deck of commit a477eb3 (schematic) and left out. Run side by side in ngspice on the decks that `signoff sim` emitted, they cut the transient time points by 11% (16672 against 18682 at tt, 19350 against 21659 at ff) and the CPU time from 89 to 80 s at tt and from 117 to 99 s at ff. On a nominal launch with steps of at most 0.25 ps, every node voltage stayed within 0.2 mV of the deck with pulse and pwl sources, but the mean currents of the supply and clock sources did not. The retimer supply current read 5% higher (power 6.129 against 5.832 uW at tt). The likely cause is the step-to-step ringing of the trapezoidal rule in source currents, which the restart of the integration at every source corner had damped. At the bench's 1 ps steps the figures read from currents moved too. The ck2 load went from 0.64646 to 0.64485 fF at tt (0.64629 fF with 0.25 ps steps and pulse and pwl sources), from 0.58471 to 0.58436 fF at ss and from 0.74283 to 0.74471 fF at ff, the power moved by up to 0.1% and the delays by less than 0.01 ps. With only ck2 and ck2b left as pulse sources, the delays moved by less than 0.0001 ps and the nominal launch still took 8.7% fewer time points, but the ck2 load at tt read 0.6446 fF.
 
