@@ -214,6 +214,21 @@ def test_codes_whose_step_is_inverted_have_no_eye():
     assert result.post_k == 0
 
 
+def test_bathtub_is_centred_on_its_opening():
+    # a clean first-order step: its rate reaches the floor over most of the UI, and the plot
+    # must sit that open stretch around its middle, not start it at the middle
+    step = first_order(40 * PHASES, 0.6, delay_ui=11.0) * 0.4
+    terms = terms_from(np.stack([step] * 4), np.stack([-step] * 4))
+    terms.noise_v = 1e-3
+    offset, curve = model.train(terms, order=7).bathtub
+    floor = np.flatnonzero(curve <= curve.min() + 1e-9)
+    centre = curve.size // 2
+    assert floor[0] < centre < floor[-1]
+    assert np.all(np.diff(floor) == 1)
+    assert abs((centre - floor[0]) - (floor[-1] - centre)) <= 2
+    assert offset[centre] == 0.0
+
+
 # the lane's own stimulus
 
 def lane_terms(a1_gain, a2_gain):

@@ -295,9 +295,15 @@ def train(terms, jitter_ps=JITTER_PS, order=LONG_ORDER):
     t, v = waveform(terms, wave)
     height, width, lag, _ = measured_eye(t, v, terms.t_first_bit, run.bits, LONG_LEAD_BITS, period)
 
-    # bathtub at the statistical eye's best level, centred on its best phase
+    # bathtub at the statistical eye's best level, centred on the middle of its opening at
+    # 1e-12, or on its best phase where it has none; not on the first of the many phases that
+    # reach the floor
     curve = np.maximum(statistical.bathtub, RESOLVED_LOG10)
-    centred = np.roll(curve, curve.size // 2 - int(np.argmin(curve)))
+    if statistical.width_ui > 0:
+        middle = int(np.rint(0.5 * sum(statistical.opening_ui) * curve.size)) % curve.size
+    else:
+        middle = int(statistical.best)
+    centred = np.roll(curve, curve.size // 2 - middle)
     offset = np.arange(curve.size) / curve.size - 0.5
     # both aggressors at one delay, at the trained code, for the margin scans
     shared = [float(heights[post_k][(j,) * len(names)]) * 1e3 for j in range(DELAY_STEPS)]
