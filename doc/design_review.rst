@@ -169,7 +169,7 @@ The design as built was read again with one focus each on the transistor lane an
      - Every chain deck starts from an operating point with the codes as static sources, but the logic strobes SETTLE_STROBE clocks after a code change. Bit 6 of a code line reaches 3,072 fins with its wire through a 2-fin inverter on VDRV, so a code buffer of any strength passed every bench.
      - major
      - The replica's code lines carry a wire load for each of the 96 half slices they reach. The VDRV stage of code bits 4 to 6 has 4, 8 and 16 fins. With the lines settled, the chain's VDRV/2 reference (2 kohm and about 6 pF) still followed a 64-code step with a time constant of about 15 ns at ss and gave wrong decisions 4 clocks after the step, so SETTLE_STROBE resets to 16 and a calibration takes 1092 clocks.
-     - ``strobe`` bench (each code bit stepped towards turn-on on the driver and replica with their wire loads, strobed through the StrongARM SETTLE_STROBE clocks later, against a settled deck at the same codes): rows ``code_settle`` and ``code_settle_wire2`` at tt, ss and ff. In the CI sign-off run of commit 9863df6 all 14 decisions equal the settled ones at every corner, nominal and with doubled wires, and the slowest line is pub6, with 1.57e-4 of its swing left at the strobe at ss (1.66e-4 with doubled wires).
+     - ``strobe`` bench (each code bit stepped towards turn-on on the driver and replica with their wire loads, strobed through the StrongARM SETTLE_STROBE clocks later, against a settled deck at the same codes): rows ``code_settle`` and ``code_settle_wire2`` at tt, ss and ff. In the CI sign-off run of commit 8823cc7 all 14 decisions equal the settled ones at every corner, nominal and with doubled wires, and the slowest line is pub6, with 1.57e-4 of its swing left at the strobe at ss (1.66e-4 with doubled wires).
    * - B4
      - The datasheet said calibration starts after reset, while the sequencer waits for CONTROL[0]. It gave no output common mode, coupling, pin loads, clock conditions, register access or idle power, and block references still carried figures of the replaced trim search.
      - major
@@ -178,18 +178,18 @@ The design as built was read again with one focus each on the transistor lane an
    * - B5
      - CI took 36 to 58 minutes against its aim of 30. The flow's detailed routing needed four passes after 959 violations in the first, the layout fault ran the flow again, and the mismatch bench repeated decks its figures did not need.
      - major
-     - Pins placed by bus on their own sides and spread, cells padded and spread, the AO and OA gates of five inputs left out of synthesis, and M2 and M3 held back in global routing, with every timing check as it was. The flow's OpenMP threads sleep while they wait, which cut global placement's CPU time tenfold on a loaded machine. The mismatch bench measures each seed's legs at the codes the logic reads, ends its offset and kickback decks soon after their last read and solves its kickback decks with KLU. Every bench's chain characterisation ends its comparator and kickback decks early, with the full span as fallback. The lane's bench sources follow their waves as functions of time, which set no breakpoints. The strobe decks stop once the latch has railed, the regulator deck starts with node shunts and 3 ns of idle, the driver bench solves 19 operating points where it solved 36, and the ``cal`` decision decks end 250 ps after the read edge. The comparator deck runs one comparator a code with a first pass from below each trip, and the retimer's late search starts at 275 ps. The project's own rows run longest first. The flow prints its routing passes. Every printed figure is unchanged except where a block reference or note states the change and its cause: the lanes' and the link model's figures, which moved with the lane's bench sources (at ff the trained post code is 7 instead of 8, lane runtime note), nine regulator figures in their fourth decimal, three comparator figures in their last digit and the flow's slacks.
-     - Row ``flow_route_passes`` (at most 2) is not met: after four recorded attempts the router still needs four passes (597, 19, 8 and 0 violations), and the row stands on the pending list with that figure. In the CI sign-off run of commit 9863df6, on a clean clone with an empty HOME, ``.ci/run`` took 1907 s against 3154 s for commit ccb4532: 44 s of set-up, 1491 s of spec rows and 371 s of faults, with 10289 CPU s in the command benches of the spec rows against 15282. The CPU table is in the README. CI is not yet inside its 30-minute aim.
+     - Pins placed by bus on their own sides and spread, cells padded and spread, the AO and OA gates of five inputs left out of synthesis, and M2 and M3 held back in global routing, with every timing check as it was. The flow's OpenMP threads sleep while they wait, which cut global placement's CPU time tenfold on a loaded machine. The mismatch bench measures each seed's legs at the codes the logic reads, ends its offset and kickback decks soon after their last read and solves its kickback decks with KLU. Every bench's chain characterisation ends its comparator and kickback decks early, with the full span as fallback. The lane's bench sources follow their waves as functions of time, which set no breakpoints. The strobe decks stop once the latch has railed, the regulator deck starts with node shunts and 3 ns of idle, the driver bench solves 19 operating points where it solved 36, and the ``cal`` decision decks end 250 ps after the read edge. The comparator deck that the rows run takes only codes 64 (both orders) and 63, with the whole trim range in a generated deck outside CI, the strobe decks take 10 ps steps up to the unread first strobe, and the retimer's searches start at -7.5 and 260 ps, next to the edges last found. The project's own rows run longest first. The flow prints its routing passes. Every printed figure is unchanged except where a block reference or note states the change and its cause: the lanes' and the link model's figures, which moved with the lane's bench sources (at ff the trained post code is 7 instead of 8, lane runtime note), nine regulator figures in their fourth decimal, three comparator figures in their last digit and the flow's slacks.
+     - Row ``flow_route_passes`` (at most 2) is not met: after four recorded attempts the router still needs four passes (597, 19, 8 and 0 violations), and the row stands on the pending list with that figure. In the CI sign-off run of commit 9863df6, on a clean clone with an empty HOME, ``.ci/run`` took 1907 s against 3154 s for commit ccb4532: 44 s of set-up, 1491 s of spec rows and 371 s of faults, with 10289 CPU s in the command benches of the spec rows against 15282. @@B5CI@@ The CPU table is in the README.
    * - B6
      - An illegal sequencer state returned to READY with ``cal_fail`` low, the reset test held several inputs at known values, and every time-out case expired in the straight half of a search.
      - minor
      - An illegal state goes to FAILED with cause 14 on the next clock. A step entered by an upset outside a calibration fails at once with its time-out cause. The analog-facing outputs hold while the sequencer stops.
-     - ``logic`` cases ``illegal_state_after_done``, ``illegal_state_while_busy``, ``upset_outside_calibration``, ``reset_outputs_known`` with every input but the clocks and ``rst_n`` at X and then random, time-outs in the swapped halves and in both judging clocks: 38 cases, 0 failures, 0 unknown outputs. In the CI sign-off run of commit 9863df6: 38 cases, 0 failures, 0 unknown outputs, 1092 clocks for a calibration.
+     - ``logic`` cases ``illegal_state_after_done``, ``illegal_state_while_busy``, ``upset_outside_calibration``, ``reset_outputs_known`` with every input but the clocks and ``rst_n`` at X and then random, time-outs in the swapped halves and in both judging clocks: 38 cases, 0 failures, 0 unknown outputs. In the CI sign-off run of commit 8823cc7: 38 cases, 0 failures, 0 unknown outputs, 1092 clocks for a calibration.
    * - B7
      - dm, dmb, dp and dpb reach 48 predrivers but carried one wire load, the replica's code lines counted 48 where they reach 96 half slices, and the bench pads of the aggressors and the far end sat on the IP's vdd.
      - minor
      - Every serializer and clock net carries a wire load for each gate line it reaches (dm 48, each ck4 phase 12, ck2 8, the mux flop outputs 4), and the bench pads have their own supply. With these loads the lane at ss with doubled wires failed (15 of 127 bits wrong), so the ck2 drivers of the clock buffer were sized to keep ck2 on the phases and the mux output inverter was doubled. That lane then passed with an eye of 117.2 mV and 0.625 UI against 153.2 mV at nominal wires, and the data-dependent edge timing behind the loss lay in the mux tree's four-input NAND and the predriver's single-fin tap select. Each mux tree now has a tapered buffer of three inverters and the tap select two fins, and the lane at ss with doubled wires gave 152.5 mV and 0.844 UI with a model error of 6.5% in a run while designing. The retimer bench's clocks carry the slice's loads too, and with them the earliest d that the retimer takes moved from 0 to 2.5 ps after the ck2 edge at tt, ss and ff. A hold stage on the first input of ``sel2`` mended that but closed the window at ss with doubled wires, so it was taken out, and row ``d_window_early`` stands on the pending list (design note on the early edge under the clock loads).
-     - ``lane`` and ``drv`` rows at every corner, nominal and with doubled wires. In the CI sign-off run of commit 9863df6 every lane got 0 of 127 bits wrong, with 153.91 mV and 0.891 UI at ss and 153.10 mV and 0.844 UI at ss with doubled wires, and 0.2547 pJ/bit at tt.
+     - ``lane`` and ``drv`` rows at every corner, nominal and with doubled wires. In the CI sign-off run of commit 8823cc7, with the rebuilt link model's training, every lane got 0 of 127 bits wrong, with 166.44 mV and 0.922 UI at ss and 148.55 mV and 0.891 UI at ss with doubled wires, and 0.2548 pJ/bit at tt.
 
 Review of the link model's rebuild
 ----------------------------------

@@ -16,24 +16,28 @@ Every block of the data path is transistors in ngspice. The lane bench carries P
 
 ## Results
 
-Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout) and (model). All of them were printed by the CI sign-off run of commit 9863df6 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column. The serializer and clock nets carry one wire load for each gate line that they reach (48 on each mux output, 12 on each phase, 8 on ck2 and ck2b, 4 on each mux flop output), and the replica's code lines one for each of the 96 half slices that they reach, so the lane's figures differ from those of earlier runs. The codes come from the logic run on each bench's own chain model, and the post code and aggressor delay from the link model of the same corner. The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate. Rows marked (own) are the project's own rows.
+Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout) and (model). All of them were printed by the CI sign-off run of commit 8823cc7 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column. The serializer and clock nets carry one wire load for each gate line that they reach (48 on each mux output, 12 on each phase, 8 on ck2 and ck2b, 4 on each mux flop output), and the replica's code lines one for each of the 96 half slices that they reach. The codes come from the logic run on each bench's own chain model, and the post code and each aggressor's delay from the link model of the same corner, which takes its terms from transmitter block decks and the ladder's own network (link model reference). The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate; the model's rates are estimates with 1.0 mV rms of noise at the sampler (receiver and driver) and 0.5 ps rms of random jitter assumed. Rows marked (own) are the project's own rows.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | codes pu, pd, cmp_trim |  | 58, 57, 64 | 95, 87, 64 | 30, 31, 64 | `lane` |
-| post code, worst aggressor delay |  | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI | `lane` (model) |
+| post code, delay of each aggressor |  | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | `lane` (model) |
 | d launch after ck2 | within 0 to 250 ps | 60 ps | 250 ps | 0 ps | `lane` |
 | PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| far-end eye height | at least 80 mV at ss | 158.85 mV | 153.91 mV | 170.85 mV | `lane` |
-| far-end eye width | at least 0.55 UI at ss | 0.906 UI | 0.891 UI | 0.906 UI | `lane` |
-| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.255 pJ/bit | 0.230 pJ/bit | 0.287 pJ/bit | `lane` |
-| model eye height on the lane's own bits, error against transistors | at most 20% | 160.3 mV, 0.9% | 155.8 mV, 1.25% | 172.0 mV, 0.7% | `lane` (model) |
+| far-end eye height | at least 80 mV at ss | 170.69 mV | 166.44 mV | 175.21 mV | `lane` |
+| far-end eye width | at least 0.55 UI at ss | 0.938 UI | 0.922 UI | 0.922 UI | `lane` |
+| energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.255 pJ/bit | 0.230 pJ/bit | 0.290 pJ/bit | `lane` |
+| model eye height on the lane's own bits, error against transistors | at most 20% | 163.86 mV, 4.00% | 158.43 mV, 4.81% | 169.40 mV, 3.32% | `lane` (model) |
+| model error at post code 4, and with the aggressors 0.25 UI off (own) | at most 20% each |  | 7.77%, 2.29% |  | `lane` (model) |
 | bit errors, every wire load doubled | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| eye height and width, every wire load doubled | 80 mV and 0.55 UI at ss | 159.0 mV, 0.906 UI | 153.1 mV, 0.844 UI | 163.8 mV, 0.922 UI | `lane` |
-| model error, every wire load doubled |  | 0.4% | 6.1% | 0.6% | `lane` (model) |
-| energy, every wire load doubled | at most 0.8 pJ/bit at tt | 0.274 pJ/bit | 0.251 pJ/bit | 0.310 pJ/bit | `lane` |
-| long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 138.8 mV, 0.828 UI | 133.8 mV, 0.828 UI | 144.2 mV, 0.844 UI | `model` |
-| estimated error rate, log10 (1 mV rms noise, 0.5 ps rms jitter assumed) | at most -12 (stretch) | -962 | -877 | -1086 | `model` |
+| eye height and width, every wire load doubled | 80 mV and 0.55 UI at ss | 168.84 mV, 0.922 UI | 148.55 mV, 0.891 UI | 173.11 mV, 0.938 UI | `lane` |
+| model error, every wire load doubled |  | 5.62% | 10.41% | 4.72% | `lane` (model) |
+| energy, every wire load doubled | at most 0.8 pJ/bit at tt | 0.274 pJ/bit | 0.253 pJ/bit | 0.310 pJ/bit | `lane` |
+| long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 139.92 mV, 0.875 UI | 130.86 mV, 0.891 UI | 144.98 mV, 0.891 UI | `model` |
+| worst-case eye height and width |  | 115.79 mV, 0.839 UI | 111.09 mV, 0.830 UI | 120.70 mV, 0.845 UI | `model` |
+| statistical eye at 1e-12, height and width (own) | 80 mV and 0.55 UI at ss | 119.90 mV, 0.791 UI | 114.91 mV, 0.778 UI | 124.94 mV, 0.793 UI | `model` |
+| the same width with the worst mismatch seed's phase errors (own) | at least 0.55 UI at ss |  | 0.738 UI |  | `model` |
+| estimated error rate, log10, at the best phase and level | at most -12 (stretch) | below -16 (not resolved) | below -16 (not resolved) | below -16 (not resolved) | `model` |
 | leg after trim, lowest and highest | 45 to 55 ohm | 49.71, 49.73 ohm | 50.34, 51.10 ohm | 49.07, 49.13 ohm | `drv` |
 | differential return loss to 8 GHz | at least 8 dB | 10.15 dB | 10.10 dB | 10.05 dB | `drv` |
 | the same, every wire load doubled | at least 8 dB | 9.98 dB | 9.87 dB | 9.72 dB | `drv` |
@@ -44,7 +48,7 @@ Every figure below comes from the schematic, transistors in ngspice with ideal r
 | legs at the codes found, joined transistor chain (own) | 45 to 55 ohm | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.19, 49.07 ohm | `cal` |
 | wrong decisions after a code step, nominal and doubled wires (own) | 0 | 0 of 14, 0 of 14 | 0 of 14, 0 of 14 | 0 of 14, 0 of 14 | `strobe` |
 | slowest code line at the strobe, share of its swing left (own) |  | 1.45e-04 | 1.57e-04 | 9.75e-05 | `strobe` |
-| earliest and latest d after ck2 that the retimer takes (own) | 0 and 250 ps | 2.5, 270.0 ps | 2.5, 275.0 ps | 2.5, 265.0 ps | `retimer` |
+| earliest and latest d after ck2 that the retimer takes (own) | at most 0 and at least 250 ps | -5.0, 260.0 ps | -7.5, 265.0 ps | -2.5, 257.5 ps | `retimer` |
 | comparator trim step through mid-scale, code 63 to 64 (own) | at least 0 | 1.688 mV | 1.750 mV | 1.875 mV | `comparator` |
 | logic bench failures in its cases, unknown outputs after reset | 0 in at least 8, 0 | 0 in 38, 0 |  |  | `logic` |
 | mismatch samples (20 seeds, 15 mV threshold sigma), failed calibrations | at least 20 | 20, 0 |  |  | `mismatch` |
@@ -56,9 +60,11 @@ Every figure below comes from the schematic, transistors in ngspice with ideal r
 | routed logic: arrival of d after ck2, latest at slow and earliest at fast (own) | 0 to 250 ps |  | 212.83 ps | 89.79 ps | `flow` (layout) |
 | routed logic: violations after detailed routing, derate applied, routing passes (own) | 0, at least 5%, at most 2 | 0, 5%, 4 |  |  | `flow` (layout) |
 
-Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits.
+The comparator's own rows also hold the mid-scale step at tt, ss and ff with doubled wires (2.000, 2.188 and 2.063 mV) and at three crossed corners (ff at 0.665 V and 105 C 1.813 mV, ss with passives low 1.812 mV, ff with passives high 1.813 mV), all from the same run. The serializer's phase errors that the mismatch width takes (worst seed 8 of 20 at tt: -0.37, +1.35, -1.36 and +0.38 ps) come from `make serializer` at commit 631d65c, outside CI, and are committed with a digest of their inputs.
 
-The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss, the calibration's strobes on the ss chain model, the margin scans at ss, and the routed logic:
+Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits; they were made with the link model before its rebuild from block decks and have not been run again on the new model (link model reference, margin scans).
+
+The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss (written by benches `lane` and `model` in the CI run of commit @@FINAL@@), the calibration's strobes on the ss chain model, the margin scans at ss (earlier model), and the routed logic:
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
@@ -137,7 +143,7 @@ Against the CI run of commit ccb4532 (3154 s), the command benches of the spec r
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. One of the project's own rows is not met and stands on the pending list with its figure: the detailed router needs four passes where its row allows two, after four recorded attempts. The earliest d that the retimer takes is again before the ck2 edge (-5, -7.5 and -2.5 ps at tt, ss and ff) with the hold stage and faster inverters of `sel2` (design note on the early edge). The link model now takes its terms from transmitter block decks and the ladder's own network, trains each aggressor's delay on a worst-case eye and gives a statistical eye at 1e-12 (link model reference). The results table above is still that of the CI run of commit 9863df6. The last CI run, of commit 882dd82 with a helper's simulations beside it, took 1999 s and ended SIGNOFF FAIL: every spec row but the routing passes was met (61 of 62), but the planted fault `txn_main_data` stopped the model bench instead of failing its row, which commit 'Transmitter decks: the level before an edge may drift' mends without a full CI run since.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. One of the project's own rows is not met and stands on the pending list with its figure: the detailed router needs four passes where its row allows two, after four recorded attempts. The earliest d that the retimer takes is before the ck2 edge (-5, -7.5 and -2.5 ps at tt, ss and ff) with the hold stage and faster inverters of `sel2` (design note on the early edge). The link model takes its terms from transmitter block decks and the ladder's own network, trains each aggressor's delay on a worst-case eye and gives a statistical eye at 1e-12 with the serializer's phase errors over mismatch (link model reference). The planted fault `txn_main_data` is measured by the rebuilt model rather than refused, and fails `model_eye_height` (design note on the slow driver fault). The results table and the run-time table are those of the CI runs named above. The margin scans and the crossed corners have not been run again on the rebuilt model and the resized cells.
 
 ## Use
 

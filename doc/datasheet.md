@@ -148,7 +148,7 @@ The data d[7:0] must arrive at the pins between the limits below, measured from 
 
 With every wire load doubled the limits are -10.0 and 257.5 ps at ss and -5.0 and 260.0 ps at ff. The logic must deliver d inside 0 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The lane launches d at 60 ps at tt, at 250 ps at ss and at 0 ps at ff. At commit 07b1c8d the lane at ff got 0 of 127 bits wrong with d at 0 ps, nominal and with doubled wires, and the lane at ss with doubled wires 0 of 127 with d at 250 ps (schematic, runs while designing).
 
-The routed logic delivers d between 89.79 ps after the ck2 edge at the fast corner and 212.83 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 37 ps (bench `flow` in the CI sign-off run of commit 9863df6, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
+The routed logic delivers d between 89.79 ps after the ck2 edge at the fast corner and 212.83 ps at the slow corner, 5% derate and clock tree included, inside the window by 89 ps and 37 ps (bench `flow` in the CI sign-off run of commit 8823cc7, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
 
 ## Clock phases
 
@@ -163,7 +163,7 @@ Reset starts nothing. After reset the codes are 64, POST is 0, `cal_valid` is lo
 3. Writes SETTLE_START, SETTLE_STROBE, the time-outs and SEARCH if their reset values are not wanted. Each time-out must be at least as long as its step.
 4. Writes CONTROL with bit 0 set and the other fields as wanted (0x0005 starts a calibration and keeps the PRBS on, while 0x0001 would select `word`).
 5. Waits for `cal_busy` low with `cal_valid` or `cal_fail` high. The pins change on the first `clk` edge after the write and STATUS on the second.
-6. Writes POST with the trained post code (8 at tt and ss, 7 at ff, see Lane), because POST resets to 0.
+6. Writes POST with the trained post code (8 at tt, ss and ff, 9 at ss with every wire load doubled, see Lane), because POST resets to 0.
 
 With the reset values, `cal_valid` rises exactly SETTLE_START + 41·(SETTLE_STROBE + 7) + 21 clocks after the CONTROL write, 1092 clocks of the 1 GHz word clock (1.092 us), on any chain that calibrates. A failing calibration raises `cal_fail` no later. The `logic` bench holds both: reset alone leaves `cal_busy` and `cal_valid` low for 4000 clocks, more than the 1920 clocks of all five time-outs together, and the write raises `cal_valid` after 1092 clocks, each step checked at the pins.
 
@@ -177,7 +177,7 @@ When started, the logic enables the regulator with the driver idle, waits SETTLE
 | legs at those codes on the joined transistor chain | 49.78, 49.68 ohm | 50.40, 50.81 ohm | 49.19, 49.07 ohm |
 | VDRV with the replica chain on | 449.0 mV | 444.0 mV | 455.2 mV |
 
-Codes and legs are from bench `cal` in the CI sign-off run of commit 9863df6 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
+Codes and legs are from bench `cal` in the CI sign-off run of commit 8823cc7 (schematic). With vref open, VDRV stays under 80 mV, and with vref tied to vdd it is 560 mV at ss under the 5.6 mA calibration load (661 mV unloaded), so both fail the window (bench `regulator` at ss, schematic).
 
 ## Idle entry and exit
 
@@ -187,29 +187,35 @@ Codes and legs are from bench `cal` in the CI sign-off run of commit 9863df6 (sc
 
 PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the worst delay found by the link model). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
 
-Figures are from the CI sign-off run of commit 9863df6 (`signoff run signoff/mimet.toml`, bench `lane`, schematic).
+Figures are from the CI sign-off run of commit 8823cc7 (`signoff run signoff/mimet.toml`, bench `lane`, schematic, with the model's figures marked).
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
 | pull-up and pull-down codes | 58, 57 | 95, 87 | 30, 31 | 57, 56 | 95, 87 | 29, 30 |
-| post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI |
+| post code, delay of each aggressor (model) | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 9, 0.625 UI | 8, 0.6875 UI |
 | bit errors in 127 bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| far-end eye height | 158.85 mV | 153.91 mV | 170.85 mV | 159.04 mV | 153.10 mV | 163.81 mV |
-| far-end eye width | 0.906 UI | 0.891 UI | 0.906 UI | 0.906 UI | 0.844 UI | 0.922 UI |
-| model eye on the same bits, error | 160.3 mV, 0.9% | 155.8 mV, 1.25% | 172.0 mV, 0.7% | 159.7 mV, 0.4% | 162.5 mV, 6.1% | 164.8 mV, 0.6% |
-| energy per bit | 0.255 pJ | 0.230 pJ | 0.287 pJ | 0.274 pJ | 0.251 pJ | 0.310 pJ |
-| VDRV | 449.9 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.7 mV | 456.3 mV |
+| far-end eye height | 170.69 mV | 166.44 mV | 175.21 mV | 168.84 mV | 148.55 mV | 173.11 mV |
+| far-end eye width | 0.938 UI | 0.922 UI | 0.922 UI | 0.922 UI | 0.891 UI | 0.938 UI |
+| model eye on the same bits, error (model) | 163.9 mV, 4.00% | 158.4 mV, 4.81% | 169.4 mV, 3.32% | 159.4 mV, 5.62% | 164.0 mV, 10.41% | 164.9 mV, 4.72% |
+| energy per bit | 0.255 pJ | 0.230 pJ | 0.290 pJ | 0.274 pJ | 0.253 pJ | 0.310 pJ |
+| VDRV | 449.9 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.6 mV | 456.3 mV |
 | latency, d pins to far-end sample | 11 UI | 12 UI | 11 UI | 12 UI | 12 UI | 11 UI |
+
+At ss the lane also runs at post code 4 (eye 160.76 mV, model 173.25 mV, 7.77% apart) and with both aggressors 0.25 UI from their trained delays (eye 196.05 mV, model 200.54 mV, 2.29% apart), in the same run.
 
 ## Link model
 
-The model sums edge responses of the corner's own transistor decks (tx_slice from the d pins into the channel, at post codes 0 and 14), carries each on with the channel's own step, adds each aggressor's crosstalk response, and samples the sum with the lane's own eye code. Over one period of PRBS15 with PRBS15 aggressors, at the post code and aggressor delay it trains, bench `model` in the same CI run gives the figures below. The error rate is an estimate from the inner eye, with 1.0 mV rms of noise at the far end and 0.5 ps rms of random jitter assumed, because ngspice's devices make no noise in a transient.
+The model takes its terms from block decks at the corner being judged: tx_slice driven from the d pins into 50 ohm from each pad to a held VDRV/2, with a rising and a falling edge leaving each of the four mux phases at post codes 0 and 14, the driver's output impedance and output noise at each held data state, and the 12-port network of the ladder that the lane simulates, terminated with the lane's own loads. It trains the post code and each aggressor's delay on the worst-case (peak-distortion) eye, and gives three eyes at the trained point: the worst-case eye, a statistical eye, and the eye of one period of PRBS15 with PRBS15 aggressors read by the lane's own eye code. The statistical eye and its error rates assume 1.0 mV rms of noise at the sampler (the driver's own, 0.18 mV at ss, from `.noise`, and a stated receiver noise) and 0.5 ps rms of random jitter, because ngspice's devices make no noise in a transient; they are estimates, and rates below 1e-16 are not resolved. The eye width with mismatch adds, at ss, the per-phase timing errors of the worst of 20 serializer mismatch seeds at tt (seed 8: -0.37, +1.35, -1.36 and +0.38 ps, from `make serializer` at commit 631d65c, outside CI). Figures are from bench `model` in the same CI run (model, built on schematic block decks).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| eye height, eye width | 138.8 mV, 0.828 UI | 133.8 mV, 0.828 UI | 144.2 mV, 0.844 UI |
-| estimated error rate, log10 | -962 | -877 | -1086 |
-| post code, worst aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI |
+| post code, delay of each aggressor | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI |
+| worst-case eye height, width | 115.79 mV, 0.839 UI | 111.09 mV, 0.830 UI | 120.70 mV, 0.845 UI |
+| statistical eye at 1e-12, height, width | 119.90 mV, 0.791 UI | 114.91 mV, 0.778 UI | 124.94 mV, 0.793 UI |
+| the same width with the serializer's phase errors |  | 0.738 UI |  |
+| PRBS15 eye height, width | 139.92 mV, 0.875 UI | 130.86 mV, 0.891 UI | 144.98 mV, 0.891 UI |
+| estimated error rate, log10, at the best phase and level | below -16 | below -16 | below -16 |
+| noise at the sampler, the driver's share | 1.017, 0.183 mV | 1.016, 0.180 mV | 1.015, 0.174 mV |
 
 ## Driver
 
@@ -244,16 +250,16 @@ VDRV never leaves the 2% band after idle exit, so the settling time reads 0 ns.
 
 ## Margins with every wire load doubled
 
-On this kit no analog block is laid out, so every wire load doubled stands in for layout. The table sets each figure of the CI sign-off run of commit 9863df6 with doubled wires beside its nominal one, from the benches named in each row (schematic). The codes are those of the lane, each found by the logic on that bench's own chain model at the same corner and wire scale, and the headroom of a code is its distance to the nearer end of its range, 0 or 127. The table was written by `python3 -m mimet.datasheet` from that run's values of the rows and the bench logs beside them.
+On this kit no analog block is laid out, so every wire load doubled stands in for layout. The table sets each figure of the CI sign-off run of commit 8823cc7 with doubled wires beside its nominal one, from the benches named in each row (schematic). The codes are those of the lane, each found by the logic on that bench's own chain model at the same corner and wire scale, and the headroom of a code is its distance to the nearer end of its range, 0 or 127. The table was written by `python3 -m mimet.datasheet` from that run's values of the rows and the bench logs beside them.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
-| far-end eye height (lane) | 158.85 mV | 153.91 mV | 170.85 mV | 159.04 mV | 153.1 mV | 163.81 mV |
-| far-end eye width (lane) | 0.9062 UI | 0.8906 UI | 0.9062 UI | 0.9062 UI | 0.8438 UI | 0.9219 UI |
+| far-end eye height (lane) | 170.69 mV | 166.44 mV | 175.21 mV | 168.84 mV | 148.55 mV | 173.11 mV |
+| far-end eye width (lane) | 0.9375 UI | 0.9219 UI | 0.9219 UI | 0.9219 UI | 0.8906 UI | 0.9375 UI |
 | launched swing (drv) | 0.4525 Vppd | 0.4436 Vppd | 0.4617 Vppd | 0.4511 Vppd | 0.4436 Vppd | 0.4601 Vppd |
 | return loss to 8 GHz (drv) | 10.1486 dB | 10.1011 dB | 10.0518 dB | 9.9757 dB | 9.873 dB | 9.7155 dB |
 | VDRV settling after idle exit (reg) | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns |
-| energy per bit (lane) | 0.2547 pJ/bit | 0.2299 pJ/bit | 0.2868 pJ/bit | 0.2742 pJ/bit | 0.2514 pJ/bit | 0.3096 pJ/bit |
+| energy per bit (lane) | 0.2548 pJ/bit | 0.2300 pJ/bit | 0.2896 pJ/bit | 0.2744 pJ/bit | 0.2533 pJ/bit | 0.3097 pJ/bit |
 | pull-up code pu | 58 | 95 | 30 | 57 | 95 | 29 |
 | headroom of pu_code | 58 above 0 | 32 below 127 | 30 above 0 | 57 above 0 | 32 below 127 | 29 above 0 |
 | pull-down code pd | 57 | 87 | 31 | 56 | 87 | 30 |
@@ -269,7 +275,7 @@ The least headroom is 29 codes, for the pull-up code at ff with doubled wires, a
 
 ## Mismatch
 
-Bench `mismatch` draws a 15 mV sigma threshold offset for every transistor through the BSIM-CMG instance parameter `delvtrand`, over 20 fixed seeds at tt. Each seed characterises its own trim chain, the logic calibrates on that model in Icarus, and the seed's own driver, regulator and pads are then measured at the codes found. Every slice and predriver is its own instance with its own draws, and a transistor drawn with a multiplier gets one draw for its parallel devices, which overstates their spread. Figures are from the CI sign-off run of commit 9863df6 (schematic). The method and every seed are given in the mismatch bench's reference.
+Bench `mismatch` draws a 15 mV sigma threshold offset for every transistor through the BSIM-CMG instance parameter `delvtrand`, over 20 fixed seeds at tt. Each seed characterises its own trim chain, the logic calibrates on that model in Icarus, and the seed's own driver, regulator and pads are then measured at the codes found. Every slice and predriver is its own instance with its own draws, and a transistor drawn with a multiplier gets one draw for its parallel devices, which overstates their spread. Figures are from the CI sign-off run of commit 8823cc7 (schematic). The method and every seed are given in the mismatch bench's reference.
 
 | Figure | Lowest (seed) | Highest (seed) | Sigma | Specification |
 |---|---|---|---|---|

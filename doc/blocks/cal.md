@@ -6,23 +6,23 @@ A decision deck ends 250 ps after the second clock edge. The comparator resolves
 
 Every deck includes the signoff header and netlist and the replica of `cells/replica.sp` with its slices folded. VDRV comes from the `regulator` with vref from a bench source of 0.45 V·vref_scale through 1 kohm and idle held at 1. rcal is a bench resistor of 50 ohm·rcal_scale with an `esd_pad` on its pin. Codes and `cal_sel` are static levels through 1 kohm, and `cal_clk` is a bench pulse through 50 ohm with 15 ps edges.
 
-The figures are from the CI sign-off run of commit 9845ac0 (schematic), at tt, ss and ff with nominal wires. That run was stopped before its end, so it gave no verdict, and the figures are those the bench printed in its log. Each trip pair is given as straight / swapped, first for the chain model and then for the transistors. The CPU time of the bench is the one the shell's `times` gives at the end of its log.
+The figures are from the CI sign-off run of commit 8823cc7 (schematic), at tt, ss and ff with nominal wires and at ss with vref at 0.8596 of nominal, as the bench printed them in its log. Each trip pair is given as straight / swapped, first for the chain model and then for the transistors. The CPU time of the bench is the one the shell's `times` gives at the end of its log.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| cmp_trim, pu_code, pd_code from the logic | 64, 58, 57 | 64, 95, 87 | 64, 30, 31 |
-| offset-trim trips straight / swapped, model then transistors | 64 / 65, 63 / 65 | 64 / 64, 64 / 64 | 64 / 65, 64 / 64 |
-| pull-up trips straight / swapped, model then transistors | 55 / 61, 55 / 61 | 91 / 100, 91 / 100 | 28 / 32, 27 / 32 |
-| pull-down trips straight / swapped, model then transistors | 60 / 54, 60 / 54 | 91 / 83, 92 / 83 | 33 / 29, 33 / 29 |
-| largest trip difference (codes) | 1 | 1 | 1 |
-| pu_ohm, pd_ohm | 49.78, 49.68 | 50.40, 50.81 | 49.19, 49.07 |
-| pu_leg_mv, pd_leg_mv | 107.7, 107.7 | 98.6, 99.4 | 118.1, 118.1 |
-| vdrv_mv | 449.0 | 444.0 | 455.2 |
-| transistor decisions | 13 | 13 | 14 |
-| CPU time of the chain model | 47 s | 39 s | 54 s |
-| CPU time of the bench and its simulations | 118 s | 84 s | 134 s |
+| Figure | tt | ss | ff | ss, vref at 0.8596 |
+|---|---|---|---|---|
+| cmp_trim, pu_code, pd_code from the logic | 64, 58, 57 | 64, 95, 87 | 64, 30, 31 | 64, 111, 92 |
+| offset-trim trips straight / swapped, model then transistors | 64 / 65, 63 / 65 | 64 / 64, 64 / 64 | 64 / 65, 64 / 64 | 64 / 64, 64 / 64 |
+| pull-up trips straight / swapped, model then transistors | 55 / 61, 55 / 61 | 91 / 100, 91 / 100 | 28 / 32, 27 / 32 | 105 / 117, 104 / 117 |
+| pull-down trips straight / swapped, model then transistors | 60 / 54, 60 / 54 | 91 / 83, 92 / 83 | 33 / 29, 33 / 29 | 98 / 87, 98 / 87 |
+| largest trip difference (codes) | 1 | 1 | 1 | 1 |
+| pu_ohm, pd_ohm | 49.78, 49.68 | 50.40, 50.81 | 49.19, 49.07 | 50.27, 50.62 |
+| pu_leg_mv, pd_leg_mv | 107.7, 107.7 | 98.6, 99.4 | 118.1, 118.1 | 86.0, 86.7 |
+| vdrv_mv | 449.0 | 444.0 | 455.2 | 387.1 |
+| transistor decisions | 13 | 13 | 14 | 13 |
+| CPU time of the chain model | 16 s | 14 s | 18 s | 12 s |
+| CPU time of the bench and its simulations | 38 s | 27 s | 43 s | 26 s |
 
-Every trip of the chain model lies within one code of the transistor trip, and 14 of the 18 trips are equal. The legs at the codes found lie from 49.07 to 50.81 ohm, within the 45 to 55 ohm of the rows `chain_pu_leg_*` and `chain_pd_leg_*`. The run at ss with vref at 0.8596 of nominal, VDRV near 387 mV, had printed nothing when the CI run was stopped, so the rows `chain_pu_leg_vdrv_low` and `chain_pd_leg_vdrv_low` have no figure from this run. The model's own figures are in the chain model's block reference.
+Every trip of the chain model lies within one code of the transistor trip, and 19 of the 24 trips are equal. The legs at the codes found lie from 49.07 to 50.81 ohm, within the 45 to 55 ohm of the rows `chain_pu_leg_*` and `chain_pd_leg_*`, and at 50.27 and 50.62 ohm with VDRV near 387 mV (rows `chain_pu_leg_vdrv_low` and `chain_pd_leg_vdrv_low`). The model's own figures are in the chain model's block reference.
 
 In the CI sign-off run of commit ccb4532 the bench took 99, 70, 118 and 63 CPU seconds at tt, ss, ff and ss with vref at 0.8596 of nominal, 310 s in all. About two fifths of a run is the chain model, and most of the rest is the decision decks. At tt and ff four to seven decision and kickback decks a run end in "timestep too small" at 4 ps during the first strobe, with trouble at vref, and each of those decks spends more CPU time in its failed 4 ps run than a clean deck takes in all, before it runs again at 2 ps. The shorter decision and kickback decks leave every printed figure as it was in that run, except model_cpu_s, and cut about a tenth of the points these decks compute. The CPU time of each run, run one corner at a time with `signoff sim ... -j 1` at commit a3ed6b6 (schematic) on a machine shared with other jobs, is given below. The times carry about 10% of noise, and the four took 299 s, 4% less than in CI.
 

@@ -38,7 +38,7 @@ The swing pattern is two lead-in zeros and then four runs of eight equal bits at
 
 ## Results
 
-The figures are from the CI sign-off run of commit 9845ac0 (schematic), at the three corners, nominal and with every wire load doubled. That run was stopped before its end, so it gave no verdict, and the figures are those the bench printed in its log. Each run used the codes that the logic found on the chain model of its own corner and wire scale. The CPU time is the one the shell's `times` gives at the end of the bench's log, and it includes the chain characterisation and the calibration.
+The figures are from the CI sign-off run of commit 8823cc7 (schematic), at the three corners, nominal and with every wire load doubled, as the bench printed them in its log. Each run used the codes that the logic found on the chain model of its own corner and wire scale. The CPU time is the one the shell's `times` gives at the end of the bench's log, and it includes the chain characterisation and the calibration.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
@@ -55,13 +55,13 @@ The figures are from the CI sign-off run of commit 9845ac0 (schematic), at the t
 | deemph_max_db | 7.61 | 7.62 | 7.62 | 7.61 | 7.62 | 7.63 |
 | deemph_step_db | 0.83 | 0.83 | 0.83 | 0.83 | 0.83 | 0.83 |
 | swing_vppd | 0.4525 | 0.4436 | 0.4617 | 0.4511 | 0.4436 | 0.4601 |
-| CPU time of the bench and its simulations | 126 s | 114 s | 138 s | 116 s | 114 s | 166 s |
+| CPU time of the bench and its simulations | 27 s | 24 s | 30 s | 28 s | 34 s | 47 s |
 
 Every figure lies within the limits of its rows. The return loss is lowest at 8 GHz in every run and the same in both data states to the digits printed. With every wire load doubled it falls by 0.17 dB at tt, 0.23 dB at ss and 0.34 dB at ff. The legs lie farthest from 50 ohm at ss, where the pull-down legs read 51.10 ohm, and at ff, where every leg reads below 49.2 ohm with nominal wires. With doubled wires the logic finds both codes one lower at tt and ff and the same codes at ss. The swing at ff is 2.0% above tt and the swing at ss 2.0% below it. The largest de-emphasis step is the one from k = 13 to k = 14 in every run.
 
 ## Running
 
-Run with `signoff sim signoff/mimet.toml drv --corner tt` (and ss, ff). signoff also runs each corner with every wire load doubled, for the row `return_loss_wire2`. In the CI sign-off run of commit 9845ac0 a run took 114 to 166 CPU seconds, calibration included (see the table above).
+Run with `signoff sim signoff/mimet.toml drv --corner tt` (and ss, ff). signoff also runs each corner with every wire load doubled, for the row `return_loss_wire2`. In the CI sign-off run of commit 8823cc7 a run took 24 to 47 CPU seconds, calibration included (see the table above), on a machine that ran every bench about twice as fast as that of the earlier CI runs below (README, run time).
 
 In the CI sign-off run of commit ccb4532 the static and port decks solved 36 operating points a run in 16 decks, two of them inside the AC sweeps and each after a failed direct Newton iteration, and the swing was stepped at 1 ps. A run took 109 to 155 CPU seconds there, 735 s for the six. The bench now solves 19 operating points in 15 decks. The table below gives the CPU time of each run before and after that change. The later runs are those of commit d9db524, run one corner at a time with `signoff sim ... -j 1` (schematic) on a machine shared with other jobs, so their times carry about 10% of noise. The six took 396 s, 46% less than in CI. Every figure the bench prints is that of the CI run of ccb4532, except three de-emphasis figures at ff and two at ff with doubled wires, which read 0.0001 dB higher (deemph_k3_db, deemph_k7_db and deemph_k11_db at ff, deemph_k4_db and deemph_k9_db at ff with doubled wires). The transition level's txn there is 0.1133055 V, on the rounding edge of the six digits that the deck prints, and each setting's own solve of it had landed on one side or the other.
 

@@ -122,47 +122,48 @@ Bench `model` takes its codes from `mimet.codes.find_codes` (the logic's search 
 
 ## Figures
 
-The figures are from the CI sign-off run of commit 9863df6. Bench `model` ran at tt, ss and ff (model, built on schematic block decks), each on the codes that the logic found on the chain model of its own corner.
+The figures are from the CI sign-off run of commit 8823cc7. Bench `model` ran at tt, ss and ff (model, built on schematic block decks), each on the codes that the logic found on the chain model of its own corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | pu_code, pd_code, cmp_trim | 58, 57, 64 | 95, 87, 64 | 30, 31, 64 |
-| trained post code | 8 | 8 | 7 |
-| worst aggressor delay | 0.375 UI | 0.375 UI | 0.4375 UI |
-| eye height, PRBS15, worst delay | 138.8 mV | 133.8 mV | 144.2 mV |
-| eye width | 0.83 UI | 0.83 UI | 0.84 UI |
-| log10 of the estimated error rate | -961.6 | -877.3 | -1086.3 |
-| eye height at k = 0, worst delay | 105.7 mV | 100.7 mV | 111.4 mV |
-| far-end swing at k = 0 | 436.2 mV | 428.5 mV | 444.7 mV |
-| victim launch D_v | 449.4 ps | 475.9 ps | 433.8 ps |
-| aggressor launch D_a | 15.3 ps | 15.5 ps | 15.1 ps |
-| slot to far-end half-way delay | 715.0 ps | 741.5 ps | 699.1 ps |
-| ladder tail against the line | 0.64% | 0.64% | 0.64% |
-| cpu_s | 231 s | 219 s | 245 s |
+| trained post code | 8 | 8 | 8 |
+| delay of each aggressor, a1 and a2 | 0.6875, 0.6875 UI | 0.6875, 0.6875 UI | 0.6875, 0.6875 UI |
+| worst-case eye height, width | 115.79 mV, 0.839 UI | 111.09 mV, 0.830 UI | 120.70 mV, 0.845 UI |
+| statistical eye at 1e-12, height, width | 119.90 mV, 0.791 UI | 114.91 mV, 0.778 UI | 124.94 mV, 0.793 UI |
+| the same width with the serializer's phase errors |  | 0.7375 UI |  |
+| PRBS15 eye height, width | 139.92 mV, 0.875 UI | 130.86 mV, 0.891 UI | 144.98 mV, 0.891 UI |
+| log10 of the estimated error rate | below -16 | below -16 | below -16 |
+| noise at the sampler, the driver's share | 1.017, 0.183 mV | 1.016, 0.180 mV | 1.015, 0.174 mV |
+| far-end swing at k = 0 | 435.7 mV | 427.4 mV | 444.5 mV |
+| victim launch D_v | 447.86 ps | 474.00 ps | 432.29 ps |
+| aggressor launch D_a | 15.33 ps | 15.58 ps | 15.07 ps |
+| bulk delay of the terminated ladder | 265.87 ps | 267.10 ps | 265.68 ps |
+| cpu_s | 93 s | 91 s | 100 s |
 
-At tt and ss the model trains to post code 8 and a worst delay of 0.375 UI. At ff the eye at code 7 lies 0.41 mV above that at code 8 (144.18 and 143.77 mV), so ff trains to code 7 and a worst delay of 0.4375 UI. The error-rate estimates say little more than that the eye is 134 to 144 noise sigmas high.
+Every corner trains to post code 8 with both aggressors 0.6875 UI from the victim's bit boundary. The worst-case eye lies 3.8 to 4.2 mV below the statistical eye at 1e-12, which takes the noise and jitter but not the worst run of bits that the worst-case eye assumes, and 19.8 to 24.3 mV below the PRBS15 eye, whose longest run is 15 bits. The error-rate estimates reach the 1e-16 below which the statistical eye's FFT cannot resolve a rate, so they say only that the rate is lower. The serializer's phase errors of seed 8 (-0.37, +1.35, -1.36 and +0.38 ps, `make serializer` at commit 631d65c, outside CI) narrow the width at 1e-12 at ss from 0.778 to 0.7375 UI.
 
-Bench `lane` (schematic) trains on the same model at its own corner and wire scale, runs its transistors at the trained code and delay, and then runs the model on its own 127 bits. The table gives what it printed in the same CI run.
+Bench `lane` (schematic) trains on the same model at its own corner and wire scale, runs its transistors at the trained code and delays, and then runs the model on its own 127 bits. The table gives what it printed in the same CI run.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
 | pu_code, pd_code, cmp_trim | 58, 57, 64 | 95, 87, 64 | 30, 31, 64 | 57, 56, 64 | 95, 87, 64 | 29, 30, 64 |
-| trained post code, aggressor delay | 8, 0.375 UI | 8, 0.375 UI | 7, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI | 8, 0.4375 UI |
+| trained post code, delay of each aggressor | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 9, 0.625 UI | 8, 0.6875 UI |
 | bit errors | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| lane eye height | 158.85 mV | 153.91 mV | 170.85 mV | 159.04 mV | 153.10 mV | 163.81 mV |
-| lane eye width | 0.906 UI | 0.891 UI | 0.906 UI | 0.906 UI | 0.844 UI | 0.922 UI |
-| model on the lane's bits | 160.29 mV | 155.83 mV | 171.98 mV | 159.71 mV | 162.48 mV | 164.84 mV |
-| model_error_pct | 0.90% | 1.25% | 0.66% | 0.42% | 6.12% | 0.63% |
+| lane eye height | 170.69 mV | 166.44 mV | 175.21 mV | 168.84 mV | 148.55 mV | 173.11 mV |
+| lane eye width | 0.938 UI | 0.922 UI | 0.922 UI | 0.922 UI | 0.891 UI | 0.938 UI |
+| model on the lane's bits | 163.86 mV | 158.43 mV | 169.40 mV | 159.36 mV | 164.01 mV | 164.93 mV |
+| model_error_pct | 4.00% | 4.81% | 3.32% | 5.62% | 10.41% | 4.72% |
 
-The model on the lane's bits lies 0.42% to 6.12% above the lane's eye, against the 20% of `model_agreement`. The largest error is at ss with every wire load doubled, where the lane's eye lies 9.4 mV below the model's, from the serializer's data-dependent edge timing under its full load, which an isolated edge response does not show (design note on the serializer fan-out at ss).
+At ss the lane ran twice more in the same run: at post code 4 it read 160.76 mV against the model's 173.25 mV (`model_error_low_post_pct` 7.77%), and with both aggressors 0.25 UI from their trained delays 196.05 mV against 200.54 mV (`model_error_delay_pct` 2.29%). The model now lies below the lane at every nominal corner (3.3 to 4.8%), where the model built on the lane's own deck lay 0.7 to 1.3% above it. Its edges come from decks that drive 50 ohm to a held VDRV/2, where the lane drives the channel, and its channel from the ladder's network; which of the two moves the eye was not isolated. The largest error is again at ss with every wire load doubled, where the model lies 15.5 mV above the lane's eye, from the serializer's data-dependent edge timing under its full load, which an isolated edge response does not show (design note on the serializer fan-out at ss).
 
-The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half slices of txn from dm and dp, is meant to make `model_eye_height` fail at ss, and `signoff run` checks that it does. In the CI sign-off run of commit ccb4532 it failed that row, as the faults check (4 of 4 faults caught). A fault that touches only the post tap cannot fail that row, because the training then settles on a low post code, and k = 0 alone gives 100.3 mV at ss in the CI run.
+The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half slices of txn from dm and dp, is meant to make `model_eye_height` fail at ss, and `signoff run` checks that it does. In the same CI run it failed that row (faults 4 of 4 caught). On a copy with the fault applied, bench `model` at ss printed a PRBS15 eye of 3.29 mV at post code 2; its driver inverts from post code 8 on, and those codes have no eye (design note on the slow driver fault). A fault that touches only the post tap may not fail that row, because the training then settles on a low post code: at ss the worst-case eye at k = 0 is 71.26 mV, and the PRBS15 eye that the row reads was not computed at k = 0.
 
 ![post code training at ss](../img/link_training_ss.png)
 
 ![error-rate bathtub at ss](../img/link_bathtub_ss.png)
 
-Both figures were written by bench `model` at ss in the CI sign-off run of commit 9845ac0, on the codes that the logic found there (95 and 87).
+Both figures were written by bench `model` at ss in the CI sign-off run of commit @@FINAL@@, on the codes that the logic found there (95 and 87); its figures are those of the table above. The bathtub is centred on the middle of its opening at 1e-12.
 
 ## Margin scans at ss
 

@@ -42,7 +42,7 @@ VDRV must be inside the band at the end of the run and for at least the last nan
 
 ## Results
 
-The figures are from the CI sign-off run of commit ccb4532 (schematic), at the three corners, nominal and with every wire load doubled. Each run used the codes that the logic found on the chain model of its own corner and wire scale. The CPU time is the one the shell's `times` gives for the bench and its simulations.
+The figures are from the CI sign-off run of commit 8823cc7 (schematic), at the three corners, nominal and with every wire load doubled. Each run used the codes that the logic found on the chain model of its own corner and wire scale. The CPU time is the one the shell's `times` gives for the bench and its simulations.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The figures are from the CI sign-off run of commit ccb4532 (schematic), at the t
 | vdrv_peak_ma | 4.09 | 3.99 | 4.25 | 4.07 | 3.99 | 4.22 |
 | vdrv_peak_instant_ma | 10.99 | 5.86 | 13.91 | 10.97 | 5.28 | 14.14 |
 | vdrv_mean_ma | 3.79 | 3.67 | 3.93 | 3.83 | 3.76 | 3.98 |
-| CPU time of the bench and its simulations | 140 s | 127 s | 150 s | 133 s | 111 s | 250 s |
+| CPU time of the bench and its simulations | 39 s | 36 s | 43 s | 49 s | 46 s | 46 s |
 
 In the earlier CI run of commit 9845ac0, stopped before its end, the bench failed at tt and ff with nominal wires, because ngspice found no operating point for the transient ("trouble with node vref"). The deck then gained the fallback of node shunts of falling resistance when its operating point fails (design note on the operating points at ff), and every run above passed.
 
