@@ -64,7 +64,7 @@ The comparator's own rows also hold the mid-scale step at tt, ss and ff with dou
 
 Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits; they were made with the link model before its rebuild from block decks and have not been run again on the new model (link model reference, margin scans).
 
-The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss (written by benches `lane` and `model` in the CI run of commit @@FINAL@@), the calibration's strobes on the ss chain model, the margin scans at ss (earlier model), and the routed logic:
+The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss (written by benches `lane` and `model` in the CI run of commit 0d75db0), the calibration's strobes on the ss chain model, the margin scans at ss (earlier model), and the routed logic:
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
@@ -84,62 +84,64 @@ The far-end eye at tt, the channel's loss and crosstalk, the post-code training 
 
 ## Run time
 
-Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run below the lane's transient at tt took 222.6 CPU s for 164.9 simulated UI, 1.35 CPU s a simulated UI and 1.46 s a bit sent (152 bits), beside the other benches.
+Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run below the lane's transient at tt took 138.9 CPU s for 164.9 simulated UI, 0.84 CPU s a simulated UI and 0.91 s a bit sent (152 bits), beside the other benches. In the CI run of commit 9863df6, on a slower machine and with the 32-section ladder, it took 222.6 CPU s.
 
-The table gives each bench run of the CI sign-off run of commit 9863df6. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others, so the wall times read up to twice what a run alone takes.
+The table gives each bench run of the CI sign-off run of commit 0d75db0, the last one, whose printed figures are those of the run of commit 8823cc7 to every digit. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others, so the wall times read up to twice what a run alone takes.
 
 | Bench | Run | CPU s (bench and its simulators) | Wall s | Start (min after the first bench) |
 |---|---|---|---|---|
-| `drv` | tt | 64 | 86 | 0.0 |
-| `reg` | ss | 98 | 171 | 0.0 |
-| `drv` | ff | 76 | 104 | 0.0 |
-| `reg` | tt | 97 | 164 | 0.0 |
-| `drv` | ss | 61 | 83 | 0.0 |
-| `lane` | tt | 449 | 701 | 0.0 |
-| `lane` | ff | 473 | 736 | 0.0 |
-| `lane` | ss | 453 | 700 | 0.0 |
-| `reg` | ff | 114 | 210 | 1.4 |
-| `mismatch` | tt | 2795 | 987 | 1.5 |
-| `model` | ss | 219 | 274 | 1.7 |
-| `model` | tt | 232 | 281 | 2.8 |
-| `model` | ff | 245 | 288 | 2.9 |
-| `logic` | tt | 31 | 62 | 4.9 |
-| `flow` | tt | 1395 | 952 | 5.9 |
-| `lane` | tt, wires doubled | 425 | 664 | 6.3 |
-| `lane` | ss, wires doubled | 404 | 611 | 7.4 |
-| `lane` | ff, wires doubled | 451 | 715 | 7.7 |
-| `drv` | tt, wires doubled | 61 | 96 | 11.7 |
-| `drv` | ss, wires doubled | 67 | 100 | 11.7 |
-| `drv` | ff, wires doubled | 84 | 141 | 12.3 |
-| `reg` | tt, wires doubled | 83 | 154 | 13.3 |
-| `reg` | ss, wires doubled | 94 | 174 | 13.4 |
-| `reg` | ff, wires doubled | 98 | 192 | 14.6 |
-| `strobe` | tt | 250 | 274 | 15.8 |
-| `strobe` | ss | 230 | 248 | 16.3 |
-| `strobe` | ff | 234 | 246 | 17.4 |
-| `strobe` | tt, wires doubled | 235 | 234 | 17.6 |
-| `strobe` | ss, wires doubled | 251 | 243 | 17.8 |
-| `strobe` | ff, wires doubled | 240 | 226 | 17.9 |
-| `comparator` | tt | not logged (deck) | 136 | 19.6 |
-| `comparator` | ss | not logged (deck) | 113 | 20.4 |
-| `comparator` | ff | not logged (deck) | 107 | 20.4 |
-| `comparator` | tt, wires doubled | not logged (deck) | 78 | 21.5 |
-| `comparator` | ss, wires doubled | not logged (deck) | 97 | 21.5 |
-| `comparator` | ff, wires doubled | not logged (deck) | 97 | 21.7 |
-| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 104 | 21.8 |
-| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 95 | 21.9 |
-| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 78 | 21.9 |
-| `retimer` | tt | not logged (deck) | 116 | 22.2 |
-| `retimer` | ss | not logged (deck) | 102 | 22.3 |
-| `retimer` | ff | not logged (deck) | 124 | 22.8 |
-| `cal` | tt | 80 | 65 | 23.1 |
-| `cal` | ss | 60 | 46 | 23.2 |
-| `cal` | ff | 82 | 64 | 23.3 |
-| `cal` | ss vref scale 0.8596 | 57 | 43 | 23.4 |
+| `reg` | ss | 38 | 52 | 0.0 |
+| `drv` | ss | 25 | 31 | 0.0 |
+| `drv` | tt | 30 | 38 | 0.0 |
+| `drv` | ff | 33 | 40 | 0.0 |
+| `reg` | tt | 41 | 55 | 0.0 |
+| `lane` | ff | 244 | 388 | 0.0 |
+| `lane` | ss | 472 | 596 | 0.0 |
+| `lane` | tt | 230 | 356 | 0.0 |
+| `reg` | ff | 48 | 88 | 0.5 |
+| `mismatch` | tt | 1402 | 492 | 0.6 |
+| `model` | ss | 98 | 123 | 0.7 |
+| `model` | tt | 99 | 122 | 0.9 |
+| `model` | ff | 107 | 129 | 0.9 |
+| `logic` | tt | 13 | 22 | 2.0 |
+| `flow` | tt | 612 | 441 | 2.4 |
+| `lane` | tt, wires doubled | 219 | 368 | 2.7 |
+| `lane` | ss, wires doubled | 212 | 354 | 2.9 |
+| `lane` | ff, wires doubled | 231 | 374 | 3.1 |
+| `drv` | tt, wires doubled | 29 | 56 | 5.9 |
+| `drv` | ss, wires doubled | 33 | 67 | 6.5 |
+| `drv` | ff, wires doubled | 39 | 80 | 6.9 |
+| `reg` | tt, wires doubled | 38 | 70 | 7.6 |
+| `reg` | ss, wires doubled | 43 | 58 | 8.2 |
+| `reg` | ff, wires doubled | 49 | 70 | 8.8 |
+| `strobe` | tt | 88 | 78 | 8.8 |
+| `strobe` | ss | 85 | 75 | 8.8 |
+| `strobe` | ff | 212 | 163 | 8.9 |
+| `strobe` | tt, wires doubled | 138 | 126 | 9.2 |
+| `strobe` | ss, wires doubled | 102 | 93 | 9.3 |
+| `strobe` | ff, wires doubled | 123 | 100 | 9.7 |
+| `retimer` | tt | not logged (deck) | 73 | 9.9 |
+| `retimer` | ss | not logged (deck) | 104 | 9.9 |
+| `retimer` | ff | not logged (deck) | 80 | 10.1 |
+| `comparator` | tt | not logged (deck) | 33 | 10.1 |
+| `comparator` | ss | not logged (deck) | 30 | 10.6 |
+| `comparator` | ff | not logged (deck) | 22 | 10.9 |
+| `comparator` | tt, wires doubled | not logged (deck) | 25 | 11.1 |
+| `comparator` | ss, wires doubled | not logged (deck) | 25 | 11.1 |
+| `comparator` | ff, wires doubled | not logged (deck) | 23 | 11.2 |
+| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 23 | 11.3 |
+| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 22 | 11.4 |
+| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 21 | 11.4 |
+| `cal` | tt | 36 | 29 | 11.6 |
+| `cal` | ss | 26 | 19 | 11.6 |
+| `cal` | ff | 41 | 31 | 11.6 |
+| `cal` | ss vref scale 0.8596 | 25 | 18 | 11.6 |
 
-The whole `.ci/run` took 1907 s (31.8 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (55 of 57 spec items met, the other two on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 587 tests passed. Set-up took about 45 s, the spec rows 1491 s and the faults 371 s. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about six minutes, and then the project's own rows, longest first (strobe, comparator, retimer, cal). The command benches of the spec rows took 10289 CPU s, nearly seven of the eight cores for the whole of the spec rows, and the comparator and retimer decks, which log no CPU time, ran for 1247 s of wall time beside them, so only less work shortens the spec rows. The planted faults run after every row, and the layout fault runs the flow a second time, 368 s of wall time on a machine left almost idle, of which 142 s is detailed routing.
+The whole `.ci/run` took 995 s (16.6 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (61 of 62 spec items met, the other on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 695 tests passed. Set-up and the netlists took about 24 s, the spec rows 726 s and the faults 245 s. The run of commit 8823cc7 just before it took 979 s.
 
-Against the CI run of commit ccb4532 (3154 s), the command benches of the spec rows took 10289 CPU s instead of 15282: the lanes 2655 instead of 3828, the mismatch bench 2795 instead of 3889, the flow 1395 instead of 2240, the strobe bench 1440 instead of 2393, the link model 696 instead of 885, the regulator 584 instead of 911, the driver 413 instead of 749 and `cal` 279 instead of 354. The nine comparator runs took 905 s of wall time instead of 2081, and the three retimer runs 342 s instead of 649. Each block reference gives its own cuts and figures. Two earlier CI runs the same day, of commits 2b8b94a and f834c59, took 1917 and 2047 s. The second did the same work as the run above but for the order of the own rows, and its command benches took 10561 CPU s against 10289 and its spec rows 1586 s against 1491, so the wall time of a run on this machine varies by several percent from run to run.
+The spec rows are bound by work, not by one chain of runs. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about two minutes, and then the project's own rows, longest first (strobe, retimer, comparator, cal). The eight cores stay busy until the last `cal` run ends: the command benches took 5258 CPU s and the comparator and retimer decks ran for 504 s of wall time, about 5760 s of work in all, or 720 s on eight cores against the 726 s of the spec rows. The longest single run is the lane at ss, 596 s, because it runs its transient three times side by side (trained, post code 4 and aggressors 0.25 UI off), and it ends well before the spec rows do. The faults then run on a machine left almost idle, and the layout fault's second flow sets their 245 s. Less work shortens the spec rows, and a faster flow the faults.
+
+This machine ran about twice as fast as that of the earlier CI runs. The project's CI run of commit 5f1bda3 took 1910 s, and its 690 tests took 1541 s against 743 s for 695 here, both at the lowest priority beside the sign-off. The run of commit 9863df6 put 10289 CPU s into the command benches of the spec rows, against 5258 here, but the link model, the channel and the strobe and comparator decks have changed since, so the two do not measure the machine alone. Against the run of commit 882dd82 on that slower machine, the retimer's searches now start next to the edges they find (73 to 104 s of wall time a run here, against 250 to 280 s there, retimer reference), and the link model measures the planted driver fault instead of stopping on it, which lengthens the faults by one model run at ss.
 
 ## Status
 

@@ -163,7 +163,7 @@ The planted fault `txn_main_data` (tests/faults), which feeds the 34 main half s
 
 ![error-rate bathtub at ss](../img/link_bathtub_ss.png)
 
-Both figures were written by bench `model` at ss in the CI sign-off run of commit @@FINAL@@, on the codes that the logic found there (95 and 87); its figures are those of the table above. The bathtub is centred on the middle of its opening at 1e-12.
+Both figures were written by bench `model` at ss in the CI sign-off run of commit 0d75db0, on the codes that the logic found there (95 and 87); its figures are those of the table above. The bathtub is centred on the middle of its opening at 1e-12.
 
 ## Margin scans at ss
 
