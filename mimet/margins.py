@@ -256,7 +256,7 @@ def main(argv=None):
               f"{run['eye_height_mv']:.1f} mV | {run['eye_width_ui']:.3f} UI | {model_text} | {seconds} |")
 
     # plots
-    source = ("curve: model (bench model, PRBS15); points: schematic (bench lane and mimet.lane, "
+    source = ("curve: model (bench model, worst-case eye); points: schematic (bench lane and mimet.lane, "
               f"PRBS7, 127 bits)\nforced lane runs at commit {made}")
     args.out.mkdir(parents=True, exist_ok=True)
     marks = [(delay, trained["eye_height_mv"], trained["model_lane_bits_eye_mv"], "trained")]
@@ -266,7 +266,7 @@ def main(argv=None):
         marks.append((wire2["aggressor_delay_ui"], wire2["eye_height_mv"],
                       wire2["model_lane_bits_eye_mv"], "wire2"))
     plot_scan("aggressor delay (UI)",
-              (np.arange(DELAY_STEPS) / DELAY_STEPS, by_delay, f"model, PRBS15, k = {post_k}"),
+              (np.arange(DELAY_STEPS) / DELAY_STEPS, by_delay, f"model, worst-case eye, k = {post_k}, both aggressors at each delay"),
               marks, args.out / f"margin_delay_{CORNER}.png",
               f"far-end eye against aggressor delay at {CORNER}, k = {post_k}\n{source}")
 
@@ -277,7 +277,7 @@ def main(argv=None):
         marks.append((int(wire2["post_k"]), wire2["eye_height_mv"],
                       wire2["model_lane_bits_eye_mv"], "wire2"))
     plot_scan("post code k (half slices on the post tap)",
-              (np.arange(POST_SLICES + 1), by_code, "model, PRBS15, worst delay of each code"),
+              (np.arange(POST_SLICES + 1), by_code, "model, worst-case eye, each code at its worst delays"),
               marks, args.out / f"margin_post_{CORNER}.png",
               f"far-end eye against post code at {CORNER}, lane points at {delay:g} UI\n{source}")
     return 0

@@ -62,9 +62,9 @@ Every figure below comes from the schematic, transistors in ngspice with ideal r
 
 The comparator's own rows also hold the mid-scale step at tt, ss and ff with doubled wires (2.000, 2.188 and 2.063 mV) and at three crossed corners (ff at 0.665 V and 105 C 1.813 mV, ss with passives low 1.812 mV, ff with passives high 1.813 mV), all from the same run. The serializer's phase errors that the mismatch width takes (worst seed 8 of 20 at tt: -0.37, +1.35, -1.36 and +0.38 ps) come from `make serializer` at commit 631d65c, outside CI, and are committed with a digest of their inputs.
 
-Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits; they were made with the link model before its rebuild from block decks and have not been run again on the new model (link model reference, margin scans).
+Every code keeps at least 29 codes to either end of its range at every corner, nominal and with doubled wires, and at least 37 over the mismatch samples. The margins table of the datasheet sets each figure with doubled wires beside its nominal one. The margin scans at ss set the model's eye against post code and aggressor delay beside the lane's transistor points, the trained one and four forced ones, each with 0 errors in 127 bits, run by `make margins` on the rebuilt model (link model reference, margin scans).
 
-The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss (written by benches `lane` and `model` in the CI run of commit 0d75db0), the calibration's strobes on the ss chain model, the margin scans at ss (earlier model), and the routed logic:
+The far-end eye at tt, the channel's loss and crosstalk, the post-code training and the bathtub of the link model at ss (written by benches `lane` and `model` in the CI run of commit 0d75db0), the calibration's strobes on the ss chain model, the margin scans at ss, and the routed logic:
 
 ![far-end eye at tt](doc/img/eye_tt.png)
 
@@ -145,7 +145,7 @@ This machine ran about twice as fast as that of the earlier CI runs. The project
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. One of the project's own rows is not met and stands on the pending list with its figure: the detailed router needs four passes where its row allows two, after four recorded attempts. The earliest d that the retimer takes is before the ck2 edge (-5, -7.5 and -2.5 ps at tt, ss and ff) with the hold stage and faster inverters of `sel2` (design note on the early edge). The link model takes its terms from transmitter block decks and the ladder's own network, trains each aggressor's delay on a worst-case eye and gives a statistical eye at 1e-12 with the serializer's phase errors over mismatch (link model reference). The planted fault `txn_main_data` is measured by the rebuilt model rather than refused, and fails `model_eye_height` (design note on the slow driver fault). The results table and the run-time table are those of the CI runs named above. The margin scans and the crossed corners have not been run again on the rebuilt model and the resized cells.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. One of the project's own rows is not met and stands on the pending list with its figure: the detailed router needs four passes where its row allows two, after four recorded attempts. The earliest d that the retimer takes is before the ck2 edge (-5, -7.5 and -2.5 ps at tt, ss and ff) with the hold stage and faster inverters of `sel2` (design note on the early edge). The link model takes its terms from transmitter block decks and the ladder's own network, trains each aggressor's delay on a worst-case eye and gives a statistical eye at 1e-12 with the serializer's phase errors over mismatch (link model reference). The planted fault `txn_main_data` is measured by the rebuilt model rather than refused, and fails `model_eye_height` (design note on the slow driver fault). The results table and the run-time table are those of the CI runs named above. The margin scans were run again on the rebuilt model (`make margins`, link model reference). The crossed corners have not been run again on the resized cells.
 
 ## Use
 

@@ -167,27 +167,27 @@ Both figures were written by bench `model` at ss in the CI sign-off run of commi
 
 ## Margin scans at ss
 
-The scans show how far the trained point at ss lies from the edges of the eye, against the aggressor delay and against the post code. They were made on an earlier design than the CI sign-off run of commit 9845ac0, at the commits named at the end of this section, and none of their figures comes from a CI run. Each curve is the model's long-run eye (PRBS15) as bench `model` prints it, `eye_delay0_mv` to `eye_delay15_mv` at the trained post code and `eye_k0_mv` to `eye_k14_mv` at each code's own worst delay. The points are transistor lanes at ss on the logic's codes (95, 87 and 64). They are the sign-off lane at its trained point (k = 8, 0.375 UI), its doubled-wire copy at the delay that it trained for itself, and four lanes with the post code or the delay forced. Every lane eye is read over 127 bits of PRBS7, which holds no run longer than 7 bits, so the lane points lie above the PRBS15 curve. The open markers give the model on each lane's own bits and are the figure to compare a lane point with.
+The scans show how far the trained point at ss lies from the edges of the eye, against the aggressor delay and against the post code. Each curve is the model's worst-case eye as bench `model` prints it, `eye_delay0_mv` to `eye_delay15_mv` at the trained post code with both aggressors at each delay, and `eye_k0_mv` to `eye_k14_mv` at each code's own worst pair of delays. The points are transistor lanes at ss on the logic's codes (95, 87 and 64): the sign-off lane at its trained point (k = 8, both aggressors at 0.6875 UI) and four lanes with the post code or the delay forced. The doubled-wire lane trained to k = 9 and 0.625 UI, on neither scan's line, so it is given in the table only. Every lane eye is read over 127 bits of PRBS7, which holds no run longer than 7 bits, so the lane points lie above the worst-case curve. The open markers give the model on each lane's own bits and are the figure to compare a lane point with.
 
 `make margins` runs bench `model` and bench `lane` at ss with `signoff sim`, and then `python3 -m mimet.margins`, which runs the forced lanes two at a time and draws both figures. A forced lane is `python3 -m mimet.lane` with `--codes`, `--post`, `--delay` and `--terms`. It skips the calibration and the training, and places the aggressors with the terms that the sign-off lane measured (`link/terms.json`). The script adds each forced lane as a bench of its own to a copy of the configuration in `build/margins`, so that `signoff sim` gives it the corner's header, netlist and environment exactly as in a sign-off run. A forced lane is a development run, not a sign-off result.
 
-| Run | Post code | Aggressor delay | Bit errors | Eye height | Eye width | Model on the lane's bits | CPU time |
+| Run | Post code | Delay of each aggressor | Bit errors | Eye height | Eye width | Model on the lane's bits | CPU time |
 |---|---|---|---|---|---|---|---|
-| `lane`, trained | 8 | 0.375 UI | 0 of 127 | 153.0 mV | 0.859 UI | 155.6 mV | see below |
-| `lane`, wires doubled, trained | 8 | 0.4375 UI | 0 of 127 | 155.0 mV | 0.766 UI | 155.7 mV | see below |
-| `lane_k4` | 4 | 0.375 UI | 0 of 127 | 164.9 mV | 0.781 UI | 181.5 mV | 359 s |
-| `lane_k12` | 12 | 0.375 UI | 0 of 127 | 129.8 mV | 0.906 UI | 130.2 mV | 357 s |
-| `lane_d10` | 8 | 0.625 UI | 0 of 127 | 175.5 mV | 0.875 UI | 176.4 mV | 339 s |
-| `lane_d14` | 8 | 0.875 UI | 0 of 127 | 194.3 mV | 0.781 UI | 197.7 mV | 342 s |
+| `lane`, trained | 8 | 0.6875 UI | 0 of 127 | 166.44 mV | 0.922 UI | 158.43 mV | see below |
+| `lane`, wires doubled, trained | 9 | 0.625 UI | 0 of 127 | 148.55 mV | 0.891 UI | 164.01 mV | see below |
+| `lane_k4` | 4 | 0.6875 UI | 0 of 127 | 160.8 mV | 0.859 UI | 173.2 mV | 141 s |
+| `lane_k12` | 12 | 0.6875 UI | 0 of 127 | 154.8 mV | 0.891 UI | 151.5 mV | 135 s |
+| `lane_d3` | 8 | 0.1875 UI | 0 of 127 | 207.6 mV | 0.828 UI | 211.7 mV | 133 s |
+| `lane_d15` | 8 | 0.9375 UI | 0 of 127 | 196.1 mV | 0.859 UI | 200.5 mV | 134 s |
 
-At the trained code the lane follows the model on its own bits within 2% at every delay, and the trained delay is the worst of the three. Against the post code the two disagree at k = 4, where the lane's eye is 164.9 mV and the model's 181.5 mV on the same bits (10.1%, half the limit of `model_agreement`). Of the three codes run, the lane's eye on PRBS7 is highest at k = 4, while on PRBS15 the model's worst-delay eye is highest at k = 8 and falls to 117.8 mV at k = 4. The lane at k = 4 was not examined further.
+At the trained code the trained delay gives the lowest lane eye of the three delays run, where the worst-case curve has its minimum, and the model on the lane's own bits lies within 2.2% of the lane at the other two delays and 4.8% below it at the trained one. Against the post code the lane's eye is highest at the trained k = 8 of the three codes run, as the curve is. The model misses most at k = 4, where it reads 173.2 mV against the lane's 160.8 mV (7.7%, as `model_error_low_post_pct` gives in CI), and at k = 12 it lies 2.1% below the lane.
 
 ![eye height against aggressor delay at ss](../img/margin_delay_ss.png)
 
 ![eye height against post code at ss](../img/margin_post_ss.png)
 
-The curves come from bench `model` at ss, run at commit 84b95e5 (`signoff sim`, 277 CPU s). The trained points come from bench `lane` at ss with its doubled-wire copy, run at commit c6e73ad (`signoff sim -j 1`, 1124 CPU s and 15.6 minutes for the two lanes together, calibration and training included). The forced lanes were run at commit 8a3b0a2, with uncommitted work on the mismatch bench in the tree (its own modules, `mimet/chain.py`, `mimet/drv.py` and the configuration), none of which a forced lane imports. The cells of all three runs are the same netlist apart from the order of the lines and an explicit `m=1`. Every point is from the schematic, and the curves are from the model, built on schematic block decks. The CPU times of the forced lanes are those of each `signoff sim` process and every process under it.
+All runs were made by `make margins` at commit 54f8d87, whose figures and cells are those of the CI run of commit 0d75db0, with uncommitted edits of this reference in the tree. The model run (`signoff sim -j 1`) took 127 CPU s (`cpu_s`), and the trained lanes at ss, nominal and with doubled wires, 565 and 235 CPU s (the shell's `times` in their logs, calibration, training and, for the nominal lane, its two extra transients at ss included). The CPU times of the forced lanes are those of each `signoff sim` process and every process under it, two at a time. Every point is from the schematic, and the curves are from the model, built on schematic block decks.
 
 ## Cost
 
-In the CI sign-off run of commit 9845ac0 the bench took 308, 299 and 309 CPU seconds at tt, ss and ff (`cpu_s`), calibration on the chain model included.
+In the CI sign-off run of commit 0d75db0 the bench took 98, 97 and 106 CPU seconds at tt, ss and ff (`cpu_s`), calibration on the chain model included, on a machine about twice as fast as that of the earlier runs (README, run time). Of a run, the two edge decks take about 29 CPU s each and the eight held decks about 1 s each (the lane's run record of the same CI run at tt, where the lane trains on the same decks).
