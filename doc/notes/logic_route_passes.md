@@ -39,3 +39,37 @@ Only detailed routing got faster. The other steps are unchanged apart from the n
 | whole bench | 729 | 1456 | 606 | 1257 |
 
 Four other settings were routed while designing, each with 3 threads and with every check as it is. Holding back M2 alone (half of it kept) left 698, 52, 17, 1, 1 and 0 violations in six passes. Keeping 20% of M2 and 30% of M3 left 643, 16, 6 and 0, with the same CPU time as the setting chosen. Routing the clock on M2 to M7 as well, where the platform keeps it on M4 to M7, left 650, 38, 20 and 0 on the chosen layers, with 848 CPU s of detailed routing against 925 CPU s and every timing figure within 1.7 ps of the chosen setting. It was not kept, because it saves less than a tenth of the routing time, leaves the count of passes as it is and puts the clock leaves on the thinner layers. Synthesis without the AND, OR and OA gates whose four or five inputs sit on neighbouring M1 tracks (AND4, AND5x1, OR4, OR5, OA211 and OA22), on top of the chosen layers, left 659, 36, 4 and 0. In the first pass of the chosen setting the 150 OA211x2 gates touched 74 violations, the 546 AO21x1 touched 94, the 253 AND3x1 touched 53 and the 541 AND2x2 only 3. Without the gates of four and five inputs, however, synthesis used 93 more AND3x1 and 83 more OR3x1, whose three inputs are also on neighbouring tracks, so the change was not kept. After four recorded attempts the row of at most two passes stays on the pending list with its best figure, four passes.
+
+## Fifth attempt
+
+The fifth attempt changed the cells the router has to reach. Six runs of bench `flow` (layout) were made while designing, each with 3 threads on a copy of the flow settings of commit 54f8d87 with the changes below, and with every check, library, corner, constraint and routing rule as it is and no limit on the router's iterations. Runs 1 to 5 also wrote the markers left after each pass, by giving `DETAILED_ROUTE_ARGS` the flow's own arguments with a report step of 1, which only adds reports. Run 6 used the flow's arguments as they are. The settings of commit 54f8d87 were not run again.
+
+| Run | Change | Violations left after each pass | Passes | Detailed routing CPU s | Detailed routing elapsed s |
+|---|---|---|---|---|---|
+| 1 | gates left out (below) | 481, 6, 5, 0 | 4 | 453 | 166 |
+| 2 | via in pin on M1 (`VIA_IN_PIN_MIN_LAYER` and `VIA_IN_PIN_MAX_LAYER`) | 636, 21, 4, 0 | 4 | 495 | 178 |
+| 3 | run 1 with pins 0.4 um long | 478, 8, 5, 0 | 4 | 386 | 140 |
+| 4 | run 3 with 50% of M2 and 65% of M3 kept in global routing | 488, 10, 10, 0 | 4 | 425 | 154 |
+| 5 | run 1 with HB4xp67 allowed | 360, 4, 0 | 3 | 403 | 143 |
+| 6 | run 5 at 35% utilisation and a placement density of 0.50 | 470, 4, 0 | 3 | 408 | 145 |
+
+The gates left out in runs 1 and 3 to 6 are AO21, AND3x1, AND3x2, AND4, AND5, OA21, OA211, OA22x2, OR3, OR4 and OR5. Each has two or more short input pins on neighbouring M1 tracks, 54 nm apart. The x2 variants of AO21, AND3 and OR3 have their inputs exactly where the x1 variants have them, so a wider variant alone does not space the pins. Synthesis maps the logic onto NAND2, AOI21, AND2, NOR2, AO22 and OAI21 gates instead, with 9% more cell area (563 um2 against 518 um2). The CPU and elapsed times are those the router printed for the whole of detailed routing. The whole bench took 317 to 362 s and 563 to 670 CPU s of user time in each run.
+
+| Run | Setup slack, slow (ps) | Hold slack, fast (ps) | Latest d, slow (ps) | Earliest d, fast (ps) |
+|---|---|---|---|---|
+| 1 | 16.49 | 12.03 | 213.51 | 88.86 |
+| 2 | 16.93 | 13.24 | 213.07 | 89.47 |
+| 3 | 15.03 | 17.49 | 214.97 | 88.76 |
+| 4 | 14.23 | 19.68 | 215.77 | 89.07 |
+| 5 | 16.74 | 10.45 | 213.26 | 88.25 |
+| 6 | 16.98 | 17.05 | 213.02 | 89.17 |
+
+These are the worst figures of each run. Setup slack at the fast corner was 126.49 to 127.58 ps and hold slack at the slow corner 42.97 to 67.17 ps. Every run ended with no violations and a derate of 5%, so every timing row passed in all six.
+
+Leaving the gates out took the markers of run 1 off the cell pins. After its second pass none of the six was on M1 or M2. Two were cut spacing violations at ports near the die edge (`word[11]` on V3, `cal_clk` on V4), three were on the clock (V4 of `clknet_0_clk` and `clknet_2_3__leaf_clk`, M5 of `clknet_0_clk`) and one was M3 spacing to VSS. Via in pin on M1 with the former gates left more violations after its first two passes than the 597 and 19 recorded above for the current settings, and 17 of the 21 markers left after its second pass were on M2, 12 of them end-of-line keep-out.
+
+The ports on the left edge are the stubborn part. In runs 1, 3 and 4 a V3 cut of a `word` or `rx_word` net just past the end of its pin was left after the second and third passes, and only the fourth pass, which no longer keeps to the guides, cleared it. A longer pin moved the marker to the new end of the pin and no further. In the final route of run 3 the M4 track of `word[12]` is taken by another net from 3.0 to 4.2 um, and `word[12]` leaves its pin two tracks lower through M3. The markers fit the same change of track made to the next track, where two V3 cuts of one net at the M4 pitch of 48 nm would be closer than the 34 nm of the cut spacing table. The other recurring marker is M3 spacing or a short to VDD or VSS at the stacked vias under the M5 straps (x of 7.8, 13.2, 18.6, 24.0, 29.4 and 34.8 um). Run 4, with more M3 kept for global routing, had seven of them after its second pass (six spacing violations and a short), against one in run 1.
+
+Hold repair had used BUFx2 for every hold buffer (488 in run 1), because the platform's list leaves out every xp cell and so every delay cell. With HB4xp67 allowed (run 5) hold repair chose it, the hold buffers fell to 107, 103 of them HB4xp67, and the first pass left 360 violations. The second pass left 4 (two V3 cut spacing violations inside the core, V4 at `pd_code[5]` near its pin on the top edge and M3 spacing to VSS), and the third pass cleared them, so the router needed three passes. At 35% utilisation (run 6, a die of 44.1 um) the second pass left 4 spacing violations on M1, whose places were not written, and the router again needed three passes.
+
+No run reached two passes, so the flow settings are as they were and the row stays on the pending list with four passes. The best setting found, the gates above left out with HB4xp67 allowed, needs three passes with every timing row passing. It was not kept, because the row asks for two, and the planted layout fault was not run on it.
