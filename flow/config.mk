@@ -31,11 +31,14 @@ export PLACE_DENSITY    = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# AO and OA gates of five inputs or more have their input pins side by side on M1 with three
-# M2 tracks to reach them, and held the largest share of the violations left after the second
-# routing pass. The platform sets its own list after this file, so the whole list is given here.
-override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
-  AO221* AO222* AO32* AO33* OA221* OA222* OA33* AOI221*
+# gates whose short input pins sit on neighbouring M1 tracks held most of the violations left
+# after each routing pass; their x2 variants have the pins in the same places. HB4xp67 stays
+# in, so hold repair uses a delay cell instead of hundreds of BUFx2. The platform sets its own
+# list after this file, so the whole list is given here.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp2_ASAP7* *xp25_ASAP7* *xp33_ASAP7* *xp5_ASAP7* \
+  *xp75_ASAP7* INVxp67* NAND2xp67* NOR2xp67* AOI31xp67* OAI31xp67* HB1xp67* HB2xp67* HB3xp67* \
+  SDF* ICG* AO221* AO222* AO32* AO33* OA221* OA222* OA33* AOI221* \
+  AO21* AND3x1* AND3x2* AND4* AND5* OR3* OR4* OR5* OA211* OA22x2* OA21*
 
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN  = 10
