@@ -56,9 +56,9 @@ Every figure below comes from the schematic, transistors in ngspice with ideal r
 | launched swing over mismatch samples, lowest | at least 0.35 Vppd | 0.4267 Vppd |  |  | `mismatch` |
 | comparator offset before trim over mismatch samples, sigma and worst |  | 19.2 mV, -46.1 mV |  |  | `mismatch` |
 | legs on the joined chain with VDRV near 387 mV, codes (own) | 45 to 55 ohm |  | 50.27, 50.62 ohm, pu 111, pd 92 |  | `cal` |
-| routed logic: worst setup and hold slack, 5% derate (slow and fast library) | at least 0 |  | 17.17 ps, 54.69 ps | 127.40 ps, 11.64 ps | `flow` (layout) |
-| routed logic: arrival of d after ck2, latest at slow and earliest at fast (own) | 0 to 250 ps |  | 212.83 ps | 89.79 ps | `flow` (layout) |
-| routed logic: violations after detailed routing, derate applied, routing passes (own) | 0, at least 5%, at most 2 | 0, 5%, 4 |  |  | `flow` (layout) |
+| routed logic: worst setup and hold slack, 5% derate (slow and fast library) | at least 0 |  | 16.74 ps, 42.97 ps | 127.58 ps, 10.45 ps | `flow` (layout) |
+| routed logic: arrival of d after ck2, latest at slow and earliest at fast (own) | 0 to 250 ps |  | 213.26 ps | 88.25 ps | `flow` (layout) |
+| routed logic: violations after detailed routing, derate applied, routing passes (own) | 0, at least 5%, at most 2 | 0, 5%, 3 |  |  | `flow` (layout) |
 
 The comparator's own rows also hold the mid-scale step at tt, ss and ff with doubled wires (2.000, 2.188 and 2.063 mV) and at three crossed corners (ff at 0.665 V and 105 C 1.813 mV, ss with passives low 1.812 mV, ff with passives high 1.813 mV), all from the same run. The serializer's phase errors that the mismatch width takes (worst seed 8 of 20 at tt: -0.37, +1.35, -1.36 and +0.38 ps) come from `make serializer` at commit 631d65c, outside CI, and are committed with a digest of their inputs.
 
@@ -145,7 +145,7 @@ This machine ran about twice as fast as that of the earlier CI runs. The project
 
 ## Status
 
-Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. One of the project's own rows is not met and stands on the pending list with its figure: the detailed router needs four passes where its row allows two, after four recorded attempts. The earliest d that the retimer takes is before the ck2 edge (-5, -7.5 and -2.5 ps at tt, ss and ff) with the hold stage and faster inverters of `sel2` (design note on the early edge). The link model takes its terms from transmitter block decks and the ladder's own network, trains each aggressor's delay on a worst-case eye and gives a statistical eye at 1e-12 with the serializer's phase errors over mismatch (link model reference). The planted fault `txn_main_data` is measured by the rebuilt model rather than refused, and fails `model_eye_height` (design note on the slow driver fault). The results table and the run-time table are those of the CI runs named above. The margin scans were run again on the rebuilt model (`make margins`, link model reference). The crossed corners have not been run again on the resized cells.
+Built and run at tt, ss and ff, nominal and with doubled wires: every transistor block with its wire loads counted by fan-out, the settling of the code lines before the comparator strobe, the trim network shared by both legs, the VDRV ready check, the logic with its cocotb bench and reset test, the chain model, the link model with training and the aggressor sweep, the mismatch bench over 20 seeds, the leaf cells drawn in xschem with their netlists generated, the planted logic fault and two planted circuit faults (one moves the model's eye, the other the return loss), and the logic placed and routed by the stock OpenROAD flow with its planted layout fault (hold repair left off, which fails the fast-corner hold row). The crossed corners of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) were run on every block bench by `make crossed`, outside CI, and recorded in the block references with the commit each ran on. Only the comparator failed there: its trim stepped backwards at mid-scale at three crossings (and at ff). It was mended and is now held by the project's own rows at the locked corners, with doubled wires and at those three crossings. The retimer, the comparator and the `cal` bench were run again at all four crossings (commits f7b4f92, 7e18640 and e66e186), and each passed at every one. Since then the serializer and clock nets carry their wire loads by fan-out, the clock buffer's ck2 drivers, the mux output buffer, the predriver's tap select, the first input of `sel2` and the code buffers were resized, and the crossings have not been run again on these cells. One of the project's own rows is not met and stands on the pending list with its figure: the detailed router needs three passes where its row allows two, after five recorded attempts (design note on the routing passes). The earliest d that the retimer takes is before the ck2 edge (-5, -7.5 and -2.5 ps at tt, ss and ff) with the hold stage and faster inverters of `sel2` (design note on the early edge). The link model takes its terms from transmitter block decks and the ladder's own network, trains each aggressor's delay on a worst-case eye and gives a statistical eye at 1e-12 with the serializer's phase errors over mismatch (link model reference). The planted fault `txn_main_data` is measured by the rebuilt model rather than refused, and fails `model_eye_height` (design note on the slow driver fault). The results table and the run-time table are those of the CI runs named above. The margin scans were run again on the rebuilt model (`make margins`, link model reference). The crossed corners have not been run again on the resized cells.
 
 ## Use
 

@@ -52,14 +52,16 @@ The constraints declare `clk` at 1000 ps and `ck2` at 500 ps, both rising at 0, 
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| worst setup slack | 17.17 ps | 127.40 ps | at least 0 |
-| worst hold slack | 54.69 ps | 11.64 ps | at least 0 |
-| latest arrival of d after ck2 | 212.83 ps | 102.60 ps | at most 250 ps |
-| earliest arrival of d after ck2 | 179.65 ps | 89.79 ps | at least 0 |
+| worst setup slack | 16.74 ps | 127.58 ps | at least 0 |
+| worst hold slack | 42.97 ps | 10.45 ps | at least 0 |
+| latest arrival of d after ck2 | 213.26 ps | 102.42 ps | at most 250 ps |
+| earliest arrival of d after ck2 | 177.01 ps | 88.25 ps | at least 0 |
 
-The figures are from the routed layout of bench `flow` in a run while designing at commit eea9aed, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. The tightest path is `d` at the slow corner: 69 ps of clock tree, 115 ps from clock to output of the flop and 28 ps through the output buffer. Synthesis gives 518 um2 of cells. Detailed routing needed four passes, which left 597, 19, 8 and 0 violations, so the row of at most two passes is not met yet. With 3 threads on a shared machine the flow took 1257 CPU s and 10 minutes, of which detailed routing took 925 CPU s and 6 minutes. The settings of commit 061aea3, before M2 and M3 were held back in global routing, took 1456 CPU s and 12 minutes in a run on the same machine with 3 threads, of which detailed routing took 1146 CPU s and 8 minutes, and their passes left 834, 50, 17 and 0 violations. Their figures, which are those of the CI run of commit ccb4532, were 16.24 ps and 126.80 ps of setup slack, 62.71 ps and 16.84 ps of hold slack, 213.76 ps and 103.20 ps for the latest d and 179.49 ps and 89.79 ps for the earliest d, at the slow and fast corners. Every figure moved because the routes moved from M2 and M3 to M4 and M5, which changes the extracted wires and the repair after global routing. The largest change is 5.20 ps less hold slack at the fast corner. Pin access takes 9 s at each of its two calls. With the planted layout fault (hold repair left off) the same flow gave -78.34 ps of hold slack at the fast corner and -146.28 ps at the slow corner, with the other figures within 0.1 ps of the table, in a run while designing on the settings of commit eea9aed. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
+The figures are from the routed layout of bench `flow` in the CI sign-off run of commit @@F2@@, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. Synthesis leaves out the AND, OR, AO and OA gates whose short inputs sit on neighbouring M1 tracks and keeps the delay cell HB4xp67 for hold repair, so it gives 563.8 um2 of cells on a die of 41.5 um. Detailed routing needs three passes, which leave 360, 4 and 0 violations, so the row of at most two passes is not met (design note on the routing passes, fifth attempt). With 4 threads on this machine, under `signoff sim` at commit cfc0192, the flow took 619 CPU s of user time, of which detailed routing took 451 CPU s and 141 s. With the planted layout fault (hold repair left off) the same flow gave -55.83 ps of hold slack at the fast corner and -94.6 ps at the slow corner, with the other figures within 0.05 ps of the table, in a run while designing at commit cfc0192. The settings before the fifth attempt (commit eea9aed) gave 17.17 and 127.40 ps of setup slack, 54.69 and 11.64 ps of hold slack, and d from 89.79 to 212.83 ps, in four routing passes, with 518 um2 of cells. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
 
 ![routed logic, metal layers](../img/logic_layout.png)
+
+The picture was drawn by `flow/layout_png.py` from the GDS of the `signoff sim` run of bench `flow` at commit cfc0192, whose figures are those of the table.
 
 ## Registers
 
