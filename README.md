@@ -16,7 +16,7 @@ Every block of the data path is transistors in ngspice. The lane bench carries P
 
 ## Results
 
-Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout) and (model). All of them were printed by the CI sign-off run of commit 8823cc7 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column. The serializer and clock nets carry one wire load for each gate line that they reach (48 on each mux output, 12 on each phase, 8 on ck2 and ck2b, 4 on each mux flop output), and the replica's code lines one for each of the 96 half slices that they reach. The codes come from the logic run on each bench's own chain model, and the post code and each aggressor's delay from the link model of the same corner, which takes its terms from transmitter block decks and the ladder's own network (link model reference). The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate; the model's rates are estimates with 1.0 mV rms of noise at the sampler (receiver and driver) and 0.5 ps rms of random jitter assumed. Rows marked (own) are the project's own rows.
+Every figure below comes from the schematic, transistors in ngspice with ideal resistors and capacitors spread over corners and 0.15 fF on every local net, except the rows marked (layout) and (model). All of them were printed by the CI sign-off run of commit 8823cc7 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/mimet.toml`), with the leaf cells netlisted from their xschem drawings, by the bench named in the last column, except the three rows of the routed logic, which are from the CI run of commit f167ea7 after the fifth routing attempt. Every other figure was the same to its last digit in both runs. The serializer and clock nets carry one wire load for each gate line that they reach (48 on each mux output, 12 on each phase, 8 on ck2 and ck2b, 4 on each mux flop output), and the replica's code lines one for each of the 96 half slices that they reach. The codes come from the logic run on each bench's own chain model, and the post code and each aggressor's delay from the link model of the same corner, which takes its terms from transmitter block decks and the ladder's own network (link model reference). The lane compares 127 bits of PRBS7 after a lead-in of 16, so its error count proves no low error rate; the model's rates are estimates with 1.0 mV rms of noise at the sampler (receiver and driver) and 0.5 ps rms of random jitter assumed. Rows marked (own) are the project's own rows.
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -84,64 +84,64 @@ The far-end eye at tt, the channel's loss and crosstalk, the post-code training 
 
 ## Run time
 
-Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run below the lane's transient at tt took 138.9 CPU s for 164.9 simulated UI, 0.84 CPU s a simulated UI and 0.91 s a bit sent (152 bits), beside the other benches. In the CI run of commit 9863df6, on a slower machine and with the 32-section ladder, it took 222.6 CPU s.
+Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run below the lane's transient at tt took 166.6 CPU s for 164.9 simulated UI, 1.01 CPU s a simulated UI and 1.10 s a bit sent (152 bits), beside the other benches. In the CI run of commit 9863df6, on a slower machine and with the 32-section ladder, it took 222.6 CPU s.
 
-The table gives each bench run of the CI sign-off run of commit 0d75db0, the last one, whose printed figures are those of the run of commit 8823cc7 to every digit. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others, so the wall times read up to twice what a run alone takes.
+The table gives each bench run of the CI sign-off run of commit f167ea7, the last one. Its printed figures are those of the runs of commits 8823cc7 and 0d75db0 to every digit, except the routed logic's, which moved with the fifth routing attempt. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others, so the wall times read up to twice what a run alone takes.
 
 | Bench | Run | CPU s (bench and its simulators) | Wall s | Start (min after the first bench) |
 |---|---|---|---|---|
-| `reg` | ss | 38 | 52 | 0.0 |
-| `drv` | ss | 25 | 31 | 0.0 |
-| `drv` | tt | 30 | 38 | 0.0 |
-| `drv` | ff | 33 | 40 | 0.0 |
-| `reg` | tt | 41 | 55 | 0.0 |
-| `lane` | ff | 244 | 388 | 0.0 |
-| `lane` | ss | 472 | 596 | 0.0 |
-| `lane` | tt | 230 | 356 | 0.0 |
-| `reg` | ff | 48 | 88 | 0.5 |
-| `mismatch` | tt | 1402 | 492 | 0.6 |
-| `model` | ss | 98 | 123 | 0.7 |
-| `model` | tt | 99 | 122 | 0.9 |
-| `model` | ff | 107 | 129 | 0.9 |
-| `logic` | tt | 13 | 22 | 2.0 |
-| `flow` | tt | 612 | 441 | 2.4 |
-| `lane` | tt, wires doubled | 219 | 368 | 2.7 |
-| `lane` | ss, wires doubled | 212 | 354 | 2.9 |
-| `lane` | ff, wires doubled | 231 | 374 | 3.1 |
-| `drv` | tt, wires doubled | 29 | 56 | 5.9 |
-| `drv` | ss, wires doubled | 33 | 67 | 6.5 |
-| `drv` | ff, wires doubled | 39 | 80 | 6.9 |
-| `reg` | tt, wires doubled | 38 | 70 | 7.6 |
-| `reg` | ss, wires doubled | 43 | 58 | 8.2 |
-| `reg` | ff, wires doubled | 49 | 70 | 8.8 |
-| `strobe` | tt | 88 | 78 | 8.8 |
-| `strobe` | ss | 85 | 75 | 8.8 |
-| `strobe` | ff | 212 | 163 | 8.9 |
-| `strobe` | tt, wires doubled | 138 | 126 | 9.2 |
-| `strobe` | ss, wires doubled | 102 | 93 | 9.3 |
-| `strobe` | ff, wires doubled | 123 | 100 | 9.7 |
-| `retimer` | tt | not logged (deck) | 73 | 9.9 |
-| `retimer` | ss | not logged (deck) | 104 | 9.9 |
-| `retimer` | ff | not logged (deck) | 80 | 10.1 |
-| `comparator` | tt | not logged (deck) | 33 | 10.1 |
-| `comparator` | ss | not logged (deck) | 30 | 10.6 |
-| `comparator` | ff | not logged (deck) | 22 | 10.9 |
-| `comparator` | tt, wires doubled | not logged (deck) | 25 | 11.1 |
-| `comparator` | ss, wires doubled | not logged (deck) | 25 | 11.1 |
-| `comparator` | ff, wires doubled | not logged (deck) | 23 | 11.2 |
-| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 23 | 11.3 |
-| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 22 | 11.4 |
-| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 21 | 11.4 |
-| `cal` | tt | 36 | 29 | 11.6 |
-| `cal` | ss | 26 | 19 | 11.6 |
-| `cal` | ff | 41 | 31 | 11.6 |
-| `cal` | ss vref scale 0.8596 | 25 | 18 | 11.6 |
+| `reg` | tt | 51 | 79 | 0.0 |
+| `drv` | tt | 33 | 41 | 0.0 |
+| `drv` | ss | 30 | 35 | 0.0 |
+| `drv` | ff | 40 | 56 | 0.0 |
+| `reg` | ss | 49 | 83 | 0.0 |
+| `lane` | ff | 293 | 471 | 0.0 |
+| `lane` | tt | 281 | 441 | 0.0 |
+| `lane` | ss | 548 | 708 | 0.0 |
+| `reg` | ff | 59 | 108 | 0.6 |
+| `mismatch` | tt | 1668 | 571 | 0.7 |
+| `model` | ss | 114 | 150 | 0.9 |
+| `model` | tt | 114 | 145 | 1.3 |
+| `model` | ff | 124 | 150 | 1.4 |
+| `logic` | tt | 13 | 27 | 2.4 |
+| `flow` | tt | 605 | 451 | 2.8 |
+| `lane` | tt, wires doubled | 271 | 425 | 3.4 |
+| `lane` | ss, wires doubled | 248 | 392 | 3.7 |
+| `lane` | ff, wires doubled | 274 | 430 | 3.9 |
+| `drv` | tt, wires doubled | 31 | 61 | 7.4 |
+| `drv` | ss, wires doubled | 35 | 71 | 7.9 |
+| `drv` | ff, wires doubled | 41 | 81 | 8.4 |
+| `reg` | tt, wires doubled | 39 | 60 | 9.0 |
+| `reg` | ss, wires doubled | 44 | 51 | 9.7 |
+| `reg` | ff, wires doubled | 54 | 74 | 10.0 |
+| `strobe` | tt | 104 | 97 | 10.2 |
+| `strobe` | ss | 101 | 89 | 10.3 |
+| `strobe` | ff | 262 | 197 | 10.3 |
+| `strobe` | tt, wires doubled | 164 | 139 | 10.5 |
+| `strobe` | ss, wires doubled | 121 | 112 | 10.6 |
+| `strobe` | ff, wires doubled | 146 | 121 | 11.1 |
+| `retimer` | tt | not logged (deck) | 102 | 11.3 |
+| `retimer` | ss | not logged (deck) | 124 | 11.7 |
+| `retimer` | ff | not logged (deck) | 97 | 11.8 |
+| `comparator` | tt | not logged (deck) | 37 | 11.8 |
+| `comparator` | ss | not logged (deck) | 29 | 12.4 |
+| `comparator` | ff | not logged (deck) | 29 | 12.4 |
+| `comparator` | tt, wires doubled | not logged (deck) | 25 | 12.9 |
+| `comparator` | ss, wires doubled | not logged (deck) | 25 | 12.9 |
+| `comparator` | ff, wires doubled | not logged (deck) | 28 | 12.9 |
+| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 30 | 13.0 |
+| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 27 | 13.1 |
+| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 25 | 13.3 |
+| `cal` | tt | 40 | 35 | 13.3 |
+| `cal` | ss | 27 | 22 | 13.4 |
+| `cal` | ff | 45 | 35 | 13.4 |
+| `cal` | ss vref scale 0.8596 | 26 | 21 | 13.5 |
 
-The whole `.ci/run` took 995 s (16.6 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (61 of 62 spec items met, the other on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 695 tests passed. Set-up and the netlists took about 24 s, the spec rows 726 s and the faults 245 s. The run of commit 8823cc7 just before it took 979 s.
+The whole `.ci/run` took 1080 s (18.0 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (61 of 62 spec items met, the other on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 695 tests passed. Set-up and the netlists took about 31 s, the spec rows 840 s and the faults 209 s. The runs of commits 8823cc7 and 0d75db0 the same afternoon took 979 and 995 s, with 5357 and 5258 CPU s in the command benches of the spec rows against 6094 here, so the same work varies by about 15% from run to run on this machine.
 
-The spec rows are bound by work, not by one chain of runs. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about two minutes, and then the project's own rows, longest first (strobe, retimer, comparator, cal). The eight cores stay busy until the last `cal` run ends: the command benches took 5258 CPU s and the comparator and retimer decks ran for 504 s of wall time, about 5760 s of work in all, or 720 s on eight cores against the 726 s of the spec rows. The longest single run is the lane at ss, 596 s, because it runs its transient three times side by side (trained, post code 4 and aggressors 0.25 UI off), and it ends well before the spec rows do. The faults then run on a machine left almost idle, and the layout fault's second flow sets their 245 s. Less work shortens the spec rows, and a faster flow the faults.
+The spec rows are bound by work, not by one chain of runs. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about two minutes, and then the project's own rows, longest first (strobe, retimer, comparator, cal). The eight cores stay busy until the last `cal` run ends: the command benches took 6094 CPU s and the comparator and retimer decks ran for 578 s of wall time, about 6670 s of work in all, or 834 s on eight cores against the 840 s of the spec rows. The longest single run is the lane at ss, 708 s, because it runs its transient three times side by side (trained, post code 4 and aggressors 0.25 UI off), and it ends well before the spec rows do. The faults then run on a machine left almost idle, and the layout fault's second flow sets their 209 s. Less work shortens the spec rows, and a faster flow the faults.
 
-This machine ran about twice as fast as that of the earlier CI runs. The project's CI run of commit 5f1bda3 took 1910 s, and its 690 tests took 1541 s against 743 s for 695 here, both at the lowest priority beside the sign-off. The run of commit 9863df6 put 10289 CPU s into the command benches of the spec rows, against 5258 here, but the link model, the channel and the strobe and comparator decks have changed since, so the two do not measure the machine alone. Against the run of commit 882dd82 on that slower machine, the retimer's searches now start next to the edges they find (73 to 104 s of wall time a run here, against 250 to 280 s there, retimer reference), and the link model measures the planted driver fault instead of stopping on it, which lengthens the faults by one model run at ss.
+This machine ran about twice as fast as that of the earlier CI runs. The project's CI run of commit 5f1bda3 took 1910 s, and its 690 tests took 1541 s against 870 s for 695 here, both at the lowest priority beside the sign-off. The run of commit 9863df6 put 10289 CPU s into the command benches of the spec rows, against 6094 here, but the link model, the channel and the strobe and comparator decks have changed since, so the two do not measure the machine alone. Against the run of commit 882dd82 on that slower machine, the retimer's searches now start next to the edges they find (97 to 124 s of wall time a run here, against 250 to 280 s there, retimer reference), and the link model measures the planted driver fault instead of stopping on it, which lengthens the faults by one model run at ss.
 
 ## Status
 

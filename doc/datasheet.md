@@ -148,7 +148,7 @@ The data d[7:0] must arrive at the pins between the limits below, measured from 
 
 With every wire load doubled the limits are -10.0 and 257.5 ps at ss and -5.0 and 260.0 ps at ff. The logic must deliver d inside 0 to 250 ps after the ck2 rising edge at the pins at every corner, clock trees included. The lane launches d at 60 ps at tt, at 250 ps at ss and at 0 ps at ff. At commit 07b1c8d the lane at ff got 0 of 127 bits wrong with d at 0 ps, nominal and with doubled wires, and the lane at ss with doubled wires 0 of 127 with d at 250 ps (schematic, runs while designing).
 
-The routed logic delivers d between 88.25 ps after the ck2 edge at the fast corner and 213.26 ps at the slow corner, 5% derate and clock tree included, inside the window by 88 ps and 36 ps (bench `flow` in the CI sign-off run of commit @@F2@@, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
+The routed logic delivers d between 88.25 ps after the ck2 edge at the fast corner and 213.26 ps at the slow corner, 5% derate and clock tree included, inside the window by 88 ps and 36 ps (bench `flow` in the CI sign-off run of commit f167ea7, routed layout with parasitics extracted by the flow, the kit's slow library at 0.63 V and 100 C and fast library at 0.77 V and 0 C). The constraints and the flow are described in the logic's block reference.
 
 ## Clock phases
 

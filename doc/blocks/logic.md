@@ -57,7 +57,7 @@ The constraints declare `clk` at 1000 ps and `ck2` at 500 ps, both rising at 0, 
 | latest arrival of d after ck2 | 213.26 ps | 102.42 ps | at most 250 ps |
 | earliest arrival of d after ck2 | 177.01 ps | 88.25 ps | at least 0 |
 
-The figures are from the routed layout of bench `flow` in the CI sign-off run of commit @@F2@@, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. Synthesis leaves out the AND, OR, AO and OA gates whose short inputs sit on neighbouring M1 tracks and keeps the delay cell HB4xp67 for hold repair, so it gives 563.8 um2 of cells on a die of 41.5 um. Detailed routing needs three passes, which leave 360, 4 and 0 violations, so the row of at most two passes is not met (design note on the routing passes, fifth attempt). With 4 threads on this machine, under `signoff sim` at commit cfc0192, the flow took 619 CPU s of user time, of which detailed routing took 451 CPU s and 141 s. With the planted layout fault (hold repair left off) the same flow gave -55.83 ps of hold slack at the fast corner and -94.6 ps at the slow corner, with the other figures within 0.05 ps of the table, in a run while designing at commit cfc0192. The settings before the fifth attempt (commit eea9aed) gave 17.17 and 127.40 ps of setup slack, 54.69 and 11.64 ps of hold slack, and d from 89.79 to 212.83 ps, in four routing passes, with 518 um2 of cells. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
+The figures are from the routed layout of bench `flow` in the CI sign-off run of commit f167ea7, with parasitics extracted by the flow, 0 routing violations and a derate of 5%. Synthesis leaves out the AND, OR, AO and OA gates whose short inputs sit on neighbouring M1 tracks and keeps the delay cell HB4xp67 for hold repair, so it gives 563.8 um2 of cells on a die of 41.5 um. Detailed routing needs three passes, which leave 360, 4 and 0 violations, so the row of at most two passes is not met (design note on the routing passes, fifth attempt). With 4 threads on this machine, under `signoff sim` at commit cfc0192, the flow took 619 CPU s of user time, of which detailed routing took 451 CPU s and 141 s. With the planted layout fault (hold repair left off) the same flow gave -55.83 ps of hold slack at the fast corner and -94.6 ps at the slow corner, with the other figures within 0.05 ps of the table, in a run while designing at commit cfc0192. The settings before the fifth attempt (commit eea9aed) gave 17.17 and 127.40 ps of setup slack, 54.69 and 11.64 ps of hold slack, and d from 89.79 to 212.83 ps, in four routing passes, with 518 um2 of cells. LVS of the routed logic was not run, because the flow's `make lvs` fails as installed.
 
 ![routed logic, metal layers](../img/logic_layout.png)
 
