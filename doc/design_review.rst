@@ -178,7 +178,7 @@ The design as built was read again with one focus each on the transistor lane an
    * - B5
      - CI took 36 to 58 minutes against its aim of 30. The flow's detailed routing needed four passes after 959 violations in the first, the layout fault ran the flow again, and the mismatch bench repeated decks its figures did not need.
      - major
-     - Pins placed by bus on their own sides and spread, cells padded and spread, the AO and OA gates of five inputs left out of synthesis, and M2 and M3 held back in global routing, with every timing check as it was. The flow's OpenMP threads sleep while they wait, which cut global placement's CPU time tenfold on a loaded machine. The mismatch bench measures each seed's legs at the codes the logic reads, ends its offset and kickback decks soon after their last read and solves its kickback decks with KLU. Every bench's chain characterisation ends its comparator and kickback decks early, with the full span as fallback. The lane's bench sources follow their waves as functions of time, which set no breakpoints. The strobe decks stop once the latch has railed, the regulator deck starts with node shunts and 3 ns of idle, the driver bench solves 19 operating points where it solved 36, and the ``cal`` decision decks end 250 ps after the read edge. The comparator deck that the rows run takes only codes 64 (both orders) and 63, with the whole trim range in a generated deck outside CI, the strobe decks take 10 ps steps up to the unread first strobe, and the retimer's searches start at -7.5 and 260 ps, next to the edges last found. The project's own rows run longest first. The flow prints its routing passes. Every printed figure is unchanged except where a block reference or note states the change and its cause: the lanes' and the link model's figures, which moved with the lane's bench sources (at ff the trained post code is 7 instead of 8, lane runtime note), nine regulator figures in their fourth decimal, three comparator figures in their last digit and the flow's slacks.
+     - Pins placed by bus on their own sides and spread, cells padded and spread, the AO and OA gates of five inputs and then every gate whose short inputs sit on neighbouring M1 tracks left out of synthesis, the delay cell HB4xp67 kept for hold repair, and M2 and M3 held back in global routing, with every timing check as it was. The flow's OpenMP threads sleep while they wait, which cut global placement's CPU time tenfold on a loaded machine. The mismatch bench measures each seed's legs at the codes the logic reads, ends its offset and kickback decks soon after their last read and solves its kickback decks with KLU. Every bench's chain characterisation ends its comparator and kickback decks early, with the full span as fallback. The lane's bench sources follow their waves as functions of time, which set no breakpoints. The strobe decks stop once the latch has railed, the regulator deck starts with node shunts and 3 ns of idle, the driver bench solves 19 operating points where it solved 36, and the ``cal`` decision decks end 250 ps after the read edge. The comparator deck that the rows run takes only codes 64 (both orders) and 63, with the whole trim range in a generated deck outside CI, the strobe decks take 10 ps steps up to the unread first strobe, and the retimer's searches start at -7.5 and 260 ps, next to the edges last found. The project's own rows run longest first. The flow prints its routing passes. Every printed figure is unchanged except where a block reference or note states the change and its cause: the lanes' and the link model's figures, which moved with the lane's bench sources (at ff the trained post code is 7 instead of 8, lane runtime note), nine regulator figures in their fourth decimal, three comparator figures in their last digit and the flow's slacks.
      - Row ``flow_route_passes`` (at most 2) is not met: after five recorded attempts the router still needs three passes (360, 4 and 0 violations), and the row stands on the pending list with that figure. In the CI sign-off run of commit 9863df6, on a clean clone with an empty HOME, ``.ci/run`` took 1907 s against 3154 s for commit ccb4532: 44 s of set-up, 1491 s of spec rows and 371 s of faults, with 10289 CPU s in the command benches of the spec rows against 15282. In the CI sign-off run of commit 0d75db0, on a clean clone with an empty HOME and on a machine about twice as fast, ``.ci/run`` took 995 s: about 24 s of set-up, 726 s of spec rows and 245 s of faults, with 5258 CPU s in the command benches of the spec rows, inside the 30-minute aim. The project's CI run of commit 5f1bda3, on the slower machine and before the retimer's searches were moved, took 1910 s. The CPU table is in the README.
    * - B6
      - An illegal sequencer state returned to READY with ``cal_fail`` low, the reset test held several inputs at known values, and every time-out case expired in the straight half of a search.
