@@ -266,7 +266,8 @@ def main(argv=None):
         marks.append((wire2["aggressor_delay_ui"], wire2["eye_height_mv"],
                       wire2["model_lane_bits_eye_mv"], "wire2"))
     plot_scan("aggressor delay (UI)",
-              (np.arange(DELAY_STEPS) / DELAY_STEPS, by_delay, f"model, worst-case eye, k = {post_k}, both aggressors at each delay"),
+              (np.arange(DELAY_STEPS) / DELAY_STEPS, by_delay,
+               f"model, worst-case eye, k = {post_k}, both aggressors at each delay"),
               marks, args.out / f"margin_delay_{CORNER}.png",
               f"far-end eye against aggressor delay at {CORNER}, k = {post_k}\n{source}")
 

@@ -66,7 +66,7 @@ The late search of commit 59f1f5a starts at 275 ps, where the deck of commit ae9
 | ss | 5 and 4, 148 | 3 and 2, 94 |
 | ff | 3 and 2, 98 | 3 and 5, 113 |
 
-The third selector (sel2 with its two-fin hold stage) moved the edges in to -10 to -2.5 ps and 257.5 to 265 ps, and the searches of commit 882dd82, which still started at 0 and 275 ps, took up to seven failing launches on the late edge and four on the early one; the retimer runs cost 250 to 280 CPU s each in the CI run of commit 882dd82, beside the rest. Commit d99a0a4 starts them at -7.5 and 260 ps. At tt, `signoff sim` of the bench alone (schematic, one thread, beside one model run) then made five launches (40, -7.5, -5, 260 and 262.5 ps; the two failing ones stopped after slots 2 and 5) in 49 s and printed -5 and 260 ps, the window of commit 882dd82. The other corners' runs are in the CPU table of the README.
+The third selector (sel2 with its two-fin hold stage) moved the edges in to -10 to -2.5 ps and 257.5 to 265 ps, and the searches of commit 882dd82, which still started at 0 and 275 ps, took up to seven failing launches on the late edge and four on the early one; the retimer runs took 250 to 280 s of wall time each in the CI run of commit 882dd82, beside the rest (the deck logs no CPU time). Commit d99a0a4 starts them at -7.5 and 260 ps. At tt, `signoff sim` of the bench alone (schematic, one thread, beside one model run) then made five launches (40, -7.5, -5, 260 and 262.5 ps; the two failing ones stopped after slots 2 and 5) in 49 s and printed -5 and 260 ps, the window of commit 882dd82. The other corners' runs are in the CPU table of the README.
 
 Bench clocks and d waves as B sources of time, whose corners set no breakpoints, were tried on the deck of commit a477eb3 (schematic) and left out. Run side by side in ngspice on the decks that `signoff sim` emitted, they cut the transient time points by 11% (16672 against 18682 at tt, 19350 against 21659 at ff) and the CPU time from 89 to 80 s at tt and from 117 to 99 s at ff. On a nominal launch with steps of at most 0.25 ps, every node voltage stayed within 0.2 mV of the deck with pulse and pwl sources, but the mean currents of the supply and clock sources did not. The retimer supply current read 5% higher (power 6.129 against 5.832 uW at tt). The likely cause is the step-to-step ringing of the trapezoidal rule in source currents, which the restart of the integration at every source corner had damped. At the bench's 1 ps steps the figures read from currents moved too. The ck2 load went from 0.64646 to 0.64485 fF at tt (0.64629 fF with 0.25 ps steps and pulse and pwl sources), from 0.58471 to 0.58436 fF at ss and from 0.74283 to 0.74471 fF at ff, the power moved by up to 0.1% and the delays by less than 0.01 ps. With only ck2 and ck2b left as pulse sources, the delays moved by less than 0.0001 ps and the nominal launch still took 8.7% fewer time points, but the ck2 load at tt read 0.6446 fF.
 

@@ -72,4 +72,4 @@ The ports on the left edge are the stubborn part. In runs 1, 3 and 4 a V3 cut of
 
 Hold repair had used BUFx2 for every hold buffer (488 in run 1), because the platform's list leaves out every xp cell and so every delay cell. With HB4xp67 allowed (run 5) hold repair chose it, the hold buffers fell to 107, 103 of them HB4xp67, and the first pass left 360 violations. The second pass left 4 (two V3 cut spacing violations inside the core, V4 at `pd_code[5]` near its pin on the top edge and M3 spacing to VSS), and the third pass cleared them, so the router needed three passes. At 35% utilisation (run 6, a die of 44.1 um) the second pass left 4 spacing violations on M1, whose places were not written, and the router again needed three passes.
 
-No run reached two passes, so the row stays on the pending list. The best setting found, the gates above left out with HB4xp67 allowed, is kept in `flow/config.mk`: it needs three passes where four were needed, with every timing row passing, and hold repair places about a fifth of the buffers. On the kept settings, with the flow's own routing arguments and 4 threads, bench `flow` under `signoff sim` (layout, commit cfc0192) printed the figures of run 5 to the last digit: three passes, 16.74 and 127.58 ps of setup slack, 42.97 and 10.45 ps of hold slack, d at 213.26 ps latest at slow and 88.25 ps earliest at fast. Detailed routing took 451 CPU s of user time and 141 s, and the whole bench 619 CPU s. The planted layout fault, with its patch moved to the new lines of the settings, still fails its row on them: hold slack -55.83 ps at the fast corner and -94.6 ps at the slow one in the same kind of run.
+No run reached two passes, so the row stays on the pending list. The best setting found, the gates above left out with HB4xp67 allowed, is kept in `flow/config.mk`: it needs three passes where four were needed, with every timing row passing, and hold repair places 107 buffers where it placed 488 in run 1. The settings before the fifth attempt were not counted. On the kept settings, with the flow's own routing arguments and 4 threads, bench `flow` under `signoff sim` (layout, commit cfc0192) printed the figures of run 5 to the last digit: three passes, 16.74 and 127.58 ps of setup slack, 42.97 and 10.45 ps of hold slack, d at 213.26 ps latest at slow and 88.25 ps earliest at fast. Detailed routing took 451 CPU s of user time and 141 s, and the whole bench 619 CPU s. The planted layout fault, with its patch moved to the new lines of the settings, still fails its row on them: hold slack -55.83 ps at the fast corner and -94.6 ps at the slow one in the same kind of run.
