@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading the specification, the plan and the locked rows and working concrete cases through them. A second reading of the plan added cases S1 and S2. The first lane was then reviewed as built (cases L1 to L4), the leg trim that replaced the first one was reviewed on the specification and the changed plan alone (cases T1 to T6), the built design was read again as a whole (cases B3 to B7), and the link model's rebuild was reviewed as a plan on the specification alone (cases M1 to M8, with B1, B2 and P1 to P3). Each table keeps a finding with its failing case, its severity, the fix taken into the design, and the bench or run that covers it. A test named as pending stands in ``signoff/pending`` until it is built.
+The plan was reviewed before any circuit was designed, by reading the specification, the plan and the locked rows and working concrete cases through them. A second reading of the plan added cases S1 and S2. The first lane was then reviewed as built (cases L1 to L4), the leg trim that replaced the first one was reviewed on the specification and the changed plan alone (cases T1 to T6), the built design was read again as a whole (cases B3 to B7, with B8 from a later reading of the datasheet), and the link model's rebuild was reviewed as a plan on the specification alone (cases M1 to M8, with B1, B2 and P1 to P3). Each table keeps a finding with its failing case, its severity, the fix taken into the design, and the bench or run that covers it. A test named as pending stands in ``signoff/pending`` until it is built.
 
 Figures below are from the schematic (transistors in ngspice, no layout). Each names the bench and corner that printed it. They come from ``signoff sim`` runs of each bench while designing, on the cells as they stand, except those that name a CI sign-off run; the sign-off run's figures for the rows are in the README's results table, which names its run.
 
@@ -190,6 +190,11 @@ The design as built was read again with one focus each on the transistor lane an
      - minor
      - Every serializer and clock net carries a wire load for each gate line it reaches (dm 48, each ck4 phase 12, ck2 8, the mux flop outputs 4), and the bench pads have their own supply. With these loads the lane at ss with doubled wires failed (15 of 127 bits wrong), so the ck2 drivers of the clock buffer were sized to keep ck2 on the phases and the mux output inverter was doubled. That lane then passed with an eye of 117.2 mV and 0.625 UI against 153.2 mV at nominal wires, and the data-dependent edge timing behind the loss lay in the mux tree's four-input NAND and the predriver's single-fin tap select. Each mux tree now has a tapered buffer of three inverters and the tap select two fins, and the lane at ss with doubled wires gave 152.5 mV and 0.844 UI with a model error of 6.5% in a run while designing. The retimer bench's clocks carry the slice's loads too, and with them the earliest d that the retimer takes moved from 0 to 2.5 ps after the ck2 edge at tt, ss and ff. A hold stage on the first input of ``sel2`` mended that but closed the window at ss with doubled wires, so it was taken out, and row ``d_window_early`` stands on the pending list (design note on the early edge under the clock loads).
      - ``lane`` and ``drv`` rows at every corner, nominal and with doubled wires. In the CI sign-off run of commit 8823cc7, with the rebuilt link model's training, every lane got 0 of 127 bits wrong, with 166.44 mV and 0.922 UI at ss and 148.55 mV and 0.891 UI at ss with doubled wires, and 0.2548 pJ/bit at tt.
+   * - B8
+     - The datasheet's ±20 ps of ck2 came from a sweep of stream edges, and its lane widths, read at the delay worst for height, were called worst.
+     - minor
+     - Both rows say what was measured.
+     - None; documents only.
 
 Review of the link model's rebuild
 ----------------------------------

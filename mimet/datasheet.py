@@ -17,7 +17,7 @@ COLUMNS = ("row", "where", "value", "unit")
 # table lines: label, figure of the sign-off rows, unit shown
 FIGURES = [
     ("far-end eye height (lane)", "lane.eye_height_mv", "mV"),
-    ("far-end eye width (lane)", "lane.eye_width_ui", "UI"),
+    ("far-end eye width at the trained aggressor delay (lane)", "lane.eye_width_ui", "UI"),
     ("launched swing (drv)", "drv.swing_vppd", "Vppd"),
     ("return loss to 8 GHz (drv)", "drv.return_loss_db", "dB"),
     ("VDRV settling after idle exit (reg)", "reg.settle_ns", "ns"),

@@ -87,8 +87,8 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
     t_ck2 = stimulus.t_first_bit
     slice_sources(lines, corner, codes, post_k, stimulus.victim.reshape(-1, 8), t_ck2, stimulus.t_stop)
 
-    # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis, started where
-    # the link model puts its worst delay
+    # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis, started at the
+    # delay that the link model found worst for eye height
     if t_aggressors is None:
         t_reference = t_ck2 + CK2_PERIOD / 2 + AGGRESSOR_OFFSET_UI * UI
         t_start = t_reference - (int(t_reference / UI) - 1) * UI

@@ -40,7 +40,7 @@ def test_figures_by_corner_and_wire_load(run):
     assert table["far-end eye height (lane)"] == {
         "tt": "not run", "ss": "153.02 mV", "ff": "not run", "tt, wires doubled": "not run",
         "ss, wires doubled": "155.04 mV", "ff, wires doubled": "not run"}
-    assert table["far-end eye width (lane)"]["ss, wires doubled"] == "0.7656 UI"
+    assert table["far-end eye width at the trained aggressor delay (lane)"]["ss, wires doubled"] == "0.7656 UI"
     assert table["launched swing (drv)"]["tt"] == "0.4525 Vppd"
     assert table["launched swing (drv)"]["ff"] == "not run"
     assert table["return loss to 8 GHz (drv)"]["ss"] == "10.10 dB"

@@ -2,7 +2,7 @@
 
 MIMET is a 16 Gb/s NRZ transmitter slice for the retimer of a four-lane optical module, designed on the ASAP7 predictive FinFET PDK at 0.70 V (0.665 to 0.735 V, -5 to 105 C). It drives a short differential trace to the modulator driver. The output stage is a source-series-terminated (SST) voltage-mode driver with a main and a post-cursor tap, 24 segments a side. Its supply VDRV comes from a PMOS-pass regulator that follows a bench reference. A replica of the driver legs, trimmed against a bench 50-ohm resistor by an offset-trimmed StrongARM comparator, sets the impedance of every leg, so swing and output impedance hold over corners.
 
-Every block of the data path is transistors in ngspice. The lane bench carries PRBS7 from the 16:8 stage's output word through the retimer, the quarter-rate mux, the predrivers, the driver, the pads and a three-lane coupled channel with both neighbours switching, and compares the received bits with those sent. The SystemVerilog logic (sequencer, calibration loop, PRBS, registers, 16:8 stage and FFE setting) finds the trim codes in Icarus on a model of the trim chain that each bench characterises from its own transistor decks, and a bit-by-bit link model, built from the same corner's transmitter block decks and the channel ladder's own network, trains the post tap and each aggressor's worst delay on its worst-case eye.
+Every block of the data path is transistors in ngspice. The lane bench carries PRBS7 from the 16:8 stage's output word through the retimer, the quarter-rate mux, the predrivers, the driver, the pads and a three-lane coupled channel with both neighbours switching, and compares the received bits with those sent. The SystemVerilog logic (sequencer, calibration loop, PRBS, registers, 16:8 stage and FFE setting) finds the trim codes in Icarus on a model of the trim chain that each bench characterises from its own transistor decks, and a bit-by-bit link model, built from the same corner's transmitter block decks and the channel ladder's own network, trains the post tap and each aggressor's delay on the height of its worst-case eye.
 
 ## Block diagram
 
@@ -25,12 +25,12 @@ Every figure below comes from the schematic, transistors in ngspice with ideal r
 | d launch after ck2 | within 0 to 250 ps | 60 ps | 250 ps | 0 ps | `lane` |
 | PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
 | far-end eye height | at least 80 mV at ss | 170.69 mV | 166.44 mV | 175.21 mV | `lane` |
-| far-end eye width | at least 0.55 UI at ss | 0.938 UI | 0.922 UI | 0.922 UI | `lane` |
+| far-end eye width, read at the aggressor delay trained for eye height (other delays narrow it) | at least 0.55 UI at ss | 0.938 UI | 0.922 UI | 0.922 UI | `lane` |
 | energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.255 pJ/bit | 0.230 pJ/bit | 0.290 pJ/bit | `lane` |
 | model eye height on the lane's own bits, error against transistors | at most 20% | 163.86 mV, 4.00% | 158.43 mV, 4.81% | 169.40 mV, 3.32% | `lane` (model) |
 | model error at post code 4, and with the aggressors 0.25 UI off (own) | at most 20% each |  | 7.77%, 2.29% |  | `lane` (model) |
 | bit errors, every wire load doubled | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
-| eye height and width, every wire load doubled | 80 mV and 0.55 UI at ss | 168.84 mV, 0.922 UI | 148.55 mV, 0.891 UI | 173.11 mV, 0.938 UI | `lane` |
+| eye height and width, every wire load doubled, width read at the trained aggressor delay | 80 mV and 0.55 UI at ss | 168.84 mV, 0.922 UI | 148.55 mV, 0.891 UI | 173.11 mV, 0.938 UI | `lane` |
 | model error, every wire load doubled |  | 5.62% | 10.41% | 4.72% | `lane` (model) |
 | energy, every wire load doubled | at most 0.8 pJ/bit at tt | 0.274 pJ/bit | 0.253 pJ/bit | 0.310 pJ/bit | `lane` |
 | long-run eye height and width (PRBS15 victim, PRBS15 aggressors) | 80 mV and 0.55 UI at ss | 139.92 mV, 0.875 UI | 130.86 mV, 0.891 UI | 144.98 mV, 0.891 UI | `model` |

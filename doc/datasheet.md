@@ -51,7 +51,7 @@ The figures below hold at tt, ss and ff unless a row gives a corner, and each lo
 | clock and data edges (assumed) | 15 ps linear edges (12 ps from 10 to 90%) through 50 ohm. Slower edges are not characterised. |
 | clock duty cycle (assumed) | 50% at vdd/2 at the pins. The clock buffer keeps it within 0.16% (bench `clock`). |
 | spacing of the four ck4 phases (assumed) | 62.5 ps at the pins. The buffers add at most 0.40 ps of skew (bench `clock`). |
-| ck2 against ck4 | ck2 rises 143.5 ps after ck4_0 at the pins, within ±20 ps (bench `mux`, every corner). ck2b is the complement of ck2 (assumed). |
+| ck2 against ck4 | ck2 rises 143.5 ps after ck4_0 at the pins. The `mux` bench moves the stream edges, not ck2, by ±20 ps at every corner. With ck2 itself 20 ps late the mux makes bit errors at ss (a case run outside the project's benches). ck2b is the complement of ck2 (assumed). |
 | d arrival | 2.5 to 250 ps after the ck2 rising edge at the pins (Timing of d) |
 | clock jitter | none is applied in any transistor bench. The link model's error-rate estimate assumes 0.5 ps rms of random jitter and 1.0 mV rms of noise at the far end. |
 | idle power, clocks running | 1.75, 1.41 and 2.21 mW at tt, ss and ff (2.50, 2.11 and 3.00 mA from vdd) |
@@ -185,7 +185,7 @@ Codes and legs are from bench `cal` in the CI sign-off run of commit 8823cc7 (sc
 
 ## Lane
 
-PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the worst delay found by the link model). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
+PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the delay that the link model found worst for eye height). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
 
 Figures are from the CI sign-off run of commit 8823cc7 (`signoff run signoff/mimet.toml`, bench `lane`, schematic, with the model's figures marked).
 
@@ -195,7 +195,7 @@ Figures are from the CI sign-off run of commit 8823cc7 (`signoff run signoff/mim
 | post code, delay of each aggressor (model) | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 9, 0.625 UI | 8, 0.6875 UI |
 | bit errors in 127 bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | far-end eye height | 170.69 mV | 166.44 mV | 175.21 mV | 168.84 mV | 148.55 mV | 173.11 mV |
-| far-end eye width | 0.938 UI | 0.922 UI | 0.922 UI | 0.922 UI | 0.891 UI | 0.938 UI |
+| far-end eye width, read at the trained aggressor delay (other delays narrow it) | 0.938 UI | 0.922 UI | 0.922 UI | 0.922 UI | 0.891 UI | 0.938 UI |
 | model eye on the same bits, error (model) | 163.9 mV, 4.00% | 158.4 mV, 4.81% | 169.4 mV, 3.32% | 159.4 mV, 5.62% | 164.0 mV, 10.41% | 164.9 mV, 4.72% |
 | energy per bit | 0.255 pJ | 0.230 pJ | 0.290 pJ | 0.274 pJ | 0.253 pJ | 0.310 pJ |
 | VDRV | 449.9 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.6 mV | 456.3 mV |
@@ -255,7 +255,7 @@ On this kit no analog block is laid out, so every wire load doubled stands in fo
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
 | far-end eye height (lane) | 170.69 mV | 166.44 mV | 175.21 mV | 168.84 mV | 148.55 mV | 173.11 mV |
-| far-end eye width (lane) | 0.9375 UI | 0.9219 UI | 0.9219 UI | 0.9219 UI | 0.8906 UI | 0.9375 UI |
+| far-end eye width at the trained aggressor delay (lane) | 0.9375 UI | 0.9219 UI | 0.9219 UI | 0.9219 UI | 0.8906 UI | 0.9375 UI |
 | launched swing (drv) | 0.4525 Vppd | 0.4436 Vppd | 0.4617 Vppd | 0.4511 Vppd | 0.4436 Vppd | 0.4601 Vppd |
 | return loss to 8 GHz (drv) | 10.1486 dB | 10.1011 dB | 10.0518 dB | 9.9757 dB | 9.873 dB | 9.7155 dB |
 | VDRV settling after idle exit (reg) | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns | 0.0 ns |

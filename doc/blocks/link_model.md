@@ -107,7 +107,7 @@ Bench `model` takes its codes from `mimet.codes.find_codes` (the logic's search 
 |---|---|
 | pu_code, pd_code, cmp_trim | codes found by the logic on the chain model |
 | post_k | trained post code |
-| aggressor_delay_a1_ui, aggressor_delay_a2_ui | each aggressor's worst delay at post_k |
+| aggressor_delay_a1_ui, aggressor_delay_a2_ui | each aggressor's delay worst for the worst-case eye height at post_k |
 | worst_case_height_mv, worst_case_width_ui | worst-case eye at the trained point |
 | eye_height_1e12_mv, eye_width_1e12_ui | statistical eye at 1e-12 at the trained point |
 | eye_width_mismatch_ui | the same width with the serializer's phase errors of the worst mismatch seed, at ss |

@@ -71,7 +71,7 @@ The idle current is almost entirely the regulator feeding its idle dummy load, w
 
 ## Clock and data requirements that the results assume
 
-The benches feed the slice with ideal-timed sources through a real impedance, and no bench varies the edge rate, duty cycle or phase spacing. The figures below are therefore the conditions under which the results hold, and only the ck2 placement has a measured tolerance.
+The benches feed the slice with ideal-timed sources through a real impedance, and no bench varies the edge rate, duty cycle or phase spacing. The figures below are therefore the conditions under which the results hold, and only the placement of the stream edges against the four phases has a measured tolerance.
 
 | Condition | Value in the benches | Where it is set or measured |
 |---|---|---|
@@ -80,11 +80,11 @@ The benches feed the slice with ideal-timed sources through a real impedance, an
 | duty cycle | 50% at vdd/2 at the pins, and 50.05, 50.16 and 50.01% for ck0 at the buffer output (tt, ss, ff) | `clock_source` in `mimet/lane.py`, and `ck0_duty_pct` of bench `clock` |
 | spacing of the four ck4 phases | 62.5 ps at the pins, with 0.13, 0.40 and 0.03 ps of skew added by the buffers | `mimet/lane.py`, and `phase_skew_ps` of bench `clock` |
 | ck2 against ck4 | ck2 rises 143.5 ps after ck4_0 at the pins, and ck2b is its complement with no skew | `CK2_AFTER_CK4` in `mimet/lane.py` |
-| tolerated shift of ck2 against ck4 | ±20 ps at tt, ss and ff with no error. The passing range found in shorter runs is -32 to +26 ps at ss and -34 to +24 ps at ff | stream edge sweep of bench `mux` (Quarter-rate 4:1 mux, section Stream edge sweep) |
+| tolerated shift of the stream edges against ck4 | ±20 ps at tt, ss and ff with no error. The passing range found in shorter runs is -32 to +26 ps at ss and -34 to +24 ps at ff | stream edge sweep of bench `mux` (Quarter-rate 4:1 mux, section Stream edge sweep) |
 | d arrival after ck2 rising | 0 to 250 ps at the pins | MIMET datasheet, section Timing of d, from bench `retimer` |
 | jitter | none in any transient. The link model's error-rate estimate assumes 0.5 ps rms random jitter and 1.0 mV rms noise, and no deterministic jitter from the clocks | Link model, section Error-rate estimate |
 
-The mux bench moves the stream edges, which the retimer launches from ck2, so its sweep stands for a shift of ck2 against the four phases.
+The mux bench moves the stream edges, not ck2, and has no retimer, so its sweep does not stand for a shift of ck2: at ss the retimer's delay from ck2 to a stream is longer than at tt, and with ck2 itself 20 ps late the mux makes bit errors there (a case run outside the project's benches). No tolerance of ck2 itself is characterised.
 
 ## Interface requirements
 
@@ -108,7 +108,7 @@ The table below is drafted for the datasheet. Each figure is the largest of tt, 
 | clock and data source | results hold for 50-ohm sources with 15 ps edges (0 to 100%, 12 ps 10 to 90%). Slower edges are not characterised. |
 | clock duty cycle | 50% at vdd/2, with no tolerance characterised |
 | spacing of the four ck4 phases | 62.5 ps, with no skew tolerance characterised (the buffers add at most 0.40 ps) |
-| ck2 against ck4 | ck2 rises 143.5 ps after ck4_0 at the pins, within ±20 ps. ck2b is the complement of ck2, with no skew tolerance characterised. |
+| ck2 against ck4 | ck2 rises 143.5 ps after ck4_0 at the pins, with no tolerance characterised (the `mux` bench moves the stream edges, not ck2, by ±20 ps). ck2b is the complement of ck2, with no skew tolerance characterised. |
 | d arrival | 0 to 250 ps after the ck2 rising edge at the pins |
 | jitter | no bench applies any. The error-rate estimate assumes 0.5 ps rms random jitter and 1.0 mV rms noise |
 | idle power, clocks running | 1.75 mW at tt, 1.41 mW at ss, 2.21 mW at ff (2.50, 2.11 and 3.00 mA) |
