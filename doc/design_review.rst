@@ -188,7 +188,7 @@ The design as built was read again with one focus each on the transistor lane an
    * - B7
      - dm, dmb, dp and dpb reach 48 predrivers but carried one wire load, the replica's code lines counted 48 where they reach 96 half slices, and the bench pads of the aggressors and the far end sat on the IP's vdd.
      - minor
-     - Every serializer and clock net carries a wire load for each gate line it reaches (dm 48, each ck4 phase 12, ck2 8, the mux flop outputs 4), and the bench pads have their own supply. With these loads the lane at ss with doubled wires failed (15 of 127 bits wrong), so the ck2 drivers of the clock buffer were sized to keep ck2 on the phases and the mux output inverter was doubled. That lane then passed with an eye of 117.2 mV and 0.625 UI against 153.2 mV at nominal wires, and the data-dependent edge timing behind the loss lay in the mux tree's four-input NAND and the predriver's single-fin tap select. Each mux tree now has a tapered buffer of three inverters and the tap select two fins, and the lane at ss with doubled wires gave 152.5 mV and 0.844 UI with a model error of 6.5% in a run while designing. The retimer bench's clocks carry the slice's loads too, and with them the earliest d that the retimer takes moved from 0 to 2.5 ps after the ck2 edge at tt, ss and ff. A hold stage on the first input of ``sel2`` mended that but closed the window at ss with doubled wires, so it was taken out, and row ``d_window_early`` stands on the pending list (design note on the early edge under the clock loads).
+     - Every serializer and clock net carries a wire load for each gate line it reaches (dm 48, each ck4 phase 12, ck2 8, the mux flop outputs 4), and the bench pads have their own supply. With these loads the lane at ss with doubled wires failed (15 of 127 bits wrong), so the ck2 drivers of the clock buffer were sized to keep ck2 on the phases and the mux output inverter was doubled. That lane then passed with an eye of 117.2 mV and 0.625 UI against 153.2 mV at nominal wires, and the data-dependent edge timing behind the loss lay in the mux tree's four-input NAND and the predriver's single-fin tap select. Each mux tree now has a tapered buffer of three inverters and the tap select two fins, and the lane at ss with doubled wires gave 152.5 mV and 0.844 UI with a model error of 6.5% in a run while designing. The retimer bench's clocks carry the slice's loads too, and with them the earliest d that the retimer takes moved from 0 to 2.5 ps after the ck2 edge at tt, ss and ff. A hold stage on the first input of ``sel2`` mended that but closed the window at ss with doubled wires, so it was taken out, and row ``d_window_early`` stood on the pending list until a shorter hold stage and a faster selector met it (design note on the early edge under the clock loads).
      - ``lane`` and ``drv`` rows at every corner, nominal and with doubled wires. In the CI sign-off run of commit 8823cc7, with the rebuilt link model's training, every lane got 0 of 127 bits wrong, with 166.44 mV and 0.922 UI at ss and 148.55 mV and 0.891 UI at ss with doubled wires, and 0.2548 pJ/bit at tt.
    * - B8
      - The datasheet's ±20 ps of ck2 came from a sweep of stream edges, and its lane widths, read at the delay worst for height, were called worst.

@@ -88,7 +88,8 @@ def write_deck(path, corner, header, netlist, codes, stimulus, tstep=TIME_STEP, 
     slice_sources(lines, corner, codes, post_k, stimulus.victim.reshape(-1, 8), t_ck2, stimulus.t_stop)
 
     # aggressors: bench drivers at full swing, 45-ohm legs, no de-emphasis, started at the
-    # delay that the link model found worst for eye height
+    # caller's starts (the sign-off lane passes the delay that the link model found worst for
+    # eye height), or AGGRESSOR_OFFSET_UI after the half period in runs that skip training
     if t_aggressors is None:
         t_reference = t_ck2 + CK2_PERIOD / 2 + AGGRESSOR_OFFSET_UI * UI
         t_start = t_reference - (int(t_reference / UI) - 1) * UI

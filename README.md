@@ -25,7 +25,7 @@ Every figure below comes from the schematic, transistors in ngspice with ideal r
 | d launch after ck2 | within 0 to 250 ps | 60 ps | 250 ps | 0 ps | `lane` |
 | PRBS7 bit errors, both aggressors on | 0 | 0 of 127 | 0 of 127 | 0 of 127 | `lane` |
 | far-end eye height | at least 80 mV at ss | 170.69 mV | 166.44 mV | 175.21 mV | `lane` |
-| far-end eye width, read at the aggressor delay trained for eye height (other delays narrow it) | at least 0.55 UI at ss | 0.938 UI | 0.922 UI | 0.922 UI | `lane` |
+| far-end eye width, read at the aggressor delay trained for eye height (other delays narrow it at ss, link model reference, Margin scans at ss) | at least 0.55 UI at ss | 0.938 UI | 0.922 UI | 0.922 UI | `lane` |
 | energy, regulator, replica and clock buffers included | at most 0.8 pJ/bit at tt | 0.255 pJ/bit | 0.230 pJ/bit | 0.290 pJ/bit | `lane` |
 | model eye height on the lane's own bits, error against transistors | at most 20% | 163.86 mV, 4.00% | 158.43 mV, 4.81% | 169.40 mV, 3.32% | `lane` (model) |
 | model error at post code 4, and with the aggressors 0.25 UI off (own) | at most 20% each |  | 7.77%, 2.29% |  | `lane` (model) |
@@ -84,64 +84,64 @@ The far-end eye at tt, the channel's loss and crosstalk, the post-code training 
 
 ## Run time
 
-Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run below the lane's transient at tt took 166.6 CPU s for 164.9 simulated UI, 1.01 CPU s a simulated UI and 1.10 s a bit sent (152 bits), beside the other benches. In the CI run of commit 9863df6, on a slower machine and with the 32-section ladder, it took 222.6 CPU s.
+Each bench finds its own codes: it characterises the trim chain at its corner, and the logic calibrates on that model in Icarus. The lane and the link model then run their transistor decks with identical slices folded into one instance with a multiplier, which the architecture allows in a deck that applies no mismatch. In the CI run below the lane's transient at tt took 252.8 CPU s for 164.9 simulated UI, 1.53 CPU s a simulated UI and 1.66 s a bit sent (152 bits), beside the other benches. In the CI run of commit f167ea7, on a faster machine, it took 166.6 CPU s, and in that of commit 9863df6, on a slower machine and with the 32-section ladder, 222.6 CPU s.
 
-The table gives each bench run of the CI sign-off run of commit f167ea7, the last one. Its printed figures are those of the runs of commits 8823cc7 and 0d75db0 to every digit, except the routed logic's, which moved with the fifth routing attempt. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others, so the wall times read up to twice what a run alone takes.
+The table gives each bench run of the CI sign-off run of commit 81de8c3, the last one, on a clean clone with an empty HOME and nothing else on the machine. The eye heights, widths and energies that its six lanes printed equal those of the results table to the last digit. The CPU time is that of the bench and every simulator it ran, from the shell's `times` at the end of each command bench. The retimer and comparator are plain decks that log no CPU time, so only their wall time is given, which includes waiting for the machine. Every run shared the 8 cores with up to seven others and with the tests, so the wall times read up to twice what a run alone takes.
 
 | Bench | Run | CPU s (bench and its simulators) | Wall s | Start (min after the first bench) |
 |---|---|---|---|---|
-| `reg` | tt | 51 | 79 | 0.0 |
-| `drv` | tt | 33 | 41 | 0.0 |
-| `drv` | ss | 30 | 35 | 0.0 |
-| `drv` | ff | 40 | 56 | 0.0 |
-| `reg` | ss | 49 | 83 | 0.0 |
-| `lane` | ff | 293 | 471 | 0.0 |
-| `lane` | tt | 281 | 441 | 0.0 |
-| `lane` | ss | 548 | 708 | 0.0 |
-| `reg` | ff | 59 | 108 | 0.6 |
-| `mismatch` | tt | 1668 | 571 | 0.7 |
-| `model` | ss | 114 | 150 | 0.9 |
-| `model` | tt | 114 | 145 | 1.3 |
-| `model` | ff | 124 | 150 | 1.4 |
-| `logic` | tt | 13 | 27 | 2.4 |
-| `flow` | tt | 605 | 451 | 2.8 |
-| `lane` | tt, wires doubled | 271 | 425 | 3.4 |
-| `lane` | ss, wires doubled | 248 | 392 | 3.7 |
-| `lane` | ff, wires doubled | 274 | 430 | 3.9 |
-| `drv` | tt, wires doubled | 31 | 61 | 7.4 |
-| `drv` | ss, wires doubled | 35 | 71 | 7.9 |
-| `drv` | ff, wires doubled | 41 | 81 | 8.4 |
-| `reg` | tt, wires doubled | 39 | 60 | 9.0 |
-| `reg` | ss, wires doubled | 44 | 51 | 9.7 |
-| `reg` | ff, wires doubled | 54 | 74 | 10.0 |
-| `strobe` | tt | 104 | 97 | 10.2 |
-| `strobe` | ss | 101 | 89 | 10.3 |
-| `strobe` | ff | 262 | 197 | 10.3 |
-| `strobe` | tt, wires doubled | 164 | 139 | 10.5 |
-| `strobe` | ss, wires doubled | 121 | 112 | 10.6 |
-| `strobe` | ff, wires doubled | 146 | 121 | 11.1 |
-| `retimer` | tt | not logged (deck) | 102 | 11.3 |
-| `retimer` | ss | not logged (deck) | 124 | 11.7 |
-| `retimer` | ff | not logged (deck) | 97 | 11.8 |
-| `comparator` | tt | not logged (deck) | 37 | 11.8 |
-| `comparator` | ss | not logged (deck) | 29 | 12.4 |
-| `comparator` | ff | not logged (deck) | 29 | 12.4 |
-| `comparator` | tt, wires doubled | not logged (deck) | 25 | 12.9 |
-| `comparator` | ss, wires doubled | not logged (deck) | 25 | 12.9 |
-| `comparator` | ff, wires doubled | not logged (deck) | 28 | 12.9 |
-| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 30 | 13.0 |
-| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 27 | 13.1 |
-| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 25 | 13.3 |
-| `cal` | tt | 40 | 35 | 13.3 |
-| `cal` | ss | 27 | 22 | 13.4 |
-| `cal` | ff | 45 | 35 | 13.4 |
-| `cal` | ss vref scale 0.8596 | 26 | 21 | 13.5 |
+| `drv` | ff | 84 | 103 | 0.0 |
+| `drv` | ss | 63 | 78 | 0.0 |
+| `drv` | tt | 74 | 87 | 0.0 |
+| `reg` | ss | 100 | 151 | 0.0 |
+| `reg` | tt | 107 | 165 | 0.0 |
+| `lane` | ff | 505 | 784 | 0.0 |
+| `lane` | ss | 888 | 1121 | 0.0 |
+| `lane` | tt | 463 | 712 | 0.0 |
+| `reg` | ff | 111 | 200 | 1.3 |
+| `mismatch` | tt | 2763 | 954 | 1.5 |
+| `model` | ss | 203 | 263 | 1.7 |
+| `model` | tt | 210 | 271 | 2.5 |
+| `model` | ff | 246 | 291 | 2.8 |
+| `logic` | tt | 31 | 56 | 4.6 |
+| `flow` | tt | 1130 | 837 | 5.6 |
+| `lane` | tt, wires doubled | 426 | 674 | 6.1 |
+| `lane` | ss, wires doubled | 408 | 664 | 7.0 |
+| `lane` | ff, wires doubled | 423 | 676 | 7.6 |
+| `drv` | tt, wires doubled | 58 | 95 | 11.9 |
+| `drv` | ss, wires doubled | 64 | 115 | 13.1 |
+| `drv` | ff, wires doubled | 77 | 155 | 13.4 |
+| `reg` | tt, wires doubled | 69 | 133 | 15.0 |
+| `reg` | ss, wires doubled | 78 | 127 | 16.0 |
+| `reg` | ff, wires doubled | 88 | 131 | 17.2 |
+| `strobe` | tt | 168 | 156 | 17.3 |
+| `strobe` | ss | 156 | 133 | 17.4 |
+| `strobe` | ff | 416 | 305 | 18.1 |
+| `strobe` | tt, wires doubled | 268 | 229 | 18.1 |
+| `strobe` | ss, wires doubled | 190 | 163 | 18.7 |
+| `strobe` | ff, wires doubled | 256 | 212 | 18.9 |
+| `retimer` | tt | not logged (deck) | 164 | 19.4 |
+| `retimer` | ss | not logged (deck) | 222 | 19.5 |
+| `retimer` | ff | not logged (deck) | 170 | 19.6 |
+| `comparator` | tt | not logged (deck) | 53 | 19.9 |
+| `comparator` | ss | not logged (deck) | 61 | 20.8 |
+| `comparator` | ff | not logged (deck) | 46 | 21.4 |
+| `comparator` | tt, wires doubled | not logged (deck) | 52 | 21.8 |
+| `comparator` | ss, wires doubled | not logged (deck) | 46 | 22.0 |
+| `comparator` | ff, wires doubled | not logged (deck) | 40 | 22.1 |
+| `comparator` | ff temp 105 vdd 0.665 | not logged (deck) | 42 | 22.2 |
+| `comparator` | ss cap scale 0.9 res scale 0.85 | not logged (deck) | 41 | 22.4 |
+| `comparator` | ff cap scale 1.1 res scale 1.15 | not logged (deck) | 36 | 22.4 |
+| `cal` | tt | 58 | 49 | 22.7 |
+| `cal` | ss | 41 | 34 | 22.7 |
+| `cal` | ff | 66 | 51 | 22.8 |
+| `cal` | ss vref scale 0.8596 | 41 | 30 | 22.9 |
 
-The whole `.ci/run` took 1080 s (18.0 minutes) on 8 cores with nothing else on the machine, against the aim of 30 minutes, and ended SIGNOFF OPEN (61 of 62 spec items met, the other on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 695 tests passed. Set-up and the netlists took about 31 s, the spec rows 840 s and the faults 209 s. The runs of commits 8823cc7 and 0d75db0 the same afternoon took 979 and 995 s, with 5357 and 5258 CPU s in the command benches of the spec rows against 6094 here, so the same work varies by about 15% from run to run on this machine.
+The whole `.ci/run` took 1762 s (29.4 minutes) on 8 cores, against the aim of 30 minutes, and ended SIGNOFF OPEN (61 of 62 spec items met, the other on the pending list, 4 of 4 planted faults caught, 12 of 12 netlists rebuilt equal), with 695 tests passed in 1482 s beside the sign-off. Set-up and the netlists took about 55 s, the spec rows 1418 s and the faults 289 s.
 
-The spec rows are bound by work, not by one chain of runs. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about two minutes, and then the project's own rows, longest first (strobe, retimer, comparator, cal). The eight cores stay busy until the last `cal` run ends: the command benches took 6094 CPU s and the comparator and retimer decks ran for 578 s of wall time, about 6670 s of work in all, or 834 s on eight cores against the 840 s of the spec rows. The longest single run is the lane at ss, 708 s, because it runs its transient three times side by side (trained, post code 4 and aggressors 0.25 UI off), and it ends well before the spec rows do. The faults then run on a machine left almost idle, and the layout fault's second flow sets their 209 s. Less work shortens the spec rows, and a faster flow the faults.
+The spec rows are bound by work, not by one chain of runs. `signoff run` starts the benches in the order of the rows, so the lanes, drivers, regulators, link model and mismatch bench start first, the flow after about six minutes, and then the project's own rows, longest first (strobe, retimer, comparator, cal). The eight cores stay busy until the last `cal` run ends: the command benches took 10329 CPU s and the comparator and retimer decks ran for 973 s of wall time, about 11300 s of work in all, or 1413 s on eight cores against the 1418 s of the spec rows. The longest single run is the lane at ss, 1121 s, because it runs its transient three times, the last two side by side (trained, then post code 4 and aggressors 0.25 UI off), and it ends well before the spec rows do. The faults then run on a machine left almost idle, and the layout fault's second flow sets their 289 s. Less work shortens the spec rows, and a faster flow the faults.
 
-This machine ran about twice as fast as that of the earlier CI runs. The project's CI run of commit 5f1bda3 took 1910 s, and its 690 tests took 1541 s against 870 s for 695 here, both at the lowest priority beside the sign-off. The run of commit 9863df6 put 10289 CPU s into the command benches of the spec rows, against 6094 here, but the link model, the channel and the strobe and comparator decks have changed since, so the two do not measure the machine alone. Against the run of commit 882dd82 on that slower machine, the retimer's searches now start next to the edges they find (97 to 124 s of wall time a run here, against 250 to 280 s there, retimer reference), and the link model measures the planted driver fault instead of stopping on it, which lengthens the faults by one model run at ss.
+This machine is slower than that of the CI runs of commits 8823cc7, 0d75db0 and f167ea7, which took 979, 995 and 1080 s with the same benches: the command benches of the spec rows took 10329 CPU s here against 6094 in the run of f167ea7, and the tests 1482 s against 870 s. It is about as fast as the machine of the project's CI run of commit 5f1bda3 (1910 s, before the retimer's searches were moved), so on such a machine CI meets the 30-minute aim with under a minute to spare, and a new lane would take it past the aim. Every bench's time limit in `signoff/mimet.toml` is at least twice its wall time in this run (the lane at ss: 45 minutes against 18.7).
 
 ## Status
 

@@ -185,7 +185,7 @@ Codes and legs are from bench `cal` in the CI sign-off run of commit 8823cc7 (sc
 
 ## Lane
 
-PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the delay that the link model found worst for eye height). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
+PRBS7 from the d pins through the whole slice, the pads with ESD, the 6-dB three-lane channel and the far-end pads into 100 ohm, with both aggressors switching (bench drivers at VDRV swing with 45-ohm legs and 20 ps edges, PRBS15 with their own seeds, at the delay that the link model found worst for eye height). Other aggressor delays give a narrower eye: at ss the forced lanes at 0.1875 and 0.9375 UI read narrower widths than the trained one (link model reference, Margin scans at ss). The codes come from the logic on the corner's chain model and the post code from the link model's training. A run simulates 152 bits and compares 127 after a lead-in of 16. The error count of such a run proves no low error rate.
 
 Figures are from the CI sign-off run of commit 8823cc7 (`signoff run signoff/mimet.toml`, bench `lane`, schematic, with the model's figures marked).
 
@@ -195,7 +195,7 @@ Figures are from the CI sign-off run of commit 8823cc7 (`signoff run signoff/mim
 | post code, delay of each aggressor (model) | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 8, 0.6875 UI | 9, 0.625 UI | 8, 0.6875 UI |
 | bit errors in 127 bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | far-end eye height | 170.69 mV | 166.44 mV | 175.21 mV | 168.84 mV | 148.55 mV | 173.11 mV |
-| far-end eye width, read at the trained aggressor delay (other delays narrow it) | 0.938 UI | 0.922 UI | 0.922 UI | 0.922 UI | 0.891 UI | 0.938 UI |
+| far-end eye width, read at the trained aggressor delay | 0.938 UI | 0.922 UI | 0.922 UI | 0.922 UI | 0.891 UI | 0.938 UI |
 | model eye on the same bits, error (model) | 163.9 mV, 4.00% | 158.4 mV, 4.81% | 169.4 mV, 3.32% | 159.4 mV, 5.62% | 164.0 mV, 10.41% | 164.9 mV, 4.72% |
 | energy per bit | 0.255 pJ | 0.230 pJ | 0.290 pJ | 0.274 pJ | 0.253 pJ | 0.310 pJ |
 | VDRV | 449.9 mV | 444.8 mV | 456.4 mV | 449.9 mV | 444.6 mV | 456.3 mV |

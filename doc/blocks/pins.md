@@ -84,7 +84,7 @@ The benches feed the slice with ideal-timed sources through a real impedance, an
 | d arrival after ck2 rising | 0 to 250 ps at the pins | MIMET datasheet, section Timing of d, from bench `retimer` |
 | jitter | none in any transient. The link model's error-rate estimate assumes 0.5 ps rms random jitter and 1.0 mV rms noise, and no deterministic jitter from the clocks | Link model, section Error-rate estimate |
 
-The mux bench moves the stream edges, not ck2, and has no retimer, so its sweep does not stand for a shift of ck2: at ss the retimer's delay from ck2 to a stream is longer than at tt, and with ck2 itself 20 ps late the mux makes bit errors there (a case run outside the project's benches). No tolerance of ck2 itself is characterised.
+The mux bench moves the stream edges, not ck2, and has no retimer, so its sweep does not stand for a shift of ck2: at ss the retimer's delay from ck2 to a stream is longer than at tt (retimer reference, results table), and with ck2 itself 20 ps late the mux makes bit errors there (a case run outside the project's benches). No tolerance of ck2 itself is characterised.
 
 ## Interface requirements
 
